@@ -1,0 +1,23 @@
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := build/venv
+BIN := $(VENV)/bin
+
+.PHONY: run sample test venv
+
+venv: $(BIN)/uvtau
+
+$(BIN)/uvtau: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+run: venv
+	$(BIN)/uvtau run
+
+# the committed Liberty under lib/, which signoff holds equal to a fresh build
+sample: venv
+	$(BIN)/uvtau run --sample lib
+
+test: venv
+	$(BIN)/python -m pytest -q

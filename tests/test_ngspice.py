@@ -1,0 +1,232 @@
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from uvtau import ngspice
+from uvtau.ngspice import Deck, RunError, deck_hash, parse_log
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = ["rc_delay", "rc_slew"]
+
+
+def case_deck(name: str, expect=FIGURES, may_fail=()) -> Deck:
+    return Deck(name, (CASES / f"{name}.sp").read_text(), list(expect), list(may_fail))
+
+
+@pytest.fixture(scope="module")
+def logs(tmp_path_factory) -> dict[str, tuple[str, int]]:
+    """Log and exit code of every case deck, with stderr merged as run() merges it."""
+    found = {}
+    for name in ("rc_figures", "rc_no_crossing", "rc_no_vector", "rc_pwl_back", "nokit_model"):
+        folder = tmp_path_factory.mktemp(name)
+        (folder / "deck.sp").write_text((CASES / f"{name}.sp").read_text())
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
+        found[name] = (result.stdout, result.returncode)
+    return found
+
+
+# parse_log
+
+def test_clean_log(logs):
+    log, code = logs["rc_figures"]
+    figures = parse_log(case_deck("rc_figures"), log, code)
+
+    assert set(figures) == set(FIGURES)
+    # 1 ns rc: ln 2 from the ramp's middle, ln 4 from 20 to 80 percent
+    assert figures["rc_delay"] == pytest.approx(0.693e-9, rel=0.01)
+    assert figures["rc_slew"] == pytest.approx(1.386e-9, rel=0.01)
+
+
+def test_nonzero_exit(logs):
+    log, _ = logs["rc_figures"]
+    with pytest.raises(RunError, match="exited 1"):
+        parse_log(case_deck("rc_figures"), log, 1)
+
+
+def test_error_line(logs):
+    log, code = logs["nokit_model"]
+    assert code != 0
+    deck = case_deck("nokit_model", ["rc_delay"])
+
+    # the error line alone is fatal, whatever the exit code
+    with pytest.raises(RunError, match="ngspice error: .*nokit_nfet"):
+        parse_log(deck, log, 0)
+    with pytest.raises(RunError, match="exited"):
+        parse_log(deck, log, code)
+
+
+def test_listed_measure_failure(logs):
+    log, code = logs["rc_no_crossing"]
+    assert "Error: measure  m_delay  trig(TARG) : out of interval" in log
+
+    figures = parse_log(case_deck("rc_no_crossing", ["rc_slew"], ["m_delay"]), log, code)
+    assert set(figures) == {"rc_slew"}
+    with pytest.raises(RunError, match="m_delay"):
+        parse_log(case_deck("rc_no_crossing", ["rc_slew"], ["m_slew"]), log, code)
+    with pytest.raises(RunError, match="m_delay"):
+        parse_log(case_deck("rc_no_crossing", ["rc_slew"]), log, code)
+
+
+def test_listed_measure_without_vector(logs):
+    # a listed measure may miss its crossing, but a node name typo is a broken deck
+    log, code = logs["rc_no_vector"]
+    assert "no such vector" in log
+
+    with pytest.raises(RunError, match="nokit"):
+        parse_log(case_deck("rc_no_vector", ["rc_slew"], ["m_delay"]), log, code)
+
+
+def test_missing_figure(logs):
+    log, code = logs["rc_figures"]
+    with pytest.raises(RunError, match="figures not printed: rc_jitter"):
+        parse_log(case_deck("rc_figures", [*FIGURES, "rc_jitter"]), log, code)
+
+
+def test_unexpected_figure(logs):
+    log, code = logs["rc_figures"]
+    with pytest.raises(RunError, match="unexpected figure rc_slew"):
+        parse_log(case_deck("rc_figures", ["rc_delay"]), log, code)
+
+
+def test_figure_printed_twice(logs):
+    log, code = logs["rc_figures"]
+    line = next(line for line in log.splitlines() if line.startswith("rc_delay = "))
+
+    with pytest.raises(RunError, match="rc_delay printed twice"):
+        parse_log(case_deck("rc_figures"), log + line + "\n", code)
+
+
+def test_garbled_figure(logs):
+    log, code = logs["rc_figures"]
+    line = next(line for line in log.splitlines() if line.startswith("rc_delay = "))
+    garbled = log.replace(line, "rc_delay = 1.2.3e-10")
+
+    with pytest.raises(RunError, match="1 figures not printed: rc_delay$"):
+        parse_log(case_deck("rc_figures"), garbled, code)
+
+
+def test_pwl_going_back(logs):
+    log, code = logs["rc_pwl_back"]
+    assert code == 0
+    with pytest.raises(RunError, match="PWL warning: .*non-increasing PWL time points"):
+        parse_log(case_deck("rc_pwl_back"), log, code)
+
+
+# run and cache
+
+@pytest.fixture
+def counted(monkeypatch) -> list[list[str]]:
+    """Every ngspice batch run started through subprocess.run."""
+    calls = []
+    real = subprocess.run
+
+    def counting(args, *rest, **options):
+        if "-b" in args:
+            calls.append(list(args))
+        return real(args, *rest, **options)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", counting)
+    return calls
+
+
+def test_passing_run_is_cached(tmp_path, counted):
+    deck = case_deck("rc_figures")
+    first = ngspice.run(deck, tmp_path)
+    folder = tmp_path / deck_hash(deck)
+
+    assert json.loads((folder / "figures.json").read_text()) == first
+    assert (folder / "deck.sp").read_text() == deck.text
+    assert "rc_delay = " in (folder / "ngspice.log").read_text()
+    assert ngspice.run(deck, tmp_path) == first
+    assert len(counted) == 1
+
+
+def test_failing_run_is_not_cached(tmp_path, counted):
+    deck = case_deck("rc_pwl_back")
+    key = deck_hash(deck)
+
+    for attempt in (1, 2):
+        with pytest.raises(RunError, match="PWL warning"):
+            ngspice.run(deck, tmp_path)
+        assert len(counted) == attempt
+        assert not (tmp_path / key).exists()
+        assert not (tmp_path / f"{key}.tmp" / "figures.json").exists()
+        assert (tmp_path / f"{key}.tmp" / "ngspice.log").is_file()
+
+
+def test_missing_figure_is_not_cached(tmp_path, counted):
+    deck = case_deck("rc_figures", [*FIGURES, "rc_jitter"])
+    with pytest.raises(RunError, match="rc_jitter"):
+        ngspice.run(deck, tmp_path)
+    with pytest.raises(RunError, match="rc_jitter"):
+        ngspice.run(deck, tmp_path)
+
+    assert len(counted) == 2
+    assert not (tmp_path / deck_hash(deck)).exists()
+
+
+# hash
+
+@pytest.fixture
+def home(tmp_path, monkeypatch) -> Path:
+    folder = tmp_path / "home"
+    folder.mkdir()
+    monkeypatch.setenv("HOME", str(folder))
+    monkeypatch.setattr(ngspice, "ngspice_version", lambda: "ngspice-45")
+    return folder
+
+
+def netlist_deck(tmp_path: Path, text: str = "* rc\n.end\n", model_files: str = "tt 1 2\n") -> Deck:
+    netlist = tmp_path / "cell.sp"
+    if not netlist.exists():
+        netlist.write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    return Deck("rc", text, ["rc_delay"], includes=[netlist], model_files=model_files)
+
+
+def test_hash_equal_for_equal_inputs(tmp_path, home):
+    assert deck_hash(netlist_deck(tmp_path)) == deck_hash(netlist_deck(tmp_path))
+
+
+def test_hash_follows_deck_text(tmp_path, home):
+    assert (deck_hash(netlist_deck(tmp_path))
+            != deck_hash(netlist_deck(tmp_path, text="* rc\n.temp 25\n.end\n")))
+
+
+def test_hash_follows_netlist(tmp_path, home):
+    before = deck_hash(netlist_deck(tmp_path))
+    (tmp_path / "cell.sp").write_text(".subckt cell a b\nr1 a b 2k\n.ends\n")
+    assert deck_hash(netlist_deck(tmp_path)) != before
+
+
+def test_hash_follows_model_files(tmp_path, home):
+    assert (deck_hash(netlist_deck(tmp_path))
+            != deck_hash(netlist_deck(tmp_path, model_files="tt 1 3\n")))
+
+
+def test_hash_follows_spiceinit(tmp_path, home):
+    without = deck_hash(netlist_deck(tmp_path))
+    (home / ".spiceinit").write_text("set ngbehavior=hs\n")
+    with_one = deck_hash(netlist_deck(tmp_path))
+    (home / ".spiceinit").write_text("set ngbehavior=ps\n")
+    with_other = deck_hash(netlist_deck(tmp_path))
+
+    assert len({without, with_one, with_other}) == 3
+
+
+def test_hash_follows_ngspice_version(tmp_path, home, monkeypatch):
+    before = deck_hash(netlist_deck(tmp_path))
+    monkeypatch.setattr(ngspice, "ngspice_version", lambda: "ngspice-46")
+    assert deck_hash(netlist_deck(tmp_path)) != before
+
+
+def test_hash_follows_seed(tmp_path, home):
+    # a Monte Carlo sample's seed lives in its deck text
+    text = "* sample\n.option seed={seed}\n.end\n"
+    first = netlist_deck(tmp_path, text=text.format(seed=1000))
+    second = netlist_deck(tmp_path, text=text.format(seed=1001))
+
+    assert deck_hash(first) != deck_hash(second)
+    assert deck_hash(first) == deck_hash(netlist_deck(tmp_path, text=text.format(seed=1000)))

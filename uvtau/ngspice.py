@@ -1,0 +1,148 @@
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+FIGURE = re.compile(r"^([A-Za-z]\w*) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+# only a missing crossing may pass, never a missing vector or a bad expression
+FAILED_MEASURE = re.compile(r"measure\s+(\w+)\s.*:\s*out of interval\s*$", re.IGNORECASE)
+PWL_WARNING = re.compile(r"pwl.*(increas|monoton)|(increas|monoton).*pwl", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    expect: list[str]
+    may_fail: list[str] = field(default_factory=list)
+    includes: list[Path] = field(default_factory=list)
+    model_files: str = ""
+
+
+@lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise RunError("ngspice -v failed; is ngspice on PATH?")
+    return result.stdout
+
+
+def spiceinit_text() -> str:
+    home = os.environ.get("HOME")
+    if not home:
+        return ""
+    path = Path(home) / ".spiceinit"
+    return path.read_text() if path.is_file() else ""
+
+
+def deck_hash(deck: Deck) -> str:
+    digest = hashlib.sha256()
+    digest.update(deck.text.encode())
+    for path in deck.includes:
+        digest.update(str(path).encode())
+        digest.update(Path(path).read_bytes())
+    digest.update(deck.model_files.encode())
+    digest.update(spiceinit_text().encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def parse_log(deck: Deck, log: str, returncode: int) -> dict[str, float]:
+    """Figures printed by a deck, or RunError for anything that is not a clean run."""
+    if returncode != 0:
+        raise RunError(f"{deck.name}: ngspice exited {returncode}")
+
+    figures: dict[str, float] = {}
+    for line in log.splitlines():
+        line = line.strip()
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.groups()
+            if name not in deck.expect:
+                raise RunError(f"{deck.name}: unexpected figure {name}")
+            if name in figures:
+                raise RunError(f"{deck.name}: figure {name} printed twice")
+            figures[name] = float(value)
+            continue
+
+        if PWL_WARNING.search(line):
+            raise RunError(f"{deck.name}: PWL warning: {line}")
+
+        if ERROR.search(line):
+            measure = FAILED_MEASURE.search(line)
+            if measure and measure.group(1) in deck.may_fail:
+                continue
+            raise RunError(f"{deck.name}: ngspice error: {line}")
+
+    missing = [name for name in deck.expect if name not in figures]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise RunError(f"{deck.name}: {len(missing)} figures not printed: {shown}")
+    return figures
+
+
+def run(deck: Deck, root: Path = Path("build/runs")) -> dict[str, float]:
+    key = deck_hash(deck)
+    folder = Path(root) / key
+    cached = folder / "figures.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())
+
+    # a half-written folder from an interrupted run is started afresh
+    if folder.exists():
+        shutil.rmtree(folder)
+    work = folder.with_name(key + ".tmp")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    (work / "deck.sp").write_text(deck.text)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(work / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+    text = (work / "ngspice.log").read_text(errors="replace")
+    try:
+        figures = parse_log(deck, text, result.returncode)
+    except RunError as error:
+        raise RunError(f"{error} (deck and log in {work})") from None
+
+    (work / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True))
+    work.rename(folder)
+    return figures
+
+
+def run_all(decks: list[Deck], jobs: int | None = None,
+            root: Path = Path("build/runs")) -> list[dict[str, float]]:
+    jobs = jobs or os.cpu_count() or 1
+    start = time.monotonic()
+    total = len(decks)
+    results: dict[int, dict[str, float]] = {}
+    outputs = Parallel(n_jobs=min(jobs, max(total, 1)), return_as="generator_unordered")(
+        delayed(_timed_run)(index, deck, root) for index, deck in enumerate(decks))
+    for count, (index, seconds, figures) in enumerate(outputs, start=1):
+        print(f"[{count}/{total}] {decks[index].name} {seconds:.1f} s "
+              f"(elapsed {time.monotonic() - start:.0f} s)", file=sys.stderr, flush=True)
+        results[index] = figures
+    return [results[index] for index in range(total)]
+
+
+def _timed_run(index: int, deck: Deck, root: Path):
+    start = time.monotonic()
+    figures = run(deck, root)
+    return index, time.monotonic() - start, figures
