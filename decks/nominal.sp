@@ -1,4 +1,4 @@
-* uvtau nominal: delay, transition and pin charge of $cell at $corner, $view view
+* uvtau $measurement of $cell at $corner, $view view
 .include $models
 .include $netlist
 .temp $temp

@@ -213,7 +213,7 @@ def test_edges_start_after_settling(planned, cell):
     job, points = planned[cell]
     for point in points:
         events = output_events(job.kind, point)
-        settle = decks.settle_time(point.load)
+        settle = decks.settle_time(point.load, job.kind.drive)
         for edge in point.edges:
             before = [time + ramp + settle for time, ramp in events if time < edge.start]
             after = [time for time, _ in events if time > edge.start]
@@ -243,3 +243,17 @@ def test_maximum_step(cfg, build, monkeypatch, tmp_path):
         moved = {name: abs(coarse[name] - fine[name]) for name in coarse}
         worst = max(moved, key=moved.get)
         assert moved[worst] <= STEP_ERROR, f"{cell} {worst} moved {moved[worst] * 1e12:.3f} ps"
+
+
+def test_rerun_after_stop(cfg, build, tmp_path):
+    """hdll dlxtn_1's GATE_N point at the largest slew and second load stops at 2 ps."""
+    _, models = build
+    job, points = plan(cfg, models, "sky130_fd_sc_hdll__dlxtn_1", ["a0_6_1"])
+    assert [point.label for point in points] == ["a0_6_1"]
+
+    figures = ngspice.run(job.deck, tmp_path / "runs")
+    log = next((tmp_path / "runs").glob("*/ngspice.log")).read_text()
+    assert "Timestep too small" in log
+    assert "uvtau: transient stopped at" in log
+    assert sorted(figures) == sorted(job.deck.expect)
+    assert figures["a0_6_1_rise_delay"] > 0 and figures["a0_6_1_fall_delay"] > 0

@@ -2,7 +2,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from uvtau import characterise, delays, kit, ngspice

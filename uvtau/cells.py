@@ -23,6 +23,10 @@ class Kind:
     group_names: tuple[str, str] = ("IQ", "IQ_N")
     clock_pins: tuple[str, ...] = field(default=())
 
+    @property
+    def drive(self) -> int:
+        return int(self.base.rsplit("_", 1)[1])
+
 
 CLOCK_TO_Q = ArcKind("CLK", "rising_edge", "non_unate", "clock_edge")
 

@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit
-from .characterise import characterise
+from . import kit, report
+from .characterise import UnseenMiss, characterise
 
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
@@ -30,7 +30,12 @@ def command_run(cfg: kit.Config, arguments) -> int:
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
     start = time.monotonic()
-    written = characterise(cfg, cells, corner, view, arguments.jobs, leave_out)
+    try:
+        written = characterise(cfg, cells, corner, view, arguments.jobs, leave_out)
+    except UnseenMiss as miss:
+        print(f"uvtau: unseen-point check missed, arcs left out of the Liberty: {miss}",
+              file=sys.stderr)
+        return 1
     for cell, reason in leave_out.items():
         if cell in cells:
             print(f"left out of the Liberty: {cell}: {reason}")
@@ -42,6 +47,22 @@ def command_run(cfg: kit.Config, arguments) -> int:
             shutil.copyfile(path, sample)
             print(f"copied to {sample}")
     print(f"characterised {len(cells)} cells in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def command_report(cfg: kit.Config, arguments) -> int:
+    settings = cfg.raw.get("run", {})
+    corner = arguments.corner or settings.get("corner", cfg.run_corner)
+    sections = []
+    for entry in cfg.raw.get("report", []):
+        folder = Path("build/signoff") / entry["signoff"]
+        rows = report.read_reference(folder / "models" / f"reference.{corner}.csv")
+        median = report.signoff_median(folder / "report.json", corner, entry["view"])
+        bound = cfg.raw["limits"][f"reference_{entry['view']}_pct"]
+        sections.append(report.kit_gap_section(entry["library"], entry["view"], corner, rows,
+                                               median, bound))
+    path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
+    print(f"wrote {path}")
     return 0
 
 
@@ -62,11 +83,17 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.set_defaults(handler=command_run)
 
+    kit_gap = commands.add_parser("report", help="write the kit gap report from signoff's runs")
+    kit_gap.add_argument("--corner")
+    kit_gap.add_argument("--run", required=True, help="the run that made the figures, as cited")
+    kit_gap.add_argument("--out", default="reports/kit_gap.md")
+    kit_gap.set_defaults(handler=command_report)
+
     arguments = parser.parse_args(argv)
     try:
         cfg = kit.load_config(arguments.config)
         return arguments.handler(cfg, arguments)
-    except kit.KitError as error:
+    except (kit.KitError, report.ReportError) as error:
         print(f"uvtau: {error}", file=sys.stderr)
         return 2
 

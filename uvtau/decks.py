@@ -16,7 +16,8 @@ RETRY_STEP = 1.5e-12
 # pulses each input source can make inside one transient
 PULSES = 3
 
-# time left after an edge for the output to settle: a fixed part and one per load
+# time left after an edge for the output to settle: a fixed part and one per load,
+# the latter for a cell of drive strength 1 and divided by the drive of others
 SETTLE_FIXED = 1.0 * NS
 SETTLE_PER_FARAD = 20.0 * NS / PF
 
@@ -93,8 +94,8 @@ class Timeline:
         return self.pulses
 
 
-def settle_time(load: float) -> float:
-    return SETTLE_FIXED + SETTLE_PER_FARAD * load
+def settle_time(load: float, drive: int = 1) -> float:
+    return SETTLE_FIXED + SETTLE_PER_FARAD * load / drive
 
 
 def clock_edge(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
@@ -103,7 +104,7 @@ def clock_edge(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     ramps = {pin: sharp for pin in kind.idle}
     ramps[clock] = ramp
     line = Timeline(kind, ramps)
-    high = ramp + settle_time(load)
+    high = ramp + settle_time(load, kind.drive)
     edges = []
 
     line.leave(clock)
@@ -128,7 +129,7 @@ def asynchronous(kind: Kind, pin: str, output_edge: str, ramp: float, load: floa
     ramps = {name: sharp for name in kind.idle}
     ramps[pin] = ramp
     line = Timeline(kind, ramps)
-    settle = settle_time(load)
+    settle = settle_time(load, kind.drive)
     if output_edge == "fall":
         line.leave("D")
     start = line.leave(clock, line.now + MARGIN)
@@ -147,7 +148,7 @@ def latch_gate(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     ramps = {pin: sharp for pin in kind.idle}
     ramps[gate] = ramp
     line = Timeline(kind, ramps)
-    open_time = ramp + settle_time(load)
+    open_time = ramp + settle_time(load, kind.drive)
     edges = []
 
     line.leave(gate)
@@ -171,12 +172,12 @@ def latch_data(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     ramps = {pin: sharp for pin in kind.idle}
     ramps["D"] = ramp
     line = Timeline(kind, ramps)
-    settle = ramp + settle_time(load)
+    settle = ramp + settle_time(load, kind.drive)
     line.leave(gate)
     edges = []
 
     # opening the gate can move Q, so D waits until Q has settled
-    start = line.leave("D", line.now + settle_time(load))
+    start = line.leave("D", line.now + settle_time(load, kind.drive))
     edges.append(Edge("rise", "D", "rise", "rise", start, start + settle - 1e-12))
     start = line.back("D", start + settle)
     stop = start + settle
@@ -273,7 +274,8 @@ def point_block(point: Point, kind: Kind, header: Header, vdd: float) -> tuple[s
 
 
 def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points: list[Point],
-           ports: list[str], models: Path, netlist: Path, vdd: float, temp: float
+           ports: list[str], models: Path, netlist: Path, vdd: float, temp: float,
+           measurement: str = "nominal delay, transition and pin charge"
            ) -> tuple[str, list[str]]:
     nodes = []
     for port in ports:
@@ -299,7 +301,8 @@ def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points
         expect += names
 
     text = template("nominal.sp").substitute(
-        cell=cell, corner=corner, view=view, models=Path(models).resolve(),
+        measurement=measurement, cell=cell, corner=corner, view=view,
+        models=Path(models).resolve(),
         netlist=Path(netlist).resolve(), temp=number(temp),
         vdd=number(vdd), load=number(points[0].load), params=params, sources=sources,
         ports=" ".join(nodes), output=kind.output.lower(), body="\n".join(blocks))

@@ -66,9 +66,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : input;
-      capacitance : 0.00144779;
+      capacitance : 0.001447790278;
       rise_capacitance : 0.001447983889;
-      fall_capacitance : 0.001447596111;
+      fall_capacitance : 0.001447596667;
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -83,9 +83,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     }
     pin ("RESET_B") {
       direction : input;
-      capacitance : 0.002062617222;
-      rise_capacitance : 0.002064206111;
-      fall_capacitance : 0.002061028333;
+      capacitance : 0.002062611111;
+      rise_capacitance : 0.002064203333;
+      fall_capacitance : 0.002061018889;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -102,11 +102,11 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.2420393, 0.2481488, 0.2622272, 0.2911342, 0.3516685, 0.5018388, 0.9374688", \
-            "0.2456305, 0.2517387, 0.2658165, 0.2947214, 0.3552565, 0.5054269, 0.9410571", \
-            "0.2539205, 0.2600303, 0.2741095, 0.3030131, 0.3635485, 0.5137192, 0.9493488", \
-            "0.2722533, 0.278363, 0.2924422, 0.3213498, 0.3818841, 0.532055, 0.967685", \
-            "0.3022595, 0.3083696, 0.322449, 0.3513571, 0.4118912, 0.5620621, 0.9976929", \
+            "0.2420393, 0.2481488, 0.2622272, 0.2911342, 0.3516685, 0.5018389, 0.9374688", \
+            "0.2456305, 0.2517387, 0.2658165, 0.2947214, 0.3552566, 0.505427, 0.9410572", \
+            "0.2539205, 0.2600303, 0.2741095, 0.3030132, 0.3635485, 0.5137192, 0.9493488", \
+            "0.2722533, 0.278363, 0.2924422, 0.3213498, 0.3818842, 0.532055, 0.967685", \
+            "0.3022595, 0.3083696, 0.322449, 0.3513572, 0.4118912, 0.5620621, 0.997693", \
             "0.3427254, 0.3488359, 0.3629157, 0.3918237, 0.4523584, 0.6025303, 1.038163", \
             "0.3889353, 0.3950487, 0.4091324, 0.4380424, 0.4985763, 0.6487507, 1.084387" \
           );
@@ -121,19 +121,19 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
             "0.03689921333, 0.04213, 0.0549526, 0.08559113333, 0.1690376, 0.4296104, 1.245995333", \
             "0.03690282667, 0.04213981333, 0.05495352, 0.08559764, 0.1690402667, 0.4296105333, 1.245995333", \
             "0.03693729333, 0.04216968, 0.05494221333, 0.08559812, 0.1690397333, 0.4296128, 1.245995333", \
-            "0.03694392, 0.04216404, 0.05494936, 0.0856044, 0.1690430667, 0.4296128, 1.2459948" \
+            "0.03694392, 0.04216404, 0.05494936, 0.08560441333, 0.1690430667, 0.4296128, 1.2459948" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.3122193, 0.3180222, 0.3314059, 0.3580209, 0.4069381, 0.5023786, 0.7290497", \
-            "0.315758, 0.3215631, 0.3349431, 0.3615619, 0.4104764, 0.5059179, 0.7325848", \
-            "0.3240562, 0.3298613, 0.3432423, 0.3698624, 0.4187783, 0.5142195, 0.740889", \
-            "0.3424151, 0.3482199, 0.3616039, 0.3882207, 0.437139, 0.5325786, 0.7592496", \
-            "0.37135, 0.3771548, 0.3905378, 0.4171607, 0.4660778, 0.5615179, 0.7881866", \
-            "0.4098791, 0.4156867, 0.4290696, 0.4556955, 0.5046129, 0.6000539, 0.8267235", \
+            "0.3122193, 0.3180222, 0.3314059, 0.3580209, 0.4069381, 0.5023786, 0.7289354", \
+            "0.315758, 0.3215631, 0.3349431, 0.3615619, 0.4104764, 0.5059179, 0.7324795", \
+            "0.3240562, 0.3298613, 0.3432423, 0.3698624, 0.4187782, 0.5142195, 0.7408017", \
+            "0.3424151, 0.3482199, 0.3616039, 0.3882207, 0.437139, 0.5325786, 0.759193", \
+            "0.37135, 0.3771548, 0.3905378, 0.4171607, 0.4660778, 0.5615179, 0.7881657", \
+            "0.4098791, 0.4156867, 0.4290696, 0.4556955, 0.5046129, 0.6000539, 0.8267214", \
             "0.4516704, 0.4574801, 0.4708726, 0.4975016, 0.5464246, 0.6418634, 0.8685338" \
           );
         }
@@ -141,12 +141,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.04907730667, 0.05342444, 0.06349024, 0.08393336, 0.12776128, 0.2422222667, 0.5959224", \
-            "0.04908222667, 0.05343106667, 0.06349678667, 0.08393612, 0.1277723867, 0.2422209333, 0.5959209333", \
-            "0.04908676, 0.05342472, 0.06350388, 0.08393536, 0.1277738267, 0.2422250667, 0.5959222667", \
-            "0.04907713333, 0.05342453333, 0.06349508, 0.08393692, 0.1277620533, 0.2422237333, 0.5959224", \
-            "0.04909154667, 0.05343124, 0.06350886667, 0.08393937333, 0.12777584, 0.2422256, 0.5959216", \
-            "0.04909252, 0.05343234667, 0.06351564, 0.08394476, 0.1277779333, 0.2422250667, 0.5959228", \
+            "0.04907730667, 0.05342444, 0.06349024, 0.08393336, 0.1277612667, 0.2422222667, 0.5959364", \
+            "0.04908222667, 0.05343106667, 0.06349678667, 0.08393612, 0.1277723867, 0.2422209333, 0.5959333333", \
+            "0.04908676, 0.05342472, 0.06350388, 0.08393536, 0.1277738267, 0.2422250667, 0.5959326667", \
+            "0.04907713333, 0.05342453333, 0.06349508, 0.08393692, 0.1277620533, 0.2422237333, 0.5959293333", \
+            "0.04909154667, 0.05343124, 0.06350886667, 0.08393937333, 0.12777584, 0.2422256, 0.5959241333", \
+            "0.04909252, 0.05343234667, 0.06351564, 0.08394476, 0.1277779333, 0.2422250667, 0.5959230667", \
             "0.04910024, 0.0534438, 0.06351529333, 0.08394317333, 0.1277721467, 0.2422210667, 0.5959221333" \
           );
         }
@@ -159,26 +159,26 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.2220101, 0.2279904, 0.2418505, 0.2695667, 0.3189236, 0.4029818, 0.6200205", \
-            "0.2264428, 0.2324248, 0.2462882, 0.2740115, 0.3233789, 0.4074395, 0.6244792", \
-            "0.2368837, 0.2428654, 0.2567293, 0.2844539, 0.3338264, 0.4178966, 0.6349376", \
-            "0.2612628, 0.2672445, 0.2811051, 0.308823, 0.3581925, 0.4422695, 0.6593147", \
-            "0.3181263, 0.3241065, 0.3379662, 0.3656762, 0.4150139, 0.4990842, 0.7161458", \
-            "0.4503812, 0.4563383, 0.4701441, 0.4977565, 0.5469662, 0.6310114, 0.8481345", \
-            "0.7142149, 0.7213258, 0.7378171, 0.7703275, 0.8245198, 0.909025, 1.125725" \
+            "0.2220101, 0.2279903, 0.2418505, 0.2695665, 0.3189233, 0.4029748, 0.6182687", \
+            "0.2264428, 0.2324248, 0.2462881, 0.2740114, 0.3233786, 0.407433, 0.6227765", \
+            "0.2368837, 0.2428654, 0.2567293, 0.2844538, 0.3338264, 0.417891, 0.6333429", \
+            "0.2612628, 0.2672445, 0.2811051, 0.3088229, 0.3581924, 0.4422656, 0.6579429", \
+            "0.3181263, 0.3241065, 0.3379662, 0.3656762, 0.4150138, 0.4990823, 0.7151715", \
+            "0.4503812, 0.4563383, 0.4701441, 0.4977565, 0.5469662, 0.631011, 0.8476771", \
+            "0.7142149, 0.7213258, 0.7378171, 0.7703297, 0.8245198, 0.9090249, 1.125621" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.0507768, 0.05535357333, 0.06594944, 0.08805588, 0.1209971067, 0.2171462667, 0.5778190667", \
-            "0.05077685333, 0.05535917333, 0.06594674667, 0.08806328, 0.1210041467, 0.2171497333, 0.5778214667", \
-            "0.05078213333, 0.05535889333, 0.06595974667, 0.08806213333, 0.1210092667, 0.2171504, 0.5778214667", \
-            "0.0507698, 0.05535532, 0.0659714, 0.0880748, 0.12103936, 0.2171590667, 0.5778201333", \
-            "0.05077681333, 0.05535638667, 0.06596153333, 0.08807296, 0.1210907333, 0.2171852, 0.5778233333", \
-            "0.05073285333, 0.05531692, 0.06596158667, 0.0881868, 0.1212841733, 0.2172465333, 0.5778242667", \
-            "0.07227682667, 0.0768902, 0.08784733333, 0.11019488, 0.1347468, 0.2208002667, 0.5782822667" \
+            "0.0507768, 0.05535357333, 0.06594944, 0.08805586667, 0.1209970667, 0.2171470667, 0.5778914667", \
+            "0.05077685333, 0.05535917333, 0.06594673333, 0.08806328, 0.12100412, 0.2171508, 0.5778913333", \
+            "0.05078213333, 0.05535889333, 0.06595974667, 0.08806213333, 0.1210092267, 0.2171512, 0.5778866667", \
+            "0.0507698, 0.05535532, 0.06597138667, 0.0880748, 0.1210393467, 0.2171596, 0.5778773333", \
+            "0.05077681333, 0.05535638667, 0.06596153333, 0.08807296, 0.12109072, 0.2171853333, 0.5778593333", \
+            "0.05073285333, 0.05531692, 0.06596158667, 0.0881868, 0.1212841467, 0.2172465333, 0.5778386667", \
+            "0.07227682667, 0.0768902, 0.08784733333, 0.11019052, 0.1347468, 0.2207961333, 0.5782853333" \
           );
         }
       }
@@ -296,52 +296,52 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.2259093, 0.2324952, 0.2463133, 0.2776225, 0.3523406, 0.5335099, 0.9458479", \
-            "0.2292637, 0.2358519, 0.2496678, 0.2809792, 0.3556968, 0.5368667, 0.9512883", \
-            "0.2369504, 0.2435364, 0.2573547, 0.2886641, 0.363382, 0.5445518, 0.9632509", \
-            "0.2502879, 0.2568744, 0.2706932, 0.3020035, 0.3767208, 0.5578915, 0.9837273", \
-            "0.2683121, 0.274899, 0.2887181, 0.3200282, 0.3947459, 0.5759168, 1.010582", \
-            "0.2884214, 0.2950106, 0.3088294, 0.3401392, 0.414859, 0.5960299, 1.03713", \
-            "0.3009873, 0.3075779, 0.3213979, 0.3527119, 0.4274292, 0.6086018, 1.051334" \
+            "0.2259147, 0.2325084, 0.2463455, 0.2776982, 0.3525078, 0.5338407, 0.9768569", \
+            "0.229269, 0.2358649, 0.2496996, 0.2810526, 0.3558604, 0.5371912, 0.9802051", \
+            "0.2369555, 0.2435488, 0.2573846, 0.2887346, 0.3635373, 0.5448613, 0.9878667", \
+            "0.2502926, 0.2568861, 0.2707215, 0.3020705, 0.3768692, 0.5581885, 1.00119", \
+            "0.2683166, 0.2749101, 0.2887451, 0.320092, 0.3948883, 0.5762051, 1.019211", \
+            "0.2884256, 0.295021, 0.3088546, 0.3401987, 0.4149944, 0.5963111, 1.039327", \
+            "0.3009908, 0.3075866, 0.3214186, 0.3527619, 0.4275447, 0.6088503, 1.051865" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.01994449333, 0.02846957333, 0.05009066667, 0.1057250133, 0.2444530667, 0.5853404, 1.421538667", \
-            "0.0199096, 0.02842942667, 0.05010652, 0.1057265867, 0.244448, 0.5853436, 1.421545333", \
-            "0.01994390667, 0.02846930667, 0.05009565333, 0.1057243867, 0.2444529333, 0.5853413333, 1.421538667", \
-            "0.01994558667, 0.02845822667, 0.05010616, 0.1057217067, 0.2444530667, 0.5853448, 1.421544", \
-            "0.01994136, 0.02846613333, 0.05010324, 0.10572568, 0.2444533333, 0.5853442667, 1.421542667", \
-            "0.0199198, 0.02846581333, 0.05010028, 0.1057280133, 0.2444542667, 0.5853441333, 1.421544", \
-            "0.0199672, 0.02845377333, 0.05012272, 0.10571852, 0.2444517333, 0.5853448, 1.421542667" \
+            "0.0199446, 0.02846958667, 0.05009293333, 0.1057246, 0.2444534667, 0.5853418667, 1.421542667", \
+            "0.01990890667, 0.02843118667, 0.05010573333, 0.1057276133, 0.2444497333, 0.5853412, 1.421536", \
+            "0.01994390667, 0.02846914667, 0.05009757333, 0.1057238667, 0.2444530667, 0.5853436, 1.421544", \
+            "0.01994604, 0.02845761333, 0.05010749333, 0.1057208267, 0.2444530667, 0.5853450667, 1.421544", \
+            "0.0199412, 0.02846573333, 0.05010470667, 0.1057249733, 0.2444532, 0.5853449333, 1.421544", \
+            "0.01992046667, 0.02846673333, 0.05010006667, 0.1057283867, 0.2444545333, 0.5853449333, 1.421542667", \
+            "0.01996708, 0.02845345333, 0.0501228, 0.1057197467, 0.2444508, 0.5853445333, 1.421544" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.1521523, 0.1572577, 0.1668745, 0.1851752, 0.2235673, 0.3134165, 0.5292775", \
-            "0.155997, 0.1610933, 0.170715, 0.1890163, 0.2274071, 0.3172657, 0.5332356", \
-            "0.1660582, 0.1711425, 0.1807668, 0.1990677, 0.2374581, 0.3273338, 0.5435558", \
-            "0.1901188, 0.1952173, 0.2048364, 0.2231353, 0.2615232, 0.3514295, 0.5682202", \
-            "0.234891, 0.2399836, 0.2496059, 0.2679047, 0.3062942, 0.3962368, 0.6140502", \
-            "0.3070282, 0.3121298, 0.3217493, 0.3400515, 0.3784418, 0.4684016, 0.6873713", \
-            "0.4236931, 0.428783, 0.4384101, 0.456721, 0.4951206, 0.5850825, 0.8045896" \
+            "0.1521523, 0.1572577, 0.1668745, 0.1851752, 0.2235673, 0.3134164, 0.5290142", \
+            "0.155997, 0.1610933, 0.170715, 0.1890163, 0.2274071, 0.3172655, 0.5329983", \
+            "0.1660582, 0.1711425, 0.1807668, 0.1990677, 0.2374581, 0.3273337, 0.5433699", \
+            "0.1901188, 0.1952173, 0.2048364, 0.2231354, 0.2615232, 0.3514294, 0.5681124", \
+            "0.234891, 0.2399836, 0.2496059, 0.2679047, 0.3062943, 0.3962368, 0.6140173", \
+            "0.3070282, 0.3121298, 0.3217493, 0.3400515, 0.3784419, 0.4684016, 0.6873685", \
+            "0.4236931, 0.428783, 0.4384101, 0.456721, 0.4951206, 0.5850824, 0.8045895" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.01420278667, 0.01917065333, 0.02983521333, 0.05448964, 0.1154831467, 0.2702226667, 0.6541848", \
-            "0.01424702667, 0.01914892, 0.02981217333, 0.05448426667, 0.11548744, 0.270222, 0.6541832", \
+            "0.01420278667, 0.01917065333, 0.02983521333, 0.05448964, 0.1154831467, 0.2702226667, 0.6541853333", \
+            "0.01424702667, 0.01914892, 0.02981217333, 0.05448426667, 0.11548744, 0.270222, 0.6541834667", \
             "0.014297, 0.01910697333, 0.02983356, 0.05448850667, 0.11548648, 0.2702246667, 0.6541844", \
-            "0.01421934667, 0.01916664, 0.02982777333, 0.05448881333, 0.1154850933, 0.2702212, 0.6541845333", \
-            "0.01428529333, 0.01916241333, 0.02985421333, 0.05449706667, 0.1154846533, 0.2702252, 0.6541832", \
+            "0.01421934667, 0.01916664, 0.02982777333, 0.05448881333, 0.1154850933, 0.2702212, 0.6541841333", \
+            "0.01428529333, 0.01916241333, 0.02985421333, 0.05449706667, 0.1154846533, 0.2702252, 0.6541830667", \
             "0.01424916, 0.01918506667, 0.02984417333, 0.05450416, 0.1154892667, 0.2702264, 0.6541848", \
-            "0.0143456, 0.01916330667, 0.02986313333, 0.05451934667, 0.11551104, 0.2702288, 0.6541834667" \
+            "0.0143456, 0.01916330667, 0.02986313333, 0.05451934667, 0.1155110533, 0.2702288, 0.6541834667" \
           );
         }
       }

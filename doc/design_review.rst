@@ -1,0 +1,164 @@
+Design review
+=============
+
+The table keeps the faults found in the plan by working concrete cases through it, numbered 1 to 26 as in the design review, and the four cases S1 to S4 of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, and parts not built yet by their row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - The hdll CDL does not simulate. hdll dfrtp_4's latch pass gates are ``nfet_01v8`` at w = 0.36 um, below the 0.42 um bin, and ngspice stops with "could not find a valid modelname".
+     - serious
+     - Each hdll cell is converted to an ngspice netlist in which such devices are ``special_nfet_01v8``, as in the hd netlists. signoff's hdll configuration simulates the same files through its ``netlist`` key.
+     - ``tests/test_kit.py::test_hdll_conversion``, ``tests/test_kit.py::test_cdl_limits``, ``tests/test_kit.py::test_cdl_garbled``, ``tests/test_kit.py::test_converted_cells_operating_point``, and ``signoff run signoff/hdll.toml``
+   * - 2
+     - CDL fingers carry one mismatch draw. hdll dfrtp_4's MI653 and MI660 are ``m=4 mult=1``, so one draw with a single finger's sigma covers four fingers (spread 0.59 against 0.28 for four devices).
+     - serious
+     - ``mult`` is set equal to ``m`` on conversion.
+     - Now ``tests/test_kit.py::test_hdll_conversion`` and ``tests/test_kit.py::test_cdl_limits`` require ``mult`` equal to ``m`` on every converted device. The Monte Carlo test that the hd and hdll dfrtp_4 output stages spread equally comes with build step 6.
+   * - 3
+     - The latch has no push-out reference. With D set 2 ns before GATE_N rises, hdll dlxtn_1 is transparent and Q follows D early, so the closing edge launches nothing.
+     - serious
+     - The reference is the D to Q delay with D arriving while the latch is transparent. Setup is its 10 percent push-out, and hold is Q staying within 10 percent of its rail.
+     - Build step 3, where the nominal deck of hdll dlxtn_1 must print all four constraints (``uvtau:arc:latch_setup_hold``).
+   * - 4
+     - A failed measure steers the search. A ``trig``/``targ`` measure with no crossing prints "Error: measure ... out of interval", ngspice exits 0, and the next ``if`` takes its else branch, so a non-capture reads as "not pushed out".
+     - serious
+     - Capture is read from Q's voltage at the window's end, and a delay is measured only after a capture. Only the measures listed with a deck may fail, and any other error line fails the run.
+     - ``tests/test_ngspice.py::test_error_line``, ``tests/test_ngspice.py::test_listed_measure_failure``, ``tests/test_ngspice.py::test_listed_measure_without_vector``, ``tests/test_ngspice.py::test_missing_figure``, ``tests/test_ngspice.py::test_garbled_figure``, ``tests/test_ngspice.py::test_nonzero_exit``, ``tests/test_ngspice.py::test_missing_figure_is_not_cached``. A search with a non-capturing end comes with the searches in build step 3.
+   * - 5
+     - The tau search cannot reach its resolution. ``echo $&x`` and ``alterparam`` keep six digits, so the offset moves in 1e-16 s steps and leaves about 2.5 decades, and Q does not move on the side that keeps the old value.
+     - serious
+     - A fine offset parameter is added to a coarse one, figures are printed under ``numdgt=15``, the search stops after 27 halvings from a 1 ps bracket, and settling is taken from the storage pair's separation, which exists on both sides.
+     - Build step 4, where settling must stay log-linear from 1e-13 to 1e-18 s on dfxtp_1 with residuals under 2 ps (``uvtau:tau:fit``). Figures are already printed under ``numdgt=15``.
+   * - 6
+     - The balance-point stop rule cannot fire. Both ends staying unresolved to the window's end needs an offset near 1e-22 to 1e-29 s, below a double's resolution at 1.5 ns.
+     - serious
+     - A fixed count of 27 halvings, with ``reltol=1e-6`` and ``vntol=1e-9`` in the tau deck.
+     - Build step 4, by the test of finding 5.
+   * - 7
+     - The solver and its ngspice circuit differ. The master's feedback is a clocked inverter with a stacked internal node (hd dfxtp_1 X10 and X2, hdll dfrtp_4 MI4, MI34 and MI33), which a per-device table over gate and drain cannot hold, and the ngspice side counted the devices' charge twice.
+     - serious
+     - Each stage is one tabulated element over its input and output voltages, and the reduced ngspice circuit gets only the capacitance outside the pair.
+     - Build step 5, the solver against ngspice on the reduced pair of hd dfxtp_1 within 5 percent or 2 ps (``uvtau:solver:two_node``).
+   * - 8
+     - The sensitivity sigma uses the wrong threshold spread. For ``nfet_01v8`` at 0.42 by 0.15 um the kit's size terms add a factor of about 4.15 (58 mV against 13.4 mV), and ``special_nfet_01v8`` draws vth0, voff and toxe separately (22 mV against 14.4 mV).
+     - serious
+     - Each sigma is taken from the kit's expression as ngspice evaluates it, and each of ``special_nfet_01v8``'s draws is moved alone.
+     - Build step 6, each device type's one-sigma value against 200 Monte Carlo instances of the isolated device within 10 percent (``uvtau:sigma:sensitivity``).
+   * - 9
+     - The sampled mismatch can be drawn again or shared. ``setseed`` and ``rndseed`` draw again at every ``reset`` (an nfet went from 19.85 to 16.77 uA), and a seed kept outside the deck text gives all samples one hash and one cached result.
+     - serious
+     - ``.option seed=`` 1000 + k in each sample deck, which keeps the draw across ``reset``. The hash also covers ``.spiceinit`` and ``ngspice -v``.
+     - Now ``tests/test_ngspice.py::test_hash_follows_seed``, ``tests/test_ngspice.py::test_hash_follows_spiceinit``, ``tests/test_ngspice.py::test_hash_follows_ngspice_version``, and ``tests/test_models.py::test_mismatch_section_loads`` for the ``_mm`` section with a deck seed. The test that one device's current is equal before and after ``alterparam`` and ``reset``, and differs between two seeds, comes with build step 6 (``uvtau:sigma:monte_carlo``).
+   * - 10
+     - The LVF check compares against the wrong reference. Written ocv_sigma comes from sensitivity but was compared with Monte Carlo within 1 percent, while 200 samples carry a 5 percent standard error and most grid points have no samples.
+     - serious
+     - ocv_sigma is compared with the root sum of squares recomputed from the sensitivity deck's per-device figures, and the Monte Carlo comparison stands apart.
+     - Build step 7, where the sigma-as-variance fault must fail this check (``uvtau:liberty:lvf``, ``uvtau:fault:sigma_as_variance``).
+   * - 11
+     - An "undecided" rule makes the sigma gate fail by chance. At 200 samples the 95 percent bootstrap half-width of sigma is about 9.7 percent for normal data and passes 10 percent in a third of seeds, so one of eight classes is almost surely undecided.
+     - serious
+     - The comparison is decided by the two sigmas against 10 percent or 2 ps, and the bootstrap interval is reported beside it. A class that misses stands on the pending list with its numbers, and its LVF tables are left out.
+     - Build step 6, a case just past 10 percent and one inside, in both orders (``uvtau:sigma:sensitivity``).
+   * - 12
+     - The CI budget rested on an unmeasured 0.1 s transient. A 2 ns search step costs 0.23 s plus 0.05 s for ``reset``, large-slew windows are near 5 ns, and a sample needs about 150 steps, which gives 62 to 85 minutes on two cores.
+     - serious
+     - The budget uses 0.3 s a step. Sample searches are bracketed at the nominal figure plus and minus 20 ps (9 halvings) with one shared reference, and pulse width and tau go to the release Monte Carlo.
+     - The time that ``.ci/run`` prints on two cores, against the budget as each build step adds its decks.
+   * - 13
+     - A fault in a deck template reruns all of CI. The 1 percent fault changes the push-out loop's text, so every nominal, sample and sensitivity deck gets a new hash, about 30,000 transients.
+     - serious
+     - Each fault's build is scoped to one cell at one point.
+     - Each ``[[fault]]`` entry's time in signoff's report, from build step 3 (``uvtau:fault:*``).
+   * - 14
+     - The release does not fit in two hours. 252 transistors with full-grid sensitivity and 1,800 Monte Carlo samples come to about 120,000 core-seconds, over four hours on eight cores.
+     - serious
+     - The plan states about four hours a view, sensitivity searches are bracketed, and a Dask backend serves users who need it shorter.
+     - The release run's time (build step 7) and the Dask backend (build step 8, ``uvtau:backend:dask``).
+   * - 15
+     - Sizes were labelled as metres. ``w=420000u`` is 0.42 in the models' um convention, the unit of the CDL too.
+     - minor
+     - Both netlists are read and labelled in um.
+     - ``tests/test_kit.py::test_hd_subckt_verbatim``, ``tests/test_kit.py::test_hdll_size_in_um``
+   * - 16
+     - Kit paths did not resolve as written, and hdll ships ss only at 1.44 V.
+     - minor
+     - Full paths in ``uvtau.toml`` are checked at start. A corner with no shipped file of its library takes units, thresholds and derate from that library's file of the same process.
+     - ``tests/test_kit.py::test_config``, ``tests/test_kit.py::test_config_missing_file``, ``tests/test_kit.py::test_config_unset_variable``, ``tests/test_kit.py::test_header_file_of_same_process``
+   * - 17
+     - Pulses below their own ramps are malformed. At 0.5 and 1.5 ns slews the kit's pulse width equals the ramp, and PULSE clamps a negative width silently.
+     - minor
+     - Explicit PWL sources, triangles at the table's slope for short pulses, and a PWL warning is an error.
+     - Now every source is PWL, with ``tests/test_ngspice.py::test_pwl_going_back``, ``tests/test_decks.py::test_pwl_times_increase`` and ``tests/test_decks.py::test_pulses_overlap``. Triangles come with pulse width in build step 3 (``uvtau:arc:min_pulse_width``).
+   * - 18
+     - A pass-fail check at 0.5 ps equals the step error.
+     - minor
+     - The check runs in the search's own deck and window at 1 ps either side, and the step error is proven under 0.25 ps.
+     - ``tests/test_decks.py::test_maximum_step`` for the step error. The pass-fail check comes with build step 3 (``uvtau:arc:setup_hold/pass_fail``).
+   * - 19
+     - The kit median has almost no margin. Probes pooled delays and slews to 21.2 percent for hd and 25.1 percent for hdll, and four cells' constraints to 27.0 percent, against 25 percent.
+     - minor
+     - Every cell's median and each library's pooled median are measured, and the part of a library that pushes its corner over is left out and listed with its error. The constraint goal enters with the constraints.
+     - signoff's reference check in ``signoff/hd.toml`` and ``signoff/hdll.toml``, and the kit gap report (20.7 percent for hd and 23.9 percent for hdll at tt, no cell left out). The constraint goal comes with build step 3 (``uvtau:goal:kit_median_constraints``).
+   * - 20
+     - The plain view's constraints cannot leave the list. Pooled at 27 percent against 25 percent, they are left out and listed, and no release is cut while they stand.
+     - serious
+     - None while the specification asks for plain netlists and 25 percent against tables of the layout. The conflict is stated in the plan, and the report gives both views' numbers.
+     - Build steps 2 and 3, the report of both views and the constraints' kit median.
+   * - 21
+     - The extracted view's constraints were held to 25 percent, while the specification's bound for extracted netlists is 10 percent. hd dfxtp_1's extracted constraints measured 11.3 percent (setup rise 21.8 percent).
+     - serious
+     - 10 percent in the extracted configurations, and a part that misses is left out and listed.
+     - Build steps 2 and 3, the constraint goal in ``hd_extracted.toml`` and ``hdll_extracted.toml`` (``uvtau:view:extracted``). ``reference_extracted_pct`` is already 10 in ``uvtau.toml``.
+   * - 22
+     - A configuration with nothing freshly built fails CI. With only hd dfxtp_1 extracted in CI, ``hdll_extracted.toml`` names a Liberty file that CI never writes.
+     - serious
+     - hdll dfrtp_4's extracted view joins the CI sample.
+     - Build step 2, CI's four ``signoff run`` calls.
+   * - 23
+     - The extracted configurations stood outside the lock.
+     - minor
+     - The lock holds ``hd_extracted.limits.toml`` and ``hdll_extracted.limits.toml``, which the configurations include.
+     - Both limits files are in ``signoff/`` now. signoff's lock check covers them once the extracted configurations include them in build step 2.
+   * - 24
+     - The capacitance between the two storage nodes had no place. Extracted hd dfxtp_1 has 0.24 fF of wiring between its master nodes, which counts twice in the regenerative mode.
+     - serious
+     - A two by two capacitance in the solver's charge form and in the small-signal equation, kept between the nodes in the reduced ngspice circuit.
+     - Build step 5, the solver check on the extracted pair (``uvtau:solver:two_node``).
+   * - 25
+     - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
+     - serious
+     - The budget counts them, the CI Monte Carlo covers clock to Q and setup, and the first cut is named (hdll dlxtn_1's plain view, 5 minutes).
+     - Build step 2, the time that ``.ci/run`` prints with the extracted view in CI.
+   * - 26
+     - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
+     - serious
+     - Per-device figures are keyed by view, model, terminals and size, and nodes are resolved from each view's netlist.
+     - Build step 4, the pair detector on both views of hd dfxtp_1 must find the same electrical pair.
+   * - S1
+     - MTBF uses only the master's tau. A dfxtp_1 synchronizer at 1 GHz and 50 percent duty hands an undecided value to the slave pair when the clock falls. With a master tau of 45 ps and a slave tau of 60 ps, the second 500 ps is overstated about 16 times, and playback and the small-signal estimate both use the master.
+     - serious
+     - Not built yet. For flip-flops the slave pair's tau is measured with the clock low, MTBF takes the clock's high and low times each with its own tau, and one playback runs across the falling edge.
+     - Build step 4 (``uvtau:tau:slave_pair``).
+   * - S2
+     - The 2 ps alternative passes a sigma that is wrong by a factor of 2, or zero. A Monte Carlo sigma of 1.8 ps passes a sensitivity sigma of 3.6 ps or 0, and a clock-to-Q sigma of 3 ps passes 1.5 ps, so LVF is written at half the spread.
+     - serious
+     - Not built yet. Beside the 10 percent or 2 ps bound, the ratio of sensitivity to Monte Carlo sigma must lie between 0.8 and 1.25.
+     - Build step 6, a 2 ps Monte Carlo sigma against a sensitivity sigma doubled and halved, both of which must fail (``uvtau:sigma:ratio``).
+   * - S3
+     - The solver's one-voltage charge tables lose the gate-drain coupling. If 0.3 fF of a node's 3.0 fF is gate-drain, it loads as 0.6 fF while the nodes move apart, and the solver's tau comes out 9 percent short (about 41 ps against 45 ps), which no finer table or step corrects.
+     - serious
+     - Not built yet. Each node's device charge is tabulated against both node voltages, and both partial derivatives enter the trapezoidal and Newton steps.
+     - Build step 5, the solver against ngspice on the reduced circuit (``uvtau:solver:gate_drain_charge``).
+   * - S4
+     - T_w is timed to the master's nodes, so MTBF leaves out the delay to Q. At a 1 ns period and 80 ps setup a master that separates at 920 ps counts as resolved, while Q needs 100 ps more, which overstates MTBF about 9 times.
+     - serious
+     - Not built yet. t runs from the clock edge to the next stage's setup, and the measured master-to-Q delay is added to the settling time before T_w is derived.
+     - Build step 4, the usual form checked by hand from offsets simulated on both sides of the balance point (``uvtau:mtbf:master_to_q``).

@@ -1,0 +1,79 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .cellmodel import Arc
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@dataclass
+class Result:
+    arc: str
+    table: str
+    slew: float
+    load: float
+    written: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.written - self.simulated)
+
+    @property
+    def error_pct(self) -> float:
+        return self.error / abs(self.simulated) * 100
+
+
+def centres(index: list[float]) -> list[float]:
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def interval(index: list[float], value: float) -> int:
+    """Left end of the index interval holding value; the last interval holds its own end."""
+    if value < index[0] or value > index[-1]:
+        raise ValueError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+    return min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
+
+
+def bilinear(index_1: list[float], index_2: list[float], table: np.ndarray,
+             first: float, second: float) -> float:
+    """Table lookup between points, as an STA tool reads a Liberty table."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"table of shape {table.shape} on a {len(index_1)} by {len(index_2)} index")
+    row = interval(index_1, first)
+    column = interval(index_2, second)
+    x = (first - index_1[row]) / (index_1[row + 1] - index_1[row])
+    y = (second - index_2[column]) / (index_2[column + 1] - index_2[column])
+    return float((1 - x) * (1 - y) * table[row, column] + x * (1 - y) * table[row + 1, column]
+                 + (1 - x) * y * table[row, column + 1] + x * y * table[row + 1, column + 1])
+
+
+def compare(label: str, arc: Arc, fresh: Arc) -> list[Result]:
+    """Each table of arc read at fresh's index, against fresh's own simulated figures."""
+    results = []
+    for table in TABLES:
+        written = getattr(arc, table)
+        simulated = getattr(fresh, table)
+        if written is None and simulated is None:
+            continue
+        if written is None or simulated is None:
+            raise ValueError(f"{label} {table}: present on one side only")
+        for row, slew in enumerate(fresh.index_1):
+            for column, load in enumerate(fresh.index_2):
+                value = bilinear(arc.index_1, arc.index_2, written, slew, load)
+                results.append(Result(label, table, slew, load, value, float(simulated[row, column])))
+    return results
+
+
+def passes(result: Result, percent: float, picoseconds: float) -> bool:
+    return result.error <= max(percent / 100 * abs(result.simulated), picoseconds * 1e-3)
+
+
+def worst(results: list[Result], percent: float, picoseconds: float) -> Result:
+    """The result furthest past its own bound, as a share of that bound."""
+    if not results:
+        raise ValueError("no unseen points to judge")
+    return max(results, key=lambda result: result.error
+               / max(percent / 100 * abs(result.simulated), picoseconds * 1e-3))
