@@ -224,7 +224,7 @@ After an edge that moves Q, the cell is given a settling allowance of 1 ns plus 
 Time step
 ~~~~~~~~~
 
-Every transient runs with a 2 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells do so at the 2 ps step), so a transient that ends before its stop time is run once more at 1.5 ps in the same control session. A second stop leaves the point's figures unprinted, and the run fails. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid and on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and requires that no figure moves by more than 0.25 ps.
+Every transient runs with a 2 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells do so at the 2 ps step), so a transient that ends before its stop time is run once more at three quarters of the step (1.5 ps) in the same control session. The stop comes where a source's corner lands a rounding error away from a step, and the smaller step moves the steps off the corner. A second stop leaves the point's figures unprinted, and the run fails. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid and on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and requires that no figure moves by more than 0.25 ps.
 
 Capture and measure failures
 ----------------------------

@@ -14,7 +14,7 @@ HD = "sky130_fd_sc_hd"
 HDLL = "sky130_fd_sc_hdll"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
-# one cell of each method: clock_edge, clear, preset, latch_gate and latch_data
+# one cell of each method: clock_edge (flip-flop and latch), clear, preset and latch_data
 PLANNED = [
     "sky130_fd_sc_hd__dfxtp_1",
     "sky130_fd_sc_hd__dfrtp_4",

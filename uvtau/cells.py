@@ -76,7 +76,7 @@ KINDS = {
         group_attributes={"enable": "!GATE_N", "data_in": "D"},
         clock="GATE_N",
         idle={"GATE_N": 1, "D": 0},
-        arcs=(ArcKind("GATE_N", "falling_edge", "non_unate", "latch_gate"),
+        arcs=(ArcKind("GATE_N", "falling_edge", "non_unate", "clock_edge"),
               ArcKind("D", "combinational", "positive_unate", "latch_data")),
     ),
 }

@@ -9,9 +9,13 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 NS = 1e-9
 PF = 1e-12
 
-# longest ngspice step in any transient of the nominal deck, and the step of its one rerun
+# longest ngspice step in any transient of the nominal deck
 MAX_STEP = 2e-12
-RETRY_STEP = 1.5e-12
+
+# A transient that stops with "timestep too small" where a source's corner lands a rounding
+# error away from a step is run once more at this share of the step, which moves the steps
+# off the corner.
+RETRY_SHARE = 0.75
 
 # pulses each input source can make inside one transient
 PULSES = 3
@@ -99,25 +103,30 @@ def settle_time(load: float, drive: int = 1) -> float:
 
 
 def clock_edge(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
-    """Flip-flop clock to Q: capture 0, then a rising and a falling Q."""
+    """Clock or enable to Q: store 0, then launch a rising and a falling Q.
+
+    The clock pulses away from its idle level, so a flip-flop's clock rises and a latch's
+    active-low enable falls to open it.
+    """
     clock = kind.clock
+    leading = "rise" if kind.idle[clock] == 0 else "fall"
     ramps = {pin: sharp for pin in kind.idle}
     ramps[clock] = ramp
     line = Timeline(kind, ramps)
-    high = ramp + settle_time(load, kind.drive)
+    width = ramp + settle_time(load, kind.drive)
     edges = []
 
     line.leave(clock)
-    line.back(clock, line.now + high)
-    for index, output_edge in enumerate(("rise", "fall")):
+    line.back(clock, line.now + width)
+    for output_edge in ("rise", "fall"):
         data_at = line.now + 0.3 * NS
         if output_edge == "rise":
             line.leave("D", data_at)
         else:
             line.back("D", data_at)
         start = line.leave(clock, line.now + MARGIN)
-        line.back(clock, start + high)
-        edges.append(Edge(output_edge, clock, "rise", output_edge, start, start + high - 1e-12))
+        line.back(clock, start + width)
+        edges.append(Edge(output_edge, clock, leading, output_edge, start, start + width - 1e-12))
     stop = line.now
     return Point("", load, ramps, line.finish(stop), stop, edges)
 
@@ -142,30 +151,6 @@ def asynchronous(kind: Kind, pin: str, output_edge: str, ramp: float, load: floa
     return Point("", load, ramps, line.finish(stop), stop, [edge])
 
 
-def latch_gate(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
-    """Latch enable to Q: open with D low, then open on a rising and a falling D."""
-    gate = kind.clock
-    ramps = {pin: sharp for pin in kind.idle}
-    ramps[gate] = ramp
-    line = Timeline(kind, ramps)
-    open_time = ramp + settle_time(load, kind.drive)
-    edges = []
-
-    line.leave(gate)
-    line.back(gate, line.now + open_time)
-    for output_edge in ("rise", "fall"):
-        data_at = line.now + 0.3 * NS
-        if output_edge == "rise":
-            line.leave("D", data_at)
-        else:
-            line.back("D", data_at)
-        start = line.leave(gate, line.now + MARGIN)
-        line.back(gate, start + open_time)
-        edges.append(Edge(output_edge, gate, "fall", output_edge, start, start + open_time - 1e-12))
-    stop = line.now
-    return Point("", load, ramps, line.finish(stop), stop, edges)
-
-
 def latch_data(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     """Latch D to Q while transparent."""
     gate = kind.clock
@@ -183,13 +168,6 @@ def latch_data(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     stop = start + settle
     edges.append(Edge("fall", "D", "fall", "fall", start, stop - 1e-12))
     return Point("", load, ramps, line.finish(stop), stop, edges)
-
-
-METHODS = {
-    "clock_edge": clock_edge,
-    "latch_gate": latch_gate,
-    "latch_data": latch_data,
-}
 
 
 def pwl_source(pin: str, idle: int, count: int) -> str:
@@ -269,7 +247,7 @@ def point_block(point: Point, kind: Kind, header: Header, vdd: float) -> tuple[s
     block = template("point.ctl").substitute(
         label=point.label, load=number(point.load), alters=alters, stop=number(point.stop),
         reached=number(point.stop * (1 - 1e-9)), step=number(MAX_STEP),
-        retry=number(min(RETRY_STEP, MAX_STEP)), measures="\n".join(measures).rstrip())
+        retry=number(MAX_STEP * RETRY_SHARE), measures="\n".join(measures).rstrip())
     return block, names
 
 

@@ -30,8 +30,6 @@ def arc_point(kind: Kind, arc: ArcKind, header: Header, slew: float, load: float
         return decks.clock_edge(kind, ramp, load_farad, sharp)
     if arc.method == "async":
         return decks.asynchronous(kind, arc.related_pin, arc.edges[0], ramp, load_farad, sharp)
-    if arc.method == "latch_gate":
-        return decks.latch_gate(kind, ramp, load_farad, sharp)
     if arc.method == "latch_data":
         return decks.latch_data(kind, ramp, load_farad, sharp)
     raise ValueError(f"unknown arc method {arc.method}")
