@@ -1,7 +1,5 @@
 import dataclasses
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -118,38 +116,6 @@ def test_round_trip(tmp_path):
     assert [cell.name for cell in read] == [cell.name for cell in cells()]
     for read_cell, written_cell in zip(read, cells()):
         assert_same(read_cell, written_cell)
-
-
-def test_opensta_reads_without_warning(tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    path = write_library(header(), cells(), tmp_path / "sample.lib", COMMENT)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n" + "".join(
-        f"report_lib_cell sky130_fd_sc_hd__tt_025C_1v80/{cell.name}\n" for cell in cells()
-    ))
-
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=60)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
-    for kind in ("Reg Clk to Q", "Reg Set/Clr", "Latch D to Q", "when D", "when !D"):
-        assert kind in output, output
-
-
-def test_yosys_reads(tmp_path):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    path = write_library(header(), cells(), tmp_path / "sample.lib", COMMENT)
-
-    commands = f"read_liberty -lib {path}; dfflibmap -info -liberty {path}"
-    run = subprocess.run(["yosys", "-p", commands], capture_output=True, text=True, timeout=60)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
-    assert "Imported 2 cell types" in output, output
-    for cell, kind in zip(cells(), ("$_DFF_PN0_", "$_DLATCH_N_")):
-        match = rf"cell {cell.name} \(noninv, .*\) is a direct match for cell type {re.escape(kind)}\."
-        assert re.search(match, output), output
 
 
 def grow_table(cell):

@@ -129,7 +129,7 @@ def run(deck: Deck, root: Path = Path("build/runs")) -> dict[str, float]:
 
 def run_all(decks: list[Deck], jobs: int | None = None,
             root: Path = Path("build/runs")) -> list[dict[str, float]]:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     start = time.monotonic()
     total = len(decks)
     results: dict[int, dict[str, float]] = {}
