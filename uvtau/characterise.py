@@ -84,14 +84,7 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models) -> Job
     centres = [delays.ArcPlan(plan.kind, f"u{number}", unseen.centres(plan.slews),
                               unseen.centres(plan.loads))
                for number, plan in enumerate(plans)]
-    sharp_ramp = header.ramp_time(sharp * decks.NS)
-    points = []
-    for plan in centres:
-        for row, slew in enumerate(plan.slews):
-            for column, load in enumerate(plan.loads):
-                point = delays.arc_point(cell_kind, plan.kind, header, slew, load, sharp_ramp)
-                point.label = f"{plan.label}_{row}_{column}"
-                points.append(point)
+    points = delays.grid_points(cell_kind, centres, header, sharp)
     text, expect = decks.render(cell, corner, view, cell_kind, header, points, ports,
                                 models.path, netlist, settings["vdd"], settings["temp"],
                                 "unseen-point delay and transition")

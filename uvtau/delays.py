@@ -42,9 +42,9 @@ def charge_windows(point: Point, pin: str, pulse: int) -> list[Charge]:
             Charge(f"{pin}_back", pin, back - 1e-12, back + ramp + CHARGE_TAIL)]
 
 
-def plan_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: float
-                ) -> tuple[list[Point], dict[str, tuple[str, int]]]:
-    """Every transient of the nominal deck, and where each pin's charge is taken."""
+def grid_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: float
+                ) -> list[Point]:
+    """One transient at every slew and load of each plan."""
     sharp = header.ramp_time(sharp_slew * NS)
     points = []
     for plan in plans:
@@ -53,6 +53,14 @@ def plan_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: fl
                 point = arc_point(kind, plan.kind, header, slew, load, sharp)
                 point.label = f"{plan.label}_{row}_{column}"
                 points.append(point)
+    return points
+
+
+def plan_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: float
+                ) -> tuple[list[Point], dict[str, tuple[str, int]]]:
+    """Every transient of the nominal deck, and where each pin's charge is taken."""
+    sharp = header.ramp_time(sharp_slew * NS)
+    points = grid_points(kind, plans, header, sharp_slew)
 
     # each input's charge comes from the first arc that pulses it, at a middle slew
     sources: dict[str, tuple[str, int]] = {}

@@ -436,7 +436,7 @@ def read_header(path) -> Header:
     path = Path(path)
 
     # the whole kit file takes liberty-parser about 16 s, so only the text ahead of the
-    # first cell group is read, and the library group is closed by hand
+    # first cell group is read, and the library group is closed here
     lines = []
     try:
         with _open_text(path) as handle:
