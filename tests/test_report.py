@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from uvtau.report import (Gap, ReportError, cell_gaps, furthest, pooled_median, read_reference,
-                          signoff_median)
+from uvtau.report import (Gap, ReportError, cell_gaps, pooled_median, read_reference,
+                          signoff_median, worst_table)
 
 CASES = Path(__file__).resolve().parent / "cases"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
@@ -49,12 +49,13 @@ def test_pooled_median(rows):
     assert pooled_median(rows) == pytest.approx(20)
 
 
-def test_furthest(rows):
-    near = Gap(DFXTP, 4, 15.0, {})
-    far = Gap(DFRTP, 3, 25.0, {})
-    assert furthest([near, far]) is far
-    assert furthest([far, near]) is far
-    assert furthest(cell_gaps(rows)).cell == DFRTP
+def test_worst_table(rows):
+    assert worst_table(Gap(DFXTP, 4, 15.0, {"CLK-Q cell_rise": 12.0, "CLK-Q cell_fall": 17.5})) \
+        == ("CLK-Q cell_fall", 17.5)
+    assert worst_table(Gap(DFXTP, 4, 15.0, {"CLK-Q cell_fall": 17.5, "CLK-Q cell_rise": 12.0})) \
+        == ("CLK-Q cell_fall", 17.5)
+    worst = {gap.cell: worst_table(gap)[1] for gap in cell_gaps(rows)}
+    assert worst == {DFXTP: pytest.approx(17.5), DFRTP: pytest.approx(30.0)}
 
 
 # signoff report

@@ -61,8 +61,9 @@ def pooled_median(rows: list[dict]) -> float:
     return float(np.median([row["error_pct"] for row in rows]))
 
 
-def furthest(gaps: list[Gap]) -> Gap:
-    return max(gaps, key=lambda gap: gap.median_pct)
+def worst_table(gap: Gap) -> tuple[str, float]:
+    """The cell's table with the largest median error."""
+    return max(gap.tables.items(), key=lambda item: item[1])
 
 
 def signoff_median(report: Path, corner: str, view: str) -> float:
@@ -92,7 +93,7 @@ def kit_gap_section(library: str, view: str, corner: str, rows: list[dict], medi
     lines += ["", "| cell | entries | median error (%) | worst table | its median (%) |",
               "|---|---|---|---|---|"]
     for gap in gaps:
-        table, error = max(gap.tables.items(), key=lambda item: item[1])
+        table, error = worst_table(gap)
         lines.append(f"| {gap.cell} | {gap.entries} | {gap.median_pct:.1f} | {table} | {error:.1f} |")
     lines.append("")
     return "\n".join(lines)
