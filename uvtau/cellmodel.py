@@ -64,6 +64,19 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+    index_1: list[float]
+    index_2: list[float]
+    rise_constraint: np.ndarray | None = None
+    fall_constraint: np.ndarray | None = None
+    violation_delay_degrade_pct: float | None = None
+    when: str | None = None
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -72,6 +85,7 @@ class Cell:
     group_names: tuple[str, str]
     group_attributes: dict[str, str]
     arcs: list[Arc] = field(default_factory=list)
+    constraints: list[Constraint] = field(default_factory=list)
     pg_pins: dict[str, str] = field(default_factory=lambda: {
         "VGND": "primary_ground",
         "VNB": "pwell",

@@ -2,12 +2,22 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import Attribute, EscapedString, Group
+from liberty.types import Attribute, Define, EscapedString, Group
 
-from uvtau.cellmodel import Arc, Cell, Header, Pin
+from uvtau.cellmodel import Arc, Cell, Constraint, Header, Pin
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_TYPES = ("rising_edge", "falling_edge", "clear", "preset", "combinational")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = tuple(
+    f"{check}_{edge}"
+    for check in ("setup", "hold", "recovery", "removal")
+    for edge in ("rising", "falling")
+)
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+}
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout")
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
@@ -57,11 +67,15 @@ def describe(group: Group) -> str:
     return " ".join([group.group_name, *(plain(value) for value in group.args)])
 
 
-def template_name(shape: tuple[int, int]) -> str:
-    return f"delay_template_{shape[0]}x{shape[1]}"
+def template_name(shape: tuple[int, int], kind: str = "delay") -> str:
+    return f"{kind}_template_{shape[0]}x{shape[1]}"
 
 
-def arc_label(cell: Cell, arc: Arc) -> str:
+def table_shape(record: Arc | Constraint) -> tuple[int, int]:
+    return (len(record.index_1), len(record.index_2))
+
+
+def arc_label(cell: Cell, arc: Arc | Constraint) -> str:
     label = f"{cell.name} {arc.related_pin} to {arc.pin} {arc.timing_type}"
     return f"{label} when {arc.when}" if arc.when else label
 
@@ -72,6 +86,20 @@ def check_index(label: str, name: str, index: list[float]) -> None:
         raise ValueError(f"{label}: {name} is empty or not a list")
     if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
         raise ValueError(f"{label}: {name} is not finite and strictly increasing")
+
+
+def check_tables(label: str, record: Arc | Constraint, names: tuple[str, ...]) -> None:
+    check_index(label, "index_1", record.index_1)
+    check_index(label, "index_2", record.index_2)
+    tables = {name: getattr(record, name) for name in names if getattr(record, name) is not None}
+    if not tables:
+        raise ValueError(f"{label}: {type(record).__name__.lower()} has no table")
+    for name, table in tables.items():
+        table = np.asarray(table, dtype=float)
+        if table.shape != table_shape(record):
+            raise ValueError(f"{label}: {name} is {table.shape}, index is {table_shape(record)}")
+        if not np.all(np.isfinite(table)):
+            raise ValueError(f"{label}: {name} holds a number that is not finite")
 
 
 def check_cell(cell: Cell) -> None:
@@ -123,19 +151,30 @@ def check_cell(cell: Cell) -> None:
         if key in keys:
             raise ValueError(f"{label}: arc is given twice")
         keys.add(key)
+        check_tables(label, arc, TABLES)
 
-        check_index(label, "index_1", arc.index_1)
-        check_index(label, "index_2", arc.index_2)
-        shape = (len(arc.index_1), len(arc.index_2))
-        tables = {name: getattr(arc, name) for name in TABLES if getattr(arc, name) is not None}
-        if not tables:
-            raise ValueError(f"{label}: arc has no table")
-        for name, table in tables.items():
-            table = np.asarray(table, dtype=float)
-            if table.shape != shape:
-                raise ValueError(f"{label}: {name} is {table.shape}, index is {shape}")
-            if not np.all(np.isfinite(table)):
-                raise ValueError(f"{label}: {name} holds a number that is not finite")
+    # constraints between inputs
+    keys = set()
+    for constraint in cell.constraints:
+        label = arc_label(cell, constraint)
+        if constraint.pin not in pins or pins[constraint.pin].direction != "input":
+            raise ValueError(f"{label}: {constraint.pin} is not an input of the cell")
+        if (
+            constraint.related_pin not in pins
+            or pins[constraint.related_pin].direction != "input"
+            or constraint.related_pin == constraint.pin
+        ):
+            raise ValueError(f"{label}: {constraint.related_pin} is not another input of the cell")
+        if constraint.timing_type not in CONSTRAINT_TYPES:
+            raise ValueError(f"{label}: unknown timing_type")
+        degrade = constraint.violation_delay_degrade_pct
+        if degrade is not None and not (np.isfinite(degrade) and degrade > 0):
+            raise ValueError(f"{label}: violation_delay_degrade_pct {degrade} is not a positive number")
+        key = (constraint.pin, constraint.related_pin, constraint.timing_type, constraint.when)
+        if key in keys:
+            raise ValueError(f"{label}: constraint is given twice")
+        keys.add(key)
+        check_tables(label, constraint, CONSTRAINT_TABLES)
 
 
 def check_header(header: Header) -> None:
@@ -189,13 +228,30 @@ def header_group(header: Header) -> Group:
     return library
 
 
-def template_group(shape: tuple[int, int]) -> Group:
-    return Group("lu_table_template", [escaped(template_name(shape))], [
-        Attribute("variable_1", "input_net_transition"),
-        Attribute("variable_2", "total_output_net_capacitance"),
+def template_group(shape: tuple[int, int], kind: str = "delay") -> Group:
+    variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
+    return Group("lu_table_template", [escaped(template_name(shape, kind))], [
+        Attribute("variable_1", variable_1),
+        Attribute("variable_2", variable_2),
         Attribute("index_1", [quote(", ".join(str(k + 1) for k in range(shape[0])))]),
         Attribute("index_2", [quote(", ".join(str(k + 1) for k in range(shape[1])))]),
     ])
+
+
+def table_groups(record: Arc | Constraint, names: tuple[str, ...], kind: str) -> list[Group]:
+    template = template_name(table_shape(record), kind)
+    tables = []
+    for name in names:
+        table = getattr(record, name)
+        if table is None:
+            continue
+        rows = np.asarray(table, dtype=float)
+        tables.append(Group(name, [escaped(template)], [
+            Attribute("index_1", [quote(", ".join(map(number, record.index_1)))]),
+            Attribute("index_2", [quote(", ".join(map(number, record.index_2)))]),
+            Attribute("values", [EscapedString(", ".join(map(number, row))) for row in rows]),
+        ]))
+    return tables
 
 
 def timing_group(arc: Arc) -> Group:
@@ -209,20 +265,21 @@ def timing_group(arc: Arc) -> Group:
         attributes.append(Attribute("when", escaped(arc.when)))
     if arc.sdf_cond is not None:
         attributes.append(Attribute("sdf_cond", escaped(arc.sdf_cond)))
+    return Group("timing", [], attributes, table_groups(arc, TABLES, "delay"))
 
-    template = template_name((len(arc.index_1), len(arc.index_2)))
-    tables = []
-    for name in TABLES:
-        table = getattr(arc, name)
-        if table is None:
-            continue
-        rows = np.asarray(table, dtype=float)
-        tables.append(Group(name, [escaped(template)], [
-            Attribute("index_1", [quote(", ".join(map(number, arc.index_1)))]),
-            Attribute("index_2", [quote(", ".join(map(number, arc.index_2)))]),
-            Attribute("values", [EscapedString(", ".join(map(number, row))) for row in rows]),
-        ]))
-    return Group("timing", [], attributes, tables)
+
+def constraint_group(constraint: Constraint) -> Group:
+    attributes = [
+        Attribute("related_pin", escaped(constraint.related_pin)),
+        Attribute("timing_type", constraint.timing_type),
+    ]
+    if constraint.when is not None:
+        attributes.append(Attribute("when", escaped(constraint.when)))
+    if constraint.violation_delay_degrade_pct is not None:
+        attributes.append(
+            Attribute("violation_delay_degrade_pct", number(constraint.violation_delay_degrade_pct))
+        )
+    return Group("timing", [], attributes, table_groups(constraint, CONSTRAINT_TABLES, "constraint"))
 
 
 def pin_group(pin: Pin, cell: Cell, power: str, ground: str) -> Group:
@@ -239,6 +296,7 @@ def pin_group(pin: Pin, cell: Cell, power: str, ground: str) -> Group:
         Attribute("related_ground_pin", escaped(ground)),
     ]
     timings = [timing_group(arc) for arc in cell.arcs if arc.pin == pin.name]
+    timings += [constraint_group(item) for item in cell.constraints if item.pin == pin.name]
     return Group("pin", [escaped(pin.name)], attributes, timings)
 
 
@@ -280,8 +338,13 @@ def write_library(header: Header, cells: list[Cell], path, comment: str) -> Path
         check_cell(cell)
 
     library = header_group(header)
-    shapes = sorted({(len(arc.index_1), len(arc.index_2)) for cell in cells for arc in cell.arcs})
-    library.groups += [template_group(shape) for shape in shapes]
+    constraints = [item for cell in cells for item in cell.constraints]
+    if any(item.violation_delay_degrade_pct is not None for item in constraints):
+        library.defines.append(Define("violation_delay_degrade_pct", "timing", "float"))
+    delay_shapes = sorted({table_shape(arc) for cell in cells for arc in cell.arcs})
+    library.groups += [template_group(item) for item in delay_shapes]
+    constraint_shapes = sorted({table_shape(item) for item in constraints})
+    library.groups += [template_group(item, "constraint") for item in constraint_shapes]
     library.groups += [cell_group(cell) for cell in cells]
 
     path = Path(path)
@@ -327,6 +390,23 @@ def argument(group: Group) -> str:
     return plain(group.args[0])
 
 
+def read_tables(record: Arc | Constraint, timing: Group, names: tuple[str, ...]) -> None:
+    label = f"{record.pin} from {record.related_pin}"
+    kind = type(record).__name__.lower()
+    for table in timing.groups:
+        if table.group_name not in names:
+            raise ValueError(f"{label}: unexpected group {table.group_name}")
+        (index_1,) = read_rows(table, "index_1")
+        (index_2,) = read_rows(table, "index_2")
+        if record.index_1 and (index_1, index_2) != (record.index_1, record.index_2):
+            raise ValueError(f"{label}: tables of one {kind} have different indices")
+        record.index_1, record.index_2 = index_1, index_2
+        rows = read_rows(table, "values")
+        if len({len(row) for row in rows}) != 1:
+            raise ValueError(f"{label}: {table.group_name} rows differ in length")
+        setattr(record, table.group_name, np.array(rows))
+
+
 def read_arc(pin: str, timing: Group) -> Arc:
     arc = Arc(
         pin=pin,
@@ -338,19 +418,22 @@ def read_arc(pin: str, timing: Group) -> Arc:
         when=read_text(timing, "when", required=False),
         sdf_cond=read_text(timing, "sdf_cond", required=False),
     )
-    for table in timing.groups:
-        if table.group_name not in TABLES:
-            raise ValueError(f"{pin} from {arc.related_pin}: unexpected group {table.group_name}")
-        (index_1,) = read_rows(table, "index_1")
-        (index_2,) = read_rows(table, "index_2")
-        if arc.index_1 and (index_1, index_2) != (arc.index_1, arc.index_2):
-            raise ValueError(f"{pin} from {arc.related_pin}: tables of one arc have different indices")
-        arc.index_1, arc.index_2 = index_1, index_2
-        rows = read_rows(table, "values")
-        if len({len(row) for row in rows}) != 1:
-            raise ValueError(f"{pin} from {arc.related_pin}: {table.group_name} rows differ in length")
-        setattr(arc, table.group_name, np.array(rows))
+    read_tables(arc, timing, TABLES)
     return arc
+
+
+def read_constraint(pin: str, timing: Group) -> Constraint:
+    constraint = Constraint(
+        pin=pin,
+        related_pin=read_text(timing, "related_pin"),
+        timing_type=read_text(timing, "timing_type"),
+        index_1=[],
+        index_2=[],
+        violation_delay_degrade_pct=read_number(timing, "violation_delay_degrade_pct", required=False),
+        when=read_text(timing, "when", required=False),
+    )
+    read_tables(constraint, timing, CONSTRAINT_TABLES)
+    return constraint
 
 
 def read_cell(group: Group) -> Cell:
@@ -364,6 +447,7 @@ def read_cell(group: Group) -> Cell:
 
     pins = []
     arcs = []
+    constraints = []
     for pin_group in group.get_groups("pin"):
         pin = Pin(
             name=argument(pin_group),
@@ -378,7 +462,11 @@ def read_cell(group: Group) -> Cell:
             raise ValueError(f"{name}: pin {pin.name} has clock {clock!r}")
         pin.clock = clock == "true"
         pins.append(pin)
-        arcs += [read_arc(pin.name, timing) for timing in pin_group.get_groups("timing")]
+        for timing in pin_group.get_groups("timing"):
+            if read_text(timing, "timing_type") in CONSTRAINT_TYPES:
+                constraints.append(read_constraint(pin.name, timing))
+            else:
+                arcs.append(read_arc(pin.name, timing))
 
     return Cell(
         name=name,
@@ -388,6 +476,7 @@ def read_cell(group: Group) -> Cell:
         group_names=tuple(plain(value) for value in storage.args),
         group_attributes={item.name: read_text(storage, item.name) for item in storage.attributes},
         arcs=arcs,
+        constraints=constraints,
         pg_pins={argument(item): read_text(item, "pg_type") for item in group.get_groups("pg_pin")},
     )
 
