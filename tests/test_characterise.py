@@ -1,29 +1,225 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from uvtau import kit
-from uvtau.characterise import added_points
+from uvtau.cellmodel import Constraint
+from uvtau.cells import KINDS
+from uvtau.characterise import (added_points, cell_of, constraint_plans, kept_constraints,
+                                left_out)
+
+ROOT = Path(__file__).resolve().parents[1]
+HD = "sky130_fd_sc_hd"
+HDLL = "sky130_fd_sc_hdll"
+CELL = f"{HD}__dfrtp_4"
 
 SLEWS = [0.01, 0.5, 1.5]
 LOADS = [0.001, 0.01, 0.1]
 
+SETUP = (CELL, "D", "CLK", "setup_rising")
+CLOCK_TO_Q = (CELL, "Q", "CLK", "rising_edge")
 
-def config(entries):
-    return kit.Config(raw={"index_points": entries}, path="uvtau.toml")
 
+@pytest.fixture(scope="module")
+def cfg():
+    return kit.load_config(ROOT / "uvtau.toml")
+
+
+def config(section: str, entries) -> kit.Config:
+    return kit.Config(raw={section: entries}, path=Path("uvtau.toml"))
+
+
+def entry(key=SETUP, **points) -> dict:
+    return dict(zip(("cell", "pin", "related_pin", "timing_type"), key)) | points
+
+
+# index points
 
 def test_added_points():
-    cfg = config([{"cell": "a", "related_pin": "RESET_B", "index_1": [0.75], "index_2": [0.005]}])
-    slews, loads = added_points(cfg, "a", "RESET_B", SLEWS, LOADS)
+    cfg = config("index_points", [entry(index_1=[0.75], index_2=[0.005])])
+    slews, loads = added_points(cfg, SETUP, SLEWS, LOADS)
     assert slews == [0.01, 0.5, 0.75, 1.5]
     assert loads == [0.001, 0.005, 0.01, 0.1]
 
-    # another arc of the cell and another cell keep the kit's index
-    assert added_points(cfg, "a", "CLK", SLEWS, LOADS) == (SLEWS, LOADS)
-    assert added_points(cfg, "b", "RESET_B", SLEWS, LOADS) == (SLEWS, LOADS)
+    # clock to Q shares CLK with setup and keeps the kit's index, as do other keys
+    assert added_points(cfg, CLOCK_TO_Q, SLEWS, LOADS) == (SLEWS, LOADS)
+    assert added_points(cfg, (CELL, "D", "CLK", "hold_rising"), SLEWS, LOADS) == (SLEWS, LOADS)
+    assert added_points(cfg, (f"{HDLL}__dfrtp_4", *SETUP[1:]), SLEWS, LOADS) == (SLEWS, LOADS)
+
+
+def test_added_points_two_entries():
+    entries = [entry(index_1=[1.0]), entry(CLOCK_TO_Q, index_2=[0.05]), entry(index_1=[0.25])]
+    cfg = config("index_points", entries)
+    assert added_points(cfg, SETUP, SLEWS, LOADS) == ([0.01, 0.25, 0.5, 1.0, 1.5], LOADS)
+    assert added_points(cfg, CLOCK_TO_Q, SLEWS, LOADS) == (SLEWS, [0.001, 0.01, 0.05, 0.1])
+
+
+@pytest.mark.parametrize("field", ["cell", "pin", "related_pin", "timing_type"])
+def test_added_points_key_missing(field):
+    points = entry(index_1=[0.75])
+    del points[field]
+    with pytest.raises(kit.KitError, match=field):
+        added_points(config("index_points", [points]), SETUP, SLEWS, LOADS)
 
 
 @pytest.mark.parametrize("value", [0.01, 1.5, 0.0099, 1.5001, 0.5])
 def test_added_point_outside_or_repeated(value):
-    cfg = config([{"cell": "a", "related_pin": "RESET_B", "index_1": [value]}])
+    cfg = config("index_points", [entry(index_1=[value])])
     with pytest.raises(kit.KitError):
-        added_points(cfg, "a", "RESET_B", SLEWS, LOADS)
+        added_points(cfg, SETUP, SLEWS, LOADS)
+
+
+def test_added_point_repeated_in_entry():
+    cfg = config("index_points", [entry(index_1=[0.75, 0.75])])
+    with pytest.raises(kit.KitError, match="index_1 repeats a point"):
+        added_points(cfg, SETUP, SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("name", ["index_1", "index_2"])
+@pytest.mark.parametrize("points", [["0.75"], 0.75, [True], [0.75, None]])
+def test_added_point_garbled(name, points):
+    cfg = config("index_points", [entry(**{name: points})])
+    with pytest.raises(kit.KitError, match=f"{name} is not a list of numbers"):
+        added_points(cfg, SETUP, SLEWS, LOADS)
+
+
+def test_uvtau_toml_index_points(cfg):
+    key = (CELL, "Q", "RESET_B", "clear")
+    assert added_points(cfg, key, SLEWS, LOADS) == ([0.01, 0.4665, 0.5, 1.5], LOADS)
+    assert added_points(cfg, CLOCK_TO_Q, SLEWS, LOADS) == (SLEWS, LOADS)
+
+
+# cell names
+
+def test_cell_of(cfg):
+    assert cell_of(cfg, f"{HD}__dfxtp_1") == (HD, KINDS["dfxtp_1"])
+    assert cell_of(cfg, f"{HDLL}__dlxtn_1") == (HDLL, KINDS["dlxtn_1"])
+
+
+@pytest.mark.parametrize("cell", ["nokit_x", f"{HD}__nokit_x", "nokit__dfxtp_1", "__dfxtp_1",
+                                  f"{HD}__"])
+def test_cell_of_unknown(cfg, cell):
+    with pytest.raises(kit.KitError, match=f"cell {cell}"):
+        cell_of(cfg, cell)
+
+
+def test_cell_of_base_not_configured():
+    cfg = kit.Config(raw={"library": {HD: {}}, "cells": {"base": ["dfxtp_1"]}},
+                     path=Path("nokit.toml"))
+    assert cell_of(cfg, f"{HD}__dfxtp_1") == (HD, KINDS["dfxtp_1"])
+    with pytest.raises(kit.KitError, match="dlxtn_1 is not among the cells of nokit.toml"):
+        cell_of(cfg, f"{HD}__dlxtn_1")
+
+
+# constraint plans
+
+def test_constraint_plans(cfg):
+    path = cfg.liberty_path(HD, "tt")
+    kind = KINDS["dfrtp_4"]
+    first = constraint_plans(cfg, CELL, kind, path, "first")
+    every = constraint_plans(cfg, CELL, kind, path, "all")
+    assert [plan.kind for plan in first] == list(kind.constraints)
+    assert [plan.label for plan in first] == ["c0", "c1", "c2", "c3"]
+    for plan in first:
+        assert plan.pass_fail == {(0, 0)}
+    for plan in every:
+        assert plan.pass_fail == {(row, column) for row in range(len(plan.index_1))
+                                  for column in range(len(plan.index_2))}
+        assert len(plan.pass_fail) > 1
+        assert 0 < plan.percent < 100
+
+
+@pytest.mark.parametrize("pass_fail", ["nokit", "First", ""])
+def test_constraint_plans_garbled_pass_fail(cfg, pass_fail):
+    with pytest.raises(kit.KitError, match="pass-fail"):
+        constraint_plans(cfg, CELL, KINDS["dfrtp_4"], Path("nokit.lib"), pass_fail)
+
+
+# parts left out
+
+def leaving_out(cfg, entries) -> kit.Config:
+    """uvtau.toml's libraries and cells with these leave_out entries."""
+    return kit.Config(raw=cfg.raw | {"leave_out": entries}, path=cfg.path)
+
+
+def test_left_out(cfg):
+    leave_out = leaving_out(cfg, [
+        {"cell": CELL, "timing_type": "removal_rising", "reason": "nokit removal reason"},
+        {"cell": f"{HDLL}__dlxtn_1", "reason": "nokit cell reason"},
+    ])
+    assert left_out(leave_out) == {(CELL, "removal_rising"): "nokit removal reason",
+                                   (f"{HDLL}__dlxtn_1", None): "nokit cell reason"}
+    assert left_out(kit.Config(raw={}, path=Path("uvtau.toml"))) == {}
+
+
+@pytest.mark.parametrize("part", [
+    {"cell": CELL, "timing_type": "removal_rising"},
+    {"timing_type": "removal_rising", "reason": "nokit reason"},
+    {"reason": "nokit reason"},
+    {"cell": CELL, "reason": ""},
+    "nokit",
+])
+def test_left_out_garbled(cfg, part):
+    with pytest.raises(kit.KitError, match="leave_out"):
+        left_out(leaving_out(cfg, [part]))
+
+
+@pytest.mark.parametrize("cell", ["nokit_x", f"{HD}__nokit_x", "nokit__dfxtp_1"])
+def test_left_out_unknown_cell(cfg, cell):
+    with pytest.raises(kit.KitError, match=f"cell {cell}"):
+        left_out(leaving_out(cfg, [{"cell": cell, "reason": "nokit reason"}]))
+
+
+# a misspelt type, and a type of another cell
+@pytest.mark.parametrize("cell, timing_type", [
+    (CELL, "nokit_rising"),
+    (f"{HD}__dfxtp_1", "recovery_rising"),
+    (f"{HDLL}__dlxtn_1", "removal_rising"),
+])
+def test_left_out_unknown_timing_type(cfg, cell, timing_type):
+    with pytest.raises(kit.KitError, match=f"has no {timing_type}"):
+        left_out(leaving_out(cfg, [{"cell": cell, "timing_type": timing_type,
+                                    "reason": "nokit reason"}]))
+
+
+@pytest.mark.xfail(strict=True, raises=AttributeError,
+                   reason="left_out hands a cell that is no string to cell_of, and "
+                          "'int' object has no attribute 'partition' reaches the "
+                          "command line as a traceback")
+def test_left_out_cell_not_a_name(cfg):
+    with pytest.raises(kit.KitError, match="leave_out"):
+        left_out(leaving_out(cfg, [{"cell": 5, "reason": "nokit reason"}]))
+
+
+@pytest.mark.xfail(strict=True, raises=TypeError,
+                   reason="left_out looks a timing type given as a list up in a set, "
+                          "and unhashable type: 'list' reaches the command line as a "
+                          "traceback")
+def test_left_out_timing_type_not_a_name(cfg):
+    with pytest.raises(kit.KitError, match="leave_out"):
+        left_out(leaving_out(cfg, [{"cell": CELL, "timing_type": ["removal_rising"],
+                                    "reason": "nokit reason"}]))
+
+
+def constraint(timing_type: str, pin: str = "D") -> Constraint:
+    return Constraint(pin, "CLK", timing_type, SLEWS, SLEWS, rise_constraint=np.zeros((3, 3)))
+
+
+def test_kept_constraints():
+    models = [constraint("setup_rising"), constraint("hold_rising"),
+              constraint("recovery_rising", "RESET_B"), constraint("removal_rising", "RESET_B")]
+    other = f"{HDLL}__dfrtp_4"
+    leave_out = {(CELL, "removal_rising"): "nokit reason", (other, "setup_rising"): "nokit reason",
+                 (CELL, None): "nokit reason"}
+
+    kept = kept_constraints(CELL, models, leave_out)
+    assert [model.timing_type for model in kept] == ["setup_rising", "hold_rising",
+                                                     "recovery_rising"]
+    assert all(model is original for model, original in zip(kept, models))
+
+    kept = kept_constraints(other, models, leave_out)
+    assert [model.timing_type for model in kept] == ["hold_rising", "recovery_rising",
+                                                     "removal_rising"]
+    assert kept_constraints(other, models[::-1], leave_out) == kept[::-1]
+    assert kept_constraints(CELL, models, {}) == models

@@ -1,13 +1,24 @@
+import shutil
+from argparse import Namespace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from uvtau.report import (Gap, ReportError, cell_gaps, pooled_median, read_reference,
-                          signoff_median, worst_table)
+from uvtau.report import (Gap, Part, ReportError, cell_gaps, clock_slew_trend,
+                          configured_leave_out, constraint_parts, constraint_section,
+                          kit_gap_section, leave_out_order, pooled_median, read_reference,
+                          signoff_constraint_median, signoff_median, worst_table, write_kit_gap)
 
 CASES = Path(__file__).resolve().parent / "cases"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+HDLL = "sky130_fd_sc_hdll"
+HDLL_DFRTP = "sky130_fd_sc_hdll__dfrtp_4"
+HDLL_DLXTN = "sky130_fd_sc_hdll__dlxtn_1"
+LEAVE_OUT = [{"cell": HDLL_DFRTP, "timing_type": "hold_rising", "reason": "made-up hold reason"},
+             {"cell": HDLL_DLXTN, "reason": "made-up latch reason"},
+             {"cell": DFXTP, "reason": "another library"}]
 
 
 @pytest.fixture(scope="module")
@@ -15,19 +26,64 @@ def rows():
     return read_reference(CASES / "reference_two_cells.csv")
 
 
+@pytest.fixture(scope="module")
+def mixed():
+    return read_reference(CASES / "reference_constraints.csv")
+
+
+def part(cell: str, timing_type: str, *errors: float) -> list[dict]:
+    return [{"cell": cell, "timing_type": timing_type, "kind": "constraint", "error_pct": error}
+            for error in errors]
+
+
 # reference csv
 
 @pytest.mark.parametrize("name", ["no_such_reference.csv", "reference_wrong_columns.csv",
                                   "reference_garbled.csv", "reference_kit_zero.csv",
-                                  "reference_empty.csv", "reference_header_only.csv"])
+                                  "reference_empty.csv", "reference_header_only.csv",
+                                  "reference_delay_kit_negative.csv",
+                                  "reference_constraint_kit_nan.csv",
+                                  "reference_constraint_index_garbled.csv"])
 def test_read_reference_rejects(name):
     with pytest.raises(ReportError):
         read_reference(CASES / name)
 
 
+def test_read_reference_rejects_zero_kit_constraint():
+    with pytest.raises(ReportError, match=r"reference_constraint_kit_zero\.csv:3: kit figure 0 "):
+        read_reference(CASES / "reference_constraint_kit_zero.csv")
+
+
+def test_read_reference_rejects_unknown_timing_type():
+    match = r"reference_unknown_timing_type\.csv:3: unknown timing type 'skew_rising'"
+    with pytest.raises(ReportError, match=match):
+        read_reference(CASES / "reference_unknown_timing_type.csv")
+
+
 def test_read_reference(rows):
     assert len(rows) == 7
     assert [row["error_pct"] for row in rows] == pytest.approx([10, 25, 30, 4, 25, 20, 1])
+
+
+def test_read_reference_constraints(mixed):
+    assert [row["kind"] for row in mixed] == ["delay"] * 3 + ["constraint"] * 10
+
+    # negative kit figures, and a kit hold of 0.01 ps against an own -16 ps
+    errors = [row["error_pct"] for row in mixed]
+    assert errors == pytest.approx([10, 20, 30, 10, 35, 112, 10, 70, 160100, 5, 4, 5, 50])
+    assert [row["point"] for row in mixed[3:6]] == [(0, 0), (1, 0), (2, 0)]
+
+
+def test_pooled_median_by_kind(mixed):
+    # delays 10, 20, 30; constraints 4, 5, 5, 10, 10, 35, 50, 70, 112, 160100
+    assert pooled_median(mixed) == pytest.approx(20)
+    assert pooled_median(mixed, "delay") == pytest.approx(20)
+    assert pooled_median(mixed, "constraint") == pytest.approx(22.5)
+
+
+def test_pooled_median_rejects_no_entries(rows):
+    with pytest.raises(ReportError, match="no constraint entries"):
+        pooled_median(rows, "constraint")
 
 
 def test_cell_gaps(rows):
@@ -72,3 +128,205 @@ def test_signoff_median_rejects():
         signoff_median(CASES / "signoff_report.json", "nokit", "plain")
     with pytest.raises(ReportError, match="unreadable"):
         signoff_median(CASES / "signoff_report_garbled.json", "tt", "plain")
+
+
+def test_signoff_constraint_median():
+    assert signoff_constraint_median(CASES / "reference_signoff_constraints.json", "tt") \
+        == pytest.approx(22.4)
+    with pytest.raises(ReportError, match="kit_median_error_tt_constraints_pct"):
+        signoff_constraint_median(CASES / "signoff_report.json", "tt")
+    with pytest.raises(ReportError, match="unreadable"):
+        signoff_constraint_median(CASES / "signoff_report_garbled.json", "tt")
+
+
+# constraints by cell and timing type
+
+def test_constraint_parts(mixed):
+    assert constraint_parts(mixed) == [
+        Part(HDLL_DFRTP, "hold_rising", 3, pytest.approx(70)),
+        Part(HDLL_DFRTP, "removal_rising", 2, pytest.approx(4.5)),
+        Part(HDLL_DFRTP, "setup_rising", 3, pytest.approx(35)),
+        Part(HDLL_DLXTN, "setup_falling", 2, pytest.approx(27.5)),
+    ]
+
+
+def test_clock_slew_trend(mixed):
+    # only index column 0; removal's 0 1 entry is not part of it
+    assert clock_slew_trend(mixed) == {
+        (HDLL_DFRTP, "hold_rising", "fall_constraint"):
+            {0: (-18, -20), 1: (-17, -10), 2: (-16, 0.01)},
+        (HDLL_DFRTP, "removal_rising", "rise_constraint"): {0: (190, 200)},
+        (HDLL_DFRTP, "setup_rising", "rise_constraint"): {0: (55, 50), 1: (54, 40), 2: (53, 25)},
+        (HDLL_DLXTN, "setup_falling", "rise_constraint"): {0: (84, 80), 1: (-3, -2)},
+    }
+
+
+# leave-out rule
+
+def test_leave_out_order_first_suffices():
+    rows = part(HDLL_DFRTP, "setup_rising", 50, 50, 50) + part(HDLL_DFRTP, "hold_rising", 10, 10) \
+        + part(HDLL_DLXTN, "setup_falling", 20)
+    assert leave_out_order(rows, 25) == [(HDLL_DFRTP, "setup_rising", 50)]
+
+
+def test_leave_out_order_two_needed():
+    # 40 after the first removal, 5 after the second
+    rows = part(HDLL_DFRTP, "setup_rising", 60, 60) + part(HDLL_DFRTP, "hold_rising", 40, 40, 40) \
+        + part(HDLL_DLXTN, "setup_falling", 5, 5)
+    assert leave_out_order(rows, 25) == [(HDLL_DFRTP, "setup_rising", 60),
+                                         (HDLL_DFRTP, "hold_rising", 40)]
+
+
+def test_leave_out_order_none_needed():
+    rows = part(HDLL_DFRTP, "setup_rising", 10, 30) + part(HDLL_DLXTN, "setup_falling", 20)
+    assert leave_out_order(rows, 25) == []
+    assert leave_out_order([], 25) == []
+
+
+def test_leave_out_order_at_and_just_past_bound():
+    rows = part(HDLL_DFRTP, "setup_rising", 90, 90) + part(HDLL_DLXTN, "setup_falling", 1, 1, 25)
+    assert leave_out_order(rows, 25) == []
+    rows = part(HDLL_DFRTP, "setup_rising", 90, 90) + part(HDLL_DLXTN, "setup_falling", 1, 1, 25.01)
+    assert leave_out_order(rows, 25) == [(HDLL_DFRTP, "setup_rising", 90)]
+
+
+def test_leave_out_order_every_part():
+    rows = part(HDLL_DFRTP, "setup_rising", 50) + part(HDLL_DLXTN, "setup_falling", 60)
+    assert leave_out_order(rows, 10) == [(HDLL_DLXTN, "setup_falling", 60),
+                                         (HDLL_DFRTP, "setup_rising", 50)]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_leave_out_order_picks_largest_in_both_orders(first):
+    larger = part(HDLL_DFRTP, "hold_rising", 40, 40)
+    smaller = part(HDLL_DLXTN, "setup_falling", 30, 30)
+    rest = part(HDLL_DFRTP, "removal_rising", 1, 1, 1)
+
+    # either removal brings the rest to 1 percent, so only the order decides
+    rows = (larger + smaller if first else smaller + larger) + rest
+    assert leave_out_order(rows, 20) == [(HDLL_DFRTP, "hold_rising", 40)]
+
+    # both needed, largest first
+    rows = (larger + smaller if first else smaller + larger) + rest[:1]
+    assert leave_out_order(rows, 5) == [(HDLL_DFRTP, "hold_rising", 40),
+                                        (HDLL_DLXTN, "setup_falling", 30)]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_leave_out_order_tie(first):
+    # equal medians go by cell, then by timing type
+    latch = part(HDLL_DLXTN, "hold_rising", 40, 40)
+    setup = part(HDLL_DFRTP, "setup_rising", 40, 40)
+    hold = part(HDLL_DFRTP, "hold_rising", 40, 40)
+    rest = part(HDLL_DFRTP, "removal_rising", 1, 1, 1)
+    tied = latch + setup + hold if first else hold + setup + latch
+    assert leave_out_order(tied + rest, 20) == [(HDLL_DFRTP, "hold_rising", 40),
+                                                (HDLL_DFRTP, "setup_rising", 40)]
+    tied = latch + setup if first else setup + latch
+    assert leave_out_order(tied + rest, 20) == [(HDLL_DFRTP, "setup_rising", 40)]
+
+
+def test_leave_out_order_takes_constraints_only(mixed):
+    with pytest.raises(ReportError, match="constraint rows only"):
+        leave_out_order(mixed, 25)
+    assert leave_out_order([row for row in mixed if row["kind"] == "constraint"], 20) \
+        == [(HDLL_DFRTP, "hold_rising", pytest.approx(70))]
+
+
+# configuration
+
+def test_configured_leave_out():
+    assert configured_leave_out(LEAVE_OUT, HDLL) == [
+        (HDLL_DFRTP, "hold_rising", "made-up hold reason"),
+        (HDLL_DLXTN, None, "made-up latch reason"),
+    ]
+    assert configured_leave_out([], HDLL) == []
+
+
+@pytest.mark.parametrize("entries", [[{"cell": HDLL_DFRTP}], [{"reason": "no cell"}],
+                                     {HDLL_DFRTP: "a table, not a list"}])
+def test_configured_leave_out_rejects(entries):
+    with pytest.raises(ReportError, match="leave_out"):
+        configured_leave_out(entries, HDLL)
+
+
+# report text
+
+def test_kit_gap_section_pools_delays_only(mixed):
+    text = kit_gap_section(HDLL, "plain", "tt", mixed, 20.1, 25)
+    assert "Pooled median over 3 entries: 20.0 percent" in text
+    assert "signoff's reference figure 20.1 percent" in text
+    assert "constraint" not in text
+
+
+def test_constraint_section(mixed):
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, LEAVE_OUT)
+    assert "## sky130_fd_sc_hdll constraints, plain view, tt" in text
+    assert "Pooled median over 10 entries: 22.5 percent" in text
+    assert "signoff's constraint figure 22.4 percent, bound 25 percent" in text
+    assert "leaves out no part" in text
+
+    assert f"| {HDLL_DFRTP} | hold_rising | 3 | 70.0 |" in text
+    assert f"| {HDLL_DFRTP} | removal_rising | 2 | 4.5 |" in text
+    assert f"| {HDLL_DLXTN} | setup_falling | 2 | 27.5 |" in text
+
+    assert f"| {HDLL_DFRTP} | hold_rising | made-up hold reason |" in text
+    assert f"| {HDLL_DLXTN} | whole cell | made-up latch reason |" in text
+    assert "another library" not in text
+
+    assert "| clock slew 0 | clock slew 1 | clock slew 2 |" in text
+    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | own | 55.0 | 54.0 | 53.0 |" in text
+    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | kit | 50.0 | 40.0 | 25.0 |" in text
+    assert f"| {HDLL_DFRTP} | hold_rising | fall_constraint | kit | -20.0 | -10.0 | 0.0 |" in text
+    assert f"| {HDLL_DLXTN} | setup_falling | rise_constraint | own | 84.0 | -3.0 |  |" in text
+
+
+def test_constraint_section_over_bound(mixed):
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 20, [])
+    assert "over the bound" in text
+    assert "brings the rest to 10.0 percent" in text
+    assert f"| {HDLL_DFRTP} | hold_rising | 70.0 |" in text
+    assert "`uvtau.toml` leaves out no part of this library." in text
+
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 5, [])
+    assert "brings the rest to 5.0 percent" in text
+    assert f"| {HDLL_DFRTP} | setup_rising | 35.0 |" in text
+
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 1, [])
+    assert "only when every part below is left out" in text
+
+
+def test_constraint_section_without_constraints(rows):
+    text = constraint_section("sky130_fd_sc_hd", "plain", "tt", rows, None, 25, LEAVE_OUT)
+    assert "no constraint entries" in text
+    assert f"| {DFXTP} | whole cell | another library |" in text
+
+
+def test_write_kit_gap_names_the_run(tmp_path):
+    path = write_kit_gap(tmp_path / "kit_gap.md", ["## a section", ""], "the made-up run of today")
+    text = path.read_text()
+    assert "report.json of the made-up run of today." in text
+    assert text.endswith("## a section\n")
+
+
+def test_command_report(tmp_path, monkeypatch):
+    from uvtau.cli import command_report
+
+    models = tmp_path / "build" / "signoff" / "made_up" / "models"
+    models.mkdir(parents=True)
+    shutil.copyfile(CASES / "reference_constraints.csv", models / "reference.tt.csv")
+    shutil.copyfile(CASES / "reference_signoff_constraints.json", models.parent / "report.json")
+    monkeypatch.chdir(tmp_path)
+
+    cfg = SimpleNamespace(run_corner="tt", raw={
+        "limits": {"reference_plain_pct": 25},
+        "report": [{"library": HDLL, "view": "plain", "signoff": "made_up"}],
+        "leave_out": LEAVE_OUT,
+    })
+    arguments = Namespace(corner=None, run="the made-up run", out=str(tmp_path / "kit_gap.md"))
+    assert command_report(cfg, arguments) == 0
+    text = (tmp_path / "kit_gap.md").read_text()
+    assert "of the made-up run." in text
+    assert "Pooled median over 3 entries: 20.0 percent (signoff's reference figure 20.1" in text
+    assert "Pooled median over 10 entries: 22.5 percent (signoff's constraint figure 22.4" in text
+    assert "made-up hold reason" in text

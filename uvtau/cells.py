@@ -11,6 +11,15 @@ class ArcKind:
 
 
 @dataclass(frozen=True)
+class ConstraintKind:
+    pin: str
+    related_pin: str
+    timing_type: str
+    method: str
+    edges: tuple[str, ...] = ("rise", "fall")
+
+
+@dataclass(frozen=True)
 class Kind:
     base: str
     group: str
@@ -22,6 +31,7 @@ class Kind:
     function: str = "IQ"
     group_names: tuple[str, str] = ("IQ", "IQ_N")
     clock_pins: tuple[str, ...] = field(default=())
+    constraints: tuple[ConstraintKind, ...] = field(default=())
 
     @property
     def drive(self) -> int:
@@ -29,6 +39,11 @@ class Kind:
 
 
 CLOCK_TO_Q = ArcKind("CLK", "rising_edge", "non_unate", "clock_edge")
+
+# the method of a constraint names how its written value is found: push_out by 10 percent
+# clock-to-Q push-out (data-to-Q on the latch), glitch by Q staying within 10 percent of its rail
+SETUP = ConstraintKind("D", "CLK", "setup_rising", "push_out")
+HOLD = ConstraintKind("D", "CLK", "hold_rising", "push_out")
 
 KINDS = {
     "dfxtp_1": Kind(
@@ -39,6 +54,7 @@ KINDS = {
         idle={"CLK": 0, "D": 0},
         arcs=(CLOCK_TO_Q,),
         clock_pins=("CLK",),
+        constraints=(SETUP, HOLD),
     ),
     "dfrtp_4": Kind(
         base="dfrtp_4",
@@ -49,6 +65,9 @@ KINDS = {
         arcs=(CLOCK_TO_Q,
               ArcKind("RESET_B", "clear", "positive_unate", "async", ("fall",))),
         clock_pins=("CLK",),
+        constraints=(SETUP, HOLD,
+                     ConstraintKind("RESET_B", "CLK", "recovery_rising", "push_out", ("rise",)),
+                     ConstraintKind("RESET_B", "CLK", "removal_rising", "glitch", ("rise",))),
     ),
     "dfstp_2": Kind(
         base="dfstp_2",
@@ -78,16 +97,25 @@ KINDS = {
         idle={"GATE_N": 1, "D": 0},
         arcs=(ArcKind("GATE_N", "falling_edge", "non_unate", "clock_edge"),
               ArcKind("D", "combinational", "positive_unate", "latch_data")),
+        constraints=(ConstraintKind("D", "GATE_N", "setup_rising", "push_out"),
+                     ConstraintKind("D", "GATE_N", "hold_rising", "glitch")),
     ),
 }
 
 
+def split_name(cell: str) -> tuple[str, str]:
+    library, separator, base = cell.partition("__")
+    if not separator or not library or not base:
+        raise KeyError(f"{cell} is not a cell name of the form LIBRARY__BASE")
+    return library, base
+
+
 def base_name(cell: str) -> str:
-    return cell.split("__", 1)[1]
+    return split_name(cell)[1]
 
 
 def library_of(cell: str) -> str:
-    return cell.split("__", 1)[0]
+    return split_name(cell)[0]
 
 
 def kind(cell: str) -> Kind:

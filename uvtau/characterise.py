@@ -1,9 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks, delays, kit, liberty, ngspice, unseen
-from .cellmodel import Arc, Cell, Header, Pin
-from .cells import Kind, base_name, kind, library_of
+import numpy as np
+
+from . import checks, constraints, decks, delays, kit, liberty, ngspice, unseen
+from .cellmodel import Arc, Cell, Constraint, Header, Pin
+from .cells import Kind, kind, library_of
 from .models import write_model_include
 
 BUILD = Path("build")
@@ -21,6 +23,10 @@ class Job:
     area: float
     centres: list[delays.ArcPlan]
     unseen_deck: ngspice.Deck
+    bench: constraints.Bench
+    tables: list[constraints.Plan]
+    searches: dict[str, list[constraints.Search]]
+    centre_searches: dict[str, list[constraints.Search]]
 
 
 def netlist_file(cfg: kit.Config, library: str, cell: str, view: str) -> tuple[Path, list[str]]:
@@ -35,28 +41,56 @@ def netlist_file(cfg: kit.Config, library: str, cell: str, view: str) -> tuple[P
     return path, circuit.ports
 
 
-def added_points(cfg: kit.Config, cell: str, related_pin: str, slews: list[float],
-                 loads: list[float]) -> tuple[list[float], list[float]]:
-    """The kit's index with the points that uvtau.toml adds for the unseen-point check."""
+def added_points(cfg: kit.Config, key: tuple[str, str, str, str], index_1: list[float],
+                 index_2: list[float]) -> tuple[list[float], list[float]]:
+    """The kit's index with the points that uvtau.toml adds for the unseen-point check.
+
+    An entry is keyed by cell, pin, related pin and timing type, since setup and clock to Q
+    share the related pin CLK while their indices mean different things.
+    """
+    fields = ("cell", "pin", "related_pin", "timing_type")
     for entry in cfg.raw.get("index_points", []):
-        if entry["cell"] != cell or entry["related_pin"] != related_pin:
+        missing = [name for name in fields if name not in entry]
+        if missing:
+            raise kit.KitError(f"index_points entry {entry} lacks {', '.join(missing)}")
+        if tuple(entry[name] for name in fields) != key:
             continue
-        for name, index in (("index_1", slews), ("index_2", loads)):
-            for value in entry.get(name, []):
+        label = " ".join(key)
+        for name, index in (("index_1", index_1), ("index_2", index_2)):
+            values = entry.get(name, [])
+            if not isinstance(values, list) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool)
+                    for value in values):
+                raise kit.KitError(f"index_points {label}: {name} is not a list of numbers")
+            if len(set(values)) != len(values):
+                raise kit.KitError(f"index_points {label}: {name} repeats a point")
+            for value in values:
                 if not index[0] < value < index[-1]:
-                    raise kit.KitError(f"index_points {cell} {related_pin}: {name} point {value} "
-                                       f"lies outside the kit's index")
+                    raise kit.KitError(f"index_points {label}: {name} point {value} lies "
+                                       f"outside the kit's index")
                 if value in index:
-                    raise kit.KitError(f"index_points {cell} {related_pin}: {value} is already "
-                                       f"in {name}")
-        slews = sorted(slews + list(entry.get("index_1", [])))
-        loads = sorted(loads + list(entry.get("index_2", [])))
-    return slews, loads
+                    raise kit.KitError(f"index_points {label}: {value} is already in {name}")
+        index_1 = sorted(index_1 + list(entry.get("index_1", [])))
+        index_2 = sorted(index_2 + list(entry.get("index_2", [])))
+    return index_1, index_2
 
 
-def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models) -> Job:
-    library = library_of(cell)
-    cell_kind = kind(cell)
+def cell_of(cfg: kit.Config, cell: str):
+    """The library and kind of a cell name, or a KitError that names it."""
+    try:
+        library, cell_kind = library_of(cell), kind(cell)
+    except KeyError as error:
+        raise kit.KitError(f"cell {cell}: {error.args[0]}") from None
+    if library not in cfg.libraries:
+        raise kit.KitError(f"cell {cell}: no library {library} in {cfg.path}")
+    if cell_kind.base not in cfg.base_names:
+        raise kit.KitError(f"cell {cell}: {cell_kind.base} is not among the cells of {cfg.path}")
+    return library, cell_kind
+
+
+def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
+              pass_fail: str = "first") -> Job:
+    library, cell_kind = cell_of(cfg, cell)
     settings = cfg.corner(corner)
     header = kit.read_header(cfg.header_liberty_path(library, corner))
     # one ramp a pin serves both its edges
@@ -71,7 +105,8 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models) -> Job
     for number, arc in enumerate(cell_kind.arcs):
         slews, loads = kit.kit_index(kit_liberty, cell, cell_kind.output, arc.related_pin,
                                      arc.timing_type)
-        slews, loads = added_points(cfg, cell, arc.related_pin, slews, loads)
+        slews, loads = added_points(cfg, (cell, cell_kind.output, arc.related_pin,
+                                          arc.timing_type), slews, loads)
         plans.append(delays.ArcPlan(arc, f"a{number}", slews, loads))
     sharp = min(plan.slews[0] for plan in plans)
     points, sources = delays.plan_points(cell_kind, plans, header, sharp)
@@ -91,8 +126,47 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models) -> Job
     unseen_deck = ngspice.Deck(f"unseen {cell} {corner} {view}", text, expect,
                                includes=[netlist], model_files=models.hash_text())
 
+    # constraint searches load Q with the smallest load of the first delay table
+    bench = constraints.Bench(cell, corner, view, cell_kind, header, ports, models, netlist,
+                              settings["vdd"], settings["temp"], plans[0].loads[0] * decks.PF,
+                              sharp)
+    tables = constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+    searches = {plan.label: constraints.grid_searches(plan, bench) for plan in tables}
+    centre_searches = {plan.label: constraints.centre_searches(plan, bench) for plan in tables}
+
     area = kit.cell_area(cfg.lef_path(library), cell)
-    return Job(cell, library, cell_kind, header, plans, sources, deck, area, centres, unseen_deck)
+    return Job(cell, library, cell_kind, header, plans, sources, deck, area, centres, unseen_deck,
+               bench, tables, searches, centre_searches)
+
+
+def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str
+                     ) -> list[constraints.Plan]:
+    """Each constraint on the kit's index, with pass-fail at the first point or at all."""
+    if pass_fail not in ("first", "all"):
+        raise kit.KitError(f"pass-fail points {pass_fail!r} are neither first nor all")
+    plans = []
+    for number, kind_of in enumerate(cell_kind.constraints):
+        key = (cell, kind_of.pin, kind_of.related_pin, kind_of.timing_type)
+        index_1, index_2 = kit.kit_constraint_index(kit_liberty, *key)
+        index_1, index_2 = added_points(cfg, key, index_1, index_2)
+        percent = kit.kit_degrade_pct(kit_liberty, *key)
+        points = {(row, column) for row in range(len(index_1)) for column in range(len(index_2))}
+        plans.append(constraints.Plan(kind_of, f"c{number}", index_1, index_2, percent,
+                                      {(0, 0)} if pass_fail == "first" else points))
+    return plans
+
+
+def search_decks(job: Job) -> list[tuple[constraints.Search, ngspice.Deck]]:
+    decks_of_job = []
+    for plan in job.tables:
+        for search in job.searches[plan.label]:
+            pass_fail = (search.row, search.column) in plan.pass_fail
+            decks_of_job.append((search, constraints.search_deck(job.bench, search, pass_fail,
+                                                                 plan.percent)))
+        for search in job.centre_searches[plan.label]:
+            decks_of_job.append((search, constraints.search_deck(job.bench, search, False,
+                                                                 plan.percent)))
+    return decks_of_job
 
 
 def cell_model(job: Job, figures: dict[str, float], vdd: float, arcs: list[Arc]) -> Cell:
@@ -119,23 +193,182 @@ def library_path(library: str, view: str, corner: str) -> Path:
     return BUILD / "lib" / library / view / f"{corner}.lib"
 
 
+def constraint_label(cell: str, kind_of) -> str:
+    return f"{cell} {kind_of.pin} {kind_of.timing_type} against {kind_of.related_pin}"
+
+
+def check_constraint_unseen(job: Job, plan: constraints.Plan, model: Constraint,
+                            figures: dict[str, float], percent: float, picoseconds: float
+                            ) -> unseen.Result:
+    """The worst centre of the plan's tables against a fresh bisection there."""
+    fresh = constraints.constraint_tables(plan, job.centre_searches[plan.label], figures,
+                                          constraints.centre_shape(plan))
+    label = constraint_label(job.cell, plan.kind)
+    results = []
+    for name, table in fresh.items():
+        for row, first in enumerate(unseen.centres(plan.index_1)):
+            for column, second in enumerate(unseen.centres(plan.index_2)):
+                interpolated = unseen.bilinear(model.index_1, model.index_2, getattr(model, name),
+                                               first, second)
+                results.append(unseen.Result(label, name, first, second, interpolated,
+                                             float(table[row, column])))
+    return unseen.worst(results, percent, picoseconds)
+
+
+def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: dict[str, float]
+                ) -> list[tuple[constraints.Search, ngspice.Deck]]:
+    """A deck at every point's written value, and either side of its pass-fail value."""
+    made = []
+    for search in job.searches[plan.label]:
+        table = getattr(model, constraints.table_name(search.edge))
+        at = constraints.written(float(table[search.row, search.column]) * decks.NS)
+        pass_fail_at = None
+        if (search.row, search.column) in plan.pass_fail:
+            pass_fail_at = constraints.value(
+                figures, f"{constraints.figure_prefix(search)}_pass_fail")
+        made.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at)))
+    return made
+
+
+def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
+          figures: dict[str, float], percent: float) -> list[checks.Verdict]:
+    prefix = constraints.figure_prefix(search)
+    arc = f"{job.cell} {search.name}"
+
+    def figure(name: str) -> float:
+        return constraints.value(figures, f"{prefix}_{name}")
+
+    if plan.kind.method == "push_out":
+        verdicts = [checks.push_out(arc, figure("check_reference"), figure("check_delay"),
+                                    figure("check_stored"), percent)]
+    else:
+        verdicts = [checks.glitch(arc, figure("safe_quiet"), figure("unsafe_quiet"))]
+    if (search.row, search.column) in plan.pass_fail:
+        verdicts.append(checks.pass_fail(arc, figure("safe_stored"), figure("unsafe_stored")))
+    return verdicts
+
+
+def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
+    """Parts that uvtau.toml leaves out of the Liberty, by cell and timing type."""
+    parts = {}
+    for entry in cfg.raw.get("leave_out", []):
+        if not isinstance(entry, dict) or "cell" not in entry or not entry.get("reason"):
+            raise kit.KitError(f"leave_out entry {entry} needs a cell and a reason")
+        _, cell_kind = cell_of(cfg, entry["cell"])
+        timing_type = entry.get("timing_type")
+        known = {constraint.timing_type for constraint in cell_kind.constraints}
+        if timing_type is not None and timing_type not in known:
+            raise kit.KitError(f"leave_out {entry['cell']}: the cell has no {timing_type}")
+        parts[(entry["cell"], timing_type)] = entry["reason"]
+    return parts
+
+
+def kept_constraints(cell: str, models: list[Constraint],
+                     leave_out: dict[tuple[str, str | None], str]) -> list[Constraint]:
+    return [model for model in models if (cell, model.timing_type) not in leave_out]
+
+
+def pass_fail_rows(job: Job, plan: constraints.Plan, model: Constraint,
+                   figures: dict[str, float]) -> list[list[str]]:
+    rows = []
+    for search in job.searches[plan.label]:
+        if (search.row, search.column) not in plan.pass_fail:
+            continue
+        prefix = constraints.figure_prefix(search)
+        table = getattr(model, constraints.table_name(search.edge))
+        rows.append([job.cell, plan.kind.pin, plan.kind.related_pin, plan.kind.timing_type,
+                     constraints.table_name(search.edge), f"{search.clock_slew:g}",
+                     f"{search.data_slew:g}",
+                     f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}",
+                     f"{table[search.row, search.column] * 1e3:.1f}", plan.kind.method])
+    return rows
+
+
+def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str) -> Path:
+    lines = ["# Pass-fail constraints", "",
+             f"Constraints by pass-fail bisection beside the written values, {view} view, corner "
+             f"{corner}. The pass-fail value is the last offset at which Q still takes the new "
+             f"value by the end of the window (the last at which it keeps the old one, for hold "
+             f"and removal). Written by `uvtau run`; do not edit.", "",
+             "| cell | pin | related pin | timing type | table | related slew (ns) | "
+             "constrained slew (ns) | pass-fail (ps) | written (ps) | written by |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def report_path(view: str, corner: str) -> Path:
+    return BUILD / "reports" / f"pass_fail_{view}_{corner}.md"
+
+
+def merged(results: list[dict[str, float]]) -> dict[str, float]:
+    figures: dict[str, float] = {}
+    for result in results:
+        repeated = set(figures) & set(result)
+        if repeated:
+            raise ValueError(f"figures printed by two decks: {', '.join(sorted(repeated))}")
+        figures.update(result)
+    return figures
+
+
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
-                 jobs: int | None = None, leave_out: dict[str, str] | None = None
-                 ) -> dict[str, Path]:
+                 jobs: int | None = None, pass_fail: str = "first") -> dict[str, Path]:
     """Simulate every cell and write one Liberty file a library. Returns the files written."""
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
-    planned = [plan_cell(cfg, cell, corner, view, models) for cell in cells]
+    planned = [plan_cell(cfg, cell, corner, view, models, pass_fail) for cell in cells]
+    searches = [search_decks(job) for job in planned]
     decks_to_run = [deck for job in planned for deck in (job.deck, job.unseen_deck)]
+    decks_to_run += [deck for made in searches for _, deck in made]
     results = ngspice.run_all(decks_to_run, jobs)
     percent = cfg.raw["limits"]["arc_error_pct"]
     picoseconds = cfg.raw["limits"]["arc_error_ps"]
+    leave_out = left_out(cfg)
 
-    leave_out = leave_out or {}
+    # constraint tables from the searches, and their checks at the written values
+    position = 2 * len(planned)
+    search_figures = []
+    for made in searches:
+        search_figures.append(merged(results[position:position + len(made)]))
+        position += len(made)
+    candidates = []
+    misses = []
+    check_runs = []
+    for job, figures in zip(planned, search_figures):
+        found = []
+        for plan in job.tables:
+            model = constraints.constraint_model(plan, constraints.constraint_tables(
+                plan, job.searches[plan.label], figures, constraints.grid_shape(plan)))
+            result = check_constraint_unseen(job, plan, model, figures, percent, picoseconds)
+            verdict = "pass" if unseen.passes(result, percent, picoseconds) else "MISS"
+            print(f"unseen points {verdict}: {result.arc} {result.table} worst "
+                  f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at related slew "
+                  f"{result.slew:.4g} ns, constrained slew {result.load:.4g} ns")
+            if verdict == "pass":
+                found.append((plan, model))
+            else:
+                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
+                              f"({result.error_pct:.2f} %) between points")
+            check_runs += [(job, plan, search, deck)
+                           for search, deck in check_decks(job, plan, model, figures)]
+        candidates.append(found)
+    checked = ngspice.run_all([deck for *_, deck in check_runs], jobs)
+    failed = set()
+    for (job, plan, search, _), figures in zip(check_runs, checked):
+        for verdict in judge(job, plan, search, figures, plan.percent):
+            if not verdict.passed:
+                print(verdict)
+                misses.append(str(verdict))
+                failed.add((job.cell, plan.kind.timing_type))
+    print(f"constraint checks: {len(check_runs)} points simulated at their written values, "
+          f"{len(failed)} constraints missed")
+
     by_library: dict[str, list[Cell]] = {}
     headers: dict[str, Header] = {}
-    misses = []
+    pass_fail_table = []
     for number, job in enumerate(planned):
         figures, fresh = results[2 * number], results[2 * number + 1]
         arcs = [delays.arc_tables(plan, job.kind.output, figures, job.header) for plan in job.plans]
@@ -148,10 +381,16 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             if verdict == "pass":
                 kept.append(arc)
             else:
-                misses.append(result)
+                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
+                              f"({result.error_pct:.2f} %) between points")
         model = cell_model(job, figures, settings["vdd"], kept)
+        found = [constraint for plan, constraint in candidates[number]
+                 if (job.cell, plan.kind.timing_type) not in failed]
+        model.constraints = kept_constraints(job.cell, found, leave_out)
+        for plan, constraint in candidates[number]:
+            pass_fail_table += pass_fail_rows(job, plan, constraint, search_figures[number])
         headers[job.library] = job.header
-        if job.cell in leave_out:
+        if (job.cell, None) in leave_out:
             continue
         by_library.setdefault(job.library, []).append(model)
 
@@ -161,14 +400,67 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         comment = (f"written by `uvtau run` from its own ngspice runs ({view} view, "
                    f"corner {corner}); do not edit")
         liberty.write_library(headers[library], models_of_library, path, comment)
+        same_as_written(path, models_of_library)
         written[library] = path
+    written["pass_fail"] = write_pass_fail(report_path(view, corner), pass_fail_table, view,
+                                           corner)
     if misses:
-        raise UnseenMiss(misses)
+        raise Miss(misses)
     return written
 
 
-class UnseenMiss(RuntimeError):
-    def __init__(self, misses: list[unseen.Result]):
+def same_as_written(path: Path, models: list[Cell]) -> None:
+    """The constraint tables read back from the file are the ones that were checked."""
+    read = {cell.name: cell for cell in liberty.read_library(path)}
+    for model in models:
+        back = {(item.pin, item.timing_type): item for item in read[model.name].constraints}
+        for constraint in model.constraints:
+            item = back.get((constraint.pin, constraint.timing_type))
+            for name in ("rise_constraint", "fall_constraint"):
+                table = getattr(constraint, name)
+                if table is None:
+                    continue
+                if item is None or getattr(item, name) is None or not np.array_equal(
+                        np.vectorize(lambda entry: float(liberty.number(entry)))(table),
+                        getattr(item, name)):
+                    raise ValueError(f"{path}: {model.name} {constraint.pin} "
+                                     f"{constraint.timing_type} {name} reads back otherwise")
+
+
+class Miss(RuntimeError):
+    def __init__(self, misses: list[str]):
         self.misses = misses
-        super().__init__("; ".join(f"{miss.arc} {miss.table} {miss.error * 1e3:.2f} ps "
-                                   f"({miss.error_pct:.2f} %)" for miss in misses))
+        super().__init__("; ".join(misses))
+
+
+def check_point(cfg: kit.Config, cell: str, corner: str, view: str, timing_type: str,
+                edges: list[str] | None, row: int, column: int, jobs: int | None = None
+                ) -> list[checks.Verdict]:
+    """Search one point of one constraint by both methods and run its own checks there."""
+    settings = cfg.corner(corner)
+    models = write_model_include(cfg.models_path, settings["process"],
+                                 BUILD / "models" / f"{settings['process']}.spice")
+    job = plan_cell(cfg, cell, corner, view, models)
+    plans = [plan for plan in job.tables if plan.kind.timing_type == timing_type]
+    if not plans:
+        raise kit.KitError(f"{cell} has no {timing_type} constraint")
+    plan = plans[0]
+    plan.pass_fail = {(row, column)}
+    chosen = [search for search in job.searches[plan.label]
+              if (search.row, search.column) == (row, column)
+              and (edges is None or search.edge in edges)]
+    if not chosen:
+        raise kit.KitError(f"{cell} {timing_type} has no point {row} {column} "
+                           f"on edges {edges}")
+    found = ngspice.run_all([constraints.search_deck(job.bench, search, True, plan.percent)
+                             for search in chosen], jobs)
+    verdicts = []
+    runs = []
+    for search, figures in zip(chosen, found):
+        prefix = constraints.figure_prefix(search)
+        at = constraints.written(constraints.value(figures, f"{prefix}_{plan.kind.method}"))
+        pass_fail_at = constraints.value(figures, f"{prefix}_pass_fail")
+        runs.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at)))
+    for (search, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs], jobs)):
+        verdicts += judge(job, plan, search, figures, plan.percent)
+    return verdicts

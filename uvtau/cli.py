@@ -5,7 +5,8 @@ import time
 from pathlib import Path
 
 from . import kit, report
-from .characterise import UnseenMiss, characterise
+from .characterise import left_out as characterise_left_out
+from .characterise import Miss, cell_of, characterise, check_point
 
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
@@ -25,29 +26,48 @@ def command_run(cfg: kit.Config, arguments) -> int:
     settings = cfg.raw.get("run", {})
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
     view = arguments.view or settings.get("view", "plain")
+    pass_fail = arguments.pass_fail or settings.get("pass_fail", "first")
     cells = run_cells(cfg, arguments.cells)
-    leave_out = {cell: reason for cell, reason in cfg.raw.get("leave_out", {}).items()}
+    for cell in cells:
+        cell_of(cfg, cell)
+    leave_out = characterise_left_out(cfg)
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
     start = time.monotonic()
     try:
-        written = characterise(cfg, cells, corner, view, arguments.jobs, leave_out)
-    except UnseenMiss as miss:
-        print(f"uvtau: unseen-point check missed, arcs left out of the Liberty: {miss}",
-              file=sys.stderr)
+        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail)
+    except Miss as miss:
+        print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
-    for cell, reason in leave_out.items():
+    for (cell, timing_type), reason in leave_out.items():
         if cell in cells:
-            print(f"left out of the Liberty: {cell}: {reason}")
-    for library, path in written.items():
+            print(f"left out of the Liberty: {cell} {timing_type or 'whole cell'}: {reason}")
+    for name, path in written.items():
         print(f"wrote {path}")
-        if arguments.sample:
+        if arguments.sample and name != "pass_fail":
             sample = Path(arguments.sample) / path.relative_to("build/lib")
-            sample.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(path, sample)
-            print(f"copied to {sample}")
+        elif arguments.reports and name == "pass_fail":
+            sample = Path(arguments.reports) / path.name
+        else:
+            continue
+        sample.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, sample)
+        print(f"copied to {sample}")
     print(f"characterised {len(cells)} cells in {time.monotonic() - start:.0f} s")
     return 0
+
+
+def command_check(cfg: kit.Config, arguments) -> int:
+    settings = cfg.raw.get("run", {})
+    corner = arguments.corner or settings.get("corner", cfg.run_corner)
+    view = arguments.view or settings.get("view", "plain")
+    cell_of(cfg, arguments.cell)
+    verdicts = check_point(cfg, arguments.cell, corner, view, arguments.timing_type,
+                           arguments.edge and [arguments.edge], *arguments.point,
+                           jobs=arguments.jobs)
+    for verdict in verdicts:
+        print(verdict)
+    return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
 def command_report(cfg: kit.Config, arguments) -> int:
@@ -61,6 +81,13 @@ def command_report(cfg: kit.Config, arguments) -> int:
         bound = cfg.raw["limits"][f"reference_{entry['view']}_pct"]
         sections.append(report.kit_gap_section(entry["library"], entry["view"], corner, rows,
                                                median, bound))
+
+        constraint_median = None
+        if report.of_kind(rows, "constraint"):
+            constraint_median = report.signoff_constraint_median(folder / "report.json", corner)
+        sections.append(report.constraint_section(entry["library"], entry["view"], corner, rows,
+                                                  constraint_median, bound,
+                                                  cfg.raw.get("leave_out", [])))
     path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
     print(f"wrote {path}")
     return 0
@@ -80,8 +107,23 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--corner")
     run.add_argument("--view")
     run.add_argument("--jobs", type=int)
+    run.add_argument("--pass-fail", choices=("first", "all"),
+                     help="constraint points searched by pass-fail too: the first of each table "
+                          "or all")
     run.add_argument("--sample", help="also copy each written library under this folder")
+    run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)
+
+    check = commands.add_parser("check", help="search one constraint point and run its own "
+                                               "checks there")
+    check.add_argument("--cell", required=True)
+    check.add_argument("--timing-type", required=True)
+    check.add_argument("--edge", choices=("rise", "fall"))
+    check.add_argument("--point", nargs=2, type=int, default=(0, 0), metavar=("ROW", "COLUMN"))
+    check.add_argument("--corner")
+    check.add_argument("--view")
+    check.add_argument("--jobs", type=int)
+    check.set_defaults(handler=command_check)
 
     kit_gap = commands.add_parser("report", help="write the kit gap report from signoff's runs")
     kit_gap.add_argument("--corner")

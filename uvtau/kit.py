@@ -564,6 +564,34 @@ def kit_constraint_index(path, cell, pin, related_pin, timing_type=None) -> tupl
     return _arc_index(path, cell, pin, related_pin, timing_type, ("rise_constraint", "fall_constraint"))
 
 
+def kit_degrade_pct(path, cell, pin, related_pin, timing_type) -> float:
+    """The push-out that the kit's own constraint of this kind was taken at, in percent."""
+    path = Path(path)
+    _kit_text(path)
+    group = _cell_group(str(path), path.stat().st_mtime_ns, cell)
+    arc = f"{cell} {related_pin} to {pin} ({timing_type})"
+    values = set()
+    for item in group.get_groups("pin"):
+        if str(_plain(item.args[0])) != pin:
+            continue
+        for timing in item.get_groups("timing"):
+            if (str(_plain(timing["related_pin"])) != related_pin
+                    or str(_plain(timing["timing_type"])) != timing_type):
+                continue
+            if "violation_delay_degrade_pct" not in timing:
+                raise KitError(f"{path}: {arc} has no violation_delay_degrade_pct")
+            values.add(_number(timing["violation_delay_degrade_pct"], path,
+                               f"{arc} violation_delay_degrade_pct"))
+    if not values:
+        raise KitError(f"{path}: no {arc}")
+    if len(values) > 1:
+        raise KitError(f"{path}: {arc} has violation_delay_degrade_pct {sorted(values)}")
+    percent = values.pop()
+    if not 0 < percent < 100:
+        raise KitError(f"{path}: {arc} violation_delay_degrade_pct {percent} is not a percentage")
+    return percent
+
+
 # lef
 
 def cell_area(lef_path, cell) -> float:

@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+DELAY_TYPES = ("rising_edge", "falling_edge", "clear", "preset", "combinational")
+CONSTRAINT_TYPES = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal")
+                         for edge in ("rising", "falling"))
 
 
 class ReportError(RuntimeError):
@@ -20,8 +23,16 @@ class Gap:
     tables: dict[str, float]
 
 
+@dataclass
+class Part:
+    cell: str
+    timing_type: str
+    entries: int
+    median_pct: float
+
+
 def read_reference(path: Path) -> list[dict]:
-    """Rows of signoff's reference csv, each with its relative error in percent."""
+    """Rows of signoff's reference csv, each with its kind and relative error in percent."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no reference csv (run signoff first)")
@@ -36,13 +47,40 @@ def read_reference(path: Path) -> list[dict]:
                 reference = float(row["kit_ps"])
             except (TypeError, ValueError):
                 raise ReportError(f"{path}:{number}: unreadable figure {row}") from None
-            if not np.isfinite(own) or not np.isfinite(reference) or reference <= 0:
-                raise ReportError(f"{path}:{number}: kit figure {row['kit_ps']} is not a positive time")
-            row["error_pct"] = abs(own - reference) / reference * 100
+            if row["timing_type"] in DELAY_TYPES:
+                row["kind"] = "delay"
+                if not np.isfinite(own) or not np.isfinite(reference) or reference <= 0:
+                    raise ReportError(f"{path}:{number}: kit figure {row['kit_ps']} is not a "
+                                      f"positive time")
+            elif row["timing_type"] in CONSTRAINT_TYPES:
+                row["kind"] = "constraint"
+                if not np.isfinite(own) or not np.isfinite(reference) or reference == 0:
+                    raise ReportError(f"{path}:{number}: kit figure {row['kit_ps']} is not a "
+                                      f"finite nonzero time")
+                row["point"] = grid_point(row["index"], f"{path}:{number}")
+            else:
+                raise ReportError(f"{path}:{number}: unknown timing type {row['timing_type']!r}")
+            # constraints may be negative, and a kit figure near zero gives a large error
+            row["error_pct"] = abs(own - reference) / abs(reference) * 100
             rows.append(row)
     if not rows:
         raise ReportError(f"{path}: no entries")
     return rows
+
+
+def grid_point(index: str | None, where: str) -> tuple[int, int]:
+    """Row (related pin slew) and column (constrained pin slew) of the kit's grid."""
+    try:
+        row, column = (int(part) for part in (index or "").split())
+    except ValueError:
+        raise ReportError(f"{where}: index {index!r} is not a row and a column") from None
+    if row < 0 or column < 0:
+        raise ReportError(f"{where}: index {index!r} is negative")
+    return row, column
+
+
+def of_kind(rows: list[dict], kind: str) -> list[dict]:
+    return [row for row in rows if row["kind"] == kind]
 
 
 def cell_gaps(rows: list[dict]) -> list[Gap]:
@@ -57,8 +95,50 @@ def cell_gaps(rows: list[dict]) -> list[Gap]:
     return gaps
 
 
-def pooled_median(rows: list[dict]) -> float:
-    return float(np.median([row["error_pct"] for row in rows]))
+def pooled_median(rows: list[dict], kind: str = "delay") -> float:
+    errors = [row["error_pct"] for row in of_kind(rows, kind)]
+    if not errors:
+        raise ReportError(f"no {kind} entries to pool")
+    return float(np.median(errors))
+
+
+def constraint_parts(rows: list[dict]) -> list[Part]:
+    """Entries and median error of each cell's constraint timing types."""
+    groups = {}
+    for row in of_kind(rows, "constraint"):
+        groups.setdefault((row["cell"], row["timing_type"]), []).append(row["error_pct"])
+    return [Part(cell, timing_type, len(errors), float(np.median(errors)))
+            for (cell, timing_type), errors in sorted(groups.items())]
+
+
+def leave_out_order(rows: list[dict], bound: float) -> list[tuple[str, str, float]]:
+    """Parts to leave out, largest median first, until the rest pools to at most the bound."""
+    if any(row["kind"] != "constraint" for row in rows):
+        raise ReportError("the leave-out rule takes constraint rows only")
+    parts = sorted(constraint_parts(rows),
+                   key=lambda part: (-part.median_pct, part.cell, part.timing_type))
+    left = []
+    remaining = list(rows)
+    for part in parts:
+        if pooled_median(remaining, "constraint") <= bound:
+            break
+        left.append((part.cell, part.timing_type, part.median_pct))
+        remaining = [row for row in remaining
+                     if (row["cell"], row["timing_type"]) != (part.cell, part.timing_type)]
+    return left
+
+
+def clock_slew_trend(rows: list[dict]) -> dict[tuple[str, str, str],
+                                               dict[int, tuple[float, float]]]:
+    """Own and kit constraint in ps at the smallest constrained pin slew, by clock slew row."""
+    trend = {}
+    for row in of_kind(rows, "constraint"):
+        clock, constrained = row["point"]
+        if constrained != 0:
+            continue
+        values = trend.setdefault((row["cell"], row["timing_type"], row["table"]), {})
+        values[clock] = (float(row["own_ps"]), float(row["kit_ps"]))
+    return {key: dict(sorted(values.items())) for key, values in sorted(trend.items())}
 
 
 def worst_table(gap: Gap) -> tuple[str, float]:
@@ -67,6 +147,14 @@ def worst_table(gap: Gap) -> tuple[str, float]:
 
 
 def signoff_median(report: Path, corner: str, view: str) -> float:
+    return signoff_figure(report, f"kit_median_error_{corner}_{view}_pct")
+
+
+def signoff_constraint_median(report: Path, corner: str) -> float:
+    return signoff_figure(report, f"kit_median_error_{corner}_constraints_pct")
+
+
+def signoff_figure(report: Path, name: str) -> float:
     report = Path(report)
     if not report.is_file():
         raise ReportError(f"{report}: no signoff report")
@@ -75,7 +163,6 @@ def signoff_median(report: Path, corner: str, view: str) -> float:
     except json.JSONDecodeError as error:
         raise ReportError(f"{report}: unreadable ({error})") from None
     figures = document.get("figures", {}) if isinstance(document, dict) else {}
-    name = f"kit_median_error_{corner}_{view}_pct"
     if name not in figures:
         raise ReportError(f"{report}: no figure {name}")
     try:
@@ -86,6 +173,7 @@ def signoff_median(report: Path, corner: str, view: str) -> float:
 
 def kit_gap_section(library: str, view: str, corner: str, rows: list[dict], median: float,
                     bound: float) -> str:
+    rows = of_kind(rows, "delay")
     gaps = cell_gaps(rows)
     lines = [f"## {library}, {view} view, {corner}", ""]
     lines.append(f"Pooled median over {len(rows)} entries: {pooled_median(rows):.1f} percent "
@@ -99,11 +187,89 @@ def kit_gap_section(library: str, view: str, corner: str, rows: list[dict], medi
     return "\n".join(lines)
 
 
+def configured_leave_out(entries: list, library: str) -> list[tuple[str, str | None, str]]:
+    """Cell, timing type (None for the whole cell) and reason of each [[leave_out]] part."""
+    if not isinstance(entries, list):
+        raise ReportError(f"leave_out is {entries!r}, not a list of tables")
+    parts = []
+    for entry in entries:
+        if not isinstance(entry, dict) or not entry.get("cell") or not entry.get("reason"):
+            raise ReportError(f"leave_out entry {entry} needs a cell and a reason")
+        if entry["cell"].startswith(f"{library}__"):
+            parts.append((entry["cell"], entry.get("timing_type"), entry["reason"]))
+    return sorted(parts, key=lambda part: (part[0], part[1] or ""))
+
+
+def constraint_section(library: str, view: str, corner: str, rows: list[dict],
+                       median: float | None, bound: float, leave_out: list) -> str:
+    rows = of_kind(rows, "constraint")
+    lines = [f"## {library} constraints, {view} view, {corner}", ""]
+    if not rows:
+        lines += ["Signoff's reference csv holds no constraint entries for this library.", ""]
+        lines += leave_out_lines(configured_leave_out(leave_out, library))
+        return "\n".join(lines)
+    pooled = pooled_median(rows, "constraint")
+    lines += [f"Pooled median over {len(rows)} entries: {pooled:.1f} percent (signoff's constraint "
+              f"figure {median:.1f} percent, bound {bound:g} percent).", "",
+              "| cell | timing type | entries | median error (%) |", "|---|---|---|---|"]
+    lines += [f"| {part.cell} | {part.timing_type} | {part.entries} | {part.median_pct:.1f} |"
+              for part in constraint_parts(rows)]
+    lines.append("")
+
+    left = leave_out_order(rows, bound)
+    if not left:
+        lines += ["The pooled median is within the bound, so the leave-out rule leaves out no "
+                  "part.", ""]
+    else:
+        names = {(cell, timing_type) for cell, timing_type, _ in left}
+        rest = [row for row in rows if (row["cell"], row["timing_type"]) not in names]
+        if rest:
+            outcome = (f"Leaving out the part with the largest median, one at a time, brings the "
+                       f"rest to {pooled_median(rest, 'constraint'):.1f} percent after the parts "
+                       f"below.")
+        else:
+            outcome = ("Leaving out the part with the largest median, one at a time, brings the "
+                       "rest within the bound only when every part below is left out.")
+        lines += [f"The pooled median is over the bound. {outcome}", "",
+                  "| cell | timing type | median error (%) |", "|---|---|---|"]
+        lines += [f"| {cell} | {timing_type} | {error:.1f} |" for cell, timing_type, error in left]
+        lines.append("")
+    lines += leave_out_lines(configured_leave_out(leave_out, library))
+
+    trend = clock_slew_trend(rows)
+    clocks = sorted({clock for values in trend.values() for clock in values})
+    lines += ["Own and kit constraints in ps at the smallest constrained pin slew, by the "
+              "kit's clock slew index from the smallest slew (0) up.", "",
+              "| cell | timing type | table | figure | "
+              + " | ".join(f"clock slew {clock}" for clock in clocks) + " |",
+              "|---|---|---|---|" + "---|" * len(clocks)]
+    for (cell, timing_type, table), values in trend.items():
+        for side, name in enumerate(("own", "kit")):
+            figures = [f"{values[clock][side]:.1f}" if clock in values else "" for clock in clocks]
+            lines.append(f"| {cell} | {timing_type} | {table} | {name} | "
+                         + " | ".join(figures) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def leave_out_lines(parts: list[tuple[str, str | None, str]]) -> list[str]:
+    if not parts:
+        return ["`uvtau.toml` leaves out no part of this library.", ""]
+    lines = ["`uvtau.toml` leaves out these parts.", "", "| cell | timing type | reason |",
+             "|---|---|---|"]
+    lines += [f"| {cell} | {timing_type or 'whole cell'} | {reason} |"
+              for cell, timing_type, reason in parts]
+    lines.append("")
+    return lines
+
+
 def write_kit_gap(out: Path, sections: list[str], run: str) -> Path:
     text = ["# Kit gap", "",
-            f"Median relative error of this project's delay and transition tables against the "
-            f"kit's own tables of the same cells and corner, read from signoff's reference csv "
-            f"and report.json of {run}. Written by `uvtau report`; do not edit.", ""]
+            f"Median relative error of this project's delay, transition and constraint tables "
+            f"against the kit's own tables of the same cells and corner, read from signoff's "
+            f"reference csv and report.json of {run}. A constraint's error is taken relative to "
+            f"the size of the kit's figure, since constraints may be negative. Written by "
+            f"`uvtau report` and not edited by hand.", ""]
     text += sections
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

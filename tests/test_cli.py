@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import pytest
+
+from uvtau import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def one_error(capsys, argv: list[str]) -> str:
+    assert cli.main(argv) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "Traceback" not in err
+    lines = err.splitlines()
+    assert len(lines) == 1, err
+    assert lines[0].startswith("uvtau: ")
+    return lines[0]
+
+
+@pytest.fixture(autouse=True)
+def in_project(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.mark.parametrize("argv", [
+    ["run", "--cells", "nokit_x"],
+    ["run", "--cells", "sky130_fd_sc_hd__dfxtp_1", "nokit_x"],
+    ["check", "--cell", "nokit_x", "--timing-type", "setup_rising"],
+])
+def test_unknown_cell(capsys, argv):
+    assert "nokit_x" in one_error(capsys, argv)
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__nokit_x", "nokit__dfxtp_1"])
+def test_unknown_kind_or_library(capsys, cell):
+    assert cell in one_error(capsys, ["run", "--cells", cell])
+    assert cell in one_error(capsys, ["check", "--cell", cell, "--timing-type", "setup_rising"])
+
+
+def test_missing_config(capsys, tmp_path):
+    missing = tmp_path / "nokit.toml"
+    assert str(missing) in one_error(capsys, ["--config", str(missing), "run", "--cells",
+                                              "sky130_fd_sc_hd__dfxtp_1"])
+
+
+def no_run(*arguments, **options):
+    pytest.fail("uvtau run simulated despite a garbled configuration")
+
+
+@pytest.mark.parametrize("entry, named", [
+    ('cell = "nokit_x"\nreason = "nokit reason"', "nokit_x"),
+    ('cell = "sky130_fd_sc_hd__dfxtp_1"\ntiming_type = "recovery_rising"\n'
+     'reason = "nokit reason"', "recovery_rising"),
+    ('cell = "sky130_fd_sc_hd__dfxtp_1"\nreason = ""', "leave_out"),
+])
+def test_garbled_leave_out(capsys, monkeypatch, tmp_path, entry, named):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    config = tmp_path / "nokit.toml"
+    config.write_text(f"{(ROOT / 'uvtau.toml').read_text()}\n[[leave_out]]\n{entry}\n")
+    assert named in one_error(capsys, ["--config", str(config), "run", "--cells",
+                                       "sky130_fd_sc_hd__dfxtp_1"])

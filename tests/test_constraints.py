@@ -1,0 +1,550 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uvtau import constraints, decks, kit
+from uvtau.cells import KINDS, ConstraintKind
+from uvtau.constraints import GAP, REFERENCE, START, Bench, Edge, Plan, Search
+from uvtau.decks import NS, PF, number
+
+ROOT = Path(__file__).resolve().parents[1]
+HD = "sky130_fd_sc_hd"
+HDLL = "sky130_fd_sc_hdll"
+
+# the kit's smallest slew and load, which plan_cell gives every search
+SHARP = 0.01
+LOAD = 0.0005 * PF
+
+SLEWS = [(0.01, 0.01), (1.5, 1.5), (0.01, 1.5), (1.5, 0.01)]
+
+SEARCHES = [(base, constraint, edge) for base, kind in sorted(KINDS.items())
+            for constraint in kind.constraints for edge in constraint.edges]
+
+# the value Q ends at in a passing run
+EXPECT = {
+    ("ff", "setup_rising", "rise"): 1,
+    ("ff", "setup_rising", "fall"): 0,
+    ("ff", "hold_rising", "rise"): 0,
+    ("ff", "hold_rising", "fall"): 1,
+    ("ff", "recovery_rising", "rise"): 1,
+    ("ff", "removal_rising", "rise"): 0,
+    ("latch", "setup_rising", "rise"): 1,
+    ("latch", "setup_rising", "fall"): 0,
+    ("latch", "hold_rising", "rise"): 0,
+    ("latch", "hold_rising", "fall"): 1,
+}
+
+BEFORE = ("setup_rising", "recovery_rising")
+
+SETUP = ConstraintKind("D", "CLK", "setup_rising", "push_out")
+
+
+@pytest.fixture(scope="module")
+def headers():
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    return {library: kit.read_header(cfg.header_liberty_path(library, "tt"))
+            for library in (HD, HDLL)}
+
+
+def ramp_time(header, slew: float) -> float:
+    swing = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+    return slew * NS * header.slew_derate_from_library / swing
+
+
+def plan(base: str, constraint: ConstraintKind, edge: str, header, clock_slew: float,
+         data_slew: float) -> Search:
+    return constraints.plan_search("c0", KINDS[base], constraint, edge, 0, 0, clock_slew,
+                                   data_slew, LOAD, header, SHARP)
+
+
+def kind_of(base: str, timing_type: str) -> ConstraintKind:
+    constraint, = [item for item in KINDS[base].constraints if item.timing_type == timing_type]
+    return constraint
+
+
+def search_id(case) -> str:
+    base, constraint, edge = case
+    return f"{base}-{constraint.timing_type}-{edge}"
+
+
+def runs(search: Search) -> list[tuple[float, float]]:
+    """Offset and lead of the bracket's two ends and of the reference run."""
+    return [(search.bracket[0], search.lead), (search.bracket[1], search.lead),
+            (REFERENCE, search.reference_lead)]
+
+
+# layout of every search
+
+def test_searches_cover_every_kind():
+    with_constraints = {base for base, kind in KINDS.items() if kind.constraints}
+    assert {base for base, *_ in SEARCHES} == with_constraints
+    assert {(KINDS[base].group, constraint.timing_type, edge)
+            for base, constraint, edge in SEARCHES} == set(EXPECT)
+    assert set(constraints.BEFORE_CLOCK) == set(BEFORE)
+
+
+@pytest.mark.parametrize("library", [HD, HDLL])
+@pytest.mark.parametrize("clock_slew, data_slew", SLEWS)
+@pytest.mark.parametrize("case", SEARCHES, ids=search_id)
+def test_search_layout(headers, library, clock_slew, data_slew, case):
+    base, constraint, edge = case
+    header = headers[library]
+    kind = KINDS[base]
+    before = constraint.timing_type in BEFORE
+    search = plan(base, constraint, edge, header, clock_slew, data_slew)
+
+    # one moving edge, the last of the constrained pin, ending at its edge's level
+    moving = [pin for pin, edges in search.edges.items() for item in edges if item.moving]
+    assert moving == [constraint.pin]
+    data = search.edges[constraint.pin][-1]
+    assert data.moving and data.late
+    assert data.level == (1 if edge == "rise" else 0)
+    assert data.ramp == pytest.approx(ramp_time(header, data_slew))
+
+    # the clock's last edge is the clock ramp, rising, and the only other late edge
+    clock = search.edges[constraint.related_pin][-1]
+    assert clock.late and not clock.moving
+    assert clock.level == 1
+    assert clock.ramp == pytest.approx(ramp_time(header, clock_slew))
+    assert sum(item.late for edges in search.edges.values() for item in edges) == 2
+
+    # at offset 0 both edges cross their thresholds together, lead after ready
+    for lead in (search.lead, search.reference_lead):
+        clock_crossing = (constraints.edge_start(search, clock, 0.0, lead)
+                          + constraints.crossing(header, "rise", clock.ramp))
+        data_crossing = (constraints.edge_start(search, data, 0.0, lead)
+                         + constraints.crossing(header, edge, data.ramp))
+        assert clock_crossing == pytest.approx(search.ready + lead, rel=1e-12)
+        assert data_crossing == pytest.approx(clock_crossing, rel=1e-12)
+
+    # no late edge starts before ready, nor a hold or removal edge before GAP after it
+    gap = 0.0 if before else GAP
+    for offset, lead in runs(search):
+        constraints.pwl_points(search, offset, lead)
+        assert constraints.edge_start(search, clock, offset, lead) >= search.ready - 1e-18
+        assert constraints.edge_start(search, data, offset, lead) >= search.ready + gap - 1e-18
+
+    # and each lead is the least that keeps that
+    for lead in {search.lead, search.reference_lead}:
+        earliest = min(constraints.edge_start(search, data, offset, run_lead)
+                       for offset, run_lead in runs(search) if run_lead == lead)
+        assert min(constraints.edge_start(search, clock, 0.0, lead), earliest - gap) == (
+            pytest.approx(search.ready, abs=1e-18))
+
+    assert search.sign == (-1 if before else 1)
+    assert search.expect == EXPECT[(kind.group, constraint.timing_type, edge)]
+    assert search.output_edge == constraints.direction(search.expect)
+    assert search.trigger == ((constraint.pin, edge) if kind.group == "latch"
+                              else (constraint.related_pin, "rise"))
+
+    # Q is read a settling time after the clock edge, or after the moving edge
+    settle = decks.settle_time(LOAD, kind.drive)
+    assert search.settled == pytest.approx(clock.start + clock.ramp + settle, rel=1e-12)
+    assert search.moved == pytest.approx(data.start + data.ramp + settle, rel=1e-12)
+    assert search.settled > search.ready
+
+
+def times(edges: list[Edge]) -> list[float]:
+    return [value for item in edges for value in (item.start, item.ramp)]
+
+
+def levels(edges: list[Edge]) -> list[tuple[int, bool, bool]]:
+    return [(item.level, item.late, item.moving) for item in edges]
+
+
+def same_edges(search: Search, expected: dict[str, list[Edge]]) -> None:
+    assert list(search.edges) == list(expected)
+    for pin, edges in expected.items():
+        got = search.edges[pin]
+        assert levels(got) == levels(edges), pin
+        assert times(got) == pytest.approx(times(edges), abs=1e-18), pin
+
+
+def test_hand_worked_setup(headers):
+    header = headers[HD]
+    search = plan("dfxtp_1", SETUP, "rise", header, 0.01, 0.01)
+
+    # hd: 20 to 80 percent, derate 1, crossing at 50 percent
+    assert (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise,
+            header.slew_derate_from_library, header.input_threshold_pct_rise) == (20, 80, 1, 50)
+    ramp = 0.01 * NS * 1.0 / (0.80 - 0.20)
+    half = 0.5 * ramp
+    settle = decks.settle_time(LOAD, 1)
+
+    # the clock pulses at 0.1 ns to store 0 and falls START after its rise; D stays low
+    pulse = 0.1 * NS
+    ready = pulse + 2 * ramp + START + GAP
+    same_edges(search, {
+        "CLK": [Edge(pulse, ramp, 1), Edge(pulse + ramp + START, ramp, 0),
+                Edge(ready - half, ramp, 1, late=True)],
+        "D": [Edge(ready - half, ramp, 1, late=True, moving=True)],
+    })
+
+    # the bracket's pass end starts D at ready itself, and so does the reference
+    assert search.lead == pytest.approx(1.0 * NS + half, abs=1e-18)
+    assert search.reference_lead == pytest.approx(REFERENCE + half, abs=1e-18)
+    data = search.edges["D"][0]
+    assert constraints.edge_start(search, data, 1.0 * NS, search.lead) == pytest.approx(
+        ready, abs=1e-18)
+    assert constraints.edge_start(search, data, REFERENCE, search.reference_lead) == (
+        pytest.approx(ready, abs=1e-18))
+
+    assert search.sign == -1
+    assert search.bracket == (-1.0 * NS, 1.0 * NS)
+    assert search.ready == pytest.approx(ready, abs=1e-18)
+    assert search.settled == pytest.approx(ready + half + settle, abs=1e-18)
+    assert search.moved == pytest.approx(ready + half + settle, abs=1e-18)
+    assert search.expect == 1
+    assert search.trigger == ("CLK", "rise")
+    assert search.output_edge == "rise"
+
+    # the same in figures: a 16.67 ps ramp, ready at 0.53333 ns, the clock crossing at
+    # 2.54167 ns in the reference run, and 1 ns plus 10 ps of settling for 0.5 fF
+    assert ramp == pytest.approx(16.6667e-12, rel=1e-5)
+    assert search.ready == pytest.approx(0.533333 * NS, rel=1e-6)
+    assert search.ready + search.reference_lead == pytest.approx(2.541667 * NS, rel=1e-6)
+    assert search.reference_lead + search.settled == pytest.approx(3.56 * NS, rel=1e-9)
+
+
+# D rises at 0.1 ns and RESET_B falls START after D's ramp; recovery waits START more,
+# removal the settling time of Q
+@pytest.mark.parametrize("timing_type, sign, expect", [
+    ("recovery_rising", -1, 1),
+    ("removal_rising", 1, 0),
+])
+def test_hand_worked_asynchronous(headers, timing_type, sign, expect):
+    search = plan("dfrtp_4", kind_of("dfrtp_4", timing_type), "rise", headers[HD], 0.01, 0.01)
+    ramp = 0.01 * NS / 0.6
+    half = 0.5 * ramp
+    settle = decks.settle_time(LOAD, 4)
+    pulse = 0.1 * NS
+    recovery = timing_type == "recovery_rising"
+    ready = pulse + 2 * ramp + START + (START if recovery else settle)
+    same_edges(search, {
+        "CLK": [Edge(ready - half, ramp, 1, late=True)],
+        "D": [Edge(pulse, ramp, 1)],
+        "RESET_B": [Edge(pulse + ramp + START, ramp, 0),
+                    Edge(ready - half, ramp, 1, late=True, moving=True)],
+    })
+
+    # recovery as setup; removal's fail end at -0.5 ns starts RESET_B GAP after ready
+    if recovery:
+        assert search.bracket == (-1.0 * NS, 1.0 * NS)
+        assert (search.lead, search.reference_lead) == pytest.approx(
+            (1.0 * NS + half, REFERENCE + half), abs=1e-18)
+    else:
+        assert search.bracket == (-0.5 * NS, 1.5 * NS)
+        assert (search.lead, search.reference_lead) == pytest.approx(
+            (GAP + 0.5 * NS + half, GAP + 0.5 * NS + half), abs=1e-18)
+    assert search.ready == pytest.approx(ready, abs=1e-18)
+    assert search.settled == pytest.approx(ready + half + settle, abs=1e-18)
+    assert (search.sign, search.expect) == (sign, expect)
+
+    # in figures: recovery ready at 0.73333 ns, removal at 1.43583 ns after 1.0025 ns of
+    # settling for 0.5 fF on drive 4
+    assert search.ready == pytest.approx((0.733333 if recovery else 1.435833) * NS, rel=1e-6)
+
+
+# the clock edge comes lead after ready: the later of its own crossing and what the moving
+# edge needs at the bracket's far end, or at the reference for a setup's reference run; hd
+# ramps are 1.667 times the slew
+@pytest.mark.parametrize("base, timing_type, clock_slew, data_slew, lead, reference_lead", [
+    ("dlxtn_1", "hold_rising", 1.5, 0.01, 1.25, 1.25),
+    ("dlxtn_1", "hold_rising", 0.01, 1.5, GAP / NS + 1.0 + 1.25, GAP / NS + 1.0 + 1.25),
+    ("dfrtp_4", "removal_rising", 1.5, 0.01, 1.25, 1.25),
+    ("dfrtp_4", "removal_rising", 0.01, 1.5, GAP / NS + 0.5 + 1.25, GAP / NS + 0.5 + 1.25),
+    ("dfxtp_1", "hold_rising", 1.5, 0.01, 1.25, 1.25),
+    ("dfxtp_1", "hold_rising", 1.5, 1.5, GAP / NS + 1.0 + 1.25, GAP / NS + 1.0 + 1.25),
+    ("dfxtp_1", "setup_rising", 1.5, 0.01, 1.25, 2.0 + 0.01 / 1.2),
+    ("dfxtp_1", "setup_rising", 0.01, 1.5, 1.0 + 1.25, 2.0 + 1.25),
+    ("dlxtn_1", "setup_rising", 0.01, 0.01, 1.0 + 0.01 / 1.2, 2.0 + 0.01 / 1.2),
+    ("dfrtp_4", "recovery_rising", 1.5, 1.5, 1.0 + 1.25, 2.0 + 1.25),
+])
+def test_leads(headers, base, timing_type, clock_slew, data_slew, lead, reference_lead):
+    header = headers[HD]
+    constraint = kind_of(base, timing_type)
+    search = plan(base, constraint, "rise", header, clock_slew, data_slew)
+    clock = search.edges[constraint.related_pin][-1]
+    for run_lead, wait in ((search.lead, lead), (search.reference_lead, reference_lead)):
+        corners = constraints.pwl_points(search, 0.0, run_lead)[constraint.related_pin]
+        crossing = corners[-2] + constraints.crossing(header, "rise", clock.ramp)
+        assert crossing - search.ready == pytest.approx(wait * NS, rel=1e-9)
+
+
+def test_wrong_way_edge(headers):
+    constraint = ConstraintKind("RESET_B", "CLK", "recovery_rising", "push_out", ("fall",))
+    with pytest.raises(ValueError, match="wrong way"):
+        plan("dfrtp_4", constraint, "fall", headers[HD], 0.01, 0.01)
+
+
+# pwl sources
+
+def test_pwl_source_setup(headers):
+    search = plan("dfxtp_1", SETUP, "rise", headers[HD], 0.01, 0.01)
+    assert constraints.pwl_source(search, "D", 0) == (
+        "vD d 0 pwl(0 0 {5.25e-10+lead-offset} 0 {5.416666667e-10+lead-offset} {vdd})")
+    assert constraints.pwl_source(search, "CLK", 0) == (
+        "vCLK clk 0 pwl(0 0 1e-10 0 1.166666667e-10 {vdd} 4.166666667e-10 {vdd} "
+        "4.333333333e-10 0 {5.25e-10+lead} 0 {5.416666667e-10+lead} {vdd})")
+
+
+@pytest.mark.parametrize("case", SEARCHES, ids=search_id)
+def test_pwl_source_late_edges(headers, case):
+    base, constraint, edge = case
+    kind = KINDS[base]
+    search = plan(base, constraint, edge, headers[HDLL], 0.01, 1.5)
+    clock = constraint.related_pin
+    text = constraints.pwl_source(search, constraint.pin, kind.idle[constraint.pin])
+    sign = "-" if search.sign < 0 else "+"
+    moved = re.findall(r"\{([-+.e0-9]+?)\+lead([-+])offset\}", text)
+    assert [written_sign for _, written_sign in moved] == [sign, sign]
+    clock_text = constraints.pwl_source(search, clock, kind.idle[clock])
+    late = re.findall(r"\{([-+.e0-9]+?)\+lead\}", clock_text)
+    assert len(late) == 2 and "offset" not in clock_text
+
+    # the written expressions give the corners that pwl_points checked
+    for offset, lead in runs(search):
+        corners = constraints.pwl_points(search, offset, lead)
+        at = [float(start) + lead + search.sign * offset for start, _ in moved]
+        assert at == pytest.approx(corners[constraint.pin][-2:], abs=1e-18)
+        at = [float(start) + lead for start in late]
+        assert at == pytest.approx(corners[clock][-2:], abs=1e-18)
+
+    for pin in kind.idle:
+        if pin not in (constraint.pin, clock):
+            text = constraints.pwl_source(search, pin, kind.idle[pin])
+            assert "lead" not in text and "offset" not in text
+
+
+def hand_search(edges: dict[str, list[Edge]]) -> Search:
+    return Search("c0", SETUP, "rise", 0, 0, 0.01, 0.01, LOAD, edges, sign=-1,
+                  bracket=(-1.0 * NS, 1.0 * NS), lead=0.5 * NS, reference_lead=1.5 * NS,
+                  ready=1.0 * NS, settled=2.0 * NS, moved=2.0 * NS, expect=1,
+                  trigger=("CLK", "rise"), output_edge="rise")
+
+
+def test_pwl_points_overlap():
+    # D's fixed edge ends at 1 ns, where the moving edge starts at an offset of 1 ns and a
+    # lead of 0.5 ns
+    search = hand_search({
+        "CLK": [Edge(1.5 * NS, 0.01 * NS, 1, late=True)],
+        "D": [Edge(0.99 * NS, 0.01 * NS, 1), Edge(1.5 * NS, 0.01 * NS, 0, late=True,
+                                                   moving=True)],
+    })
+    points = constraints.pwl_points(search, 0.999 * NS, 0.5 * NS)
+    assert points["D"] == pytest.approx([0.0, 0.99 * NS, 1.0 * NS, 1.001 * NS, 1.011 * NS],
+                                        abs=1e-18)
+    assert points["CLK"] == pytest.approx([0.0, 2.0 * NS, 2.01 * NS], abs=1e-18)
+    with pytest.raises(ValueError, match="overlap"):
+        constraints.pwl_points(search, 1.0 * NS, 0.5 * NS)
+    with pytest.raises(ValueError, match="overlap"):
+        constraints.pwl_points(search, 1.5 * NS, 0.5 * NS)
+
+    # a longer lead clears it
+    points = constraints.pwl_points(search, 1.0 * NS, 0.6 * NS)
+    assert points["D"][-2:] == pytest.approx([1.1 * NS, 1.11 * NS], abs=1e-18)
+    assert points["CLK"] == pytest.approx([0.0, 2.1 * NS, 2.11 * NS], abs=1e-18)
+
+
+def test_pwl_points_before_ready():
+    # ready at 1 ns, which an offset of 1 ns and a lead of 0.4 ns miss by 0.1 ns
+    search = hand_search({"CLK": [], "D": [Edge(1.5 * NS, 0.01 * NS, 1, late=True,
+                                                moving=True)]})
+    assert constraints.pwl_points(search, 0.5 * NS, 0.0)["D"] == pytest.approx(
+        [0.0, 1.0 * NS, 1.01 * NS], abs=1e-18)
+    with pytest.raises(ValueError, match="before the starting state has settled"):
+        constraints.pwl_points(search, 1.0 * NS, 0.4 * NS)
+
+
+def test_pwl_points_edge_at_zero():
+    search = hand_search({"CLK": [Edge(0.0, 0.01 * NS, 1)], "D": []})
+    with pytest.raises(ValueError, match="CLK"):
+        constraints.pwl_points(search, 0.0, 0.0)
+
+
+# deck bodies
+
+def settings(body: str) -> list[tuple[str, str]]:
+    """The offset and lead of each run, in order; a bisection's own offsets are indented."""
+    return re.findall(r"^let (at|lead) = (\S+)$", body, re.M)
+
+
+def test_search_body_push_out(headers):
+    header = headers[HD]
+    search = plan("dfxtp_1", SETUP, "rise", header, 0.01, 0.01)
+    body, expect = constraints.search_body(search, True, 10.0, "Q", header, 1.8)
+    assert expect == ["c0_push_out", "c0_reference", "c0_pass_fail"]
+
+    # the reference at its own lead; the bracket's ends and both bisections at the other
+    assert settings(body) == [("at", number(REFERENCE)), ("lead", number(search.reference_lead)),
+                              ("lead", number(search.lead)), ("at", number(1.0 * NS)),
+                              ("at", number(-1.0 * NS))]
+    assert re.findall(r"^while n < (\d+)$", body, re.M) == ["16", "12"]
+    steps = re.findall(r"^\s*tran 1p \$&m_stop 0 (\S+)$", body, re.M)
+    assert steps == [number(constraints.MAX_STEP),
+                     number(constraints.MAX_STEP * decks.RETRY_SHARE)] * 5
+
+    # each error names the search
+    errors = re.findall(r"echo uvtau: error: (.*)$", body, re.M)
+    assert errors == [f"{search.name}: the reference at 2 ns does not store",
+                      f"{search.name}: the push_out bracket from -1 to 1 ns does not change "
+                      f"verdict",
+                      f"{search.name}: the pass-fail bracket from -1 to 1 ns does not change "
+                      f"verdict"]
+
+
+@pytest.mark.parametrize("pass_fail", [False, True])
+def test_search_body_glitch(headers, pass_fail):
+    header = headers[HD]
+    search = plan("dfrtp_4", kind_of("dfrtp_4", "removal_rising"), "rise", header, 0.01, 0.01)
+    body, expect = constraints.search_body(search, pass_fail, 10.0, "Q", header, 1.8)
+    assert expect == ["c0_glitch", "c0_pass_fail"][:1 + pass_fail]
+    assert settings(body) == [("lead", number(search.lead)), ("at", number(1.5 * NS)),
+                              ("at", number(-0.5 * NS))]
+    assert re.findall(r"^while n < (\d+)$", body, re.M) == ["12"] * (1 + pass_fail)
+
+    # every run, pass-fail's too, watches Q until the moving edge has settled
+    windows = re.findall(r"^\s*let m_late = lead \+ at \+ (\S+)$", body, re.M)
+    assert windows == [number(search.moved)] * (3 + pass_fail)
+
+
+def test_check_body_push_out(headers):
+    header = headers[HD]
+    search = plan("dfxtp_1", SETUP, "rise", header, 0.01, 0.01)
+    at, pass_fail_at = -50e-12, -60e-12
+    body, expect = constraints.check_body(search, "push_out", at, pass_fail_at, "Q", header, 1.8)
+    assert expect == ["c0_check_reference", "c0_check_delay", "c0_check_stored",
+                      "c0_safe_stored", "c0_unsafe_stored"]
+    lead = number(search.lead)
+    assert settings(body) == [
+        ("at", number(REFERENCE)), ("lead", number(search.reference_lead)),
+        ("at", number(at)), ("lead", lead),
+        ("at", number(pass_fail_at + constraints.CHECK_STEP)), ("lead", lead),
+        ("at", number(pass_fail_at - constraints.CHECK_STEP)), ("lead", lead)]
+
+
+def test_check_body_glitch(headers):
+    header = headers[HD]
+    search = plan("dfrtp_4", kind_of("dfrtp_4", "removal_rising"), "rise", header, 0.01, 0.01)
+    at = 0.2 * NS
+    body, expect = constraints.check_body(search, "glitch", at, None, "Q", header, 1.8)
+    assert expect == ["c0_safe_quiet", "c0_unsafe_quiet"]
+    lead = number(search.lead)
+    assert settings(body) == [("at", number(at)), ("lead", lead),
+                              ("at", number(at - constraints.CHECK_STEP)), ("lead", lead)]
+
+
+# constraint tables
+
+INDEX_1 = [0.01, 0.5, 1.5]
+INDEX_2 = [0.01, 1.5]
+
+
+@pytest.fixture(scope="module")
+def bench(headers):
+    return Bench("nokit__dfxtp_1", "tt", "plain", KINDS["dfxtp_1"], headers[HD], [], None, None,
+                 1.8, 25.0, LOAD, SHARP)
+
+
+@pytest.fixture(scope="module")
+def grid(bench):
+    plan = Plan(SETUP, "c0", INDEX_1, INDEX_2, 10.0)
+    return plan, constraints.grid_searches(plan, bench)
+
+
+def figure(search: Search) -> float:
+    # unequal everywhere, and of opposite sign on the two edges
+    value = (100 + 10 * search.row + search.column) * 1e-12
+    return value if search.edge == "rise" else -value
+
+
+def figures(searches: list[Search], method: str = "push_out") -> dict[str, float]:
+    return {f"{search.label.lower()}_{method}": figure(search) for search in searches}
+
+
+def tables(plan: Plan, searches: list[Search], printed: dict[str, float], method=None):
+    return constraints.constraint_tables(plan, searches, printed,
+                                         constraints.grid_shape(plan), method)
+
+
+def test_constraint_tables(grid):
+    plan, searches = grid
+    assert len(searches) == 2 * 3 * 2
+    assert constraints.grid_shape(plan) == (3, 2)
+    expected = {
+        "rise_constraint": np.array([[0.100, 0.101], [0.110, 0.111], [0.120, 0.121]]),
+        "fall_constraint": -np.array([[0.100, 0.101], [0.110, 0.111], [0.120, 0.121]]),
+    }
+    for order in (searches, searches[::-1]):
+        made = tables(plan, order, figures(searches))
+        assert set(made) == set(expected)
+        for name, table in expected.items():
+            assert made[name] == pytest.approx(table, rel=1e-12), name
+
+
+def test_constraint_tables_centres(grid, bench):
+    plan, _ = grid
+    centres = constraints.centre_searches(plan, bench)
+    assert constraints.centre_shape(plan) == (2, 1)
+    assert [search.label for search in centres] == ["uc0r_0_0", "uc0r_1_0", "uc0f_0_0",
+                                                    "uc0f_1_0"]
+    for order in (centres, centres[::-1]):
+        made = constraints.constraint_tables(plan, order, figures(centres),
+                                             constraints.centre_shape(plan))
+        assert made["rise_constraint"] == pytest.approx(np.array([[0.100], [0.110]]),
+                                                        rel=1e-12)
+        assert made["fall_constraint"] == pytest.approx(-np.array([[0.100], [0.110]]),
+                                                        rel=1e-12)
+
+
+def test_constraint_tables_by_method(grid):
+    plan, searches = grid
+    printed = figures(searches) | {name: 0.0 for name in figures(searches, "pass_fail")}
+    assert tables(plan, searches, printed)["rise_constraint"][2, 1] == (
+        pytest.approx(0.121, rel=1e-12))
+    assert tables(plan, searches, printed, "pass_fail")["rise_constraint"][2, 1] == 0.0
+
+
+@pytest.mark.parametrize("missing", [0, 5, 11])
+def test_constraint_tables_missing_figure(grid, missing):
+    plan, searches = grid
+    printed = figures(searches)
+    del printed[f"{searches[missing].label.lower()}_push_out"]
+    with pytest.raises(ValueError, match="not printed"):
+        tables(plan, searches, printed)
+
+
+@pytest.mark.parametrize("missing", [0, 5, 11])
+def test_constraint_tables_missing_search(grid, missing):
+    plan, searches = grid
+    kept = searches[:missing] + searches[missing + 1:]
+    with pytest.raises(ValueError, match="not whole"):
+        tables(plan, kept, figures(searches))
+
+
+def test_constraint_tables_garbled_figure(grid):
+    plan, searches = grid
+    printed = figures(searches)
+    printed[f"{searches[3].label.lower()}_push_out"] = float("nan")
+    with pytest.raises(ValueError, match="not whole"):
+        tables(plan, searches, printed)
+
+
+@pytest.mark.parametrize("axis", ["row", "column"])
+def test_constraint_tables_missing_last_line(grid, axis):
+    plan, searches = grid
+    last = {"row": len(INDEX_1) - 1, "column": len(INDEX_2) - 1}[axis]
+    kept = [search for search in searches if getattr(search, axis) != last]
+    with pytest.raises(ValueError, match="not whole"):
+        tables(plan, kept, figures(searches))
+
+
+def test_degrade_only_for_push_out(grid):
+    plan, searches = grid
+    made = tables(plan, searches, figures(searches))
+    assert constraints.constraint_model(plan, made).violation_delay_degrade_pct == 10.0
+    glitch = Plan(ConstraintKind("D", "GATE_N", "hold_rising", "glitch"), "c1", INDEX_1,
+                  INDEX_2, 10.0)
+    assert constraints.constraint_model(glitch, made).violation_delay_degrade_pct is None

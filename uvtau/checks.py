@@ -1,0 +1,62 @@
+import math
+from dataclasses import dataclass
+
+# the push-out check's tolerance on the ratio of clock to Q over its reference
+RATIO_TOLERANCE = 0.01
+
+
+@dataclass
+class Verdict:
+    check: str
+    arc: str
+    passed: bool
+    detail: str
+
+    def __str__(self) -> str:
+        return f"{self.check} check {'pass' if self.passed else 'MISS'}: {self.arc}: {self.detail}"
+
+
+def flag(name: str, figure: float) -> bool:
+    if figure not in (0.0, 1.0):
+        raise ValueError(f"{name} is {figure}, not 0 or 1")
+    return figure == 1.0
+
+
+def time(name: str, figure: float) -> float:
+    if not math.isfinite(figure) or figure <= 0:
+        raise ValueError(f"{name} is {figure}, not a positive time")
+    return figure
+
+
+def push_out(arc: str, reference: float, delay: float, stored: float, percent: float) -> Verdict:
+    """Delay to Q at the written value against the reference pushed out by percent.
+
+    The delay is clock to Q on a flip-flop and D to Q on a latch, D arriving while it is
+    transparent.
+    """
+    if not 0 < percent < 100:
+        raise ValueError(f"{arc}: push-out of {percent} percent")
+    target = 1 + percent / 100
+    reference = time(f"{arc}: reference delay to Q", reference)
+    if not flag(f"{arc}: stored", stored):
+        return Verdict("push-out", arc, False, "Q does not store at the written value")
+    ratio = time(f"{arc}: delay to Q", delay) / reference
+    return Verdict("push-out", arc, abs(ratio - target) <= RATIO_TOLERANCE,
+                   f"delay to Q {ratio:.4f} times the reference, against {target:.2f} "
+                   f"within {RATIO_TOLERANCE}")
+
+
+def either_side(check: str, arc: str, safe: float, unsafe: float, what: str) -> Verdict:
+    safe_ok = flag(f"{arc}: safe side", safe)
+    unsafe_ok = flag(f"{arc}: unsafe side", unsafe)
+    detail = (f"{what} {'holds' if safe_ok else 'fails'} at the written value and "
+              f"{'holds' if unsafe_ok else 'fails'} 1 ps to the unsafe side")
+    return Verdict(check, arc, safe_ok and not unsafe_ok, detail)
+
+
+def glitch(arc: str, safe: float, unsafe: float) -> Verdict:
+    return either_side("glitch-bound", arc, safe, unsafe, "Q within 10 percent of its rail")
+
+
+def pass_fail(arc: str, safe: float, unsafe: float) -> Verdict:
+    return either_side("pass-fail", arc, safe, unsafe, "the stored value")
