@@ -15,9 +15,10 @@ $(BIN)/uvtau: pyproject.toml
 run: venv
 	$(BIN)/uvtau run
 
-# the committed Liberty under lib/, which signoff holds equal to a fresh build
+# the committed Liberty under lib/, which signoff holds equal to a fresh build, and the
+# pass-fail report under reports/
 sample: venv
-	$(BIN)/uvtau run --sample lib
+	$(BIN)/uvtau run --sample lib --reports reports
 
 test: venv
 	$(BIN)/python -m pytest -q

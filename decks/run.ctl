@@ -1,6 +1,4 @@
-alterparam offset=$$&at
-alterparam lead=$$&lead
-reset
+$alters
 let m_settled = lead + $settled
 $window
 let m_stop = m_settled + $after

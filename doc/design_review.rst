@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the faults found in the plan by working concrete cases through it, numbered 1 to 26 as in the design review, and the four cases S1 to S4 of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 43 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,67 +21,67 @@ The table keeps the faults found in the plan by working concrete cases through i
      - CDL fingers carry one mismatch draw. hdll dfrtp_4's MI653 and MI660 are ``m=4 mult=1``, so one draw with a single finger's sigma covers four fingers (spread 0.59 against 0.28 for four devices).
      - serious
      - ``mult`` is set equal to ``m`` on conversion.
-     - Now ``tests/test_kit.py::test_hdll_conversion`` and ``tests/test_kit.py::test_cdl_limits`` require ``mult`` equal to ``m`` on every converted device. The Monte Carlo test that the hd and hdll dfrtp_4 output stages spread equally comes with build step 6.
+     - Now ``tests/test_kit.py::test_hdll_conversion`` and ``tests/test_kit.py::test_cdl_limits`` require ``mult`` equal to ``m`` on every converted device. The Monte Carlo test that the hd and hdll dfrtp_4 output stages spread equally comes with build step 5.
    * - 3
      - The latch has no push-out reference. With D set 2 ns before GATE_N rises, hdll dlxtn_1 is transparent and Q follows D early, so the closing edge launches nothing.
      - serious
      - The reference is the D to Q delay with D arriving while the latch is transparent. Setup is its 10 percent push-out, and hold is Q staying within 10 percent of its rail.
-     - Build step 3, where the nominal deck of hdll dlxtn_1 must print all four constraints (``uvtau:arc:latch_setup_hold``).
+     - ``tests/test_second_simulation.py::test_second_simulation`` compares the latch's setup by D to Q push-out and its hold by glitch bound with an independent deck. ``tests/test_constraints.py::test_search_layout`` covers the latch's stimulus on both edges. ``signoff run signoff/hdll.toml`` judges the hdll dlxtn_1 setup and hold tables that CI writes, and CI's run fails if a search deck leaves a figure unprinted.
    * - 4
      - A failed measure steers the search. A ``trig``/``targ`` measure with no crossing prints "Error: measure ... out of interval", ngspice exits 0, and the next ``if`` takes its else branch, so a non-capture reads as "not pushed out".
      - serious
      - Capture is read from Q's voltage at the window's end, and a delay is measured only after a capture. Only the measures listed with a deck may fail, and any other error line fails the run.
-     - ``tests/test_ngspice.py::test_error_line``, ``tests/test_ngspice.py::test_listed_measure_failure``, ``tests/test_ngspice.py::test_listed_measure_without_vector``, ``tests/test_ngspice.py::test_missing_figure``, ``tests/test_ngspice.py::test_garbled_figure``, ``tests/test_ngspice.py::test_nonzero_exit``, ``tests/test_ngspice.py::test_missing_figure_is_not_cached``. A search with a non-capturing end comes with the searches in build step 3.
+     - ``tests/test_ngspice.py::test_error_line``, ``tests/test_ngspice.py::test_listed_measure_failure``, ``tests/test_ngspice.py::test_listed_measure_without_vector``, ``tests/test_ngspice.py::test_missing_figure``, ``tests/test_ngspice.py::test_garbled_figure``, ``tests/test_ngspice.py::test_nonzero_exit``, ``tests/test_ngspice.py::test_missing_figure_is_not_cached``. ``tests/test_searches.py::test_agreeing_bracket`` and ``tests/test_searches.py::test_reference_not_stored`` run searches whose bracket ends agree or whose reference does not capture, and require the run to fail with the search named and nothing cached.
    * - 5
      - The tau search cannot reach its resolution. ``echo $&x`` and ``alterparam`` keep six digits, so the offset moves in 1e-16 s steps and leaves about 2.5 decades, and Q does not move on the side that keeps the old value.
      - serious
      - A fine offset parameter is added to a coarse one, figures are printed under ``numdgt=15``, the search stops after 27 halvings from a 1 ps bracket, and settling is taken from the storage pair's separation, which exists on both sides.
-     - Build step 4, where settling must stay log-linear from 1e-13 to 1e-18 s on dfxtp_1 with residuals under 2 ps (``uvtau:tau:fit``). Figures are already printed under ``numdgt=15``.
+     - Build step 3, where settling must stay log-linear from 1e-13 to 1e-18 s on dfxtp_1 with residuals under 2 ps (``uvtau:tau:fit``). Figures are already printed under ``numdgt=15``.
    * - 6
      - The balance-point stop rule cannot fire. Both ends staying unresolved to the window's end needs an offset near 1e-22 to 1e-29 s, below a double's resolution at 1.5 ns.
      - serious
      - A fixed count of 27 halvings, with ``reltol=1e-6`` and ``vntol=1e-9`` in the tau deck.
-     - Build step 4, by the test of finding 5.
+     - Build step 3, by the test of finding 5.
    * - 7
      - The solver and its ngspice circuit differ. The master's feedback is a clocked inverter with a stacked internal node (hd dfxtp_1 X10 and X2, hdll dfrtp_4 MI4, MI34 and MI33), which a per-device table over gate and drain cannot hold, and the ngspice side counted the devices' charge twice.
      - serious
      - Each stage is one tabulated element over its input and output voltages, and the reduced ngspice circuit gets only the capacitance outside the pair.
-     - Build step 5, the solver against ngspice on the reduced pair of hd dfxtp_1 within 5 percent or 2 ps (``uvtau:solver:two_node``).
+     - Build step 4, the solver against ngspice on the reduced pair of hd dfxtp_1 within 5 percent or 2 ps (``uvtau:solver:two_node``).
    * - 8
      - The sensitivity sigma uses the wrong threshold spread. For ``nfet_01v8`` at 0.42 by 0.15 um the kit's size terms add a factor of about 4.15 (58 mV against 13.4 mV), and ``special_nfet_01v8`` draws vth0, voff and toxe separately (22 mV against 14.4 mV).
      - serious
      - Each sigma is taken from the kit's expression as ngspice evaluates it, and each of ``special_nfet_01v8``'s draws is moved alone.
-     - Build step 6, each device type's one-sigma value against 200 Monte Carlo instances of the isolated device within 10 percent (``uvtau:sigma:sensitivity``).
+     - Build step 5, each device type's one-sigma value against 200 Monte Carlo instances of the isolated device within 10 percent (``uvtau:sigma:sensitivity``).
    * - 9
      - The sampled mismatch can be drawn again or shared. ``setseed`` and ``rndseed`` draw again at every ``reset`` (an nfet went from 19.85 to 16.77 uA), and a seed kept outside the deck text gives all samples one hash and one cached result.
      - serious
      - ``.option seed=`` 1000 + k in each sample deck, which keeps the draw across ``reset``. The hash also covers ``.spiceinit`` and ``ngspice -v``.
-     - Now ``tests/test_ngspice.py::test_hash_follows_seed``, ``tests/test_ngspice.py::test_hash_follows_spiceinit``, ``tests/test_ngspice.py::test_hash_follows_ngspice_version``, and ``tests/test_models.py::test_mismatch_section_loads`` for the ``_mm`` section with a deck seed. The test that one device's current is equal before and after ``alterparam`` and ``reset``, and differs between two seeds, comes with build step 6 (``uvtau:sigma:monte_carlo``).
+     - Now ``tests/test_ngspice.py::test_hash_follows_seed``, ``tests/test_ngspice.py::test_hash_follows_spiceinit``, ``tests/test_ngspice.py::test_hash_follows_ngspice_version``, and ``tests/test_models.py::test_mismatch_section_loads`` for the ``_mm`` section with a deck seed. The test that one device's current is equal before and after ``alterparam`` and ``reset``, and differs between two seeds, comes with build step 5 (``uvtau:sigma:monte_carlo``).
    * - 10
      - The LVF check compares against the wrong reference. Written ocv_sigma comes from sensitivity but was compared with Monte Carlo within 1 percent, while 200 samples carry a 5 percent standard error and most grid points have no samples.
      - serious
      - ocv_sigma is compared with the root sum of squares recomputed from the sensitivity deck's per-device figures, and the Monte Carlo comparison stands apart.
-     - Build step 7, where the sigma-as-variance fault must fail this check (``uvtau:liberty:lvf``, ``uvtau:fault:sigma_as_variance``).
+     - Build step 6, where the sigma-as-variance fault must fail this check (``uvtau:liberty:lvf``, ``uvtau:fault:sigma_as_variance``).
    * - 11
      - An "undecided" rule makes the sigma gate fail by chance. At 200 samples the 95 percent bootstrap half-width of sigma is about 9.7 percent for normal data and passes 10 percent in a third of seeds, so one of eight classes is almost surely undecided.
      - serious
      - The comparison is decided by the two sigmas against 10 percent or 2 ps, and the bootstrap interval is reported beside it. A class that misses stands on the pending list with its numbers, and its LVF tables are left out.
-     - Build step 6, a case just past 10 percent and one inside, in both orders (``uvtau:sigma:sensitivity``).
+     - Build step 5, a case just past 10 percent and one inside, in both orders (``uvtau:sigma:sensitivity``).
    * - 12
      - The CI budget rested on an unmeasured 0.1 s transient. A 2 ns search step costs 0.23 s plus 0.05 s for ``reset``, large-slew windows are near 5 ns, and a sample needs about 150 steps, which gives 62 to 85 minutes on two cores.
      - serious
      - The budget uses 0.3 s a step. Sample searches are bracketed at the nominal figure plus and minus 20 ps (9 halvings) with one shared reference, and pulse width and tau go to the release Monte Carlo.
-     - The time that ``.ci/run`` prints on two cores, against the budget as each build step adds its decks.
+     - CI's time on two cores in the closing note, against the budget as each build step adds its decks. The bracketed sample searches come with ``uvtau:sigma:monte_carlo``.
    * - 13
      - A fault in a deck template reruns all of CI. The 1 percent fault changes the push-out loop's text, so every nominal, sample and sensitivity deck gets a new hash, about 30,000 transients.
      - serious
      - Each fault's build is scoped to one cell at one point.
-     - Each ``[[fault]]`` entry's time in signoff's report, from build step 3 (``uvtau:fault:*``).
+     - ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml``, whose ``push_out_one_percent`` entries run ``uvtau check`` at one point (setup rise at the smallest slews), with each entry's time in signoff's report. The other faults come with their parts (``uvtau:fault:*``).
    * - 14
      - The release does not fit in two hours. 252 transistors with full-grid sensitivity and 1,800 Monte Carlo samples come to about 120,000 core-seconds, over four hours on eight cores.
      - serious
      - The plan states about four hours a view, sensitivity searches are bracketed, and a Dask backend serves users who need it shorter.
-     - The release run's time (build step 7) and the Dask backend (build step 8, ``uvtau:backend:dask``).
+     - The release run's time once sensitivity and Monte Carlo are in it (build steps 5 and 6, ``uvtau:release:library``), and the Dask backend (build step 7, ``uvtau:backend:dask``).
    * - 15
      - Sizes were labelled as metres. ``w=420000u`` is 0.42 in the models' um convention, the unit of the CDL too.
      - minor
@@ -96,32 +96,32 @@ The table keeps the faults found in the plan by working concrete cases through i
      - Pulses below their own ramps are malformed. At 0.5 and 1.5 ns slews the kit's pulse width equals the ramp, and PULSE clamps a negative width silently.
      - minor
      - Explicit PWL sources, triangles at the table's slope for short pulses, and a PWL warning is an error.
-     - Now every source is PWL, with ``tests/test_ngspice.py::test_pwl_going_back``, ``tests/test_decks.py::test_pwl_times_increase`` and ``tests/test_decks.py::test_pulses_overlap``. Triangles come with pulse width in build step 3 (``uvtau:arc:min_pulse_width``).
+     - Every source is PWL, with ``tests/test_ngspice.py::test_pwl_going_back``, ``tests/test_decks.py::test_pwl_times_increase``, ``tests/test_decks.py::test_pulses_overlap``, and for the search decks ``tests/test_constraints.py::test_pwl_points_overlap`` and ``tests/test_constraints.py::test_pwl_points_edge_at_zero``. Partial-swing pulses come with pulse width (``uvtau:arc:min_pulse_width``).
    * - 18
      - A pass-fail check at 0.5 ps equals the step error.
      - minor
      - The check runs in the search's own deck and window at 1 ps either side, and the step error is proven under 0.25 ps.
-     - ``tests/test_decks.py::test_maximum_step`` for the step error. The pass-fail check comes with build step 3 (``uvtau:arc:setup_hold/pass_fail``).
+     - ``tests/test_searches.py::test_checks_at_written_value`` runs the check 1 ps either side of a pass-fail value in the search's own stimulus and window, ``tests/test_checks.py::test_either_side`` and ``tests/test_checks.py::test_either_side_garbled`` judge its verdicts, and every CI run checks the first point of each table. ``tests/test_searches.py::test_maximum_step`` and ``tests/test_decks.py::test_maximum_step`` bound the step error. The full grids come with the release library (``uvtau:arc:pass_fail_grids``).
    * - 19
      - The kit median has almost no margin. Probes pooled delays and slews to 21.2 percent for hd and 25.1 percent for hdll, and four cells' constraints to 27.0 percent, against 25 percent.
      - minor
      - Every cell's median and each library's pooled median are measured, and the part of a library that pushes its corner over is left out and listed with its error. The constraint goal enters with the constraints.
-     - signoff's reference check in ``signoff/hd.toml`` and ``signoff/hdll.toml``, and the kit gap report (20.7 percent for hd and 23.9 percent for hdll at tt, no cell left out). The constraint goal comes with build step 3 (``uvtau:goal:kit_median_constraints``).
+     - ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml``, with the reference check and the ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` (at most 25), and the kit gap report. The leave-out rule is covered by ``tests/test_report.py::test_leave_out_order_at_and_just_past_bound``, ``tests/test_report.py::test_leave_out_order_picks_largest_in_both_orders`` and ``tests/test_report.py::test_constraint_section_over_bound``. Every cell's median comes with the release library (``uvtau:release:library``).
    * - 20
      - The plain view's constraints cannot leave the list. Pooled at 27 percent against 25 percent, they are left out and listed, and no release is cut while they stand.
      - serious
      - None while the specification asks for plain netlists and 25 percent against tables of the layout. The conflict is stated in the plan, and the report gives both views' numbers.
-     - Build steps 2 and 3, the report of both views and the constraints' kit median.
+     - The constraint goal of ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml`` for the plain view. The extracted view's figures beside them come with ``uvtau:view:extracted``.
    * - 21
      - The extracted view's constraints were held to 25 percent, while the specification's bound for extracted netlists is 10 percent. hd dfxtp_1's extracted constraints measured 11.3 percent (setup rise 21.8 percent).
      - serious
      - 10 percent in the extracted configurations, and a part that misses is left out and listed.
-     - Build steps 2 and 3, the constraint goal in ``hd_extracted.toml`` and ``hdll_extracted.toml`` (``uvtau:view:extracted``). ``reference_extracted_pct`` is already 10 in ``uvtau.toml``.
+     - Build step 2, the constraint goal in ``hd_extracted.toml`` and ``hdll_extracted.toml`` (``uvtau:view:extracted``). ``reference_extracted_pct`` is already 10 in ``uvtau.toml``.
    * - 22
      - A configuration with nothing freshly built fails CI. With only hd dfxtp_1 extracted in CI, ``hdll_extracted.toml`` names a Liberty file that CI never writes.
      - serious
      - hdll dfrtp_4's extracted view joins the CI sample.
-     - Build step 2, CI's four ``signoff run`` calls.
+     - Build step 2, CI's four ``signoff run`` calls (``uvtau:view:extracted``). Finding 32 replaces the fix, so that hdll's extracted configuration judges the committed release library.
    * - 23
      - The extracted configurations stood outside the lock.
      - minor
@@ -131,34 +131,99 @@ The table keeps the faults found in the plan by working concrete cases through i
      - The capacitance between the two storage nodes had no place. Extracted hd dfxtp_1 has 0.24 fF of wiring between its master nodes, which counts twice in the regenerative mode.
      - serious
      - A two by two capacitance in the solver's charge form and in the small-signal equation, kept between the nodes in the reduced ngspice circuit.
-     - Build step 5, the solver check on the extracted pair (``uvtau:solver:two_node``).
+     - Build step 4, the solver check on the extracted pair (``uvtau:solver:two_node``).
    * - 25
      - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
      - serious
      - The budget counts them, the CI Monte Carlo covers clock to Q and setup, and the first cut is named (hdll dlxtn_1's plain view, 5 minutes).
-     - Build step 2, the time that ``.ci/run`` prints with the extracted view in CI.
+     - CI's time on two cores in the closing note, once the extracted view is in CI (``uvtau:view:extracted``).
    * - 26
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious
      - Per-device figures are keyed by view, model, terminals and size, and nodes are resolved from each view's netlist.
-     - Build step 4, the pair detector on both views of hd dfxtp_1 must find the same electrical pair.
-   * - S1
+     - Build step 3, the pair detector on both views of hd dfxtp_1 must find the same electrical pair.
+   * - 27
      - MTBF uses only the master's tau. A dfxtp_1 synchronizer at 1 GHz and 50 percent duty hands an undecided value to the slave pair when the clock falls. With a master tau of 45 ps and a slave tau of 60 ps, the second 500 ps is overstated about 16 times, and playback and the small-signal estimate both use the master.
      - serious
      - Not built yet. For flip-flops the slave pair's tau is measured with the clock low, MTBF takes the clock's high and low times each with its own tau, and one playback runs across the falling edge.
-     - Build step 4 (``uvtau:tau:slave_pair``).
-   * - S2
+     - Build step 3 (``uvtau:tau:slave_pair``).
+   * - 28
      - The 2 ps alternative passes a sigma that is wrong by a factor of 2, or zero. A Monte Carlo sigma of 1.8 ps passes a sensitivity sigma of 3.6 ps or 0, and a clock-to-Q sigma of 3 ps passes 1.5 ps, so LVF is written at half the spread.
      - serious
      - Not built yet. Beside the 10 percent or 2 ps bound, the ratio of sensitivity to Monte Carlo sigma must lie between 0.8 and 1.25.
-     - Build step 6, a 2 ps Monte Carlo sigma against a sensitivity sigma doubled and halved, both of which must fail (``uvtau:sigma:ratio``).
-   * - S3
+     - Build step 5, a 2 ps Monte Carlo sigma against a sensitivity sigma doubled and halved, both of which must fail (``uvtau:sigma:ratio``).
+   * - 29
      - The solver's one-voltage charge tables lose the gate-drain coupling. If 0.3 fF of a node's 3.0 fF is gate-drain, it loads as 0.6 fF while the nodes move apart, and the solver's tau comes out 9 percent short (about 41 ps against 45 ps), which no finer table or step corrects.
      - serious
      - Not built yet. Each node's device charge is tabulated against both node voltages, and both partial derivatives enter the trapezoidal and Newton steps.
-     - Build step 5, the solver against ngspice on the reduced circuit (``uvtau:solver:gate_drain_charge``).
-   * - S4
+     - Build step 4, the solver against ngspice on the reduced circuit (``uvtau:solver:gate_drain_charge``).
+   * - 30
      - T_w is timed to the master's nodes, so MTBF leaves out the delay to Q. At a 1 ns period and 80 ps setup a master that separates at 920 ps counts as resolved, while Q needs 100 ps more, which overstates MTBF about 9 times.
      - serious
      - Not built yet. t runs from the clock edge to the next stage's setup, and the measured master-to-Q delay is added to the settling time before T_w is derived.
-     - Build step 4, the usual form checked by hand from offsets simulated on both sides of the balance point (``uvtau:mtbf:master_to_q``).
+     - Build step 3, the usual form checked against a hand calculation from offsets simulated on both sides of the balance point (``uvtau:mtbf:master_to_q``).
+   * - 31
+     - The committed library cannot hold more cells than CI rebuilds. signoff's ``[[rebuilt]]`` compares whole files, so a committed hd library with one cell more than the fresh CI build fails with "1 entries differ (its groups)", as a trial on a copy showed.
+     - serious
+     - The CI sample and the release library are separate files. CI rebuilds the sample and holds it equal to its committed copy, and judges the committed release library of all nine cells in a configuration of its own without ``[[rebuilt]]``.
+     - The ``[[rebuilt]]`` entries of ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml`` name the sample's files only. The release library and its configuration come with ``uvtau:release:library``.
+   * - 32
+     - The CI budget was over 60 minutes. The plan priced every search step at the smallest-slew cost and left out the delay tables, while steps measured 0.29 to 0.76 s over the 3 by 3 grid (1.76 times the smallest on average), the tables 1.44 s a transient, and 6,400 plain and 1,910 extracted steps came to 76 minutes.
+     - serious
+     - The budget is priced per point. hd dfrtp_4 leaves the CI sample, the pass-fail method runs at the first point of each table in CI and on full grids in the release, hdll's extracted configuration judges the committed release library, windows are cut first, and every CI run on two cores is compared with the budget.
+     - CI's time on two cores in the closing note. hd dfrtp_4 returns with the release library (``uvtau:release:library``), the full pass-fail grids with ``uvtau:arc:pass_fail_grids``, and the extracted view with ``uvtau:view:extracted``. Findings 40 and 42 cut the search transients further.
+   * - 33
+     - The kit's 3 by 3 constraint grid misses between points. hd dfxtp_1 setup (D rising, 10 percent, 0.01 ns clock) measured 93.8 ps at a data slew of 0.255 ns, where the grid gives 77.8 ps (17 percent against a 4.7 ps bound), and with that point added the error at 0.1325 ns was still 9.6 percent. A point keyed by cell and related pin alone would land on clock to Q's load axis and stop the run.
+     - serious
+     - The unseen-point check adds points until every centre passes, and an added point is keyed by cell, pin, related pin and timing type.
+     - The unseen constraint check of every CI run, ``tests/test_characterise.py::test_added_points`` (setup and clock to Q on CLK), ``tests/test_characterise.py::test_added_points_key_missing`` and ``tests/test_characterise.py::test_index_points_name_known_parts``. Finding 41 found misses along the clock slew too.
+   * - 34
+     - Removal has no push-out reference. With RESET_B released 2 ns after the clock, Q stays at 0 (2.9 mV peak on hd dfrtp_4, 4.4 mV on hdll), so there is no clock-to-Q crossing and the deck leaves the figure unprinted. Recovery is negative (about -110 ps on hdll), so a bracket wholly before the clock has ends that agree.
+     - serious
+     - Removal is written by a glitch bound (Q within 10 percent of its rail). The recovery and removal brackets (-1 to 1 ns and -0.5 to 1.5 ns) span the clock edge with signed offsets.
+     - ``tests/test_constraints.py::test_hand_worked_asynchronous``, ``tests/test_constraints.py::test_search_body_glitch``, ``tests/test_second_simulation.py::test_second_simulation`` for hdll dfrtp_4's recovery and removal against an independent deck, and ``signoff run signoff/hdll.toml`` on the tables that CI writes. hd dfrtp_4 returns with the release library (``uvtau:release:library``).
+   * - 35
+     - The constraint median pools kinds that the plan never measured. signoff's figure includes pulse widths, recovery and removal. At 0.5 and 1.5 ns the kit's pulse width is the full ramp (0.833 and 2.5 ns on hd) while the probe's 10 percent point is about 0.2 ns, 80 to 90 percent off, and hdll dfrtp_4's recovery and removal were 38 to 54 percent off at the smallest slews.
+     - serious
+     - The written pulse width is the larger of the measured value and the pin's full-swing ramp, with the measured value reported and the floored entries counted. Each cell's median is measured with every constraint kind before a goal is set, and parts are left out by cell and timing type.
+     - Leave-out by timing type in ``tests/test_characterise.py::test_left_out``, ``tests/test_characterise.py::test_left_out_unknown_timing_type``, ``tests/test_characterise.py::test_kept_constraints`` and ``tests/test_report.py::test_leave_out_order_picks_largest_in_both_orders``. The pulse floor comes with ``uvtau:arc:min_pulse_width``, and every cell's median with all kinds with ``uvtau:release:library``.
+   * - 36
+     - The release configuration for hdll fails in CI. CI empties ``build/`` and converts only the sample's hdll netlists, so a configuration that names ``build/netlists/sky130_fd_sc_hdll__dfstp_2.sp`` stops signoff with a missing file.
+     - serious
+     - CI writes the netlist of every cell that any configuration names before signoff runs.
+     - The release configuration and a test that every configured cell has its netlist after CI's build step (``uvtau:release:library``).
+   * - 37
+     - A pulse search below the ramp trips the PWL rule. ``alterparam`` cannot change the number of PWL points, so a triangle becomes a trapezoid with a zero-length top, and ngspice 45 warns of non-increasing PWL times.
+     - minor
+     - A fixed top of 1 fs, with the apex set from the width.
+     - ``uvtau:arc:min_pulse_width``.
+   * - 38
+     - Twelve halvings cannot meet the push-out check. Near the balance point the ratio of clock to Q over its reference grows by up to 0.05 a picosecond, and in the runs of 2026-12-19 a 12-halving search ended at 1.077 to 1.090 times the reference at eight points of three arcs at the smallest slews of hd dfxtp_1, which the 1.10 within 0.01 check rejects.
+     - serious
+     - The push-out search halves 16 times (0.03 ps). Pass-fail and glitch searches, which are checked 1 ps either side, keep 12.
+     - The push-out check of every CI run, and ``tests/test_searches.py::test_checks_at_written_value``, which also requires a miss 5 ps below the written setup.
+   * - 39
+     - A reset asserted too soon after D froze a node. With RESET_B asserted 0.1 ns after D's edge, an inner node of dfrtp_4 stayed half way, and in the runs of 2026-12-19 removal came out 3.4 ps optimistic against an independent deck.
+     - serious
+     - RESET_B is asserted 0.3 ns after D's edge, which cured it in the same runs.
+     - ``tests/test_second_simulation.py::test_second_simulation``, the removal case, within 3 ps of the independent deck.
+   * - 40
+     - Search transients at the delay decks' 2 ps step doubled the constraints' cost in the runs of 2026-12-19, against a CI budget that was already tight (finding 32).
+     - serious
+     - Search and check transients run with a 5 ps maximum step, proven by halving. In the runs of 2026-12-19 halving moved push-out values by at most 0.12 ps and a glitch value by one bisection step (0.488 ps).
+     - ``tests/test_searches.py::test_maximum_step``, which allows 0.25 ps, plus one bisection step for pass-fail and glitch values.
+   * - 41
+     - The kit's grid misses between points along both axes, not only along the data slew that finding 33 expected. In the runs of 2026-12-19 hd dfxtp_1 setup rise missed by 9.28 ps (13.67 percent) at 1 and 0.255 ns, and with a data-slew point added, by 14.63 ps at 0.255 and 0.3775 ns along the clock slew.
+     - serious
+     - Points are added on both axes, each entry keyed by cell, pin, related pin and timing type, and every entry must name an arc or constraint that its cell has.
+     - The unseen constraint check of every CI run, ``tests/test_characterise.py::test_added_points``, ``tests/test_characterise.py::test_added_points_two_entries``, ``tests/test_characterise.py::test_added_points_key_missing`` and ``tests/test_characterise.py::test_index_points_name_known_parts``.
+   * - 42
+     - The settling allowance of 1 ns after the clock in every push-out transient was a third of CI's constraint time in the runs of 2026-12-19.
+     - serious
+     - Once the reference is known, a push-out window ends 1.1 times the reference plus twice its swing from threshold to rail after the later crossing, where a capture at the limit has reached its rail.
+     - ``tests/test_second_simulation.py::test_second_simulation``, which agrees with an independent deck of fixed windows within 3 ps at nine cases, and the push-out check of every CI run.
+   * - 43
+     - At the pass end of a removal bracket the release comes 1.5 ns after the clock, after the end of a window set by the clock's settling, so a glitch caused by the release itself would go unseen.
+     - serious
+     - Glitch windows, and the pass-fail windows of glitch-bound constraints, end at the later of the clock's settling and the moving edge's settling.
+     - ``tests/test_constraints.py::test_search_body_glitch``.

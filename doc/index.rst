@@ -1,19 +1,20 @@
 uvtau reference manual
 ======================
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice, derives each figure from those runs, and writes Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header, its cell names and its table indices. Its tables are not copied, and signoff compares the written tables with them.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice, derives each figure from those runs, and writes Liberty that OpenSTA and Yosys read. The kit's shipped Liberty is read for its header, its cell names, its table indices and its ``violation_delay_degrade_pct``. Its tables are not copied, and signoff compares the written tables with them.
 
 The flow for one library, cell and corner is:
 
-1. The kit is read. This gives the cell's netlist, the header and table indices of the library's shipped Liberty at that corner, and the cell's area from the LEF.
+1. The kit is read. This gives the cell's netlist, the header, table indices and ``violation_delay_degrade_pct`` of the library's shipped Liberty at that corner, and the cell's area from the LEF.
 2. The model include of the corner and the cell's ngspice netlist are written under ``build/``.
-3. Two decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's tables and the pin charge windows. The unseen deck holds one point at the centre of every table cell.
+3. Decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's delay tables and the pin charge windows, and the unseen deck one point at the centre of every table cell. Each constraint gets a search deck for every point and edge of its table and for every centre between its points.
 4. Each deck is run in ngspice unless a result with the same hash is cached.
-5. The printed figures become delay and transition tables and pin capacitances, and the unseen-point check compares the tables with the unseen deck's figures.
-6. The arcs that pass are written to Liberty, one file a library, view and corner.
-7. ``signoff run`` judges the written Liberty.
+5. The printed figures become delay and transition tables, pin capacitances and constraint tables, and the unseen-point checks compare every table with fresh figures at the centres.
+6. A check deck at every constraint point simulates the point again at its written value, and uvtau's own checks judge the results.
+7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
+8. ``signoff run`` judges the written Liberty.
 
-The present build is the first of eight build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables and pin capacitance of the cells below. The other parts are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
+The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the cells below. The rest of the second step (minimum pulse width, the pass-fail method on full grids, the setup-hold trade-off, the clock-to-Q plot, the release library and the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
 
 Cells and corner
 ----------------
@@ -24,20 +25,21 @@ Cells and corner
    * - cell
      - Liberty group
      - arcs written
+     - constraints written
    * - sky130_fd_sc_hd__dfxtp_1
      - ff
      - CLK to Q (rising_edge)
-   * - sky130_fd_sc_hd__dfrtp_4
-     - ff with clear
-     - CLK to Q (rising_edge), RESET_B to Q (clear, Q falling only)
+     - setup_rising and hold_rising of D against CLK
    * - sky130_fd_sc_hdll__dfrtp_4
      - ff with clear
      - CLK to Q (rising_edge), RESET_B to Q (clear, Q falling only)
+     - setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B, all against CLK
    * - sky130_fd_sc_hdll__dlxtn_1
      - latch, enable low
      - GATE_N to Q (falling_edge), D to Q while transparent (combinational)
+     - setup_rising and hold_rising of D against GATE_N
 
-These four cells at tt (process tt, 1.80 V, 25 C) are the ``[run]`` default of ``uvtau.toml`` and the CI sample. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+These three cells at tt (process tt, 1.80 V, 25 C) are the ``[run]`` default of ``uvtau.toml`` and the CI sample. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and it returns with the release library. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -60,15 +62,17 @@ Configuration
    * - ``[views]``
      - ``built``, the netlist views that exist
    * - ``[run]``
-     - ``corner``, ``view`` and ``cells`` of the embedded default
+     - ``corner``, ``view`` and ``cells`` of the embedded default, and ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches
    * - ``[limits]``
      - the bounds that uvtau's code applies
    * - ``[[report]]``
      - ``library``, ``view`` and the ``signoff`` configuration whose figures the kit gap report reads
-   * - ``[leave_out]``
-     - optional, each cell left out of the written Liberty with its reason
+   * - ``[[index_points]]``
+     - points added to a kit index, keyed by ``cell``, ``pin``, ``related_pin`` and ``timing_type``, with the points in ``index_1`` and ``index_2``
+   * - ``[[leave_out]]``
+     - optional, a part left out of the written Liberty, by ``cell`` and, for a constraint, ``timing_type``, with its ``reason``
 
-Paths may use ``$PDK_ROOT``, and a relative path is taken from the configuration file's folder. Every kit file is checked at start. A variable that is not set, a missing key or a missing file stops the run with an error that names the key.
+Paths may use ``$PDK_ROOT``, and a relative path is taken from the configuration file's folder. Every kit file is checked at start. A variable that is not set, a missing key or a missing file stops the run with an error that names the key. Every ``[[index_points]]`` and ``[[leave_out]]`` entry must name a cell of a configured library and an arc or constraint that the cell has, or the run stops before it simulates.
 
 Kit inputs
 ----------
@@ -151,7 +155,9 @@ The current, leakage power and pulling resistance units, ``default_operating_con
 Indices, area and twins
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Each arc's slew and load index is read from the kit's table of the same arc at that corner (``cell_rise``, or ``cell_fall`` for an arc that only falls). For every arc built so far this is the kit's 7 by 7 grid, from 0.01 to 1.5 ns in slew. An arc whose kit tables disagree on their index is an error. The cell's area is the width times the height of its LEF ``SIZE``.
+Each arc's slew and load index is read from the kit's table of the same arc at that corner (``cell_rise``, or ``cell_fall`` for an arc that only falls). For every delay arc built so far this is the kit's 7 by 7 grid, from 0.01 to 1.5 ns in slew. A constraint's index is read from the kit's timing group of the same pin, related pin and timing type. An arc or constraint whose kit tables disagree on their index is an error. The cell's area is the width times the height of its LEF ``SIZE``.
+
+Points that the unseen-point checks need are added to an index from ``[[index_points]]``. An entry is keyed by cell, pin, related pin and timing type, where the pin is Q for a delay arc and the constrained pin for a constraint. The key needs all four because setup and clock to Q share the related pin CLK while their second index means data slew in one and load in the other, so a key of cell and related pin would put a data-slew point on clock to Q's load axis. An added point must lie strictly inside the kit's index and must not repeat a point of it.
 
 ``uvtau twins`` prints every base name with the libraries that hold it, where a library holds a cell when both its netlist and its Liberty do. A missing twin is printed as ``missing (sky130_fd_sc_hdll__dfxtp_1)``. A base name that no library holds stops the run. ``uvtau run`` prints the same table before it starts.
 
@@ -184,13 +190,21 @@ Deck templates are plain ngspice text with ``$name`` placeholders (Python ``stri
      - the capture test and the delay and slew of one output edge
    * - ``charge.ctl``
      - the charge delivered into one input over a window
+   * - ``run.ctl``
+     - one constraint transient at the offset and lead held in the vectors ``at`` and ``lead``, with its window, the rerun and the capture test at the window's end
+   * - ``bisect.ctl``
+     - a ``while`` loop of a fixed count of halvings over ``run.ctl``, which prints the pass end of its last interval
+   * - ``push_out.ctl``
+     - the delay to Q and Q's swing from its threshold to the rail, measured only after a capture
+   * - ``glitch.ctl``
+     - Q's extreme from the settled starting state to the window's end
 
-Every cell gets two decks from these templates, the nominal deck and the unseen deck. Each loads the models once and runs all its transients in its one control session, which sets ``num_threads=1`` and ``numdgt=15``. VPWR and VPB connect to the supply, and VGND and VNB to ground.
+Every cell gets a nominal deck and an unseen deck from these templates, and every constraint point and edge a search deck and a check deck (see Constraints_). Each loads the models once and runs all its transients in its one control session, which sets ``num_threads=1`` and ``numdgt=15``. VPWR and VPB connect to the supply, and VGND and VNB to ground.
 
 Stimuli
 ~~~~~~~
 
-Every input is a PWL source with three pulses, whose times and ramp are parameters that each transient sets with ``alterparam``. Pulses that a transient does not use are placed after its end. Pulse times that do not increase are an error when the deck is rendered, and a PWL warning from ngspice fails the run.
+In the nominal and unseen decks every input is a PWL source with three pulses, whose times and ramp are parameters that each transient sets with ``alterparam``. Pulses that a transient does not use are placed after its end. Pulse times that do not increase are an error when the deck is rendered, and a PWL warning from ngspice fails the run.
 
 The input ramp is a straight line whose 0 to 100 percent time is ``slew * derate / (upper - lower)``, with the slew thresholds as fractions. An hd table slew of 0.5 ns is thus a 0.833 ns ramp and an hdll one a 0.625 ns ramp. The arc's related pin gets the table slew, and every other input gets the ramp of the smallest slew in the index.
 
@@ -224,7 +238,7 @@ After an edge that moves Q, the cell is given a settling allowance of 1 ns plus 
 Time step
 ~~~~~~~~~
 
-Every transient runs with a 2 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells do so at the 2 ps step), so a transient that ends before its stop time is run once more at three quarters of the step (1.5 ps) in the same control session. The stop comes where a source's corner lands a rounding error away from a step, and the smaller step moves the steps off the corner. A second stop leaves the point's figures unprinted, and the run fails. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid and on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and requires that no figure moves by more than 0.25 ps.
+Every transient of the nominal and unseen decks runs with a 2 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells do so at the 2 ps step), so a transient that ends before its stop time is run once more at three quarters of the step (1.5 ps) in the same control session. The stop comes where a source's corner lands a rounding error away from a step, and the smaller step moves the steps off the corner. A second stop leaves the point's figures unprinted, and the run fails. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid and on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and requires that no figure moves by more than 0.25 ps.
 
 Capture and measure failures
 ----------------------------
@@ -255,7 +269,7 @@ The log is read line by line.
    * - an expected figure not printed by the end
      - the run fails, naming the deck and the missing figures
 
-The nominal and unseen decks list no measure that may fail, since the capture test guards every ``trig``/``targ`` measure. A figure that fails has no default.
+No deck lists a measure that may fail, since a capture test guards every ``trig``/``targ`` measure. A figure that fails has no default.
 
 Runs and cache
 --------------
@@ -288,6 +302,223 @@ Unseen-point check
 
 The unseen deck simulates every arc at the centre of every table cell, the midpoints of neighbouring index values in both axes (6 by 6 points on a 7 by 7 table). Each of the arc's four tables is read there by bilinear interpolation, as an STA tool reads it, and compared with the fresh figure. A point passes when its error is within 5 percent of the fresh figure or 2 ps, whichever is larger (``arc_error_pct`` and ``arc_error_ps`` in ``[limits]``). For every arc the point furthest past its bound, as a share of that bound, is printed. An arc whose worst point misses is left out of the Liberty, the rest of the library is written, and ``uvtau run`` exits with 1 naming the misses, so CI fails.
 
+Constraints
+-----------
+
+Definitions
+~~~~~~~~~~~
+
+A constraint is the offset between the 50 percent input-threshold crossings (``input_threshold_pct_rise`` and ``input_threshold_pct_fall`` of the kit's header) of the constrained pin's edge and the related pin's edge. Each timing type is signed as the kit signs it, so that a larger value is always the safer one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing_type
+     - constrained edge
+     - offset
+   * - ``setup_rising``
+     - D
+     - from D's crossing to the clock's rising crossing, positive when D comes first
+   * - ``hold_rising``
+     - D
+     - from the clock's rising crossing to D's crossing, negative when D may change before the clock
+   * - ``recovery_rising``
+     - RESET_B released (rising)
+     - from the release to the clock's rising crossing, negative when the release may follow the clock
+   * - ``removal_rising``
+     - RESET_B released (rising)
+     - from the clock's rising crossing to the release
+
+The latch's related pin is GATE_N, whose rising edge closes it. Its setup is measured against the D to Q delay with D arriving while the latch is transparent, because with D set long before the closing edge Q follows D early and the closing edge launches nothing. Setup is then the latest arrival of D before GATE_N rises at which that delay has grown by the push-out percentage. The latch's hold is the earliest change of D after GATE_N rises at which Q stays within 10 percent of its rail, which is a glitch bound.
+
+Methods
+~~~~~~~
+
+Each constraint is found by two methods in the same deck. The pass-fail method bisects for the least offset at which Q still ends at the value of a passing run. A run passes when Q, at the end of its window, lies within 10 percent of the supply of the right rail (above 90 percent of the supply for a 1, below 10 percent for a 0). The written method is push-out or glitch bound, by timing type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing_type
+     - written method
+   * - hd dfxtp_1, hdll dfrtp_4
+     - ``setup_rising``, ``hold_rising``
+     - push-out of clock to Q
+   * - hdll dfrtp_4
+     - ``recovery_rising``
+     - push-out of clock to Q
+   * - hdll dfrtp_4
+     - ``removal_rising``
+     - glitch bound
+   * - hdll dlxtn_1
+     - ``setup_rising``
+     - push-out of D to Q
+   * - hdll dlxtn_1
+     - ``hold_rising``
+     - glitch bound
+
+The push-out method finds the offset at which the delay to Q has grown over its reference by the kit's ``violation_delay_degrade_pct``, read from the kit's timing group of the same cell, pin, related pin and timing type (10 percent in both tt libraries), which is also the paper's characterisation point ("Metastability in clock-domain crossings", section 2.2). The reference is the delay with the constrained edge 2 ns from the clock edge. A run passes when Q captures and its delay is at most the reference times 1 + ``violation_delay_degrade_pct`` / 100. The delay runs from the clock's 50 percent crossing (D's on the latch) to Q's 50 percent crossing, and is measured only after a capture. A kit group without the attribute, or with two values of it, stops the run.
+
+The glitch method finds the earliest offset at which Q stays within 10 percent of the supply of its rail from the settled starting state to the end of the window. Removal has no push-out reference, because when removal is met the clock edge finds the cell still cleared and Q never moves. The latch's hold has none for the same reason.
+
+The written method gives the value in the Liberty file, and the pass-fail value is reported beside it (see `Pass-fail report`_).
+
+Search
+~~~~~~
+
+Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. The bracket runs from -1 to 1 ns for setup, hold and recovery, and from -0.5 to 1.5 ns for removal, which is met well after the clock edge. The recovery and removal brackets span the clock edge, because recovery is negative on dfrtp_4 and a bracket wholly before the clock would have ends that agree. Both ends of the bracket are simulated before the bisection, and the two methods share these runs. The pass end must pass and the fail end must fail by each method that the deck searches. Otherwise the deck prints ``uvtau: error:``, the search's name and one of the messages below, and the run fails on it. Its text and log stay in its ``.tmp`` folder, and nothing is cached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - error
+   * - the reference run does not capture
+     - the reference at 2 ns does not store
+   * - the written method's ends agree
+     - the push_out bracket from -1 to 1 ns does not change verdict
+   * - the pass-fail ends agree
+     - the pass-fail bracket from -1 to 1 ns does not change verdict
+
+A glitch bound's message says glitch in place of push_out, and removal's messages give its own bracket. A search is named by its constrained pin, timing type, edge, related pin and the two slews, for example ``D setup_rising rise against CLK at 0.01 and 0.01 ns`` (the related pin's slew first).
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - halvings
+     - resolution from a 2 ns bracket
+   * - push-out
+     - 16
+     - 0.031 ps
+   * - pass-fail
+     - 12
+     - 0.49 ps
+   * - glitch bound
+     - 12
+     - 0.49 ps
+
+The push-out check requires the ratio of delay to reference within 0.01 of its target, and near the cell's balance point that ratio grows by up to 0.05 a picosecond of offset. In the runs of 2026-12-19 during this build, a push-out search of 12 halvings ended at 1.077 to 1.090 times the reference at eight points of three arcs at the smallest slews of hd dfxtp_1, which the check rejects. The push-out search therefore halves 16 times. Pass-fail and glitch values are checked 1 ps either side, which 12 halvings resolve. A bisection keeps the pass end of its last interval, so a value lies on the safe side of the boundary by at most one step.
+
+The push-out method begins with the reference run, at an offset of 2 ns with the full settling window. Its delay is printed as the reference, and it sets the limit of every later run and the length of the push-out windows.
+
+Stimulus
+~~~~~~~~
+
+A search deck drives each input with one PWL source. The edges that set the starting state are sharp, with the ramp of the smallest slew of the cell's delay index, and only the clock edge and the moving edge have the table's slews. The offset and a lead are parameters of the PWL times, which each run sets with ``alterparam``. START (0.3 ns) and GAP (0.1 ns) space the starting edges, and the ready time is the time at which the starting state has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing types
+     - starting sequence
+   * - flip-flop setup
+     - If Q is to start at 1, D rises at 0.1 ns and the clock pulse starts GAP after D's ramp, and otherwise at 0.1 ns. The clock rises, falls START after its rise has ended, and the state is ready GAP after the fall.
+   * - flip-flop hold
+     - As for setup, and D then moves to the value that the clock edge is to store. The state is ready at the end of D's ramp.
+   * - recovery and removal
+     - D rises at 0.1 ns and RESET_B is asserted START after D's ramp. The state is ready START after RESET_B's ramp for recovery, and a settling allowance after it for removal.
+   * - latch setup and hold
+     - If Q is to start at 1, D rises at 0.1 ns and GATE_N falls GAP after D's ramp, and otherwise at 0.1 ns, which opens the latch. The state is ready START after GATE_N's ramp for setup, and a settling allowance after it for hold.
+
+RESET_B follows D by START because a reset asserted sooner finds the master still moving and freezes an inner node half way. In the runs of 2026-12-19 during this build, the reset asserted 0.1 ns after D's edge made removal 3.4 ps optimistic against an independent deck, and 0.3 ns cured it. A glitch bound watches Q from the ready time, so its starting state waits a full settling allowance for Q to reach its rail.
+
+The clock edge and the moving edge are placed so that at zero offset their crossings coincide, one lead after the ready time. The moving edge is then shifted by the offset, earlier for setup and recovery and later for hold and removal. The lead is the least that keeps every run's edges after the ready time. For setup and recovery it is the larger of the clock ramp's time to its crossing and the bracket's pass end plus the moving ramp's time to its crossing, so that the moving edge starts at the ready time at the pass end. For hold and removal the fail end puts the moving edge before the clock, and the lead keeps it GAP after the ready time, so that the stored value has been held that long first. Setup is thus searched with D held to the end of the run, and a flip-flop's hold with D settled at least GAP plus 1 ns before the clock edge. The reference run of setup and recovery has a lead of its own, found the same way with 2 ns in place of the pass end. Edges of one source that overlap, or a moving edge that starts before the ready time, stop the run when the deck is rendered.
+
+Windows
+~~~~~~~
+
+Each run reads Q at the end of its own window and stops 0.01 ns later. The settling allowance is the delay decks' (1 ns plus 20 ns/pF times the load, divided by the drive strength).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - the window ends
+   * - reference, and pass-fail of setup, hold and recovery
+     - a settling allowance after the end of the clock ramp
+   * - glitch bound, and pass-fail of removal and the latch's hold
+     - at the later of that and a settling allowance after the end of the moving ramp
+   * - push-out, once the reference is known
+     - 1.1 times the reference plus twice the reference's swing from threshold to rail, after the clock's crossing, or after the later of the clock's and D's crossings on the latch
+
+The swing is the reference run's time from Q's 50 percent crossing to within 10 percent of its rail. A capture at the push-out limit has reached its rail by the end of such a window, so that push-out runs need not wait for a full settling allowance. The glitch window reaches past the moving edge because at the pass end of a removal bracket the release comes 1.5 ns after the clock, later than the clock's settling, and a glitch caused by the release itself would otherwise be missed.
+
+Time step and load
+~~~~~~~~~~~~~~~~~~
+
+Search and check transients run with a 5 ps maximum step, and one that stops early is run once more at three quarters of it (3.75 ps), as in the delay decks. ``tests/test_searches.py::test_maximum_step`` halves the step at four points (hd dfxtp_1 setup rise at the smallest slews with pass-fail, hd dfxtp_1 hold fall at 1.5 ns, hdll dfrtp_4 recovery at 0.5 ns, hdll dlxtn_1 hold rise at 0.01 and 0.5 ns), and requires every value to move by at most 0.25 ps, plus one bisection step for pass-fail and glitch values, since a bisection returns the pass end of its last step. In the runs of 2026-12-19 during this build, halving moved push-out values by at most 0.12 ps and a glitch value by one bisection step (0.488 ps).
+
+Q is loaded with the smallest load of the cell's first delay table (clock to Q's on the flip-flops, GATE_N to Q's on the latch).
+
+Pass-fail points
+~~~~~~~~~~~~~~~~
+
+The pass-fail method runs at the first point of each table (the smallest slews of both pins) when ``[run] pass_fail`` is ``first``, which is the CI sample's setting, and at every point when it is ``all``, as it will be for the release library. ``uvtau run --pass-fail`` overrides the setting. The centres of the unseen-point check are searched by the written method alone.
+
+Constraint tables
+~~~~~~~~~~~~~~~~~
+
+Each table is on the kit's index of the same timing group, index_1 the related pin's slew and index_2 the constrained pin's slew, with the points of its ``[[index_points]]`` entry. In the runs of 2026-12-19 during this build, the kit's grid missed between points first along the data slew (hd dfxtp_1 setup rise, 9.28 ps or 13.67 percent at 1 and 0.255 ns) and, once a data-slew point was added, along the clock slew too (14.63 ps at 0.255 and 0.3775 ns), so points are added on both axes. ``rise_constraint`` holds the values for a rising edge of the constrained pin and ``fall_constraint`` for a falling one. Recovery and removal have ``rise_constraint`` only, for RESET_B's release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - written
+   * - ``timing`` group
+     - in the constrained pin's group (D or RESET_B), with ``related_pin`` and ``timing_type``
+   * - ``violation_delay_degrade_pct``
+     - the kit's value, in push-out groups only, with ``define (violation_delay_degrade_pct, timing, float)`` in the library when any group has it
+   * - ``rise_constraint``, ``fall_constraint``
+     - over ``constraint_template_RxC``, each table with its own ``index_1`` and ``index_2``
+   * - ``lu_table_template``
+     - ``constraint_template_RxC`` for each table shape, with ``variable_1`` ``related_pin_transition`` and ``variable_2`` ``constrained_pin_transition``
+
+Constraint checks
+~~~~~~~~~~~~~~~~~
+
+Once the tables are made, a check deck at every point of every table simulates the written value as the Liberty file gives it back. It is rendered from the search itself, with the same sources, leads, step and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - simulated
+     - passes when
+   * - push-out
+     - the reference at 2 ns and the written value, both with the full settling window
+     - Q captures at the written value, with a delay 1 + ``violation_delay_degrade_pct`` / 100 times the reference (1.10) within 0.01
+   * - glitch bound
+     - the written value and 1 ps earlier, in the glitch window
+     - Q stays within 10 percent of its rail at the written value and leaves it 1 ps earlier
+   * - pass-fail, at the points that have it
+     - 1 ps either side of the pass-fail value, in the pass-fail window
+     - Q ends at the right value on the safe side and not on the other
+   * - unseen points
+     - a fresh search by the written method at the centre of every table cell
+     - the table, read there by bilinear interpolation, lies within 5 percent of the fresh value or 2 ps, whichever is larger
+
+A constraint that misses any of these checks is left out of the Liberty by cell and timing type, and the cell keeps its delay arcs and other constraints. Each miss is printed with the constraint or search that it concerns, the Liberty files and the pass-fail report are written with the rest, nothing is copied under ``lib/`` or ``reports/``, and ``uvtau run`` exits with 1. Every written library is read back with liberty-parser, and each constraint table must equal, entry for entry, the values that the checks simulated, or the run stops.
+
+Pass-fail report
+~~~~~~~~~~~~~~~~
+
+``uvtau run`` writes ``build/reports/pass_fail_<view>_<corner>.md``, a table of every point searched by pass-fail, with the cell, pins, timing type, table, both slews, the pass-fail value, the written value and the written method. ``uvtau run --reports reports`` (``make sample``) copies it into ``reports/``.
+
+Leave-out
+~~~~~~~~~
+
+A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, and gives the reason. The part is still simulated and checked. A constraint left out keeps the cell's delay arcs and other constraints in the file, and a cell left out is missing from its library's file. The kit gap report applies the rule to each library. While the library's pooled constraint median against the kit is over its bound (25 percent for the plain view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` and stand on the pending list with their errors.
+
+Fault and the check command
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``) makes the push-out search stop where the delay has grown by 1 percent. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hdll.toml`` plant it in a copy and run ``uvtau check`` on setup rise at the smallest slews of hd dfxtp_1 and of hdll dfrtp_4, so that only that point's decks run again. The push-out check computes its target from the kit's percentage with its own code, not the search's, and must miss with the arc named (``push-out check MISS: sky130_fd_sc_hd__dfxtp_1 D setup_rising rise against CLK at 0.01 and 0.01 ns``).
+
+``uvtau check --cell CELL --timing-type TYPE`` searches one point of one table by both methods, runs that point's own checks and prints each verdict. ``--point ROW COLUMN`` picks the point (``0 0``, the smallest slews, by default) and ``--edge`` one edge (both by default). It writes no Liberty. It exits with 1 when a check misses, and with 2 on a kit or configuration error.
+
 Liberty output
 --------------
 
@@ -299,20 +530,22 @@ Liberty output
    * - part
      - content
    * - header
-     - the kit header's units, thresholds, derate, nominal conditions, operating conditions and voltage map, and one ``lu_table_template`` for each table shape (``delay_template_7x7``) over ``input_net_transition`` and ``total_output_net_capacitance``
+     - the kit header's units, thresholds, derate, nominal conditions, operating conditions and voltage map, one ``lu_table_template`` for each delay table shape (``delay_template_7x7``) over ``input_net_transition`` and ``total_output_net_capacitance``, and one for each constraint table shape (``constraint_template_4x5``) over ``related_pin_transition`` and ``constrained_pin_transition``
    * - cell
      - ``area`` from the LEF, ``pg_pin`` VPWR, VGND, VPB and VNB with their bias pins, and the ``ff`` or ``latch`` group (``IQ``, ``IQ_N``) with its function strings
    * - inputs
      - ``direction``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``clock`` on CLK, ``related_power_pin`` and ``related_ground_pin``
+   * - constrained inputs
+     - one ``timing`` group for each constraint on the pin, as given under `Constraint tables`_
    * - Q
      - ``function`` ``IQ`` and one ``timing`` group for each arc, with ``related_pin``, ``timing_type``, ``timing_sense`` and its ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables
 
-The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, indices strictly increasing, table shapes and finite values). A cell listed in ``[leave_out]`` is still simulated and is left out of the file.
+The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is still simulated and is left out of the file.
 
 Kit gap report
 --------------
 
-``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and gives each cell's median error of delays and slews against the kit, its worst table, the library's pooled median, signoff's figure and the bound. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). ``reports/kit_gap.md`` gives 20.7 percent for hd and 23.9 percent for hdll at tt, so no cell is left out. A cell that pushes its library over the bound is listed in ``[leave_out]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
+``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``. For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
 
 Checks
 ------
@@ -340,29 +573,80 @@ signoff is the sign-off. It reads the Liberty with OpenSTA and Yosys, compares i
    * - committed sample equal to the fresh build
      - signoff (rebuilt)
      - built
+   * - kit median of constraints, at most 25 percent
+     - signoff, as a ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` in ``signoff/hd.toml`` and ``signoff/hdll.toml``
+     - built
    * - delay and slew at every table cell centre
      - unseen-point check
      - built
-   * - kit median of constraints
-     - signoff, as a ``[[goal]]`` in every configuration whose Liberty holds constraints
-     - build step 3
-   * - setup, hold, recovery and removal at off-grid slews, 10 percent push-out, pass-fail either side
+   * - setup, hold, recovery and removal at every table cell centre, push-out and glitch bound at the written value, pass-fail either side, tables read back
+     - uvtau (see `Constraint checks`_)
+     - built
+   * - the 1 percent push-out fault
+     - signoff (fault), through ``uvtau check``
+     - built
+   * - written pulse width against the measured value and the pin's ramp
+     - uvtau
+     - build step 2
+   * - tau fit against playback and the small-signal estimate, MTBF against a hand calculation
      - uvtau
      - build step 3
-   * - tau fit against playback and the small-signal estimate, MTBF by hand
-     - uvtau
-     - build step 4
    * - solver tau against ngspice
      - uvtau
-     - build step 5
+     - build step 4
    * - sensitivity sigma against Monte Carlo sigma
      - uvtau
-     - build step 6
+     - build step 5
    * - written ocv_sigma, timed synchronizer path
      - uvtau
-     - build step 7
+     - build step 6
 
 A check that cannot run fails. A missing tool, file or report section, a line that cannot be parsed or a crash counts as a failure. Each check's tests include a case just past its limit, unequal values in both orders wherever it picks a worst, least or greatest, and a missing or garbled input, which must fail.
+
+Faults
+~~~~~~
+
+Each fault is a patch under ``tests/faults/`` that a ``[[fault]]`` entry plants in a copy. Its first lines say that it is a deliberate test bug. It must fail on its arc through uvtau's check, whose message names the arc, and not through a simulator error. Its build is scoped to one cell at one point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by
+     - state
+   * - the 10 percent criterion read as 1 percent
+     - the push-out check at the written setup (see `Fault and the check command`_)
+     - built
+   * - sigma written as variance
+     - written ocv_sigma against the root sum of squares
+     - build step 6
+   * - tau fit with log10 in place of the natural logarithm
+     - settling-time playback
+     - build step 3
+   * - minimum and maximum Monte Carlo setup exchanged
+     - pessimistic setup against every sample
+     - build step 5
+
+Exit status
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - 0
+     - 1
+     - 2
+   * - ``uvtau run``
+     - every own check passed
+     - an own check missed (unseen points of a delay or constraint table, or a constraint check), and the parts that missed are left out of the written Liberty
+     - a kit or configuration error, such as a cell name that no library holds, before any simulation
+   * - ``uvtau check``
+     - every check at the point passed
+     - a check at the point missed
+     - a kit or configuration error
+
+A failed ngspice run stops ``uvtau run`` with an error that names the deck, and no Liberty is written.
 
 Pending list
 ------------
@@ -376,9 +660,9 @@ CI
 
 1. It requires ngspice, ``sta``, Yosys, signoff and make on ``PATH``, and installs the Debian packages it uses.
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
-3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh.
+3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh with its constraints and their own checks.
 4. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
-5. It runs ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml``, prints its elapsed time, and fails if either run fails.
+5. It runs ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml``, with their constraint goal and fault, prints its elapsed time, and fails if either run fails.
 
 Parts not built yet
 -------------------
@@ -393,41 +677,39 @@ The build order is as follows.
    * - 1
      - the bench generator, the twin check, the header reader and the hdll netlist writer, the first cells' delay tables, Liberty and signoff in CI (built)
    * - 2
-     - the extracted view, the delay tables of all nine cells in both views, and the kit gap report of both views
+     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (the CI cells' setup, hold, recovery and removal are built)
    * - 3
-     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep, the clock-to-Q plot and the constraints' kit median
+     - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example
    * - 4
-     - tau by both methods, the settling-time playback, and MTBF with the paper's example
-   * - 5
      - the transient solver, checked against ngspice on the reduced circuit
+   * - 5
+     - Monte Carlo and sensitivity sigma, with the bootstrap and the ratio bound
    * - 6
-     - Monte Carlo and sensitivity sigma, with the bootstrap
-   * - 7
      - LVF, the report with histograms, and the synchronizer mapped by Yosys and timed by OpenSTA
-   * - 8
+   * - 7
      - the SS and FF corners, the system MTBF budget and the Dask backend (next release)
+
+Cells and the release library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Six cells are outside the present build: hd dfrtp_4, dfstp_2, sdfxtp_1 and dlxtn_1, and hdll dfstp_2 and sdfxtp_1. They bring the preset arcs of dfstp_2 with SET_B's recovery and removal, and the setup and hold of sdfxtp_1's scan pins SCD and SCE. The release library will hold all nine cells, with the pass-fail method at every point of every table (``--pass-fail all``) where CI runs it at the first point only, and will be made by ``make release``. CI will not rebuild it but will judge it with ``signoff run`` in a configuration of its own without ``[[rebuilt]]``, because ``[[rebuilt]]`` compares whole files and a committed library with more cells than CI builds would fail it (the design review, finding 31). CI will write the netlist of every cell that any configuration names before signoff runs (finding 36).
+
+Minimum pulse width
+~~~~~~~~~~~~~~~~~~~
+
+The clock's high and low pulses, the asynchronous pins' active pulses and the latch's GATE_N pulse will be shrunk by the same two methods, to the last pulse that still stores and to the pulse at which clock to Q has grown by 10 percent. At 0.5 and 1.5 ns slews the kit's pulse equals the full ramp, so the search must go below the ramp with partial-swing pulses. Each is a PWL trapezoid with a fixed top of 1 fs whose apex is set from the width, because ``alterparam`` cannot change the number of PWL points and a zero-length top gives a non-increasing PWL warning. The written value is the larger of the measured value and the pin's own full-swing ramp, since a pulse shorter than its ramp never reaches the rail. The measured value is reported, with a count of the entries that stand at that floor.
+
+Trade-off sweep and clock-to-Q plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup, hold and minimum pulse width describe one limit on the width of a data pulse ("Metastability in clock-domain crossings", section 2.1). The setup-hold trade-off will be swept at the smallest slews, hold at ten setup values from the pass-fail setup to 2 ns. Clock to Q will be plotted against the data-to-clock offset from 2 ns down to the pass-fail point.
 
 Extracted view
 ~~~~~~~~~~~~~~
 
-The kit's shipped tables describe the extracted layout and not the plain netlist, which carries no junction areas and no wiring capacitance. The extracted view is the kit's layout of the same cell extracted by Magic (capacitance only, with junction areas), written by ``signoff extract`` to ``build/extracted/<cell>.spice``. It gets its own Liberty and the configurations ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` with ``parasitics = "c"``, which include the locked limits files already in ``signoff/``. Device and node names differ between the views, so per-device figures are keyed by view, model, terminals and size, and probes and ``.ic`` nodes are resolved from each view's netlist. hdll dfrtp_4's extracted view joins the CI sample, so that every configuration has a freshly built Liberty.
+The kit's shipped tables describe the extracted layout and not the plain netlist, which carries no junction areas and no wiring capacitance. The extracted view is the kit's layout of the same cell extracted by Magic (capacitance only, with junction areas), written by ``signoff extract`` to ``build/extracted/<cell>.spice``. It gets its own Liberty and the configurations ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` with ``parasitics = "c"``, which include the locked limits files already in ``signoff/``. Their constraint goal will be 10 percent. Device and node names differ between the views, so per-device figures are keyed by view, model, terminals and size, and probes and ``.ic`` nodes are resolved from each view's netlist. CI will rebuild hd dfxtp_1 in the extracted view, and hdll's extracted configuration will judge the committed release library.
 
-The plain view's constraints are expected to miss their kit median, because the specification asks for plain netlists and for constraints close to tables that describe the layout. They will stand on the pending list with the extracted view's figures beside them, and the report will state this conflict with the numbers of both views.
-
-Setup, hold, recovery, removal and pulse width
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Setup, hold and minimum pulse width describe one limit on the width of a data pulse ("Metastability in clock-domain crossings", section 2.1), and each constraint is found by two methods in the same deck. Pass-fail bisection finds the offset at which Q no longer takes the new value by the end of the window. Push-out bisection finds the offset at which clock to Q has grown by 10 percent over its value at a 2 ns offset, which is the paper's characterisation point (section 2.2) and the kit's ``violation_delay_degrade_pct``. The 10 percent value is written to Liberty and the pass-fail value is reported beside it.
-
-* A search starts from a 2 ns bracket whose ends are both simulated and must disagree, and stops after 12 halvings (0.49 ps). A bracket whose ends agree is an error.
-* Bisection runs inside the control session as a ``while`` loop with a fixed count of halvings.
-* Setup is searched with hold held long, and hold with setup held long. Hold is signed as the kit's is.
-* The latch's reference is the D to Q delay with D arriving while the latch is transparent. Hold is the earliest D change after GATE_N rises at which Q stays within 10 percent of its rail.
-* Constraints use the kit's 3 by 3 index of clock and data slew, with points added where the unseen-point check needs them.
-* The setup-hold trade-off is swept at the smallest slews, hold at ten setup values from the pass-fail setup to 2 ns, and clock to Q is plotted against offset down to the pass-fail point.
-* A pulse shorter than its own ramps is written as a partial-swing PWL triangle at the table's slope, because PULSE clamps a negative width silently.
-
-The checks simulate clock to Q at the written setup in the search's own deck (1.10 times the reference, within 0.01), simulate 1 ps either side of the pass-fail value (stores on one side, fails on the other), and search again at off-grid slews.
+The plain view's constraints may miss their kit median, because the specification asks for plain netlists and for constraints close to tables that describe the layout. The parts that the leave-out rule names stand on the pending list, and the report will give the extracted view's figures beside them and state this conflict with the numbers of both views.
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,7 +729,7 @@ Two forms are computed for every cell. The paper's form (section 2.4) is MTBF = 
 * T_w is derived from the master's settling time with the measured master-to-Q delay added, so that the window describes Q and not the master's nodes.
 * For flip-flops, exp(t / tau) becomes exp(t_high / tau_master + t_low / tau_slave), where t_high and t_low are the parts of t with the clock high and low.
 
-The settling-time model is played back in ngspice at offsets that the fit never saw and must agree within 5 percent or 2 ps, with one playback across the falling clock edge. The usual form is checked by hand from settling times simulated at offsets on both sides of the balance point. The report recomputes the paper's example (tau = 30 ps, t = 100 ps, at 1, 2 and 5 GHz) within 0.1 percent, and prints it beside the paper's claim of hundreds of years for a two-stage synchronizer, which is never used as a pass mark.
+The settling-time model is played back in ngspice at offsets that the fit never saw and must agree within 5 percent or 2 ps, with one playback across the falling clock edge. The usual form is checked against a hand calculation from settling times simulated at offsets on both sides of the balance point. The report recomputes the paper's example (tau = 30 ps, t = 100 ps, at 1, 2 and 5 GHz) within 0.1 percent, and prints it beside the paper's claim of hundreds of years for a two-stage synchronizer, which is never used as a pass mark.
 
 Transient solver
 ~~~~~~~~~~~~~~~~
@@ -465,26 +747,15 @@ Sensitivity and Monte Carlo sigma must agree for each class of arcs within 10 pe
 
 LVF tables (``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_constraint``, ``ocv_sigma_fall_constraint``, ``sigma_type early_and_late``) come from the sensitivity method over the whole grid. The written ocv_sigma must equal the root sum of squares recomputed from the sensitivity deck's per-device figures within 1 percent.
 
-Synchronizer and faults
-~~~~~~~~~~~~~~~~~~~~~~~
+Driver waveform and report
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The written Liberty has no ``normalized_driver_waveform`` yet. It will describe the straight ramp computed from the thresholds, which signoff and OpenSTA take by default in the meantime. The report of tau and MTBF constants, twin beside twin, with histograms and the missing twin (hdll dfxtp_1) named, comes with step 6.
+
+Synchronizer
+~~~~~~~~~~~~
 
 Yosys maps ``synth/sync3.v``, a three-stage synchronizer, with ``dfflibmap`` and ``abc`` on each written library and must use the library's flip-flop, and a reset-bridge variant uses dfrtp_4. OpenSTA times the mapped synchronizer, and its path delays must agree with a transistor-level ngspice run of the same netlist within 10 percent.
-
-Each fault is a patch under ``tests/faults/`` that a ``[[fault]]`` entry plants in a copy. It must fail on its arc through uvtau's check, whose message names the arc, and not through a simulator error. Its build is scoped to one cell at one point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - fault
-     - caught by
-   * - sigma written as variance
-     - written ocv_sigma against the root sum of squares
-   * - tau fit with log10 in place of the natural logarithm
-     - settling-time playback
-   * - the 10 percent criterion read as 1 percent
-     - clock to Q simulated at the written setup
-   * - minimum and maximum Monte Carlo setup exchanged
-     - pessimistic setup against every sample
 
 Next release
 ~~~~~~~~~~~~

@@ -6,8 +6,8 @@ import pytest
 from uvtau import kit
 from uvtau.cellmodel import Constraint
 from uvtau.cells import KINDS
-from uvtau.characterise import (added_points, cell_of, constraint_plans, kept_constraints,
-                                left_out)
+from uvtau.characterise import (added_points, cell_of, check_index_points, constraint_plans,
+                                kept_constraints, left_out)
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = "sky130_fd_sc_hd"
@@ -183,19 +183,11 @@ def test_left_out_unknown_timing_type(cfg, cell, timing_type):
                                     "reason": "nokit reason"}]))
 
 
-@pytest.mark.xfail(strict=True, raises=AttributeError,
-                   reason="left_out hands a cell that is no string to cell_of, and "
-                          "'int' object has no attribute 'partition' reaches the "
-                          "command line as a traceback")
 def test_left_out_cell_not_a_name(cfg):
     with pytest.raises(kit.KitError, match="leave_out"):
         left_out(leaving_out(cfg, [{"cell": 5, "reason": "nokit reason"}]))
 
 
-@pytest.mark.xfail(strict=True, raises=TypeError,
-                   reason="left_out looks a timing type given as a list up in a set, "
-                          "and unhashable type: 'list' reaches the command line as a "
-                          "traceback")
 def test_left_out_timing_type_not_a_name(cfg):
     with pytest.raises(kit.KitError, match="leave_out"):
         left_out(leaving_out(cfg, [{"cell": CELL, "timing_type": ["removal_rising"],
@@ -223,3 +215,18 @@ def test_kept_constraints():
                                                      "removal_rising"]
     assert kept_constraints(other, models[::-1], leave_out) == kept[::-1]
     assert kept_constraints(CELL, models, {}) == models
+
+
+def test_index_points_name_known_parts(cfg):
+    known = dict(cfg.raw, index_points=[{"cell": CELL, "pin": "RESET_B", "related_pin": "CLK",
+                                         "timing_type": "recovery_rising"}])
+    check_index_points(kit.Config(raw=known, path=cfg.path, paths=cfg.paths))
+    for entry in ({"cell": CELL, "pin": "RESET_B", "related_pin": "CLK",
+                   "timing_type": "nokit_rising"},
+                  {"cell": CELL, "pin": "Q", "related_pin": "CLK", "timing_type": "setup_rising"},
+                  {"cell": "nokit__dfxtp_1", "pin": "Q", "related_pin": "CLK",
+                   "timing_type": "rising_edge"},
+                  {"pin": "Q"}):
+        garbled = dict(cfg.raw, index_points=[entry])
+        with pytest.raises(kit.KitError, match="index_points"):
+            check_index_points(kit.Config(raw=garbled, path=cfg.path, paths=cfg.paths))

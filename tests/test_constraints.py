@@ -322,7 +322,7 @@ def hand_search(edges: dict[str, list[Edge]]) -> Search:
     return Search("c0", SETUP, "rise", 0, 0, 0.01, 0.01, LOAD, edges, sign=-1,
                   bracket=(-1.0 * NS, 1.0 * NS), lead=0.5 * NS, reference_lead=1.5 * NS,
                   ready=1.0 * NS, settled=2.0 * NS, moved=2.0 * NS, expect=1,
-                  trigger=("CLK", "rise"), output_edge="rise")
+                  trigger=("CLK", "rise"), output_edge="rise", idle={"CLK": 0, "D": 0})
 
 
 def test_pwl_points_overlap():
@@ -414,7 +414,9 @@ def test_check_body_push_out(headers):
     header = headers[HD]
     search = plan("dfxtp_1", SETUP, "rise", header, 0.01, 0.01)
     at, pass_fail_at = -50e-12, -60e-12
-    body, expect = constraints.check_body(search, "push_out", at, pass_fail_at, "Q", header, 1.8)
+    body, expect = constraints.check_body(search, "push_out", at, pass_fail_at, "Q", header, 1.8,
+                                          10.0)
+    assert constraints.push_out_window(10.0)[0] in body
     assert expect == ["c0_check_reference", "c0_check_delay", "c0_check_stored",
                       "c0_safe_stored", "c0_unsafe_stored"]
     lead = number(search.lead)
@@ -429,7 +431,8 @@ def test_check_body_glitch(headers):
     header = headers[HD]
     search = plan("dfrtp_4", kind_of("dfrtp_4", "removal_rising"), "rise", header, 0.01, 0.01)
     at = 0.2 * NS
-    body, expect = constraints.check_body(search, "glitch", at, None, "Q", header, 1.8)
+    body, expect = constraints.check_body(search, "glitch", at, None, "Q", header, 1.8, 10.0)
+    assert "po_window = po_limit" not in body
     assert expect == ["c0_safe_quiet", "c0_unsafe_quiet"]
     lead = number(search.lead)
     assert settings(body) == [("at", number(at)), ("lead", lead),
@@ -548,3 +551,35 @@ def test_degrade_only_for_push_out(grid):
     glitch = Plan(ConstraintKind("D", "GATE_N", "hold_rising", "glitch"), "c1", INDEX_1,
                   INDEX_2, 10.0)
     assert constraints.constraint_model(glitch, made).violation_delay_degrade_pct is None
+
+
+# sources moved by alter
+
+@pytest.mark.parametrize("base, timing_type, edge", [
+    ("dfxtp_1", "setup_rising", "fall"), ("dfxtp_1", "hold_rising", "rise"),
+    ("dfrtp_4", "recovery_rising", "rise"), ("dlxtn_1", "hold_rising", "fall")])
+def test_alter_matches_corners(headers, base, timing_type, edge):
+    search = plan(base, kind_of(base, timing_type), edge, headers[HDLL], 0.5, 1.5)
+    lines = constraints.alter_lines(search, 1.8).splitlines()
+    assert not any("alterparam" in line or line.strip() == "reset" for line in lines)
+
+    # each late corner's expression, evaluated at a bracket end and at the reference
+    for at, lead in ((search.bracket[0], search.lead), (constraints.REFERENCE,
+                                                         search.reference_lead)):
+        values = {}
+        for line in lines:
+            if line.startswith("let "):
+                name, expression = line[4:].split(" = ")
+                values[name] = eval(expression, {"lead": lead, "at": at})
+        expected = constraints.pwl_points(search, at, lead)
+        for line in lines:
+            if not line.startswith("alter "):
+                continue
+            pin = line.split("@v")[1].split("[")[0].upper()
+            words = line.split("[ ")[1].rstrip(" ]").split()
+            times = [values[word[2:]] if word.startswith("$&") else float(word)
+                     for word in words[0::2]]
+            levels = [float(word) for word in words[1::2]]
+            assert times == pytest.approx(expected[pin], abs=1e-18), pin
+            assert set(levels) <= {0.0, 1.8}
+            assert levels[-1] == (1.8 if search.edges[pin][-1].level else 0.0)

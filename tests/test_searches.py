@@ -78,8 +78,8 @@ def checked(job, plan, search, root: Path):
     prefix = constraints.figure_prefix(search)
     value = figures[f"{prefix}_push_out"]
     written = constraints.check_deck(job.bench, search, constraints.written(value),
-                                     figures[f"{prefix}_pass_fail"])
-    below = constraints.check_deck(job.bench, search, value - BELOW, None)
+                                     figures[f"{prefix}_pass_fail"], plan.percent)
+    below = constraints.check_deck(job.bench, search, value - BELOW, None, plan.percent)
     return figures, ngspice.run(written, root), ngspice.run(below, root)
 
 
@@ -185,10 +185,13 @@ def test_checks_at_written_value(jobs, searched):
                                                     written[f"{prefix}_unsafe_stored"])]
     assert all(verdict.passed for verdict in verdicts), [str(verdict) for verdict in verdicts]
 
-    # Q still stores 5 ps below, late by more than 10 percent and its 0.01 tolerance
+    # 5 ps below, Q is later than 10 percent and its 0.01 tolerance, or so late that the
+    # push-out window closes before it reaches the rail
     below = searched["below"]
     verdict = push_out(below)
     assert not verdict.passed
-    assert below[f"{prefix}_check_stored"] == 1.0
-    ratio = below[f"{prefix}_check_delay"] / below[f"{prefix}_check_reference"]
-    assert ratio > 1.11, verdict
+    if below[f"{prefix}_check_stored"] == 1.0:
+        ratio = below[f"{prefix}_check_delay"] / below[f"{prefix}_check_reference"]
+        assert ratio > 1.11, verdict
+    else:
+        assert "does not store" in verdict.detail

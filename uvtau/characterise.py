@@ -89,7 +89,7 @@ def cell_of(cfg: kit.Config, cell: str):
 
 
 def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
-              pass_fail: str = "first") -> Job:
+              pass_fail: str = "first", skipped: frozenset[str] = frozenset()) -> Job:
     library, cell_kind = cell_of(cfg, cell)
     settings = cfg.corner(corner)
     header = kit.read_header(cfg.header_liberty_path(library, corner))
@@ -130,7 +130,8 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
     bench = constraints.Bench(cell, corner, view, cell_kind, header, ports, models, netlist,
                               settings["vdd"], settings["temp"], plans[0].loads[0] * decks.PF,
                               sharp)
-    tables = constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+    tables = [plan for plan in constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+              if plan.kind.timing_type not in skipped]
     searches = {plan.label: constraints.grid_searches(plan, bench) for plan in tables}
     centre_searches = {plan.label: constraints.centre_searches(plan, bench) for plan in tables}
 
@@ -226,7 +227,8 @@ def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: di
         if (search.row, search.column) in plan.pass_fail:
             pass_fail_at = constraints.value(
                 figures, f"{constraints.figure_prefix(search)}_pass_fail")
-        made.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at)))
+        made.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at,
+                                                    plan.percent)))
     return made
 
 
@@ -252,15 +254,39 @@ def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
     """Parts that uvtau.toml leaves out of the Liberty, by cell and timing type."""
     parts = {}
     for entry in cfg.raw.get("leave_out", []):
-        if not isinstance(entry, dict) or "cell" not in entry or not entry.get("reason"):
-            raise kit.KitError(f"leave_out entry {entry} needs a cell and a reason")
-        _, cell_kind = cell_of(cfg, entry["cell"])
+        if (not isinstance(entry, dict) or not isinstance(entry.get("cell"), str)
+                or not isinstance(entry.get("reason"), str) or not entry["reason"]
+                or not isinstance(entry.get("timing_type", ""), str)):
+            raise kit.KitError(f"leave_out entry {entry} needs a cell and a reason, and a "
+                               f"timing type if any, as strings")
+        try:
+            _, cell_kind = cell_of(cfg, entry["cell"])
+        except kit.KitError as error:
+            raise kit.KitError(f"leave_out: {error}") from None
         timing_type = entry.get("timing_type")
         known = {constraint.timing_type for constraint in cell_kind.constraints}
         if timing_type is not None and timing_type not in known:
             raise kit.KitError(f"leave_out {entry['cell']}: the cell has no {timing_type}")
         parts[(entry["cell"], timing_type)] = entry["reason"]
     return parts
+
+
+def check_index_points(cfg: kit.Config) -> None:
+    """Every added point names an arc or constraint that its cell has."""
+    for entry in cfg.raw.get("index_points", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str):
+            raise kit.KitError(f"index_points entry {entry} names no cell")
+        try:
+            _, cell_kind = cell_of(cfg, entry["cell"])
+        except kit.KitError as error:
+            raise kit.KitError(f"index_points: {error}") from None
+        keys = {(cell_kind.output, arc.related_pin, arc.timing_type) for arc in cell_kind.arcs}
+        keys |= {(item.pin, item.related_pin, item.timing_type)
+                 for item in cell_kind.constraints}
+        key = tuple(entry.get(name) for name in ("pin", "related_pin", "timing_type"))
+        if key not in keys:
+            raise kit.KitError(f"index_points {entry['cell']}: the cell has no "
+                               f"{' '.join(map(str, key))}")
 
 
 def kept_constraints(cell: str, models: list[Constraint],
@@ -313,20 +339,34 @@ def merged(results: list[dict[str, float]]) -> dict[str, float]:
     return figures
 
 
+def skipped_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
+                        ) -> frozenset[str]:
+    """The constraints of a cell that are left out, which are therefore not searched."""
+    if (cell, None) in leave_out:
+        return frozenset(item.timing_type for item in kind(cell).constraints)
+    return frozenset(timing_type for name, timing_type in leave_out if name == cell)
+
+
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
-                 jobs: int | None = None, pass_fail: str = "first") -> dict[str, Path]:
-    """Simulate every cell and write one Liberty file a library. Returns the files written."""
+                 jobs: int | None = None, pass_fail: str = "first",
+                 leave_out: dict[tuple[str, str | None], str] | None = None) -> dict[str, Path]:
+    """Simulate every cell and write one Liberty file a library. Returns the files written.
+
+    A constraint left out is not searched, since it cannot enter the Liberty; a cell left
+    out whole is still simulated for its delays and is not written.
+    """
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
-    planned = [plan_cell(cfg, cell, corner, view, models, pass_fail) for cell in cells]
+    leave_out = left_out(cfg) if leave_out is None else leave_out
+    planned = [plan_cell(cfg, cell, corner, view, models, pass_fail,
+                         skipped_constraints(cell, leave_out)) for cell in cells]
     searches = [search_decks(job) for job in planned]
     decks_to_run = [deck for job in planned for deck in (job.deck, job.unseen_deck)]
     decks_to_run += [deck for made in searches for _, deck in made]
     results = ngspice.run_all(decks_to_run, jobs)
     percent = cfg.raw["limits"]["arc_error_pct"]
     picoseconds = cfg.raw["limits"]["arc_error_ps"]
-    leave_out = left_out(cfg)
 
     # constraint tables from the searches, and their checks at the written values
     position = 2 * len(planned)
@@ -460,7 +500,8 @@ def check_point(cfg: kit.Config, cell: str, corner: str, view: str, timing_type:
         prefix = constraints.figure_prefix(search)
         at = constraints.written(constraints.value(figures, f"{prefix}_{plan.kind.method}"))
         pass_fail_at = constraints.value(figures, f"{prefix}_pass_fail")
-        runs.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at)))
+        runs.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at,
+                                                    plan.percent)))
     for (search, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs], jobs)):
         verdicts += judge(job, plan, search, figures, plan.percent)
     return verdicts

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kit, report
 from .characterise import left_out as characterise_left_out
-from .characterise import Miss, cell_of, characterise, check_point
+from .characterise import Miss, cell_of, characterise, check_index_points, check_point
 
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
@@ -30,12 +30,13 @@ def command_run(cfg: kit.Config, arguments) -> int:
     cells = run_cells(cfg, arguments.cells)
     for cell in cells:
         cell_of(cfg, cell)
-    leave_out = characterise_left_out(cfg)
+    check_index_points(cfg)
+    leave_out = {} if arguments.all_parts else characterise_left_out(cfg)
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
     start = time.monotonic()
     try:
-        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail)
+        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out)
     except Miss as miss:
         print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
@@ -110,6 +111,9 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--pass-fail", choices=("first", "all"),
                      help="constraint points searched by pass-fail too: the first of each table "
                           "or all")
+    run.add_argument("--all-parts", action="store_true",
+                     help="search and write every part, the [[leave_out]] entries too, to "
+                          "measure them against the kit again")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)

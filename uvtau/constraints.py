@@ -31,8 +31,13 @@ START = 0.3 * NS
 # than 0.25 ps
 MAX_STEP = 5e-12
 
-# a transient ends this long after Q is read
+# a transient ends this long after Q is read; its stop passes through six digits, so one
+# that ends short of half of this was stopped by ngspice
 STOP_AFTER = 0.01 * NS
+
+# after the reference run a push-out transient ends once a capture at the limit would have
+# swung to its rail, allowing this many times the reference's swing from threshold to rail
+RAIL_ALLOWANCE = 2
 
 # Q counts as at a rail within this share of the supply from it
 RAIL_SHARE = 0.1
@@ -78,6 +83,7 @@ class Search:
     expect: int
     trigger: tuple[str, str]
     output_edge: str
+    idle: dict[str, int]
 
     @property
     def name(self) -> str:
@@ -227,7 +233,7 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
                     edges, -1 if before else 1, bracket, lead, reference_lead, ready,
                     ready + clock_ramp - clock_crossing + settle,
                     ready + data_ramp - data_crossing + settle, expect, trigger,
-                    direction(expect))
+                    direction(expect), dict(kind.idle))
     for offset in bracket:
         pwl_points(search, offset, lead)
     pwl_points(search, REFERENCE, reference_lead)
@@ -257,22 +263,54 @@ def pwl_points(search: Search, offset: float, lead: float) -> dict[str, list[flo
     return times
 
 
-def pwl_source(search: Search, pin: str, idle: int) -> str:
-    volts = ("0", "{vdd}")
+def corners(search: Search, pin: str, idle: int) -> list[tuple[float, bool, bool, int]]:
+    """Each corner of a pin's source: its time at zero lead and offset, whether lead and the
+    offset move it, and the level it reaches."""
     level = idle
-    points = [f"0 {volts[level]}"]
+    points = [(0.0, False, False, level)]
     for edge in search.edges[pin]:
-        shift = "+lead" if edge.late else ""
-        if edge.moving:
-            shift += "-offset" if search.sign < 0 else "+offset"
-        if shift:
-            start = f"{{{number(edge.start)}{shift}}}"
-            end = f"{{{number(edge.start + edge.ramp)}{shift}}}"
-        else:
-            start, end = number(edge.start), number(edge.start + edge.ramp)
-        points += [f"{start} {volts[level]}", f"{end} {volts[edge.level]}"]
+        points.append((edge.start, edge.late, edge.moving, level))
+        points.append((edge.start + edge.ramp, edge.late, edge.moving, edge.level))
         level = edge.level
+    return points
+
+
+def pwl_source(search: Search, pin: str, idle: int) -> str:
+    points = []
+    for time, late, moving, level in corners(search, pin, idle):
+        shift = "+lead" if late else ""
+        if moving:
+            shift += "-offset" if search.sign < 0 else "+offset"
+        text = f"{{{number(time)}{shift}}}" if shift else number(time)
+        points.append(f"{text} {('0', '{vdd}')[level]}")
     return f"v{pin} {pin.lower()} 0 pwl({' '.join(points)})"
+
+
+def alter_lines(search: Search, vdd: float) -> str:
+    """Control lines that move the late corners of every source to the vectors lead and at.
+
+    alter takes effect without a reset, which would load the models again and cost more
+    than the transient. Its values pass through six digits, so a corner lands within 5 fs.
+    """
+    lines = []
+    for pin, level in search.idle.items():
+        points = corners(search, pin, level)
+        if not any(late for _, late, _, _ in points):
+            continue
+        values = []
+        for number_of, (time, late, moving, reached) in enumerate(points):
+            if late:
+                name = f"m_{pin.lower()}_{number_of}"
+                shift = " + lead"
+                if moving:
+                    shift += " - at" if search.sign < 0 else " + at"
+                lines.append(f"let {name} = {number(time)}{shift}")
+                values.append(f"$&{name}")
+            else:
+                values.append(number(time))
+            values.append(number(vdd if reached else 0.0))
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(values)} ]")
+    return "\n".join(lines)
 
 
 def thresholds(header: Header, edge: str, vdd: float, kind: str) -> float:
@@ -292,8 +330,9 @@ def run_block(search: Search, method: str, output: str, header: Header, vdd: flo
                                                                        "input")),
             related_edge=related_edge, start=number(search.ready), output=output.lower(),
             output_level=number(thresholds(header, search.output_edge, vdd, "output")),
-            output_edge=search.output_edge)
-        verdict += ["let delay = $delay", "let pushed = stored * (delay le po_limit)"]
+            output_edge=search.output_edge, level=level)
+        verdict += ["let delay = $delay", "let rail = $rail",
+                    "let pushed = stored * (delay le po_limit)"]
     elif method == "pass_fail":
         measures = ""
     else:
@@ -302,16 +341,36 @@ def run_block(search: Search, method: str, output: str, header: Header, vdd: flo
             compare=compare, level=level)
         verdict += ["let quiet = $quiet"]
     window = ""
-    if method == "glitch" or (method == "pass_fail" and search.kind.method == "glitch"):
+    if method == "push_out":
+        # a capture that still passes has settled po_window after the later of its clock
+        # and, on a latch, data crossing
+        lines = [f"let m_from = lead + {number(search.ready)}"]
+        if search.trigger[0] != search.kind.related_pin:
+            lines += ["let m_data = m_from - at", "if m_data gt m_from", "  let m_from = m_data",
+                      "end"]
+        window = "\n".join(lines + ["let m_settled = m_from + po_window"])
+    elif method == "glitch" or (method == "pass_fail" and search.kind.method == "glitch"):
         # Q is watched until the moving edge too has settled
         window = "\n".join([f"let m_late = lead + at + {number(search.moved)}",
                             "if m_late gt m_settled", "  let m_settled = m_late", "end"])
     return template("run.ctl").substitute(
-        settled=number(search.settled), window=window, after=number(STOP_AFTER),
-        reached=number(STOP_AFTER * (1 - 1e-6)), step=number(MAX_STEP),
+        alters=alter_lines(search, vdd), settled=number(search.settled), window=window, after=number(STOP_AFTER),
+        reached=number(STOP_AFTER / 2), step=number(MAX_STEP),
         retry=number(MAX_STEP * decks.RETRY_SHARE), output=output.lower(),
         compare=compare, level=level, measures=measures.rstrip(),
         verdict="\n".join(verdict)).rstrip()
+
+
+def push_out_window(percent: float) -> list[str]:
+    """After the reference run: the push-out limit, and the window that a capture within it
+    needs."""
+    return [f"let po_limit = delay * {number(degrade(percent))}",
+            f"let po_window = po_limit + {number(RAIL_ALLOWANCE)} * rail"]
+
+
+def full_window(search: Search) -> float:
+    """Time from the clock edge's crossing to the end of the settling allowance."""
+    return search.settled - search.ready
 
 
 def flag_name(method: str) -> str:
@@ -336,10 +395,10 @@ def search_body(search: Search, pass_fail: bool, percent: float, output: str, he
 
     if method == "push_out":
         lines += [f"let at = {number(REFERENCE)}", f"let lead = {number(search.reference_lead)}",
-                  "let po_limit = 1", run,
+                  "let po_limit = 1", f"let po_window = {number(full_window(search))}", run,
                   "if stored eq 0", f"  {failed} the reference at {REFERENCE / NS:g} ns does not store",
                   "end", f"let {prefix}_reference = delay", f"print {prefix}_reference",
-                  f"let po_limit = delay * {number(degrade(percent))}"]
+                  *push_out_window(percent)]
         expect.append(f"{prefix}_reference")
 
     # both ends of the bracket, shared by the two methods
@@ -385,7 +444,7 @@ def port_nodes(ports: list[str]) -> str:
 
 def render(cell: str, corner: str, view: str, kind: Kind, search: Search, body: str,
            measurement: str, ports: list[str], models, netlist, vdd: float, temp: float) -> str:
-    sources = "\n".join(pwl_source(search, pin, idle) for pin, idle in kind.idle.items())
+    sources = "\n".join(pwl_source(search, pin, idle) for pin, idle in search.idle.items())
     return template("nominal.sp").substitute(
         measurement=measurement, cell=cell, corner=corner, view=view, models=models,
         netlist=netlist, temp=number(temp), vdd=number(vdd), load=number(search.load),
@@ -483,10 +542,12 @@ def constraint_model(plan: Plan, tables: dict[str, np.ndarray]) -> Constraint:
 
 
 def check_body(search: Search, method: str, at: float, pass_fail_at: float | None, output: str,
-               header: Header, vdd: float) -> tuple[str, list[str]]:
-    """Control lines that simulate a search at its written values and either side of them."""
+               header: Header, vdd: float, percent: float) -> tuple[str, list[str]]:
+    """Control lines that simulate a search at its written values and either side of them,
+    in the search's own windows."""
     prefix = figure_prefix(search)
-    lines = [f"* {search.label}: checks of {search.name}", "let po_limit = 1"]
+    lines = [f"* {search.label}: checks of {search.name}", "let po_limit = 1",
+             f"let po_window = {number(full_window(search))}"]
     expect = []
 
     def simulate(offset: float, kind: str, names: dict[str, str]) -> None:
@@ -499,6 +560,7 @@ def check_body(search: Search, method: str, at: float, pass_fail_at: float | Non
 
     if method == "push_out":
         simulate(REFERENCE, "push_out", {"check_reference": "delay"})
+        lines.extend(push_out_window(percent))
         simulate(at, "push_out", {"check_delay": "delay", "check_stored": "stored"})
     else:
         simulate(at, "glitch", {"safe_quiet": "quiet"})
@@ -509,8 +571,11 @@ def check_body(search: Search, method: str, at: float, pass_fail_at: float | Non
     return "\n".join(lines), expect
 
 
-def check_deck(bench: Bench, search: Search, at: float, pass_fail_at: float | None
-               ) -> ngspice.Deck:
+def check_deck(bench: Bench, search: Search, at: float, pass_fail_at: float | None,
+               percent: float) -> ngspice.Deck:
+    for offset in (at, at - CHECK_STEP) if pass_fail_at is None else (
+            at, at - CHECK_STEP, pass_fail_at - CHECK_STEP, pass_fail_at + CHECK_STEP):
+        pwl_points(search, offset, search.lead)
     body, expect = check_body(search, search.kind.method, at, pass_fail_at, bench.kind.output,
-                              bench.header, bench.vdd)
+                              bench.header, bench.vdd, percent)
     return deck(bench, search, body, expect, "constraint check")

@@ -1,5 +1,6 @@
 /* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
+  define ("violation_delay_degrade_pct", "timing", "float");
   technology ("cmos");
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -36,6 +37,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     variable_2 : total_output_net_capacitance;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7");
+  }
+  lu_table_template ("constraint_template_8x8") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hdll__dfrtp_4") {
     area : 31.28;
@@ -80,6 +87,39 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.001166069444;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("constraint_template_8x8") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          values ( \
+            "-0.02529907227, -0.03384399414, -0.04174804688, -0.05581665039, -0.07586669922, -0.1019897461, -0.1312255859, -0.1455688477", \
+            "-0.01440429687, -0.02304077148, -0.03106689453, -0.04434204102, -0.06329345703, -0.08831787109, -0.1167602539, -0.1309204102", \
+            "-0.008728027344, -0.0173034668, -0.02517700195, -0.03811645508, -0.05657958984, -0.08090209961, -0.1087036133, -0.1225891113", \
+            "-0.001861572266, -0.01040649414, -0.01806640625, -0.03067016602, -0.04870605469, -0.07232666016, -0.09951782227, -0.1132202148", \
+            "0.004730224609, -0.003662109375, -0.01107788086, -0.02337646484, -0.04110717773, -0.06414794922, -0.09069824219, -0.1042175293", \
+            "0.006805419922, -0.00146484375, -0.008697509766, -0.02081298828, -0.03845214844, -0.06115722656, -0.08737182617, -0.1007995605", \
+            "0.006256103516, -0.001892089844, -0.009033203125, -0.02096557617, -0.03857421875, -0.06106567383, -0.08700561523, -0.100402832", \
+            "0.0005187988281, -0.007476806641, -0.01443481445, -0.02612304688, -0.0436706543, -0.06591796875, -0.0915222168, -0.1047668457" \
+          );
+        }
+        fall_constraint ("constraint_template_8x8") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          values ( \
+            "-0.0373840332, -0.04742431641, -0.05783081055, -0.07940673828, -0.1211547852, -0.1880187988, -0.2902832031, -0.3704833984", \
+            "-0.0224609375, -0.03216552734, -0.04254150391, -0.0641784668, -0.1059265137, -0.1734008789, -0.2776489258, -0.3601074219", \
+            "-0.01086425781, -0.02069091797, -0.03109741211, -0.0524597168, -0.09371948242, -0.1614379883, -0.2670593262, -0.3513793945", \
+            "0.006713867188, -0.003479003906, -0.01397705078, -0.03533935547, -0.07629394531, -0.1438598633, -0.2503356934, -0.3363647461", \
+            "0.03073120117, 0.02005004883, 0.009185791016, -0.0124206543, -0.05307006836, -0.1203613281, -0.2273254395, -0.314453125", \
+            "0.04693603516, 0.0361328125, 0.02514648437, 0.003295898438, -0.03726196289, -0.1043395996, -0.2112121582, -0.2988891602", \
+            "0.05810546875, 0.04733276367, 0.03637695312, 0.01449584961, -0.02590942383, -0.09289550781, -0.1996459961, -0.2875366211", \
+            "0.07138061523, 0.06076049805, 0.04992675781, 0.02822875977, -0.01156616211, -0.07821655273, -0.1848449707, -0.2729492187" \
+          );
+        }
+      }
     }
     pin ("RESET_B") {
       direction : input;

@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names and table indices, and signoff compares the written tables with the kit's. The present build writes the delay and transition tables and the pin capacitance of the first cells at tt. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the CI sample (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1) at tt, with uvtau's own checks on every constraint. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
@@ -21,11 +21,12 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 
 | command | what it does |
 |---|---|
-| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib` |
+| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib` and the pass-fail report `build/reports/pass_fail_<view>_<corner>.md` |
 | `make test` | the same set-up, then runs pytest |
-| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` |
-| `signoff run signoff/hd.toml` | judges the hd Liberty |
-| `signoff run signoff/hdll.toml` | judges the hdll Liberty |
+| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
+| `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
+| `signoff run signoff/hd.toml` | judges the hd Liberty, with the constraints' kit median goal and the 1 percent push-out fault |
+| `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the same goal and fault |
 | `.ci/run` | the CI entry, which installs, tests, characterises afresh and runs both signoff configurations |
 
 On a fresh machine:
@@ -46,10 +47,11 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | subcommand | what it does |
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
-| `uvtau run` | characterises cells and writes one Liberty file a library (`--cells`, `--corner`, `--view`, `--jobs`, `--sample FOLDER`) |
-| `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures, citing the run that made them |
+| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`) |
+| `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
+| `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them |
 
-`uvtau run` exits with 1 when the unseen-point check misses, and with 2 on a kit or configuration error.
+`uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay or constraint table, or a constraint check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
 
 ## Pending list
 

@@ -1,0 +1,8 @@
+# Pass-fail constraints
+
+Constraints by pass-fail bisection beside the written values, plain view, corner tt. The pass-fail value is the last offset at which Q still takes the new value by the end of the window (the last at which it keeps the old one, for hold and removal). Written by `uvtau run`; do not edit.
+
+| cell | pin | related pin | timing type | table | related slew (ns) | constrained slew (ns) | pass-fail (ps) | written (ps) | written by |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -56.2 | -37.4 | push_out |
