@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 43 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 45 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 45 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,12 @@ The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's
      - The kit median has almost no margin. Probes pooled delays and slews to 21.2 percent for hd and 25.1 percent for hdll, and four cells' constraints to 27.0 percent, against 25 percent.
      - minor
      - Every cell's median and each library's pooled median are measured, and the part of a library that pushes its corner over is left out and listed with its error. The constraint goal enters with the constraints.
-     - ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml``, with the reference check and the ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` (at most 25), and the kit gap report. The leave-out rule is covered by ``tests/test_report.py::test_leave_out_order_at_and_just_past_bound``, ``tests/test_report.py::test_leave_out_order_picks_largest_in_both_orders`` and ``tests/test_report.py::test_constraint_section_over_bound``. Every cell's median comes with the release library (``uvtau:release:library``).
+     - ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml`` with the reference check, the ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` (at most 25) in ``signoff/hdll.toml``, whose Liberty holds constraints, and the kit gap report from the probe of every part (``uvtau run --probe``). The leave-out rule is covered by ``tests/test_report.py::test_leave_out_order_at_and_just_past_bound``, ``tests/test_report.py::test_leave_out_order_picks_largest_in_both_orders`` and ``tests/test_report.py::test_constraint_section_over_bound``. Every cell's median comes with the release library (``uvtau:release:library``).
    * - 20
      - The plain view's constraints cannot leave the list. Pooled at 27 percent against 25 percent, they are left out and listed, and no release is cut while they stand.
      - serious
      - None while the specification asks for plain netlists and 25 percent against tables of the layout. The conflict is stated in the plan, and the report gives both views' numbers.
-     - The constraint goal of ``signoff run signoff/hd.toml`` and ``signoff run signoff/hdll.toml`` for the plain view. The extracted view's figures beside them come with ``uvtau:view:extracted``.
+     - The probe of 2026-12-20 in the kit gap report. hd dfxtp_1's setup (29.1 percent) and hold (38.9 percent) each miss on their own, so the hd library holds no constraint and its configuration no constraint goal, and the parts stand on the pending list (``uvtau:constraint:*``). The extracted view's figures beside them come with ``uvtau:view:extracted``.
    * - 21
      - The extracted view's constraints were held to 25 percent, while the specification's bound for extracted netlists is 10 percent. hd dfxtp_1's extracted constraints measured 11.3 percent (setup rise 21.8 percent).
      - serious
@@ -208,7 +208,7 @@ The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's
      - RESET_B is asserted 0.3 ns after D's edge, which cured it in the same runs.
      - ``tests/test_second_simulation.py::test_second_simulation``, the removal case, within 3 ps of the independent deck.
    * - 40
-     - Search transients at the delay decks' 2 ps step doubled the constraints' cost in the runs of 2026-12-19, against a CI budget that was already tight (finding 32).
+     - Search transients at the delay decks' 2 ps step took 1.6 to 2.1 times as long as at 5 ps in the step comparison of 2026-12-19 (six search decks), against a CI budget that was already tight (finding 32).
      - serious
      - Search and check transients run with a 5 ps maximum step, proven by halving. In the runs of 2026-12-19 halving moved push-out values by at most 0.12 ps and a glitch value by one bisection step (0.488 ps).
      - ``tests/test_searches.py::test_maximum_step``, which allows 0.25 ps, plus one bisection step for pass-fail and glitch values.
@@ -218,8 +218,8 @@ The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's
      - Points are added on both axes, each entry keyed by cell, pin, related pin and timing type, and every entry must name an arc or constraint that its cell has.
      - The unseen constraint check of every CI run, ``tests/test_characterise.py::test_added_points``, ``tests/test_characterise.py::test_added_points_two_entries``, ``tests/test_characterise.py::test_added_points_key_missing`` and ``tests/test_characterise.py::test_index_points_name_known_parts``.
    * - 42
-     - The settling allowance of 1 ns after the clock in every push-out transient was a third of CI's constraint time in the runs of 2026-12-19.
-     - serious
+     - Every push-out transient carried the 1 ns settling allowance after the clock, which a capture within the 10 percent limit does not need. Once transients are moved by ``alter`` (finding 45), a transient's cost follows its length.
+     - minor
      - Once the reference is known, a push-out window ends 1.1 times the reference plus twice its swing from threshold to rail after the later crossing, where a capture at the limit has reached its rail.
      - ``tests/test_second_simulation.py::test_second_simulation``, which agrees with an independent deck of fixed windows within 3 ps at nine cases, and the push-out check of every CI run.
    * - 43
@@ -227,3 +227,13 @@ The table keeps the 43 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - Glitch windows, and the pass-fail windows of glitch-bound constraints, end at the later of the clock's settling and the moving edge's settling.
      - ``tests/test_constraints.py::test_search_body_glitch``.
+   * - 44
+     - Every search transient ran twice. The stop time passes through six digits into ``tran``, so a transient ended up to 5 fs short of the time that the aborted-transient test expected, and the test ran it again at three quarters of the step. A search deck's log of 2026-12-20 held 18 reruns in 19 transients.
+     - serious
+     - The test takes a transient as aborted only when it ends short of Q's read time plus half of the 10 ps that follow it.
+     - ``tests/test_searches.py::test_no_reruns``, which reads the logs of the decks that the file runs.
+   * - 45
+     - ``reset`` loads the models again at every transient. On hdll dfrtp_4's recovery deck, 20 resets took 2.95 s and 20 transients of 2.5 ns 1.73 s more (2026-12-20).
+     - serious
+     - The sources' late corners are moved by ``alter``, which takes effect without a reset. Its values pass through six digits, so a corner lands within 5 fs of its time.
+     - ``tests/test_constraints.py::test_alter_matches_corners``, and ``tests/test_second_simulation.py::test_second_simulation``, whose independent decks set their sources in the netlist.

@@ -191,7 +191,7 @@ Deck templates are plain ngspice text with ``$name`` placeholders (Python ``stri
    * - ``charge.ctl``
      - the charge delivered into one input over a window
    * - ``run.ctl``
-     - one constraint transient at the offset and lead held in the vectors ``at`` and ``lead``, with its window, the rerun and the capture test at the window's end
+     - one constraint transient at the offset and lead held in the vectors ``at`` and ``lead``: the ``alter`` lines of the sources, its window, the rerun and the capture test at the window's end
    * - ``bisect.ctl``
      - a ``while`` loop of a fixed count of halvings over ``run.ctl``, which prints the pass end of its last interval
    * - ``push_out.ctl``
@@ -406,7 +406,7 @@ The push-out method begins with the reference run, at an offset of 2 ns with the
 Stimulus
 ~~~~~~~~
 
-A search deck drives each input with one PWL source. The edges that set the starting state are sharp, with the ramp of the smallest slew of the cell's delay index, and only the clock edge and the moving edge have the table's slews. The offset and a lead are parameters of the PWL times, which each run sets with ``alterparam``. START (0.3 ns) and GAP (0.1 ns) space the starting edges, and the ready time is the time at which the starting state has settled.
+A search deck drives each input with one PWL source. The edges that set the starting state are sharp, with the ramp of the smallest slew of the cell's delay index, and only the clock edge and the moving edge have the table's slews. The offset and a lead are parameters of the PWL times in the netlist. Each run moves the late corners with ``alter @v<pin>[pwl]``, which takes effect without the ``reset`` that ``alterparam`` needs, because a reset loads the models again and costs more than the transient. ``alter`` passes its values through six digits, so a corner lands within 5 fs of its time. START (0.3 ns) and GAP (0.1 ns) space the starting edges, and the ready time is the time at which the starting state has settled.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,7 @@ The clock edge and the moving edge are placed so that at zero offset their cross
 Windows
 ~~~~~~~
 
-Each run reads Q at the end of its own window and stops 0.01 ns later. The settling allowance is the delay decks' (1 ns plus 20 ns/pF times the load, divided by the drive strength).
+Each run reads Q at the end of its own window and stops 0.01 ns later. Its stop time passes through six digits into ``tran``, so a run counts as aborted, and is run once more at three quarters of the step, only when it ends short of the read time plus 5 ps. The settling allowance is the delay decks' (1 ns plus 20 ns/pF times the load, divided by the drive strength).
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +510,11 @@ Pass-fail report
 Leave-out
 ~~~~~~~~~
 
-A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, and gives the reason. The part is still simulated and checked. A constraint left out keeps the cell's delay arcs and other constraints in the file, and a cell left out is missing from its library's file. The kit gap report applies the rule to each library. While the library's pooled constraint median against the kit is over its bound (25 percent for the plain view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` and stand on the pending list with their errors.
+A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, and gives the reason. A constraint left out is not searched, since it cannot enter the Liberty, and the cell keeps its delay arcs and other constraints in the file. A cell left out whole is still simulated for its delays and is missing from its library's file. The rule is applied to each library's pooled constraint median against the kit. While it is over its bound (25 percent for the plain view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` with their medians and stand on the pending list with their errors.
+
+The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
+
+In the CI sample each constraint of hd dfxtp_1 misses 25 percent on its own, so the hd library holds no constraint, and ``signoff/hd.toml`` carries no constraint goal, since its Liberty has no such figure. The six constraint tables of hdll dfrtp_4 and dlxtn_1 pool within the bound, and none is left out.
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,12 +544,12 @@ Liberty output
    * - Q
      - ``function`` ``IQ`` and one ``timing`` group for each arc, with ``related_pin``, ``timing_type``, ``timing_sense`` and its ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables
 
-The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is still simulated and is left out of the file.
+The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
 
 Kit gap report
 --------------
 
-``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``. For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
+``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir lib``, or ``probe`` after a probe). For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
 
 Checks
 ------
@@ -574,7 +578,7 @@ signoff is the sign-off. It reads the Liberty with OpenSTA and Yosys, compares i
      - signoff (rebuilt)
      - built
    * - kit median of constraints, at most 25 percent
-     - signoff, as a ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` in ``signoff/hd.toml`` and ``signoff/hdll.toml``
+     - signoff, as a ``[[goal]]`` on ``kit_median_error_tt_constraints_pct`` in each configuration whose Liberty holds constraints (``signoff/hdll.toml``)
      - built
    * - delay and slew at every table cell centre
      - unseen-point check
@@ -662,7 +666,7 @@ CI
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
 3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh with its constraints and their own checks.
 4. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
-5. It runs ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml``, with their constraint goal and fault, prints its elapsed time, and fails if either run fails.
+5. It runs ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml``, with their faults and hdll's constraint goal, prints its elapsed time, and fails if either run fails.
 
 Parts not built yet
 -------------------

@@ -60,3 +60,26 @@ def test_garbled_leave_out(capsys, monkeypatch, tmp_path, entry, named):
     config.write_text(f"{(ROOT / 'uvtau.toml').read_text()}\n[[leave_out]]\n{entry}\n")
     assert named in one_error(capsys, ["--config", str(config), "run", "--cells",
                                        "sky130_fd_sc_hd__dfxtp_1"])
+
+
+@pytest.mark.parametrize("copy", [["--sample", "lib"], ["--reports", "reports"]])
+def test_probe_never_copied(capsys, monkeypatch, copy):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    assert "probe" in one_error(capsys, ["run", "--probe", *copy])
+
+
+def test_probe_searches_every_part(capsys, monkeypatch):
+    seen = {}
+
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe):
+        seen.update(leave_out=leave_out, probe=probe)
+        return {}
+
+    monkeypatch.setattr(cli, "characterise", record)
+    assert cli.main(["run", "--probe"]) == 0
+    assert seen == {"leave_out": {}, "probe": True}
+    assert "left out of the Liberty" not in capsys.readouterr().out
+
+    assert cli.main(["run"]) == 0
+    assert seen["probe"] is False and seen["leave_out"]
+    assert "left out of the Liberty" in capsys.readouterr().out

@@ -259,8 +259,13 @@ def test_kit_gap_section_pools_delays_only(mixed):
     assert "constraint" not in text
 
 
+# made-up clock slew indices of the constraints in the mixed case
+SLEWS = {(HDLL_DFRTP, "hold_rising"): [0.01, 0.2, 0.9], (HDLL_DFRTP, "removal_rising"): [0.03],
+         (HDLL_DFRTP, "setup_rising"): [0.01, 0.4, 1.2], (HDLL_DLXTN, "setup_falling"): [0.02, 0.7]}
+
+
 def test_constraint_section(mixed):
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, LEAVE_OUT)
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, LEAVE_OUT, SLEWS)
     assert "## sky130_fd_sc_hdll constraints, plain view, tt" in text
     assert "Pooled median over 10 entries: 22.5 percent" in text
     assert "signoff's constraint figure 22.4 percent, bound 25 percent" in text
@@ -274,30 +279,40 @@ def test_constraint_section(mixed):
     assert f"| {HDLL_DLXTN} | whole cell | made-up latch reason |" in text
     assert "another library" not in text
 
-    assert "| clock slew 0 | clock slew 1 | clock slew 2 |" in text
-    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | own | 55.0 | 54.0 | 53.0 |" in text
-    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | kit | 50.0 | 40.0 | 25.0 |" in text
-    assert f"| {HDLL_DFRTP} | hold_rising | fall_constraint | kit | -20.0 | -10.0 | 0.0 |" in text
-    assert f"| {HDLL_DLXTN} | setup_falling | rise_constraint | own | 84.0 | -3.0 |  |" in text
+    assert "| cell | timing type | table | clock slew (ns) | own (ps) | kit (ps) |" in text
+    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | 0.01 | 55.0 | 50.0 |" in text
+    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | 1.2 | 53.0 | 25.0 |" in text
+    assert f"| {HDLL_DFRTP} | hold_rising | fall_constraint | 0.9 | -16.0 | 0.0 |" in text
+    assert f"| {HDLL_DLXTN} | setup_falling | rise_constraint | 0.7 | -3.0 | -2.0 |" in text
+
+
+def test_constraint_section_slews_missing_or_short(mixed):
+    with pytest.raises(ReportError):
+        constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
+                           {key: value for key, value in SLEWS.items()
+                            if key != (HDLL_DFRTP, "hold_rising")})
+    with pytest.raises(ReportError):
+        constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
+                           SLEWS | {(HDLL_DLXTN, "setup_falling"): [0.02]})
 
 
 def test_constraint_section_over_bound(mixed):
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 20, [])
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 20, [], SLEWS)
     assert "over the bound" in text
     assert "brings the rest to 10.0 percent" in text
     assert f"| {HDLL_DFRTP} | hold_rising | 70.0 |" in text
     assert "`uvtau.toml` leaves out no part of this library." in text
 
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 5, [])
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 5, [], SLEWS)
     assert "brings the rest to 5.0 percent" in text
     assert f"| {HDLL_DFRTP} | setup_rising | 35.0 |" in text
 
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 1, [])
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 1, [], SLEWS)
     assert "only when every part below is left out" in text
 
 
 def test_constraint_section_without_constraints(rows):
-    text = constraint_section("sky130_fd_sc_hd", "plain", "tt", rows, None, 25, LEAVE_OUT)
+    text = constraint_section("sky130_fd_sc_hd", "plain", "tt", rows, None, 25, LEAVE_OUT, {})
     assert "no constraint entries" in text
     assert f"| {DFXTP} | whole cell | another library |" in text
 
@@ -323,10 +338,18 @@ def test_command_report(tmp_path, monkeypatch):
         "report": [{"library": HDLL, "view": "plain", "signoff": "made_up"}],
         "leave_out": LEAVE_OUT,
     })
-    arguments = Namespace(corner=None, run="the made-up run", out=str(tmp_path / "kit_gap.md"))
+    cells = [SimpleNamespace(name=cell, constraints=[
+        SimpleNamespace(timing_type=timing_type, index_1=slews)
+        for (owner, timing_type), slews in SLEWS.items() if owner == cell])
+        for cell in (HDLL_DFRTP, HDLL_DLXTN)]
+    read = []
+    monkeypatch.setattr("uvtau.cli.liberty.read_library", lambda path: read.append(path) or cells)
+    arguments = Namespace(corner=None, run="the made-up run", out=str(tmp_path / "kit_gap.md"),
+                          libdir="probe")
     assert command_report(cfg, arguments) == 0
     text = (tmp_path / "kit_gap.md").read_text()
     assert "of the made-up run." in text
     assert "Pooled median over 3 entries: 20.0 percent (signoff's reference figure 20.1" in text
     assert "Pooled median over 10 entries: 22.5 percent (signoff's constraint figure 22.4" in text
     assert "made-up hold reason" in text
+    assert read == [Path("build/probe") / HDLL / "plain" / "tt.lib"]

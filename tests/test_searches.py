@@ -195,3 +195,13 @@ def test_checks_at_written_value(jobs, searched):
         assert ratio > 1.11, verdict
     else:
         assert "does not store" in verdict.detail
+
+
+def test_no_reruns(searched):
+    # a stop time rounded to six digits once made every transient look aborted
+    logs = sorted(searched["root"].glob("*/ngspice.log"))
+    assert len(logs) >= 2 * len(STEP_POINTS)
+    for log in logs:
+        text = log.read_text()
+        assert text.count("No. of Data Rows") >= 2, log
+        assert "rerun at" not in text, log

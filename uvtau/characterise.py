@@ -190,8 +190,8 @@ def check_unseen(job: Job, arcs: list[Arc], fresh: dict[str, float], percent: fl
     return judged
 
 
-def library_path(library: str, view: str, corner: str) -> Path:
-    return BUILD / "lib" / library / view / f"{corner}.lib"
+def library_path(library: str, view: str, corner: str, folder: str = "lib") -> Path:
+    return BUILD / folder / library / view / f"{corner}.lib"
 
 
 def constraint_label(cell: str, kind_of) -> str:
@@ -325,8 +325,8 @@ def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str) -
     return path
 
 
-def report_path(view: str, corner: str) -> Path:
-    return BUILD / "reports" / f"pass_fail_{view}_{corner}.md"
+def report_path(view: str, corner: str, folder: str = "reports") -> Path:
+    return BUILD / folder / f"pass_fail_{view}_{corner}.md"
 
 
 def merged(results: list[dict[str, float]]) -> dict[str, float]:
@@ -349,11 +349,14 @@ def skipped_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
 
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                  jobs: int | None = None, pass_fail: str = "first",
-                 leave_out: dict[tuple[str, str | None], str] | None = None) -> dict[str, Path]:
+                 leave_out: dict[tuple[str, str | None], str] | None = None,
+                 probe: bool = False) -> dict[str, Path]:
     """Simulate every cell and write one Liberty file a library. Returns the files written.
 
     A constraint left out is not searched, since it cannot enter the Liberty; a cell left
-    out whole is still simulated for its delays and is not written.
+    out whole is still simulated for its delays and is not written. A probe writes every
+    part, those whose own checks missed too, under build/probe, to be measured against the
+    kit and never used.
     """
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
@@ -387,9 +390,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             print(f"unseen points {verdict}: {result.arc} {result.table} worst "
                   f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at related slew "
                   f"{result.slew:.4g} ns, constrained slew {result.load:.4g} ns")
-            if verdict == "pass":
+            if verdict == "pass" or probe:
                 found.append((plan, model))
-            else:
+            if verdict != "pass":
                 misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
                               f"({result.error_pct:.2f} %) between points")
             check_runs += [(job, plan, search, deck)
@@ -418,14 +421,14 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             print(f"unseen points {verdict}: {result.arc} {result.table} worst "
                   f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at slew "
                   f"{result.slew:.4g} ns, load {result.load:.4g} pF")
-            if verdict == "pass":
+            if verdict == "pass" or probe:
                 kept.append(arc)
-            else:
+            if verdict != "pass":
                 misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
                               f"({result.error_pct:.2f} %) between points")
         model = cell_model(job, figures, settings["vdd"], kept)
         found = [constraint for plan, constraint in candidates[number]
-                 if (job.cell, plan.kind.timing_type) not in failed]
+                 if probe or (job.cell, plan.kind.timing_type) not in failed]
         model.constraints = kept_constraints(job.cell, found, leave_out)
         for plan, constraint in candidates[number]:
             pass_fail_table += pass_fail_rows(job, plan, constraint, search_figures[number])
@@ -435,16 +438,21 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         by_library.setdefault(job.library, []).append(model)
 
     written = {}
+    folder = "probe" if probe else "lib"
     for library, models_of_library in by_library.items():
-        path = library_path(library, view, corner)
+        path = library_path(library, view, corner, folder)
         comment = (f"written by `uvtau run` from its own ngspice runs ({view} view, "
                    f"corner {corner}); do not edit")
+        if probe:
+            comment = (f"probe of every part against the kit, written by `uvtau run --probe` "
+                       f"({view} view, corner {corner}) with parts whose own checks missed; "
+                       f"not for use")
         liberty.write_library(headers[library], models_of_library, path, comment)
         same_as_written(path, models_of_library)
         written[library] = path
-    written["pass_fail"] = write_pass_fail(report_path(view, corner), pass_fail_table, view,
-                                           corner)
-    if misses:
+    written["pass_fail"] = write_pass_fail(
+        report_path(view, corner, "probe" if probe else "reports"), pass_fail_table, view, corner)
+    if misses and not probe:
         raise Miss(misses)
     return written
 

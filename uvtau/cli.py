@@ -4,9 +4,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, report
+from . import kit, liberty, report
 from .characterise import left_out as characterise_left_out
-from .characterise import Miss, cell_of, characterise, check_index_points, check_point
+from .characterise import (Miss, cell_of, characterise, check_index_points, check_point,
+                           library_path)
 
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
@@ -28,15 +29,18 @@ def command_run(cfg: kit.Config, arguments) -> int:
     view = arguments.view or settings.get("view", "plain")
     pass_fail = arguments.pass_fail or settings.get("pass_fail", "first")
     cells = run_cells(cfg, arguments.cells)
+    if arguments.probe and (arguments.sample or arguments.reports):
+        raise kit.KitError("a probe is never copied over the committed sample or reports")
     for cell in cells:
         cell_of(cfg, cell)
     check_index_points(cfg)
-    leave_out = {} if arguments.all_parts else characterise_left_out(cfg)
+    leave_out = {} if arguments.probe else characterise_left_out(cfg)
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
     start = time.monotonic()
     try:
-        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out)
+        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out,
+                               arguments.probe)
     except Miss as miss:
         print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
@@ -84,11 +88,19 @@ def command_report(cfg: kit.Config, arguments) -> int:
                                                median, bound))
 
         constraint_median = None
+        clock_slews = {}
         if report.of_kind(rows, "constraint"):
             constraint_median = report.signoff_constraint_median(folder / "report.json", corner)
+            written = library_path(entry["library"], entry["view"], corner, arguments.libdir)
+            try:
+                cells = liberty.read_library(written)
+            except ValueError as error:
+                raise report.ReportError(str(error)) from None
+            clock_slews = {(cell.name, item.timing_type): item.index_1
+                           for cell in cells for item in cell.constraints}
         sections.append(report.constraint_section(entry["library"], entry["view"], corner, rows,
                                                   constraint_median, bound,
-                                                  cfg.raw.get("leave_out", [])))
+                                                  cfg.raw.get("leave_out", []), clock_slews))
     path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
     print(f"wrote {path}")
     return 0
@@ -111,9 +123,10 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--pass-fail", choices=("first", "all"),
                      help="constraint points searched by pass-fail too: the first of each table "
                           "or all")
-    run.add_argument("--all-parts", action="store_true",
-                     help="search and write every part, the [[leave_out]] entries too, to "
-                          "measure them against the kit again")
+    run.add_argument("--probe", action="store_true",
+                     help="search every part, the [[leave_out]] entries too, and write them all "
+                          "under build/probe, those whose own checks missed too, to be "
+                          "measured against the kit")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)
@@ -133,6 +146,8 @@ def main(argv: list[str] | None = None) -> int:
     kit_gap.add_argument("--corner")
     kit_gap.add_argument("--run", required=True, help="the run that made the figures, as cited")
     kit_gap.add_argument("--out", default="reports/kit_gap.md")
+    kit_gap.add_argument("--libdir", default="lib", choices=("lib", "probe"),
+                         help="the build folder of the Liberty that signoff judged")
     kit_gap.set_defaults(handler=command_report)
 
     arguments = parser.parse_args(argv)

@@ -201,7 +201,8 @@ def configured_leave_out(entries: list, library: str) -> list[tuple[str, str | N
 
 
 def constraint_section(library: str, view: str, corner: str, rows: list[dict],
-                       median: float | None, bound: float, leave_out: list) -> str:
+                       median: float | None, bound: float, leave_out: list,
+                       clock_slews: dict[tuple[str, str], list[float]]) -> str:
     rows = of_kind(rows, "constraint")
     lines = [f"## {library} constraints, {view} view, {corner}", ""]
     if not rows:
@@ -236,18 +237,20 @@ def constraint_section(library: str, view: str, corner: str, rows: list[dict],
         lines.append("")
     lines += leave_out_lines(configured_leave_out(leave_out, library))
 
-    trend = clock_slew_trend(rows)
-    clocks = sorted({clock for values in trend.values() for clock in values})
-    lines += ["Own and kit constraints in ps at the smallest constrained pin slew, by the "
-              "kit's clock slew index from the smallest slew (0) up.", "",
-              "| cell | timing type | table | figure | "
-              + " | ".join(f"clock slew {clock}" for clock in clocks) + " |",
-              "|---|---|---|---|" + "---|" * len(clocks)]
-    for (cell, timing_type, table), values in trend.items():
-        for side, name in enumerate(("own", "kit")):
-            figures = [f"{values[clock][side]:.1f}" if clock in values else "" for clock in clocks]
-            lines.append(f"| {cell} | {timing_type} | {table} | {name} | "
-                         + " | ".join(figures) + " |")
+    lines += ["Own and kit constraints at the smallest constrained pin slew, as the clock slew "
+              "grows.", "",
+              "| cell | timing type | table | clock slew (ns) | own (ps) | kit (ps) |",
+              "|---|---|---|---|---|---|"]
+    for (cell, timing_type, table), values in clock_slew_trend(rows).items():
+        slews = clock_slews.get((cell, timing_type))
+        if slews is None:
+            raise ReportError(f"{cell} {timing_type}: no clock slew index in the Liberty read")
+        for clock, (own, kit) in values.items():
+            if clock >= len(slews):
+                raise ReportError(f"{cell} {timing_type}: clock slew row {clock} lies past the "
+                                  f"index of {len(slews)} points")
+            lines.append(f"| {cell} | {timing_type} | {table} | {slews[clock]:g} | {own:.1f} | "
+                         f"{kit:.1f} |")
     lines.append("")
     return "\n".join(lines)
 
@@ -269,7 +272,7 @@ def write_kit_gap(out: Path, sections: list[str], run: str) -> Path:
             f"against the kit's own tables of the same cells and corner, read from signoff's "
             f"reference csv and report.json of {run}. A constraint's error is taken relative to "
             f"the size of the kit's figure, since constraints may be negative. Written by "
-            f"`uvtau report` and not edited by hand.", ""]
+            f"`uvtau report`; do not edit.", ""]
     text += sections
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -38,11 +38,29 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
+  lu_table_template ("constraint_template_3x3") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+  lu_table_template ("constraint_template_8x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
+  }
   lu_table_template ("constraint_template_8x8") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+  }
+  lu_table_template ("constraint_template_9x11") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
   cell ("sky130_fd_sc_hdll__dfrtp_4") {
     area : 31.28;
@@ -89,6 +107,39 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       related_ground_pin : "VGND";
       timing () {
         related_pin : "CLK";
+        timing_type : setup_rising;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("constraint_template_8x8") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          values ( \
+            "0.04232788086, 0.05087280273, 0.0588684082, 0.0732421875, 0.09652709961, 0.1288146973, 0.168182373, 0.1910095215", \
+            "0.02737426758, 0.03604125977, 0.04406738281, 0.05828857422, 0.08053588867, 0.111541748, 0.1499023437, 0.1722412109", \
+            "0.02017211914, 0.02880859375, 0.03680419922, 0.05056762695, 0.07165527344, 0.100769043, 0.1370849609, 0.1582641602", \
+            "0.01177978516, 0.02038574219, 0.02822875977, 0.04147338867, 0.06158447266, 0.08901977539, 0.1228942871, 0.1423339844", \
+            "0.003204345703, 0.01168823242, 0.01928710938, 0.03210449219, 0.05142211914, 0.07736206055, 0.109161377, 0.127166748", \
+            "-0.0005493164062, 0.007843017578, 0.01525878906, 0.02780151367, 0.04672241211, 0.07183837891, 0.1024475098, 0.1196899414", \
+            "-0.001434326172, 0.006866455078, 0.01416015625, 0.02648925781, 0.04516601562, 0.06976318359, 0.09954833984, 0.1162414551", \
+            "0.002044677734, 0.01016235352, 0.01727294922, 0.029296875, 0.04763793945, 0.07159423828, 0.1002502441, 0.1162109375" \
+          );
+        }
+        fall_constraint ("constraint_template_8x8") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          values ( \
+            "0.08255004883, 0.0924987793, 0.1029663086, 0.124420166, 0.1671142578, 0.2438354492, 0.3648071289, 0.4619140625", \
+            "0.06411743164, 0.07409667969, 0.08456420898, 0.1061096191, 0.1492004395, 0.2256774902, 0.3463439941, 0.4434509277", \
+            "0.05154418945, 0.06140136719, 0.07180786133, 0.09332275391, 0.136505127, 0.2124633789, 0.3325195312, 0.4293823242", \
+            "0.03341674805, 0.04330444336, 0.05377197266, 0.07534790039, 0.1181945801, 0.193359375, 0.3130187988, 0.4100646973", \
+            "0.009613037109, 0.01971435547, 0.0302734375, 0.05184936523, 0.09396362305, 0.1680603027, 0.2869567871, 0.383972168", \
+            "-0.006683349609, 0.003662109375, 0.0143737793, 0.03598022461, 0.07760620117, 0.1507568359, 0.2690429688, 0.366027832", \
+            "-0.01849365234, -0.007965087891, 0.002838134766, 0.02453613281, 0.06591796875, 0.138458252, 0.2561340332, 0.3529968262", \
+            "-0.03323364258, -0.02261352539, -0.01177978516, 0.009918212891, 0.05102539062, 0.122833252, 0.2397155762, 0.3362731934" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
         timing_type : hold_rising;
         violation_delay_degrade_pct : 10;
         rise_constraint ("constraint_template_8x8") {
@@ -128,6 +179,39 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.002061018889;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("constraint_template_9x11") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.255, 0.3775, 0.5, 0.625, 0.75, 0.875, 0.9375, 1, 1.25, 1.5");
+          values ( \
+            "-0.1124572754, -0.05822753906, -0.01895141602, 0.02310180664, 0.06704711914, 0.1116027832, 0.1565246582, 0.179107666, 0.2017211914, 0.2926330566, 0.3836975098", \
+            "-0.1314697266, -0.0778503418, -0.03958129883, 0.001434326172, 0.04434204102, 0.087890625, 0.1318359375, 0.1539001465, 0.1760253906, 0.2648925781, 0.3541259766", \
+            "-0.149017334, -0.09582519531, -0.05844116211, -0.01831054687, 0.0237121582, 0.06634521484, 0.1094360352, 0.131072998, 0.1527709961, 0.2399291992, 0.3274536133", \
+            "-0.1749267578, -0.1224975586, -0.08639526367, -0.04739379883, -0.006591796875, 0.0348815918, 0.07675170898, 0.09780883789, 0.1188964844, 0.2036437988, 0.2888183594", \
+            "-0.1938476562, -0.1418762207, -0.1065979004, -0.06845092773, -0.02844238281, 0.01220703125, 0.05325317383, 0.07388305664, 0.09457397461, 0.1777648926, 0.2612915039", \
+            "-0.208984375, -0.1573486328, -0.1227111816, -0.08511352539, -0.04571533203, -0.005676269531, 0.03475952148, 0.05508422852, 0.0754699707, 0.157409668, 0.2397766113", \
+            "-0.2326965332, -0.1817016602, -0.1480407715, -0.1112670898, -0.07281494141, -0.03372192383, 0.005798339844, 0.0256652832, 0.04559326172, 0.1256713867, 0.2062072754", \
+            "-0.2503662109, -0.1998291016, -0.1668395996, -0.1307678223, -0.09292602539, -0.0544128418, -0.01559448242, 0.003967285156, 0.02355957031, 0.1023254395, 0.1815185547", \
+            "-0.2746887207, -0.2248535156, -0.1929016113, -0.1576843262, -0.1206665039, -0.08309936523, -0.04513549805, -0.02603149414, -0.006927490234, 0.0700378418, 0.1473999023" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ( \
+            "0.1909179688, 0.30078125, 0.5014648438", \
+            "0.2763671875, 0.3837890625, 0.5786132813", \
+            "0.33984375, 0.4438476563, 0.6323242188" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : output;
@@ -265,6 +349,71 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.001482911111;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : setup_rising;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "0.1423339844, 0.1502685547, 0.1573181152, 0.1676635742, 0.1813964844, 0.1972961426, 0.2157287598", \
+            "0.125, 0.1329650879, 0.140045166, 0.150390625, 0.1641235352, 0.1800231934, 0.1984558105", \
+            "0.1100463867, 0.1180419922, 0.1251220703, 0.1353759766, 0.1491394043, 0.1651306152, 0.1836242676", \
+            "0.08975219727, 0.09774780273, 0.1047973633, 0.1151733398, 0.1288757324, 0.1447753906, 0.1632385254", \
+            "0.06390380859, 0.07196044922, 0.07904052734, 0.08947753906, 0.1032714844, 0.1192932129, 0.1378479004", \
+            "0.04748535156, 0.05557250977, 0.06274414062, 0.07327270508, 0.0871887207, 0.1033325195, 0.1221313477", \
+            "0.03634643555, 0.04449462891, 0.05172729492, 0.06231689453, 0.07638549805, 0.09268188477, 0.1116943359", \
+            "0.02359008789, 0.03182983398, 0.03915405273, 0.04989624023, 0.06414794922, 0.08062744141, 0.1000976562" \
+          );
+        }
+        fall_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "0.08892822266, 0.09857177734, 0.1089782715, 0.1296386719, 0.1637573242, 0.2154846191, 0.357421875", \
+            "0.07543945312, 0.08514404297, 0.09564208984, 0.1164245605, 0.1508178711, 0.202545166, 0.3446350098", \
+            "0.07232666016, 0.08209228516, 0.09255981445, 0.11328125, 0.1474304199, 0.1987304687, 0.339630127", \
+            "0.07162475586, 0.08120727539, 0.09155273438, 0.1120605469, 0.1458129883, 0.1965026855, 0.3358764648", \
+            "0.0771484375, 0.08639526367, 0.0964050293, 0.116394043, 0.1493225098, 0.1990356445, 0.3360290527", \
+            "0.08758544922, 0.09631347656, 0.1058044434, 0.1250305176, 0.1569213867, 0.2055969238, 0.3406677246", \
+            "0.1010131836, 0.1092529297, 0.1181640625, 0.1364440918, 0.1670532227, 0.2144165039, 0.3475952148", \
+            "0.1323242187, 0.1395874023, 0.1474914551, 0.1640625, 0.1920776367, 0.2365112305, 0.3655090332" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : hold_rising;
+        rise_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "-0.1357421875, -0.1440429687, -0.1513671875, -0.1616210937, -0.17578125, -0.1923828125, -0.2109375", \
+            "-0.1181640625, -0.1264648437, -0.1337890625, -0.14453125, -0.1586914062, -0.1748046875, -0.1938476562", \
+            "-0.1030273437, -0.1118164062, -0.1186523437, -0.1293945312, -0.1435546875, -0.16015625, -0.1787109375", \
+            "-0.08349609375, -0.091796875, -0.09912109375, -0.109375, -0.1235351562, -0.1401367188, -0.1586914062", \
+            "-0.05810546875, -0.06640625, -0.07373046875, -0.08447265625, -0.0986328125, -0.1147460937, -0.1337890625", \
+            "-0.0419921875, -0.05029296875, -0.0576171875, -0.068359375, -0.08251953125, -0.09912109375, -0.1181640625", \
+            "-0.03125, -0.03955078125, -0.046875, -0.0576171875, -0.07177734375, -0.08837890625, -0.1079101562", \
+            "-0.0185546875, -0.02734375, -0.03466796875, -0.04541015625, -0.06005859375, -0.07666015625, -0.09619140625" \
+          );
+        }
+        fall_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "-0.08349609375, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
+            "-0.0712890625, -0.0810546875, -0.091796875, -0.1127929687, -0.1474609375, -0.1997070312, -0.3427734375", \
+            "-0.0673828125, -0.0771484375, -0.087890625, -0.1088867187, -0.1435546875, -0.1953125, -0.3374023438", \
+            "-0.064453125, -0.07421875, -0.0849609375, -0.1059570312, -0.140625, -0.1918945312, -0.3330078125", \
+            "-0.0634765625, -0.0732421875, -0.083984375, -0.10546875, -0.1396484375, -0.19140625, -0.3315429687", \
+            "-0.06640625, -0.076171875, -0.0869140625, -0.1079101562, -0.142578125, -0.1938476562, -0.333984375", \
+            "-0.07080078125, -0.0810546875, -0.091796875, -0.1127929687, -0.1469726562, -0.1982421875, -0.3383789062", \
+            "-0.083984375, -0.09375, -0.1044921875, -0.1254882812, -0.1596679688, -0.2109375, -0.3505859375" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : output;

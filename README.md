@@ -25,8 +25,8 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
-| `signoff run signoff/hd.toml` | judges the hd Liberty, with the constraints' kit median goal and the 1 percent push-out fault |
-| `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the same goal and fault |
+| `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault; its Liberty holds no constraint, so it has no constraint goal |
+| `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal and the same fault |
 | `.ci/run` | the CI entry, which installs, tests, characterises afresh and runs both signoff configurations |
 
 On a fresh machine:
@@ -47,9 +47,9 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | subcommand | what it does |
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
-| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`) |
+| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
 | `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
-| `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them |
+| `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them (`--libdir probe` after a probe) |
 
 `uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay or constraint table, or a constraint check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
 
