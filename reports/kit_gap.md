@@ -1,6 +1,6 @@
 # Kit gap
 
-Median relative error of this project's delay, transition and constraint tables against the kit's own tables of the same cells and corner, read from signoff's reference csv and report.json of signoff 1.6c runs of signoff/hd.toml and signoff/hdll.toml with -D libdir=probe and --only reference,goals, on the probe that `uvtau run --probe` wrote of every part of the CI sample, the left-out ones and those whose unseen check misses too (2026-12-20, tree of commit 6ab5878 with the probe option added). A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. Written by `uvtau report`; do not edit.
+Median relative error of this project's delay, transition and constraint tables against the kit's own tables of the same cells and corner, read from signoff's reference csv and report.json of signoff 1.6c runs of signoff/hd.toml and signoff/hdll.toml with -D libdir=probe and --only reference,goals, on the probe that `uvtau run --probe` wrote of every part of the CI sample, left out or not (2026-12-20, commit bf29ab1). A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. Written by `uvtau report`; do not edit.
 
 ## sky130_fd_sc_hd, plain view, tt
 
@@ -77,28 +77,20 @@ Pooled median over 686 entries: 23.9 percent (signoff's reference figure 23.9 pe
 
 ## sky130_fd_sc_hdll constraints, plain view, tt
 
-Pooled median over 485 entries: 23.6 percent (signoff's constraint figure 23.6 percent, bound 25 percent).
+Pooled median over 588 entries: 24.0 percent (signoff's constraint figure 24.0 percent, bound 25 percent).
 
 | cell | timing type | entries | median error (%) |
 |---|---|---|---|
 | sky130_fd_sc_hdll__dfrtp_4 | hold_rising | 128 | 20.4 |
-| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | 54 | 105.0 |
+| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | 99 | 102.0 |
 | sky130_fd_sc_hdll__dfrtp_4 | removal_rising | 9 | 28.3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_rising | 98 | 31.3 |
-| sky130_fd_sc_hdll__dlxtn_1 | hold_rising | 98 | 18.1 |
-| sky130_fd_sc_hdll__dlxtn_1 | setup_rising | 98 | 20.2 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_rising | 128 | 27.9 |
+| sky130_fd_sc_hdll__dlxtn_1 | hold_rising | 112 | 17.1 |
+| sky130_fd_sc_hdll__dlxtn_1 | setup_rising | 112 | 19.8 |
 
 The pooled median is within the bound, so the leave-out rule leaves out no part.
 
-`uvtau.toml` leaves out these parts.
-
-| cell | timing type | reason |
-|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | median 105.0 percent against the kit, bound 25 |
-| sky130_fd_sc_hdll__dfrtp_4 | removal_rising | median 28.3 percent against the kit, bound 25 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_rising | median 31.3 percent against the kit, bound 25 |
-| sky130_fd_sc_hdll__dlxtn_1 | hold_rising | cut from CI, first in the budget's order of cuts; median 18.1 percent against the kit |
-| sky130_fd_sc_hdll__dlxtn_1 | setup_rising | cut from CI, first in the budget's order of cuts; median 20.2 percent against the kit |
+`uvtau.toml` leaves out no part of this library.
 
 Own and kit constraints at the smallest constrained pin slew, as the clock slew grows.
 
@@ -121,9 +113,12 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dfrtp_4 | hold_rising | rise_constraint | 1 | 6.3 | 34.5 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_rising | rise_constraint | 1.5 | 0.5 | 47.3 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.01 | -112.5 | -237.3 |
+| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.07125 | -131.5 | -252.8 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.1325 | -149.0 | -268.4 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.255 | -174.9 | -299.6 |
+| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.3775 | -193.8 | -330.8 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.5 | -209.0 | -361.9 |
+| sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 0.75 | -232.7 | -390.6 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 1 | -250.4 | -419.3 |
 | sky130_fd_sc_hdll__dfrtp_4 | recovery_rising | rise_constraint | 1.5 | -274.7 | -476.7 |
 | sky130_fd_sc_hdll__dfrtp_4 | removal_rising | rise_constraint | 0.01 | 190.9 | 324.3 |
@@ -134,6 +129,7 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 0.1325 | 51.5 | 93.5 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 0.255 | 33.4 | 70.3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 0.5 | 9.6 | 23.8 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 0.75 | -6.7 | 4.0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 1 | -18.5 | -15.8 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | fall_constraint | 1.5 | -33.2 | -55.5 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 0.01 | 42.3 | 69.1 |
@@ -141,6 +137,7 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 0.1325 | 20.2 | 52.3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 0.255 | 11.8 | 35.5 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 0.5 | 3.2 | 1.9 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 0.75 | -0.5 | -5.8 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 1 | -1.4 | -13.4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_rising | rise_constraint | 1.5 | 2.0 | -28.7 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 0.01 | -83.5 | -109.1 |
@@ -148,6 +145,7 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 0.1325 | -67.4 | -98.7 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 0.255 | -64.5 | -88.3 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 0.5 | -63.5 | -67.4 |
+| sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 0.75 | -66.4 | -66.8 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 1 | -70.8 | -66.2 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | fall_constraint | 1.5 | -84.0 | -65.0 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 0.01 | -135.7 | -164.0 |
@@ -155,6 +153,7 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 0.1325 | -103.0 | -139.3 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 0.255 | -83.5 | -114.5 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 0.5 | -58.1 | -65.0 |
+| sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 0.75 | -42.0 | -47.9 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 1 | -31.2 | -30.8 |
 | sky130_fd_sc_hdll__dlxtn_1 | hold_rising | rise_constraint | 1.5 | -18.6 | 3.4 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 0.01 | 88.9 | 121.6 |
@@ -162,6 +161,7 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 0.1325 | 72.3 | 112.7 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 0.255 | 71.6 | 103.9 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 0.5 | 77.1 | 86.1 |
+| sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 0.75 | 87.6 | 90.4 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 1 | 101.0 | 94.6 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | fall_constraint | 1.5 | 132.3 | 103.2 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 0.01 | 142.3 | 175.3 |
@@ -169,5 +169,6 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 0.1325 | 110.0 | 150.6 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 0.255 | 89.8 | 125.8 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 0.5 | 63.9 | 76.3 |
+| sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 0.75 | 47.5 | 58.9 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 1 | 36.3 | 41.5 |
 | sky130_fd_sc_hdll__dlxtn_1 | setup_rising | rise_constraint | 1.5 | 23.6 | 6.7 |
