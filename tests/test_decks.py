@@ -7,7 +7,6 @@ import pytest
 from uvtau import characterise, decks, delays, kit, ngspice
 from uvtau.cells import KINDS
 from uvtau.decks import NS, PF, PULSES, Point, Timeline
-from uvtau.models import write_model_include
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = "sky130_fd_sc_hd"
@@ -40,16 +39,6 @@ def cfg():
 def headers(cfg):
     return {library: kit.read_header(cfg.header_liberty_path(library, "tt"))
             for library in (HD, HDLL)}
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory, cfg):
-    """A build folder of its own, with the tt model include."""
-    folder = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "BUILD", folder)
-        models = write_model_include(cfg.models_path, "tt", folder / "models" / "tt.spice")
-        yield folder, models
 
 
 def plan(cfg, models, cell, labels=None):

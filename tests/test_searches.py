@@ -8,7 +8,6 @@ from joblib import Parallel, delayed
 
 from uvtau import characterise, checks, constraints, kit, ngspice
 from uvtau.decks import NS
-from uvtau.models import write_model_include
 
 pytestmark = pytest.mark.slow
 
@@ -36,16 +35,6 @@ BELOW = 5 * PS
 @pytest.fixture(scope="module")
 def cfg():
     return kit.load_config(ROOT / "uvtau.toml")
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory, cfg):
-    """A build folder of its own, with the tt model include."""
-    folder = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "BUILD", folder)
-        models = write_model_include(cfg.models_path, "tt", folder / "models" / "tt.spice")
-        yield folder, models
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,6 @@ import pytest
 from joblib import Parallel, delayed
 
 from uvtau import characterise, constraints, kit, ngspice
-from uvtau.models import write_model_include
 
 pytestmark = pytest.mark.slow
 
@@ -105,16 +104,6 @@ ROW = re.compile(r"^(phase|at|stored|delay|peak|final|passed) = (\S+)$", re.M)
 @pytest.fixture(scope="module")
 def cfg():
     return kit.load_config(ROOT / "uvtau.toml")
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory, cfg):
-    """A build folder of its own, with the tt model include."""
-    folder = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "BUILD", folder)
-        models = write_model_include(cfg.models_path, "tt", folder / "models" / "tt.spice")
-        yield folder, models
 
 
 def number(value: float) -> str:

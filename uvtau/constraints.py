@@ -430,18 +430,6 @@ def search_body(search: Search, pass_fail: bool, percent: float, output: str, he
     return "\n".join(lines), expect
 
 
-def port_nodes(ports: list[str]) -> str:
-    nodes = []
-    for port in ports:
-        if port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        else:
-            nodes.append(port.lower())
-    return " ".join(nodes)
-
-
 def render(cell: str, corner: str, view: str, kind: Kind, search: Search, body: str,
            measurement: str, ports: list[str], models, netlist, vdd: float, temp: float) -> str:
     sources = "\n".join(pwl_source(search, pin, idle) for pin, idle in search.idle.items())
@@ -449,7 +437,7 @@ def render(cell: str, corner: str, view: str, kind: Kind, search: Search, body: 
         measurement=measurement, cell=cell, corner=corner, view=view, models=models,
         netlist=netlist, temp=number(temp), vdd=number(vdd), load=number(search.load),
         params=f".param offset={number(REFERENCE)} lead={number(search.reference_lead)}",
-        sources=sources, ports=port_nodes(ports),
+        sources=sources, ports=decks.port_nodes(ports),
         output=kind.output.lower(), body=body)
 
 

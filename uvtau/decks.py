@@ -251,10 +251,8 @@ def point_block(point: Point, kind: Kind, header: Header, vdd: float) -> tuple[s
     return block, names
 
 
-def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points: list[Point],
-           ports: list[str], models: Path, netlist: Path, vdd: float, temp: float,
-           measurement: str = "nominal delay, transition and pin charge"
-           ) -> tuple[str, list[str]]:
+def port_nodes(ports: list[str]) -> str:
+    """The cell's ports as the deck's nodes, with the wells on their supplies."""
     nodes = []
     for port in ports:
         if port in ("VPWR", "VPB"):
@@ -263,6 +261,13 @@ def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points
             nodes.append("vgnd")
         else:
             nodes.append(port.lower())
+    return " ".join(nodes)
+
+
+def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points: list[Point],
+           ports: list[str], models: Path, netlist: Path, vdd: float, temp: float,
+           measurement: str = "nominal delay, transition and pin charge"
+           ) -> tuple[str, list[str]]:
     missing = [pin for pin in [*kind.idle, kind.output] if pin not in ports]
     if missing:
         raise ValueError(f"{cell}: netlist has no port {', '.join(missing)}")
@@ -283,5 +288,5 @@ def render(cell: str, corner: str, view: str, kind: Kind, header: Header, points
         models=Path(models).resolve(),
         netlist=Path(netlist).resolve(), temp=number(temp),
         vdd=number(vdd), load=number(points[0].load), params=params, sources=sources,
-        ports=" ".join(nodes), output=kind.output.lower(), body="\n".join(blocks))
+        ports=port_nodes(ports), output=kind.output.lower(), body="\n".join(blocks))
     return text, expect
