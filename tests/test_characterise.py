@@ -7,7 +7,7 @@ from uvtau import kit
 from uvtau.cellmodel import Constraint
 from uvtau.cells import KINDS
 from uvtau.characterise import (added_points, cell_of, check_index_points, constraint_plans,
-                                kept_constraints, left_out)
+                                kept_constraints, left_out, left_out_constraints)
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = "sky130_fd_sc_hd"
@@ -230,3 +230,12 @@ def test_index_points_name_known_parts(cfg):
         garbled = dict(cfg.raw, index_points=[entry])
         with pytest.raises(kit.KitError, match="index_points"):
             check_index_points(kit.Config(raw=garbled, path=cfg.path, paths=cfg.paths))
+
+
+def test_left_out_constraints_are_not_searched():
+    latch = f"{HD}__dlxtn_1"
+    leave_out = {(CELL, "removal_rising"): "nokit reason", (CELL, "setup_rising"): "nokit reason",
+                 (latch, None): "nokit reason"}
+    assert left_out_constraints(CELL, leave_out) == {"removal_rising", "setup_rising"}
+    assert left_out_constraints(latch, leave_out) == {"setup_rising", "hold_rising"}
+    assert left_out_constraints(f"{HD}__dfxtp_1", leave_out) == frozenset()

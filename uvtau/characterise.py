@@ -89,7 +89,7 @@ def cell_of(cfg: kit.Config, cell: str):
 
 
 def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
-              pass_fail: str = "first", skipped: frozenset[str] = frozenset()) -> Job:
+              pass_fail: str = "first", unsearched: frozenset[str] = frozenset()) -> Job:
     library, cell_kind = cell_of(cfg, cell)
     settings = cfg.corner(corner)
     header = kit.read_header(cfg.header_liberty_path(library, corner))
@@ -131,7 +131,7 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
                               settings["vdd"], settings["temp"], plans[0].loads[0] * decks.PF,
                               sharp)
     tables = [plan for plan in constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
-              if plan.kind.timing_type not in skipped]
+              if plan.kind.timing_type not in unsearched]
     searches = {plan.label: constraints.grid_searches(plan, bench) for plan in tables}
     centre_searches = {plan.label: constraints.centre_searches(plan, bench) for plan in tables}
 
@@ -339,7 +339,7 @@ def merged(results: list[dict[str, float]]) -> dict[str, float]:
     return figures
 
 
-def skipped_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
+def left_out_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
                         ) -> frozenset[str]:
     """The constraints of a cell that are left out, which are therefore not searched."""
     if (cell, None) in leave_out:
@@ -363,7 +363,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                                  BUILD / "models" / f"{settings['process']}.spice")
     leave_out = left_out(cfg) if leave_out is None else leave_out
     planned = [plan_cell(cfg, cell, corner, view, models, pass_fail,
-                         skipped_constraints(cell, leave_out)) for cell in cells]
+                         left_out_constraints(cell, leave_out)) for cell in cells]
     searches = [search_decks(job) for job in planned]
     decks_to_run = [deck for job in planned for deck in (job.deck, job.unseen_deck)]
     decks_to_run += [deck for made in searches for _, deck in made]
