@@ -29,7 +29,7 @@ Cells and corner
    * - sky130_fd_sc_hd__dfxtp_1
      - ff
      - CLK to Q (rising_edge)
-     - setup_rising and hold_rising of D against CLK
+     - none: setup_rising and hold_rising of D against CLK are searched by ``uvtau run --probe`` and left out, as they miss the kit median (see `Leave-out`_)
    * - sky130_fd_sc_hdll__dfrtp_4
      - ff with clear
      - CLK to Q (rising_edge), RESET_B to Q (clear, Q falling only)

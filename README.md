@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the CI sample (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1) at tt, with uvtau's own checks on every constraint. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes, for the CI sample at tt (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1), the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables that pass uvtau's own checks and the kit median. hd dfxtp_1's setup and hold miss the kit median in the plain view and are left out. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
