@@ -155,3 +155,19 @@ def test_compare_one_side_only():
                cell_fall=planar(fresh_slews, fresh_loads))
     with pytest.raises(ValueError, match="cell_fall"):
         compare("nokit CLK to Q", rise_only, both)
+
+
+def test_compare_constraint_tables():
+    from uvtau.cellmodel import Constraint
+    from uvtau.liberty import CONSTRAINT_TABLES
+
+    written = Constraint("RESET_B", "CLK", "recovery_rising", SLEWS, LOADS, rise_constraint=TABLE)
+    fresh = Constraint("RESET_B", "CLK", "recovery_rising", [1.5], [12.5],
+                       rise_constraint=np.array([[2.0]]))
+    results = compare("nokit RESET_B recovery", written, fresh, CONSTRAINT_TABLES)
+    assert [(result.table, result.written, result.simulated) for result in results] == [
+        ("rise_constraint", pytest.approx(2.375), 2.0)]
+
+    fresh.fall_constraint = np.array([[1.0]])
+    with pytest.raises(ValueError):
+        compare("nokit RESET_B recovery", written, fresh, CONSTRAINT_TABLES)

@@ -202,17 +202,12 @@ def check_constraint_unseen(job: Job, plan: constraints.Plan, model: Constraint,
                             figures: dict[str, float], percent: float, picoseconds: float
                             ) -> unseen.Result:
     """The worst centre of the plan's tables against a fresh bisection there."""
-    fresh = constraints.constraint_tables(plan, job.centre_searches[plan.label], figures,
-                                          constraints.centre_shape(plan))
-    label = constraint_label(job.cell, plan.kind)
-    results = []
-    for name, table in fresh.items():
-        for row, first in enumerate(unseen.centres(plan.index_1)):
-            for column, second in enumerate(unseen.centres(plan.index_2)):
-                interpolated = unseen.bilinear(model.index_1, model.index_2, getattr(model, name),
-                                               first, second)
-                results.append(unseen.Result(label, name, first, second, interpolated,
-                                             float(table[row, column])))
+    tables = constraints.constraint_tables(plan, job.centre_searches[plan.label], figures,
+                                           constraints.centre_shape(plan))
+    fresh = Constraint(plan.kind.pin, plan.kind.related_pin, plan.kind.timing_type,
+                       unseen.centres(plan.index_1), unseen.centres(plan.index_2), **tables)
+    results = unseen.compare(constraint_label(job.cell, plan.kind), model, fresh,
+                             liberty.CONSTRAINT_TABLES)
     return unseen.worst(results, percent, picoseconds)
 
 

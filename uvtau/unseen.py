@@ -50,10 +50,13 @@ def bilinear(index_1: list[float], index_2: list[float], table: np.ndarray,
                  + (1 - x) * y * table[row, column + 1] + x * y * table[row + 1, column + 1])
 
 
-def compare(label: str, arc: Arc, fresh: Arc) -> list[Result]:
-    """Each table of arc read at fresh's index, against fresh's own simulated figures."""
+def compare(label: str, arc: Arc, fresh: Arc, tables: tuple[str, ...] = TABLES) -> list[Result]:
+    """Each table of arc read at fresh's index, against fresh's own simulated figures.
+
+    A constraint serves as well as an arc, with its own table names.
+    """
     results = []
-    for table in TABLES:
+    for table in tables:
         written = getattr(arc, table)
         simulated = getattr(fresh, table)
         if written is None and simulated is None:
