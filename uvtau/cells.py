@@ -17,6 +17,16 @@ class ConstraintKind:
     timing_type: str
     method: str
     edges: tuple[str, ...] = ("rise", "fall")
+    # a select pin is searched with each data input holding either level, and the larger
+    # value is written
+    select: bool = False
+
+
+@dataclass(frozen=True)
+class PulseKind:
+    """A pin's minimum pulse width: rise is the high pulse, fall the low one."""
+    pin: str
+    edges: tuple[str, ...] = ("rise", "fall")
 
 
 @dataclass(frozen=True)
@@ -32,6 +42,7 @@ class Kind:
     group_names: tuple[str, str] = ("IQ", "IQ_N")
     clock_pins: tuple[str, ...] = field(default=())
     constraints: tuple[ConstraintKind, ...] = field(default=())
+    pulses: tuple[PulseKind, ...] = field(default=())
 
     @property
     def drive(self) -> int:
@@ -44,6 +55,7 @@ CLOCK_TO_Q = ArcKind("CLK", "rising_edge", "non_unate", "clock_edge")
 # clock-to-Q push-out (data-to-Q on the latch), glitch by Q staying within 10 percent of its rail
 SETUP = ConstraintKind("D", "CLK", "setup_rising", "push_out")
 HOLD = ConstraintKind("D", "CLK", "hold_rising", "push_out")
+CLOCK_PULSES = PulseKind("CLK")
 
 KINDS = {
     "dfxtp_1": Kind(
@@ -55,6 +67,7 @@ KINDS = {
         arcs=(CLOCK_TO_Q,),
         clock_pins=("CLK",),
         constraints=(SETUP, HOLD),
+        pulses=(CLOCK_PULSES,),
     ),
     "dfrtp_4": Kind(
         base="dfrtp_4",
@@ -68,6 +81,7 @@ KINDS = {
         constraints=(SETUP, HOLD,
                      ConstraintKind("RESET_B", "CLK", "recovery_rising", "push_out", ("rise",)),
                      ConstraintKind("RESET_B", "CLK", "removal_rising", "glitch", ("rise",))),
+        pulses=(CLOCK_PULSES, PulseKind("RESET_B", ("fall",))),
     ),
     "dfstp_2": Kind(
         base="dfstp_2",
@@ -78,6 +92,10 @@ KINDS = {
         arcs=(CLOCK_TO_Q,
               ArcKind("SET_B", "preset", "negative_unate", "async", ("rise",))),
         clock_pins=("CLK",),
+        constraints=(SETUP, HOLD,
+                     ConstraintKind("SET_B", "CLK", "recovery_rising", "push_out", ("rise",)),
+                     ConstraintKind("SET_B", "CLK", "removal_rising", "glitch", ("rise",))),
+        pulses=(CLOCK_PULSES, PulseKind("SET_B", ("fall",))),
     ),
     "sdfxtp_1": Kind(
         base="sdfxtp_1",
@@ -88,6 +106,12 @@ KINDS = {
         idle={"CLK": 0, "D": 0, "SCD": 0, "SCE": 0},
         arcs=(CLOCK_TO_Q,),
         clock_pins=("CLK",),
+        constraints=(SETUP, HOLD,
+                     ConstraintKind("SCD", "CLK", "setup_rising", "push_out"),
+                     ConstraintKind("SCD", "CLK", "hold_rising", "push_out"),
+                     ConstraintKind("SCE", "CLK", "setup_rising", "push_out", select=True),
+                     ConstraintKind("SCE", "CLK", "hold_rising", "push_out", select=True)),
+        pulses=(CLOCK_PULSES,),
     ),
     "dlxtn_1": Kind(
         base="dlxtn_1",
@@ -99,6 +123,7 @@ KINDS = {
               ArcKind("D", "combinational", "positive_unate", "latch_data")),
         constraints=(ConstraintKind("D", "GATE_N", "setup_rising", "push_out"),
                      ConstraintKind("D", "GATE_N", "hold_rising", "glitch")),
+        pulses=(PulseKind("GATE_N", ("fall",)),),
     ),
 }
 
