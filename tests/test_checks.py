@@ -67,6 +67,31 @@ def test_push_out_garbled_percent(percent):
         push_out(1.1, percent=percent)
 
 
+# push-out at the value written for a select pin's other stored level
+
+@pytest.mark.parametrize("ratio", [1.0, 1.05, 1.1099])
+def test_push_out_margin_inside(ratio):
+    assert checks.push_out_margin(ARC, REFERENCE, ratio * REFERENCE, 1.0, 10).passed
+
+
+def test_push_out_margin_just_past():
+    verdict = checks.push_out_margin(ARC, REFERENCE, 1.1101 * REFERENCE, 1.0, 10)
+    assert not verdict.passed
+    assert "other stored level" in verdict.detail
+
+
+def test_push_out_margin_not_stored():
+    assert not checks.push_out_margin(ARC, REFERENCE, REFERENCE, 0.0, 10).passed
+
+
+@pytest.mark.parametrize("reference, delay, stored, percent", [
+    (0.0, 100e-12, 1.0, 10), (REFERENCE, math.nan, 1.0, 10), (REFERENCE, 100e-12, 0.5, 10),
+    (REFERENCE, 100e-12, 1.0, 0)])
+def test_push_out_margin_garbled(reference, delay, stored, percent):
+    with pytest.raises(ValueError):
+        checks.push_out_margin(ARC, reference, delay, stored, percent)
+
+
 # glitch bound and pass-fail
 
 @pytest.mark.parametrize("check", [checks.glitch, checks.pass_fail])

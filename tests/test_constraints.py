@@ -19,8 +19,9 @@ LOAD = 0.0005 * PF
 
 SLEWS = [(0.01, 0.01), (1.5, 1.5), (0.01, 1.5), (1.5, 0.01)]
 
-SEARCHES = [(base, constraint, edge) for base, kind in sorted(KINDS.items())
-            for constraint in kind.constraints for edge in constraint.edges]
+SEARCHES = [(base, constraint, edge, stored) for base, kind in sorted(KINDS.items())
+            for constraint in kind.constraints for edge in constraint.edges
+            for stored in ((0, 1) if constraint.select else (None,))]
 
 # the value Q ends at in a passing run
 EXPECT = {
@@ -28,15 +29,32 @@ EXPECT = {
     ("ff", "setup_rising", "fall"): 0,
     ("ff", "hold_rising", "rise"): 0,
     ("ff", "hold_rising", "fall"): 1,
-    ("ff", "recovery_rising", "rise"): 1,
-    ("ff", "removal_rising", "rise"): 0,
     ("latch", "setup_rising", "rise"): 1,
     ("latch", "setup_rising", "fall"): 0,
     ("latch", "hold_rising", "rise"): 0,
     ("latch", "hold_rising", "fall"): 1,
 }
 
+# an asynchronous pin's: the cell's other value once released before the clock, else the
+# value it forces
+ASYNC_EXPECT = {
+    ("clear", "recovery_rising"): 1,
+    ("clear", "removal_rising"): 0,
+    ("preset", "recovery_rising"): 0,
+    ("preset", "removal_rising"): 1,
+}
+
 BEFORE = ("setup_rising", "recovery_rising")
+
+
+def expected(base: str, constraint: ConstraintKind, edge: str, stored: int | None) -> int:
+    kind = KINDS[base]
+    if constraint.select:
+        return stored
+    for name in ("clear", "preset"):
+        if kind.group_attributes.get(name) == f"!{constraint.pin}":
+            return ASYNC_EXPECT[(name, constraint.timing_type)]
+    return EXPECT[(kind.group, constraint.timing_type, edge)]
 
 SETUP = ConstraintKind("D", "CLK", "setup_rising", "push_out")
 
@@ -54,9 +72,9 @@ def ramp_time(header, slew: float) -> float:
 
 
 def plan(base: str, constraint: ConstraintKind, edge: str, header, clock_slew: float,
-         data_slew: float) -> Search:
+         data_slew: float, stored: int | None = None) -> Search:
     return constraints.plan_search("c0", KINDS[base], constraint, edge, 0, 0, clock_slew,
-                                   data_slew, LOAD, header, SHARP)
+                                   data_slew, LOAD, header, SHARP, stored)
 
 
 def kind_of(base: str, timing_type: str) -> ConstraintKind:
@@ -65,8 +83,9 @@ def kind_of(base: str, timing_type: str) -> ConstraintKind:
 
 
 def search_id(case) -> str:
-    base, constraint, edge = case
-    return f"{base}-{constraint.timing_type}-{edge}"
+    base, constraint, edge, stored = case
+    storing = "" if stored is None else f"-{stored}"
+    return f"{base}-{constraint.pin}-{constraint.timing_type}-{edge}{storing}"
 
 
 def runs(search: Search) -> list[tuple[float, float]]:
@@ -81,7 +100,7 @@ def test_searches_cover_every_kind():
     with_constraints = {base for base, kind in KINDS.items() if kind.constraints}
     assert {base for base, *_ in SEARCHES} == with_constraints
     assert {(KINDS[base].group, constraint.timing_type, edge)
-            for base, constraint, edge in SEARCHES} == set(EXPECT)
+            for base, constraint, edge, _ in SEARCHES if constraint.pin == "D"} == set(EXPECT)
     assert set(constraints.BEFORE_CLOCK) == set(BEFORE)
 
 
@@ -89,11 +108,11 @@ def test_searches_cover_every_kind():
 @pytest.mark.parametrize("clock_slew, data_slew", SLEWS)
 @pytest.mark.parametrize("case", SEARCHES, ids=search_id)
 def test_search_layout(headers, library, clock_slew, data_slew, case):
-    base, constraint, edge = case
+    base, constraint, edge, stored = case
     header = headers[library]
     kind = KINDS[base]
     before = constraint.timing_type in BEFORE
-    search = plan(base, constraint, edge, header, clock_slew, data_slew)
+    search = plan(base, constraint, edge, header, clock_slew, data_slew, stored)
 
     # one moving edge, the last of the constrained pin, ending at its edge's level
     moving = [pin for pin, edges in search.edges.items() for item in edges if item.moving]
@@ -134,7 +153,7 @@ def test_search_layout(headers, library, clock_slew, data_slew, case):
             pytest.approx(search.ready, abs=1e-18))
 
     assert search.sign == (-1 if before else 1)
-    assert search.expect == EXPECT[(kind.group, constraint.timing_type, edge)]
+    assert search.expect == expected(base, constraint, edge, stored)
     assert search.output_edge == constraints.direction(search.expect)
     assert search.trigger == ((constraint.pin, edge) if kind.group == "latch"
                               else (constraint.related_pin, "rise"))
@@ -292,9 +311,9 @@ def test_pwl_source_setup(headers):
 
 @pytest.mark.parametrize("case", SEARCHES, ids=search_id)
 def test_pwl_source_late_edges(headers, case):
-    base, constraint, edge = case
+    base, constraint, edge, stored = case
     kind = KINDS[base]
-    search = plan(base, constraint, edge, headers[HDLL], 0.01, 1.5)
+    search = plan(base, constraint, edge, headers[HDLL], 0.01, 1.5, stored)
     clock = constraint.related_pin
     text = constraints.pwl_source(search, constraint.pin, kind.idle[constraint.pin])
     sign = "-" if search.sign < 0 else "+"
@@ -583,3 +602,95 @@ def test_alter_matches_corners(headers, base, timing_type, edge):
             assert times == pytest.approx(expected[pin], abs=1e-18), pin
             assert set(levels) <= {0.0, 1.8}
             assert levels[-1] == (1.8 if search.edges[pin][-1].level else 0.0)
+
+
+# what a flip-flop's searches store, walked through logically
+
+def level_at(search: Search, pin: str, time: float, offset: float, lead: float) -> int:
+    """A pin's level at a time, each edge counted from its 50 percent point."""
+    level = search.idle[pin]
+    for item in search.edges[pin]:
+        if constraints.edge_start(search, item, offset, lead) + item.ramp / 2 <= time:
+            level = item.level
+    return level
+
+
+def captured(search: Search, time: float, offset: float, lead: float) -> int:
+    """The value a flip-flop's data inputs present at a time: D, or SCD while SCE is high."""
+    if "SCE" in search.idle and level_at(search, "SCE", time, offset, lead):
+        return level_at(search, "SCD", time, offset, lead)
+    return level_at(search, "D", time, offset, lead)
+
+
+SYNCHRONOUS = [case for case in SEARCHES if KINDS[case[0]].group == "ff"
+               and case[1].timing_type in ("setup_rising", "hold_rising")]
+
+
+@pytest.mark.parametrize("case", SYNCHRONOUS, ids=search_id)
+def test_search_stores_the_new_value(headers, case):
+    base, constraint, edge, stored = case
+    search = plan(base, constraint, edge, headers[HD], 0.01, 0.01, stored)
+    clock = search.edges["CLK"]
+    start = clock[0].start + clock[0].ramp / 2
+    fail_end, pass_end = search.bracket
+
+    # the starting pulse stores the other value, the late clock edge the expected one
+    assert captured(search, start, pass_end, search.lead) == 1 - search.expect
+    edge_time = constraints.edge_start(search, clock[-1], 0.0, search.lead) + clock[-1].ramp / 2
+    assert captured(search, edge_time, pass_end, search.lead) == search.expect
+    if constraint.timing_type == "setup_rising":
+        assert captured(search, edge_time, fail_end, search.lead) == 1 - search.expect
+    else:
+        # the hold edge undoes it, after the clock at the pass end and before it at the fail end
+        assert captured(search, edge_time, fail_end, search.lead) == 1 - search.expect
+        assert captured(search, edge_time + 2 * NS, pass_end, search.lead) == 1 - search.expect
+
+
+def test_select_searches_store_either_level(headers):
+    cases = [case for case in SEARCHES if case[1].select]
+    assert {(case[1].timing_type, case[2], case[3]) for case in cases} == {
+        (timing_type, edge, stored) for timing_type in ("setup_rising", "hold_rising")
+        for edge in ("rise", "fall") for stored in (0, 1)}
+    with pytest.raises(ValueError, match="stored level"):
+        plan("sdfxtp_1", cases[0][1], "rise", headers[HD], 0.01, 0.01, None)
+    with pytest.raises(ValueError, match="stored level"):
+        plan("sdfxtp_1", KINDS["sdfxtp_1"].constraints[0], "rise", headers[HD], 0.01, 0.01, 1)
+
+
+# a select pin writes the larger of its two stored levels' values
+
+@pytest.fixture(scope="module")
+def select_grid(headers):
+    bench = Bench("nokit__sdfxtp_1", "tt", "plain", KINDS["sdfxtp_1"], headers[HD], [], None,
+                  None, 1.8, 25.0, LOAD, SHARP)
+    select, = [item for item in KINDS["sdfxtp_1"].constraints
+               if item.select and item.timing_type == "setup_rising"]
+    plan = Plan(select, "c4", INDEX_1, INDEX_2, 10.0)
+    return plan, constraints.grid_searches(plan, bench)
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_select_table_takes_the_larger(select_grid, larger):
+    plan, searches = select_grid
+    assert len(searches) == 2 * 2 * 3 * 2
+    assert {search.label[:5] for search in searches} == {"c4rs0", "c4rs1", "c4fs0", "c4fs1"}
+    printed = {f"{search.label.lower()}_push_out": figure(search) + (
+        5e-12 if search.stored == larger else 0.0) for search in searches}
+    for order in (searches, searches[::-1]):
+        made = tables(plan, order, printed)
+        assert made["rise_constraint"][1, 1] == pytest.approx(0.116, rel=1e-12)
+        assert made["fall_constraint"][1, 1] == pytest.approx(-0.106, rel=1e-12)
+
+
+def test_deciding_search(select_grid):
+    from uvtau import characterise
+
+    plan, searches = select_grid
+    printed = {f"{search.label.lower()}_push_out": figure(search) + (
+        5e-12 if search.stored == 1 else 0.0) for search in searches}
+    model = constraints.constraint_model(plan, tables(plan, searches, printed))
+    for search in searches:
+        assert characterise.deciding(plan, search, model, printed) == (search.stored == 1)
+    del printed[f"{searches[0].label.lower()}_push_out"]
+    with pytest.raises(ValueError, match="not printed"):
+        characterise.deciding(plan, searches[0], model, printed)

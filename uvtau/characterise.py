@@ -227,8 +227,21 @@ def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: di
     return made
 
 
+def deciding(plan: constraints.Plan, search: constraints.Search, model: Constraint,
+             figures: dict[str, float]) -> bool:
+    """Whether a search's own value is the written one; a select pin writes the larger of its
+    two stored levels."""
+    if not plan.kind.select:
+        return True
+    table = getattr(model, constraints.table_name(search.edge))
+    own = constraints.value(figures, f"{constraints.figure_prefix(search)}_{plan.kind.method}")
+    return constraints.written(own) == constraints.written(
+        float(table[search.row, search.column]) * decks.NS)
+
+
 def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
-          figures: dict[str, float], percent: float) -> list[checks.Verdict]:
+          figures: dict[str, float], percent: float, decides: bool = True
+          ) -> list[checks.Verdict]:
     prefix = constraints.figure_prefix(search)
     arc = f"{job.cell} {search.name}"
 
@@ -236,8 +249,9 @@ def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
         return constraints.value(figures, f"{prefix}_{name}")
 
     if plan.kind.method == "push_out":
-        verdicts = [checks.push_out(arc, figure("check_reference"), figure("check_delay"),
-                                    figure("check_stored"), percent)]
+        check = checks.push_out if decides else checks.push_out_margin
+        verdicts = [check(arc, figure("check_reference"), figure("check_delay"),
+                          figure("check_stored"), percent)]
     else:
         verdicts = [checks.glitch(arc, figure("safe_quiet"), figure("unsafe_quiet"))]
     if (search.row, search.column) in plan.pass_fail:
@@ -297,7 +311,9 @@ def pass_fail_rows(job: Job, plan: constraints.Plan, model: Constraint,
             continue
         prefix = constraints.figure_prefix(search)
         table = getattr(model, constraints.table_name(search.edge))
-        rows.append([job.cell, plan.kind.pin, plan.kind.related_pin, plan.kind.timing_type,
+        storing = "" if search.stored is None else f" storing {search.stored}"
+        rows.append([job.cell, plan.kind.pin, plan.kind.related_pin,
+                     plan.kind.timing_type + storing,
                      constraints.table_name(search.edge), f"{search.clock_slew:g}",
                      f"{search.data_slew:g}",
                      f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}",
@@ -390,13 +406,13 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             if verdict != "pass":
                 misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
                               f"({result.error_pct:.2f} %) between points")
-            check_runs += [(job, plan, search, deck)
+            check_runs += [(job, plan, search, deck, deciding(plan, search, model, figures))
                            for search, deck in check_decks(job, plan, model, figures)]
         candidates.append(found)
-    checked = ngspice.run_all([deck for *_, deck in check_runs], jobs)
+    checked = ngspice.run_all([deck for *_, deck, _ in check_runs], jobs)
     failed = set()
-    for (job, plan, search, _), figures in zip(check_runs, checked):
-        for verdict in judge(job, plan, search, figures, plan.percent):
+    for (job, plan, search, _, decides), figures in zip(check_runs, checked):
+        for verdict in judge(job, plan, search, figures, plan.percent, decides):
             if not verdict.passed:
                 print(verdict)
                 misses.append(str(verdict))
@@ -477,16 +493,18 @@ class Miss(RuntimeError):
 
 
 def check_point(cfg: kit.Config, cell: str, corner: str, view: str, timing_type: str,
-                edges: list[str] | None, row: int, column: int, jobs: int | None = None
-                ) -> list[checks.Verdict]:
+                edges: list[str] | None, row: int, column: int, jobs: int | None = None,
+                pin: str | None = None) -> list[checks.Verdict]:
     """Search one point of one constraint by both methods and run its own checks there."""
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
     job = plan_cell(cfg, cell, corner, view, models)
-    plans = [plan for plan in job.tables if plan.kind.timing_type == timing_type]
+    plans = [plan for plan in job.tables if plan.kind.timing_type == timing_type
+             and pin in (None, plan.kind.pin)]
     if not plans:
-        raise kit.KitError(f"{cell} has no {timing_type} constraint")
+        raise kit.KitError(f"{cell} has no {timing_type} constraint"
+                           + (f" on {pin}" if pin else ""))
     plan = plans[0]
     plan.pass_fail = {(row, column)}
     chosen = [search for search in job.searches[plan.label]

@@ -46,6 +46,22 @@ def push_out(arc: str, reference: float, delay: float, stored: float, percent: f
                    f"within {RATIO_TOLERANCE}")
 
 
+def push_out_margin(arc: str, reference: float, delay: float, stored: float, percent: float
+                    ) -> Verdict:
+    """Delay to Q at a value written for another stored level, which must be no later than
+    the push-out allows."""
+    if not 0 < percent < 100:
+        raise ValueError(f"{arc}: push-out of {percent} percent")
+    target = 1 + percent / 100
+    reference = time(f"{arc}: reference delay to Q", reference)
+    if not flag(f"{arc}: stored", stored):
+        return Verdict("push-out", arc, False, "Q does not store at the written value")
+    ratio = time(f"{arc}: delay to Q", delay) / reference
+    return Verdict("push-out", arc, ratio <= target + RATIO_TOLERANCE,
+                   f"delay to Q {ratio:.4f} times the reference at the value written for the "
+                   f"other stored level, against at most {target:.2f} within {RATIO_TOLERANCE}")
+
+
 def either_side(check: str, arc: str, safe: float, unsafe: float, what: str) -> Verdict:
     safe_ok = flag(f"{arc}: safe side", safe)
     unsafe_ok = flag(f"{arc}: unsafe side", unsafe)

@@ -69,7 +69,7 @@ def command_check(cfg: kit.Config, arguments) -> int:
     cell_of(cfg, arguments.cell)
     verdicts = check_point(cfg, arguments.cell, corner, view, arguments.timing_type,
                            arguments.edge and [arguments.edge], *arguments.point,
-                           jobs=arguments.jobs)
+                           jobs=arguments.jobs, pin=arguments.pin)
     for verdict in verdicts:
         print(verdict)
     return 0 if all(verdict.passed for verdict in verdicts) else 1
@@ -136,6 +136,7 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--cell", required=True)
     check.add_argument("--timing-type", required=True)
     check.add_argument("--edge", choices=("rise", "fall"))
+    check.add_argument("--pin", help="the constrained pin, where a timing type has several")
     check.add_argument("--point", nargs=2, type=int, default=(0, 0), metavar=("ROW", "COLUMN"))
     check.add_argument("--corner")
     check.add_argument("--view")

@@ -84,10 +84,12 @@ class Search:
     trigger: tuple[str, str]
     output_edge: str
     idle: dict[str, int]
+    stored: int | None = None
 
     @property
     def name(self) -> str:
-        return (f"{self.kind.pin} {self.kind.timing_type} {self.edge} against "
+        storing = "" if self.stored is None else f" storing {self.stored}"
+        return (f"{self.kind.pin} {self.kind.timing_type} {self.edge}{storing} against "
                 f"{self.kind.related_pin} at {self.clock_slew:g} and {self.data_slew:g} ns")
 
 
@@ -133,13 +135,26 @@ def direction(level: int) -> str:
     return "rise" if level == 1 else "fall"
 
 
+def forced_level(kind: Kind, pin: str) -> int:
+    """The level at which Q is held while an asynchronous pin is asserted."""
+    for name, level in (("clear", 0), ("preset", 1)):
+        if kind.group_attributes.get(name, "").strip("!() ") == pin:
+            return level
+    raise ValueError(f"{kind.base}: {pin} is neither the clear nor the preset pin")
+
+
+def selected(constraint: ConstraintKind, edge: str) -> tuple[str, str]:
+    """For a select pin, the data input chosen before its edge and the one chosen after."""
+    return ("D", "SCD") if edge == "rise" else ("SCD", "D")
+
+
 def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
-           clock_ramp: float, data_ramp: float, sharp: float, settle: float
-           ) -> tuple[dict[str, list[Edge]], float, int]:
+           clock_ramp: float, data_ramp: float, sharp: float, settle: float,
+           stored: int | None = None) -> tuple[dict[str, list[Edge]], float, int]:
     """Input edges of one search, with the constrained edge placed at zero offset.
 
     Returns the edges, the time at which the starting state has settled, and the value Q
-    ends at in a passing run.
+    ends at in a passing run. A select pin's search stores the level given as stored.
     """
     clock, pin = constraint.related_pin, constraint.pin
     edges: dict[str, list[Edge]] = {name: [] for name in kind.idle}
@@ -155,14 +170,19 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
     data_crossing = crossing(header, edge, data_ramp)
     clock_crossing = crossing(header, "rise", clock_ramp)
     now = 0.1 * NS
+    if constraint.select != (stored is not None):
+        raise ValueError(f"{constraint.timing_type} of {pin}: a stored level is given for a "
+                         f"select pin and only for one")
 
     # starting state, set by sharp edges
     hold_off = settle if constraint.method == "glitch" else START
-    if pin != "D":
+    if pin in kind.group_attributes.get("clear", "") + kind.group_attributes.get("preset", ""):
         # the reset or set that follows D must find the master settled, or it freezes an
         # inner node half way (removal moved 3.4 ps with a 0.1 ns gap)
-        expect = 1 if before else 0
-        move("D", now, sharp)
+        forced = forced_level(kind, pin)
+        expect = 1 - forced if before else forced
+        if forced == 0:
+            move("D", now, sharp)
         move(pin, now + sharp + START, sharp)
         now += 2 * sharp + START + hold_off
     elif kind.group == "latch":
@@ -173,16 +193,32 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
         move(clock, now, sharp)
         now += sharp + hold_off
     else:
-        expect = 1 if rising == before else 0
-        if 1 - expect == 1:
-            move("D", now, sharp)
+        # the data input that is captured, and the levels every input starts from
+        start = {}
+        if constraint.select:
+            expect = stored
+            other, chosen = selected(constraint, edge)
+            start[pin] = 1 - int(rising)
+            start[other] = 1 - expect
+            start[chosen] = expect if before else 1 - expect
+            data = other
+        else:
+            expect = 1 if rising == before else 0
+            start[pin] = 1 - expect
+            if "SCE" in kind.idle:
+                start["SCE"] = int(pin == "SCD")
+            data = pin
+        first = [name for name in kind.idle if start.get(name, level[name]) != level[name]]
+        for name in first:
+            move(name, now, sharp)
+        if first:
             now += sharp + GAP
         move(clock, now, sharp)
         move(clock, now + sharp + START, sharp)
         now += 2 * sharp + START + GAP
         if not before:
-            # D takes the value to be stored, held long before the clock edge
-            move("D", now, sharp)
+            # the captured input takes the value to be stored, long before the clock edge
+            move(data, now, sharp)
             now += sharp
     ready = now
 
@@ -214,14 +250,14 @@ def leads(before: bool, clock_crossing: float, data_crossing: float,
 
 def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, row: int,
                 column: int, clock_slew: float, data_slew: float, load: float, header: Header,
-                sharp_slew: float) -> Search:
+                sharp_slew: float, stored: int | None = None) -> Search:
     clock_ramp = header.ramp_time(clock_slew * NS)
     data_ramp = header.ramp_time(data_slew * NS)
     sharp = header.ramp_time(sharp_slew * NS)
     settle = decks.settle_time(load, kind.drive)
     bracket = REMOVAL_BRACKET if constraint.timing_type == "removal_rising" else BRACKET
     edges, ready, expect = layout(kind, constraint, edge, header, clock_ramp, data_ramp,
-                                  sharp, settle)
+                                  sharp, settle, stored)
     clock_crossing = crossing(header, "rise", clock_ramp)
     data_crossing = crossing(header, edge, data_ramp)
     before = constraint.timing_type in BEFORE_CLOCK
@@ -233,7 +269,7 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
                     edges, -1 if before else 1, bracket, lead, reference_lead, ready,
                     ready + clock_ramp - clock_crossing + settle,
                     ready + data_ramp - data_crossing + settle, expect, trigger,
-                    direction(expect), dict(kind.idle))
+                    direction(expect), dict(kind.idle), stored)
     for offset in bracket:
         pwl_points(search, offset, lead)
     pwl_points(search, REFERENCE, reference_lead)
@@ -449,12 +485,14 @@ def grid(plan: Plan, bench: Bench, prefix: str, slews_1: list[float], slews_2: l
          ) -> list[Search]:
     searches = []
     for edge in plan.kind.edges:
-        for row, clock_slew in enumerate(slews_1):
-            for column, data_slew in enumerate(slews_2):
-                searches.append(plan_search(
-                    f"{prefix}{plan.label}{edge[0]}_{row}_{column}", bench.kind, plan.kind, edge,
-                    row, column, clock_slew, data_slew, bench.load, bench.header,
-                    bench.sharp_slew))
+        for stored in (0, 1) if plan.kind.select else (None,):
+            variant = "" if stored is None else f"s{stored}"
+            for row, clock_slew in enumerate(slews_1):
+                for column, data_slew in enumerate(slews_2):
+                    searches.append(plan_search(
+                        f"{prefix}{plan.label}{edge[0]}{variant}_{row}_{column}", bench.kind,
+                        plan.kind, edge, row, column, clock_slew, data_slew, bench.load,
+                        bench.header, bench.sharp_slew, stored))
     return searches
 
 
@@ -504,8 +542,10 @@ def constraint_tables(plan: Plan, searches: list[Search], figures: dict[str, flo
         table = np.full(shape, np.nan)
         for search in searches:
             if search.edge == edge:
-                table[search.row, search.column] = value(
-                    figures, f"{figure_prefix(search)}_{method}") / NS
+                # a select pin's either stored level: the larger value is the harder to meet
+                found = value(figures, f"{figure_prefix(search)}_{method}") / NS
+                table[search.row, search.column] = np.fmax(table[search.row, search.column],
+                                                           found)
         if np.isnan(table).any():
             raise ValueError(f"{plan.kind.timing_type} {edge}: the grid of searches is not whole")
         tables[table_name(edge)] = table
