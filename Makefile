@@ -2,7 +2,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 BIN := $(VENV)/bin
 
-.PHONY: run sample test venv
+.PHONY: release run sample test venv
 
 venv: $(BIN)/uvtau
 
@@ -19,6 +19,11 @@ run: venv
 # pass-fail report under reports/
 sample: venv
 	$(BIN)/uvtau run --sample lib --reports reports
+
+# every cell of [release] in uvtau.toml at every pass-fail point, copied to the committed
+# release library under lib/release/ and its report under reports/release/
+release: venv
+	$(BIN)/uvtau run --release --sample lib/release --reports reports/release
 
 test: venv
 	$(BIN)/python -m pytest -q

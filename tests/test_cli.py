@@ -71,7 +71,7 @@ def test_probe_never_copied(capsys, monkeypatch, copy):
 def test_probe_searches_every_part(capsys, monkeypatch):
     seen = {}
 
-    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe):
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False):
         seen.update(leave_out=leave_out, probe=probe)
         return {}
 

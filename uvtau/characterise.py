@@ -1,3 +1,5 @@
+import os
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +11,8 @@ from .cells import Kind, kind, library_of
 from .models import write_model_include
 
 BUILD = Path("build")
+RUN_WRITER = "`uvtau run`"
+RELEASE_WRITER = "`make release` (`uvtau run --release`)"
 
 
 @dataclass
@@ -305,12 +309,13 @@ def pass_fail_rows(job: Job, plan: constraints.Plan, model: Constraint,
     return rows
 
 
-def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str) -> Path:
+def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str,
+                    writer: str = RUN_WRITER) -> Path:
     lines = ["# Pass-fail constraints", "",
              f"Constraints by pass-fail bisection beside the written values, {view} view, corner "
              f"{corner}. The pass-fail value is the last offset at which Q still takes the new "
              f"value by the end of the window (the last at which it keeps the old one, for hold "
-             f"and removal). Written by `uvtau run`; do not edit.", "",
+             f"and removal). Written by {writer}; do not edit.", "",
              "| cell | pin | related pin | timing type | table | related slew (ns) | "
              "constrained slew (ns) | pass-fail (ps) | written (ps) | written by |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -345,14 +350,15 @@ def left_out_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                  jobs: int | None = None, pass_fail: str = "first",
                  leave_out: dict[tuple[str, str | None], str] | None = None,
-                 probe: bool = False) -> dict[str, Path]:
+                 probe: bool = False, release: bool = False) -> dict[str, Path]:
     """Simulate every cell and write one Liberty file a library. Returns the files written.
 
     A constraint left out is not searched, since it cannot enter the Liberty; a cell left
     out whole is still simulated for its delays and is not written. A probe writes every
     part, those whose own checks missed too, under build/probe, to be measured against the
-    kit and never used.
+    kit and never used. A release writes under build/release and names its cost.
     """
+    start = time.monotonic()
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
@@ -362,6 +368,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     searches = [search_decks(job) for job in planned]
     decks_to_run = [deck for job in planned for deck in (job.deck, job.unseen_deck)]
     decks_to_run += [deck for made in searches for _, deck in made]
+    reused = ngspice.cached(decks_to_run) if release else 0
     results = ngspice.run_all(decks_to_run, jobs)
     percent = cfg.raw["limits"]["arc_error_pct"]
     picoseconds = cfg.raw["limits"]["arc_error_ps"]
@@ -393,6 +400,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             check_runs += [(job, plan, search, deck)
                            for search, deck in check_decks(job, plan, model, figures)]
         candidates.append(found)
+    reused += ngspice.cached([deck for *_, deck in check_runs]) if release else 0
     checked = ngspice.run_all([deck for *_, deck in check_runs], jobs)
     failed = set()
     for (job, plan, search, _), figures in zip(check_runs, checked):
@@ -433,23 +441,42 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         by_library.setdefault(job.library, []).append(model)
 
     written = {}
-    folder = "probe" if probe else "lib"
+    folder = "probe" if probe else "release" if release else "lib"
+    cost = None
+    if release:
+        ran = decks_to_run + [deck for *_, deck in check_runs]
+        cost = run_cost(time.monotonic() - start, jobs or len(os.sched_getaffinity(0)),
+                        ngspice.transients(ran), len(ran), reused)
     for library, models_of_library in by_library.items():
         path = library_path(library, view, corner, folder)
-        comment = (f"written by `uvtau run` from its own ngspice runs ({view} view, "
-                   f"corner {corner}); do not edit")
-        if probe:
-            comment = (f"probe of every part against the kit, written by `uvtau run --probe` "
-                       f"({view} view, corner {corner}) with parts whose own checks missed; "
-                       f"not for use")
-        liberty.write_library(headers[library], models_of_library, path, comment)
+        liberty.write_library(headers[library], models_of_library, path,
+                              first_comment(view, corner, probe, cost))
         same_as_written(path, models_of_library)
         written[library] = path
-    written["pass_fail"] = write_pass_fail(
-        report_path(view, corner, "probe" if probe else "reports"), pass_fail_table, view, corner)
+    reports = "release/reports" if release else "probe" if probe else "reports"
+    written["pass_fail"] = write_pass_fail(report_path(view, corner, reports), pass_fail_table,
+                                           view, corner, RELEASE_WRITER if release else RUN_WRITER)
     if misses and not probe:
         raise Miss(misses)
     return written
+
+
+def run_cost(seconds: float, cores: int, transients: int, decks_run: int, reused: int) -> str:
+    """The run's cost as the release Liberty's first comment gives it."""
+    cached = f", {reused} of them taken from the cache of an earlier run" if reused else ""
+    return (f"in {seconds:.0f} s of wall time on {cores} cores, {transients} transients as "
+            f"counted in the ngspice logs of its {decks_run} decks (retries included{cached})")
+
+
+def first_comment(view: str, corner: str, probe: bool = False, cost: str | None = None) -> str:
+    """The Liberty file's first comment: what wrote it, and a release's cost."""
+    if probe:
+        return (f"probe of every part against the kit, written by `uvtau run --probe` "
+                f"({view} view, corner {corner}) with parts whose own checks missed; "
+                f"not for use")
+    writer, cost = (RELEASE_WRITER, f" {cost}") if cost else (RUN_WRITER, "")
+    return (f"written by {writer} from its own ngspice runs ({view} view, corner {corner})"
+            f"{cost}; do not edit")
 
 
 def same_as_written(path: Path, models: list[Cell]) -> None:

@@ -9,6 +9,11 @@ from .characterise import left_out as characterise_left_out
 from .characterise import (Miss, cell_of, characterise, check_index_points, check_point,
                            library_path)
 
+# the committed CI sample, which signoff holds equal to a fresh build, and the committed
+# release library of every cell, which CI judges as it stands
+SAMPLE = (Path("lib"), Path("reports"))
+RELEASE = (Path("lib/release"), Path("reports/release"))
+
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
     settings = cfg.raw.get("run", {})
@@ -18,17 +23,50 @@ def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
     return cells
 
 
+def release_settings(cfg: kit.Config) -> dict:
+    """The [release] table: every cell of the release library, and its corner and view."""
+    settings = cfg.raw.get("release")
+    if not isinstance(settings, dict):
+        raise kit.KitError(f"{cfg.path}: no [release] table, which names the release's cells")
+    cells = settings.get("cells")
+    if (not isinstance(cells, list) or not cells
+            or not all(isinstance(cell, str) for cell in cells)):
+        raise kit.KitError(f"{cfg.path}: release.cells must be a list of cell names")
+    if len(set(cells)) != len(cells):
+        raise kit.KitError(f"{cfg.path}: release.cells names a cell twice")
+    for key in ("corner", "view", "pass_fail"):
+        if not isinstance(settings.get(key, ""), str):
+            raise kit.KitError(f"{cfg.path}: release.{key} must be a string")
+    return settings
+
+
+def check_copies(arguments) -> None:
+    """The release and the CI sample are separate files, and neither is copied over the other."""
+    others = SAMPLE if arguments.release else RELEASE
+    for given in (arguments.sample, arguments.reports):
+        if given and any(Path(given).resolve() == other.resolve() for other in others):
+            run = "a release" if arguments.release else "a run other than the release"
+            raise kit.KitError(f"{run} is never copied into {given}")
+
+
 def command_twins(cfg: kit.Config, arguments) -> int:
     print(kit.format_twins(kit.twins(cfg, arguments.corner)), end="")
     return 0
 
 
 def command_run(cfg: kit.Config, arguments) -> int:
-    settings = cfg.raw.get("run", {})
+    if arguments.release:
+        if arguments.cells or arguments.probe or arguments.pass_fail:
+            raise kit.KitError("a release runs every cell of [release] at its pass-fail "
+                               "points, with no --cells, --probe or --pass-fail")
+        settings = release_settings(cfg)
+    else:
+        settings = cfg.raw.get("run", {})
+    check_copies(arguments)
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
     view = arguments.view or settings.get("view", "plain")
     pass_fail = arguments.pass_fail or settings.get("pass_fail", "first")
-    cells = run_cells(cfg, arguments.cells)
+    cells = settings["cells"] if arguments.release else run_cells(cfg, arguments.cells)
     if arguments.probe and (arguments.sample or arguments.reports):
         raise kit.KitError("a probe is never copied over the committed sample or reports")
     for cell in cells:
@@ -40,7 +78,7 @@ def command_run(cfg: kit.Config, arguments) -> int:
     start = time.monotonic()
     try:
         written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out,
-                               arguments.probe)
+                               arguments.probe, release=arguments.release)
     except Miss as miss:
         print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
@@ -50,7 +88,8 @@ def command_run(cfg: kit.Config, arguments) -> int:
     for name, path in written.items():
         print(f"wrote {path}")
         if arguments.sample and name != "pass_fail":
-            sample = Path(arguments.sample) / path.relative_to("build/lib")
+            # build/<folder>/<library>/<view>/<corner>.lib
+            sample = Path(arguments.sample) / path.relative_to(path.parents[2])
         elif arguments.reports and name == "pass_fail":
             sample = Path(arguments.reports) / path.name
         else:
@@ -127,6 +166,9 @@ def main(argv: list[str] | None = None) -> int:
                      help="search every part, the [[leave_out]] entries too, and write them all "
                           "under build/probe, those whose own checks missed too, to be "
                           "measured against the kit")
+    run.add_argument("--release", action="store_true",
+                     help="characterise every cell of [release] in the configuration, at every "
+                          "pass-fail point, under build/release")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)

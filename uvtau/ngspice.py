@@ -17,6 +17,7 @@ ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 # only a missing crossing may pass, never a missing vector or a bad expression
 FAILED_MEASURE = re.compile(r"measure\s+(\w+)\s.*:\s*out of interval\s*$", re.IGNORECASE)
 PWL_WARNING = re.compile(r"pwl.*(increas|monoton)|(increas|monoton).*pwl", re.IGNORECASE)
+TRANSIENT_START = "Initial Transient Solution"
 
 
 class RunError(RuntimeError):
@@ -146,3 +147,26 @@ def _timed_run(index: int, deck: Deck, root: Path):
     start = time.monotonic()
     figures = run(deck, root)
     return index, time.monotonic() - start, figures
+
+
+def cached(decks: list[Deck], root: Path = Path("build/runs")) -> int:
+    """How many of the decks already have their figures in the cache."""
+    return sum((Path(root) / deck_hash(deck) / "figures.json").is_file() for deck in decks)
+
+
+def transients(decks: list[Deck], root: Path = Path("build/runs")) -> int:
+    """Transients started in the decks' cached logs, a retry at a smaller step included.
+
+    ngspice prints its initial transient solution once at the start of every transient,
+    whether it then finishes or not.
+    """
+    count = 0
+    for deck in decks:
+        log = Path(root) / deck_hash(deck) / "ngspice.log"
+        if not log.is_file():
+            raise RunError(f"{deck.name}: no ngspice log at {log} to count its transients")
+        found = log.read_text(errors="replace").count(TRANSIENT_START)
+        if not found:
+            raise RunError(f"{deck.name}: {log} shows no transient")
+        count += found
+    return count
