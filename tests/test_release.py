@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -248,3 +249,104 @@ print rc_count
     assert ngspice.cached([deck], tmp_path) == 1
     assert ngspice.transients([deck], tmp_path) == 3
 
+
+# netlists for signoff
+
+def project_copy(tmp_path: Path) -> Path:
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    return tmp_path
+
+
+def netlist_files(configuration: Path) -> dict[str, list[Path]]:
+    """Each cell of a configuration with a netlist key, and the files that the key names."""
+    raw = tomllib.loads(configuration.read_text())
+    pattern = raw.get("library", {}).get("netlist")
+    if pattern is None:
+        return {}
+    for name, value in raw.get("vars", {}).items():
+        pattern = pattern.replace(f"${name}", value)
+    return {cell: [Path(pattern.replace("{cell}", cell))] for cell in raw["library"]["cells"]}
+
+
+def test_netlists_of_every_configuration(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(project_copy(tmp_path))
+    assert cli.main(["--config", str(CONFIG), "netlists"]) == 0
+
+    configurations = [path for path in sorted((tmp_path / "signoff").glob("*.toml"))
+                      if not path.name.endswith(".limits.toml")]
+    named = {}
+    for configuration in configurations:
+        cells = tomllib.loads(configuration.read_text())["library"]["cells"]
+        for cell in cells:
+            netlist = tmp_path / "build/netlists" / f"{cell}.sp"
+            assert netlist.read_text().startswith(f".subckt {cell} "), configuration.name
+        named.update(netlist_files(configuration))
+    assert {f"{HDLL}__{base}" for base in ("dfstp_2", "sdfxtp_1")} <= set(named)
+    for cell, paths in named.items():
+        for path in paths:
+            assert (tmp_path / path).read_text().startswith(f".subckt {cell} ")
+    assert "for 4 signoff configurations" in capsys.readouterr().out
+
+
+def test_netlists_per_corner_and_cell(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    configuration = tmp_path / "nokit.toml"
+    configuration.write_text(f"""kind = "models"
+[vars]
+folder = "build/nokit"
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss"
+[library]
+cells = ["{HD}__dfxtp_1"]
+[[cell]]
+name = "{HDLL}__dlxtn_1"
+netlist = "$folder/{{corner}}/{{cell}}.sp"
+""")
+    assert cli.main(["--config", str(CONFIG), "netlists", str(configuration)]) == 0
+    for path in ("build/netlists/sky130_fd_sc_hd__dfxtp_1.sp",
+                 "build/netlists/sky130_fd_sc_hdll__dlxtn_1.sp",
+                 "build/nokit/tt/sky130_fd_sc_hdll__dlxtn_1.sp",
+                 "build/nokit/ss/sky130_fd_sc_hdll__dlxtn_1.sp"):
+        assert (tmp_path / path).is_file(), path
+    assert not (tmp_path / "build/nokit/tt/sky130_fd_sc_hd__dfxtp_1.sp").exists()
+
+
+def test_netlists_without_configurations(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/hd.limits.toml").write_text('kind = "models"\n')
+    assert "no signoff configuration" in one_error(capsys, ["--config", str(CONFIG), "netlists"])
+
+    missing = tmp_path / "signoff/nokit.toml"
+    assert str(missing) in one_error(capsys, ["--config", str(CONFIG), "netlists", str(missing)])
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("text, named", [
+    ("[library\ncells = []", "not TOML"),
+    ('kind = "models"\n', "names no cell"),
+    ('[library]\ncells = "nokit"', "library.cells"),
+    ('library = "nokit"', "[library]"),
+    ('[[cell]]\nnetlist = "build/{cell}.sp"', "[[cell]]"),
+    (f'[library]\nnetlist = "build/nokit.sp"\ncells = ["{HDLL}__dfrtp_4"]', "{cell}"),
+    (f'[library]\nnetlist = "build/$nokit/{{cell}}.sp"\ncells = ["{HDLL}__dfrtp_4"]', "$nokit"),
+    (f'[library]\nnetlist = "lib/{{cell}}.sp"\ncells = ["{HDLL}__dfrtp_4"]', "outside build/"),
+    (f'[library]\nnetlist = "build/../{{cell}}.sp"\ncells = ["{HDLL}__dfrtp_4"]',
+     "outside build/"),
+    (f'[library]\nnetlist = "build/{{corner}}/{{cell}}.sp"\ncells = ["{HDLL}__dfrtp_4"]\n'
+     '[[corner]]\nprocess = "tt"', "corners"),
+    (f'[library]\nnetlist = "build/{{corner}}/{{cell}}.sp"\ncells = ["{HDLL}__dfrtp_4"]',
+     "corners"),
+    ('[library]\ncells = ["nokit__dfxtp_1"]', "nokit"),
+    ('[library]\ncells = ["nokit_dfxtp_1"]', "nokit_dfxtp_1"),
+    (f'[library]\ncells = ["{HD}__nokit_1"]', f"{HD}__nokit_1"),
+])
+def test_garbled_configuration(capsys, monkeypatch, tmp_path, text, named):
+    monkeypatch.chdir(project_copy(tmp_path))
+    garbled = tmp_path / "signoff/nokit.toml"
+    garbled.write_text(text + "\n")
+    error = one_error(capsys, ["--config", str(CONFIG), "netlists"])
+    assert named in error
+    assert not (tmp_path / "build").exists()

@@ -1,10 +1,13 @@
 import argparse
+import re
 import shutil
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import kit, liberty, report
+from .cells import library_of
 from .characterise import left_out as characterise_left_out
 from .characterise import (Miss, cell_of, characterise, check_index_points, check_point,
                            library_path)
@@ -13,6 +16,8 @@ from .characterise import (Miss, cell_of, characterise, check_index_points, chec
 # release library of every cell, which CI judges as it stands
 SAMPLE = (Path("lib"), Path("reports"))
 RELEASE = (Path("lib/release"), Path("reports/release"))
+SIGNOFF = Path("signoff")
+NETLISTS = Path("build/netlists")
 
 
 def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
@@ -101,6 +106,109 @@ def command_run(cfg: kit.Config, arguments) -> int:
     return 0
 
 
+def signoff_configurations(folder: Path = SIGNOFF) -> list[Path]:
+    found = sorted(path for path in Path(folder).glob("*.toml")
+                   if not path.name.endswith(".limits.toml"))
+    if not found:
+        raise kit.KitError(f"{folder}: no signoff configuration")
+    return found
+
+
+def read_configuration(path: Path) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise kit.KitError(f"{path}: cannot read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise kit.KitError(f"{path}: not TOML ({error})") from None
+
+
+def with_variables(path: Path, pattern: str, variables: dict) -> str:
+    def value(match):
+        name = match.group(1) or match.group(2)
+        if name not in variables:
+            raise kit.KitError(f"{path}: netlist {pattern} uses ${name}, which [vars] does "
+                               f"not give")
+        return str(variables[name])
+
+    return re.sub(r"\$\{(\w+)\}|\$(\w+)", value, pattern)
+
+
+def netlist_paths(path: Path, raw: dict) -> dict[Path, str]:
+    """Each netlist file that one signoff configuration reads, with its cell.
+
+    Every cell named gets build/netlists/<cell>.sp, and a cell under a `netlist` key also
+    gets the file of that pattern, with {cell}, {corner} and the configuration's [vars].
+    """
+    library = raw.get("library", {})
+    entries = raw.get("cell", [])
+    if not isinstance(library, dict) or not isinstance(entries, list):
+        raise kit.KitError(f"{path}: [library] must be a table and [[cell]] a list of tables")
+    cells = library.get("cells", [])
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise kit.KitError(f"{path}: library.cells must be a list of cell names")
+    patterns = {cell: library.get("netlist") for cell in cells}
+    for entry in entries:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise kit.KitError(f"{path}: a [[cell]] entry names no cell")
+        patterns[entry["name"]] = entry.get("netlist", library.get("netlist"))
+    if not patterns:
+        raise kit.KitError(f"{path}: names no cell in [library] cells or [[cell]]")
+
+    variables = raw.get("vars", {})
+    corners = [corner.get("name") for corner in raw.get("corner", [])
+               if isinstance(corner, dict)]
+    files = {}
+    for cell, pattern in patterns.items():
+        files[NETLISTS / f"{cell}.sp"] = cell
+        if pattern is None:
+            continue
+        if not isinstance(pattern, str) or "{cell}" not in pattern:
+            raise kit.KitError(f"{path}: netlist of {cell} must be a path pattern with {{cell}}")
+        expanded = with_variables(path, pattern, variables)
+        if "{corner}" in expanded and (
+                not corners or not all(isinstance(name, str) for name in corners)):
+            raise kit.KitError(f"{path}: netlist {pattern} needs corners, each with a name")
+        for corner in corners if "{corner}" in expanded else [None]:
+            netlist = Path(expanded.replace("{cell}", cell).replace("{corner}", corner or ""))
+            if netlist.is_absolute() or netlist.parts[0] != "build" or ".." in netlist.parts:
+                raise kit.KitError(f"{path}: netlist {netlist} lies outside build/, where "
+                                   f"uvtau writes netlists")
+            files[netlist] = cell
+    return files
+
+
+def command_netlists(cfg: kit.Config, arguments) -> int:
+    paths = ([Path(name) for name in arguments.configurations] if arguments.configurations
+             else signoff_configurations())
+    files: dict[Path, str] = {}
+    named_by: dict[str, Path] = {}
+    for path in paths:
+        found = netlist_paths(path, read_configuration(path))
+        files.update(found)
+        for cell in found.values():
+            named_by.setdefault(cell, path)
+
+    # every netlist is converted before any is written
+    circuits = {}
+    for cell, path in sorted(named_by.items()):
+        try:
+            circuits[cell] = kit.subckt(cfg, library_of(cell), cell)
+        except KeyError as error:
+            raise kit.KitError(f"{path}: {error.args[0]}") from None
+        except kit.KitError as error:
+            raise kit.KitError(f"{path}: {cell}: {error}") from None
+    for netlist, cell in sorted(files.items()):
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        if not netlist.is_file() or netlist.read_text() != circuits[cell].text:
+            netlist.write_text(circuits[cell].text)
+        print(f"wrote {netlist}")
+    print(f"{len(files)} netlists of {len(circuits)} cells for {len(paths)} signoff "
+          f"configurations")
+    return 0
+
+
 def command_check(cfg: kit.Config, arguments) -> int:
     settings = cfg.raw.get("run", {})
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
@@ -172,6 +280,13 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)
+
+    netlists = commands.add_parser("netlists", help="write the ngspice netlist of every cell "
+                                                    "that a signoff configuration names")
+    netlists.add_argument("configurations", nargs="*",
+                          help="signoff configurations (default: every signoff/*.toml but the "
+                               "limits files)")
+    netlists.set_defaults(handler=command_netlists)
 
     check = commands.add_parser("check", help="search one constraint point and run its own "
                                                "checks there")
