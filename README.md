@@ -24,19 +24,25 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib` and the pass-fail report `build/reports/pass_fail_<view>_<corner>.md` |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
+| `make release` | characterises every cell of `[release]` in `uvtau.toml` with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/` |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
 | `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault; its Liberty holds no constraint, so it has no constraint goal |
 | `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal and the same fault |
-| `.ci/run` | the CI entry, which installs, tests, characterises afresh and runs both signoff configurations |
+| `signoff run signoff/hd_release.toml` | judges the committed hd release library, with the constraints' kit median goal and the same fault (`-D libdir=build/release` judges a fresh `make release` before it is copied) |
+| `signoff run signoff/hdll_release.toml` | the same for the hdll release library, on the netlists that `uvtau netlists` writes |
+| `.ci/run` | the CI entry, which installs, tests, characterises the sample afresh, writes the netlists, and runs every signoff configuration, printing each step's time |
 
 On a fresh machine:
 
 ```
 make test
 make run
+build/venv/bin/uvtau netlists
 signoff run signoff/hd.toml
 signoff run signoff/hdll.toml
 ```
+
+The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells. The cost of `make release` on a given machine is measured by the release run itself, and the release library's first comment names its wall time, core count and the number of transients counted in the ngspice logs of its decks.
 
 A signoff run takes minutes, and its report is written to `build/signoff/<name>/`. Only a last line of `SIGNOFF PASS` is signed off. `signoff` is a tool that the project needs and does not ship.
 
@@ -47,7 +53,8 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | subcommand | what it does |
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
-| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
+| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--release` for every cell of `[release]` under `build/release`, `--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
+| `uvtau netlists` | writes the ngspice netlist `build/netlists/<cell>.sp` of every cell that a signoff configuration names (every `signoff/*.toml` but the limits files, or the files given), and the file of each `netlist` key, without simulating |
 | `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them (`--libdir probe` after a probe) |
 
