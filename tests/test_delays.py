@@ -200,3 +200,26 @@ def test_clock_capacitance(cfg, tmp_path, monkeypatch):
     for measured in (clock.rise_capacitance, clock.fall_capacitance):
         assert agrees(measured), f"{measured:.5f} pF against {expected:.5f} pF"
         assert not any(agrees(wrong) for wrong in (2 * measured, measured / 2, -measured))
+
+
+# every input's charge, the scan pins' from pulses of their own
+
+@pytest.mark.parametrize("base", sorted(KINDS))
+def test_every_input_has_a_charge_source(hdll_header, base):
+    kind = KINDS[base]
+    plans = [ArcPlan(arc, f"a{number}", [0.01, 0.05, 0.1, 0.5], [0.0005, 0.01])
+             for number, arc in enumerate(kind.arcs)]
+    points, sources = delays.plan_points(kind, plans, hdll_header, 0.01)
+    assert set(sources) == set(kind.idle)
+    labels = {point.label: point for point in points}
+    for pin, (label, pulse) in sources.items():
+        point = labels[label]
+        leave, back = point.pulses[pin][pulse]
+        assert leave < back < point.stop
+        assert {charge.prefix for charge in point.charges} >= {f"{pin}_leave", f"{pin}_back"}
+    own = {pin for pin, (label, _) in sources.items() if label.startswith("p_")}
+    assert own == ({"SCD", "SCE"} if base == "sdfxtp_1" else set())
+    for pin in own:
+        point = labels[sources[pin][0]]
+        assert not point.edges
+        assert [name for name, pulses in point.pulses.items() if pulses] == [pin]

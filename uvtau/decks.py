@@ -56,6 +56,10 @@ class Charge:
     stop: float
 
 
+# an input pulse for charge alone stays at each level this long
+CHARGE_HOLD = 0.3 * NS
+
+
 @dataclass
 class Point:
     label: str
@@ -168,6 +172,17 @@ def latch_data(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     stop = start + settle
     edges.append(Edge("fall", "D", "fall", "fall", start, stop - 1e-12))
     return Point("", load, ramps, line.finish(stop), stop, edges)
+
+
+def input_pulse(kind: Kind, pin: str, ramp: float, load: float, sharp: float) -> Point:
+    """A pulse on an input that no arc moves, for its charge alone; Q stays where it is."""
+    ramps = {name: sharp for name in kind.idle}
+    ramps[pin] = ramp
+    line = Timeline(kind, ramps)
+    start = line.leave(pin, line.now + MARGIN)
+    line.back(pin, start + ramp + CHARGE_HOLD)
+    stop = line.now + CHARGE_HOLD
+    return Point("", load, ramps, line.finish(stop), stop)
 
 
 def pwl_source(pin: str, idle: int, count: int) -> str:

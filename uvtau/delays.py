@@ -79,6 +79,18 @@ def plan_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: fl
             sources[pin] = (point.label, pulse)
         if point.charges:
             points.append(point)
+
+    # inputs that no arc moves (the scan pins) get a pulse of their own
+    slew = plans[0].slews[min(CHARGE_SLEW, len(plans[0].slews) - 1)]
+    for pin in kind.idle:
+        if pin in sources:
+            continue
+        point = decks.input_pulse(kind, pin, header.ramp_time(slew * NS), plans[0].loads[0],
+                                  sharp)
+        point.label = f"p_{pin}_charge".lower()
+        point.charges += charge_windows(point, pin, 0)
+        sources[pin] = (point.label, 0)
+        points.append(point)
     return points, sources
 
 
