@@ -304,7 +304,7 @@ def main(argv: list[str] | None = None) -> int:
     kit_gap.add_argument("--corner")
     kit_gap.add_argument("--run", required=True, help="the run that made the figures, as cited")
     kit_gap.add_argument("--out", default="reports/kit_gap.md")
-    kit_gap.add_argument("--libdir", default="lib", choices=("lib", "probe"),
+    kit_gap.add_argument("--libdir", default="lib", choices=("lib", "probe", "release"),
                          help="the build folder of the Liberty that signoff judged")
     kit_gap.set_defaults(handler=command_report)
 
