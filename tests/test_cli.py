@@ -71,15 +71,18 @@ def test_probe_never_copied(capsys, monkeypatch, copy):
 def test_probe_searches_every_part(capsys, monkeypatch):
     seen = {}
 
-    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe):
-        seen.update(leave_out=leave_out, probe=probe)
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, sweep):
+        seen.update(leave_out=leave_out, probe=probe, sweep=sweep)
         return {}
 
     monkeypatch.setattr(cli, "characterise", record)
     assert cli.main(["run", "--probe"]) == 0
-    assert seen == {"leave_out": {}, "probe": True}
+    assert seen == {"leave_out": {}, "probe": True, "sweep": True}
     assert "left out of the Liberty" not in capsys.readouterr().out
 
     assert cli.main(["run"]) == 0
     assert seen["probe"] is False and seen["leave_out"]
     assert "left out of the Liberty" in capsys.readouterr().out
+
+    assert cli.main(["run", "--no-sweeps"]) == 0
+    assert seen["sweep"] is False

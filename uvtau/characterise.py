@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checks, constraints, decks, delays, kit, liberty, ngspice, unseen
+from . import checks, constraints, decks, delays, kit, liberty, ngspice, sweeps, unseen
 from .cellmodel import Arc, Cell, Constraint, Header, Pin
 from .cells import Kind, kind, library_of
 from .models import write_model_include
@@ -345,13 +345,14 @@ def left_out_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                  jobs: int | None = None, pass_fail: str = "first",
                  leave_out: dict[tuple[str, str | None], str] | None = None,
-                 probe: bool = False) -> dict[str, Path]:
+                 probe: bool = False, sweep: bool = True) -> dict[str, Path]:
     """Simulate every cell and write one Liberty file a library. Returns the files written.
 
     A constraint left out is not searched, since it cannot enter the Liberty; a cell left
     out whole is still simulated for its delays and is not written. A probe writes every
     part, those whose own checks missed too, under build/probe, to be measured against the
-    kit and never used.
+    kit and never used. sweep adds the clock-to-Q curve and the setup-hold trade-off of each
+    cell under build/reports.
     """
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
@@ -447,6 +448,10 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         written[library] = path
     written["pass_fail"] = write_pass_fail(
         report_path(view, corner, "probe" if probe else "reports"), pass_fail_table, view, corner)
+    if sweep:
+        for path in sweeps.sweep_cells(cfg, [job.bench for job in planned], corner,
+                                       BUILD / "reports", jobs):
+            print(f"wrote {path}")
     if misses and not probe:
         raise Miss(misses)
     return written

@@ -40,7 +40,7 @@ def command_run(cfg: kit.Config, arguments) -> int:
     start = time.monotonic()
     try:
         written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out,
-                               arguments.probe)
+                               arguments.probe, sweep=not arguments.no_sweeps)
     except Miss as miss:
         print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
@@ -127,6 +127,8 @@ def main(argv: list[str] | None = None) -> int:
                      help="search every part, the [[leave_out]] entries too, and write them all "
                           "under build/probe, those whose own checks missed too, to be "
                           "measured against the kit")
+    run.add_argument("--no-sweeps", action="store_true",
+                     help="skip the clock-to-Q curve and the setup-hold trade-off of each cell")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)
