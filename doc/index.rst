@@ -14,7 +14,7 @@ The flow for one library, cell and corner is:
 7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
 8. ``signoff run`` judges the written Liberty.
 
-The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the cells below. The rest of the second step (minimum pulse width, the pass-fail method on full grids, the setup-hold trade-off, the clock-to-Q plot, the release library and the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
+The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the cells below. The sweeps of D at the smallest slews (see `Sweeps of D`_) are built too. The rest of the second step (minimum pulse width, the pass-fail method on full grids, the release library and the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
 
 Cells and corner
 ----------------
@@ -507,6 +507,46 @@ Pass-fail report
 
 ``uvtau run`` writes ``build/reports/pass_fail_<view>_<corner>.md``, a table of every point searched by pass-fail, with the cell, pins, timing type, table, both slews, the pass-fail value, the written value and the written method. ``uvtau run --reports reports`` (``make sample``) copies it into ``reports/``.
 
+Sweeps of D
+~~~~~~~~~~~
+
+``uvtau run`` sweeps D of every cell of the run at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. The search is the constraint search deck itself, so a run that searched the point has it cached, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
+
+The clock-to-Q deck runs the setup search's own transient, with its windows and leads, at offsets from 2 ns down to the pass-fail setup. The offsets are looped over as a vector in a ``while`` loop, and each delay is printed with its capture verdict after the loop. Capture is read from Q at the end of the window and the delay is measured only after a capture, as in the searches. Every offset must capture, or the run fails. Twenty offsets are spaced geometrically in their distance from the pass-fail setup, from 2 ns down to 0.25 ps from it, so that the steep end is dense. The pass-fail setup itself is added, and so are points 1 and 2 ps either side of the written 10 percent setup but none on it, so that the curve's crossing of 1.10 times its value at 2 ns is an interpolation that can be compared with the search. The crossing is interpolated linearly between the largest offset whose delay lies above the limit and the next larger offset. On the latch the delay is D to Q, as in its setup search, and the latch has no trade-off, since its hold is a glitch bound.
+
+Setup, hold and minimum pulse width describe one limit on the width of a data pulse ("Metastability in clock-domain crossings", section 2.1). The trade-off deck searches hold at ten setups, the pass-fail setup and nine more spaced geometrically in their distance from it, from 1 ps to 2 ns. D moves to the value to be captured at the setup ahead of the clock edge and back at the hold after it, so D rise in the files is paired with a falling hold edge and D fall with a rising one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold
+     - definition
+     - exists
+   * - pass-fail
+     - the earliest return of D at which Q still keeps the captured value at the end of the window
+     - at every setup from the pass-fail setup on
+   * - 10 percent push-out
+     - the earliest return of D at which clock to Q stays within the kit's push-out of the reference, whose setup and hold are both 2 ns
+     - at setups past the written 10 percent setup, and blank in the files at the others
+
+Each hold is bracketed from the narrowest D pulse, whose return ramp starts 1 ps after its setup ramp ends, or from -1 ns if that is later, up to 1 ns. The bracket's ends are simulated by each method and must disagree, or the deck prints ``uvtau: error:`` with the search's name and setup and the run fails. The bisections halve 12 times for pass-fail and 16 times for push-out, as the constraint searches do. At 2 ns of setup the trade-off shares the hold search's bracket, so its pass-fail hold equals the hold search's, while its 10 percent hold differs slightly because the hold search holds D from the starting state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - columns
+   * - ``build/reports/clock_to_q_<cell>_<corner>.csv``
+     - ``d_edge``, ``offset_ps`` (D's crossing ahead of the clock's), ``clock_to_q_ps`` (``d_to_q_ps`` on the latch) and its ratio to the value at 2 ns
+   * - ``build/reports/tradeoff_<cell>_<corner>.csv``
+     - ``setup_d_edge``, ``hold_d_edge``, ``setup_ps``, ``hold_pass_fail_ps`` and ``hold_10_percent_ps``
+   * - ``build/reports/clock_to_q_<cell>_<corner>.png``, ``tradeoff_<cell>_<corner>.png``
+     - the same curves, with the pass-fail and written 10 percent setups marked, titled with the cell, corner, view and slews
+
+The run prints, for each cell and edge, the curve's 10 percent point beside the written setup, and ``tests/test_sweeps.py`` requires the two within 0.5 ps on both edges of hd dfxtp_1. The comparison does not gate the run. The committed plots of hd dfxtp_1 and their figures are in ``reports/sweeps.md``.
+
+A cell costs the curve's 25 or so transients and about 250 to 270 for the trade-off on each edge (one reference, 14 transients a setup for pass-fail and 18 more for push-out), and the 31 of its setup search where the run has not searched that point.
+
 Leave-out
 ~~~~~~~~~
 
@@ -681,7 +721,7 @@ The build order is as follows.
    * - 1
      - the bench generator, the twin check, the header reader and the hdll netlist writer, the first cells' delay tables, Liberty and signoff in CI (built)
    * - 2
-     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (the CI cells' setup, hold, recovery and removal are built)
+     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (the CI cells' setup, hold, recovery and removal, the trade-off sweep and the clock-to-Q plot are built)
    * - 3
      - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example
    * - 4
@@ -702,11 +742,6 @@ Minimum pulse width
 ~~~~~~~~~~~~~~~~~~~
 
 The clock's high and low pulses, the asynchronous pins' active pulses and the latch's GATE_N pulse will be shrunk by the same two methods, to the last pulse that still stores and to the pulse at which clock to Q has grown by 10 percent. At 0.5 and 1.5 ns slews the kit's pulse equals the full ramp, so the search must go below the ramp with partial-swing pulses. Each is a PWL trapezoid with a fixed top of 1 fs whose apex is set from the width, because ``alterparam`` cannot change the number of PWL points and a zero-length top gives a non-increasing PWL warning. The written value is the larger of the measured value and the pin's own full-swing ramp, since a pulse shorter than its ramp never reaches the rail. The measured value is reported, with a count of the entries that stand at that floor.
-
-Trade-off sweep and clock-to-Q plot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Setup, hold and minimum pulse width describe one limit on the width of a data pulse ("Metastability in clock-domain crossings", section 2.1). The setup-hold trade-off will be swept at the smallest slews, hold at ten setup values from the pass-fail setup to 2 ns. Clock to Q will be plotted against the data-to-clock offset from 2 ns down to the pass-fail point.
 
 Extracted view
 ~~~~~~~~~~~~~~

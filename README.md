@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes, for the CI sample at tt (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1), the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables that pass uvtau's own checks and the kit median. hd dfxtp_1's setup and hold miss the kit median in the plain view and are left out. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes, for the CI sample at tt (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1), the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables that pass uvtau's own checks and the kit median. hd dfxtp_1's setup and hold miss the kit median in the plain view and are left out. For D of each cell at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
@@ -21,7 +21,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 
 | command | what it does |
 |---|---|
-| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib` and the pass-fail report `build/reports/pass_fail_<view>_<corner>.md` |
+| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and each cell's clock-to-Q curve and setup-hold trade-off as `build/reports/clock_to_q_<cell>_<corner>` and `tradeoff_<cell>_<corner>` (`.csv` and `.png`) |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
@@ -47,7 +47,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | subcommand | what it does |
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
-| `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
+| `uvtau run` | characterises cells, writes one Liberty file a library, the pass-fail report and the sweeps of D (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, `--no-sweeps`, which skips the sweeps, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
 | `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them (`--libdir probe` after a probe) |
 
