@@ -13,6 +13,6 @@ Clock to Q against D's crossing ahead of CLK's, from 2 ns down to the pass-fail 
 
 ![setup-hold trade-off](tradeoff_sky130_fd_sc_hd__dfxtp_1_tt.png)
 
-Hold against setup, with D moving to the captured value at the setup and back at the hold (`tradeoff_sky130_fd_sc_hd__dfxtp_1_tt.csv`). The 10 percent hold is blank at the setups that do not lie past the written 10 percent setup. At 2 ns of setup the pass-fail holds (-54.688 ps for D rise then back, -23.926 ps for D fall then back) equal the hold search's, and the 10 percent holds (-38.086 and -20.630 ps) lie 0.21 and 0.03 ps from its -37.872 and -20.660 ps.
+Hold against setup, with D moving to the captured value at the setup and back at the hold (`tradeoff_sky130_fd_sc_hd__dfxtp_1_tt.csv`). The 10 percent hold is blank at the setups that do not lie past the written 10 percent setup. At 2 ns of setup the pass-fail holds (-54.688 ps for D rise then back, -23.926 ps for D fall then back) equal those of the hold search at the same point, and the 10 percent holds (-38.086 and -20.630 ps) lie 0.21 and 0.03 ps from its -37.872 and -20.660 ps. The hold search is not part of this run, because the hd library leaves dfxtp_1's hold out. Its figures come from the same deck run by `tests/test_sweeps.py::test_tradeoff_long_setup`.
 
 The run took 292 transients for D rise and 274 for D fall, and 78 s of ngspice time over two jobs (7.7 s for the setup searches, 7.5 s for the curves, 62.8 s for the trade-offs).
