@@ -63,7 +63,8 @@ def test_release_table():
 def test_release_runs_the_table(capsys, monkeypatch):
     seen = {}
 
-    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False):
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
+               sweep=True):
         seen.update(cells=cells, corner=corner, view=view, pass_fail=pass_fail, probe=probe,
                     release=release)
         return {}
@@ -160,7 +161,8 @@ def test_make_release_copies(capsys, monkeypatch, tmp_path):
     arguments = make_release_arguments()
     assert "--release" in arguments
 
-    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False):
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
+               sweep=True):
         written = {library: library_path(library, view, corner, "release")
                    for library in (HD, HDLL)}
         written["pass_fail"] = report_path(view, corner, "release/reports")

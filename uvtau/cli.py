@@ -83,7 +83,8 @@ def command_run(cfg: kit.Config, arguments) -> int:
     start = time.monotonic()
     try:
         written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out,
-                               arguments.probe, release=arguments.release)
+                               arguments.probe, release=arguments.release,
+                               sweep=not arguments.no_sweeps)
     except Miss as miss:
         print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
         return 1
@@ -277,6 +278,8 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--release", action="store_true",
                      help="characterise every cell of [release] in the configuration, at every "
                           "pass-fail point, under build/release")
+    run.add_argument("--no-sweeps", action="store_true",
+                     help="skip the clock-to-Q curve and the setup-hold trade-off of each cell")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)
