@@ -564,8 +564,11 @@ def kit_constraint_index(path, cell, pin, related_pin, timing_type=None) -> tupl
     return _arc_index(path, cell, pin, related_pin, timing_type, ("rise_constraint", "fall_constraint"))
 
 
-def kit_degrade_pct(path, cell, pin, related_pin, timing_type) -> float:
-    """The push-out that the kit's own constraint of this kind was taken at, in percent."""
+def kit_degrade_pct(path, cell, pin, related_pin, timing_type, default=None) -> float:
+    """The push-out that the kit's own constraint of this kind was taken at, in percent.
+
+    A group without the attribute gives default where one is given.
+    """
     path = Path(path)
     _kit_text(path)
     group = _cell_group(str(path), path.stat().st_mtime_ns, cell)
@@ -577,6 +580,9 @@ def kit_degrade_pct(path, cell, pin, related_pin, timing_type) -> float:
         for timing in item.get_groups("timing"):
             if (str(_plain(timing["related_pin"])) != related_pin
                     or str(_plain(timing["timing_type"])) != timing_type):
+                continue
+            if "violation_delay_degrade_pct" not in timing and default is not None:
+                values.add(float(default))
                 continue
             if "violation_delay_degrade_pct" not in timing:
                 raise KitError(f"{path}: {arc} has no violation_delay_degrade_pct")

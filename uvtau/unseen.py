@@ -80,3 +80,29 @@ def worst(results: list[Result], percent: float, picoseconds: float) -> Result:
         raise ValueError("no unseen points to judge")
     return max(results, key=lambda result: result.error
                / max(percent / 100 * abs(result.simulated), picoseconds * 1e-3))
+
+
+def linear(index: list[float], table: np.ndarray, value: float) -> float:
+    """Lookup in a table of one index, as an STA tool reads it."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(index),):
+        raise ValueError(f"table of shape {table.shape} on an index of {len(index)} points")
+    row = interval(index, value)
+    x = (value - index[row]) / (index[row + 1] - index[row])
+    return float((1 - x) * table[row] + x * table[row + 1])
+
+
+def compare_line(label: str, record, fresh, tables: tuple[str, ...]) -> list[Result]:
+    """compare() for tables of one index; each result's load is None."""
+    results = []
+    for table in tables:
+        written = getattr(record, table)
+        simulated = getattr(fresh, table)
+        if written is None and simulated is None:
+            continue
+        if written is None or simulated is None:
+            raise ValueError(f"{label} {table}: present on one side only")
+        for row, slew in enumerate(fresh.index_1):
+            value = linear(record.index_1, written, slew)
+            results.append(Result(label, table, slew, None, value, float(simulated[row])))
+    return results
