@@ -14,9 +14,13 @@ CONSTRAINT_TYPES = tuple(
     for check in ("setup", "hold", "recovery", "removal")
     for edge in ("rising", "falling")
 )
+# a pulse width has one index, its own pin's transition, which Liberty names as the related
+# pin's since the pin is its own related pin
+PULSE_TYPES = ("min_pulse_width",)
 TEMPLATE_VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
 }
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout")
@@ -67,11 +71,13 @@ def describe(group: Group) -> str:
     return " ".join([group.group_name, *(plain(value) for value in group.args)])
 
 
-def template_name(shape: tuple[int, int], kind: str = "delay") -> str:
-    return f"{kind}_template_{shape[0]}x{shape[1]}"
+def template_name(shape: tuple[int, ...], kind: str = "delay") -> str:
+    return f"{kind}_template_{'x'.join(map(str, shape))}"
 
 
-def table_shape(record: Arc | Constraint) -> tuple[int, int]:
+def table_shape(record: Arc | Constraint) -> tuple[int, ...]:
+    if isinstance(record, Constraint) and record.timing_type in PULSE_TYPES:
+        return (len(record.index_1),)
     return (len(record.index_1), len(record.index_2))
 
 
@@ -90,7 +96,11 @@ def check_index(label: str, name: str, index: list[float]) -> None:
 
 def check_tables(label: str, record: Arc | Constraint, names: tuple[str, ...]) -> None:
     check_index(label, "index_1", record.index_1)
-    check_index(label, "index_2", record.index_2)
+    if len(table_shape(record)) == 1:
+        if record.index_2:
+            raise ValueError(f"{label}: a table of one index has an index_2")
+    else:
+        check_index(label, "index_2", record.index_2)
     tables = {name: getattr(record, name) for name in names if getattr(record, name) is not None}
     if not tables:
         raise ValueError(f"{label}: {type(record).__name__.lower()} has no table")
@@ -159,13 +169,16 @@ def check_cell(cell: Cell) -> None:
         label = arc_label(cell, constraint)
         if constraint.pin not in pins or pins[constraint.pin].direction != "input":
             raise ValueError(f"{label}: {constraint.pin} is not an input of the cell")
-        if (
+        if constraint.timing_type in PULSE_TYPES:
+            if constraint.related_pin != constraint.pin:
+                raise ValueError(f"{label}: a pulse width's related pin is its own pin")
+        elif (
             constraint.related_pin not in pins
             or pins[constraint.related_pin].direction != "input"
             or constraint.related_pin == constraint.pin
         ):
             raise ValueError(f"{label}: {constraint.related_pin} is not another input of the cell")
-        if constraint.timing_type not in CONSTRAINT_TYPES:
+        if constraint.timing_type not in CONSTRAINT_TYPES + PULSE_TYPES:
             raise ValueError(f"{label}: unknown timing_type")
         degrade = constraint.violation_delay_degrade_pct
         if degrade is not None and not (np.isfinite(degrade) and degrade > 0):
@@ -228,14 +241,14 @@ def header_group(header: Header) -> Group:
     return library
 
 
-def template_group(shape: tuple[int, int], kind: str = "delay") -> Group:
-    variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
-    return Group("lu_table_template", [escaped(template_name(shape, kind))], [
-        Attribute("variable_1", variable_1),
-        Attribute("variable_2", variable_2),
-        Attribute("index_1", [quote(", ".join(str(k + 1) for k in range(shape[0])))]),
-        Attribute("index_2", [quote(", ".join(str(k + 1) for k in range(shape[1])))]),
-    ])
+def template_group(shape: tuple[int, ...], kind: str = "delay") -> Group:
+    variables = TEMPLATE_VARIABLES[kind]
+    if len(variables) != len(shape):
+        raise ValueError(f"a {kind} template of shape {shape}")
+    attributes = [Attribute(f"variable_{number + 1}", name) for number, name in enumerate(variables)]
+    attributes += [Attribute(f"index_{number + 1}", [quote(", ".join(str(k + 1) for k in range(size)))])
+                   for number, size in enumerate(shape)]
+    return Group("lu_table_template", [escaped(template_name(shape, kind))], attributes)
 
 
 def table_groups(record: Arc | Constraint, names: tuple[str, ...], kind: str) -> list[Group]:
@@ -246,9 +259,14 @@ def table_groups(record: Arc | Constraint, names: tuple[str, ...], kind: str) ->
         if table is None:
             continue
         rows = np.asarray(table, dtype=float)
+        indices = [("index_1", record.index_1)]
+        if rows.ndim == 2:
+            indices.append(("index_2", record.index_2))
+        else:
+            rows = rows[np.newaxis]
         tables.append(Group(name, [escaped(template)], [
-            Attribute("index_1", [quote(", ".join(map(number, record.index_1)))]),
-            Attribute("index_2", [quote(", ".join(map(number, record.index_2)))]),
+            *(Attribute(attribute, [quote(", ".join(map(number, index)))])
+              for attribute, index in indices),
             Attribute("values", [EscapedString(", ".join(map(number, row))) for row in rows]),
         ]))
     return tables
@@ -279,7 +297,8 @@ def constraint_group(constraint: Constraint) -> Group:
         attributes.append(
             Attribute("violation_delay_degrade_pct", number(constraint.violation_delay_degrade_pct))
         )
-    return Group("timing", [], attributes, table_groups(constraint, CONSTRAINT_TABLES, "constraint"))
+    kind = "pulse" if constraint.timing_type in PULSE_TYPES else "constraint"
+    return Group("timing", [], attributes, table_groups(constraint, CONSTRAINT_TABLES, kind))
 
 
 def pin_group(pin: Pin, cell: Cell, power: str, ground: str) -> Group:
@@ -343,8 +362,12 @@ def write_library(header: Header, cells: list[Cell], path, comment: str) -> Path
         library.defines.append(Define("violation_delay_degrade_pct", "timing", "float"))
     delay_shapes = sorted({table_shape(arc) for cell in cells for arc in cell.arcs})
     library.groups += [template_group(item) for item in delay_shapes]
-    constraint_shapes = sorted({table_shape(item) for item in constraints})
+    constraint_shapes = sorted({table_shape(item) for item in constraints
+                                if item.timing_type not in PULSE_TYPES})
     library.groups += [template_group(item, "constraint") for item in constraint_shapes]
+    pulse_shapes = sorted({table_shape(item) for item in constraints
+                           if item.timing_type in PULSE_TYPES})
+    library.groups += [template_group(item, "pulse") for item in pulse_shapes]
     library.groups += [cell_group(cell) for cell in cells]
 
     path = Path(path)
@@ -397,14 +420,19 @@ def read_tables(record: Arc | Constraint, timing: Group, names: tuple[str, ...])
         if table.group_name not in names:
             raise ValueError(f"{label}: unexpected group {table.group_name}")
         (index_1,) = read_rows(table, "index_1")
-        (index_2,) = read_rows(table, "index_2")
+        one_index = len(table_shape(record)) == 1
+        if one_index and table.get_attribute("index_2") is not None:
+            raise ValueError(f"{label}: {table.group_name} of one index has an index_2")
+        index_2 = [] if one_index else read_rows(table, "index_2")[0]
         if record.index_1 and (index_1, index_2) != (record.index_1, record.index_2):
             raise ValueError(f"{label}: tables of one {kind} have different indices")
         record.index_1, record.index_2 = index_1, index_2
         rows = read_rows(table, "values")
         if len({len(row) for row in rows}) != 1:
             raise ValueError(f"{label}: {table.group_name} rows differ in length")
-        setattr(record, table.group_name, np.array(rows))
+        if one_index and len(rows) != 1:
+            raise ValueError(f"{label}: {table.group_name} of one index has {len(rows)} rows")
+        setattr(record, table.group_name, np.array(rows[0] if one_index else rows))
 
 
 def read_arc(pin: str, timing: Group) -> Arc:
@@ -463,7 +491,7 @@ def read_cell(group: Group) -> Cell:
         pin.clock = clock == "true"
         pins.append(pin)
         for timing in pin_group.get_groups("timing"):
-            if read_text(timing, "timing_type") in CONSTRAINT_TYPES:
+            if read_text(timing, "timing_type") in CONSTRAINT_TYPES + PULSE_TYPES:
                 constraints.append(read_constraint(pin.name, timing))
             else:
                 arcs.append(read_arc(pin.name, timing))
