@@ -237,5 +237,6 @@ def test_left_out_constraints_are_not_searched():
     leave_out = {(CELL, "removal_rising"): "nokit reason", (CELL, "setup_rising"): "nokit reason",
                  (latch, None): "nokit reason"}
     assert left_out_constraints(CELL, leave_out) == {"removal_rising", "setup_rising"}
-    assert left_out_constraints(latch, leave_out) == {"setup_rising", "hold_rising"}
+    assert left_out_constraints(latch, leave_out) == {"setup_rising", "hold_rising",
+                                                      "min_pulse_width"}
     assert left_out_constraints(f"{HD}__dfxtp_1", leave_out) == frozenset()

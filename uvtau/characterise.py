@@ -1,9 +1,9 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import checks, constraints, decks, delays, kit, liberty, ngspice, unseen
+from . import checks, constraints, decks, delays, kit, liberty, ngspice, pulses, unseen
 from .cellmodel import Arc, Cell, Constraint, Header, Pin
 from .cells import Kind, kind, library_of
 from .models import write_model_include
@@ -27,6 +27,9 @@ class Job:
     tables: list[constraints.Plan]
     searches: dict[str, list[constraints.Search]]
     centre_searches: dict[str, list[constraints.Search]]
+    pulse_plans: list[pulses.Plan] = field(default_factory=list)
+    pulse_searches: dict[str, list[pulses.Pulse]] = field(default_factory=dict)
+    pulse_centres: dict[str, list[pulses.Pulse]] = field(default_factory=dict)
 
 
 def netlist_file(cfg: kit.Config, library: str, cell: str, view: str) -> tuple[Path, list[str]]:
@@ -58,6 +61,8 @@ def added_points(cfg: kit.Config, key: tuple[str, str, str, str], index_1: list[
         label = " ".join(key)
         for name, index in (("index_1", index_1), ("index_2", index_2)):
             values = entry.get(name, [])
+            if values and not index:
+                raise kit.KitError(f"index_points {label}: the table has no {name}")
             if not isinstance(values, list) or not all(
                     isinstance(value, (int, float)) and not isinstance(value, bool)
                     for value in values):
@@ -135,9 +140,15 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
     searches = {plan.label: constraints.grid_searches(plan, bench) for plan in tables}
     centre_searches = {plan.label: constraints.centre_searches(plan, bench) for plan in tables}
 
+    pulse_tables = []
+    if pulses.TIMING_TYPE not in unsearched:
+        pulse_tables = pulse_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+
     area = kit.cell_area(cfg.lef_path(library), cell)
     return Job(cell, library, cell_kind, header, plans, sources, deck, area, centres, unseen_deck,
-               bench, tables, searches, centre_searches)
+               bench, tables, searches, centre_searches, pulse_tables,
+               {plan.label: pulses.grid_pulses(plan, bench) for plan in pulse_tables},
+               {plan.label: pulses.centre_pulses(plan, bench) for plan in pulse_tables})
 
 
 def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str
@@ -157,6 +168,24 @@ def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, p
     return plans
 
 
+def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str
+                ) -> list[pulses.Plan]:
+    """Each pulse-width table on the kit's index of the pin's own transition."""
+    if pass_fail not in ("first", "all"):
+        raise kit.KitError(f"pass-fail points {pass_fail!r} are neither first nor all")
+    plans = []
+    for number, kind_of in enumerate(cell_kind.pulses):
+        key = (cell, kind_of.pin, kind_of.pin, pulses.TIMING_TYPE)
+        index, index_2 = kit.kit_constraint_index(kit_liberty, *key)
+        if index_2:
+            raise kit.KitError(f"{kit_liberty}: {' '.join(key)} has a second index")
+        index, _ = added_points(cfg, key, index, [])
+        percent = kit.kit_degrade_pct(kit_liberty, *key, default=10)
+        rows = set(range(len(index))) if pass_fail == "all" else {0}
+        plans.append(pulses.Plan(kind_of, f"p{number}", index, percent, rows))
+    return plans
+
+
 def search_decks(job: Job) -> list[tuple[constraints.Search, ngspice.Deck]]:
     decks_of_job = []
     for plan in job.tables:
@@ -167,6 +196,14 @@ def search_decks(job: Job) -> list[tuple[constraints.Search, ngspice.Deck]]:
         for search in job.centre_searches[plan.label]:
             decks_of_job.append((search, constraints.search_deck(job.bench, search, False,
                                                                  plan.percent)))
+    for plan in job.pulse_plans:
+        for pulse in job.pulse_searches[plan.label]:
+            decks_of_job.append((pulse, pulses.search_deck(job.bench, pulse,
+                                                           pulse.row in plan.pass_fail,
+                                                           plan.percent)))
+        for pulse in job.pulse_centres[plan.label]:
+            decks_of_job.append((pulse, pulses.search_deck(job.bench, pulse, False,
+                                                           plan.percent)))
     return decks_of_job
 
 
@@ -227,8 +264,77 @@ def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: di
     return made
 
 
+def pulse_label(cell: str, kind_of: pulses.PulseKind) -> str:
+    return f"{cell} {kind_of.pin} {pulses.TIMING_TYPE}"
+
+
+def pulse_tables(job: Job, plan: pulses.Plan, figures: dict[str, float]
+                 ) -> tuple[Constraint, dict[str, np.ndarray]]:
+    """A pin's written pulse widths, and the measured 10 percent widths beneath them."""
+    measured = pulses.measured_tables(plan, job.pulse_searches[plan.label], figures,
+                                      len(plan.index))
+    return pulses.pulse_model(plan, plan.index, pulses.floored(job.header, plan.index,
+                                                                 measured)), measured
+
+
+def check_pulse_floor(job: Job, plan: pulses.Plan, model: Constraint,
+                      measured: dict[str, np.ndarray]) -> list[checks.Verdict]:
+    verdicts = []
+    for name, table in measured.items():
+        for row, slew in enumerate(plan.index):
+            arc = f"{pulse_label(job.cell, plan.kind)} {name} at {slew:g} ns"
+            verdicts.append(checks.pulse_floor(arc, table[row] * decks.NS,
+                                               pulses.floor(job.header, slew) * decks.NS,
+                                               getattr(model, name)[row] * decks.NS))
+    return verdicts
+
+
+def check_pulse_unseen(job: Job, plan: pulses.Plan, model: Constraint,
+                       figures: dict[str, float], percent: float, picoseconds: float
+                       ) -> unseen.Result:
+    """The worst centre of a pin's written pulse widths against a fresh search there."""
+    centres = unseen.centres(plan.index)
+    fresh = pulses.measured_tables(plan, job.pulse_centres[plan.label], figures, len(centres))
+    return pulses.check_unseen(pulse_label(job.cell, plan.kind), plan, model,
+                               pulses.floored(job.header, centres, fresh), percent, picoseconds)
+
+
+def pulse_check_decks(job: Job, plan: pulses.Plan, figures: dict[str, float]
+                      ) -> list[tuple[pulses.Checked, ngspice.Deck]]:
+    """A deck at every point's measured 10 percent width, and either side of its pass-fail
+    width, each on the stored value that needs the longer pulse."""
+    searched = job.pulse_searches[plan.label]
+    chosen = pulses.widest(searched, figures)
+    passing = pulses.widest([pulse for pulse in searched if pulse.row in plan.pass_fail],
+                            figures, "pass_fail")
+    made = []
+    for key, pulse in chosen.items():
+        at = constraints.written(constraints.value(
+            figures, f"{pulses.figure_prefix(pulse)}_push_out"))
+        other = passing.get(key)
+        both = other is pulse
+        pass_fail_at = None
+        if both:
+            pass_fail_at = constraints.value(figures,
+                                             f"{pulses.figure_prefix(pulse)}_pass_fail")
+        made.append((pulses.Checked(pulse, True, both),
+                     pulses.check_deck(job.bench, pulse, at, pass_fail_at, plan.percent)))
+        if other is not None and not both:
+            pass_fail_at = constraints.value(figures,
+                                             f"{pulses.figure_prefix(other)}_pass_fail")
+            made.append((pulses.Checked(other, False, True),
+                         pulses.check_deck(job.bench, other, None, pass_fail_at, plan.percent)))
+    return made
+
+
+def timing_type(plan) -> str:
+    return pulses.TIMING_TYPE if isinstance(plan, pulses.Plan) else plan.kind.timing_type
+
+
 def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
           figures: dict[str, float], percent: float) -> list[checks.Verdict]:
+    if isinstance(plan, pulses.Plan):
+        return pulses.judge(f"{job.cell} {search.pulse.name}", search, figures, percent)
     prefix = constraints.figure_prefix(search)
     arc = f"{job.cell} {search.name}"
 
@@ -260,6 +366,8 @@ def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
             raise kit.KitError(f"leave_out: {error}") from None
         timing_type = entry.get("timing_type")
         known = {constraint.timing_type for constraint in cell_kind.constraints}
+        if cell_kind.pulses:
+            known.add(pulses.TIMING_TYPE)
         if timing_type is not None and timing_type not in known:
             raise kit.KitError(f"leave_out {entry['cell']}: the cell has no {timing_type}")
         parts[(entry["cell"], timing_type)] = entry["reason"]
@@ -278,6 +386,7 @@ def check_index_points(cfg: kit.Config) -> None:
         keys = {(cell_kind.output, arc.related_pin, arc.timing_type) for arc in cell_kind.arcs}
         keys |= {(item.pin, item.related_pin, item.timing_type)
                  for item in cell_kind.constraints}
+        keys |= {(item.pin, item.pin, pulses.TIMING_TYPE) for item in cell_kind.pulses}
         key = tuple(entry.get(name) for name in ("pin", "related_pin", "timing_type"))
         if key not in keys:
             raise kit.KitError(f"index_points {entry['cell']}: the cell has no "
@@ -305,7 +414,8 @@ def pass_fail_rows(job: Job, plan: constraints.Plan, model: Constraint,
     return rows
 
 
-def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str) -> Path:
+def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str,
+                    pulse_rows: list[list[str]] | None = None) -> Path:
     lines = ["# Pass-fail constraints", "",
              f"Constraints by pass-fail bisection beside the written values, {view} view, corner "
              f"{corner}. The pass-fail value is the last offset at which Q still takes the new "
@@ -315,9 +425,44 @@ def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str) -
              "constrained slew (ns) | pass-fail (ps) | written (ps) | written by |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
+    if pulse_rows is not None:
+        lines += ["", "## Minimum pulse width", "",
+                  "Pulse widths by both methods beside the pin's full-swing ramp and the written "
+                  "value, which is the larger of the 10 percent width and the ramp. The pass-fail "
+                  "width is the last at which Q still takes and keeps the value, and the 10 percent "
+                  "width the last at which its delay has grown by no more than "
+                  "violation_delay_degrade_pct. Each is the longer of the two values that a clock "
+                  "or gate pulse stores, and stored names the value of the 10 percent width. A dash "
+                  "stands where pass-fail was not searched.", "",
+                  "| cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | "
+                  "ramp (ps) | written (ps) | at the ramp |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| " + " | ".join(row) + " |" for row in pulse_rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def pulse_rows(job: Job, plan: pulses.Plan, model: Constraint, measured: dict[str, np.ndarray],
+               figures: dict[str, float]) -> list[list[str]]:
+    searched = job.pulse_searches[plan.label]
+    chosen = pulses.widest(searched, figures)
+    passing = pulses.widest([pulse for pulse in searched if pulse.row in plan.pass_fail],
+                            figures, "pass_fail")
+    rows = []
+    for (edge, row), pulse in sorted(chosen.items()):
+        name = constraints.table_name(edge)
+        slew = plan.index[row]
+        ramp = pulses.floor(job.header, slew)
+        written = getattr(model, name)[row]
+        pass_fail = "-"
+        if (edge, row) in passing:
+            prefix = pulses.figure_prefix(passing[edge, row])
+            pass_fail = f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}"
+        rows.append([job.cell, plan.kind.pin, name, f"{slew:g}", str(pulse.expect), pass_fail,
+                     f"{measured[name][row] * 1e3:.1f}", f"{ramp * 1e3:.1f}",
+                     f"{written * 1e3:.1f}", "yes" if ramp > measured[name][row] else "no"])
+    return rows
 
 
 def report_path(view: str, corner: str, folder: str = "reports") -> Path:
@@ -338,7 +483,8 @@ def left_out_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
                         ) -> frozenset[str]:
     """The constraints of a cell that are left out, which are therefore not searched."""
     if (cell, None) in leave_out:
-        return frozenset(item.timing_type for item in kind(cell).constraints)
+        return frozenset([item.timing_type for item in kind(cell).constraints]
+                         + [pulses.TIMING_TYPE] * bool(kind(cell).pulses))
     return frozenset(timing_type for name, timing_type in leave_out if name == cell)
 
 
@@ -373,6 +519,8 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         search_figures.append(merged(results[position:position + len(made)]))
         position += len(made)
     candidates = []
+    pulse_candidates = []
+    pulse_table = []
     misses = []
     check_runs = []
     for job, figures in zip(planned, search_figures):
@@ -393,6 +541,29 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             check_runs += [(job, plan, search, deck)
                            for search, deck in check_decks(job, plan, model, figures)]
         candidates.append(found)
+
+        # pulse widths, floored at the pin's full-swing ramp
+        widths = []
+        for plan in job.pulse_plans:
+            model, measured = pulse_tables(job, plan, figures)
+            for verdict in check_pulse_floor(job, plan, model, measured):
+                if not verdict.passed:
+                    print(verdict)
+                    misses.append(str(verdict))
+            result = check_pulse_unseen(job, plan, model, figures, percent, picoseconds)
+            verdict = "pass" if unseen.passes(result, percent, picoseconds) else "MISS"
+            print(f"unseen points {verdict}: {result.arc} {result.table} worst "
+                  f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at slew "
+                  f"{result.slew:.4g} ns")
+            if verdict == "pass" or probe:
+                widths.append((plan, model))
+            if verdict != "pass":
+                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
+                              f"({result.error_pct:.2f} %) between points")
+            check_runs += [(job, plan, checked, deck)
+                           for checked, deck in pulse_check_decks(job, plan, figures)]
+            pulse_table.extend(pulse_rows(job, plan, model, measured, figures))
+        pulse_candidates.append(widths)
     checked = ngspice.run_all([deck for *_, deck in check_runs], jobs)
     failed = set()
     for (job, plan, search, _), figures in zip(check_runs, checked):
@@ -400,7 +571,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             if not verdict.passed:
                 print(verdict)
                 misses.append(str(verdict))
-                failed.add((job.cell, plan.kind.timing_type))
+                failed.add((job.cell, timing_type(plan)))
     print(f"constraint checks: {len(check_runs)} points simulated at their written values, "
           f"{len(failed)} constraints missed")
 
@@ -422,8 +593,8 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                 misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
                               f"({result.error_pct:.2f} %) between points")
         model = cell_model(job, figures, settings["vdd"], kept)
-        found = [constraint for plan, constraint in candidates[number]
-                 if probe or (job.cell, plan.kind.timing_type) not in failed]
+        found = [constraint for plan, constraint in candidates[number] + pulse_candidates[number]
+                 if probe or (job.cell, timing_type(plan)) not in failed]
         model.constraints = kept_constraints(job.cell, found, leave_out)
         for plan, constraint in candidates[number]:
             pass_fail_table += pass_fail_rows(job, plan, constraint, search_figures[number])
@@ -446,7 +617,12 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         same_as_written(path, models_of_library)
         written[library] = path
     written["pass_fail"] = write_pass_fail(
-        report_path(view, corner, "probe" if probe else "reports"), pass_fail_table, view, corner)
+        report_path(view, corner, "probe" if probe else "reports"), pass_fail_table, view, corner,
+        pulse_table)
+    for library, models_of_library in by_library.items():
+        count, entries = pulses.at_floor(models_of_library, headers[library])
+        print(f"pulse widths of {library}: {count} of {entries} written entries stand at the "
+              f"full-swing ramp")
     if misses and not probe:
         raise Miss(misses)
     return written
@@ -484,6 +660,8 @@ def check_point(cfg: kit.Config, cell: str, corner: str, view: str, timing_type:
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
     job = plan_cell(cfg, cell, corner, view, models)
+    if timing_type == pulses.TIMING_TYPE:
+        return check_pulse_point(job, edges, row, column, jobs)
     plans = [plan for plan in job.tables if plan.kind.timing_type == timing_type]
     if not plans:
         raise kit.KitError(f"{cell} has no {timing_type} constraint")
@@ -507,4 +685,29 @@ def check_point(cfg: kit.Config, cell: str, corner: str, view: str, timing_type:
                                                     plan.percent)))
     for (search, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs], jobs)):
         verdicts += judge(job, plan, search, figures, plan.percent)
+    return verdicts
+
+
+def check_pulse_point(job: Job, edges: list[str] | None, row: int, column: int,
+                      jobs: int | None = None) -> list[checks.Verdict]:
+    """Search one slew of every pulse width of a cell by both methods and check it there."""
+    if column != 0:
+        raise kit.KitError(f"{job.cell} {pulses.TIMING_TYPE} has one index, so no column "
+                           f"{column}")
+    verdicts = []
+    for plan in job.pulse_plans:
+        chosen = [pulse for pulse in job.pulse_searches[plan.label]
+                  if pulse.row == row and (edges is None or pulse.edge in edges)]
+        if not chosen:
+            continue
+        found = ngspice.run_all([pulses.search_deck(job.bench, pulse, True, plan.percent)
+                                 for pulse in chosen], jobs)
+        one = replace(job, pulse_searches={plan.label: chosen})
+        runs = pulse_check_decks(one, replace(plan, pass_fail={row}), merged(found))
+        for (checked, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs], jobs)):
+            verdicts += pulses.judge(f"{job.cell} {checked.pulse.name}", checked, figures,
+                                     plan.percent)
+    if not verdicts:
+        raise kit.KitError(f"{job.cell} has no {pulses.TIMING_TYPE} at row {row} on edges "
+                           f"{edges}")
     return verdicts

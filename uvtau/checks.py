@@ -60,3 +60,18 @@ def glitch(arc: str, safe: float, unsafe: float) -> Verdict:
 
 def pass_fail(arc: str, safe: float, unsafe: float) -> Verdict:
     return either_side("pass-fail", arc, safe, unsafe, "the stored value")
+
+
+def pulse_floor(arc: str, measured: float, ramp: float, written: float) -> Verdict:
+    """A written pulse width against the larger of its measured width and its full-swing ramp.
+
+    The written value passes through ten digits, so it may differ from that by 1e-9 of it.
+    """
+    measured = time(f"{arc}: measured width", measured)
+    ramp = time(f"{arc}: full-swing ramp", ramp)
+    written = time(f"{arc}: written width", written)
+    larger = max(measured, ramp)
+    side = "the ramp" if ramp > measured else "the measured width"
+    return Verdict("pulse-floor", arc, math.isclose(written, larger, rel_tol=1e-9),
+                   f"written {written * 1e12:.3f} ps against {side}, the larger of "
+                   f"{measured * 1e12:.3f} ps measured and {ramp * 1e12:.3f} ps of ramp")
