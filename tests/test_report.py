@@ -353,3 +353,40 @@ def test_command_report(tmp_path, monkeypatch):
     assert "Pooled median over 10 entries: 22.5 percent (signoff's constraint figure 22.4" in text
     assert "made-up hold reason" in text
     assert read == [Path("build/probe") / HDLL / "plain" / "tt.lib"]
+
+
+# pulse widths, whose tables have one index
+
+def test_read_reference_pulses():
+    rows = read_reference(CASES / "reference_pulses.csv")
+    pulses = [row for row in rows if row["timing_type"] == "min_pulse_width"]
+    assert [row["kind"] for row in pulses] == ["constraint"] * 3
+    assert [row["point"] for row in pulses] == [(0, 0), (1, 0), (2, 0)]
+    # 0.11, 0.32, 10 and 11.9 percent
+    assert pooled_median(rows, "constraint") == pytest.approx((2 / 627 * 100 + 10) / 2)
+    parts = constraint_parts(rows)
+    assert [(item.timing_type, item.entries) for item in parts] == [("min_pulse_width", 3),
+                                                                    ("setup_rising", 1)]
+
+
+def test_read_reference_pulse_index_garbled():
+    # a pulse width's index is one number, a setup's two
+    with pytest.raises(ReportError, match=r"reference_pulse_index_garbled\.csv:3: index '1 0'"):
+        read_reference(CASES / "reference_pulse_index_garbled.csv")
+    with pytest.raises(ReportError, match=r"index '0'"):
+        read_reference(CASES / "reference_constraint_index_garbled.csv")
+
+
+@pytest.mark.parametrize("floored, line", [
+    ((2, 3), "2 of the 3 written min_pulse_width entries stand at the pin's full-swing ramp"),
+    ((0, 3), "0 of the 3 written min_pulse_width entries"),
+])
+def test_constraint_section_pulse_floor(floored, line):
+    rows = read_reference(CASES / "reference_pulses.csv")
+    slews = {(HDLL_DLXTN, "min_pulse_width"): [0.01, 0.5, 1.5],
+             (HDLL_DLXTN, "setup_rising"): [0.01]}
+    text = constraint_section(HDLL, "plain", "tt", rows, 10.0, 25, [], slews, floored)
+    assert line in text
+    assert f"| {HDLL_DLXTN} | min_pulse_width | fall_constraint | 1.5 | 1875.0 | 1877.0 |" in text
+    assert "min_pulse_width entries" not in constraint_section(HDLL, "plain", "tt", rows, 10.0,
+                                                               25, [], slews)

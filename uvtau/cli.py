@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, liberty, report
+from . import kit, liberty, pulses, report
 from .characterise import left_out as characterise_left_out
 from .characterise import (Miss, cell_of, characterise, check_index_points, check_point,
                            library_path)
@@ -89,6 +89,7 @@ def command_report(cfg: kit.Config, arguments) -> int:
 
         constraint_median = None
         clock_slews = {}
+        floored = None
         if report.of_kind(rows, "constraint"):
             constraint_median = report.signoff_constraint_median(folder / "report.json", corner)
             written = library_path(entry["library"], entry["view"], corner, arguments.libdir)
@@ -98,9 +99,14 @@ def command_report(cfg: kit.Config, arguments) -> int:
                 raise report.ReportError(str(error)) from None
             clock_slews = {(cell.name, item.timing_type): item.index_1
                            for cell in cells for item in cell.constraints}
+            if any(item.timing_type == pulses.TIMING_TYPE
+                   for cell in cells for item in cell.constraints):
+                header = kit.read_header(cfg.header_liberty_path(entry["library"], corner))
+                floored = pulses.at_floor(cells, header)
         sections.append(report.constraint_section(entry["library"], entry["view"], corner, rows,
                                                   constraint_median, bound,
-                                                  cfg.raw.get("leave_out", []), clock_slews))
+                                                  cfg.raw.get("leave_out", []), clock_slews,
+                                                  floored))
     path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
     print(f"wrote {path}")
     return 0

@@ -9,6 +9,8 @@ REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "
 DELAY_TYPES = ("rising_edge", "falling_edge", "clear", "preset", "combinational")
 CONSTRAINT_TYPES = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal")
                          for edge in ("rising", "falling"))
+# a pulse width's table has one index, the pin's own slew, and counts as a constraint
+PULSE_TYPES = ("min_pulse_width",)
 
 
 class ReportError(RuntimeError):
@@ -52,12 +54,13 @@ def read_reference(path: Path) -> list[dict]:
                 if not np.isfinite(own) or not np.isfinite(reference) or reference <= 0:
                     raise ReportError(f"{path}:{number}: kit figure {row['kit_ps']} is not a "
                                       f"positive time")
-            elif row["timing_type"] in CONSTRAINT_TYPES:
+            elif row["timing_type"] in CONSTRAINT_TYPES + PULSE_TYPES:
                 row["kind"] = "constraint"
                 if not np.isfinite(own) or not np.isfinite(reference) or reference == 0:
                     raise ReportError(f"{path}:{number}: kit figure {row['kit_ps']} is not a "
                                       f"finite nonzero time")
-                row["point"] = grid_point(row["index"], f"{path}:{number}")
+                row["point"] = grid_point(row["index"], f"{path}:{number}",
+                                          row["timing_type"] in PULSE_TYPES)
             else:
                 raise ReportError(f"{path}:{number}: unknown timing type {row['timing_type']!r}")
             # constraints may be negative, and a kit figure near zero gives a large error
@@ -68,10 +71,14 @@ def read_reference(path: Path) -> list[dict]:
     return rows
 
 
-def grid_point(index: str | None, where: str) -> tuple[int, int]:
-    """Row (related pin slew) and column (constrained pin slew) of the kit's grid."""
+def grid_point(index: str | None, where: str, single: bool = False) -> tuple[int, int]:
+    """Row (related pin slew) and column (constrained pin slew) of the kit's grid.
+
+    A table of one index gives its row alone, and column 0.
+    """
     try:
-        row, column = (int(part) for part in (index or "").split())
+        parts = [int(part) for part in (index or "").split()]
+        row, column = (*parts, 0) if single else parts
     except ValueError:
         raise ReportError(f"{where}: index {index!r} is not a row and a column") from None
     if row < 0 or column < 0:
@@ -202,7 +209,8 @@ def configured_leave_out(entries: list, library: str) -> list[tuple[str, str | N
 
 def constraint_section(library: str, view: str, corner: str, rows: list[dict],
                        median: float | None, bound: float, leave_out: list,
-                       clock_slews: dict[tuple[str, str], list[float]]) -> str:
+                       clock_slews: dict[tuple[str, str], list[float]],
+                       floored: tuple[int, int] | None = None) -> str:
     rows = of_kind(rows, "constraint")
     lines = [f"## {library} constraints, {view} view, {corner}", ""]
     if not rows:
@@ -216,6 +224,10 @@ def constraint_section(library: str, view: str, corner: str, rows: list[dict],
     lines += [f"| {part.cell} | {part.timing_type} | {part.entries} | {part.median_pct:.1f} |"
               for part in constraint_parts(rows)]
     lines.append("")
+    if floored is not None and floored[1]:
+        lines += [f"{floored[0]} of the {floored[1]} written min_pulse_width entries stand at the "
+                  f"pin's full-swing ramp, and agree by construction with any kit entry that "
+                  f"stands there too.", ""]
 
     left = leave_out_order(rows, bound)
     if not left:
