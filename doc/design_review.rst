@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 45 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 45 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 49 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 49 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The table keeps the 45 faults found so far. Rows 1 to 37 are the design review's
      - Pulses below their own ramps are malformed. At 0.5 and 1.5 ns slews the kit's pulse width equals the ramp, and PULSE clamps a negative width silently.
      - minor
      - Explicit PWL sources, triangles at the table's slope for short pulses, and a PWL warning is an error.
-     - Every source is PWL, with ``tests/test_ngspice.py::test_pwl_going_back``, ``tests/test_decks.py::test_pwl_times_increase``, ``tests/test_decks.py::test_pulses_overlap``, and for the search decks ``tests/test_constraints.py::test_pwl_points_overlap`` and ``tests/test_constraints.py::test_pwl_points_edge_at_zero``. Partial-swing pulses come with pulse width (``uvtau:arc:min_pulse_width``).
+     - Every source is PWL, with ``tests/test_ngspice.py::test_pwl_going_back``, ``tests/test_decks.py::test_pwl_times_increase``, ``tests/test_decks.py::test_pulses_overlap``, and for the search decks ``tests/test_constraints.py::test_pwl_points_overlap`` and ``tests/test_constraints.py::test_pwl_points_edge_at_zero``. Partial-swing pulses are trapezoids at the table's slope, covered by ``tests/test_pulses.py::test_partial_swing``, ``tests/test_pulses.py::test_width_between_thresholds`` and ``tests/test_pulses.py::test_second_simulation`` (a 0.5 ns high clock pulse against an independent deck).
    * - 18
      - A pass-fail check at 0.5 ps equals the step error.
      - minor
@@ -196,7 +196,7 @@ The table keeps the 45 faults found so far. Rows 1 to 37 are the design review's
      - A pulse search below the ramp trips the PWL rule. ``alterparam`` cannot change the number of PWL points, so a triangle becomes a trapezoid with a zero-length top, and ngspice 45 warns of non-increasing PWL times.
      - minor
      - A fixed top of 1 fs, with the apex set from the width.
-     - ``uvtau:arc:min_pulse_width``.
+     - ``tests/test_pulses.py::test_partial_swing``, ``tests/test_pulses.py::test_continuity_at_full_swing``, ``tests/test_pulses.py::test_alter_matches_corners``, and every pulse search, whose PWL warnings fail the run.
    * - 38
      - Twelve halvings cannot meet the push-out check. Near the balance point the ratio of clock to Q over its reference grows by up to 0.05 a picosecond, and in the runs of 2026-12-19 a 12-halving search ended at 1.077 to 1.090 times the reference at eight points of three arcs at the smallest slews of hd dfxtp_1, which the 1.10 within 0.01 check rejects.
      - serious
@@ -237,3 +237,23 @@ The table keeps the 45 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - The sources' late corners are moved by ``alter``, which takes effect without a reset. Its values pass through six digits, so a corner lands within 5 fs of its time.
      - ``tests/test_constraints.py::test_alter_matches_corners``, and ``tests/test_second_simulation.py::test_second_simulation``, whose independent decks set their sources in the netlist.
+   * - 46
+     - ``alter`` with a bracketed list of ``$&`` values passes each time through six digits, so above 1 ns a 1 fs top merges with its apex and the PWL times no longer increase.
+     - serious
+     - The pulsed pin's corners are held in a control-language vector, which ``alter @v<pin>[pwl]`` takes with its doubles.
+     - ``tests/test_pulses.py::test_alter_matches_corners``, and ``tests/test_pulses.py::test_second_simulation``, whose independent deck sets its pulse by ``alterparam`` and ``reset``.
+   * - 47
+     - Sixteen halvings cannot meet the push-out check on a partial-swing pulse. Near the boundary of hd dfxtp_1's low clock pulse at 1.5 ns, clock to Q grew by 0.02 of the reference in 0.01 ps of width, and a 16-halving search on its 3.5 ns bracket ended at 1.0804 times the reference in the runs of 2026-12-20.
+     - serious
+     - Pulse searches halve 19 times for push-out and 12 for pass-fail on a 2 ns bracket, and once more for every doubling beyond it.
+     - ``tests/test_pulses.py::test_halvings``, and the push-out check of every pulse point.
+   * - 48
+     - One stored value understates a clock pulse. On hd dfxtp_1 at 0.01 ns the low pulse needs 93 ps to store 1 and 129 ps to store 0, and the high pulse 97 ps and 53 ps.
+     - serious
+     - Clock and gate pulses are searched storing either value, and the longer width is written and checked.
+     - ``tests/test_pulses.py::test_measured_tables_take_the_longer_value`` in both orders, and ``tests/test_pulses.py::test_second_simulation``, which compares a high pulse storing 1 and a low pulse storing 0.
+   * - 49
+     - The asynchronous pins' pulses have no 10 percent point at small slews. On hdll dfrtp_4, RESET_B pulls Q to its rail 222 ps after its fall whatever the width, and a pulse shorter than 259 ps lets Q return after the release, so the delay never grows before the pulse fails. The push-out check found 1.000, 1.022 and 1.075 times the reference at 0.01, 0.25 and 0.4 ns in the runs of 2026-12-20.
+     - serious
+     - None within the specification's push-out method. hdll dfrtp_4's pulse widths are left out by ``[[leave_out]]`` and stand on the pending list. A written value by pass-fail for asynchronous pins, as removal is written by its glitch bound, would need the specification's consent.
+     - The push-out check of every pulse point, and ``uvtau:constraint:sky130_fd_sc_hdll__dfrtp_4/min_pulse_width`` in ``signoff/pending``.

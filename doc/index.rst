@@ -14,7 +14,7 @@ The flow for one library, cell and corner is:
 7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
 8. ``signoff run`` judges the written Liberty.
 
-The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables of the cells below. The rest of the second step (minimum pulse width, the pass-fail method on full grids, the setup-hold trade-off, the clock-to-Q plot, the release library and the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
+The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables of the cells below. The rest of the second step (the pass-fail method on full grids, the setup-hold trade-off, the clock-to-Q plot, the release library and the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
 
 Cells and corner
 ----------------
@@ -523,6 +523,79 @@ The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``)
 
 ``uvtau check --cell CELL --timing-type TYPE`` searches one point of one table by both methods, runs that point's own checks and prints each verdict. ``--point ROW COLUMN`` picks the point (``0 0``, the smallest slews, by default) and ``--edge`` one edge (both by default). It writes no Liberty. It exits with 1 when a check misses, and with 2 on a kit or configuration error.
 
+Minimum pulse width
+-------------------
+
+Each pin's pulse is shrunk by the same two methods as a constraint. The pass-fail width is the shortest pulse after which Q still holds the value that the pulse stores at the end of the window. The 10 percent width is the shortest at which Q also holds it with a delay no longer than 1 + ``violation_delay_degrade_pct`` / 100 times the delay after a long pulse. The width runs from the pin's first input-threshold crossing to its second, at the header's ``input_threshold_pct_rise`` and ``_fall``. The written value is the larger of the 10 percent width and the pin's full-swing ramp, ``slew * derate / (upper - lower)``, because a pulse shorter than its ramp never reaches the rail and its width says nothing about the stored state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - table
+     - starting sequence
+     - delay to Q from
+   * - CLK high, every flip-flop
+     - ``rise_constraint``
+     - D holds the other value and a clock pulse stores it. D changes GAP after the clock's fall and is still for START (0.3 ns) before the pulse.
+     - the pulse's rise
+   * - CLK low, every flip-flop
+     - ``fall_constraint``
+     - D holds the other value and the clock rises to store it. D changes START after the clock's rise, while the clock is high, and is still for START before the pulse.
+     - the pulse's rise, which captures
+   * - RESET_B or SET_B low
+     - ``fall_constraint``
+     - D takes the other value and a clock pulse stores it. The pin's pulse starts START after the clock's fall.
+     - the pulse's fall
+   * - GATE_N low, the latch
+     - ``fall_constraint``
+     - D holds the other value, and the latch opens and closes to store it. D changes GAP after it closes and is still for START before the pulse.
+     - the pulse's fall
+
+A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. The report names the value that set each written width.
+
+Pulse shape
+~~~~~~~~~~~
+
+Both ramps of a pulse keep the table's slope. A pulse of width w and ramp r whose thresholds lie at shares c1 and c2 of the supply from its base level turns at a swing of x = ((w - 1 fs) / r + c1 + c2) / 2 of the supply, if that is below 1, and stays there for 1 fs. A longer pulse reaches the rail and stays there for w - (2 - c1 - c2) r. The two forms meet at the full-swing width (2 - c1 - c2) r + 1 fs. Every pulse has the same seven corners, since neither ``alterparam`` nor ``alter`` may change the number of PWL points, and a top of zero length would make ngspice warn of non-increasing times, which fails the run.
+
+Each run sets the corners of the pulsed pin with ``alter @v<pin>[pwl] = p_<pin>``, from a control-language vector whose fixed corners are written once and whose apex, top and end are computed from the width in the vector ``at``. A vector keeps its doubles, where a list in brackets built from ``$&`` passes through six digits and would merge the 1 fs top with its apex above 1 ns. A test evaluates these control lines for high and low pulses at partial and full swing and compares them with the corners that the Python side checks, and another measures the width between the thresholds of the resulting waveform for thresholds of 50, 40 and 60, and 65 and 35 percent.
+
+Search and windows
+~~~~~~~~~~~~~~~~~~
+
+Each search bisects the width between a pulse 1 ps wider than the shortest that crosses both thresholds and a pulse 1 ns longer than the full-swing width. Both ends are simulated and must disagree. The reference is a pulse 2 ns longer than the full-swing width. The bracket is up to 3.5 ns wide, so a search halves 19 times for the 10 percent width and 12 times for pass-fail on a 2 ns bracket, and once more for every doubling beyond it. Near its boundary a partial-swing pulse moves clock to Q by 0.02 of the reference in 0.01 ps of width (hd dfxtp_1, low pulse at 1.5 ns), which 16 halvings did not resolve: the check found 1.0804 times the reference there.
+
+Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with the 5 ps maximum step of the constraint searches.
+
+Tables and checks
+~~~~~~~~~~~~~~~~~
+
+Each pin's widths are one ``timing`` group in the pin's own group, with ``related_pin`` the pin itself, ``timing_type : min_pulse_width``, the kit's ``violation_delay_degrade_pct`` (10 where the kit's group has none) and ``rise_constraint`` or ``fall_constraint`` over ``pulse_template_N``, whose one variable is ``related_pin_transition``. The index is the kit's (0.01, 0.5 and 1.5 ns) with the points of an ``[[index_points]]`` entry keyed by cell, pin, related pin (the pin itself) and ``min_pulse_width``. OpenSTA reads the written groups with no warning.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - simulated
+     - passes when
+   * - push-out
+     - the reference and the measured 10 percent width, before the floor, of the stored value that set it
+     - Q stores, with a delay 1.10 times the reference within 0.01
+   * - pass-fail, at the pass-fail points
+     - 1 ps either side of the longer pass-fail width of the two stored values
+     - Q stores on the longer side and not on the shorter
+   * - floor
+     - none
+     - each written entry equals the larger of the measured width and the ramp
+   * - unseen points
+     - fresh searches of both stored values at the centre of every interval of the index
+     - the written line, read there by linear interpolation, lies within 5 percent of the fresh value, floored the same way, or 2 ps
+
+Pass-fail runs where it runs for the constraints. A pin whose widths miss a check is left out by cell and ``min_pulse_width`` like a constraint, and ``[[leave_out]]`` may name that timing type. ``uvtau check --timing-type min_pulse_width`` searches and checks every pulse of the cell at the row of ``--point`` (whose column must be 0) and the edges of ``--edge``.
+
+The pass-fail report holds a second table, of every pulse-width entry with its stored value, pass-fail width where it was searched, 10 percent width, ramp and written value, and whether it stands at the ramp. ``uvtau run`` prints how many written entries of each library stand at the ramp, and the kit gap report counts them from the Liberty that signoff judged.
+
 Liberty output
 --------------
 
@@ -534,17 +607,17 @@ Liberty output
    * - part
      - content
    * - header
-     - the kit header's units, thresholds, derate, nominal conditions, operating conditions and voltage map, one ``lu_table_template`` for each delay table shape (``delay_template_7x7``) over ``input_net_transition`` and ``total_output_net_capacitance``, and one for each constraint table shape (``constraint_template_4x5``) over ``related_pin_transition`` and ``constrained_pin_transition``
+     - the kit header's units, thresholds, derate, nominal conditions, operating conditions and voltage map, one ``lu_table_template`` for each delay table shape (``delay_template_7x7``) over ``input_net_transition`` and ``total_output_net_capacitance``, one for each constraint table shape (``constraint_template_4x5``) over ``related_pin_transition`` and ``constrained_pin_transition``, and one for each pulse-width length (``pulse_template_7``) over ``related_pin_transition``
    * - cell
      - ``area`` from the LEF, ``pg_pin`` VPWR, VGND, VPB and VNB with their bias pins, and the ``ff`` or ``latch`` group (``IQ``, ``IQ_N``) with its function strings
    * - inputs
      - ``direction``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``clock`` on CLK, ``related_power_pin`` and ``related_ground_pin``
    * - constrained inputs
-     - one ``timing`` group for each constraint on the pin, as given under `Constraint tables`_
+     - one ``timing`` group for each constraint on the pin, as given under `Constraint tables`_, and on CLK, RESET_B, SET_B and GATE_N one for its pulse widths (see `Tables and checks`_)
    * - Q
      - ``function`` ``IQ`` and one ``timing`` group for each arc, with ``related_pin``, ``timing_type``, ``timing_sense`` and its ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables
 
-The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
+The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, pulse widths on their own pin with one index, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
 
 Kit gap report
 --------------
@@ -589,9 +662,9 @@ signoff is the sign-off. It reads the Liberty with OpenSTA and Yosys, compares i
    * - the 1 percent push-out fault
      - signoff (fault), through ``uvtau check``
      - built
-   * - written pulse width against the measured value and the pin's ramp
-     - uvtau
-     - build step 2
+   * - pulse width at every interval centre, push-out at the measured width, pass-fail either side, written width against the measured width and the pin's ramp
+     - uvtau (see `Tables and checks`_)
+     - built
    * - tau fit against playback and the small-signal estimate, MTBF against a hand calculation
      - uvtau
      - build step 3
@@ -697,11 +770,6 @@ Cells and the release library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Six cells are outside the present build: hd dfrtp_4, dfstp_2, sdfxtp_1 and dlxtn_1, and hdll dfstp_2 and sdfxtp_1. They bring the preset arcs of dfstp_2 with SET_B's recovery and removal, and the setup and hold of sdfxtp_1's scan pins SCD and SCE. The release library will hold all nine cells, with the pass-fail method at every point of every table (``--pass-fail all``) where CI runs it at the first point only, and will be made by ``make release``. CI will not rebuild it but will judge it with ``signoff run`` in a configuration of its own without ``[[rebuilt]]``, because ``[[rebuilt]]`` compares whole files and a committed library with more cells than CI builds would fail it (the design review, finding 31). CI will write the netlist of every cell that any configuration names before signoff runs (finding 36).
-
-Minimum pulse width
-~~~~~~~~~~~~~~~~~~~
-
-The clock's high and low pulses, the asynchronous pins' active pulses and the latch's GATE_N pulse will be shrunk by the same two methods, to the last pulse that still stores and to the pulse at which clock to Q has grown by 10 percent. At 0.5 and 1.5 ns slews the kit's pulse equals the full ramp, so the search must go below the ramp with partial-swing pulses. Each is a PWL trapezoid with a fixed top of 1 fs whose apex is set from the width, because ``alterparam`` cannot change the number of PWL points and a zero-length top gives a non-increasing PWL warning. The written value is the larger of the measured value and the pin's own full-swing ramp, since a pulse shorter than its ramp never reaches the rail. The measured value is reported, with a count of the entries that stand at that floor.
 
 Trade-off sweep and clock-to-Q plot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -896,3 +896,35 @@ def test_second_simulation(flop, simulated, case):
     second = second_value(case, simulated["logs"][case])
     assert abs(uvtau - second) <= BOUND, \
         f"{case.name}: uvtau {uvtau / PS:.2f} ps, second simulation {second / PS:.2f} ps"
+
+
+def test_plan_cell_pulses(cfg, build):
+    _, models = build
+    job = characterise.plan_cell(cfg, f"{HDLL}__dfrtp_4", "tt", "plain", models)
+    assert [plan_of.kind.pin for plan_of in job.pulse_plans] == ["CLK", "RESET_B"]
+    clock, reset = job.pulse_plans
+    # CLK's high and low pulses store either value, RESET_B's low pulse its own 0
+    assert len(job.pulse_searches[clock.label]) == 2 * 2 * len(clock.index)
+    assert len(job.pulse_centres[clock.label]) == 2 * 2 * (len(clock.index) - 1)
+    assert {pulse.expect for pulse in job.pulse_searches[reset.label]} == {0}
+    labels = [pulse.label for pulses_of in job.pulse_searches.values() for pulse in pulses_of]
+    labels += [pulse.label for pulses_of in job.pulse_centres.values() for pulse in pulses_of]
+    assert len(set(labels)) == len(labels)
+
+    # a pulse deck joins the constraint searches of the cell
+    made = characterise.search_decks(job)
+    assert sum(isinstance(search, pulses.Pulse) for search, _ in made) == len(labels)
+
+    left = characterise.plan_cell(cfg, f"{HDLL}__dfrtp_4", "tt", "plain", models,
+                                  unsearched=frozenset([pulses.TIMING_TYPE]))
+    assert left.pulse_plans == [] and left.pulse_searches == {}
+
+
+def test_check_point_rejects(cfg, build):
+    _, models = build
+    job = characterise.plan_cell(cfg, f"{HDLL}__dlxtn_1", "tt", "plain", models)
+    with pytest.raises(kit.KitError, match="no column 1"):
+        characterise.check_pulse_point(job, None, 0, 1)
+    # the latch's gate has a low pulse only
+    with pytest.raises(kit.KitError, match="no min_pulse_width at row 0 on edges"):
+        characterise.check_pulse_point(job, ["rise"], 0, 0)

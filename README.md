@@ -51,7 +51,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them (`--libdir probe` after a probe) |
 
-`uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay or constraint table, or a constraint check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
+`uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay, constraint or pulse-width table, or a constraint or pulse-width check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
 
 ## Pending list
 
