@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 49 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 49 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 50 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 50 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ The table keeps the 49 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - None within the specification's push-out method. hdll dfrtp_4's pulse widths are left out by ``[[leave_out]]`` and stand on the pending list. A written value by pass-fail for asynchronous pins, as removal is written by its glitch bound, would need the specification's consent.
      - The push-out check of every pulse point, and ``uvtau:constraint:sky130_fd_sc_hdll__dfrtp_4/min_pulse_width`` in ``signoff/pending``.
+   * - 50
+     - The constraint searches' 5 ps step is too coarse for a pulse's sharp edges. Halving it moved hd dfxtp_1's 10 percent width of the high clock pulse at 0.01 ns from 96.636 to 96.382 ps, 0.254 ps against the 0.25 ps allowed, in the runs of 2026-12-20.
+     - minor
+     - Pulse transients run with a 2.5 ps maximum step.
+     - ``tests/test_pulses.py::test_maximum_step``, and ``tests/test_pulses.py::test_second_simulation``, whose independent deck runs at 2 ps.

@@ -566,7 +566,7 @@ Search and windows
 
 Each search bisects the width between a pulse 1 ps wider than the shortest that crosses both thresholds and a pulse 1 ns longer than the full-swing width. Both ends are simulated and must disagree. The reference is a pulse 2 ns longer than the full-swing width. The bracket is up to 3.5 ns wide, so a search halves 19 times for the 10 percent width and 12 times for pass-fail on a 2 ns bracket, and once more for every doubling beyond it. Near its boundary a partial-swing pulse moves clock to Q by 0.02 of the reference in 0.01 ps of width (hd dfxtp_1, low pulse at 1.5 ns), which 16 halvings did not resolve: the check found 1.0804 times the reference there.
 
-Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with the 5 ps maximum step of the constraint searches.
+Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with a 2.5 ps maximum step. At the constraint searches' 5 ps, halving the step moved hd dfxtp_1's high clock pulse at 0.01 ns by 0.254 ps, past the 0.25 ps that ``tests/test_pulses.py::test_maximum_step`` allows, and that test now halves 2.5 ps on that pulse with pass-fail and on the low pulse at 1.5 ns.
 
 Tables and checks
 ~~~~~~~~~~~~~~~~~

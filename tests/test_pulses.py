@@ -928,3 +928,44 @@ def test_check_point_rejects(cfg, build):
     # the latch's gate has a low pulse only
     with pytest.raises(kit.KitError, match="no min_pulse_width at row 0 on edges"):
         characterise.check_pulse_point(job, ["rise"], 0, 0)
+
+
+# the pulse at the smallest slew with pass-fail, and the steepest partial-swing one
+STEP_CASES = [("rise", 1, 0.01, True), ("fall", 1, 1.5, False)]
+
+
+@pytest.fixture(scope="module")
+def halved(flop, tmp_path_factory):
+    """Each step case searched at the maximum step and at half of it."""
+    root = tmp_path_factory.mktemp("halved")
+    (plan_of,) = flop.pulse_plans
+    cases = []
+    for edge, stored, slew, pass_fail in STEP_CASES:
+        (pulse,) = [pulse for pulse in flop.pulse_searches[plan_of.label]
+                    if (pulse.edge, pulse.expect, pulse.slew) == (edge, stored, slew)]
+        cases.append((pulse, pass_fail))
+    rendered = [pulses.search_deck(flop.bench, pulse, pass_fail, plan_of.percent)
+                for pulse, pass_fail in cases]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pulses, "MAX_STEP", pulses.MAX_STEP / 2)
+        halves = [pulses.search_deck(flop.bench, pulse, pass_fail, plan_of.percent)
+                  for pulse, pass_fail in cases]
+    results = Parallel(n_jobs=2)(delayed(ngspice.run)(deck, root) for deck in rendered + halves)
+    return [(pulse, results[index], results[len(cases) + index])
+            for index, (pulse, _) in enumerate(cases)]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("index", range(len(STEP_CASES)),
+                         ids=[f"{edge} {stored} {slew}" for edge, stored, slew, _ in STEP_CASES])
+def test_maximum_step(halved, index):
+    pulse, rendered, half = halved[index]
+    assert rendered.keys() == half.keys()
+    for name, value in rendered.items():
+        bound = 0.25 * PS
+        if name.endswith("_pass_fail"):
+            # a bisection gives the pass end of its last step
+            bound += (pulse.bracket[1] - pulse.bracket[0]) / 2 ** pulse.halvings["pass_fail"]
+        assert abs(half[name] - value) <= bound, (
+            f"{name}: {value / PS:.3f} ps at the maximum step, {half[name] / PS:.3f} ps at half "
+            f"of it")

@@ -6,7 +6,7 @@ import numpy as np
 from . import checks, constraints, decks, liberty, ngspice, unseen
 from .cellmodel import Cell, Constraint, Header
 from .cells import Kind, PulseKind
-from .constraints import (CHECK_STEP, GAP, MAX_STEP, RAIL_SHARE, START, STOP_AFTER, Bench, Edge,
+from .constraints import (CHECK_STEP, GAP, RAIL_SHARE, START, STOP_AFTER, Bench, Edge,
                           thresholds)
 from .decks import NS, number, template
 
@@ -31,10 +31,14 @@ REFERENCE = 2.0 * NS
 HALVINGS = {"push_out": 19, "pass_fail": 12}
 SPAN = 2.0 * NS
 
-# D settles this long before a clock pulse begins, so that setup is met long before the
-# capture (moving it to 1 ns moved hd dfxtp_1's reference by less than 0.1 ps)
-DATA_WAIT = START
+# Longest ngspice step of a pulse transient. Halving the constraint searches' 5 ps moved hd
+# dfxtp_1's high clock pulse at 0.01 ns by 0.254 ps (96.636 to 96.382 ps).
+MAX_STEP = 2.5e-12
 
+# D settles this long before a clock pulse begins, so that setup is met long before the
+# capture; moving it to 1 ns moved hd dfxtp_1's references and 10 percent widths of the high
+# pulse by at most 0.1 ps at 0.01 and 1.5 ns
+DATA_WAIT = START
 
 
 @dataclass
