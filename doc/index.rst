@@ -29,15 +29,15 @@ Cells and corner
    * - sky130_fd_sc_hd__dfxtp_1
      - ff
      - CLK to Q (rising_edge)
-     - none: setup_rising and hold_rising of D against CLK are searched by ``uvtau run --probe`` and left out, as they miss the kit median (see `Leave-out`_)
+     - none: setup_rising and hold_rising of D against CLK and the min_pulse_width of CLK are searched by ``uvtau run --probe`` and left out, as they miss the kit median (see `Leave-out`_)
    * - sky130_fd_sc_hdll__dfrtp_4
      - ff with clear
      - CLK to Q (rising_edge), RESET_B to Q (clear, Q falling only)
-     - setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B, all against CLK
+     - setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B, all against CLK; the min_pulse_width of CLK and RESET_B is left out, because RESET_B's pulse has no 10 percent point below 0.5 ns
    * - sky130_fd_sc_hdll__dlxtn_1
      - latch, enable low
      - GATE_N to Q (falling_edge), D to Q while transparent (combinational)
-     - setup_rising and hold_rising of D against GATE_N
+     - setup_rising and hold_rising of D against GATE_N, min_pulse_width of GATE_N
 
 These three cells at tt (process tt, 1.80 V, 25 C) are the ``[run]`` default of ``uvtau.toml`` and the CI sample. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and it returns with the release library. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
@@ -514,7 +514,7 @@ A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-In the CI sample each constraint of hd dfxtp_1 misses 25 percent on its own, so the hd library holds no constraint, and ``signoff/hd.toml`` carries no constraint goal, since its Liberty has no such figure. The six constraint tables of hdll dfrtp_4 and dlxtn_1 pool within the bound, and none is left out.
+In the CI sample each constraint of hd dfxtp_1 misses 25 percent on its own, its pulse widths too (37.6 percent), so the hd library holds no constraint, and ``signoff/hd.toml`` carries no constraint goal, since its Liberty has no such figure. The six constraint tables of hdll dfrtp_4 and dlxtn_1 and the pulse widths of dlxtn_1's GATE_N pool within the bound (23.9 percent in the probe of 2026-12-20, GATE_N at 19.0 percent), and none is left out by the rule. The pulse widths of hdll dfrtp_4 are left out because RESET_B's miss the push-out check (the design review, finding 49).
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -62,6 +62,10 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  lu_table_template ("pulse_template_7") {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+  }
   cell ("sky130_fd_sc_hdll__dfrtp_4") {
     area : 31.28;
     pg_pin ("VGND") {
@@ -341,6 +345,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.00145048;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : min_pulse_width;
+        violation_delay_degrade_pct : 10;
+        fall_constraint ("pulse_template_7") {
+          index_1 ("0.01, 0.12, 0.14, 0.18, 0.25, 0.5, 1.5");
+          values ( \
+            "0.1725026956, 0.1794781175, 0.1821612058, 0.225, 0.3125, 0.625, 1.875" \
+          );
+        }
+      }
     }
     pin ("D") {
       direction : input;

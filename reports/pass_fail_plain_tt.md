@@ -14,3 +14,17 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 83.5 | 88.9 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -135.7 | -135.7 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
+
+## Minimum pulse width
+
+Pulse widths by both methods beside the pin's full-swing ramp and the written value, which is the larger of the 10 percent width and the ramp. The pass-fail width is the last at which Q still takes and keeps the value, and the 10 percent width the last at which its delay has grown by no more than violation_delay_degrade_pct. Each is the longer of the two values that a clock or gate pulse stores, and stored names the value of the 10 percent width. A dash stands where pass-fail was not searched.
+
+| cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | ramp (ps) | written (ps) | at the ramp |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.7 | 172.5 | 12.5 | 172.5 | no |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.12 | 1 | - | 179.5 | 150.0 | 179.5 | no |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.14 | 1 | - | 182.2 | 175.0 | 182.2 | no |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.18 | 1 | - | 190.7 | 225.0 | 225.0 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.25 | 0 | - | 219.2 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.5 | 0 | - | 324.9 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 1.5 | 0 | - | 595.6 | 1875.0 | 1875.0 | yes |
