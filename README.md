@@ -48,7 +48,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
 | `uvtau run` | characterises cells, writes one Liberty file a library and the pass-fail report (`--cells`, `--corner`, `--view`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
-| `uvtau check` | searches one point of one constraint table by both methods and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
+| `uvtau check` | searches one point of one constraint table by both methods, or with `--timing-type min_pulse_width` one slew of every pulse width of the cell, and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints, citing the run that made them (`--libdir probe` after a probe) |
 
 `uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay, constraint or pulse-width table, or a constraint or pulse-width check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
