@@ -649,6 +649,17 @@ def test_pulse_plans(cfg):
         characterise.pulse_plans(cfg, cell, KINDS["dfxtp_1"], path, "nokit")
 
 
+def test_asynchronous_pulses_by_pass_fail(cfg):
+    cell = f"{HDLL}__dfrtp_4"
+    path = cfg.liberty_path(HDLL, "tt")
+    clock, reset = characterise.pulse_plans(cfg, cell, KINDS["dfrtp_4"], path, "first")
+    assert (clock.kind.method, reset.kind.method) == ("push_out", "pass_fail")
+    assert KINDS["dfstp_2"].pulses[1].method == "pass_fail"
+    # pass-fail writes the asynchronous pulse, so it runs at every point
+    assert clock.pass_fail == {0}
+    assert reset.pass_fail == set(range(len(reset.index)))
+
+
 def test_degrade_default(cfg, tmp_path):
     # a group without violation_delay_degrade_pct takes the default where one is given
     path = cfg.liberty_path(HD, "tt")
@@ -914,6 +925,23 @@ def test_plan_cell_pulses(cfg, build):
     # a pulse deck joins the constraint searches of the cell
     made = characterise.search_decks(job)
     assert sum(isinstance(search, pulses.Pulse) for search, _ in made) == len(labels)
+
+    # RESET_B is written by pass-fail, so its centres search it too, and its checks run
+    # either side of its pass-fail width at every point and at no 10 percent width
+    reset_decks = [deck for search, deck in made if isinstance(search, pulses.Pulse)
+                   and search.kind.pin == "RESET_B"]
+    assert reset_decks and all("_pass_fail" in " ".join(deck.expect) for deck in reset_decks)
+    figures = {f"{pulses.figure_prefix(pulse)}_{method}": (250 + pulse.row) * PS
+               for pulse in job.pulse_searches[reset.label] for method in ("push_out",
+                                                                           "pass_fail")}
+    checked = characterise.pulse_check_decks(job, reset, figures)
+    assert len(checked) == len(reset.index)
+    assert all(not item.push_out and item.pass_fail for item, _ in checked)
+    model, measured = characterise.pulse_tables(job, reset, figures)
+    assert measured["fall_constraint"][0] == pytest.approx(0.250, rel=1e-12)
+    del figures[f"{pulses.figure_prefix(job.pulse_searches[reset.label][1])}_pass_fail"]
+    with pytest.raises(ValueError, match="not printed"):
+        characterise.pulse_tables(job, reset, figures)
 
     left = characterise.plan_cell(cfg, f"{HDLL}__dfrtp_4", "tt", "plain", models,
                                   unsearched=frozenset([pulses.TIMING_TYPE]))

@@ -24,9 +24,16 @@ class ConstraintKind:
 
 @dataclass(frozen=True)
 class PulseKind:
-    """A pin's minimum pulse width: rise is the high pulse, fall the low one."""
+    """A pin's minimum pulse width: rise is the high pulse, fall the low one.
+
+    The method names how the written width is found: push_out by 10 percent push-out of the
+    delay to Q, pass_fail by the last pulse that still stores. An asynchronous pin pulls Q to
+    its rail at the same delay at every width that stores, so its delay never grows and it
+    is written by pass-fail.
+    """
     pin: str
     edges: tuple[str, ...] = ("rise", "fall")
+    method: str = "push_out"
 
 
 @dataclass(frozen=True)
@@ -81,7 +88,7 @@ KINDS = {
         constraints=(SETUP, HOLD,
                      ConstraintKind("RESET_B", "CLK", "recovery_rising", "push_out", ("rise",)),
                      ConstraintKind("RESET_B", "CLK", "removal_rising", "glitch", ("rise",))),
-        pulses=(CLOCK_PULSES, PulseKind("RESET_B", ("fall",))),
+        pulses=(CLOCK_PULSES, PulseKind("RESET_B", ("fall",), "pass_fail")),
     ),
     "dfstp_2": Kind(
         base="dfstp_2",
@@ -95,7 +102,7 @@ KINDS = {
         constraints=(SETUP, HOLD,
                      ConstraintKind("SET_B", "CLK", "recovery_rising", "push_out", ("rise",)),
                      ConstraintKind("SET_B", "CLK", "removal_rising", "glitch", ("rise",))),
-        pulses=(CLOCK_PULSES, PulseKind("SET_B", ("fall",))),
+        pulses=(CLOCK_PULSES, PulseKind("SET_B", ("fall",), "pass_fail")),
     ),
     "sdfxtp_1": Kind(
         base="sdfxtp_1",

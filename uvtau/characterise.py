@@ -185,7 +185,8 @@ def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_f
             raise kit.KitError(f"{kit_liberty}: {' '.join(key)} has a second index")
         index, _ = added_points(cfg, key, index, [])
         percent = kit.kit_degrade_pct(kit_liberty, *key, default=10)
-        rows = set(range(len(index))) if pass_fail == "all" else {0}
+        every = pass_fail == "all" or kind_of.method == "pass_fail"
+        rows = set(range(len(index))) if every else {0}
         plans.append(pulses.Plan(kind_of, f"p{number}", index, percent, rows))
     return plans
 
@@ -206,8 +207,8 @@ def search_decks(job: Job) -> list[tuple[constraints.Search, ngspice.Deck]]:
                                                            pulse.row in plan.pass_fail,
                                                            plan.percent)))
         for pulse in job.pulse_centres[plan.label]:
-            decks_of_job.append((pulse, pulses.search_deck(job.bench, pulse, False,
-                                                           plan.percent)))
+            decks_of_job.append((pulse, pulses.search_deck(
+                job.bench, pulse, plan.kind.method == "pass_fail", plan.percent)))
     return decks_of_job
 
 
@@ -288,7 +289,7 @@ def pulse_tables(job: Job, plan: pulses.Plan, figures: dict[str, float]
                  ) -> tuple[Constraint, dict[str, np.ndarray]]:
     """A pin's written pulse widths, and the measured 10 percent widths beneath them."""
     measured = pulses.measured_tables(plan, job.pulse_searches[plan.label], figures,
-                                      len(plan.index))
+                                      len(plan.index), plan.kind.method)
     return pulses.pulse_model(plan, plan.index, pulses.floored(job.header, plan.index,
                                                                  measured)), measured
 
@@ -310,7 +311,8 @@ def check_pulse_unseen(job: Job, plan: pulses.Plan, model: Constraint,
                        ) -> unseen.Result:
     """The worst centre of a pin's written pulse widths against a fresh search there."""
     centres = unseen.centres(plan.index)
-    fresh = pulses.measured_tables(plan, job.pulse_centres[plan.label], figures, len(centres))
+    fresh = pulses.measured_tables(plan, job.pulse_centres[plan.label], figures, len(centres),
+                                   plan.kind.method)
     return pulses.check_unseen(pulse_label(job.cell, plan.kind), plan, model,
                                pulses.floored(job.header, centres, fresh), percent, picoseconds)
 
@@ -324,6 +326,12 @@ def pulse_check_decks(job: Job, plan: pulses.Plan, figures: dict[str, float]
     passing = pulses.widest([pulse for pulse in searched if pulse.row in plan.pass_fail],
                             figures, "pass_fail")
     made = []
+    if plan.kind.method == "pass_fail":
+        for pulse in passing.values():
+            pass_fail_at = constraints.value(figures, f"{pulses.figure_prefix(pulse)}_pass_fail")
+            made.append((pulses.Checked(pulse, False, True),
+                         pulses.check_deck(job.bench, pulse, None, pass_fail_at, plan.percent)))
+        return made
     for key, pulse in chosen.items():
         at = constraints.written(constraints.value(
             figures, f"{pulses.figure_prefix(pulse)}_push_out"))
@@ -449,7 +457,9 @@ def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str,
     if pulse_rows is not None:
         lines += ["", "## Minimum pulse width", "",
                   "Pulse widths by both methods beside the pin's full-swing ramp and the written "
-                  "value, which is the larger of the 10 percent width and the ramp. The pass-fail "
+                  "value, which is the larger of the 10 percent width and the ramp (of the "
+                  "pass-fail width and the ramp for RESET_B and SET_B, whose delay to Q does not "
+                  "grow as the pulse shrinks). The pass-fail "
                   "width is the last at which Q still takes and keeps the value, and the 10 percent "
                   "width the last at which its delay has grown by no more than "
                   "violation_delay_degrade_pct. Each is the longer of the two values that a clock "
@@ -480,8 +490,9 @@ def pulse_rows(job: Job, plan: pulses.Plan, model: Constraint, measured: dict[st
         if (edge, row) in passing:
             prefix = pulses.figure_prefix(passing[edge, row])
             pass_fail = f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}"
+        ten = constraints.value(figures, f"{pulses.figure_prefix(pulse)}_push_out")
         rows.append([job.cell, plan.kind.pin, name, f"{slew:g}", str(pulse.expect), pass_fail,
-                     f"{measured[name][row] * 1e3:.1f}", f"{ramp * 1e3:.1f}",
+                     f"{ten * 1e12:.1f}", f"{ramp * 1e3:.1f}",
                      f"{written * 1e3:.1f}", "yes" if ramp > measured[name][row] else "no"])
     return rows
 
