@@ -317,17 +317,19 @@ A constraint is the offset between the 50 percent input-threshold crossings (``i
      - constrained edge
      - offset
    * - ``setup_rising``
-     - D
-     - from D's crossing to the clock's rising crossing, positive when D comes first
+     - D, SCD or SCE
+     - from the pin's crossing to the clock's rising crossing, positive when the pin comes first
    * - ``hold_rising``
-     - D
-     - from the clock's rising crossing to D's crossing, negative when D may change before the clock
+     - D, SCD or SCE
+     - from the clock's rising crossing to the pin's crossing, negative when the pin may change before the clock
    * - ``recovery_rising``
-     - RESET_B released (rising)
+     - RESET_B or SET_B released (rising)
      - from the release to the clock's rising crossing, negative when the release may follow the clock
    * - ``removal_rising``
-     - RESET_B released (rising)
+     - RESET_B or SET_B released (rising)
      - from the clock's rising crossing to the release
+
+On sdfxtp_1, SCD is constrained with SCE held high, so that the flip-flop captures SCD, and D with SCE held low. SCE selects between the two, so its edge changes the captured value only when D and SCD differ. A rising SCE selects SCD and a falling one D. Each point of SCE's tables is searched twice, once storing 0 and once storing 1, with D and SCD at opposite levels, and the larger value is written, since signoff's arcs check stores either level at a select pin's written value (the design review, finding 52).
 
 The latch's related pin is GATE_N, whose rising edge closes it. Its setup is measured against the D to Q delay with D arriving while the latch is transparent, because with D set long before the closing edge Q follows D early and the closing edge launches nothing. Setup is then the latest arrival of D before GATE_N rises at which that delay has grown by the push-out percentage. The latch's hold is the earliest change of D after GATE_N rises at which Q stays within 10 percent of its rail, which is a glitch bound.
 
@@ -342,19 +344,19 @@ Each constraint is found by two methods in the same deck. The pass-fail method b
    * - cell
      - timing_type
      - written method
-   * - hd dfxtp_1, hdll dfrtp_4
+   * - every flip-flop
      - ``setup_rising``, ``hold_rising``
      - push-out of clock to Q
-   * - hdll dfrtp_4
+   * - dfrtp_4, dfstp_2
      - ``recovery_rising``
      - push-out of clock to Q
-   * - hdll dfrtp_4
+   * - dfrtp_4, dfstp_2
      - ``removal_rising``
      - glitch bound
-   * - hdll dlxtn_1
+   * - dlxtn_1
      - ``setup_rising``
      - push-out of D to Q
-   * - hdll dlxtn_1
+   * - dlxtn_1
      - ``hold_rising``
      - glitch bound
 
@@ -414,11 +416,11 @@ A search deck drives each input with one PWL source. The edges that set the star
    * - timing types
      - starting sequence
    * - flip-flop setup
-     - If Q is to start at 1, D rises at 0.1 ns and the clock pulse starts GAP after D's ramp, and otherwise at 0.1 ns. The clock rises, falls START after its rise has ended, and the state is ready GAP after the fall.
+     - The inputs that must start high rise together at 0.1 ns (D if Q is to start at 1, SCE for SCD's searches, and for SCE's the selected inputs' levels), and the clock pulse starts GAP after their ramps, or at 0.1 ns if none moves. The clock rises, falls START after its rise has ended, and the state is ready GAP after the fall.
    * - flip-flop hold
-     - As for setup, and D then moves to the value that the clock edge is to store. The state is ready at the end of D's ramp.
+     - As for setup, and the captured input (D or SCD, or for SCE the input selected before its edge) then moves to the value that the clock edge is to store. The state is ready at the end of its ramp.
    * - recovery and removal
-     - D rises at 0.1 ns and RESET_B is asserted START after D's ramp. The state is ready START after RESET_B's ramp for recovery, and a settling allowance after it for removal.
+     - On dfrtp_4 D rises at 0.1 ns, and on dfstp_2 it stays low, so that the clock would store the opposite of the forced value. RESET_B or SET_B is asserted START after that. The state is ready START after its ramp for recovery, and a settling allowance after it for removal.
    * - latch setup and hold
      - If Q is to start at 1, D rises at 0.1 ns and GATE_N falls GAP after D's ramp, and otherwise at 0.1 ns, which opens the latch. The state is ready START after GATE_N's ramp for setup, and a settling allowance after it for hold.
 
@@ -460,7 +462,7 @@ The pass-fail method runs at the first point of each table (the smallest slews o
 Constraint tables
 ~~~~~~~~~~~~~~~~~
 
-Each table is on the kit's index of the same timing group, index_1 the related pin's slew and index_2 the constrained pin's slew, with the points of its ``[[index_points]]`` entry. In the runs of 2026-12-19 during this build, the kit's grid missed between points first along the data slew (hd dfxtp_1 setup rise, 9.28 ps or 13.67 percent at 1 and 0.255 ns) and, once a data-slew point was added, along the clock slew too (14.63 ps at 0.255 and 0.3775 ns), so points are added on both axes. ``rise_constraint`` holds the values for a rising edge of the constrained pin and ``fall_constraint`` for a falling one. Recovery and removal have ``rise_constraint`` only, for RESET_B's release.
+Each table is on the kit's index of the same timing group, index_1 the related pin's slew and index_2 the constrained pin's slew, with the points of its ``[[index_points]]`` entry. In the runs of 2026-12-19 during this build, the kit's grid missed between points first along the data slew (hd dfxtp_1 setup rise, 9.28 ps or 13.67 percent at 1 and 0.255 ns) and, once a data-slew point was added, along the clock slew too (14.63 ps at 0.255 and 0.3775 ns), so points are added on both axes. ``rise_constraint`` holds the values for a rising edge of the constrained pin and ``fall_constraint`` for a falling one. Recovery and removal have ``rise_constraint`` only, for the release of RESET_B or SET_B.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +470,7 @@ Each table is on the kit's index of the same timing group, index_1 the related p
    * - Liberty
      - written
    * - ``timing`` group
-     - in the constrained pin's group (D or RESET_B), with ``related_pin`` and ``timing_type``
+     - in the constrained pin's group (D, SCD, SCE, RESET_B or SET_B), with ``related_pin`` and ``timing_type``
    * - ``violation_delay_degrade_pct``
      - the kit's value, in push-out groups only, with ``define (violation_delay_degrade_pct, timing, float)`` in the library when any group has it
    * - ``rise_constraint``, ``fall_constraint``
@@ -568,6 +570,8 @@ Minimum pulse width
 
 Each pin's pulse is shrunk by the same two methods as a constraint. The pass-fail width is the shortest pulse after which Q still holds the value that the pulse stores at the end of the window. The 10 percent width is the shortest at which Q also holds it with a delay no longer than 1 + ``violation_delay_degrade_pct`` / 100 times the delay after a long pulse. The width runs from the pin's first input-threshold crossing to its second, at the header's ``input_threshold_pct_rise`` and ``_fall``. The written value is the larger of the 10 percent width and the pin's full-swing ramp, ``slew * derate / (upper - lower)``, because a pulse shorter than its ramp never reaches the rail and its width says nothing about the stored state.
 
+RESET_B and SET_B are written by pass-fail instead, floored the same way. Their pulse pulls Q to its rail at the same delay at every width that stores, and a pulse too short lets Q return after the release, so the delay never grows and the 10 percent width does not exist (on hdll dfrtp_4 the 10 percent search ended where the check found 1.000 to 1.075 times the reference, the design review, finding 49). Their pass-fail width is searched at every point, also in CI, and their 10 percent search still runs and is reported.
+
 .. list-table::
    :header-rows: 1
 
@@ -619,10 +623,10 @@ Each pin's widths are one ``timing`` group in the pin's own group, with ``relate
    * - check
      - simulated
      - passes when
-   * - push-out
+   * - push-out, on CLK and GATE_N
      - the reference and the measured 10 percent width, before the floor, of the stored value that set it
      - Q stores, with a delay 1.10 times the reference within 0.01
-   * - pass-fail, at the pass-fail points
+   * - pass-fail, at the pass-fail points and at every point of RESET_B and SET_B
      - 1 ps either side of the longer pass-fail width of the two stored values
      - Q stores on the longer side and not on the shorter
    * - floor
