@@ -153,11 +153,12 @@ def test_constraint_parts(mixed):
 def test_clock_slew_trend(mixed):
     # only index column 0; removal's 0 1 entry is not part of it
     assert clock_slew_trend(mixed) == {
-        (HDLL_DFRTP, "hold_rising", "fall_constraint"):
+        (HDLL_DFRTP, "CLK-D", "hold_rising", "fall_constraint"):
             {0: (-18, -20), 1: (-17, -10), 2: (-16, 0.01)},
-        (HDLL_DFRTP, "removal_rising", "rise_constraint"): {0: (190, 200)},
-        (HDLL_DFRTP, "setup_rising", "rise_constraint"): {0: (55, 50), 1: (54, 40), 2: (53, 25)},
-        (HDLL_DLXTN, "setup_falling", "rise_constraint"): {0: (84, 80), 1: (-3, -2)},
+        (HDLL_DFRTP, "CLK-RESET_B", "removal_rising", "rise_constraint"): {0: (190, 200)},
+        (HDLL_DFRTP, "CLK-D", "setup_rising", "rise_constraint"):
+            {0: (55, 50), 1: (54, 40), 2: (53, 25)},
+        (HDLL_DLXTN, "GATE_N-D", "setup_falling", "rise_constraint"): {0: (84, 80), 1: (-3, -2)},
     }
 
 
@@ -260,8 +261,10 @@ def test_kit_gap_section_pools_delays_only(mixed):
 
 
 # made-up clock slew indices of the constraints in the mixed case
-SLEWS = {(HDLL_DFRTP, "hold_rising"): [0.01, 0.2, 0.9], (HDLL_DFRTP, "removal_rising"): [0.03],
-         (HDLL_DFRTP, "setup_rising"): [0.01, 0.4, 1.2], (HDLL_DLXTN, "setup_falling"): [0.02, 0.7]}
+SLEWS = {(HDLL_DFRTP, "CLK-D", "hold_rising"): [0.01, 0.2, 0.9],
+         (HDLL_DFRTP, "CLK-RESET_B", "removal_rising"): [0.03],
+         (HDLL_DFRTP, "CLK-D", "setup_rising"): [0.01, 0.4, 1.2],
+         (HDLL_DLXTN, "GATE_N-D", "setup_falling"): [0.02, 0.7]}
 
 
 def test_constraint_section(mixed):
@@ -279,21 +282,22 @@ def test_constraint_section(mixed):
     assert f"| {HDLL_DLXTN} | whole cell | made-up latch reason |" in text
     assert "another library" not in text
 
-    assert "| cell | timing type | table | clock slew (ns) | own (ps) | kit (ps) |" in text
-    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | 0.01 | 55.0 | 50.0 |" in text
-    assert f"| {HDLL_DFRTP} | setup_rising | rise_constraint | 1.2 | 53.0 | 25.0 |" in text
-    assert f"| {HDLL_DFRTP} | hold_rising | fall_constraint | 0.9 | -16.0 | 0.0 |" in text
-    assert f"| {HDLL_DLXTN} | setup_falling | rise_constraint | 0.7 | -3.0 | -2.0 |" in text
+    assert "| cell | pins | timing type | table | clock slew (ns) | own (ps) | kit (ps) |" in text
+    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 0.01 | 55.0 | 50.0 |" in text
+    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 1.2 | 53.0 | 25.0 |" in text
+    assert f"| {HDLL_DFRTP} | CLK-D | hold_rising | fall_constraint | 0.9 | -16.0 | 0.0 |" in text
+    assert (f"| {HDLL_DLXTN} | GATE_N-D | setup_falling | rise_constraint | 0.7 | -3.0 | -2.0 |"
+            in text)
 
 
 def test_constraint_section_slews_missing_or_short(mixed):
     with pytest.raises(ReportError):
         constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
                            {key: value for key, value in SLEWS.items()
-                            if key != (HDLL_DFRTP, "hold_rising")})
+                            if key != (HDLL_DFRTP, "CLK-D", "hold_rising")})
     with pytest.raises(ReportError):
         constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
-                           SLEWS | {(HDLL_DLXTN, "setup_falling"): [0.02]})
+                           SLEWS | {(HDLL_DLXTN, "GATE_N-D", "setup_falling"): [0.02]})
 
 
 def test_constraint_section_over_bound(mixed):
@@ -339,8 +343,9 @@ def test_command_report(tmp_path, monkeypatch):
         "leave_out": LEAVE_OUT,
     })
     cells = [SimpleNamespace(name=cell, constraints=[
-        SimpleNamespace(timing_type=timing_type, index_1=slews)
-        for (owner, timing_type), slews in SLEWS.items() if owner == cell])
+        SimpleNamespace(timing_type=timing_type, index_1=slews, related_pin=arc.split("-")[0],
+                        pin=arc.split("-")[1])
+        for (owner, arc, timing_type), slews in SLEWS.items() if owner == cell])
         for cell in (HDLL_DFRTP, HDLL_DLXTN)]
     read = []
     monkeypatch.setattr("uvtau.cli.liberty.read_library", lambda path: read.append(path) or cells)
@@ -383,10 +388,11 @@ def test_read_reference_pulse_index_garbled():
 ])
 def test_constraint_section_pulse_floor(floored, line):
     rows = read_reference(CASES / "reference_pulses.csv")
-    slews = {(HDLL_DLXTN, "min_pulse_width"): [0.01, 0.5, 1.5],
-             (HDLL_DLXTN, "setup_rising"): [0.01]}
+    slews = {(HDLL_DLXTN, "GATE_N-GATE_N", "min_pulse_width"): [0.01, 0.5, 1.5],
+             (HDLL_DLXTN, "GATE_N-D", "setup_rising"): [0.01]}
     text = constraint_section(HDLL, "plain", "tt", rows, 10.0, 25, [], slews, floored)
     assert line in text
-    assert f"| {HDLL_DLXTN} | min_pulse_width | fall_constraint | 1.5 | 1875.0 | 1877.0 |" in text
+    assert (f"| {HDLL_DLXTN} | GATE_N-GATE_N | min_pulse_width | fall_constraint | 1.5 | 1875.0 "
+            f"| 1877.0 |" in text)
     assert "min_pulse_width entries" not in constraint_section(HDLL, "plain", "tt", rows, 10.0,
                                                                25, [], slews)

@@ -245,7 +245,8 @@ def command_report(cfg: kit.Config, arguments) -> int:
                 cells = liberty.read_library(written)
             except ValueError as error:
                 raise report.ReportError(str(error)) from None
-            clock_slews = {(cell.name, item.timing_type): item.index_1
+            clock_slews = {(cell.name, f"{item.related_pin}-{item.pin}", item.timing_type):
+                           item.index_1
                            for cell in cells for item in cell.constraints}
             if any(item.timing_type == pulses.TIMING_TYPE
                    for cell in cells for item in cell.constraints):

@@ -135,15 +135,17 @@ def leave_out_order(rows: list[dict], bound: float) -> list[tuple[str, str, floa
     return left
 
 
-def clock_slew_trend(rows: list[dict]) -> dict[tuple[str, str, str],
+def clock_slew_trend(rows: list[dict]) -> dict[tuple[str, str, str, str],
                                                dict[int, tuple[float, float]]]:
-    """Own and kit constraint in ps at the smallest constrained pin slew, by clock slew row."""
+    """Own and kit constraint in ps at the smallest constrained pin slew, by clock slew row,
+    keyed by cell, arc (related and constrained pin), timing type and table."""
     trend = {}
     for row in of_kind(rows, "constraint"):
         clock, constrained = row["point"]
         if constrained != 0:
             continue
-        values = trend.setdefault((row["cell"], row["timing_type"], row["table"]), {})
+        values = trend.setdefault((row["cell"], row["arc"], row["timing_type"], row["table"]),
+                                  {})
         values[clock] = (float(row["own_ps"]), float(row["kit_ps"]))
     return {key: dict(sorted(values.items())) for key, values in sorted(trend.items())}
 
@@ -209,7 +211,7 @@ def configured_leave_out(entries: list, library: str) -> list[tuple[str, str | N
 
 def constraint_section(library: str, view: str, corner: str, rows: list[dict],
                        median: float | None, bound: float, leave_out: list,
-                       clock_slews: dict[tuple[str, str], list[float]],
+                       clock_slews: dict[tuple[str, str, str], list[float]],
                        floored: tuple[int, int] | None = None) -> str:
     rows = of_kind(rows, "constraint")
     lines = [f"## {library} constraints, {view} view, {corner}", ""]
@@ -251,18 +253,19 @@ def constraint_section(library: str, view: str, corner: str, rows: list[dict],
 
     lines += ["Own and kit constraints at the smallest constrained pin slew, as the clock slew "
               "grows.", "",
-              "| cell | timing type | table | clock slew (ns) | own (ps) | kit (ps) |",
-              "|---|---|---|---|---|---|"]
-    for (cell, timing_type, table), values in clock_slew_trend(rows).items():
-        slews = clock_slews.get((cell, timing_type))
+              "| cell | pins | timing type | table | clock slew (ns) | own (ps) | kit (ps) |",
+              "|---|---|---|---|---|---|---|"]
+    for (cell, arc, timing_type, table), values in clock_slew_trend(rows).items():
+        slews = clock_slews.get((cell, arc, timing_type))
         if slews is None:
-            raise ReportError(f"{cell} {timing_type}: no clock slew index in the Liberty read")
+            raise ReportError(f"{cell} {arc} {timing_type}: no clock slew index in the Liberty "
+                              f"read")
         for clock, (own, kit) in values.items():
             if clock >= len(slews):
-                raise ReportError(f"{cell} {timing_type}: clock slew row {clock} lies past the "
-                                  f"index of {len(slews)} points")
-            lines.append(f"| {cell} | {timing_type} | {table} | {slews[clock]:g} | {own:.1f} | "
-                         f"{kit:.1f} |")
+                raise ReportError(f"{cell} {arc} {timing_type}: clock slew row {clock} lies past "
+                                  f"the index of {len(slews)} points")
+            lines.append(f"| {cell} | {arc} | {timing_type} | {table} | {slews[clock]:g} | "
+                         f"{own:.1f} | {kit:.1f} |")
     lines.append("")
     return "\n".join(lines)
 
