@@ -663,10 +663,19 @@ Liberty output
 
 The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, pulse widths on their own pin with one index, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
 
+Release library
+---------------
+
+``make release`` runs ``uvtau run --release``, which characterises every cell of ``[release]`` in ``uvtau.toml`` (all nine cells) with the pass-fail method at every point of every table, and the sweeps of every cell. It writes ``build/release/<library>/<view>/<corner>.lib`` and the pass-fail report and sweeps under ``build/release/reports/``, and ``make release`` copies the Liberty to the committed release library ``lib/release/<library>/<view>/<corner>.lib`` and the pass-fail report to ``reports/release/``. The release library's first comment names the command, the run's wall time, the cores it used, the decks taken from the cache and the transients run, counted from the ngspice logs ("Initial Transient Solution" once a transient).
+
+The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal and the same ``[[fault]]`` entries, name every cell of their library and have no ``[[rebuilt]]``. ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
+
+signoff simulates the cells that a configuration names, and hdll's configurations name the converted netlists ``build/netlists/<cell>.sp``. ``uvtau netlists`` writes the netlist of every cell that any ``signoff/*.toml`` names, and of each ``netlist`` key, without simulating, and CI runs it before signoff (finding 36).
+
 Kit gap report
 --------------
 
-``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir lib``, or ``probe`` after a probe). For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
+``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir probe`` after a probe, ``release`` for ``build/release``, or ``lib``). The entries name the release configurations, whose libraries hold every cell. For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
 
 Checks
 ------
@@ -798,7 +807,7 @@ The build order is as follows.
    * - 1
      - the bench generator, the twin check, the header reader and the hdll netlist writer, the first cells' delay tables, Liberty and signoff in CI (built)
    * - 2
-     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (the CI cells' setup, hold, recovery and removal, the trade-off sweep and the clock-to-Q plot are built)
+     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (built but for the extracted view)
    * - 3
      - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example
    * - 4
@@ -809,11 +818,6 @@ The build order is as follows.
      - LVF, the report with histograms, and the synchronizer mapped by Yosys and timed by OpenSTA
    * - 7
      - the SS and FF corners, the system MTBF budget and the Dask backend (next release)
-
-Cells and the release library
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Six cells are outside the present build: hd dfrtp_4, dfstp_2, sdfxtp_1 and dlxtn_1, and hdll dfstp_2 and sdfxtp_1. They bring the preset arcs of dfstp_2 with SET_B's recovery and removal, and the setup and hold of sdfxtp_1's scan pins SCD and SCE. The release library will hold all nine cells, with the pass-fail method at every point of every table (``--pass-fail all``) where CI runs it at the first point only, and will be made by ``make release``. CI will not rebuild it but will judge it with ``signoff run`` in a configuration of its own without ``[[rebuilt]]``, because ``[[rebuilt]]`` compares whole files and a committed library with more cells than CI builds would fail it (the design review, finding 31). CI will write the netlist of every cell that any configuration names before signoff runs (finding 36).
 
 
 Extracted view
