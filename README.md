@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build writes, for the CI sample at tt (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1), the delay and transition tables, the pin capacitance, and the setup, hold, recovery and removal tables that pass uvtau's own checks and the kit median. hd dfxtp_1's setup and hold miss the kit median in the plain view and are left out. For D of each cell at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers the plain view at tt. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within 25 percent of the kit. The release library (`lib/release/`) holds all nine cells (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors. For D of each cell at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
