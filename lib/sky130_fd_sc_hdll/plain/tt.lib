@@ -56,15 +56,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("constraint_template_9x11") {
+  lu_table_template ("pulse_template_5") {
     variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_1 ("1, 2, 3, 4, 5");
   }
   lu_table_template ("pulse_template_7") {
     variable_1 : related_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
+  }
+  lu_table_template ("pulse_template_8") {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hdll__dfrtp_4") {
     area : 31.28;
@@ -101,6 +103,23 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("pulse_template_8") {
+          index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
+          values ( \
+            "0.1292828947, 0.126045075, 0.1225628324, 0.125, 0.15, 0.3125, 0.625, 1.875" \
+          );
+        }
+        fall_constraint ("pulse_template_8") {
+          index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
+          values ( \
+            "0.1355781456, 0.1389239469, 0.14582155, 0.1492339025, 0.1579133287, 0.3125, 0.625, 1.875" \
+          );
+        }
+      }
     }
     pin ("D") {
       direction : input;
@@ -185,26 +204,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       related_ground_pin : "VGND";
       timing () {
         related_pin : "CLK";
-        timing_type : recovery_rising;
-        violation_delay_degrade_pct : 10;
-        rise_constraint ("constraint_template_9x11") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.255, 0.3775, 0.5, 0.625, 0.75, 0.875, 0.9375, 1, 1.25, 1.5");
-          values ( \
-            "-0.1124572754, -0.05822753906, -0.01895141602, 0.02310180664, 0.06704711914, 0.1116027832, 0.1565246582, 0.179107666, 0.2017211914, 0.2926330566, 0.3836975098", \
-            "-0.1314697266, -0.0778503418, -0.03958129883, 0.001434326172, 0.04434204102, 0.087890625, 0.1318359375, 0.1539001465, 0.1760253906, 0.2648925781, 0.3541259766", \
-            "-0.149017334, -0.09582519531, -0.05844116211, -0.01831054687, 0.0237121582, 0.06634521484, 0.1094360352, 0.131072998, 0.1527709961, 0.2399291992, 0.3274536133", \
-            "-0.1749267578, -0.1224975586, -0.08639526367, -0.04739379883, -0.006591796875, 0.0348815918, 0.07675170898, 0.09780883789, 0.1188964844, 0.2036437988, 0.2888183594", \
-            "-0.1938476562, -0.1418762207, -0.1065979004, -0.06845092773, -0.02844238281, 0.01220703125, 0.05325317383, 0.07388305664, 0.09457397461, 0.1777648926, 0.2612915039", \
-            "-0.208984375, -0.1573486328, -0.1227111816, -0.08511352539, -0.04571533203, -0.005676269531, 0.03475952148, 0.05508422852, 0.0754699707, 0.157409668, 0.2397766113", \
-            "-0.2326965332, -0.1817016602, -0.1480407715, -0.1112670898, -0.07281494141, -0.03372192383, 0.005798339844, 0.0256652832, 0.04559326172, 0.1256713867, 0.2062072754", \
-            "-0.2503662109, -0.1998291016, -0.1668395996, -0.1307678223, -0.09292602539, -0.0544128418, -0.01559448242, 0.003967285156, 0.02355957031, 0.1023254395, 0.1815185547", \
-            "-0.2746887207, -0.2248535156, -0.1929016113, -0.1576843262, -0.1206665039, -0.08309936523, -0.04513549805, -0.02603149414, -0.006927490234, 0.0700378418, 0.1473999023" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint ("constraint_template_3x3") {
           index_1 ("0.01, 0.5, 1.5");
@@ -213,6 +212,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
             "0.1909179688, 0.30078125, 0.5014648438", \
             "0.2763671875, 0.3837890625, 0.5786132813", \
             "0.33984375, 0.4438476563, 0.6323242188" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        violation_delay_degrade_pct : 10;
+        fall_constraint ("pulse_template_5") {
+          index_1 ("0.01, 0.25, 0.4, 0.5, 1.5");
+          values ( \
+            "0.2595558096, 0.4082832266, 0.5115246816, 0.625, 1.875" \
           );
         }
       }
