@@ -223,3 +223,68 @@ def test_every_input_has_a_charge_source(hdll_header, base):
         point = labels[sources[pin][0]]
         assert not point.edges
         assert [name for name, pulses in point.pulses.items() if pulses] == [pin]
+
+
+# an asynchronous arc at every side state, written at the slowest
+
+def level_during(point, pin: str, idle: int, time: float) -> int:
+    """A pin's level at a time, from its pulses, each edge counted from its start."""
+    level = idle
+    for leave, back in point.pulses[pin]:
+        if leave <= time:
+            level = 1 - idle
+        if back is not None and back <= time:
+            level = idle
+    return level
+
+
+@pytest.mark.parametrize("base, pin", [("dfrtp_4", "RESET_B"), ("dfstp_2", "SET_B")])
+@pytest.mark.parametrize("side", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_asynchronous_side_state(hdll_header, base, pin, side):
+    from uvtau import decks
+    kind = KINDS[base]
+    arc = next(item for item in kind.arcs if item.related_pin == pin)
+    point = delays.arc_point(kind, arc, hdll_header, 0.5, 0.01, 0.01, side)
+    (edge,) = point.edges
+    stored = 1 if arc.edges[0] == "fall" else 0
+
+    # the clock and D sit at the side state while the pin is asserted
+    for time in (edge.start, edge.settled):
+        assert level_during(point, "CLK", 0, time) == side[0]
+        assert level_during(point, "D", 0, time) == side[1]
+
+    # every clock rise finds D at the stored value, so the side state never moves Q
+    for leave, _ in point.pulses["CLK"]:
+        assert level_during(point, "D", 0, leave) == stored
+    assert set(decks.SIDE_STATES) == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def side_figures(slowest: str) -> dict[str, float]:
+    """Unequal delays and slews at every side state, the one named slowest the largest."""
+    figures = {}
+    for row in range(len(SLEWS)):
+        for column in range(len(LOADS)):
+            for number, (suffix, _) in enumerate(delays.side_states(KINDS["dfrtp_4"].arcs[1])):
+                extra = 40 if suffix == slowest else number
+                prefix = f"a1_{row}_{column}{suffix}_fall"
+                figures[f"{prefix}_delay"] = (200 + 10 * row + column + extra) * 1e-12
+                figures[f"{prefix}_slew"] = (60 + row + column + extra) * 1e-12
+    return figures
+
+
+@pytest.mark.parametrize("slowest", ["_s00", "_s11", "_s01"])
+def test_asynchronous_takes_the_slowest(hdll_header, slowest):
+    plan = ArcPlan(KINDS["dfrtp_4"].arcs[1], "a1", SLEWS, LOADS)
+    assert [suffix for suffix, _ in delays.side_states(plan.kind)] == [
+        "_s00", "_s01", "_s10", "_s11"]
+    arc = arc_tables(plan, "Q", side_figures(slowest), hdll_header)
+    assert arc.cell_fall[1, 2] == pytest.approx(0.252)
+    assert arc.fall_transition[0, 1] == pytest.approx(0.101 / 0.75)
+    figures = side_figures(slowest)
+    del figures[f"a1_0_0{slowest}_fall_delay"]
+    with pytest.raises(ValueError, match="not printed"):
+        arc_tables(plan, "Q", figures, hdll_header)
+
+
+def test_clock_arc_has_one_state():
+    assert delays.side_states(KINDS["dfxtp_1"].arcs[0]) == [("", None)]

@@ -59,6 +59,9 @@ class Charge:
 # an input pulse for charge alone stays at each level this long
 CHARGE_HOLD = 0.3 * NS
 
+# the side state's edges follow each other and the store this far apart
+SIDE_GAP = 0.3 * NS
+
 
 @dataclass
 class Point:
@@ -135,19 +138,42 @@ def clock_edge(kind: Kind, ramp: float, load: float, sharp: float) -> Point:
     return Point("", load, ramps, line.finish(stop), stop, edges)
 
 
+# the clock and D levels under which an asynchronous pin is pulsed, every one of them, since
+# the written delay is that of the slowest
+SIDE_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
 def asynchronous(kind: Kind, pin: str, output_edge: str, ramp: float, load: float,
-                 sharp: float) -> Point:
-    """Clear or preset to Q: store the opposite value by a clock edge, then pulse pin."""
+                 sharp: float, side: tuple[int, int] | None = None) -> Point:
+    """Clear or preset to Q: store the opposite value by a clock edge, then pulse pin.
+
+    side gives the clock and D levels while pin pulses; without it they stay where the store
+    left them (clock low, D at the stored value).
+    """
     clock = kind.clock
     ramps = {name: sharp for name in kind.idle}
     ramps[pin] = ramp
     line = Timeline(kind, ramps)
     settle = settle_time(load, kind.drive)
-    if output_edge == "fall":
+    stored = 1 if output_edge == "fall" else 0
+    if stored:
         line.leave("D")
     start = line.leave(clock, line.now + MARGIN)
     line.back(clock, start + sharp + settle)
-    start = line.leave(pin, line.now + 0.3 * NS)
+    wait = 0.3 * NS
+    if side is not None:
+        # the clock rises again on the stored value, and only then may D move
+        clock_level, data_level = side
+        if clock_level:
+            line.leave(clock, line.now + SIDE_GAP)
+            wait = max(wait, settle)
+        if data_level != stored:
+            if stored:
+                line.back("D", line.now + SIDE_GAP)
+            else:
+                line.leave("D", line.now + SIDE_GAP)
+            wait = max(wait, settle)
+    start = line.leave(pin, line.now + wait)
     settled = start + ramp + settle
     line.back(pin, settled)
     stop = line.now + 0.3 * NS

@@ -22,14 +22,22 @@ class ArcPlan:
     loads: list[float]
 
 
+def side_states(arc: ArcKind) -> list[tuple[str, tuple[int, int] | None]]:
+    """Label suffix and side state of each transient that a table point of the arc needs."""
+    if arc.method == "async":
+        return [(f"_s{clock}{data}", (clock, data)) for clock, data in decks.SIDE_STATES]
+    return [("", None)]
+
+
 def arc_point(kind: Kind, arc: ArcKind, header: Header, slew: float, load: float,
-              sharp: float) -> Point:
+              sharp: float, side: tuple[int, int] | None = None) -> Point:
     ramp = header.ramp_time(slew * NS)
     load_farad = load * PF
     if arc.method == "clock_edge":
         return decks.clock_edge(kind, ramp, load_farad, sharp)
     if arc.method == "async":
-        return decks.asynchronous(kind, arc.related_pin, arc.edges[0], ramp, load_farad, sharp)
+        return decks.asynchronous(kind, arc.related_pin, arc.edges[0], ramp, load_farad, sharp,
+                                  side)
     if arc.method == "latch_data":
         return decks.latch_data(kind, ramp, load_farad, sharp)
     raise ValueError(f"unknown arc method {arc.method}")
@@ -50,9 +58,10 @@ def grid_points(kind: Kind, plans: list[ArcPlan], header: Header, sharp_slew: fl
     for plan in plans:
         for row, slew in enumerate(plan.slews):
             for column, load in enumerate(plan.loads):
-                point = arc_point(kind, plan.kind, header, slew, load, sharp)
-                point.label = f"{plan.label}_{row}_{column}"
-                points.append(point)
+                for suffix, side in side_states(plan.kind):
+                    point = arc_point(kind, plan.kind, header, slew, load, sharp, side)
+                    point.label = f"{plan.label}_{row}_{column}{suffix}"
+                    points.append(point)
     return points
 
 
@@ -110,10 +119,14 @@ def arc_tables(plan: ArcPlan, output: str, figures: dict[str, float], header: He
         transition = np.empty((rows, columns))
         for row in range(rows):
             for column in range(columns):
-                prefix = f"{plan.label}_{row}_{column}_{edge}".lower()
-                delay[row, column] = figure(figures, f"{prefix}_delay") / NS
-                transition[row, column] = (figure(figures, f"{prefix}_slew")
-                                           / header.slew_derate_from_library / NS)
+                # an asynchronous arc writes its slowest side state, and its slowest transition
+                delays, slews = [], []
+                for suffix, _ in side_states(plan.kind):
+                    prefix = f"{plan.label}_{row}_{column}{suffix}_{edge}".lower()
+                    delays.append(figure(figures, f"{prefix}_delay"))
+                    slews.append(figure(figures, f"{prefix}_slew"))
+                delay[row, column] = max(delays) / NS
+                transition[row, column] = max(slews) / header.slew_derate_from_library / NS
         if np.any(delay <= 0) or np.any(transition <= 0):
             raise ValueError(f"{plan.kind.related_pin} to {output} {edge}: "
                              "a delay or transition is not positive")
