@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 52 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 52 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 53 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 53 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The table keeps the 52 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - SCE is searched storing 0 and storing 1 at every point, and the larger value is written. The search whose value is written gets the push-out check at 1.10 within 0.01, and the other must store at that value with no more than 1.10 times its reference.
      - ``tests/test_constraints.py::test_search_stores_the_new_value``, ``tests/test_constraints.py::test_select_table_takes_the_larger``, ``tests/test_constraints.py::test_deciding_search``, ``tests/test_checks.py::test_push_out_margin_just_past``, and ``signoff run signoff/hd_release.toml``.
+   * - 53
+     - An asynchronous arc was measured at one side state only, with the clock low and D at the stored value. signoff's arcs check takes the slowest side state, and on the release probe of 2026-12-20 found hdll dfstp_2's SET_B to Q rise at 282.4 ps with CLK=1 and D=1, against 257.3 ps in the table at a 53.13 ps slew and 10.25 fF (8.9 percent, 14.1 ps allowed).
+     - serious
+     - Every point of a clear or preset arc is simulated at the four clock and D levels, with the clock raised again on the stored value before D moves, and the largest delay and the largest transition of the four are written.
+     - ``tests/test_delays.py::test_asynchronous_side_state``, ``tests/test_delays.py::test_asynchronous_takes_the_slowest``, and ``signoff run signoff/hdll_release.toml``.

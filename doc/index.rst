@@ -224,16 +224,18 @@ After an edge that moves Q, the cell is given a settling allowance of 1 ns plus 
      - A clock pulse with D low stores 0. D rises and the clock rises (Q rises), then D falls and the clock rises again (Q falls). Each clock pulse is high for its ramp plus the allowance.
    * - clear
      - RESET_B to Q
-     - D is raised and a clock pulse stores 1. RESET_B then falls (Q falls) and is held low for its ramp plus the allowance.
+     - D is raised and a clock pulse stores 1. The clock and D are set to the side state, and RESET_B then falls (Q falls) and is held low for its ramp plus the allowance.
    * - preset
      - SET_B to Q
-     - A clock pulse with D low stores 0. SET_B then falls (Q rises) and is held low for its ramp plus the allowance.
+     - A clock pulse with D low stores 0. The clock and D are set to the side state, and SET_B then falls (Q rises) and is held low for its ramp plus the allowance.
    * - latch enable
      - GATE_N to Q
      - GATE_N opens once with D low. D rises and GATE_N opens (Q rises), then D falls and GATE_N opens again (Q falls). Each opening lasts its ramp plus the allowance.
    * - latch data
      - D to Q
      - GATE_N opens and stays open. After the allowance D rises (Q rises), and after its ramp plus the allowance D falls (Q falls).
+
+A clear or preset arc is written at its slowest side state, since its Liberty group has no ``when``. Every point is simulated at the four levels of the clock and D while the pin is asserted, and the largest delay and the largest transition of the four are written. For a side state with the clock high, the clock rises again on the stored value, 0.3 ns after the store, and D moves only after that, so neither edge moves Q, and the pin then waits a settling allowance. With one state only, hdll dfstp_2's SET_B to Q was 8.9 percent faster than signoff's run at CLK=1 and D=1 (the design review, finding 53).
 
 Time step
 ~~~~~~~~~
