@@ -19,6 +19,8 @@ The present build is part of the second of seven build steps. It covers the plai
 Cells and corner
 ----------------
 
+The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The constraints written are those that pass uvtau's own checks and keep the library's constraint median within 25 percent of the kit, and the others are left out by cell and timing type (see `Leave-out`_).
+
 .. list-table::
    :header-rows: 1
 
@@ -26,20 +28,54 @@ Cells and corner
      - Liberty group
      - arcs written
      - constraints written
+     - left out
    * - sky130_fd_sc_hd__dfxtp_1
      - ff
      - CLK to Q (rising_edge)
-     - none: setup_rising and hold_rising of D against CLK and the min_pulse_width of CLK are searched by ``uvtau run --probe`` and left out, as they miss the kit median (see `Leave-out`_)
-   * - sky130_fd_sc_hdll__dfrtp_4
+     - none
+     - setup, hold, pulse width
+   * - sky130_fd_sc_hd__dfrtp_4
      - ff with clear
-     - CLK to Q (rising_edge), RESET_B to Q (clear, Q falling only)
-     - setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B, all against CLK; the min_pulse_width of CLK and RESET_B is left out, because RESET_B's pulse has no 10 percent point below 0.5 ns
-   * - sky130_fd_sc_hdll__dlxtn_1
+     - CLK to Q, RESET_B to Q (clear, Q falling only)
+     - removal of RESET_B
+     - setup, hold, recovery, pulse width
+   * - sky130_fd_sc_hd__dfstp_2
+     - ff with preset
+     - CLK to Q, SET_B to Q (preset, Q rising only)
+     - none
+     - setup, hold, recovery, removal, pulse width
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - ff with scan mux
+     - CLK to Q
+     - none
+     - setup and hold of D, SCD and SCE, pulse width
+   * - sky130_fd_sc_hd__dlxtn_1
      - latch, enable low
      - GATE_N to Q (falling_edge), D to Q while transparent (combinational)
-     - setup_rising and hold_rising of D against GATE_N, min_pulse_width of GATE_N
+     - setup and hold of D, pulse width of GATE_N
+     - none
+   * - sky130_fd_sc_hdll__dfrtp_4
+     - ff with clear
+     - CLK to Q, RESET_B to Q
+     - setup, hold, removal, pulse width of CLK and RESET_B
+     - recovery
+   * - sky130_fd_sc_hdll__dfstp_2
+     - ff with preset
+     - CLK to Q, SET_B to Q
+     - pulse width of CLK and SET_B
+     - setup, hold, recovery, removal
+   * - sky130_fd_sc_hdll__sdfxtp_1
+     - ff with scan mux
+     - CLK to Q
+     - setup and hold of D, SCD and SCE
+     - pulse width
+   * - sky130_fd_sc_hdll__dlxtn_1
+     - latch, enable low
+     - GATE_N to Q, D to Q
+     - setup and hold of D, pulse width of GATE_N
+     - none
 
-These three cells at tt (process tt, 1.80 V, 25 C) are the ``[run]`` default of ``uvtau.toml`` and the CI sample. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and it returns with the release library. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32). The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -558,7 +594,7 @@ A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-In the CI sample each constraint of hd dfxtp_1 misses 25 percent on its own, its pulse widths too (37.6 percent), so the hd library holds no constraint, and ``signoff/hd.toml`` carries no constraint goal, since its Liberty has no such figure. The six constraint tables of hdll dfrtp_4 and dlxtn_1 and the pulse widths of dlxtn_1's GATE_N pool within the bound (23.9 percent in the probe of 2026-12-20, GATE_N at 19.0 percent), and none is left out by the rule. The pulse widths of hdll dfrtp_4 are left out because RESET_B's miss the push-out check (the design review, finding 49).
+The rule is applied to the release library, whose probe of 2026-12-20 pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (110.0 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup, hold and pulse width, which pool at 20.4 percent in CI.
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
