@@ -495,7 +495,7 @@ Q is loaded with the smallest load of the cell's first delay table (clock to Q's
 Pass-fail points
 ~~~~~~~~~~~~~~~~
 
-The pass-fail method runs at the first point of each table (the smallest slews of both pins) when ``[run] pass_fail`` is ``first``, which is the CI sample's setting, and at every point when it is ``all``, as it will be for the release library. ``uvtau run --pass-fail`` overrides the setting. The centres of the unseen-point check are searched by the written method alone.
+The pass-fail method runs at the first point of each table (the smallest slews of both pins) when ``[run] pass_fail`` is ``first``, which is the CI sample's setting, and at every point when it is ``all``, as it is for the release library. ``uvtau run --pass-fail`` overrides the setting. The centres of the unseen-point check are searched by the written method alone.
 
 Constraint tables
 ~~~~~~~~~~~~~~~~~
