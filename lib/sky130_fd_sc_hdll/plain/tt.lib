@@ -297,26 +297,26 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.2220101, 0.2279903, 0.2418505, 0.2695665, 0.3189233, 0.4029748, 0.6182687", \
-            "0.2264428, 0.2324248, 0.2462881, 0.2740114, 0.3233786, 0.407433, 0.6227765", \
-            "0.2368837, 0.2428654, 0.2567293, 0.2844538, 0.3338264, 0.417891, 0.6333429", \
-            "0.2612628, 0.2672445, 0.2811051, 0.3088229, 0.3581924, 0.4422656, 0.6579429", \
-            "0.3181263, 0.3241065, 0.3379662, 0.3656762, 0.4150138, 0.4990823, 0.7151715", \
-            "0.4503812, 0.4563383, 0.4701441, 0.4977565, 0.5469662, 0.631011, 0.8476771", \
-            "0.7142149, 0.7213258, 0.7378171, 0.7703297, 0.8245198, 0.9090249, 1.125621" \
+            "0.2238755, 0.2298342, 0.2437939, 0.2706979, 0.3193339, 0.4034489, 0.6205298", \
+            "0.2283196, 0.2342795, 0.2482662, 0.2750505, 0.3237623, 0.4078804, 0.624962", \
+            "0.2387772, 0.2447398, 0.2587708, 0.2853071, 0.3341663, 0.418287, 0.6353694", \
+            "0.2633064, 0.2693131, 0.2835342, 0.3090313, 0.3584506, 0.4425763, 0.6596621", \
+            "0.3211059, 0.3273911, 0.3406465, 0.3658001, 0.4151807, 0.4992928, 0.7163948", \
+            "0.4504315, 0.456392, 0.470205, 0.4978265, 0.5470679, 0.6311474, 0.8483082", \
+            "0.7142589, 0.7213726, 0.7378692, 0.7703847, 0.8246026, 0.9091365, 1.125878" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.0507768, 0.05535357333, 0.06594944, 0.08805586667, 0.1209970667, 0.2171470667, 0.5778914667", \
-            "0.05077685333, 0.05535917333, 0.06594673333, 0.08806328, 0.12100412, 0.2171508, 0.5778913333", \
-            "0.05078213333, 0.05535889333, 0.06595974667, 0.08806213333, 0.1210092267, 0.2171512, 0.5778866667", \
-            "0.0507698, 0.05535532, 0.06597138667, 0.0880748, 0.1210393467, 0.2171596, 0.5778773333", \
-            "0.05077681333, 0.05535638667, 0.06596153333, 0.08807296, 0.12109072, 0.2171853333, 0.5778593333", \
-            "0.05073285333, 0.05531692, 0.06596158667, 0.0881868, 0.1212841467, 0.2172465333, 0.5778386667", \
-            "0.07227682667, 0.0768902, 0.08784733333, 0.11019052, 0.1347468, 0.2207961333, 0.5782853333" \
+            "0.05214042667, 0.05692589333, 0.06666097333, 0.08812517333, 0.1211292, 0.2172068, 0.5778914667", \
+            "0.05217492, 0.05698766667, 0.06654065333, 0.08812745333, 0.1211276667, 0.2172054667, 0.5778913333", \
+            "0.05224049333, 0.0570756, 0.06631309333, 0.08812454667, 0.1211291867, 0.217206, 0.5778866667", \
+            "0.05263786667, 0.05727952, 0.06602457333, 0.08812174667, 0.1211395867, 0.2172076, 0.5778773333", \
+            "0.05220918667, 0.05538832, 0.06600050667, 0.08811521333, 0.12117588, 0.2172261333, 0.5778593333", \
+            "0.05074842667, 0.05533864, 0.06598872, 0.08821438667, 0.1213419867, 0.2172762667, 0.5778386667", \
+            "0.07229341333, 0.07691018667, 0.08786738667, 0.1102149467, 0.1347904, 0.2208190667, 0.5782853333" \
           );
         }
       }
