@@ -644,7 +644,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     folder = "probe" if probe else "release" if release else "lib"
     cost = None
     if release:
-        ran = decks_to_run + [deck for *_, deck in check_runs]
+        ran = decks_to_run + [deck for *_, deck, _ in check_runs]
         cost = run_cost(time.monotonic() - start, jobs or len(os.sched_getaffinity(0)),
                         ngspice.transients(ran), len(ran), reused)
     for library, models_of_library in by_library.items():
