@@ -232,6 +232,18 @@ def check_unseen(job: Job, arcs: list[Arc], fresh: dict[str, float], percent: fl
     return judged
 
 
+def judged_unseen(result: unseen.Result, where: str, percent: float, picoseconds: float,
+                  misses: list[str]) -> bool:
+    """Prints an unseen-point result and notes its miss; whether it passed."""
+    passed = unseen.passes(result, percent, picoseconds)
+    print(f"unseen points {'pass' if passed else 'MISS'}: {result.arc} {result.table} worst "
+          f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at {where}")
+    if not passed:
+        misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
+                      f"({result.error_pct:.2f} %) between points")
+    return passed
+
+
 def library_path(library: str, view: str, corner: str, folder: str = "lib") -> Path:
     return BUILD / folder / library / view / f"{corner}.lib"
 
@@ -565,15 +577,10 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             model = constraints.constraint_model(plan, constraints.constraint_tables(
                 plan, job.searches[plan.label], figures, constraints.grid_shape(plan)))
             result = check_constraint_unseen(job, plan, model, figures, percent, picoseconds)
-            verdict = "pass" if unseen.passes(result, percent, picoseconds) else "MISS"
-            print(f"unseen points {verdict}: {result.arc} {result.table} worst "
-                  f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at related slew "
-                  f"{result.slew:.4g} ns, constrained slew {result.load:.4g} ns")
-            if verdict == "pass" or probe:
+            where = (f"related slew {result.slew:.4g} ns, constrained slew "
+                     f"{result.load:.4g} ns")
+            if judged_unseen(result, where, percent, picoseconds, misses) or probe:
                 found.append((plan, model))
-            if verdict != "pass":
-                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
-                              f"({result.error_pct:.2f} %) between points")
             check_runs += [(job, plan, search, deck, deciding(plan, search, model, figures))
                            for search, deck in check_decks(job, plan, model, figures)]
         candidates.append(found)
@@ -587,15 +594,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                     print(verdict)
                     misses.append(str(verdict))
             result = check_pulse_unseen(job, plan, model, figures, percent, picoseconds)
-            verdict = "pass" if unseen.passes(result, percent, picoseconds) else "MISS"
-            print(f"unseen points {verdict}: {result.arc} {result.table} worst "
-                  f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at slew "
-                  f"{result.slew:.4g} ns")
-            if verdict == "pass" or probe:
+            if judged_unseen(result, f"slew {result.slew:.4g} ns", percent, picoseconds,
+                             misses) or probe:
                 widths.append((plan, model))
-            if verdict != "pass":
-                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
-                              f"({result.error_pct:.2f} %) between points")
             check_runs += [(job, plan, checked, deck, True)
                            for checked, deck in pulse_check_decks(job, plan, figures)]
             pulse_table.extend(pulse_rows(job, plan, model, measured, figures))
@@ -620,15 +621,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         arcs = [delays.arc_tables(plan, job.kind.output, figures, job.header) for plan in job.plans]
         kept = []
         for arc, result in check_unseen(job, arcs, fresh, percent, picoseconds):
-            verdict = "pass" if unseen.passes(result, percent, picoseconds) else "MISS"
-            print(f"unseen points {verdict}: {result.arc} {result.table} worst "
-                  f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at slew "
-                  f"{result.slew:.4g} ns, load {result.load:.4g} pF")
-            if verdict == "pass" or probe:
+            where = f"slew {result.slew:.4g} ns, load {result.load:.4g} pF"
+            if judged_unseen(result, where, percent, picoseconds, misses) or probe:
                 kept.append(arc)
-            if verdict != "pass":
-                misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
-                              f"({result.error_pct:.2f} %) between points")
         model = cell_model(job, figures, settings["vdd"], kept)
         found = [constraint for plan, constraint in candidates[number] + pulse_candidates[number]
                  if probe or (job.cell, timing_type(plan)) not in failed]

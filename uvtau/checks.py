@@ -28,19 +28,28 @@ def time(name: str, figure: float) -> float:
     return figure
 
 
+def pushed_ratio(arc: str, reference: float, delay: float, stored: float, percent: float
+                 ) -> tuple[float | None, float]:
+    """Delay to Q over its reference, or None where Q does not store, and the push-out's
+    target ratio."""
+    if not 0 < percent < 100:
+        raise ValueError(f"{arc}: push-out of {percent} percent")
+    target = 1 + percent / 100
+    reference = time(f"{arc}: reference delay to Q", reference)
+    if not flag(f"{arc}: stored", stored):
+        return None, target
+    return time(f"{arc}: delay to Q", delay) / reference, target
+
+
 def push_out(arc: str, reference: float, delay: float, stored: float, percent: float) -> Verdict:
     """Delay to Q at the written value against the reference pushed out by percent.
 
     The delay is clock to Q on a flip-flop and D to Q on a latch, D arriving while it is
     transparent.
     """
-    if not 0 < percent < 100:
-        raise ValueError(f"{arc}: push-out of {percent} percent")
-    target = 1 + percent / 100
-    reference = time(f"{arc}: reference delay to Q", reference)
-    if not flag(f"{arc}: stored", stored):
+    ratio, target = pushed_ratio(arc, reference, delay, stored, percent)
+    if ratio is None:
         return Verdict("push-out", arc, False, "Q does not store at the written value")
-    ratio = time(f"{arc}: delay to Q", delay) / reference
     return Verdict("push-out", arc, abs(ratio - target) <= RATIO_TOLERANCE,
                    f"delay to Q {ratio:.4f} times the reference, against {target:.2f} "
                    f"within {RATIO_TOLERANCE}")
@@ -50,13 +59,9 @@ def push_out_margin(arc: str, reference: float, delay: float, stored: float, per
                     ) -> Verdict:
     """Delay to Q at a value written for another stored level, which must be no later than
     the push-out allows."""
-    if not 0 < percent < 100:
-        raise ValueError(f"{arc}: push-out of {percent} percent")
-    target = 1 + percent / 100
-    reference = time(f"{arc}: reference delay to Q", reference)
-    if not flag(f"{arc}: stored", stored):
+    ratio, target = pushed_ratio(arc, reference, delay, stored, percent)
+    if ratio is None:
         return Verdict("push-out", arc, False, "Q does not store at the written value")
-    ratio = time(f"{arc}: delay to Q", delay) / reference
     return Verdict("push-out", arc, ratio <= target + RATIO_TOLERANCE,
                    f"delay to Q {ratio:.4f} times the reference at the value written for the "
                    f"other stored level, against at most {target:.2f} within {RATIO_TOLERANCE}")
