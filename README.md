@@ -40,6 +40,8 @@ make run
 build/venv/bin/uvtau netlists
 signoff run signoff/hd.toml
 signoff run signoff/hdll.toml
+signoff run signoff/hd_release.toml
+signoff run signoff/hdll_release.toml
 ```
 
 The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells. The cost of `make release` on a given machine is measured by the release run itself, and the release library's first comment names its wall time, core count and the number of transients counted in the ngspice logs of its decks.
