@@ -25,7 +25,7 @@ PLANNED = [
 STEP_POINTS = {
     "sky130_fd_sc_hd__dfxtp_1": ["a0_0_0", "a0_0_6", "a0_6_0", "a0_6_6", "a0_3_3"],
     "sky130_fd_sc_hdll__dlxtn_1": ["a0_0_0", "a1_0_0"],
-    "sky130_fd_sc_hdll__dfrtp_4": ["a1_0_0"],
+    "sky130_fd_sc_hdll__dfrtp_4": ["a1_0_0_s01", "a1_0_0_s11"],
 }
 STEP_ERROR = 0.25e-12
 
