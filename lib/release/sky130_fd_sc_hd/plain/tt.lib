@@ -1,4 +1,4 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 4 s of wall time on 8 cores, 86873 transients as counted in the ngspice logs of its 4780 decks (retries included, 4780 of them taken from the cache of an earlier run); do not edit */
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 2049 s of wall time on 6 cores, 86873 transients as counted in the ngspice logs of its 4780 decks (retries included); do not edit */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
   technology ("cmos");

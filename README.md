@@ -44,7 +44,7 @@ signoff run signoff/hd_release.toml
 signoff run signoff/hdll_release.toml
 ```
 
-The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells. The cost of `make release` on a given machine is measured by the release run itself, and the release library's first comment names its wall time, core count and the number of transients counted in the ngspice logs of its decks.
+The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells. On this machine `make release` from an empty run cache took 36 minutes of wall time on six cores (pinned with `taskset -c 2-7`, beside a CI run on the other two), at commit c47bed4: 86,873 transients in 4,780 decks for the Liberty, counted in the ngspice logs, in 2049 s, and the sweeps of the nine cells after them. The release library's first comment gives the same figures.
 
 A signoff run takes minutes, and its report is written to `build/signoff/<name>/`. Only a last line of `SIGNOFF PASS` is signed off. `signoff` is a tool that the project needs and does not ship.
 
