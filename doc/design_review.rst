@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 53 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 53 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The table keeps the 53 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - Every point of a clear or preset arc is simulated at the four clock and D levels, with the clock raised again on the stored value before D moves, and the largest delay and the largest transition of the four are written.
      - ``tests/test_delays.py::test_asynchronous_side_state``, ``tests/test_delays.py::test_asynchronous_takes_the_slowest``, and ``signoff run signoff/hdll_release.toml``.
+   * - 54
+     - Two ``uvtau run`` processes on one build folder ran the same deck at once in the same ``build/runs/<hash>.tmp`` folder, and one stopped with "No such file or directory" on its ngspice log (a CI sample and a release started together on 2026-12-20).
+     - minor
+     - None yet. One run at a time uses a build folder, as ``make`` and CI do. A work folder of each process's own would lift the limit.
+     - Not covered by a test.
