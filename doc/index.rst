@@ -828,9 +828,12 @@ CI
 
 1. It requires ngspice, ``sta``, Yosys, signoff and make on ``PATH``, and installs the Debian packages it uses.
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
-3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh with its constraints and their own checks.
-4. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
-5. It runs ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml``, with their faults and hdll's constraint goal, prints its elapsed time, and fails if either run fails.
+3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh with its constraints, pulse widths, sweeps and their own checks.
+4. It runs ``uvtau netlists``, so that every cell of every configuration has the netlist that signoff simulates.
+5. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
+6. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml`` and ``hdll.toml`` and the committed release library's ``hd_release.toml`` and ``hdll_release.toml``), prints each step's time, and fails if any run fails.
+
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 9036e2d, ``.ci/run`` took 1725 s (28.7 minutes) on this machine: 227 s for the set-up and pytest, 1366 s for the CI sample, 2 s for the netlists and 130 s for the four signoff runs.
 
 Parts not built yet
 -------------------
