@@ -1,15 +1,15 @@
 # Kit gap
 
-Median relative error of this project's delay, transition and constraint tables against the kit's own tables of the same cells and corner, read from signoff's reference csv and report.json of signoff 1.6c runs of signoff/hd_release.toml and signoff/hdll_release.toml with -D libdir=build/probe and --only reference,goals, on the probe that `uvtau run --probe --pass-fail all` wrote of every part of the nine cells, left out or not (2026-12-20, commit 2f6bbf2). A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. Written by `uvtau report`; do not edit.
+Median relative error of this project's delay, transition and constraint tables against the kit's own tables of the same cells and corner, read from signoff's reference csv and report.json of signoff 1.6c runs of signoff/hd_release.toml and signoff/hdll_release.toml with -D libdir=build/probe and --only reference,goals, on the probe that `uvtau run --probe --pass-fail all` wrote of every part of the nine cells, left out or not (2026-12-20, commit 223efb7). A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. Written by `uvtau report`; do not edit.
 
 ## sky130_fd_sc_hd, plain view, tt
 
-Pooled median over 1386 entries: 19.8 percent (signoff's reference figure 19.8 percent, bound 25 percent).
+Pooled median over 1386 entries: 19.6 percent (signoff's reference figure 19.6 percent, bound 25 percent).
 
 | cell | entries | median error (%) | worst table | its median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 308 | 20.1 | CLK-Q cell_rise | 33.3 |
-| sky130_fd_sc_hd__dfstp_2 | 294 | 19.5 | CLK-Q cell_fall | 35.0 |
+| sky130_fd_sc_hd__dfrtp_4 | 308 | 19.8 | CLK-Q cell_rise | 33.3 |
+| sky130_fd_sc_hd__dfstp_2 | 294 | 19.0 | CLK-Q cell_fall | 35.0 |
 | sky130_fd_sc_hd__dfxtp_1 | 196 | 24.7 | CLK-Q cell_fall | 37.9 |
 | sky130_fd_sc_hd__dlxtn_1 | 392 | 17.3 | D-Q cell_rise | 23.8 |
 | sky130_fd_sc_hd__sdfxtp_1 | 196 | 25.3 | CLK-Q cell_fall | 37.9 |
@@ -426,12 +426,12 @@ Own and kit constraints at the smallest constrained pin slew, as the clock slew 
 
 ## sky130_fd_sc_hdll, plain view, tt
 
-Pooled median over 1176 entries: 24.8 percent (signoff's reference figure 24.8 percent, bound 25 percent).
+Pooled median over 1176 entries: 24.6 percent (signoff's reference figure 24.6 percent, bound 25 percent).
 
 | cell | entries | median error (%) | worst table | its median (%) |
 |---|---|---|---|---|
 | sky130_fd_sc_hdll__dfrtp_4 | 294 | 24.8 | CLK-Q cell_rise | 32.9 |
-| sky130_fd_sc_hdll__dfstp_2 | 294 | 26.6 | CLK-Q cell_fall | 32.9 |
+| sky130_fd_sc_hdll__dfstp_2 | 294 | 26.0 | CLK-Q cell_fall | 32.9 |
 | sky130_fd_sc_hdll__dlxtn_1 | 392 | 21.9 | GATE_N-Q cell_rise | 27.1 |
 | sky130_fd_sc_hdll__sdfxtp_1 | 196 | 26.7 | CLK-Q cell_fall | 36.6 |
 
