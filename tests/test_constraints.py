@@ -694,3 +694,11 @@ def test_deciding_search(select_grid):
     del printed[f"{searches[0].label.lower()}_push_out"]
     with pytest.raises(ValueError, match="not printed"):
         characterise.deciding(plan, searches[0], model, printed)
+
+
+def test_forced_level():
+    assert constraints.forced_level(KINDS["dfrtp_4"], "RESET_B") == 0
+    assert constraints.forced_level(KINDS["dfstp_2"], "SET_B") == 1
+    # SET_B is part of RESET_B's name, and D of neither group
+    assert constraints.forced_level(KINDS["dfrtp_4"], "SET_B") is None
+    assert constraints.forced_level(KINDS["dfstp_2"], "D") is None

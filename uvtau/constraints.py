@@ -135,12 +135,12 @@ def direction(level: int) -> str:
     return "rise" if level == 1 else "fall"
 
 
-def forced_level(kind: Kind, pin: str) -> int:
-    """The level at which Q is held while an asynchronous pin is asserted."""
+def forced_level(kind: Kind, pin: str) -> int | None:
+    """The level at which Q is held while pin is asserted, or None for a synchronous pin."""
     for name, level in (("clear", 0), ("preset", 1)):
         if kind.group_attributes.get(name, "").strip("!() ") == pin:
             return level
-    raise ValueError(f"{kind.base}: {pin} is neither the clear nor the preset pin")
+    return None
 
 
 def selected(constraint: ConstraintKind, edge: str) -> tuple[str, str]:
@@ -176,10 +176,10 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
 
     # starting state, set by sharp edges
     hold_off = settle if constraint.method == "glitch" else START
-    if pin in kind.group_attributes.get("clear", "") + kind.group_attributes.get("preset", ""):
+    forced = forced_level(kind, pin)
+    if forced is not None:
         # the reset or set that follows D must find the master settled, or it freezes an
         # inner node half way (removal moved 3.4 ps with a 0.1 ns gap)
-        forced = forced_level(kind, pin)
         expect = 1 - forced if before else forced
         if forced == 0:
             move("D", now, sharp)

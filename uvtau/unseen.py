@@ -50,19 +50,29 @@ def bilinear(index_1: list[float], index_2: list[float], table: np.ndarray,
                  + (1 - x) * y * table[row, column + 1] + x * y * table[row + 1, column + 1])
 
 
+def paired(label: str, record, fresh, tables: tuple[str, ...]
+           ) -> list[tuple[str, np.ndarray, np.ndarray]]:
+    """Each table that both sides hold, as its name, the written table and the fresh one; a
+    table on one side only is an error."""
+    pairs = []
+    for table in tables:
+        written = getattr(record, table)
+        simulated = getattr(fresh, table)
+        if written is None and simulated is None:
+            continue
+        if written is None or simulated is None:
+            raise ValueError(f"{label} {table}: present on one side only")
+        pairs.append((table, written, simulated))
+    return pairs
+
+
 def compare(label: str, arc: Arc, fresh: Arc, tables: tuple[str, ...] = TABLES) -> list[Result]:
     """Each table of arc read at fresh's index, against fresh's own simulated figures.
 
     A constraint serves as well as an arc, with its own table names.
     """
     results = []
-    for table in tables:
-        written = getattr(arc, table)
-        simulated = getattr(fresh, table)
-        if written is None and simulated is None:
-            continue
-        if written is None or simulated is None:
-            raise ValueError(f"{label} {table}: present on one side only")
+    for table, written, simulated in paired(label, arc, fresh, tables):
         for row, slew in enumerate(fresh.index_1):
             for column, load in enumerate(fresh.index_2):
                 value = bilinear(arc.index_1, arc.index_2, written, slew, load)
@@ -95,13 +105,7 @@ def linear(index: list[float], table: np.ndarray, value: float) -> float:
 def compare_line(label: str, record, fresh, tables: tuple[str, ...]) -> list[Result]:
     """compare() for tables of one index; each result's load is None."""
     results = []
-    for table in tables:
-        written = getattr(record, table)
-        simulated = getattr(fresh, table)
-        if written is None and simulated is None:
-            continue
-        if written is None or simulated is None:
-            raise ValueError(f"{label} {table}: present on one side only")
+    for table, written, simulated in paired(label, record, fresh, tables):
         for row, slew in enumerate(fresh.index_1):
             value = linear(record.index_1, written, slew)
             results.append(Result(label, table, slew, None, value, float(simulated[row])))
