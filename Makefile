@@ -2,7 +2,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 BIN := $(VENV)/bin
 
-.PHONY: release run sample test venv
+.PHONY: netlists release run sample test venv
 
 venv: $(BIN)/uvtau
 
@@ -12,17 +12,22 @@ $(BIN)/uvtau: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-run: venv
+# the converted hdll netlists, and the extracted view of every cell that a signoff
+# configuration names, which `signoff extract` writes from the kit's layout
+netlists: venv
+	$(BIN)/uvtau netlists
+
+run: netlists
 	$(BIN)/uvtau run
 
 # the committed Liberty under lib/, which signoff holds equal to a fresh build, and the
 # pass-fail report under reports/
-sample: venv
+sample: netlists
 	$(BIN)/uvtau run --sample lib --reports reports
 
-# every cell of [release] in uvtau.toml at every pass-fail point, copied to the committed
-# release library under lib/release/ and its report under reports/release/
-release: venv
+# every cell of [release] in uvtau.toml in both views at every pass-fail point, copied to
+# the committed release library under lib/release/ and its report under reports/release/
+release: netlists
 	$(BIN)/uvtau run --release --sample lib/release --reports reports/release
 
 test: venv

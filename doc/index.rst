@@ -95,18 +95,18 @@ Configuration
      - ``base``, the base names that the twin check looks up
    * - ``[[corner]]``
      - ``name``, ``liberty`` (the kit's corner name), ``process``, ``vdd``, ``temp``
-   * - ``[views]``
-     - ``built``, the netlist views that exist
    * - ``[run]``
-     - ``corner``, ``view`` and ``cells`` of the embedded default, and ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches
+     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
+   * - ``[release]``
+     - ``corner``, ``views``, ``pass_fail`` and ``cells`` of the release library, whose every cell is characterised in every view named
    * - ``[limits]``
      - the bounds that uvtau's code applies
    * - ``[[report]]``
      - ``library``, ``view`` and the ``signoff`` configuration whose figures the kit gap report reads
    * - ``[[index_points]]``
-     - points added to a kit index, keyed by ``cell``, ``pin``, ``related_pin`` and ``timing_type``, with the points in ``index_1`` and ``index_2``
+     - points added to a kit index, keyed by ``cell``, ``pin``, ``related_pin`` and ``timing_type``, with the points in ``index_1`` and ``index_2``; with ``view``, the points serve that view alone, and without, both
    * - ``[[leave_out]]``
-     - optional, a part left out of the written Liberty, by ``cell`` and, for a constraint, ``timing_type``, with its ``reason``
+     - optional, a part left out of one view's written Liberty, by ``cell``, ``view`` and, for a constraint, ``timing_type``, with its ``reason``
 
 Paths may use ``$PDK_ROOT``, and a relative path is taken from the configuration file's folder. Every kit file is checked at start. A variable that is not set, a missing key or a missing file stops the run with an error that names the key. Every ``[[index_points]]`` and ``[[leave_out]]`` entry must name a cell of a configured library and an arc or constraint that the cell has, or the run stops before it simulates.
 
@@ -158,6 +158,13 @@ The hdll library exists only as CDL, and the kit's CDL does not simulate. Its la
      - set equal to ``m``
 
 ``mult`` follows ``m`` because the kit's mismatch term divides by the root of ``mult``, and the CDL writes four fingers as ``m=4 mult=1``, which would give one draw a single finger's sigma. An element that is not a MOSFET, a parameter that the sky130 FETs do not take, or an ``m`` that is not a positive whole number stops the run with the cell named. signoff's hdll configuration names these files with its ``netlist`` key, so both sides simulate the same netlist.
+
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+The extracted view is the kit's layout of each cell extracted by Magic, capacitance only and with junction areas (``ad``, ``as``, ``pd``, ``ps``). ``signoff extract`` writes it to ``build/extracted/<cell>.spice``, and signoff simulates the same file under ``parasitics = "c"``. ``uvtau netlists`` runs ``signoff extract`` on every signoff configuration with ``parasitics = "c"`` for the cells that it names, each cell once, with signoff's log under ``build/extract/<configuration>/``. ``make netlists`` runs it, and ``make run``, ``make sample`` and ``make release`` run it first. A failed extraction, a missing file, or a file whose cell has no device, an element other than a sky130 device or a two-terminal capacitor, or a garbled value stops the build with the file named. A run in the extracted view includes the file as it is, and a missing file stops it with a pointer to ``uvtau netlists``.
+
+The extraction is flat, with the schematic's port order, and names devices and inner nodes its own way: plain X7 of hd dfxtp_1 is a master nfet, and extracted X7 an output pfet (the design review, finding 26). uvtau therefore reads each view's ports from its own netlist and uses no inner node name. ``tests/test_extracted.py::test_extracted_matches_plain`` requires the extracted and plain hd dfxtp_1 to have the same ports, the same device models and the same total width per model, and ``test_extracted_fingers_of_hdll`` requires the same of hdll dfrtp_4, whose CDL writes four fingers as one ``m=4`` device and whose layout has four. The extracted netlists add 80 wiring capacitors to hd dfxtp_1, between every pair of nets that the layout couples.
 
 Liberty header
 ~~~~~~~~~~~~~~

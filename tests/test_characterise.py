@@ -48,6 +48,25 @@ def test_added_points():
     assert added_points(cfg, (f"{HDLL}__dfrtp_4", *SETUP[1:]), SLEWS, LOADS) == (SLEWS, LOADS)
 
 
+def test_added_points_by_view():
+    entries = [entry(index_1=[1.0], view="extracted"), entry(index_1=[0.25], view="plain"),
+               entry(index_2=[0.05])]
+    cfg = config("index_points", entries)
+    assert added_points(cfg, SETUP, SLEWS, LOADS, "extracted") == ([0.01, 0.5, 1.0, 1.5],
+                                                                  [0.001, 0.01, 0.05, 0.1])
+    assert added_points(cfg, SETUP, SLEWS, LOADS, "plain") == ([0.01, 0.25, 0.5, 1.5],
+                                                              [0.001, 0.01, 0.05, 0.1])
+    assert added_points(cfg, SETUP, SLEWS, LOADS) == added_points(cfg, SETUP, SLEWS, LOADS,
+                                                                  "plain")
+
+
+@pytest.mark.parametrize("view", ["nokit", ["plain"]])
+def test_added_points_unknown_view(view):
+    with pytest.raises(kit.KitError, match="names no view"):
+        added_points(config("index_points", [entry(index_1=[1.0], view=view)]), SETUP, SLEWS,
+                     LOADS)
+
+
 def test_added_points_two_entries():
     entries = [entry(index_1=[1.0]), entry(CLOCK_TO_Q, index_2=[0.05]), entry(index_1=[0.25])]
     cfg = config("index_points", entries)
@@ -145,19 +164,29 @@ def leaving_out(cfg, entries) -> kit.Config:
 
 def test_left_out(cfg):
     leave_out = leaving_out(cfg, [
-        {"cell": CELL, "timing_type": "removal_rising", "reason": "nokit removal reason"},
-        {"cell": f"{HDLL}__dlxtn_1", "reason": "nokit cell reason"},
+        {"cell": CELL, "timing_type": "removal_rising", "reason": "nokit removal reason",
+         "view": "plain"},
+        {"cell": f"{HDLL}__dlxtn_1", "reason": "nokit cell reason", "view": "plain"},
+        {"cell": CELL, "timing_type": "setup_rising", "reason": "nokit setup reason",
+         "view": "extracted"},
     ])
     assert left_out(leave_out) == {(CELL, "removal_rising"): "nokit removal reason",
                                    (f"{HDLL}__dlxtn_1", None): "nokit cell reason"}
+    assert left_out(leave_out, "plain") == left_out(leave_out)
+
+    # each view has its own parts
+    assert left_out(leave_out, "extracted") == {(CELL, "setup_rising"): "nokit setup reason"}
     assert left_out(kit.Config(raw={}, path=Path("uvtau.toml"))) == {}
 
 
 @pytest.mark.parametrize("part", [
-    {"cell": CELL, "timing_type": "removal_rising"},
-    {"timing_type": "removal_rising", "reason": "nokit reason"},
-    {"reason": "nokit reason"},
-    {"cell": CELL, "reason": ""},
+    {"cell": CELL, "timing_type": "removal_rising", "view": "plain"},
+    {"timing_type": "removal_rising", "reason": "nokit reason", "view": "plain"},
+    {"reason": "nokit reason", "view": "plain"},
+    {"cell": CELL, "reason": "", "view": "plain"},
+    {"cell": CELL, "reason": "nokit reason"},
+    {"cell": CELL, "reason": "nokit reason", "view": "nokit"},
+    {"cell": CELL, "reason": "nokit reason", "view": ["plain"]},
     "nokit",
 ])
 def test_left_out_garbled(cfg, part):
@@ -165,10 +194,15 @@ def test_left_out_garbled(cfg, part):
         left_out(leaving_out(cfg, [part]))
 
 
+def test_left_out_unknown_view(cfg):
+    with pytest.raises(kit.KitError, match="no view nokit"):
+        left_out(leaving_out(cfg, []), "nokit")
+
+
 @pytest.mark.parametrize("cell", ["nokit_x", f"{HD}__nokit_x", "nokit__dfxtp_1"])
 def test_left_out_unknown_cell(cfg, cell):
     with pytest.raises(kit.KitError, match=f"cell {cell}"):
-        left_out(leaving_out(cfg, [{"cell": cell, "reason": "nokit reason"}]))
+        left_out(leaving_out(cfg, [{"cell": cell, "reason": "nokit reason", "view": "plain"}]))
 
 
 # a misspelt type, and a type of another cell
@@ -180,18 +214,18 @@ def test_left_out_unknown_cell(cfg, cell):
 def test_left_out_unknown_timing_type(cfg, cell, timing_type):
     with pytest.raises(kit.KitError, match=f"has no {timing_type}"):
         left_out(leaving_out(cfg, [{"cell": cell, "timing_type": timing_type,
-                                    "reason": "nokit reason"}]))
+                                    "reason": "nokit reason", "view": "plain"}]))
 
 
 def test_left_out_cell_not_a_name(cfg):
     with pytest.raises(kit.KitError, match="leave_out"):
-        left_out(leaving_out(cfg, [{"cell": 5, "reason": "nokit reason"}]))
+        left_out(leaving_out(cfg, [{"cell": 5, "reason": "nokit reason", "view": "plain"}]))
 
 
 def test_left_out_timing_type_not_a_name(cfg):
     with pytest.raises(kit.KitError, match="leave_out"):
         left_out(leaving_out(cfg, [{"cell": CELL, "timing_type": ["removal_rising"],
-                                    "reason": "nokit reason"}]))
+                                    "reason": "nokit reason", "view": "plain"}]))
 
 
 def constraint(timing_type: str, pin: str = "D") -> Constraint:

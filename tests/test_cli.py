@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from uvtau import cli
+from uvtau import cli, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,17 +73,52 @@ def test_probe_searches_every_part(capsys, monkeypatch):
 
     def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
                sweep=True):
-        seen.update(leave_out=leave_out, probe=probe, sweep=sweep)
+        seen[view] = dict(leave_out=leave_out, probe=probe, sweep=sweep)
         return {}
 
     monkeypatch.setattr(cli, "characterise", record)
     assert cli.main(["run", "--probe"]) == 0
-    assert seen == {"leave_out": {}, "probe": True, "sweep": True}
-    assert "left out of the Liberty" not in capsys.readouterr().out
+    every = {"leave_out": {}, "probe": True, "sweep": True}
+    assert seen == {"plain": every, "extracted": every}
+    assert "left out of the plain Liberty" not in capsys.readouterr().out
 
     assert cli.main(["run"]) == 0
-    assert seen["probe"] is False and seen["leave_out"]
-    assert "left out of the Liberty" in capsys.readouterr().out
+    assert seen["plain"]["probe"] is False and seen["plain"]["leave_out"]
+    assert "left out of the plain Liberty" in capsys.readouterr().out
 
     assert cli.main(["run", "--no-sweeps"]) == 0
-    assert seen["sweep"] is False
+    assert seen["plain"]["sweep"] is False and seen["extracted"]["sweep"] is False
+
+
+@pytest.mark.parametrize("argv, named", [
+    (["--view", "nokit"], "no view nokit"),
+    (["--view", "nokit", "--cells", "sky130_fd_sc_hd__dfxtp_1"], "no view nokit"),
+])
+def test_run_unknown_view(capsys, monkeypatch, argv, named):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    assert named in one_error(capsys, ["run", *argv])
+
+
+def test_run_cells_by_view():
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    assert cli.run_cells(cfg, None, "extracted") == {"extracted": ["sky130_fd_sc_hd__dfxtp_1"]}
+    assert cli.run_cells(cfg, ["sky130_fd_sc_hdll__dfrtp_4"], "extracted") == {
+        "extracted": ["sky130_fd_sc_hdll__dfrtp_4"]}
+    assert cli.run_cells(cfg, ["sky130_fd_sc_hdll__dfrtp_4"], None) == {
+        "plain": ["sky130_fd_sc_hdll__dfrtp_4"]}
+
+
+@pytest.mark.parametrize("table, named", [
+    ('[run]\ncells = ["sky130_fd_sc_hd__dfxtp_1"]', "run.cells"),
+    ("[run]\n[run.cells]\nnokit = []", "run.cells.nokit"),
+    ('[run]\n[run.cells]\nplain = "sky130_fd_sc_hd__dfxtp_1"', "run.cells.plain"),
+    ("[run]\ncorner = \"tt\"", "run.cells"),
+])
+def test_garbled_run_table(capsys, monkeypatch, tmp_path, table, named):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    text = (ROOT / "uvtau.toml").read_text()
+    start = text.index("[run]\n")
+    end = text.index("\n]\n", text.index("extracted = [", start)) + 3
+    config = tmp_path / "nokit.toml"
+    config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
+    assert named in one_error(capsys, ["--config", str(config), "run"])

@@ -700,7 +700,7 @@ def test_pulse_index_points(cfg):
 
 def test_left_out_pulse(cfg):
     entries = [{"cell": f"{HDLL}__dfrtp_4", "timing_type": pulses.TIMING_TYPE,
-                "reason": "nokit reason"}]
+                "reason": "nokit reason", "view": "plain"}]
     assert characterise.left_out(config(cfg, leave_out=entries)) == {
         (f"{HDLL}__dfrtp_4", pulses.TIMING_TYPE): "nokit reason"}
     assert characterise.left_out_constraints(f"{HDLL}__dfrtp_4", {

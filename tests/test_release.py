@@ -65,18 +65,33 @@ def test_release_runs_the_table(capsys, monkeypatch):
 
     def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
                sweep=True):
-        seen.update(cells=cells, corner=corner, view=view, pass_fail=pass_fail, probe=probe,
-                    release=release)
+        seen[view] = dict(cells=cells, corner=corner, pass_fail=pass_fail, probe=probe,
+                          release=release)
         return {}
 
+    # every cell in both views
     monkeypatch.setattr(cli, "characterise", record)
     assert cli.main(["run", "--release"]) == 0
-    assert seen == {"cells": RELEASE_CELLS, "corner": "tt", "view": "plain", "pass_fail": "all",
-                    "probe": False, "release": True}
+    every = {"cells": RELEASE_CELLS, "corner": "tt", "pass_fail": "all", "probe": False,
+             "release": True}
+    assert seen == {"plain": every, "extracted": every}
 
+    # --view narrows the release to one view
+    seen.clear()
+    assert cli.main(["run", "--release", "--view", "extracted"]) == 0
+    assert seen == {"extracted": every}
+
+    # the CI sample: three cells plain, hd dfxtp_1 extracted
+    seen.clear()
     assert cli.main(["run"]) == 0
-    assert seen["release"] is False and seen["pass_fail"] == "first"
-    assert len(seen["cells"]) == 3
+    assert seen["plain"]["release"] is False and seen["plain"]["pass_fail"] == "first"
+    assert len(seen["plain"]["cells"]) == 3
+    assert seen["extracted"]["cells"] == [f"{HD}__dfxtp_1"]
+
+
+def test_release_view_unknown(capsys, monkeypatch):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    assert "nokit" in one_error(capsys, ["run", "--release", "--view", "nokit"])
 
 
 @pytest.mark.parametrize("argv, named", [
@@ -116,8 +131,13 @@ def test_missing_release_table(capsys, monkeypatch, tmp_path):
     ("[release]\ncorner = \"tt\"", "release.cells"),
     (f'[release]\ncells = ["{HD}__dfxtp_1", "{HD}__dfxtp_1"]', "twice"),
     (f'[release]\npass_fail = 1\ncells = ["{HD}__dfxtp_1"]', "release.pass_fail"),
-    ('[release]\ncells = ["nokit__dfxtp_1"]', "nokit__dfxtp_1"),
-    (f'[release]\ncells = ["{HD}__nokit_1"]', f"{HD}__nokit_1"),
+    ('[release]\nviews = ["plain"]\ncells = ["nokit__dfxtp_1"]', "nokit__dfxtp_1"),
+    (f'[release]\nviews = ["plain"]\ncells = ["{HD}__nokit_1"]', f"{HD}__nokit_1"),
+    (f'[release]\ncells = ["{HD}__dfxtp_1"]', "release.views"),
+    (f'[release]\nviews = []\ncells = ["{HD}__dfxtp_1"]', "release.views"),
+    (f'[release]\nviews = "plain"\ncells = ["{HD}__dfxtp_1"]', "release.views"),
+    (f'[release]\nviews = ["nokit"]\ncells = ["{HD}__dfxtp_1"]', "release.views"),
+    (f'[release]\nviews = ["plain", "plain"]\ncells = ["{HD}__dfxtp_1"]', "release.views"),
 ])
 def test_garbled_release_table(capsys, monkeypatch, tmp_path, table, named):
     monkeypatch.setattr(cli, "characterise", no_run)
@@ -287,7 +307,18 @@ def test_netlists_of_every_configuration(capsys, monkeypatch, tmp_path):
     for cell, paths in named.items():
         for path in paths:
             assert (tmp_path / path).read_text().startswith(f".subckt {cell} ")
-    assert "for 4 signoff configurations" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "for 7 signoff configurations" in out
+
+    # the extracted view of every cell that a configuration simulates with parasitics = "c"
+    extracted = {cell for configuration in configurations
+                 for cell in cli.extracted_cells(configuration,
+                                                 tomllib.loads(configuration.read_text()))}
+    assert len(extracted) == 9
+    for cell in extracted:
+        netlist = tmp_path / "build/extracted" / f"{cell}.spice"
+        assert kit.extracted_subckt(netlist, cell).devices
+    assert "\n9 extracted netlists\n" in out
 
 
 def test_netlists_per_corner_and_cell(monkeypatch, tmp_path):

@@ -6,9 +6,11 @@ from types import SimpleNamespace
 import pytest
 
 from uvtau.report import (Gap, Part, ReportError, cell_gaps, clock_slew_trend,
-                          configured_leave_out, constraint_parts, constraint_section,
-                          kit_gap_section, leave_out_order, pooled_median, read_reference,
-                          signoff_constraint_median, signoff_median, worst_table, write_kit_gap)
+                          configured_leave_out, conflict_section, constraint_parts,
+                          constraint_section, kind_medians, kit_gap_section, leave_out_order,
+                          pooled_median, read_reference, side_by_side_section,
+                          signoff_constraint_median, signoff_median, trend_section, worst_table,
+                          write_kit_gap)
 
 CASES = Path(__file__).resolve().parent / "cases"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
@@ -16,9 +18,12 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 HDLL = "sky130_fd_sc_hdll"
 HDLL_DFRTP = "sky130_fd_sc_hdll__dfrtp_4"
 HDLL_DLXTN = "sky130_fd_sc_hdll__dlxtn_1"
-LEAVE_OUT = [{"cell": HDLL_DFRTP, "timing_type": "hold_rising", "reason": "made-up hold reason"},
-             {"cell": HDLL_DLXTN, "reason": "made-up latch reason"},
-             {"cell": DFXTP, "reason": "another library"}]
+LEAVE_OUT = [{"cell": HDLL_DFRTP, "timing_type": "hold_rising", "reason": "made-up hold reason",
+              "view": "plain"},
+             {"cell": HDLL_DLXTN, "reason": "made-up latch reason", "view": "plain"},
+             {"cell": DFXTP, "reason": "another library", "view": "plain"},
+             {"cell": HDLL_DFRTP, "timing_type": "setup_rising", "reason": "made-up extracted",
+              "view": "extracted"}]
 
 
 @pytest.fixture(scope="module")
@@ -241,10 +246,13 @@ def test_configured_leave_out():
         (HDLL_DFRTP, "hold_rising", "made-up hold reason"),
         (HDLL_DLXTN, None, "made-up latch reason"),
     ]
+    assert configured_leave_out(LEAVE_OUT, HDLL, "extracted") == [
+        (HDLL_DFRTP, "setup_rising", "made-up extracted")]
     assert configured_leave_out([], HDLL) == []
 
 
 @pytest.mark.parametrize("entries", [[{"cell": HDLL_DFRTP}], [{"reason": "no cell"}],
+                                     [{"cell": HDLL_DFRTP, "reason": "no view"}],
                                      {HDLL_DFRTP: "a table, not a list"}])
 def test_configured_leave_out_rejects(entries):
     with pytest.raises(ReportError, match="leave_out"):
@@ -268,7 +276,7 @@ SLEWS = {(HDLL_DFRTP, "CLK-D", "hold_rising"): [0.01, 0.2, 0.9],
 
 
 def test_constraint_section(mixed):
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, LEAVE_OUT, SLEWS)
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, LEAVE_OUT)
     assert "## sky130_fd_sc_hdll constraints, plain view, tt" in text
     assert "Pooled median over 10 entries: 22.5 percent" in text
     assert "signoff's constraint figure 22.4 percent, bound 25 percent" in text
@@ -280,43 +288,131 @@ def test_constraint_section(mixed):
 
     assert f"| {HDLL_DFRTP} | hold_rising | made-up hold reason |" in text
     assert f"| {HDLL_DLXTN} | whole cell | made-up latch reason |" in text
-    assert "another library" not in text
+    assert "another library" not in text and "made-up extracted" not in text
 
-    assert "| cell | pins | timing type | table | clock slew (ns) | own (ps) | kit (ps) |" in text
-    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 0.01 | 55.0 | 50.0 |" in text
-    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 1.2 | 53.0 | 25.0 |" in text
-    assert f"| {HDLL_DFRTP} | CLK-D | hold_rising | fall_constraint | 0.9 | -16.0 | 0.0 |" in text
-    assert (f"| {HDLL_DLXTN} | GATE_N-D | setup_falling | rise_constraint | 0.7 | -3.0 | -2.0 |"
-            in text)
+    # the extracted view's leave-outs are its own
+    text = constraint_section(HDLL, "extracted", "tt", mixed, 22.4, 10, LEAVE_OUT)
+    assert "made-up extracted" in text and "made-up hold reason" not in text
 
 
-def test_constraint_section_slews_missing_or_short(mixed):
-    with pytest.raises(ReportError):
-        constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
-                           {key: value for key, value in SLEWS.items()
-                            if key != (HDLL_DFRTP, "CLK-D", "hold_rising")})
-    with pytest.raises(ReportError):
-        constraint_section(HDLL, "plain", "tt", mixed, 22.4, 25, [],
-                           SLEWS | {(HDLL_DLXTN, "GATE_N-D", "setup_falling"): [0.02]})
+def test_trend_section(mixed):
+    # the same rows in a second view, 1 ps later everywhere, on its own index
+    later = [dict(row, own_ps=str(float(row["own_ps"]) + 1)) for row in mixed]
+    slews = {"plain": SLEWS, "extracted": SLEWS}
+    text = trend_section(HDLL, {"plain": mixed, "extracted": later}, slews)
+    assert ("| cell | pins | timing type | table | clock slew (ns) | plain (ps) | "
+            "extracted (ps) | kit (ps) |") in text
+    assert (f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 0.01 | 55.0 | 56.0 | "
+            f"50.0 |") in text
+    assert (f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 1.2 | 53.0 | 54.0 | "
+            f"25.0 |") in text
+    assert (f"| {HDLL_DFRTP} | CLK-D | hold_rising | fall_constraint | 0.9 | -16.0 | -15.0 | "
+            f"0.0 |") in text
+    assert (f"| {HDLL_DLXTN} | GATE_N-D | setup_falling | rise_constraint | 0.7 | -3.0 | -2.0 | "
+            f"-2.0 |") in text
+    # setup and hold only
+    assert "removal_rising" not in text
+
+    # a view whose index differs gets its own rows, blank in the other view
+    moved = {"plain": SLEWS, "extracted": SLEWS | {(HDLL_DFRTP, "CLK-D", "setup_rising"):
+                                                   [0.01, 0.5, 1.2]}}
+    text = trend_section(HDLL, {"plain": mixed, "extracted": later}, moved)
+    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 0.4 | 54.0 |  | 40.0 |" in text
+    assert f"| {HDLL_DFRTP} | CLK-D | setup_rising | rise_constraint | 0.5 |  | 55.0 | 40.0 |" in text
+
+
+def test_trend_section_slews_missing_or_short(mixed):
+    with pytest.raises(ReportError, match="no clock slew index"):
+        trend_section(HDLL, {"plain": mixed}, {"plain": {
+            key: value for key, value in SLEWS.items()
+            if key != (HDLL_DFRTP, "CLK-D", "hold_rising")}})
+    with pytest.raises(ReportError, match="lies past"):
+        trend_section(HDLL, {"plain": mixed}, {
+            "plain": SLEWS | {(HDLL_DLXTN, "GATE_N-D", "setup_falling"): [0.02]}})
+
+
+def test_trend_section_kit_differs(mixed):
+    other = [dict(row, kit_ps=str(float(row["kit_ps"]) + 1)) for row in mixed]
+    with pytest.raises(ReportError, match="kit's figure differs"):
+        trend_section(HDLL, {"plain": mixed, "extracted": other},
+                      {"plain": SLEWS, "extracted": SLEWS})
+
+
+def test_kind_medians(mixed):
+    medians = kind_medians(mixed)
+    assert medians[(HDLL_DFRTP, "setup")] == (3, pytest.approx(35))
+    assert medians[(HDLL_DFRTP, "hold")] == (3, pytest.approx(70))
+    assert medians[(HDLL_DFRTP, "removal")] == (2, pytest.approx(4.5))
+    assert medians[(HDLL_DLXTN, "setup")] == (2, pytest.approx(27.5))
+    # cell_rise 10 and cell_fall 20 percent; the latch's one delay 30 percent
+    assert medians[(HDLL_DFRTP, "delays")] == (2, pytest.approx(15))
+    assert medians[(HDLL_DLXTN, "delays")] == (1, pytest.approx(30))
+
+
+def test_kind_medians_slews_and_pulses():
+    rows = read_reference(CASES / "reference_pulses.csv")
+    kinds = {kind for _, kind in kind_medians(rows)}
+    assert "pulse width" in kinds
+
+
+def test_kind_medians_unknown_table():
+    row = {"cell": DFXTP, "arc": "CLK-Q", "table": "nokit_table", "kind": "delay",
+           "timing_type": "rising_edge", "error_pct": 1.0}
+    with pytest.raises(ReportError, match="nokit_table"):
+        kind_medians([row])
+
+
+def test_side_by_side_section(mixed):
+    later = [dict(row, error_pct=row["error_pct"] / 2) for row in mixed
+             if row["cell"] == HDLL_DFRTP]
+    text = side_by_side_section(HDLL, "tt", {"plain": mixed, "extracted": later},
+                                {"plain": (20.1, 22.4), "extracted": (7.5, None)})
+    assert ("| cell | kind | plain entries | plain median (%) | extracted entries | "
+            "extracted median (%) |") in text
+    assert f"| {HDLL_DFRTP} | setup | 3 | 35.0 | 3 | 17.5 |" in text
+    assert f"| {HDLL_DFRTP} | delays | 2 | 15.0 | 2 | 7.5 |" in text
+    # a kind that one view lacks is blank there
+    assert f"| {HDLL_DLXTN} | setup | 2 | 27.5 |  |  |" in text
+    assert "| all cells, signoff's figure | delays and slews | 3 | 20.1 | 2 | 7.5 |" in text
+    assert "| all cells, signoff's figure | constraints | 10 | 22.4 | 8 |  |" in text
+    # delays before setup within a cell
+    assert text.index(f"| {HDLL_DFRTP} | delays") < text.index(f"| {HDLL_DFRTP} | setup")
+
+
+def test_conflict_section():
+    figures = {HDLL: {"plain": (24.6, 29.4), "extracted": (6.0, 10.5)}}
+    text = conflict_section(figures, {"plain": 25, "extracted": 10})
+    assert "delays and slews pool to 24.6 percent for sky130_fd_sc_hdll (within 25)" in text
+    assert "constraints to 29.4 percent for sky130_fd_sc_hdll (over 25)" in text
+    assert "pool to 6.0 percent for sky130_fd_sc_hdll (within 10)" in text
+    assert "constraints to 10.5 percent for sky130_fd_sc_hdll (over 10)" in text
+
+    # exactly at each bound is within it
+    text = conflict_section({HDLL: {"plain": (25.0, 25.0), "extracted": (10.0, 10.0)}},
+                            {"plain": 25, "extracted": 10})
+    assert "over" not in text
+
+    with pytest.raises(ReportError, match="both views"):
+        conflict_section({HDLL: {"plain": (24.6, 29.4)}}, {"plain": 25, "extracted": 10})
 
 
 def test_constraint_section_over_bound(mixed):
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 20, [], SLEWS)
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 20, [])
     assert "over the bound" in text
     assert "brings the rest to 10.0 percent" in text
     assert f"| {HDLL_DFRTP} | hold_rising | 70.0 |" in text
     assert "`uvtau.toml` leaves out no part of this library." in text
 
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 5, [], SLEWS)
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 5, [])
     assert "brings the rest to 5.0 percent" in text
     assert f"| {HDLL_DFRTP} | setup_rising | 35.0 |" in text
 
-    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 1, [], SLEWS)
+    text = constraint_section(HDLL, "plain", "tt", mixed, 22.4, 1, [])
     assert "only when every part below is left out" in text
 
 
 def test_constraint_section_without_constraints(rows):
-    text = constraint_section("sky130_fd_sc_hd", "plain", "tt", rows, None, 25, LEAVE_OUT, {})
+    text = constraint_section("sky130_fd_sc_hd", "plain", "tt", rows, None, 25, LEAVE_OUT)
     assert "no constraint entries" in text
     assert f"| {DFXTP} | whole cell | another library |" in text
 
@@ -331,15 +427,18 @@ def test_write_kit_gap_names_the_run(tmp_path):
 def test_command_report(tmp_path, monkeypatch):
     from uvtau.cli import command_report
 
-    models = tmp_path / "build" / "signoff" / "made_up" / "models"
-    models.mkdir(parents=True)
-    shutil.copyfile(CASES / "reference_constraints.csv", models / "reference.tt.csv")
-    shutil.copyfile(CASES / "reference_signoff_constraints.json", models.parent / "report.json")
+    for name, report in (("made_up", "reference_signoff_constraints.json"),
+                         ("made_up_extracted", "reference_signoff_extracted.json")):
+        models = tmp_path / "build" / "signoff" / name / "models"
+        models.mkdir(parents=True)
+        shutil.copyfile(CASES / "reference_constraints.csv", models / "reference.tt.csv")
+        shutil.copyfile(CASES / report, models.parent / "report.json")
     monkeypatch.chdir(tmp_path)
 
-    cfg = SimpleNamespace(run_corner="tt", raw={
-        "limits": {"reference_plain_pct": 25},
-        "report": [{"library": HDLL, "view": "plain", "signoff": "made_up"}],
+    cfg = SimpleNamespace(run_corner="tt", path=Path("nokit.toml"), raw={
+        "limits": {"reference_plain_pct": 25, "reference_extracted_pct": 10},
+        "report": [{"library": HDLL, "view": "plain", "signoff": "made_up"},
+                   {"library": HDLL, "view": "extracted", "signoff": "made_up_extracted"}],
         "leave_out": LEAVE_OUT,
     })
     cells = [SimpleNamespace(name=cell, constraints=[
@@ -356,8 +455,31 @@ def test_command_report(tmp_path, monkeypatch):
     assert "of the made-up run." in text
     assert "Pooled median over 3 entries: 20.0 percent (signoff's reference figure 20.1" in text
     assert "Pooled median over 10 entries: 22.5 percent (signoff's constraint figure 22.4" in text
-    assert "made-up hold reason" in text
-    assert read == [Path("build/probe") / HDLL / "plain" / "tt.lib"]
+    assert "made-up hold reason" in text and "made-up extracted" in text
+    assert read == [Path("build/probe") / HDLL / view / "tt.lib"
+                    for view in ("plain", "extracted")]
+
+    # both views, side by side, and the conflict in their numbers
+    assert "## sky130_fd_sc_hdll, both views side by side, tt" in text
+    assert "Pooled median over 3 entries: 20.0 percent (signoff's reference figure 6.1" in text
+    assert "constraints to 9.9 percent for sky130_fd_sc_hdll (within 10)" in text
+    assert text.index("## The plain view against") < text.index("both views side by side")
+
+
+@pytest.mark.parametrize("entries, named", [
+    ([{"library": HDLL, "view": "nokit", "signoff": "made_up"}], "names no view"),
+    ([{"library": HDLL, "view": "plain", "signoff": "made_up"}] * 2, "twice"),
+    ([], r"no \[\[report\]\] entries"),
+])
+def test_command_report_entries_garbled(entries, named):
+    from uvtau.cli import command_report
+
+    cfg = SimpleNamespace(run_corner="tt", path=Path("nokit.toml"), raw={
+        "limits": {"reference_plain_pct": 25, "reference_extracted_pct": 10},
+        "report": entries})
+    arguments = Namespace(corner=None, run="the made-up run", out="nokit.md", libdir="probe")
+    with pytest.raises(ReportError, match=named):
+        command_report(cfg, arguments)
 
 
 # pulse widths, whose tables have one index
@@ -388,11 +510,7 @@ def test_read_reference_pulse_index_garbled():
 ])
 def test_constraint_section_pulse_floor(floored, line):
     rows = read_reference(CASES / "reference_pulses.csv")
-    slews = {(HDLL_DLXTN, "GATE_N-GATE_N", "min_pulse_width"): [0.01, 0.5, 1.5],
-             (HDLL_DLXTN, "GATE_N-D", "setup_rising"): [0.01]}
-    text = constraint_section(HDLL, "plain", "tt", rows, 10.0, 25, [], slews, floored)
+    text = constraint_section(HDLL, "plain", "tt", rows, 10.0, 25, [], floored)
     assert line in text
-    assert (f"| {HDLL_DLXTN} | GATE_N-GATE_N | min_pulse_width | fall_constraint | 1.5 | 1875.0 "
-            f"| 1877.0 |" in text)
     assert "min_pulse_width entries" not in constraint_section(HDLL, "plain", "tt", rows, 10.0,
-                                                               25, [], slews)
+                                                               25, [])

@@ -483,8 +483,8 @@ def test_tradeoff_long_setup(swept, edge):
 def test_sweep_files(swept):
     _, _, paths, _ = swept
     names = sorted(path.name for path in paths)
-    assert names == [f"clock_to_q_{FLOP}_tt.csv", f"clock_to_q_{FLOP}_tt.png",
-                     f"tradeoff_{FLOP}_tt.csv", f"tradeoff_{FLOP}_tt.png"]
+    assert names == [f"clock_to_q_{FLOP}_plain_tt.csv", f"clock_to_q_{FLOP}_plain_tt.png",
+                     f"tradeoff_{FLOP}_plain_tt.csv", f"tradeoff_{FLOP}_plain_tt.png"]
     for path in paths:
         if path.suffix == ".png":
             assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -36,9 +36,23 @@ class Job:
     pulse_centres: dict[str, list[pulses.Pulse]] = field(default_factory=dict)
 
 
+VIEWS = ("plain", "extracted")
+
+
 def netlist_file(cfg: kit.Config, library: str, cell: str, view: str) -> tuple[Path, list[str]]:
-    if view != "plain":
-        raise kit.KitError(f"view {view} is not built yet")
+    """The netlist that a view's decks include, with the ports in its own order.
+
+    The plain view is the kit's netlist, written under build/netlists; the extracted view is
+    the one that `signoff extract` wrote under build/extracted, included as it is.
+    """
+    if view not in VIEWS:
+        raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
+    if view == "extracted":
+        path = kit.extracted_path(cfg.cell_name(library, cell))
+        if not path.is_file():
+            raise kit.KitError(f"{path}: no extracted netlist; `uvtau netlists` writes it "
+                               f"with `signoff extract`")
+        return path, kit.extracted_subckt(path, cfg.cell_name(library, cell)).ports
     circuit = kit.subckt(cfg, library, cell)
     folder = BUILD / "netlists"
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,18 +63,21 @@ def netlist_file(cfg: kit.Config, library: str, cell: str, view: str) -> tuple[P
 
 
 def added_points(cfg: kit.Config, key: tuple[str, str, str, str], index_1: list[float],
-                 index_2: list[float]) -> tuple[list[float], list[float]]:
+                 index_2: list[float], view: str = "plain") -> tuple[list[float], list[float]]:
     """The kit's index with the points that uvtau.toml adds for the unseen-point check.
 
     An entry is keyed by cell, pin, related pin and timing type, since setup and clock to Q
-    share the related pin CLK while their indices mean different things.
+    share the related pin CLK while their indices mean different things. An entry with a
+    view serves that view alone, and one without serves both.
     """
     fields = ("cell", "pin", "related_pin", "timing_type")
     for entry in cfg.raw.get("index_points", []):
         missing = [name for name in fields if name not in entry]
         if missing:
             raise kit.KitError(f"index_points entry {entry} lacks {', '.join(missing)}")
-        if tuple(entry[name] for name in fields) != key:
+        if entry.get("view", view) not in VIEWS:
+            raise kit.KitError(f"index_points entry {entry} names no view of {', '.join(VIEWS)}")
+        if tuple(entry[name] for name in fields) != key or entry.get("view", view) != view:
             continue
         label = " ".join(key)
         for name, index in (("index_1", index_1), ("index_2", index_2)):
@@ -115,7 +132,7 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
         slews, loads = kit.kit_index(kit_liberty, cell, cell_kind.output, arc.related_pin,
                                      arc.timing_type)
         slews, loads = added_points(cfg, (cell, cell_kind.output, arc.related_pin,
-                                          arc.timing_type), slews, loads)
+                                          arc.timing_type), slews, loads, view)
         plans.append(delays.ArcPlan(arc, f"a{number}", slews, loads))
     sharp = min(plan.slews[0] for plan in plans)
     points, sources = delays.plan_points(cell_kind, plans, header, sharp)
@@ -139,14 +156,15 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
     bench = constraints.Bench(cell, corner, view, cell_kind, header, ports, models, netlist,
                               settings["vdd"], settings["temp"], plans[0].loads[0] * decks.PF,
                               sharp)
-    tables = [plan for plan in constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+    tables = [plan for plan in constraint_plans(cfg, cell, cell_kind, kit_liberty, pass_fail,
+                                                view)
               if plan.kind.timing_type not in unsearched]
     searches = {plan.label: constraints.grid_searches(plan, bench) for plan in tables}
     centre_searches = {plan.label: constraints.centre_searches(plan, bench) for plan in tables}
 
     pulse_tables = []
     if pulses.TIMING_TYPE not in unsearched:
-        pulse_tables = pulse_plans(cfg, cell, cell_kind, kit_liberty, pass_fail)
+        pulse_tables = pulse_plans(cfg, cell, cell_kind, kit_liberty, pass_fail, view)
 
     area = kit.cell_area(cfg.lef_path(library), cell)
     return Job(cell, library, cell_kind, header, plans, sources, deck, area, centres, unseen_deck,
@@ -155,8 +173,8 @@ def plan_cell(cfg: kit.Config, cell: str, corner: str, view: str, models,
                {plan.label: pulses.centre_pulses(plan, bench) for plan in pulse_tables})
 
 
-def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str
-                     ) -> list[constraints.Plan]:
+def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str,
+                     view: str = "plain") -> list[constraints.Plan]:
     """Each constraint on the kit's index, with pass-fail at the first point or at all."""
     if pass_fail not in ("first", "all"):
         raise kit.KitError(f"pass-fail points {pass_fail!r} are neither first nor all")
@@ -164,7 +182,7 @@ def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, p
     for number, kind_of in enumerate(cell_kind.constraints):
         key = (cell, kind_of.pin, kind_of.related_pin, kind_of.timing_type)
         index_1, index_2 = kit.kit_constraint_index(kit_liberty, *key)
-        index_1, index_2 = added_points(cfg, key, index_1, index_2)
+        index_1, index_2 = added_points(cfg, key, index_1, index_2, view)
         percent = kit.kit_degrade_pct(kit_liberty, *key)
         points = {(row, column) for row in range(len(index_1)) for column in range(len(index_2))}
         plans.append(constraints.Plan(kind_of, f"c{number}", index_1, index_2, percent,
@@ -172,8 +190,8 @@ def constraint_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, p
     return plans
 
 
-def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str
-                ) -> list[pulses.Plan]:
+def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_fail: str,
+                view: str = "plain") -> list[pulses.Plan]:
     """Each pulse-width table on the kit's index of the pin's own transition."""
     if pass_fail not in ("first", "all"):
         raise kit.KitError(f"pass-fail points {pass_fail!r} are neither first nor all")
@@ -183,7 +201,7 @@ def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_f
         index, index_2 = kit.kit_constraint_index(kit_liberty, *key)
         if index_2:
             raise kit.KitError(f"{kit_liberty}: {' '.join(key)} has a second index")
-        index, _ = added_points(cfg, key, index, [])
+        index, _ = added_points(cfg, key, index, [], view)
         percent = kit.kit_degrade_pct(kit_liberty, *key, default=10)
         every = pass_fail == "all" or kind_of.method == "pass_fail"
         rows = set(range(len(index))) if every else {0}
@@ -389,8 +407,14 @@ def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
     return verdicts
 
 
-def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
-    """Parts that uvtau.toml leaves out of the Liberty, by cell and timing type."""
+def left_out(cfg: kit.Config, view: str = "plain") -> dict[tuple[str, str | None], str]:
+    """Parts that uvtau.toml leaves out of one view's Liberty, by cell and timing type.
+
+    Every entry names its view, since a part that misses the kit in one view may pass in
+    the other.
+    """
+    if view not in VIEWS:
+        raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
     parts = {}
     for entry in cfg.raw.get("leave_out", []):
         if (not isinstance(entry, dict) or not isinstance(entry.get("cell"), str)
@@ -398,6 +422,8 @@ def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
                 or not isinstance(entry.get("timing_type", ""), str)):
             raise kit.KitError(f"leave_out entry {entry} needs a cell and a reason, and a "
                                f"timing type if any, as strings")
+        if entry.get("view") not in VIEWS:
+            raise kit.KitError(f"leave_out entry {entry} names no view of {', '.join(VIEWS)}")
         try:
             _, cell_kind = cell_of(cfg, entry["cell"])
         except kit.KitError as error:
@@ -408,7 +434,8 @@ def left_out(cfg: kit.Config) -> dict[tuple[str, str | None], str]:
             known.add(pulses.TIMING_TYPE)
         if timing_type is not None and timing_type not in known:
             raise kit.KitError(f"leave_out {entry['cell']}: the cell has no {timing_type}")
-        parts[(entry["cell"], timing_type)] = entry["reason"]
+        if entry["view"] == view:
+            parts[(entry["cell"], timing_type)] = entry["reason"]
     return parts
 
 
@@ -549,7 +576,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  BUILD / "models" / f"{settings['process']}.spice")
-    leave_out = left_out(cfg) if leave_out is None else leave_out
+    leave_out = left_out(cfg, view) if leave_out is None else leave_out
     planned = [plan_cell(cfg, cell, corner, view, models, pass_fail,
                          left_out_constraints(cell, leave_out)) for cell in cells]
     searches = [search_decks(job) for job in planned]

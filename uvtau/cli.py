@@ -1,6 +1,7 @@
 import argparse
 import re
 import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -9,8 +10,8 @@ from pathlib import Path
 from . import kit, liberty, pulses, report
 from .cells import library_of
 from .characterise import left_out as characterise_left_out
-from .characterise import (Miss, cell_of, characterise, check_index_points, check_point,
-                           library_path)
+from .characterise import (VIEWS, Miss, cell_of, characterise, check_index_points,
+                           check_point, library_path)
 
 # the committed CI sample, which signoff holds equal to a fresh build, and the committed
 # release library of every cell, which CI judges as it stands
@@ -20,16 +21,36 @@ SIGNOFF = Path("signoff")
 NETLISTS = Path("build/netlists")
 
 
-def run_cells(cfg: kit.Config, names: list[str] | None) -> list[str]:
-    settings = cfg.raw.get("run", {})
-    cells = names or settings.get("cells", [])
-    if not cells:
-        raise kit.KitError("no cells to run: give --cells or [run] cells in the configuration")
-    return cells
+def run_cells(cfg: kit.Config, names: list[str] | None, view: str | None = None
+              ) -> dict[str, list[str]]:
+    """The cells of each view that a run characterises.
+
+    [run.cells] names the embedded default's cells by view; --cells gives cells of one view,
+    the plain one unless --view names another, and --view alone narrows the default to it.
+    """
+    if view is not None and view not in VIEWS:
+        raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
+    if names:
+        return {view or "plain": list(names)}
+    table = cfg.raw.get("run", {}).get("cells", {})
+    if not isinstance(table, dict) or not table:
+        raise kit.KitError("no cells to run: give --cells or a [run.cells] table of cells by "
+                           "view in the configuration")
+    for name, cells in table.items():
+        if name not in VIEWS:
+            raise kit.KitError(f"run.cells.{name}: no such view; the views are "
+                               f"{', '.join(VIEWS)}")
+        if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+            raise kit.KitError(f"run.cells.{name} must be a list of cell names")
+    if view is not None:
+        if view not in table:
+            raise kit.KitError(f"run.cells has no {view} view")
+        return {view: table[view]}
+    return {name: cells for name, cells in table.items() if cells}
 
 
 def release_settings(cfg: kit.Config) -> dict:
-    """The [release] table: every cell of the release library, and its corner and view."""
+    """The [release] table: every cell of the release library, and its corner and views."""
     settings = cfg.raw.get("release")
     if not isinstance(settings, dict):
         raise kit.KitError(f"{cfg.path}: no [release] table, which names the release's cells")
@@ -39,9 +60,14 @@ def release_settings(cfg: kit.Config) -> dict:
         raise kit.KitError(f"{cfg.path}: release.cells must be a list of cell names")
     if len(set(cells)) != len(cells):
         raise kit.KitError(f"{cfg.path}: release.cells names a cell twice")
-    for key in ("corner", "view", "pass_fail"):
+    for key in ("corner", "pass_fail"):
         if not isinstance(settings.get(key, ""), str):
             raise kit.KitError(f"{cfg.path}: release.{key} must be a string")
+    views = settings.get("views")
+    if (not isinstance(views, list) or not views or len(set(views)) != len(views)
+            or not all(view in VIEWS for view in views)):
+        raise kit.KitError(f"{cfg.path}: release.views must list views of "
+                           f"{', '.join(VIEWS)}, each once")
     return settings
 
 
@@ -69,42 +95,56 @@ def command_run(cfg: kit.Config, arguments) -> int:
         settings = cfg.raw.get("run", {})
     check_copies(arguments)
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
-    view = arguments.view or settings.get("view", "plain")
     pass_fail = arguments.pass_fail or settings.get("pass_fail", "first")
-    cells = settings["cells"] if arguments.release else run_cells(cfg, arguments.cells)
+    if arguments.release:
+        if arguments.view is not None and arguments.view not in settings["views"]:
+            raise kit.KitError(f"release.views has no {arguments.view} view")
+        by_view = {view: settings["cells"] for view in settings["views"]
+                   if arguments.view in (None, view)}
+    else:
+        by_view = run_cells(cfg, arguments.cells, arguments.view)
     if arguments.probe and (arguments.sample or arguments.reports):
         raise kit.KitError("a probe is never copied over the committed sample or reports")
-    for cell in cells:
-        cell_of(cfg, cell)
+    for cells in by_view.values():
+        for cell in cells:
+            cell_of(cfg, cell)
     check_index_points(cfg)
-    leave_out = {} if arguments.probe else characterise_left_out(cfg)
+    leaving = {view: {} if arguments.probe else characterise_left_out(cfg, view)
+               for view in by_view}
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
-    start = time.monotonic()
-    try:
-        written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail, leave_out,
-                               arguments.probe, release=arguments.release,
-                               sweep=not arguments.no_sweeps)
-    except Miss as miss:
-        print(f"uvtau: own checks missed, parts left out of the Liberty: {miss}", file=sys.stderr)
-        return 1
-    for (cell, timing_type), reason in leave_out.items():
-        if cell in cells:
-            print(f"left out of the Liberty: {cell} {timing_type or 'whole cell'}: {reason}")
-    for name, path in written.items():
-        print(f"wrote {path}")
-        if arguments.sample and name != "pass_fail":
-            # build/<folder>/<library>/<view>/<corner>.lib
-            sample = Path(arguments.sample) / path.relative_to(path.parents[2])
-        elif arguments.reports and name == "pass_fail":
-            sample = Path(arguments.reports) / path.name
-        else:
+    missed = False
+    for view, cells in by_view.items():
+        start = time.monotonic()
+        leave_out = leaving[view]
+        try:
+            written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail,
+                                   leave_out, arguments.probe, release=arguments.release,
+                                   sweep=not arguments.no_sweeps)
+        except Miss as miss:
+            print(f"uvtau: own checks missed in the {view} view, parts left out of the "
+                  f"Liberty: {miss}", file=sys.stderr)
+            missed = True
             continue
-        sample.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(path, sample)
-        print(f"copied to {sample}")
-    print(f"characterised {len(cells)} cells in {time.monotonic() - start:.0f} s")
-    return 0
+        for (cell, timing_type), reason in leave_out.items():
+            if cell in cells:
+                print(f"left out of the {view} Liberty: {cell} "
+                      f"{timing_type or 'whole cell'}: {reason}")
+        for name, path in written.items():
+            print(f"wrote {path}")
+            if arguments.sample and name != "pass_fail":
+                # build/<folder>/<library>/<view>/<corner>.lib
+                sample = Path(arguments.sample) / path.relative_to(path.parents[2])
+            elif arguments.reports and name == "pass_fail":
+                sample = Path(arguments.reports) / path.name
+            else:
+                continue
+            sample.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(path, sample)
+            print(f"copied to {sample}")
+        print(f"characterised {len(cells)} cells in the {view} view in "
+              f"{time.monotonic() - start:.0f} s")
+    return 1 if missed else 0
 
 
 def signoff_configurations(folder: Path = SIGNOFF) -> list[Path]:
@@ -180,6 +220,52 @@ def netlist_paths(path: Path, raw: dict) -> dict[Path, str]:
     return files
 
 
+def extracted_cells(path: Path, raw: dict) -> list[str]:
+    """The cells that one signoff configuration simulates from their extracted layout."""
+    library = raw.get("library", {})
+    default = library.get("parasitics")
+    cells = [cell for cell in library.get("cells", []) if default == "c"]
+    for entry in raw.get("cell", []):
+        parasitics = entry.get("parasitics", default)
+        if parasitics not in (None, "c"):
+            raise kit.KitError(f"{path}: {entry['name']} has parasitics {parasitics!r}, and "
+                               f"the extracted view is the capacitance-only extraction")
+        if parasitics == "c" and entry["name"] not in cells:
+            cells.append(entry["name"])
+        elif parasitics is None and entry["name"] in cells:
+            cells.remove(entry["name"])
+    if default not in (None, "c"):
+        raise kit.KitError(f"{path}: library.parasitics is {default!r}, and the extracted view "
+                           f"is the capacitance-only extraction")
+    return cells
+
+
+def extract(configuration: Path, cells: list[str], folder: Path = kit.EXTRACTED,
+            log: Path | None = None) -> list[Path]:
+    """The extracted netlists of cells, as `signoff extract` writes them from the kit's layout.
+
+    Each written file must hold its cell with devices; a failed extraction or a missing file
+    stops the build.
+    """
+    if shutil.which("signoff") is None:
+        raise kit.KitError("signoff is not on PATH, and `signoff extract` writes the extracted "
+                           "netlists")
+    log = log or Path("build/extract") / configuration.stem
+    command = ["signoff", "extract", str(configuration), *cells, "--to", str(folder),
+               "--out", str(log)]
+    done = subprocess.run(command, capture_output=True, text=True, check=False)
+    if done.returncode != 0:
+        said = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise kit.KitError(f"{' '.join(command)} exited with {done.returncode}: "
+                           f"{' / '.join(said)}")
+    paths = []
+    for cell in cells:
+        path = kit.extracted_path(cell, folder)
+        kit.extracted_subckt(path, cell)
+        paths.append(path)
+    return paths
+
+
 def command_netlists(cfg: kit.Config, arguments) -> int:
     paths = ([Path(name) for name in arguments.configurations] if arguments.configurations
              else signoff_configurations())
@@ -207,13 +293,27 @@ def command_netlists(cfg: kit.Config, arguments) -> int:
         print(f"wrote {netlist}")
     print(f"{len(files)} netlists of {len(circuits)} cells for {len(paths)} signoff "
           f"configurations")
+
+    # the extracted view of every cell that a configuration simulates with parasitics = "c"
+    extracted: list[str] = []
+    for path in paths:
+        cells = [cell for cell in extracted_cells(path, read_configuration(path))
+                 if cell not in extracted]
+        if not cells:
+            continue
+        start = time.monotonic()
+        for netlist in extract(path, cells):
+            print(f"wrote {netlist}")
+        extracted += cells
+        print(f"extracted {len(cells)} cells of {path} in {time.monotonic() - start:.1f} s")
+    print(f"{len(extracted)} extracted netlists")
     return 0
 
 
 def command_check(cfg: kit.Config, arguments) -> int:
     settings = cfg.raw.get("run", {})
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
-    view = arguments.view or settings.get("view", "plain")
+    view = arguments.view or "plain"
     cell_of(cfg, arguments.cell)
     verdicts = check_point(cfg, arguments.cell, corner, view, arguments.timing_type,
                            arguments.edge and [arguments.edge], *arguments.point,
@@ -224,38 +324,62 @@ def command_check(cfg: kit.Config, arguments) -> int:
 
 
 def command_report(cfg: kit.Config, arguments) -> int:
+    """The kit gap report: every library in both views, side by side, from signoff's runs."""
     settings = cfg.raw.get("run", {})
     corner = arguments.corner or settings.get("corner", cfg.run_corner)
-    sections = []
+    by_library: dict[str, dict[str, dict]] = {}
     for entry in cfg.raw.get("report", []):
-        folder = Path("build/signoff") / entry["signoff"]
-        rows = report.read_reference(folder / "models" / f"reference.{corner}.csv")
-        median = report.signoff_median(folder / "report.json", corner, entry["view"])
-        bound = cfg.raw["limits"][f"reference_{entry['view']}_pct"]
-        sections.append(report.kit_gap_section(entry["library"], entry["view"], corner, rows,
-                                               median, bound))
+        if entry.get("view") not in VIEWS:
+            raise report.ReportError(f"report entry {entry} names no view of "
+                                     f"{', '.join(VIEWS)}")
+        if entry["view"] in by_library.get(entry["library"], {}):
+            raise report.ReportError(f"report entries name {entry['library']}'s "
+                                     f"{entry['view']} view twice")
+        by_library.setdefault(entry["library"], {})[entry["view"]] = entry
+    if not by_library:
+        raise report.ReportError(f"{cfg.path}: no [[report]] entries")
+    bounds = {view: cfg.raw["limits"][f"reference_{view}_pct"] for view in VIEWS}
 
-        constraint_median = None
+    figures: dict[str, dict[str, tuple[float, float | None]]] = {}
+    sections = []
+    for library, entries in by_library.items():
+        views = {}
         clock_slews = {}
-        floored = None
-        if report.of_kind(rows, "constraint"):
-            constraint_median = report.signoff_constraint_median(folder / "report.json", corner)
-            written = library_path(entry["library"], entry["view"], corner, arguments.libdir)
-            try:
-                cells = liberty.read_library(written)
-            except ValueError as error:
-                raise report.ReportError(str(error)) from None
-            clock_slews = {(cell.name, f"{item.related_pin}-{item.pin}", item.timing_type):
-                           item.index_1
-                           for cell in cells for item in cell.constraints}
-            if any(item.timing_type == pulses.TIMING_TYPE
-                   for cell in cells for item in cell.constraints):
-                header = kit.read_header(cfg.header_liberty_path(entry["library"], corner))
-                floored = pulses.at_floor(cells, header)
-        sections.append(report.constraint_section(entry["library"], entry["view"], corner, rows,
-                                                  constraint_median, bound,
-                                                  cfg.raw.get("leave_out", []), clock_slews,
-                                                  floored))
+        per_view = []
+        figures[library] = {}
+        for view in [name for name in VIEWS if name in entries]:
+            folder = Path("build/signoff") / entries[view]["signoff"]
+            rows = report.read_reference(folder / "models" / f"reference.{corner}.csv")
+            median = report.signoff_median(folder / "report.json", corner, view)
+            per_view.append(report.kit_gap_section(library, view, corner, rows, median,
+                                                   bounds[view]))
+            constraint_median = None
+            floored = None
+            clock_slews[view] = {}
+            if report.of_kind(rows, "constraint"):
+                constraint_median = report.signoff_constraint_median(folder / "report.json",
+                                                                     corner)
+                written = library_path(library, view, corner, arguments.libdir)
+                try:
+                    cells = liberty.read_library(written)
+                except ValueError as error:
+                    raise report.ReportError(str(error)) from None
+                clock_slews[view] = {(cell.name, f"{item.related_pin}-{item.pin}",
+                                      item.timing_type): item.index_1
+                                     for cell in cells for item in cell.constraints}
+                if any(item.timing_type == pulses.TIMING_TYPE
+                       for cell in cells for item in cell.constraints):
+                    header = kit.read_header(cfg.header_liberty_path(library, corner))
+                    floored = pulses.at_floor(cells, header)
+            per_view.append(report.constraint_section(library, view, corner, rows,
+                                                      constraint_median, bounds[view],
+                                                      cfg.raw.get("leave_out", []), floored))
+            views[view] = rows
+            figures[library][view] = (median, constraint_median)
+        sections.append(report.side_by_side_section(library, corner, views, figures[library]))
+        sections.append(report.trend_section(library, views, clock_slews))
+        sections += per_view
+    sections.insert(0, report.conflict_section(figures, bounds))
     path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
     print(f"wrote {path}")
     return 0

@@ -359,6 +359,64 @@ def subckt(cfg, library, cell) -> Subckt:
     return _spice_subckt(name, blocks[name], path)
 
 
+EXTRACTED = Path("build/extracted")
+
+
+@dataclass
+class Extracted:
+    """A cell of the extracted view: its devices and the wiring capacitors between its nets."""
+    name: str
+    ports: list[str]
+    devices: list[Device]
+    capacitors: list[tuple[str, str, str, float]]
+    path: Path
+
+
+def extracted_path(cell, folder=EXTRACTED) -> Path:
+    return Path(folder) / f"{cell}.spice"
+
+
+def extracted_subckt(path, name) -> Extracted:
+    """Read a netlist that `signoff extract` wrote: sky130 devices and wiring capacitors.
+
+    Names of devices and inner nodes are this view's own and are never assumed to match the
+    plain view's; only the ports are the schematic's.
+    """
+    path = Path(path)
+    blocks = _netlist_blocks(path)
+    if name not in blocks:
+        raise KitError(f"{path}: no subckt {name}")
+    header, *body, _ = _logical_lines(blocks[name])
+    devices, capacitors = [], []
+    for line in body:
+        try:
+            element = line.split()[0]
+            if element[0].upper() == "C":
+                words = line.split()
+                if len(words) != 4:
+                    raise ValueError(f"{element} is not a capacitor between two nets")
+                capacitors.append((element, words[1], words[2], spice_number(words[3])))
+                continue
+            element, nodes, model, params = _split_element(line)
+            if element[0].upper() != "X" or not model.startswith(MODEL_PREFIX):
+                raise ValueError(f"{element} is neither a sky130 device nor a capacitor")
+            devices.append(_device(element, nodes, model, params))
+        except ValueError as error:
+            raise KitError(f"{path}: {name}: {error}") from error
+    if not devices:
+        raise KitError(f"{path}: {name} has no devices")
+    return Extracted(name=name, ports=header.split()[2:], devices=devices,
+                     capacitors=capacitors, path=path)
+
+
+def width_by_model(devices) -> dict[str, float]:
+    """Total device width of each model in um, fingers and multipliers counted."""
+    totals: dict[str, float] = {}
+    for device in devices:
+        totals[device.model] = totals.get(device.model, 0.0) + device.w * device.m
+    return totals
+
+
 def write_netlists(cfg, library, cells, out_dir="build/netlists") -> list[Path]:
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -196,28 +196,30 @@ def kit_gap_section(library: str, view: str, corner: str, rows: list[dict], medi
     return "\n".join(lines)
 
 
-def configured_leave_out(entries: list, library: str) -> list[tuple[str, str | None, str]]:
-    """Cell, timing type (None for the whole cell) and reason of each [[leave_out]] part."""
+def configured_leave_out(entries: list, library: str, view: str = "plain"
+                         ) -> list[tuple[str, str | None, str]]:
+    """Cell, timing type (None for the whole cell) and reason of each [[leave_out]] part of
+    one library and view."""
     if not isinstance(entries, list):
         raise ReportError(f"leave_out is {entries!r}, not a list of tables")
     parts = []
     for entry in entries:
-        if not isinstance(entry, dict) or not entry.get("cell") or not entry.get("reason"):
-            raise ReportError(f"leave_out entry {entry} needs a cell and a reason")
-        if entry["cell"].startswith(f"{library}__"):
+        if (not isinstance(entry, dict) or not entry.get("cell") or not entry.get("reason")
+                or not entry.get("view")):
+            raise ReportError(f"leave_out entry {entry} needs a cell, a view and a reason")
+        if entry["cell"].startswith(f"{library}__") and entry["view"] == view:
             parts.append((entry["cell"], entry.get("timing_type"), entry["reason"]))
     return sorted(parts, key=lambda part: (part[0], part[1] or ""))
 
 
 def constraint_section(library: str, view: str, corner: str, rows: list[dict],
                        median: float | None, bound: float, leave_out: list,
-                       clock_slews: dict[tuple[str, str, str], list[float]],
                        floored: tuple[int, int] | None = None) -> str:
     rows = of_kind(rows, "constraint")
     lines = [f"## {library} constraints, {view} view, {corner}", ""]
     if not rows:
         lines += ["Signoff's reference csv holds no constraint entries for this library.", ""]
-        lines += leave_out_lines(configured_leave_out(leave_out, library))
+        lines += leave_out_lines(configured_leave_out(leave_out, library, view))
         return "\n".join(lines)
     pooled = pooled_median(rows, "constraint")
     lines += [f"Pooled median over {len(rows)} entries: {pooled:.1f} percent (signoff's constraint "
@@ -249,23 +251,128 @@ def constraint_section(library: str, view: str, corner: str, rows: list[dict],
                   "| cell | timing type | median error (%) |", "|---|---|---|"]
         lines += [f"| {cell} | {timing_type} | {error:.1f} |" for cell, timing_type, error in left]
         lines.append("")
-    lines += leave_out_lines(configured_leave_out(leave_out, library))
+    lines += leave_out_lines(configured_leave_out(leave_out, library, view))
+    return "\n".join(lines)
 
-    lines += ["Own and kit constraints at the smallest constrained pin slew, as the clock slew "
-              "grows.", "",
-              "| cell | pins | timing type | table | clock slew (ns) | own (ps) | kit (ps) |",
-              "|---|---|---|---|---|---|---|"]
-    for (cell, arc, timing_type, table), values in clock_slew_trend(rows).items():
-        slews = clock_slews.get((cell, arc, timing_type))
-        if slews is None:
-            raise ReportError(f"{cell} {arc} {timing_type}: no clock slew index in the Liberty "
-                              f"read")
-        for clock, (own, kit) in values.items():
-            if clock >= len(slews):
-                raise ReportError(f"{cell} {arc} {timing_type}: clock slew row {clock} lies past "
-                                  f"the index of {len(slews)} points")
-            lines.append(f"| {cell} | {arc} | {timing_type} | {table} | {slews[clock]:g} | "
-                         f"{own:.1f} | {kit:.1f} |")
+
+KIND_NAMES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
+              "min_pulse_width": "pulse width"}
+KIND_ORDER = ("delays", "slews", "setup", "hold", "recovery", "removal", "pulse width")
+TREND_CHECKS = ("setup", "hold")
+
+
+def kind_name(row: dict) -> str:
+    """The kind of an entry as the side-by-side table names it: delays, slews, or the
+    constraint's check (setup, hold, recovery, removal, pulse width)."""
+    if row["kind"] == "delay":
+        if row["table"].startswith("cell_"):
+            return "delays"
+        if row["table"].endswith("_transition"):
+            return "slews"
+        raise ReportError(f"{row['cell']} {row['arc']}: unknown delay table {row['table']!r}")
+    if row["timing_type"] in PULSE_TYPES:
+        return KIND_NAMES["min_pulse_width"]
+    return KIND_NAMES[row["timing_type"].rsplit("_", 1)[0]]
+
+
+def kind_medians(rows: list[dict]) -> dict[tuple[str, str], tuple[int, float]]:
+    """Entries and median error of each cell's kinds, keyed by cell and kind name."""
+    groups: dict[tuple[str, str], list[float]] = {}
+    for row in rows:
+        groups.setdefault((row["cell"], kind_name(row)), []).append(row["error_pct"])
+    return {key: (len(errors), float(np.median(errors))) for key, errors in groups.items()}
+
+
+def side_by_side_section(library: str, corner: str, views: dict[str, list[dict]],
+                         figures: dict[str, tuple[float, float | None]]) -> str:
+    """Each cell's median by kind in every view, with signoff's pooled figures of each."""
+    names = list(views)
+    medians = {view: kind_medians(rows) for view, rows in views.items()}
+    keys = sorted({key for found in medians.values() for key in found},
+                  key=lambda key: (key[0], KIND_ORDER.index(key[1])))
+    header = " | ".join(f"{view} entries | {view} median (%)" for view in names)
+    lines = [f"## {library}, both views side by side, {corner}", "",
+             f"| cell | kind | {header} |", "|---|---|" + "---|---|" * len(names)]
+    for cell, kind in keys:
+        cells = []
+        for view in names:
+            entries, median = medians[view].get((cell, kind), (None, None))
+            cells += ["", ""] if entries is None else [str(entries), f"{median:.1f}"]
+        lines.append(f"| {cell} | {kind} | {' | '.join(cells)} |")
+    for number, what in enumerate(("delays and slews", "constraints")):
+        cells = []
+        for view in names:
+            rows = of_kind(views[view], ("delay", "constraint")[number])
+            figure = figures[view][number]
+            cells += [str(len(rows)), "" if figure is None else f"{figure:.1f}"]
+        lines.append(f"| all cells, signoff's figure | {what} | {' | '.join(cells)} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def trend_section(library: str, views: dict[str, list[dict]],
+                  clock_slews: dict[str, dict[tuple[str, str, str], list[float]]]) -> str:
+    """Setup and hold at the smallest constrained pin slew as the clock slew grows, in every
+    view beside the kit's, each at its own Liberty's clock slew index."""
+    names = list(views)
+    merged: dict[tuple[str, str, str, str, float], dict[str, tuple[float, float]]] = {}
+    for view, rows in views.items():
+        checks = [row for row in of_kind(rows, "constraint")
+                  if row["timing_type"] not in PULSE_TYPES
+                  and kind_name(row) in TREND_CHECKS]
+        for (cell, arc, timing_type, table), values in clock_slew_trend(checks).items():
+            slews = clock_slews[view].get((cell, arc, timing_type))
+            if slews is None:
+                raise ReportError(f"{cell} {arc} {timing_type}: no clock slew index in the "
+                                  f"{view} Liberty read")
+            for clock, figures in values.items():
+                if clock >= len(slews):
+                    raise ReportError(f"{cell} {arc} {timing_type}: clock slew row {clock} lies "
+                                      f"past the {view} index of {len(slews)} points")
+                merged.setdefault((cell, arc, timing_type, table, slews[clock]),
+                                  {})[view] = figures
+    columns = " | ".join(f"{view} (ps)" for view in names)
+    lines = [f"Setup and hold of {library} at the smallest constrained pin slew, as the clock "
+             f"slew grows, in each view beside the kit's.", "",
+             f"| cell | pins | timing type | table | clock slew (ns) | {columns} | kit (ps) |",
+             "|---|---|---|---|---|" + "---|" * len(names) + "---|"]
+    for (cell, arc, timing_type, table, slew), found in sorted(merged.items()):
+        kits = {round(kit, 3) for _, kit in found.values()}
+        if len(kits) != 1:
+            raise ReportError(f"{cell} {arc} {timing_type} {table} at {slew:g} ns: the kit's "
+                              f"figure differs between the views ({sorted(kits)})")
+        own = ["" if view not in found else f"{found[view][0]:.1f}" for view in names]
+        lines.append(f"| {cell} | {arc} | {timing_type} | {table} | {slew:g} | "
+                     f"{' | '.join(own)} | {kits.pop():.1f} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def conflict_section(figures: dict[str, dict[str, tuple[float, float | None]]],
+                     bounds: dict[str, float]) -> str:
+    """The specification's conflict, in this run's numbers: plain netlists held to the kit's
+    tables, which describe the extracted layout."""
+    def said(view: str, number: int) -> str:
+        parts = []
+        for library, by_view in figures.items():
+            figure = by_view.get(view, (None, None))[number]
+            if figure is not None:
+                side = "within" if figure <= bounds[view] else "over"
+                parts.append(f"{figure:.1f} percent for {library} ({side} {bounds[view]:g})")
+        return " and ".join(parts) or "no figure"
+
+    lines = ["## The plain view against tables of the layout", ""]
+    if not all({"plain", "extracted"} <= set(by_view) for by_view in figures.values()):
+        raise ReportError("the conflict between the views needs both views of every library")
+    lines.append(
+        f"The specification asks for the kit's plain netlists and a median within "
+        f"{bounds['plain']:g} percent of the kit's tables, and bounds the extracted view at "
+        f"{bounds['extracted']:g} percent; the kit's tables describe the extracted layout. In "
+        f"this run the plain view's delays and slews pool to {said('plain', 0)}, and its "
+        f"constraints to {said('plain', 1)}. The extracted view's delays and slews pool to "
+        f"{said('extracted', 0)}, and its constraints to {said('extracted', 1)}. A plain-view "
+        f"part that misses its bound stays on signoff/pending with its extracted-view figure "
+        f"beside it, since no change to the plain method adds the layout's capacitance.")
     lines.append("")
     return "\n".join(lines)
 
@@ -284,10 +391,11 @@ def leave_out_lines(parts: list[tuple[str, str | None, str]]) -> list[str]:
 def write_kit_gap(out: Path, sections: list[str], run: str) -> Path:
     text = ["# Kit gap", "",
             f"Median relative error of this project's delay, transition and constraint tables "
-            f"against the kit's own tables of the same cells and corner, read from signoff's "
-            f"reference csv and report.json of {run}. A constraint's error is taken relative to "
-            f"the size of the kit's figure, since constraints may be negative. Written by "
-            f"`uvtau report`; do not edit.", ""]
+            f"against the kit's own tables of the same cells and corner, in the plain view (the "
+            f"kit's netlists) and the extracted view (the kit's layout extracted by Magic, "
+            f"capacitance only), read from signoff's reference csv and report.json of {run}. A "
+            f"constraint's error is taken relative to the size of the kit's figure, since "
+            f"constraints may be negative. Written by `uvtau report`; do not edit.", ""]
     text += sections
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -514,8 +514,8 @@ def sweep_cells(cfg: kit.Config, benches: list[Bench], corner: str, folder: Path
 
     paths = []
     for cell, made in by_cell.items():
-        corner_of = made[0][0].bench.corner
-        stem = f"{cell}_{corner_of}"
+        bench = made[0][0].bench
+        stem = f"{cell}_{bench.view}_{bench.corner}"
         cell_sweeps = [sweep for sweep, _, _ in made]
         curves = [curve for _, curve, _ in made]
         rows = [row for sweep, curve, _ in made for row in curve_rows(sweep.edge, curve)]
