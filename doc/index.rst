@@ -583,11 +583,11 @@ Each hold is bracketed from the narrowest D pulse, whose return ramp starts 1 ps
 
    * - file
      - columns
-   * - ``build/reports/clock_to_q_<cell>_<corner>.csv``
+   * - ``build/reports/clock_to_q_<cell>_<view>_<corner>.csv``
      - ``d_edge``, ``offset_ps`` (D's crossing ahead of the clock's), ``clock_to_q_ps`` (``d_to_q_ps`` on the latch) and its ratio to the value at 2 ns
-   * - ``build/reports/tradeoff_<cell>_<corner>.csv``
+   * - ``build/reports/tradeoff_<cell>_<view>_<corner>.csv``
      - ``setup_d_edge``, ``hold_d_edge``, ``setup_ps``, ``hold_pass_fail_ps`` and ``hold_10_percent_ps``
-   * - ``build/reports/clock_to_q_<cell>_<corner>.png``, ``tradeoff_<cell>_<corner>.png``
+   * - ``build/reports/clock_to_q_<cell>_<view>_<corner>.png``, ``tradeoff_<cell>_<view>_<corner>.png``
      - the same curves, with the pass-fail and written 10 percent setups marked, titled with the cell, corner, view and slews
 
 The run prints, for each cell and edge, the curve's 10 percent point beside the written setup, and ``tests/test_sweeps.py`` requires the two within 0.5 ps on both edges of hd dfxtp_1. The comparison does not gate the run. The committed plots of hd dfxtp_1 and their figures are in ``reports/sweeps.md``.
@@ -597,7 +597,7 @@ A cell costs the curve's 25 or so transients and about 250 to 270 for the trade-
 Leave-out
 ~~~~~~~~~
 
-A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, and gives the reason. A constraint left out is not searched, since it cannot enter the Liberty, and the cell keeps its delay arcs and other constraints in the file. A cell left out whole is still simulated for its delays and is missing from its library's file. The rule is applied to each library's pooled constraint median against the kit. While it is over its bound (25 percent for the plain view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` with their medians and stand on the pending list with their errors.
+A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, from one view's Liberty, and gives the view and the reason. The views have their own entries, because a part that misses the kit in the plain view may pass in the extracted one. A constraint left out is not searched, since it cannot enter the Liberty, and the cell keeps its delay arcs and other constraints in the file. A cell left out whole is still simulated for its delays and is missing from its library's file. The rule is applied to each library's pooled constraint median against the kit, in each view. While it is over its bound (25 percent for the plain view, 10 for the extracted view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` with their medians and stand on the pending list with their errors.
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
@@ -711,7 +711,7 @@ The writer uses liberty-parser's types. It refuses units other than 1ns and (1, 
 Release library
 ---------------
 
-``make release`` runs ``uvtau run --release``, which characterises every cell of ``[release]`` in ``uvtau.toml`` (all nine cells) with the pass-fail method at every point of every table, and the sweeps of every cell. It writes ``build/release/<library>/<view>/<corner>.lib`` and the pass-fail report and sweeps under ``build/release/reports/``, and ``make release`` copies the Liberty to the committed release library ``lib/release/<library>/<view>/<corner>.lib`` and the pass-fail report to ``reports/release/``. The release library's first comment names the command, the run's wall time, the cores it used, the decks taken from the cache and the transients run, counted from the ngspice logs ("Initial Transient Solution" once a transient).
+``make release`` runs ``uvtau run --release``, which characterises every cell of ``[release]`` in ``uvtau.toml`` (all nine cells) in both views with the pass-fail method at every point of every table, and the sweeps of every cell. ``--view`` narrows it to one view. It writes ``build/release/<library>/<view>/<corner>.lib`` and the pass-fail report and sweeps under ``build/release/reports/``, and ``make release`` copies the Liberty to the committed release library ``lib/release/<library>/<view>/<corner>.lib`` and the pass-fail report to ``reports/release/``. The release library's first comment names the command, the run's wall time, the cores it used, the decks taken from the cache and the transients run, counted from the ngspice logs ("Initial Transient Solution" once a transient).
 
 The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal and the same ``[[fault]]`` entries, name every cell of their library and have no ``[[rebuilt]]``. ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
 
@@ -720,7 +720,7 @@ signoff simulates the cells that a configuration names, and hdll's configuration
 Kit gap report
 --------------
 
-``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir probe`` after a probe, ``release`` for ``build/release``, or ``lib``). The entries name the release configurations, whose libraries hold every cell. For delays and slews it gives each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints it gives the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_), the parts that ``[[leave_out]]`` leaves out, and the own and kit values at the smallest constrained pin slew by clock slew. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
+``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry, one a library and view, it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir probe`` after a probe, ``release`` for ``build/release``, or ``lib``). The entries name the release configurations of both views, whose libraries hold every cell. The report opens with the specification's conflict in this run's numbers: the plain view is held to tables of the layout (see `Extracted view`_). For each library it then gives each cell's median by kind (delays, slews, setup, hold, recovery, removal, pulse width) in both views side by side, with signoff's pooled figures of each view, and setup and hold at the smallest constrained pin slew as the clock slew grows, in both views beside the kit's. Each view then has its own sections. For delays and slews they give each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints they give the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_) and the parts that ``[[leave_out]]`` leaves out of that view. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
 
 Checks
 ------
@@ -835,10 +835,11 @@ CI
 
 1. It requires ngspice, ``sta``, Yosys, signoff and make on ``PATH``, and installs the Debian packages it uses.
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
-3. It runs ``make test`` and then ``make run``, which build the virtual environment, run pytest and characterise the CI sample afresh with its constraints, pulse widths, sweeps and their own checks.
-4. It runs ``uvtau netlists``, so that every cell of every configuration has the netlist that signoff simulates.
-5. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
-6. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml`` and ``hdll.toml`` and the committed release library's ``hd_release.toml`` and ``hdll_release.toml``), prints each step's time, and fails if any run fails.
+3. It runs ``make test``, which builds the virtual environment and runs pytest.
+4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
+5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths, sweeps and their own checks.
+6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
+7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
 Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 9036e2d, ``.ci/run`` took 1725 s (28.7 minutes) on this machine: 227 s for the set-up and pytest, 1366 s for the CI sample, 2 s for the netlists and 130 s for the four signoff runs.
 

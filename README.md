@@ -21,7 +21,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 
 | command | what it does |
 |---|---|
-| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and each cell's clock-to-Q curve and setup-hold trade-off as `build/reports/clock_to_q_<cell>_<corner>` and `tradeoff_<cell>_<corner>` (`.csv` and `.png`) |
+| `make run` | creates `build/venv` with the Python packages, then characterises the embedded default (the cells and corner of `[run]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and each cell's clock-to-Q curve and setup-hold trade-off as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`) |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
 | `make release` | characterises every cell of `[release]` in `uvtau.toml` with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`; 36 minutes on six cores of this machine from an empty run cache |
