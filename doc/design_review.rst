@@ -282,3 +282,18 @@ The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's
      - minor
      - None yet. One run at a time uses a build folder, as ``make`` and CI do. A work folder of each process's own would lift the limit.
      - Not covered by a test.
+   * - 55
+     - The sweep files of a cell were named by cell and corner only, so the extracted view's clock-to-Q curve and trade-off of hd dfxtp_1 would overwrite the plain view's in the same run of the CI sample.
+     - minor
+     - Each sweep file is named by cell, view and corner, and the committed plots of hd dfxtp_1 were renamed to match.
+     - ``tests/test_sweeps.py::test_sweep_files``.
+   * - 56
+     - A ``[[leave_out]]`` entry named no view, so a part that misses the kit's tables in the plain view would also have been left out of the extracted Liberty, where the bound is 10 percent and the figures differ.
+     - serious
+     - Every entry names its view, and each view's run and report take only that view's entries. An entry without a view or with an unknown one stops the run.
+     - ``tests/test_characterise.py::test_left_out``, ``test_left_out_garbled``, ``test_left_out_unknown_view`` and ``tests/test_report.py::test_configured_leave_out``.
+   * - 57
+     - The starting reset or set of a recovery search lasted 0.3 ns before the release at the bracket's far end. In the extracted hd dfrtp_4 at 0.01 ns that left the master half reset: Q fell, rose again 0.1 ns after RESET_B's release and ahead of the clock, the reference delay came out at -1.9 ns, and its push-out window gave ngspice a negative stop time ("TSTOP is invalid"), which stopped the extracted release probe of 2026-12-20.
+     - serious
+     - An asynchronous pin is held asserted for at least 1 ns (``ASSERTED``) before its release, at every offset of the bracket and in the reference run. Removal, which already waited for Q to settle, keeps its longer wait.
+     - ``tests/test_constraints.py::test_asserted_before_release`` at the bracket's ends and the reference, on both asynchronous cells at both slews, and ``tests/test_constraints.py::test_hand_worked_asynchronous``.

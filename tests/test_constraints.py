@@ -6,7 +6,7 @@ import pytest
 
 from uvtau import constraints, decks, kit
 from uvtau.cells import KINDS, ConstraintKind
-from uvtau.constraints import GAP, REFERENCE, START, Bench, Edge, Plan, Search
+from uvtau.constraints import ASSERTED, GAP, REFERENCE, START, Bench, Edge, Plan, Search
 from uvtau.decks import NS, PF, number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -227,8 +227,8 @@ def test_hand_worked_setup(headers):
     assert search.reference_lead + search.settled == pytest.approx(3.56 * NS, rel=1e-9)
 
 
-# D rises at 0.1 ns and RESET_B falls START after D's ramp; recovery waits START more,
-# removal the settling time of Q
+# D rises at 0.1 ns and RESET_B falls START after D's ramp; recovery holds it asserted for
+# ASSERTED, removal for the settling time of Q where that is longer
 @pytest.mark.parametrize("timing_type, sign, expect", [
     ("recovery_rising", -1, 1),
     ("removal_rising", 1, 0),
@@ -240,7 +240,7 @@ def test_hand_worked_asynchronous(headers, timing_type, sign, expect):
     settle = decks.settle_time(LOAD, 4)
     pulse = 0.1 * NS
     recovery = timing_type == "recovery_rising"
-    ready = pulse + 2 * ramp + START + (START if recovery else settle)
+    ready = pulse + 2 * ramp + START + (ASSERTED if recovery else max(settle, ASSERTED))
     same_edges(search, {
         "CLK": [Edge(ready - half, ramp, 1, late=True)],
         "D": [Edge(pulse, ramp, 1)],
@@ -261,9 +261,27 @@ def test_hand_worked_asynchronous(headers, timing_type, sign, expect):
     assert search.settled == pytest.approx(ready + half + settle, abs=1e-18)
     assert (search.sign, search.expect) == (sign, expect)
 
-    # in figures: recovery ready at 0.73333 ns, removal at 1.43583 ns after 1.0025 ns of
+    # in figures: recovery ready at 1.43333 ns, removal at 1.43583 ns after 1.0025 ns of
     # settling for 0.5 fF on drive 4
-    assert search.ready == pytest.approx((0.733333 if recovery else 1.435833) * NS, rel=1e-6)
+    assert search.ready == pytest.approx((1.433333 if recovery else 1.435833) * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("base, timing_type", [
+    ("dfrtp_4", "recovery_rising"), ("dfrtp_4", "removal_rising"),
+    ("dfstp_2", "recovery_rising"), ("dfstp_2", "removal_rising")])
+@pytest.mark.parametrize("slew", [0.01, 1.5])
+def test_asserted_before_release(headers, base, timing_type, slew):
+    """The asynchronous pin stays asserted for ASSERTED before it is released, at the
+    bracket's far end and in the reference run."""
+    constraint = kind_of(base, timing_type)
+    search = plan(base, constraint, "rise", headers[HD], slew, slew)
+    pin = constraint.pin
+    for offset, lead in ((search.bracket[1], search.lead), (search.bracket[0], search.lead),
+                         (REFERENCE, search.reference_lead)):
+        corners = constraints.pwl_points(search, offset, lead)[pin]
+        # times of the pin's source: idle, the assertion's ramp, then the release's ramp
+        asserted_from, released_at = corners[2], corners[3]
+        assert released_at - asserted_from >= ASSERTED - 1e-18
 
 
 # the clock edge comes lead after ready: the later of its own crossing and what the moving

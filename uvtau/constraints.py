@@ -27,6 +27,11 @@ GAP = 0.1 * NS
 # their delay is measured; a glitch bound watches Q from then on, so there Q settles first
 START = 0.3 * NS
 
+# an asynchronous pin is held asserted at least this long before its release, even at the
+# bracket's far end; after 0.3 ns the extracted hd dfrtp_4's master was half reset, and Q rose
+# again 0.1 ns after RESET_B's release, ahead of the clock (release probe of 2026-12-20)
+ASSERTED = 1.0 * NS
+
 # longest ngspice step in a search transient; halving it moved no push-out figure by more
 # than 0.25 ps
 MAX_STEP = 5e-12
@@ -184,7 +189,7 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
         if forced == 0:
             move("D", now, sharp)
         move(pin, now + sharp + START, sharp)
-        now += 2 * sharp + START + hold_off
+        now += 2 * sharp + START + max(hold_off, ASSERTED)
     elif kind.group == "latch":
         expect = 1 if rising == before else 0
         if (1 - expect if before else expect) == 1:
