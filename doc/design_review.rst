@@ -116,17 +116,17 @@ The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's
      - The extracted view's constraints were held to 25 percent, while the specification's bound for extracted netlists is 10 percent. hd dfxtp_1's extracted constraints measured 11.3 percent (setup rise 21.8 percent).
      - serious
      - 10 percent in the extracted configurations, and a part that misses is left out and listed.
-     - Build step 2, the constraint goal in ``hd_extracted.toml`` and ``hdll_extracted.toml`` (``uvtau:view:extracted``). ``reference_extracted_pct`` is already 10 in ``uvtau.toml``.
+     - The constraint goal at 10 percent in ``signoff/hd_extracted_release.toml`` and ``signoff/hdll_extracted_release.toml``, which judge the extracted release library in CI, and the leave-out rule at 10 percent for the extracted view (``reference_extracted_pct``). ``signoff/hd_extracted.toml`` has no goal, because hd dfxtp_1's extracted constraints each miss 10 percent (16.2 to 20.3 percent in the CI sample's probe of 2026-12-20) and are left out, and a goal on a library without constraints fails with "this run measured no figure".
    * - 22
      - A configuration with nothing freshly built fails CI. With only hd dfxtp_1 extracted in CI, ``hdll_extracted.toml`` names a Liberty file that CI never writes.
      - serious
      - hdll dfrtp_4's extracted view joins the CI sample.
-     - Build step 2, CI's four ``signoff run`` calls (``uvtau:view:extracted``). Finding 32 replaces the fix, so that hdll's extracted configuration judges the committed release library.
+     - Finding 32 replaces the fix: ``signoff/hdll_extracted_release.toml`` judges the committed extracted hdll release library, and only hd dfxtp_1 is rebuilt in the extracted view (``signoff/hd_extracted.toml``). CI runs every configuration under ``signoff/``.
    * - 23
      - The extracted configurations stood outside the lock.
      - minor
      - The lock holds ``hd_extracted.limits.toml`` and ``hdll_extracted.limits.toml``, which the configurations include.
-     - Both limits files are in ``signoff/`` now. signoff's lock check covers them once the extracted configurations include them in build step 2.
+     - ``signoff/hd_extracted.toml`` and ``signoff/hd_extracted_release.toml`` include ``hd_extracted.limits.toml``, and ``signoff/hdll_extracted_release.toml`` includes ``hdll_extracted.limits.toml``; signoff's lock check in each of their runs compares them with the lock.
    * - 24
      - The capacitance between the two storage nodes had no place. Extracted hd dfxtp_1 has 0.24 fF of wiring between its master nodes, which counts twice in the regenerative mode.
      - serious
@@ -141,7 +141,7 @@ The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious
      - Per-device figures are keyed by view, model, terminals and size, and nodes are resolved from each view's netlist.
-     - Build step 3, the pair detector on both views of hd dfxtp_1 must find the same electrical pair.
+     - ``tests/test_extracted.py::test_extracted_matches_plain`` requires the same ports, device models and total width per model in both views of hd dfxtp_1 and shows X7 to be a different device in each, and ``test_extracted_fingers_of_hdll`` the same of hdll dfrtp_4, whose four fingers are one CDL device. uvtau reads each view's ports from its own netlist and names no inner node. The pair detector on both views of hd dfxtp_1 comes with build step 3 (``uvtau:tau:small_signal``).
    * - 27
      - MTBF uses only the master's tau. A dfxtp_1 synchronizer at 1 GHz and 50 percent duty hands an undecided value to the slave pair when the clock falls. With a master tau of 45 ps and a slave tau of 60 ps, the second 500 ps is overstated about 16 times, and playback and the small-signal estimate both use the master.
      - serious
@@ -191,7 +191,7 @@ The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's
      - The release configuration for hdll fails in CI. CI empties ``build/`` and converts only the sample's hdll netlists, so a configuration that names ``build/netlists/sky130_fd_sc_hdll__dfstp_2.sp`` stops signoff with a missing file.
      - serious
      - CI writes the netlist of every cell that any configuration names before signoff runs.
-     - The release configuration and a test that every configured cell has its netlist after CI's build step (``uvtau:release:library``).
+     - ``tests/test_release.py::test_netlists_of_every_configuration`` requires every configured cell's netlist after ``uvtau netlists``, the extracted netlist of every cell that a configuration simulates with ``parasitics = "c"`` among them, and CI runs ``make netlists`` before signoff.
    * - 37
      - A pulse search below the ramp trips the PWL rule. ``alterparam`` cannot change the number of PWL points, so a triangle becomes a trapezoid with a zero-length top, and ngspice 45 warns of non-increasing PWL times.
      - minor
@@ -297,3 +297,8 @@ The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - An asynchronous pin is held asserted for at least 1 ns (``ASSERTED``) before its release, at every offset of the bracket and in the reference run. Removal, which already waited for Q to settle, keeps its longer wait.
      - ``tests/test_constraints.py::test_asserted_before_release`` at the bracket's ends and the reference, on both asynchronous cells at both slews, and ``tests/test_constraints.py::test_hand_worked_asynchronous``.
+   * - 58
+     - One search deck that ngspice ends with an error stopped a whole run. In the extracted release probe of 2026-12-20 a pass-fail step of hdll dfrtp_4's setup (D falling, 0.01 and 0.07125 ns) ended with "Timestep too small" 3 ps before the transient's stop and after Q was read; the deck printed every figure, but ngspice exited 1, and the probe of nine cells stopped after 1,860 decks.
+     - serious
+     - A search or check deck that does not run cleanly takes its part (cell and timing type) out of the Liberty, is printed as a miss with ngspice's message, and makes the run exit 1, while the other decks run on. A cell's own delay decks still stop the run. No figure of a failed deck is used.
+     - ``tests/test_ngspice.py::test_run_all_keeps_going_when_asked`` and ``tests/test_characterise.py::test_broken_parts``.

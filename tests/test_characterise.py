@@ -274,3 +274,29 @@ def test_left_out_constraints_are_not_searched():
     assert left_out_constraints(latch, leave_out) == {"setup_rising", "hold_rising",
                                                       "min_pulse_width"}
     assert left_out_constraints(f"{HD}__dfxtp_1", leave_out) == frozenset()
+
+
+# parts whose search decks did not run
+
+def test_broken_parts():
+    from types import SimpleNamespace
+
+    from uvtau import pulses
+    from uvtau.characterise import broken_parts
+
+    def search(timing_type):
+        return SimpleNamespace(kind=SimpleNamespace(timing_type=timing_type))
+
+    pulse = pulses.Pulse.__new__(pulses.Pulse)
+    jobs = [SimpleNamespace(cell="nokit_a"), SimpleNamespace(cell="nokit_b")]
+    searches = [[(search("setup_rising"), None), (search("hold_rising"), None)],
+                [(pulse, None), (search("setup_rising"), None)]]
+    # the cells' own four decks come first
+    assert broken_parts(jobs, searches, {}, 4) == {}
+    assert broken_parts(jobs, searches, {5: "timestep too small", 6: "nokit"}, 4) == {
+        ("nokit_a", "hold_rising"): "timestep too small",
+        ("nokit_b", pulses.TIMING_TYPE): "nokit"}
+    # two failures of one part keep the first message
+    assert broken_parts(jobs, searches, {4: "first"}, 4) == {("nokit_a", "setup_rising"): "first"}
+    with pytest.raises(ValueError, match="past"):
+        broken_parts(jobs, searches, {8: "nokit"}, 4)

@@ -230,3 +230,20 @@ def test_hash_follows_seed(tmp_path, home):
 
     assert deck_hash(first) != deck_hash(second)
     assert deck_hash(first) == deck_hash(netlist_deck(tmp_path, text=text.format(seed=1000)))
+
+
+# a failing deck among others
+
+def test_run_all_keeps_going_when_asked(tmp_path):
+    decks = [case_deck("rc_figures"), case_deck("rc_pwl_back"), case_deck("nokit_model")]
+    failed = {}
+    results = ngspice.run_all(decks, jobs=2, root=tmp_path / "runs", failed=failed)
+    assert set(results[0]) == set(FIGURES)
+    assert results[1] is None and results[2] is None
+    assert sorted(failed) == [1, 2]
+    assert "PWL warning" in failed[1] and "rc_pwl_back" in failed[1]
+    assert "nokit" in failed[2]
+
+    # without the dictionary the first failure stops the run
+    with pytest.raises(RunError):
+        ngspice.run_all(decks, jobs=2, root=tmp_path / "strict")

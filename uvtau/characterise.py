@@ -540,6 +540,25 @@ def report_path(view: str, corner: str, folder: str = "reports") -> Path:
     return BUILD / folder / f"pass_fail_{view}_{corner}.md"
 
 
+def broken_parts(planned: list[Job], searches: list[list[tuple[object, ngspice.Deck]]],
+                 failed: dict[int, str], first: int) -> dict[tuple[str, str], str]:
+    """The parts (cell and timing type) of which a search deck did not run, with the first
+    message of each; the search decks follow the cells' own decks from index first on."""
+    broken: dict[tuple[str, str], str] = {}
+    position = first
+    for job, made in zip(planned, searches):
+        for search, _ in made:
+            if position in failed:
+                part = (pulses.TIMING_TYPE if isinstance(search, pulses.Pulse)
+                        else search.kind.timing_type)
+                broken.setdefault((job.cell, part), failed[position])
+            position += 1
+    unknown = [index for index in failed if index >= position]
+    if unknown:
+        raise ValueError(f"failed decks {unknown} lie past the {position} decks planned")
+    return broken
+
+
 def merged(results: list[dict[str, float]]) -> dict[str, float]:
     figures: dict[str, float] = {}
     for result in results:
@@ -583,24 +602,38 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     decks_to_run = [deck for job in planned for deck in (job.deck, job.unseen_deck)]
     decks_to_run += [deck for made in searches for _, deck in made]
     reused = ngspice.cached(decks_to_run) if release else 0
-    results = ngspice.run_all(decks_to_run, jobs)
+    failed_decks: dict[int, str] = {}
+    results = ngspice.run_all(decks_to_run, jobs, failed=failed_decks)
     percent = cfg.raw["limits"]["arc_error_pct"]
     picoseconds = cfg.raw["limits"]["arc_error_ps"]
+
+    # a cell's own decks must run; a search deck that does not takes its part out
+    whole = [message for index, message in failed_decks.items() if index < 2 * len(planned)]
+    if whole:
+        raise ngspice.RunError("; ".join(whole))
+    misses = []
+    broken = broken_parts(planned, searches, failed_decks, 2 * len(planned))
+    for (cell, part), message in broken.items():
+        print(f"search MISS: {cell} {part} is left out, since a deck of it did not run: "
+              f"{message}")
+        misses.append(f"{cell} {part}: a search deck did not run ({message})")
 
     # constraint tables from the searches, and their checks at the written values
     position = 2 * len(planned)
     search_figures = []
     for made in searches:
-        search_figures.append(merged(results[position:position + len(made)]))
+        search_figures.append(merged([result for result in results[position:position + len(made)]
+                                      if result is not None]))
         position += len(made)
     candidates = []
     pulse_candidates = []
     pulse_table = []
-    misses = []
     check_runs = []
     for job, figures in zip(planned, search_figures):
         found = []
         for plan in job.tables:
+            if (job.cell, timing_type(plan)) in broken:
+                continue
             model = constraints.constraint_model(plan, constraints.constraint_tables(
                 plan, job.searches[plan.label], figures, constraints.grid_shape(plan)))
             result = check_constraint_unseen(job, plan, model, figures, percent, picoseconds)
@@ -615,6 +648,8 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         # pulse widths, floored at the pin's full-swing ramp
         widths = []
         for plan in job.pulse_plans:
+            if (job.cell, timing_type(plan)) in broken:
+                continue
             model, measured = pulse_tables(job, plan, figures)
             for verdict in check_pulse_floor(job, plan, model, measured):
                 if not verdict.passed:
@@ -629,9 +664,17 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             pulse_table.extend(pulse_rows(job, plan, model, measured, figures))
         pulse_candidates.append(widths)
     reused += ngspice.cached([deck for *_, deck, _ in check_runs]) if release else 0
-    checked = ngspice.run_all([deck for *_, deck, _ in check_runs], jobs)
+    failed_checks: dict[int, str] = {}
+    checked = ngspice.run_all([deck for *_, deck, _ in check_runs], jobs, failed=failed_checks)
     failed = set()
-    for (job, plan, search, _, decides), figures in zip(check_runs, checked):
+    for number, ((job, plan, search, _, decides), figures) in enumerate(zip(check_runs,
+                                                                              checked)):
+        if figures is None:
+            print(f"check MISS: {job.cell} {timing_type(plan)}: its check deck did not run: "
+                  f"{failed_checks[number]}")
+            misses.append(f"{job.cell} {timing_type(plan)}: a check deck did not run")
+            failed.add((job.cell, timing_type(plan)))
+            continue
         for verdict in judge(job, plan, search, figures, plan.percent, decides):
             if not verdict.passed:
                 print(verdict)
@@ -666,7 +709,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     folder = "probe" if probe else "release" if release else "lib"
     cost = None
     if release:
-        ran = decks_to_run + [deck for *_, deck, _ in check_runs]
+        ran = [deck for index, deck in enumerate(decks_to_run) if index not in failed_decks]
+        ran += [deck for number, (*_, deck, _) in enumerate(check_runs)
+                if number not in failed_checks]
         cost = run_cost(time.monotonic() - start, jobs or len(os.sched_getaffinity(0)),
                         ngspice.transients(ran), len(ran), reused)
     for library, models_of_library in by_library.items():

@@ -128,25 +128,40 @@ def run(deck: Deck, root: Path = Path("build/runs")) -> dict[str, float]:
     return figures
 
 
-def run_all(decks: list[Deck], jobs: int | None = None,
-            root: Path = Path("build/runs")) -> list[dict[str, float]]:
+def run_all(decks: list[Deck], jobs: int | None = None, root: Path = Path("build/runs"),
+            failed: dict[int, str] | None = None) -> list[dict[str, float] | None]:
+    """The figures of every deck, in order.
+
+    A deck that does not run cleanly raises RunError, unless failed is given: then its
+    message is kept there under the deck's index, its result is None, and the other decks
+    run on, for the caller to leave out what the deck measured.
+    """
     jobs = jobs or len(os.sched_getaffinity(0))
     start = time.monotonic()
     total = len(decks)
-    results: dict[int, dict[str, float]] = {}
+    results: dict[int, dict[str, float] | None] = {}
     outputs = Parallel(n_jobs=min(jobs, max(total, 1)), return_as="generator_unordered")(
-        delayed(_timed_run)(index, deck, root) for index, deck in enumerate(decks))
-    for count, (index, seconds, figures) in enumerate(outputs, start=1):
-        print(f"[{count}/{total}] {decks[index].name} {seconds:.1f} s "
+        delayed(_timed_run)(index, deck, root, failed is not None)
+        for index, deck in enumerate(decks))
+    for count, (index, seconds, figures, error) in enumerate(outputs, start=1):
+        state = f"FAILED: {error}" if error else f"{seconds:.1f} s"
+        print(f"[{count}/{total}] {decks[index].name} {state} "
               f"(elapsed {time.monotonic() - start:.0f} s)", file=sys.stderr, flush=True)
+        if error:
+            failed[index] = error
         results[index] = figures
     return [results[index] for index in range(total)]
 
 
-def _timed_run(index: int, deck: Deck, root: Path):
+def _timed_run(index: int, deck: Deck, root: Path, keep_going: bool = False):
     start = time.monotonic()
-    figures = run(deck, root)
-    return index, time.monotonic() - start, figures
+    try:
+        figures = run(deck, root)
+    except RunError as error:
+        if not keep_going:
+            raise
+        return index, time.monotonic() - start, None, str(error)
+    return index, time.monotonic() - start, figures, None
 
 
 def cached(decks: list[Deck], root: Path = Path("build/runs")) -> int:
