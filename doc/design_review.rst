@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 54 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 58 while building it in the extracted view. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -381,19 +381,24 @@ def test_side_by_side_section(mixed):
 
 def test_conflict_section():
     figures = {HDLL: {"plain": (24.6, 29.4), "extracted": (6.0, 10.5)}}
-    text = conflict_section(figures, {"plain": 25, "extracted": 10})
+    text = conflict_section(figures, {"plain": 25, "extracted": 10},
+                            {HDLL: {"plain": 6, "extracted": 2}})
+    assert "| sky130_fd_sc_hdll | plain | 24.6 | 29.4 | 25 | 6 |" in text
+    assert "| sky130_fd_sc_hdll | extracted | 6.0 | 10.5 | 10 | 2 |" in text
     assert "delays and slews pool to 24.6 percent for sky130_fd_sc_hdll (within 25)" in text
     assert "constraints to 29.4 percent for sky130_fd_sc_hdll (over 25)" in text
     assert "pool to 6.0 percent for sky130_fd_sc_hdll (within 10)" in text
     assert "constraints to 10.5 percent for sky130_fd_sc_hdll (over 10)" in text
 
     # exactly at each bound is within it
-    text = conflict_section({HDLL: {"plain": (25.0, 25.0), "extracted": (10.0, 10.0)}},
-                            {"plain": 25, "extracted": 10})
+    text = conflict_section({HDLL: {"plain": (25.0, 25.0), "extracted": (10.0, None)}},
+                            {"plain": 25, "extracted": 10}, {})
     assert "over" not in text
+    # a view without constraints has a blank figure and no parts counted
+    assert "| sky130_fd_sc_hdll | extracted | 10.0 |  | 10 | 0 |" in text
 
     with pytest.raises(ReportError, match="both views"):
-        conflict_section({HDLL: {"plain": (24.6, 29.4)}}, {"plain": 25, "extracted": 10})
+        conflict_section({HDLL: {"plain": (24.6, 29.4)}}, {"plain": 25, "extracted": 10}, {})
 
 
 def test_constraint_section_over_bound(mixed):
@@ -449,7 +454,7 @@ def test_command_report(tmp_path, monkeypatch):
     read = []
     monkeypatch.setattr("uvtau.cli.liberty.read_library", lambda path: read.append(path) or cells)
     arguments = Namespace(corner=None, run="the made-up run", out=str(tmp_path / "kit_gap.md"),
-                          libdir="probe")
+                          libdir=["probe"])
     assert command_report(cfg, arguments) == 0
     text = (tmp_path / "kit_gap.md").read_text()
     assert "of the made-up run." in text
@@ -477,7 +482,7 @@ def test_command_report_entries_garbled(entries, named):
     cfg = SimpleNamespace(run_corner="tt", path=Path("nokit.toml"), raw={
         "limits": {"reference_plain_pct": 25, "reference_extracted_pct": 10},
         "report": entries})
-    arguments = Namespace(corner=None, run="the made-up run", out="nokit.md", libdir="probe")
+    arguments = Namespace(corner=None, run="the made-up run", out="nokit.md", libdir=["probe"])
     with pytest.raises(ReportError, match=named):
         command_report(cfg, arguments)
 
@@ -514,3 +519,21 @@ def test_constraint_section_pulse_floor(floored, line):
     assert line in text
     assert "min_pulse_width entries" not in constraint_section(HDLL, "plain", "tt", rows, 10.0,
                                                                25, [])
+
+
+def test_report_library():
+    from uvtau.cli import report_library
+
+    lib = "sky130_fd_sc_hdll"
+    assert report_library([], lib, "plain", "tt") == Path(f"build/lib/{lib}/plain/tt.lib")
+    assert report_library(["probe"], lib, "extracted", "tt") == Path(
+        f"build/probe/{lib}/extracted/tt.lib")
+    # a view's own folder wins, in either order
+    for libdirs in (["probe", "plain=committed"], ["plain=committed", "probe"]):
+        assert report_library(libdirs, lib, "plain", "tt") == Path(
+            f"lib/release/{lib}/plain/tt.lib")
+        assert report_library(libdirs, lib, "extracted", "tt") == Path(
+            f"build/probe/{lib}/extracted/tt.lib")
+    for garbled in (["nokit"], ["nokit=probe"], ["plain=nokit"], ["plain="]):
+        with pytest.raises(ReportError, match="--libdir"):
+            report_library(garbled, lib, "plain", "tt")

@@ -323,6 +323,26 @@ def command_check(cfg: kit.Config, arguments) -> int:
     return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
+LIBRARY_FOLDERS = {"lib": Path("build/lib"), "probe": Path("build/probe"),
+                   "release": Path("build/release"), "committed": RELEASE[0]}
+
+
+def report_library(libdirs: list[str], library: str, view: str, corner: str) -> Path:
+    """The Liberty file of a view that signoff judged, from --libdir's FOLDER or VIEW=FOLDER
+    entries; a view's own entry wins over one for every view, and lib is the default."""
+    chosen = {}
+    for entry in libdirs:
+        named, _, folder = entry.rpartition("=")
+        if named and named not in VIEWS:
+            raise report.ReportError(f"--libdir {entry}: no view {named}")
+        if folder not in LIBRARY_FOLDERS:
+            raise report.ReportError(f"--libdir {entry}: {folder} is none of "
+                                     f"{', '.join(LIBRARY_FOLDERS)}")
+        chosen[named or None] = folder
+    folder = chosen.get(view, chosen.get(None, "lib"))
+    return LIBRARY_FOLDERS[folder] / library / view / f"{corner}.lib"
+
+
 def command_report(cfg: kit.Config, arguments) -> int:
     """The kit gap report: every library in both views, side by side, from signoff's runs."""
     settings = cfg.raw.get("run", {})
@@ -359,7 +379,7 @@ def command_report(cfg: kit.Config, arguments) -> int:
             if report.of_kind(rows, "constraint"):
                 constraint_median = report.signoff_constraint_median(folder / "report.json",
                                                                      corner)
-                written = library_path(library, view, corner, arguments.libdir)
+                written = report_library(arguments.libdir, library, view, corner)
                 try:
                     cells = liberty.read_library(written)
                 except ValueError as error:
@@ -379,7 +399,10 @@ def command_report(cfg: kit.Config, arguments) -> int:
         sections.append(report.side_by_side_section(library, corner, views, figures[library]))
         sections.append(report.trend_section(library, views, clock_slews))
         sections += per_view
-    sections.insert(0, report.conflict_section(figures, bounds))
+    left = {library: {view: len(report.configured_leave_out(cfg.raw.get("leave_out", []),
+                                                             library, view))
+                      for view in VIEWS} for library in by_library}
+    sections.insert(0, report.conflict_section(figures, bounds, left))
     path = report.write_kit_gap(Path(arguments.out), sections, arguments.run)
     print(f"wrote {path}")
     return 0
@@ -438,8 +461,11 @@ def main(argv: list[str] | None = None) -> int:
     kit_gap.add_argument("--corner")
     kit_gap.add_argument("--run", required=True, help="the run that made the figures, as cited")
     kit_gap.add_argument("--out", default="reports/kit_gap.md")
-    kit_gap.add_argument("--libdir", default="lib", choices=("lib", "probe", "release"),
-                         help="the build folder of the Liberty that signoff judged")
+    kit_gap.add_argument("--libdir", action="append", default=[],
+                         metavar="[VIEW=]FOLDER",
+                         help="where the Liberty that signoff judged lies: lib, probe or release "
+                              "under build/, or committed for lib/release/; VIEW= sets one "
+                              "view's (default lib)")
     kit_gap.set_defaults(handler=command_report)
 
     arguments = parser.parse_args(argv)

@@ -349,30 +349,41 @@ def trend_section(library: str, views: dict[str, list[dict]],
 
 
 def conflict_section(figures: dict[str, dict[str, tuple[float, float | None]]],
-                     bounds: dict[str, float]) -> str:
+                     bounds: dict[str, float], left: dict[str, dict[str, int]]) -> str:
     """The specification's conflict, in this run's numbers: plain netlists held to the kit's
-    tables, which describe the extracted layout."""
+    tables, which describe the extracted layout. left counts the parts that each library's
+    view leaves out of its Liberty, which the constraint figures do not hold."""
+    if not all({"plain", "extracted"} <= set(by_view) for by_view in figures.values()):
+        raise ReportError("the conflict between the views needs both views of every library")
+
     def said(view: str, number: int) -> str:
         parts = []
         for library, by_view in figures.items():
-            figure = by_view.get(view, (None, None))[number]
+            figure = by_view[view][number]
             if figure is not None:
                 side = "within" if figure <= bounds[view] else "over"
                 parts.append(f"{figure:.1f} percent for {library} ({side} {bounds[view]:g})")
         return " and ".join(parts) or "no figure"
 
-    lines = ["## The plain view against tables of the layout", ""]
-    if not all({"plain", "extracted"} <= set(by_view) for by_view in figures.values()):
-        raise ReportError("the conflict between the views needs both views of every library")
-    lines.append(
-        f"The specification asks for the kit's plain netlists and a median within "
-        f"{bounds['plain']:g} percent of the kit's tables, and bounds the extracted view at "
-        f"{bounds['extracted']:g} percent; the kit's tables describe the extracted layout. In "
-        f"this run the plain view's delays and slews pool to {said('plain', 0)}, and its "
-        f"constraints to {said('plain', 1)}. The extracted view's delays and slews pool to "
-        f"{said('extracted', 0)}, and its constraints to {said('extracted', 1)}. A plain-view "
-        f"part that misses its bound stays on signoff/pending with its extracted-view figure "
-        f"beside it, since no change to the plain method adds the layout's capacitance.")
+    lines = ["## The plain view against tables of the layout", "",
+             f"The specification asks for the kit's plain netlists and a median within "
+             f"{bounds['plain']:g} percent of the kit's tables, and bounds the extracted view at "
+             f"{bounds['extracted']:g} percent; the kit's tables describe the extracted layout. "
+             f"In this run the plain view's delays and slews pool to {said('plain', 0)}, and "
+             f"its constraints to {said('plain', 1)}. The extracted view's delays and slews pool "
+             f"to {said('extracted', 0)}, and its constraints to {said('extracted', 1)}. The "
+             f"constraint figures hold only the parts that each view writes; the table counts "
+             f"the parts left out to reach them. A plain-view part that misses its bound stays on "
+             f"signoff/pending with its extracted-view figure beside it, since no change to the "
+             f"plain method adds the layout's capacitance.", "",
+             "| library | view | delays and slews (%) | constraints (%) | bound (%) | parts left "
+             "out |", "|---|---|---|---|---|---|"]
+    for library, by_view in figures.items():
+        for view in ("plain", "extracted"):
+            delays, constraints = by_view[view]
+            shown = "" if constraints is None else f"{constraints:.1f}"
+            lines.append(f"| {library} | {view} | {delays:.1f} | {shown} | {bounds[view]:g} | "
+                         f"{left.get(library, {}).get(view, 0)} |")
     lines.append("")
     return "\n".join(lines)
 
