@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 58 while building it in the extracted view. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 59 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's
      - The plain view's constraints cannot leave the list. Pooled at 27 percent against 25 percent, they are left out and listed, and no release is cut while they stand.
      - serious
      - None while the specification asks for plain netlists and 25 percent against tables of the layout. The conflict is stated in the plan, and the report gives both views' numbers.
-     - The probe of 2026-12-20 in the kit gap report. hd dfxtp_1's setup (29.1 percent) and hold (38.9 percent) each miss on their own, so the hd library holds no constraint and its configuration no constraint goal, and the parts stand on the pending list (``uvtau:constraint:*``). The extracted view's figures beside them come with ``uvtau:view:extracted``.
+     - The probe of 2026-12-20 in the kit gap report. hd dfxtp_1's setup (29.1 percent) and hold (38.9 percent) each miss on their own, so the hd library holds no constraint and its configuration no constraint goal, and the parts stand on the pending list (``uvtau:constraint:*``). The extracted release probe of 2026-12-20 gives the same parts between 5.7 and 22.7 percent against the extracted view's bound of 10, and each plain row of the pending list now carries that figure. The kit gap report opens with this conflict in both views' numbers.
    * - 21
      - The extracted view's constraints were held to 25 percent, while the specification's bound for extracted netlists is 10 percent. hd dfxtp_1's extracted constraints measured 11.3 percent (setup rise 21.8 percent).
      - serious
@@ -136,7 +136,7 @@ The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's
      - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
      - serious
      - The budget counts them, the CI Monte Carlo covers clock to Q and setup, and the first cut is named (hdll dlxtn_1's plain view, 5 minutes).
-     - CI's time on two cores in the closing note, once the extracted view is in CI (``uvtau:view:extracted``).
+     - CI's time on two cores in the closing note and in the reference manual's CI section, with hd dfxtp_1's extracted view in CI and seven signoff runs.
    * - 26
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious
@@ -171,7 +171,7 @@ The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's
      - The CI budget was over 60 minutes. The plan priced every search step at the smallest-slew cost and left out the delay tables, while steps measured 0.29 to 0.76 s over the 3 by 3 grid (1.76 times the smallest on average), the tables 1.44 s a transient, and 6,400 plain and 1,910 extracted steps came to 76 minutes.
      - serious
      - The budget is priced per point. hd dfrtp_4 leaves the CI sample, the pass-fail method runs at the first point of each table in CI and on full grids in the release, hdll's extracted configuration judges the committed release library, windows are cut first, and every CI run on two cores is compared with the budget.
-     - CI's time on two cores in the closing note. hd dfrtp_4 returns with the release library (``uvtau:release:library``), the full pass-fail grids with ``uvtau:arc:pass_fail_grids``, and the extracted view with ``uvtau:view:extracted``. Findings 40 and 42 cut the search transients further.
+     - CI's time on two cores in the closing note. hd dfrtp_4 returns with the release library (``uvtau:release:library``), the full pass-fail grids with ``uvtau:arc:pass_fail_grids``, and the extracted view is built (hd dfxtp_1 rebuilt in CI, both extracted release libraries judged as committed). Findings 40 and 42 cut the search transients further.
    * - 33
      - The kit's 3 by 3 constraint grid misses between points. hd dfxtp_1 setup (D rising, 10 percent, 0.01 ns clock) measured 93.8 ps at a data slew of 0.255 ns, where the grid gives 77.8 ps (17 percent against a 4.7 ps bound), and with that point added the error at 0.1325 ns was still 9.6 percent. A point keyed by cell and related pin alone would land on clock to Q's load axis and stop the run.
      - serious
@@ -302,3 +302,8 @@ The table keeps the 58 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - A search or check deck that does not run cleanly takes its part (cell and timing type) out of the Liberty, is printed as a miss with ngspice's message, and makes the run exit 1, while the other decks run on. A cell's own delay decks still stop the run. No figure of a failed deck is used.
      - ``tests/test_ngspice.py::test_run_all_keeps_going_when_asked`` and ``tests/test_characterise.py::test_broken_parts``.
+   * - 59
+     - The latch's setup search opens the latch only 0.3 ns (``START``) before the constrained edge can come. With D high and GATE_N low from 0.21 ns, the extracted hdll dlxtn_1 still held Q at 0 V when D fell at 0.525 ns in the reference run (D 2 ns ahead of GATE_N), so Q never fell after D and the reference delay's measure found no crossing. Every setup search of D falling at the smallest D slew failed so in the extracted release probe of 2026-12-20; the plain view, whose latch is faster, passed its checks with the same layout.
+     - serious
+     - None yet. The fix is the one that ``ASSERTED`` gives the asynchronous pins: the latch stays open at least 1 ns before the constrained edge. It changes every latch search deck of both views, and the plain release library's dlxtn_1 tables would then need the whole plain release run again, which this build did not have time for. Until then the extracted hdll dlxtn_1's setup is left out by the failed-deck rule of finding 58 and stands on the pending list.
+     - ``tests/test_constraints.py::test_latch_open_before_constrained_edge``, which fails and is marked as an expected failure (strict) until the fix; ``uvtau:method:latch_opening`` in ``signoff/pending``.

@@ -14,7 +14,7 @@ The flow for one library, cell and corner is:
 7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
 8. ``signoff run`` judges the written Liberty.
 
-The present build is part of the second of seven build steps. It covers the plain view (the kit's own SPICE or CDL netlist) at tt, with the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables of the cells below, and the sweeps of D at the smallest slews (see `Sweeps of D`_). The rest of the second step (the extracted view) and the later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
+The present build completes the second of seven build steps. It covers two netlist views at tt, the plain view (the kit's own SPICE or CDL netlist) and the extracted view (the kit's layout extracted by Magic, see `Extracted view`_), with the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables of the cells below, and the sweeps of D at the smallest slews (see `Sweeps of D`_). The later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
 
 Cells and corner
 ----------------
@@ -717,10 +717,37 @@ The CI sample and the release library are separate files, because signoff's ``[[
 
 signoff simulates the cells that a configuration names, and hdll's configurations name the converted netlists ``build/netlists/<cell>.sp``. ``uvtau netlists`` writes the netlist of every cell that any ``signoff/*.toml`` names, and of each ``netlist`` key, without simulating, and CI runs it before signoff (finding 36).
 
+Extracted view
+--------------
+
+The kit's shipped tables describe the extracted layout and not the plain netlist, which carries no junction areas and no wiring capacitance. The extracted view runs every measurement of the plain view unchanged on the netlists that ``signoff extract`` writes (see `Extracted netlists`_): delay and slew tables, setup, hold, recovery, removal and pulse widths by both methods, the clock-to-Q curve and the trade-off, and the unseen-point checks. Its Liberty is ``build/lib/<library>/extracted/<corner>.lib``, and its own ``[[leave_out]]`` entries and the view's own ``[[index_points]]`` apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - Liberty
+     - constraint goal
+   * - ``signoff/hd_extracted.toml``
+     - the CI sample, hd dfxtp_1, rebuilt in CI and held equal to ``lib/sky130_fd_sc_hd/extracted/tt.lib``
+     - none, since hd dfxtp_1's setup, hold and pulse widths each miss 10 percent and the library holds no constraint
+   * - ``signoff/hd_extracted_release.toml``
+     - the committed release library ``lib/release/sky130_fd_sc_hd/extracted/tt.lib``, five cells
+     - at most 10 percent
+   * - ``signoff/hdll_extracted_release.toml``
+     - ``lib/release/sky130_fd_sc_hdll/extracted/tt.lib``, four cells
+     - at most 10 percent
+
+Each includes its locked ``*_extracted.limits.toml``, sets ``parasitics = "c"`` and carries the push-out fault, whose check command runs with ``--view extracted``.
+
+The release probe of 2026-12-20 (``uvtau run --probe --pass-fail all --view extracted`` of the nine cells, judged by signoff 1.6c) put the extracted delays and slews at 5.4 percent from the kit for hd and 5.7 for hdll, against 19.6 and 24.6 percent for the plain view, and every constraint table at 13.0 and 14.6 percent. The parts whose own checks missed were left out first (eight hd and five hdll), then the leave-out rule took the largest medians while the rest pooled over 10 percent (four hd and six hdll), which left 9.7 percent for hd and 8.0 for hdll. ``reports/kit_gap.md`` gives every cell's medians by kind in both views and the clock-slew trend of setup and hold beside the kit's, and ``signoff/pending`` lists every part that either view leaves out, with the other view's figure beside it. The extracted setup of D follows the kit's fall with clock slew (hd dfxtp_1 rising D: 73.1 ps at 0.01 ns against the kit's 50.8, -9.6 ps at 1 ns against -31.8), where the plain setup hardly moves.
+
+The specification asks for the kit's plain netlists and a 25 percent median against tables that describe the layout, and bounds the extracted view at 10 percent. The plain view's written constraints pool within 25 percent only after fifteen hd and six hdll parts are left out, with medians up to 110 percent in the plain release probe of 2026-12-20, while the same parts in the extracted view lie between 5.7 and 22.7 percent. No change to the plain method adds the layout's capacitance, so these plain parts stay on the pending list, each with its extracted figure, and ``reports/kit_gap.md`` opens with this conflict in both views' numbers.
+
 Kit gap report
 --------------
 
-``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry, one a library and view, it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir probe`` after a probe, ``release`` for ``build/release``, or ``lib``). The entries name the release configurations of both views, whose libraries hold every cell. The report opens with the specification's conflict in this run's numbers: the plain view is held to tables of the layout (see `Extracted view`_). For each library it then gives each cell's median by kind (delays, slews, setup, hold, recovery, removal, pulse width) in both views side by side, with signoff's pooled figures of each view, and setup and hold at the smallest constrained pin slew as the clock slew grows, in both views beside the kit's. Each view then has its own sections. For delays and slews they give each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints they give the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_) and the parts that ``[[leave_out]]`` leaves out of that view. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
+``uvtau report --run NAME`` writes ``reports/kit_gap.md`` after the signoff runs. For each ``[[report]]`` entry, one a library and view, it reads signoff's reference csv and ``report.json`` under ``build/signoff/<configuration>/``, and the clock slews of each constraint from the Liberty that signoff judged (``--libdir probe`` after a probe, ``release`` for ``build/release``, ``committed`` for the committed release library under ``lib/release``, or ``lib``, the default; ``--libdir VIEW=FOLDER`` sets one view's folder). The entries name the release configurations of both views, whose libraries hold every cell. The report opens with the specification's conflict in this run's numbers: the plain view is held to tables of the layout (see `Extracted view`_). For each library it then gives each cell's median by kind (delays, slews, setup, hold, recovery, removal, pulse width) in both views side by side, with signoff's pooled figures of each view, and setup and hold at the smallest constrained pin slew as the clock slew grows, in both views beside the kit's. Each view then has its own sections. For delays and slews they give each cell's median error against the kit, its worst table, the library's pooled median, signoff's figure and the bound. For constraints they give the library's pooled median beside signoff's constraint figure, each cell's median by timing type, the parts that the leave-out rule names (see `Leave-out`_) and the parts that ``[[leave_out]]`` leaves out of that view. A constraint's error is taken relative to the size of the kit's figure, since constraints may be negative. The bound is 25 percent for the plain view and 10 percent for the extracted view (``reference_plain_pct`` and ``reference_extracted_pct``). A cell that pushes its library's delay median over the bound is listed in ``[[leave_out]]`` and stands in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` with its error.
 
 Checks
 ------
@@ -856,7 +883,7 @@ The build order is as follows.
    * - 1
      - the bench generator, the twin check, the header reader and the hdll netlist writer, the first cells' delay tables, Liberty and signoff in CI (built)
    * - 2
-     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (built but for the extracted view)
+     - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (built)
    * - 3
      - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example
    * - 4
@@ -868,13 +895,6 @@ The build order is as follows.
    * - 7
      - the SS and FF corners, the system MTBF budget and the Dask backend (next release)
 
-
-Extracted view
-~~~~~~~~~~~~~~
-
-The kit's shipped tables describe the extracted layout and not the plain netlist, which carries no junction areas and no wiring capacitance. The extracted view is the kit's layout of the same cell extracted by Magic (capacitance only, with junction areas), written by ``signoff extract`` to ``build/extracted/<cell>.spice``. It gets its own Liberty and the configurations ``signoff/hd_extracted.toml`` and ``signoff/hdll_extracted.toml`` with ``parasitics = "c"``, which include the locked limits files already in ``signoff/``. Their constraint goal will be 10 percent. Device and node names differ between the views, so per-device figures are keyed by view, model, terminals and size, and probes and ``.ic`` nodes are resolved from each view's netlist. CI will rebuild hd dfxtp_1 in the extracted view, and hdll's extracted configuration will judge the committed release library.
-
-The plain view's constraints may miss their kit median, because the specification asks for plain netlists and for constraints close to tables that describe the layout. The parts that the leave-out rule names stand on the pending list, and the report will give the extracted view's figures beside them and state this conflict with the numbers of both views.
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -720,3 +720,16 @@ def test_forced_level():
     # SET_B is part of RESET_B's name, and D of neither group
     assert constraints.forced_level(KINDS["dfrtp_4"], "SET_B") is None
     assert constraints.forced_level(KINDS["dfstp_2"], "D") is None
+
+
+# finding 59: the latch's starting state is set by opening the latch 0.3 ns before the
+# constrained edge can come, which the extracted hdll dlxtn_1 does not follow in time (Q was
+# still at 0 V when D fell, 0.31 ns after GATE_N opened, in the release probe of 2026-12-20)
+@pytest.mark.xfail(strict=True, reason="finding 59: the latch is opened only START before "
+                                       "the constrained edge; not fixed yet")
+@pytest.mark.parametrize("timing_type", ["setup_rising"])
+def test_latch_open_before_constrained_edge(headers, timing_type):
+    constraint = kind_of("dlxtn_1", timing_type)
+    search = plan("dlxtn_1", constraint, "fall", headers[HD], 0.01, 0.01)
+    opened = search.edges[constraint.related_pin][0]
+    assert search.ready - (opened.start + opened.ramp) >= ASSERTED - 1e-18

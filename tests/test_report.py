@@ -393,7 +393,7 @@ def test_conflict_section():
     # exactly at each bound is within it
     text = conflict_section({HDLL: {"plain": (25.0, 25.0), "extracted": (10.0, None)}},
                             {"plain": 25, "extracted": 10}, {})
-    assert "over" not in text
+    assert "(over" not in text
     # a view without constraints has a blank figure and no parts counted
     assert "| sky130_fd_sc_hdll | extracted | 10.0 |  | 10 | 0 |" in text
 

@@ -498,3 +498,25 @@ def test_sweep_files(swept):
             assert any(not row["hold_10_percent_ps"] for row in rows)
         else:
             assert all(re.fullmatch(r"-?\d+\.\d{4}", row["clock_to_q_ps"]) for row in rows)
+
+
+def test_failed_setup_search_is_not_swept(cfg, build, monkeypatch, tmp_path, capsys):
+    # every setup search of the sweeps fails, as the extracted hdll dlxtn_1's did (finding 59)
+    _, models = build
+    job = characterise.plan_cell(cfg, FLOP, "tt", "plain", models)
+    calls = []
+
+    def failing(decks, jobs=None, root=None, failed=None):
+        calls.append(len(decks))
+        if not calls[1:]:
+            assert failed is not None, "the sweeps' setup searches must not stop the run"
+            failed.update({index: f"nokit failure {index}" for index in range(len(decks))})
+        return [None] * len(decks)
+
+    monkeypatch.setattr(sweeps.ngspice, "run_all", failing)
+    paths = sweeps.sweep_cells(cfg, [job.bench], "tt", tmp_path / "reports", root=tmp_path)
+    assert paths == []
+    out = capsys.readouterr().out
+    assert out.count("sweeps MISS") == 2 and "nokit failure 1" in out
+    # the curve and trade-off decks of no sweep are run
+    assert calls == [2, 0]

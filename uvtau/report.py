@@ -371,9 +371,10 @@ def conflict_section(figures: dict[str, dict[str, tuple[float, float | None]]],
              f"{bounds['extracted']:g} percent; the kit's tables describe the extracted layout. "
              f"In this run the plain view's delays and slews pool to {said('plain', 0)}, and "
              f"its constraints to {said('plain', 1)}. The extracted view's delays and slews pool "
-             f"to {said('extracted', 0)}, and its constraints to {said('extracted', 1)}. The "
-             f"constraint figures hold only the parts that each view writes; the table counts "
-             f"the parts left out to reach them. A plain-view part that misses its bound stays on "
+             f"to {said('extracted', 0)}, and its constraints to {said('extracted', 1)}. Each "
+             f"figure covers the parts in the Liberty that signoff judged, as the opening "
+             f"names it, and the table counts the parts that uvtau.toml leaves out of each "
+             f"view's written Liberty. A plain-view part that misses its bound stays on "
              f"signoff/pending with its extracted-view figure beside it, since no change to the "
              f"plain method adds the layout's capacitance.", "",
              "| library | view | delays and slews (%) | constraints (%) | bound (%) | parts left "

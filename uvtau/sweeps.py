@@ -478,9 +478,17 @@ def sweep_cells(cfg: kit.Config, benches: list[Bench], corner: str, folder: Path
     CSV files and plots under folder. Returns the files written."""
     every = [sweep for bench in benches
              for sweep in sweeps_of(bench, cfg.liberty_path(library_of(bench.cell), corner))]
+    failed: dict[int, str] = {}
     found = ngspice.run_all([constraints.search_deck(sweep.bench, sweep.setup, True,
                                                      sweep.percent) for sweep in every],
-                            jobs, root)
+                            jobs, root, failed=failed)
+
+    # a sweep whose setup search did not run is not swept, and says so
+    for index, message in sorted(failed.items()):
+        print(f"sweeps MISS: {every[index].cell} D {every[index].edge} is not swept, since its "
+              f"setup search did not run: {message}")
+    every = [sweep for index, sweep in enumerate(every) if index not in failed]
+    found = [figures for index, figures in enumerate(found) if index not in failed]
 
     # both sweeps of every cell and edge, from the search's figures
     planned = []
