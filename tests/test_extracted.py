@@ -118,8 +118,8 @@ def test_extracted_reader(tmp_path):
     ("Cw1 CLK VGND", "not a capacitor"),
     ("Cw1 CLK VGND 1e-17 m=2", "not a capacitor"),
     ("Cw1 CLK VGND 1e-17x", "not a number"),
-    ("R1 CLK VGND 100", "neither a sky130 device"),
-    ("X1 Q n1 VGND VNB nokit_nfet w=0.65 l=0.15", "neither a sky130 device"),
+    ("R1 CLK VGND 100", "not a sky130 device nor a capacitor"),
+    ("X1 Q n1 VGND VNB nokit_nfet w=0.65 l=0.15", "not a sky130 device nor a capacitor"),
     ("X1 Q n1 VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "nodes"),
     ("X1 Q n1 VGND VNB sky130_fd_pr__nfet_01v8 l=0.15", "no w"),
 ])

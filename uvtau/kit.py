@@ -296,15 +296,20 @@ def _device(name, nodes, model, params):
                   m=_whole(params.get("m", "1"), "m"), params=params)
 
 
+def _sky130_device(line, otherwise=""):
+    """The sky130 device of an X line, or ValueError that names the element."""
+    element, nodes, model, params = _split_element(line)
+    if element[0].upper() != "X" or not model.startswith(MODEL_PREFIX):
+        raise ValueError(f"{element} is not a sky130 device{otherwise}")
+    return _device(element, nodes, model, params)
+
+
 def _spice_subckt(name, lines, path):
     header, *body, _ = _logical_lines(lines)
     devices = []
     for line in body:
         try:
-            element, nodes, model, params = _split_element(line)
-            if element[0].upper() != "X" or not model.startswith(MODEL_PREFIX):
-                raise ValueError(f"{element} is not a sky130 device")
-            devices.append(_device(element, nodes, model, params))
+            devices.append(_sky130_device(line))
         except ValueError as error:
             raise KitError(f"{path}: {name}: {error}") from error
     return Subckt(name=name, ports=header.split()[2:], devices=devices, text="\n".join(lines) + "\n")
@@ -397,10 +402,7 @@ def extracted_subckt(path, name) -> Extracted:
                     raise ValueError(f"{element} is not a capacitor between two nets")
                 capacitors.append((element, words[1], words[2], spice_number(words[3])))
                 continue
-            element, nodes, model, params = _split_element(line)
-            if element[0].upper() != "X" or not model.startswith(MODEL_PREFIX):
-                raise ValueError(f"{element} is neither a sky130 device nor a capacitor")
-            devices.append(_device(element, nodes, model, params))
+            devices.append(_sky130_device(line, " nor a capacitor between two nets"))
         except ValueError as error:
             raise KitError(f"{path}: {name}: {error}") from error
     if not devices:
