@@ -136,7 +136,7 @@ The table keeps the 59 faults found so far. Rows 1 to 37 are the design review's
      - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
      - serious
      - The budget counts them, the CI Monte Carlo covers clock to Q and setup, and the first cut is named (hdll dlxtn_1's plain view, 5 minutes).
-     - CI's time on two cores in the closing note and in the reference manual's CI section, with hd dfxtp_1's extracted view in CI and seven signoff runs.
+     - CI's time on two cores in the closing note and in the reference manual's CI section, with hd dfxtp_1's extracted view in CI and seven signoff runs: 3260 s on 2026-12-20 (128 s for the extracted view, 392 s for the seven signoff runs), over the 50-minute working budget, with the cut not yet made (``uvtau:ci:two_core_time``).
    * - 26
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious

@@ -868,7 +868,37 @@ CI
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 9036e2d, ``.ci/run`` took 1725 s (28.7 minutes) on this machine: 227 s for the set-up and pytest, 1366 s for the CI sample, 2 s for the netlists and 130 s for the four signoff runs.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit b193d26, ``.ci/run`` took 3260 s (54.3 minutes) on this machine on 2026-12-20, over the 50-minute working budget and within the 60 minutes that CI allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - budget (minutes)
+     - measured
+   * - install
+     - 3
+     - 0 s (packages present)
+   * - pytest, with the virtual environment
+     - inside the signoff row
+     - 420 s
+   * - netlists, with the extraction of nine cells
+     - seconds
+     - 12 s
+   * - plain CI sample: delay tables, constraints, pulse widths and sweeps of three cells
+     - 5 + 21
+     - 2292 s
+   * - extracted view: hd dfxtp_1's tables and sweeps (its constraints are left out)
+     - 6
+     - 128 s
+   * - mismatch, sensitivity, tau
+     - 11 + 2 + 1
+     - not built
+   * - signoff on seven configurations, with their faults
+     - 12
+     - 392 s
+
+The plain CI sample's decks are the same as at commit 9036e2d, where they took 1366 s and the whole run 1725 s; on 2026-12-20 the same hd dfxtp_1 trade-off decks took 80.1 s against 62.8 s at commit 7413bf0, so the machine ran slower that day. No cut was made in this build: the architecture's first cut, window lengths and brackets, changes every search deck and the committed sample with it, and stands on the pending list as ``uvtau:ci:two_core_time``.
 
 Parts not built yet
 -------------------
