@@ -50,7 +50,7 @@ signoff run signoff/hd_extracted_release.toml
 signoff run signoff/hdll_extracted_release.toml
 ```
 
-The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The plain release library was written at commit c47bed4, where `make release` ran the plain view alone: from an empty run cache it took 36 minutes of wall time on six cores (pinned with `taskset -c 2-7`, beside a CI run on the other two), 86,873 transients in 4,780 decks for the Liberty, counted in the ngspice logs, in 2049 s, and the sweeps of the nine cells after them. Its first comment gives the same figures. The extracted release library was written on 2026-12-20 by `uvtau run --release --view extracted` from the run cache of its probe (`uvtau run --probe --pass-fail all --view extracted` of the nine cells), so its first comment counts 3,365 decks taken from the cache. The probe ran in four starts on six to eight cores, stopped twice by the faults of design review findings 57 and 58, for about 2.5 hours of wall time; its 13,611 extracted decks, with their checks and sweeps, hold 255,678 transients, and their run times from deck to figures add up to 19.6 core-hours, with the machine at times running more processes than cores.
+The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The plain release library was written at commit c47bed4, where `make release` ran the plain view alone: from an empty run cache it took 36 minutes of wall time on six cores (pinned with `taskset -c 2-7`, beside a CI run on the other two), 86,873 transients in 4,780 decks for the Liberty, counted in the ngspice logs, in 2049 s, and the sweeps of the nine cells after them. Its first comment gives the same figures. The extracted release library was written on 2026-12-20 by `uvtau run --release --view extracted` from the run cache of its probe (`uvtau run --probe --pass-fail all --view extracted` of the nine cells), so its first comment counts 3,365 decks taken from the cache. The probe ran in five starts on six to eight cores, for about 2.6 hours of wall time: the faults of design review findings 57 and 58 stopped it twice, and it stopped once more in its sweeps on finding 58 after its Liberty was written, was restarted once on eight cores, and ran once more for the index points added after it; its 13,611 extracted decks, with their checks and sweeps, hold 255,678 transients, and their run times from deck to figures add up to 19.6 core-hours, with the machine at times running more processes than cores.
 
 The extracted view is each cell's layout from the kit, extracted by Magic through `signoff extract` (capacitance only, with junction areas); `make netlists` writes all nine in about 7 s. Its delays and slews lie 5.4 percent (hd) and 5.7 percent (hdll) from the kit's tables at the median, against 19.6 and 24.6 percent for the plain view, and its written constraints 9.7 and 8.0 percent, within the specification's 10 percent for the extracted view after 12 hd and 11 hdll parts are left out (`reports/kit_gap.md`, `signoff/pending`).
 
