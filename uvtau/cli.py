@@ -323,8 +323,8 @@ def command_check(cfg: kit.Config, arguments) -> int:
     return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
-LIBRARY_FOLDERS = {"lib": Path("build/lib"), "probe": Path("build/probe"),
-                   "release": Path("build/release"), "committed": RELEASE[0]}
+# build folders of `uvtau run`, and the committed release library
+LIBRARY_FOLDERS = ("lib", "probe", "release", "committed")
 
 
 def report_library(libdirs: list[str], library: str, view: str, corner: str) -> Path:
@@ -340,7 +340,9 @@ def report_library(libdirs: list[str], library: str, view: str, corner: str) -> 
                                      f"{', '.join(LIBRARY_FOLDERS)}")
         chosen[named or None] = folder
     folder = chosen.get(view, chosen.get(None, "lib"))
-    return LIBRARY_FOLDERS[folder] / library / view / f"{corner}.lib"
+    if folder == "committed":
+        return RELEASE[0] / library / view / f"{corner}.lib"
+    return library_path(library, view, corner, folder)
 
 
 def command_report(cfg: kit.Config, arguments) -> int:
