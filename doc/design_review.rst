@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 59 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 67 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, and rows 66 and 67 are faults found while halving step 2's cost. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The table keeps the 59 faults found so far. Rows 1 to 37 are the design review's
    * - 44
      - Every search transient ran twice. The stop time passes through six digits into ``tran``, so a transient ended up to 5 fs short of the time that the aborted-transient test expected, and the test ran it again at three quarters of the step. A search deck's log of 2026-12-20 held 18 reruns in 19 transients.
      - serious
-     - The test takes a transient as aborted only when it ends short of Q's read time plus half of the 10 ps that follow it.
+     - The test takes a transient as aborted only when it ends short of Q's read time, the last reading of the run (since finding 58's fix; before it, the read time plus half of the 10 ps that follow).
      - ``tests/test_searches.py::test_no_reruns``, which reads the logs of the decks that the file runs.
    * - 45
      - ``reset`` loads the models again at every transient. On hdll dfrtp_4's recovery deck, 20 resets took 2.95 s and 20 transients of 2.5 ns 1.73 s more (2026-12-20).
@@ -298,12 +298,52 @@ The table keeps the 59 faults found so far. Rows 1 to 37 are the design review's
      - An asynchronous pin is held asserted for at least 1 ns (``ASSERTED``) before its release, at every offset of the bracket and in the reference run. Removal, which already waited for Q to settle, keeps its longer wait.
      - ``tests/test_constraints.py::test_asserted_before_release`` at the bracket's ends and the reference, on both asynchronous cells at both slews, and ``tests/test_constraints.py::test_hand_worked_asynchronous``.
    * - 58
-     - One search deck that ngspice ends with an error stopped a whole run. In the extracted release probe of 2026-12-20 a pass-fail step of hdll dfrtp_4's setup (D falling, 0.01 and 0.07125 ns) ended with "Timestep too small" 3 ps before the transient's stop and after Q was read; the deck printed every figure, but ngspice exited 1, and the probe of nine cells stopped after 1,860 decks.
+     - One search deck that ngspice ends with an error stopped a whole run. In the extracted release probe of 2026-12-20 a pass-fail step of hdll dfrtp_4's setup (D falling, 0.01 and 0.07125 ns) ended with "Timestep too small" at the transient's stop, with a timestep of 0 and the last stored time 4.6e-23 s short of the stop, 10 ps after Q was read; the deck printed every figure, but ngspice exited 1, and the probe of nine cells stopped after 1,860 decks. ngspice 45 exits 1 whenever the last transient of a deck aborted, and exits 0 with no error line when a clean transient follows an abort. The same abort comes back on an rc deck with that transient's two sources, and ending the transient at the reading point moves the abort there too.
      - serious
-     - A search or check deck that does not run cleanly takes its part (cell and timing type) out of the Liberty, is printed as a miss with ngspice's message, and makes the run exit 1, while the other decks run on. A cell's own delay decks still stop the run. No figure of a failed deck is used.
-     - ``tests/test_ngspice.py::test_run_all_keeps_going_when_asked`` and ``tests/test_characterise.py::test_broken_parts``.
+     - A search or check deck that does not run cleanly takes its part (cell and timing type) out of the Liberty, is printed as a miss with ngspice's message, and makes the run exit 1, while the other decks run on. A cell's own delay decks still stop the run. No figure of a failed deck is used. Every transient stops after its last reading (Q's read time plus 10 ps in a search, the latest measure plus at least 1 ps in a delay deck). One that ngspice aborts before that reading is run once more at three quarters of the step and fails its deck if it stops short again. One that aborts after it keeps its figures and clears ngspice's ``sim_status``. The parser fails a log in which ngspice aborted a transient that the deck did not answer.
+     - ``tests/test_ngspice.py::test_run_all_keeps_going_when_asked``, ``tests/test_characterise.py::test_broken_parts``, ``tests/test_ngspice.py::test_abort_exit_status``, ``test_unanswered_abort``, ``test_answer_without_abort``, ``test_abort_at_stop_after_reading``, ``test_reading_at_stop``, ``test_abort_just_after_reading``, ``test_abort_just_before_reading``, ``tests/test_decks.py::test_read_before_stop``, ``test_read_at_stop``, ``test_read_nothing``, and ``tests/test_searches.py::test_abort_after_reading`` on the deck of the finding at its 5 ps step.
    * - 59
      - The latch's setup search opens the latch only 0.3 ns (``START``) before the constrained edge can come. With D high and GATE_N low from 0.21 ns, the extracted hdll dlxtn_1 still held Q at 0 V when D fell at 0.525 ns in the reference run (D 2 ns ahead of GATE_N), so Q never fell after D and the reference delay's measure found no crossing. Every setup search of D falling at the smallest D slew failed so in the extracted release probe of 2026-12-20; the plain view, whose latch is faster, passed its checks with the same layout.
      - serious
-     - None yet. The fix is the one that ``ASSERTED`` gives the asynchronous pins: the latch stays open at least 1 ns before the constrained edge. It changes every latch search deck of both views, and the plain release library's dlxtn_1 tables would then need the whole plain release run again, which this build did not have time for. Until then the extracted hdll dlxtn_1's setup is left out by the failed-deck rule of finding 58 and stands on the pending list.
-     - ``tests/test_constraints.py::test_latch_open_before_constrained_edge``, which fails and is marked as an expected failure (strict) until the fix; ``uvtau:method:latch_opening`` in ``signoff/pending``.
+     - The latch stays open at least 1 ns (``ASSERTED``) before the constrained edge can come, in every search and check deck of both views, and the latch's pulse-width decks open it for 1 ns to store the starting value. The committed release libraries keep the dlxtn_1 tables of the old decks until the release is rebuilt.
+     - ``tests/test_constraints.py::test_latch_open_before_constrained_edge`` on both timing types, both edges and two slews, at both ends of the bracket and in the reference run, and the CI sample's hdll dlxtn_1 in ``signoff run signoff/hdll.toml``.
+   * - 60
+     - The budget had no room for a slow day. The same decks took 22.8 and 38.2 minutes on two cores on two days, and the budget column summed to 46.5 minutes, 78 minutes on a slow day. One search deck a point, with its own reference and the full 2 ns bracket, cost 19 transients a push-out point.
+     - serious
+     - The budget is 35 minutes on an ordinary day. Searches run by row with one reference and narrow brackets after the first point, unseen searches start in a window about the written value, checks run by row with the row's reference, the search steps are the largest that their halving tests allow (7 ps for constraints, 4 ps for pulse widths), the sweeps run on hd dfxtp_1 alone in CI, and each fault command runs once a view.
+     - ``tests/test_rows.py`` (rows rising and falling, the extrapolated centre, the fallback just past and just inside 32 ps, windows whose ends agree), ``tests/test_searches.py::test_maximum_step``, ``tests/test_pulses.py::test_maximum_step``, and ``.ci/run`` pinned to two cores, whose time the README's CI table gives.
+   * - 61
+     - Full-grid ``ocv_sigma`` tables in the CI sample cannot fit: the three CI cells hold 90 mismatch variables, 4,410 transients for clock to Q alone and 35,640 for setup and hold.
+     - serious
+     - The CI sample's ``ocv_sigma`` tables belong to the Monte Carlo cell alone, on a template of their own, and the release writes full grids with the sensitivity deck split by variable.
+     - Build steps 5 and 6 (``uvtau:sigma:sensitivity`` and ``uvtau:liberty:lvf`` in ``signoff/pending``).
+   * - 62
+     - The slave pair's ``.ic`` release had no balance point. An error in the dc deck's metastable point shifts settling time by opposite amounts on the two sides, and a double at 0.9 V cannot hold offsets of 1e-13 V.
+     - serious
+     - The ``.ic`` differential offset is bisected to the balance point with coarse and fine parameters, settling is fitted over 1e-4 to 1e-9 V above that resolution, and the slave gives no T_w.
+     - Build step 3 (``uvtau:tau:slave_pair``).
+   * - 63
+     - A lead that followed the bracket overlapped the start pulse. At a 1.5 ns clock slew hd dfxtp_1's setup fall is -63 ps, so a bracket of -95 to -31 ps gives a lead of 27 ps against a 1.25 ns half ramp, and a point's value would depend on the bracket that found it.
+     - serious
+     - The stimulus layout of a point is the same for every bracket, sized for the 2 ns bracket, and a narrow bracket changes only the offsets searched.
+     - ``tests/test_searches.py::test_narrow_and_full_bracket_agree``, where hd dfxtp_1's setup at 0.01 and 0.04062 ns searched as the second point of its row and alone agree within 0.031 ps, and ``tests/test_constraints.py::test_leads``.
+   * - 64
+     - The MTBF hand values failed their own 0.1 percent bound: 14.0, 7.0 and 2.8 ns are each 0.113 percent from exp(100/30)/(2 f), and 1.30 ns is 0.103 percent from 1.2987 ns.
+     - minor
+     - The hand values are 14.016, 7.0079 and 2.8032 ns and 1.2987 ns, with a year of 365.25 days.
+     - Build step 3 (``uvtau:mtbf:forms``).
+   * - 65
+     - Cutting hdll dlxtn_1's constraints from CI would remove the pass-fail setup that a tau deck brackets, the setup section gave 12 halvings where push-out uses 16, and a 1 ps tau bracket about a setup known to 0.49 ps left 0.01 ps of margin.
+     - minor
+     - Each tau deck searches its own pass-fail start, both counts are stated, and the tau bracket is 2 ps with 28 halvings.
+     - Build step 3 (``uvtau:tau:fit``). No constraint of the CI sample was cut.
+   * - 66
+     - Once searches ran by row, the sweeps' one-point setup deck no longer matched any deck of the run, so every swept cell would have searched its setup twice.
+     - minor
+     - The sweeps take the setup figures of the run's own row deck, in which that point comes first and is searched from the full bracket with pass-fail. A cell whose setup is left out (hd dfxtp_1) is still searched for the sweeps alone.
+     - ``tests/test_sweeps.py::test_setup_search_shared``.
+   * - 67
+     - A row's one reference is not exactly each point's own. On hdll dfrtp_4's hold (D falling, 0.01 ns clock) the references of the old one-point decks fell from 241.867 to 241.825 ps along the D slew, and with the row's first reference the 10 percent hold at 1.5 ns moved from -370.483 to -370.592 ps, 0.108 ps against the push-out search's 0.031 ps resolution (both at the 5 ps step, runs of 2026-12-20).
+     - minor
+     - None. The row shares its reference by design, and every point's check at its written value simulates the same reference, so each written value meets its own 10 percent criterion. The move lies within the 0.25 ps that the halving tests allow.
+     - The constraint checks of every CI run, and the comparison of both CI samples in the closing note of this change.

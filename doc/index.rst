@@ -7,7 +7,7 @@ The flow for one library, cell and corner is:
 
 1. The kit is read. This gives the cell's netlist, the header, table indices and ``violation_delay_degrade_pct`` of the library's shipped Liberty at that corner, and the cell's area from the LEF.
 2. The model include of the corner and the cell's ngspice netlist are written under ``build/``.
-3. Decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's delay tables and the pin charge windows, and the unseen deck one point at the centre of every table cell. Each constraint gets a search deck for every point and edge of its table and for every centre between its points.
+3. Decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's delay tables and the pin charge windows, and the unseen deck one point at the centre of every table cell. Each constraint gets a search deck for every row of its table, the points that share one push-out reference, and once its table is made, an unseen deck for every row of the centres between its points.
 4. Each deck is run in ngspice unless a result with the same hash is cached.
 5. The printed figures become delay and transition tables, pin capacitances and constraint tables, and the unseen-point checks compare every table with fresh figures at the centres.
 6. A check deck at every constraint point simulates the point again at its written value, and uvtau's own checks judge the results.
@@ -242,7 +242,7 @@ Deck templates are plain ngspice text with ``$name`` placeholders (Python ``stri
    * - ``glitch.ctl``
      - Q's extreme from the settled starting state to the window's end
 
-Every cell gets a nominal deck and an unseen deck from these templates, and every constraint point and edge a search deck and a check deck (see Constraints_). Each loads the models once and runs all its transients in its one control session, which sets ``num_threads=1`` and ``numdgt=15``. VPWR and VPB connect to the supply, and VGND and VNB to ground.
+Every cell gets a nominal deck and an unseen deck from these templates, and every row of a constraint or pulse-width table a search deck, an unseen deck and a check deck (see Constraints_). Each loads the models once and runs all its transients in its one control session, which sets ``num_threads=1`` and ``numdgt=15``. VPWR and VPB connect to the supply, and VGND and VNB to ground.
 
 Stimuli
 ~~~~~~~
@@ -414,7 +414,11 @@ The written method gives the value in the Liberty file, and the pass-fail value 
 Search
 ~~~~~~
 
-Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. The bracket runs from -1 to 1 ns for setup, hold and recovery, and from -0.5 to 1.5 ns for removal, which is met well after the clock edge. The recovery and removal brackets span the clock edge, because recovery is negative on dfrtp_4 and a bracket wholly before the clock would have ends that agree. Both ends of the bracket are simulated before the bisection, and the two methods share these runs. The pass end must pass and the fail end must fail by each method that the deck searches. Otherwise the deck prints ``uvtau: error:``, the search's name and one of the messages below, and the run fails on it. Its text and log stay in its ``.tmp`` folder, and nothing is cached.
+Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. One deck (``decks/search.ctl`` for each point and method) searches one row of a table: the points that share one push-out reference, in order along the other slew. On a flip-flop a row is one clock slew, taken in order of data slew, because the reference clock to Q does not depend on D's slew. On the latch a row is one D slew, taken in order of GATE_N slew, because the reference is D to Q. The reference run is made once, with the row's first point, and its delay sets the limit and the push-out window of every later run of the row.
+
+The first point of a row searches the full bracket, from -1 to 1 ns for setup, hold and recovery, and from -0.5 to 1.5 ns for removal, which is met well after the clock edge. The recovery and removal brackets span the clock edge, because recovery is negative on dfrtp_4 and a bracket wholly before the clock would have ends that agree. Each later point searches 32 ps either side of the value that the row's previous two points extrapolate to along the slew (the previous value after the first point), kept inside the full bracket, with five halvings fewer, which ends at the same resolution (2 ns over 2^16 and 64 ps over 2^11 are both 0.03 ps). Where both ends of that narrow bracket give the same verdict, the point is searched again from the full bracket with the full count, so that the count of every search is fixed by its brackets. The stimulus of a point is laid out for the full bracket whichever bracket searches it, so a value never depends on the bracket that found it (see Stimulus_).
+
+Both ends of a bracket are simulated before the bisection. At the first point of a row, where pass-fail and push-out both start from the full bracket, pass-fail takes its ends' verdicts from the push-out runs. The pass end must pass and the fail end must fail by each method that the deck searches from a full bracket. Otherwise the deck prints ``uvtau: error:``, the search's name and one of the messages below, and the run fails on it. Its text and log stay in its ``.tmp`` folder, and nothing is cached.
 
 .. list-table::
    :header-rows: 1
@@ -428,27 +432,31 @@ Each search bisects the offset inside the control session, as a ``while`` loop w
    * - the pass-fail ends agree
      - the pass-fail bracket from -1 to 1 ns does not change verdict
 
-A glitch bound's message says glitch in place of push_out, and removal's messages give its own bracket. A search is named by its constrained pin, timing type, edge, related pin and the two slews, for example ``D setup_rising rise against CLK at 0.01 and 0.01 ns`` (the related pin's slew first).
+A glitch bound's message says glitch in place of push_out, and removal's messages give its own bracket. A search is named by its constrained pin, timing type, edge, related pin and the two slews, for example ``D setup_rising rise against CLK at 0.01 and 0.01 ns`` (the related pin's slew first), and a deck by its row, for example ``D setup_rising rise against CLK at CLK slew 0.01 ns, 8 points``. A figure that a row deck leaves unprinted fails the run with the figure's name and its point's.
 
 .. list-table::
    :header-rows: 1
 
    * - method
-     - halvings
+     - halvings from the full bracket
      - resolution from a 2 ns bracket
+     - halvings from a narrow bracket
    * - push-out
      - 16
      - 0.031 ps
+     - 11
    * - pass-fail
      - 12
      - 0.49 ps
+     - 7
    * - glitch bound
      - 12
      - 0.49 ps
+     - 7
 
 The push-out check requires the ratio of delay to reference within 0.01 of its target, and near the cell's balance point that ratio grows by up to 0.05 a picosecond of offset. In the runs of 2026-12-19 during this build, a push-out search of 12 halvings ended at 1.077 to 1.090 times the reference at eight points of three arcs at the smallest slews of hd dfxtp_1, which the check rejects. The push-out search therefore halves 16 times. Pass-fail and glitch values are checked 1 ps either side, which 12 halvings resolve. A bisection keeps the pass end of its last interval, so a value lies on the safe side of the boundary by at most one step.
 
-The push-out method begins with the reference run, at an offset of 2 ns with the full settling window. Its delay is printed as the reference, and it sets the limit of every later run and the length of the push-out windows.
+The push-out method begins with the reference run, at an offset of 2 ns with the full settling window. Its delay is printed as the reference of the row's first point.
 
 Stimulus
 ~~~~~~~~
@@ -465,9 +473,9 @@ A search deck drives each input with one PWL source. The edges that set the star
    * - flip-flop hold
      - As for setup, and the captured input (D or SCD, or for SCE the input selected before its edge) then moves to the value that the clock edge is to store. The state is ready at the end of its ramp.
    * - recovery and removal
-     - On dfrtp_4 D rises at 0.1 ns, and on dfstp_2 it stays low, so that the clock would store the opposite of the forced value. RESET_B or SET_B is asserted START after that. The state is ready START after its ramp for recovery, and a settling allowance after it for removal.
+     - On dfrtp_4 D rises at 0.1 ns, and on dfstp_2 it stays low, so that the clock would store the opposite of the forced value. RESET_B or SET_B is asserted START after that. The state is ready 1 ns (``ASSERTED``) after its ramp for recovery, and a settling allowance after it for removal, so the pin is held asserted at least 1 ns before its release.
    * - latch setup and hold
-     - If Q is to start at 1, D rises at 0.1 ns and GATE_N falls GAP after D's ramp, and otherwise at 0.1 ns, which opens the latch. The state is ready START after GATE_N's ramp for setup, and a settling allowance after it for hold.
+     - If Q is to start at 1, D rises at 0.1 ns and GATE_N falls GAP after D's ramp, and otherwise at 0.1 ns, which opens the latch. The state is ready 1 ns (``ASSERTED``) after GATE_N's ramp for setup, and a settling allowance after it for hold, so the latch is open at least 1 ns before the constrained edge can come.
 
 RESET_B follows D by START because a reset asserted sooner finds the master still moving and freezes an inner node half way. In the runs of 2026-12-19 during this build, the reset asserted 0.1 ns after D's edge made removal 3.4 ps optimistic against an independent deck, and 0.3 ns cured it. A glitch bound watches Q from the ready time, so its starting state waits a full settling allowance for Q to reach its rail.
 
@@ -495,7 +503,7 @@ The swing is the reference run's time from Q's 50 percent crossing to within 10 
 Time step and load
 ~~~~~~~~~~~~~~~~~~
 
-Search and check transients run with a 5 ps maximum step, and one that stops early is run once more at three quarters of it (3.75 ps), as in the delay decks. ``tests/test_searches.py::test_maximum_step`` halves the step at four points (hd dfxtp_1 setup rise at the smallest slews with pass-fail, hd dfxtp_1 hold fall at 1.5 ns, hdll dfrtp_4 recovery at 0.5 ns, hdll dlxtn_1 hold rise at 0.01 and 0.5 ns), and requires every value to move by at most 0.25 ps, plus one bisection step for pass-fail and glitch values, since a bisection returns the pass end of its last step. In the runs of 2026-12-19 during this build, halving moved push-out values by at most 0.12 ps and a glitch value by one bisection step (0.488 ps).
+Search and check transients run with a 7 ps maximum step, and one that stops early is run once more at three quarters of it (5.25 ps), as in the delay decks. The step is the largest that its halving test allows. ``tests/test_searches.py::test_maximum_step`` halves the step at four points (hd dfxtp_1 setup rise at the smallest slews with pass-fail, hd dfxtp_1 hold fall at 1.5 ns, hdll dfrtp_4 recovery at 0.5 ns, hdll dlxtn_1 hold rise at 0.01 and 0.5 ns), and requires every value to move by at most 0.25 ps, plus one bisection step for pass-fail and glitch values, since a bisection returns the pass end of its last step. In the runs of 2026-12-20 during this build, halving 7 ps moved hd dfxtp_1's hold reference at 1.5 ns by 0.249 ps, the most of any figure, and halving 8 ps moved hd dfxtp_1's setup at the smallest slews by 0.275 ps and that reference by 0.303 ps, so 8 ps is not used. A step of 7 ps takes about 0.85 of the time of 5 ps.
 
 Q is loaded with the smallest load of the cell's first delay table (clock to Q's on the flip-flops, GATE_N to Q's on the latch).
 
@@ -526,7 +534,9 @@ Each table is on the kit's index of the same timing group, index_1 the related p
 Constraint checks
 ~~~~~~~~~~~~~~~~~
 
-Once the tables are made, a check deck at every point of every table simulates the written value as the Liberty file gives it back. It is rendered from the search itself, with the same sources, leads, step and load.
+Once the tables are made, a check deck for every row of every table simulates each point's written value as the Liberty file gives it back. It is rendered from the searches themselves, with the same sources, leads, step and load, and the row's one push-out reference, simulated with its first point, serves every point of the row as it served the search. The unseen searches run in the same second set of decks as the checks.
+
+An unseen search starts from the written table read at its centre, plus and minus twice the bound there (5 percent or 2 ps, the larger), kept inside the full bracket, with the halvings that reach at least the full search's resolution (9 halvings for push-out on an 8 ps window, 5 for a glitch bound). Its ends are simulated first. Where they agree, the fresh value lies outside the window, the deck prints the point as outside (-1 below, 1 above) with the window's end as its value, and the check counts a miss whose error is larger than the one printed, because the error is then more than twice the bound. A select pin's centre is outside where either stored level lies above its window or both lie below it.
 
 .. list-table::
    :header-rows: 1
@@ -544,8 +554,8 @@ Once the tables are made, a check deck at every point of every table simulates t
      - 1 ps either side of the pass-fail value, in the pass-fail window
      - Q ends at the right value on the safe side and not on the other
    * - unseen points
-     - a fresh search by the written method at the centre of every table cell
-     - the table, read there by bilinear interpolation, lies within 5 percent of the fresh value or 2 ps, whichever is larger
+     - a fresh search by the written method at the centre of every table cell, in a window about the written value
+     - the table, read there by bilinear interpolation, lies within 5 percent of the fresh value or 2 ps, whichever is larger, and the fresh value lies inside its window
 
 A constraint that misses any of these checks is left out of the Liberty by cell and timing type, and the cell keeps its delay arcs and other constraints. Each miss is printed with the constraint or search that it concerns, the Liberty files and the pass-fail report are written with the rest, nothing is copied under ``lib/`` or ``reports/``, and ``uvtau run`` exits with 1. Every written library is read back with liberty-parser, and each constraint table must equal, entry for entry, the values that the checks simulated, or the run stops.
 
@@ -557,7 +567,7 @@ Pass-fail report
 Sweeps of D
 ~~~~~~~~~~~
 
-``uvtau run`` sweeps D of every cell of the run at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. The search is the constraint search deck itself, so a run that searched the point has it cached, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
+``uvtau run`` sweeps D of every cell of the run at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. That point is the first of its row in the run's own search deck, which searches it from the full bracket with pass-fail, so the sweeps take its figures from the run, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone in a deck of that one point. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
 
 The clock-to-Q deck runs the setup search's own transient, with its windows and leads, at offsets from 2 ns down to the pass-fail setup. The offsets are looped over as a vector in a ``while`` loop, and each delay is printed with its capture verdict after the loop. Capture is read from Q at the end of the window and the delay is measured only after a capture, as in the searches. Every offset must capture, or the run fails. Twenty offsets are spaced geometrically in their distance from the pass-fail setup, from 2 ns down to 0.25 ps from it, so that the steep end is dense. The pass-fail setup itself is added, and so are points 1 and 2 ps either side of the written 10 percent setup but none on it, so that the curve's crossing of 1.10 times its value at 2 ns is an interpolation that can be compared with the search. The crossing is interpolated linearly between the largest offset whose delay lies above the limit and the next larger offset. On the latch the delay is D to Q, as in its setup search, and the latch has no trade-off, since its hold is a glitch bound.
 
@@ -638,7 +648,7 @@ RESET_B and SET_B are written by pass-fail instead, floored the same way. Their 
      - the pulse's fall
    * - GATE_N low, the latch
      - ``fall_constraint``
-     - D holds the other value, and the latch opens and closes to store it. D changes GAP after it closes and is still for START before the pulse.
+     - D holds the other value, and the latch opens for 1 ns (``ASSERTED``) and closes to store it. D changes GAP after it closes and is still for START before the pulse.
      - the pulse's fall
 
 A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. The report names the value that set each written width.
@@ -653,9 +663,9 @@ Each run sets the corners of the pulsed pin with ``alter @v<pin>[pwl] = p_<pin>`
 Search and windows
 ~~~~~~~~~~~~~~~~~~
 
-Each search bisects the width between a pulse 1 ps wider than the shortest that crosses both thresholds and a pulse 1 ns longer than the full-swing width. Both ends are simulated and must disagree. The reference is a pulse 2 ns longer than the full-swing width. The bracket is up to 3.5 ns wide, so a search halves 19 times for the 10 percent width and 12 times for pass-fail on a 2 ns bracket, and once more for every doubling beyond it. Near its boundary a partial-swing pulse moves clock to Q by 0.02 of the reference in 0.01 ps of width (hd dfxtp_1, low pulse at 1.5 ns), which 16 halvings did not resolve: the check found 1.0804 times the reference there.
+Each search bisects the width between a pulse 1 ps wider than the shortest that crosses both thresholds and a pulse 1 ns longer than the full-swing width. Both ends are simulated and must disagree. The reference is a pulse 2 ns longer than the full-swing width, and every point has its own, because the width of the reference follows the slew. The bracket is up to 3.5 ns wide, so a search halves 19 times for the 10 percent width and 12 times for pass-fail on a 2 ns bracket, and once more for every doubling beyond it. One deck searches the pulses of one pin, edge and stored value in order along the slew, and as in a constraint row, each point after the first searches 32 ps either side of the width that the previous two extrapolate to, with five halvings fewer, and falls back to the full bracket and its full count where the narrow ends agree. Near its boundary a partial-swing pulse moves clock to Q by 0.02 of the reference in 0.01 ps of width (hd dfxtp_1, low pulse at 1.5 ns), which 16 halvings did not resolve: the check found 1.0804 times the reference there.
 
-Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with a 2.5 ps maximum step. At the constraint searches' 5 ps, halving the step moved hd dfxtp_1's high clock pulse at 0.01 ns by 0.254 ps, past the 0.25 ps that ``tests/test_pulses.py::test_maximum_step`` allows, and that test now halves 2.5 ps on that pulse with pass-fail and on the low pulse at 1.5 ns.
+Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with a 4 ps maximum step, the largest that ``tests/test_pulses.py::test_maximum_step`` allows. That test halves the step on hd dfxtp_1's high clock pulse at 0.01 ns with pass-fail and on the low pulse at 1.5 ns. In the runs of 2026-12-20 during this build, halving 4 ps moved no figure by more than 0.074 ps, and halving 5 ps moved the high pulse's 10 percent width from 96.636 to 96.382 ps, past the 0.25 ps allowed. A step of 4 ps takes about 0.74 of the time of 2.5 ps.
 
 Tables and checks
 ~~~~~~~~~~~~~~~~~
@@ -678,8 +688,8 @@ Each pin's widths are one ``timing`` group in the pin's own group, with ``relate
      - none
      - each written entry equals the larger of the measured width and the ramp
    * - unseen points
-     - fresh searches of both stored values at the centre of every interval of the index
-     - the written line, read there by linear interpolation, lies within 5 percent of the fresh value, floored the same way, or 2 ps
+     - fresh searches of both stored values at the centre of every interval of the index, by the pin's own method, in a window about the written width
+     - the written line, read there by linear interpolation, lies within 5 percent of the fresh value, floored the same way, or 2 ps; a width below its window counts as the full-swing ramp where the ramp reaches the window, and otherwise as a miss
 
 Pass-fail runs where it runs for the constraints. A pin whose widths miss a check is left out by cell and ``min_pulse_width`` like a constraint, and ``[[leave_out]]`` may name that timing type. ``uvtau check --timing-type min_pulse_width`` searches and checks every pulse of the cell at the row of ``--point`` (whose column must be 0) and the edges of ``--edge``.
 

@@ -289,8 +289,9 @@ def test_broken_parts():
 
     pulse = pulses.Pulse.__new__(pulses.Pulse)
     jobs = [SimpleNamespace(cell="nokit_a"), SimpleNamespace(cell="nokit_b")]
-    searches = [[(search("setup_rising"), None), (search("hold_rising"), None)],
-                [(pulse, None), (search("setup_rising"), None)]]
+    # each deck holds a row of searches of one part
+    searches = [[([search("setup_rising")] * 3, None), ([search("hold_rising")], None)],
+                [([pulse, pulse], None), ([search("setup_rising")] * 2, None)]]
     # the cells' own four decks come first
     assert broken_parts(jobs, searches, {}, 4) == {}
     assert broken_parts(jobs, searches, {5: "timestep too small", 6: "nokit"}, 4) == {

@@ -408,25 +408,35 @@ def settings(body: str) -> list[tuple[str, str]]:
     return re.findall(r"^let (at|lead) = (\S+)$", body, re.M)
 
 
+def counts(body: str) -> list[str]:
+    """Each bisection's halvings as the deck first sets them."""
+    return re.findall(r"^let s_count = (\d+)$", body, re.M)
+
+
 def test_search_body_push_out(headers):
     header = headers[HD]
     search = plan("dfxtp_1", SETUP, "rise", header, 0.01, 0.01)
     body, expect = constraints.search_body(search, True, 10.0, "Q", header, 1.8)
-    assert expect == ["c0_push_out", "c0_reference", "c0_pass_fail"]
+    assert expect == ["c0_reference", "c0_push_out", "c0_pass_fail"]
 
-    # the reference at its own lead; the bracket's ends and both bisections at the other
+    # the reference at its own lead; both bisections at the other, from the full bracket
     assert settings(body) == [("at", number(REFERENCE)), ("lead", number(search.reference_lead)),
-                              ("lead", number(search.lead)), ("at", number(1.0 * NS)),
-                              ("at", number(-1.0 * NS))]
-    assert re.findall(r"^while n < (\d+)$", body, re.M) == ["16", "12"]
+                              ("lead", number(search.lead))]
+    assert re.findall(r"^let s_(lo|hi) = (\S+)$", body, re.M)[:2] == [
+        ("lo", number(-1.0 * NS)), ("hi", number(1.0 * NS))]
+    assert counts(body) == ["16", "12"]
+    # pass-fail takes its ends from the push-out runs at the same bracket
+    assert body.count("let s_hiflag = s_histored") == 1
     steps = re.findall(r"^\s*tran 1p \$&m_stop 0 (\S+)$", body, re.M)
     assert steps == [number(constraints.MAX_STEP),
-                     number(constraints.MAX_STEP * decks.RETRY_SHARE)] * 5
+                     number(constraints.MAX_STEP * decks.RETRY_SHARE)] * 3
 
     # each error names the search
     errors = re.findall(r"echo uvtau: error: (.*)$", body, re.M)
     assert errors == [f"{search.name}: the reference at 2 ns does not store",
                       f"{search.name}: the push_out bracket from -1 to 1 ns does not change "
+                      f"verdict",
+                      f"{search.name}: the pass-fail bracket from -1 to 1 ns does not change "
                       f"verdict",
                       f"{search.name}: the pass-fail bracket from -1 to 1 ns does not change "
                       f"verdict"]
@@ -438,13 +448,14 @@ def test_search_body_glitch(headers, pass_fail):
     search = plan("dfrtp_4", kind_of("dfrtp_4", "removal_rising"), "rise", header, 0.01, 0.01)
     body, expect = constraints.search_body(search, pass_fail, 10.0, "Q", header, 1.8)
     assert expect == ["c0_glitch", "c0_pass_fail"][:1 + pass_fail]
-    assert settings(body) == [("lead", number(search.lead)), ("at", number(1.5 * NS)),
-                              ("at", number(-0.5 * NS))]
-    assert re.findall(r"^while n < (\d+)$", body, re.M) == ["12"] * (1 + pass_fail)
+    assert settings(body) == [("lead", number(search.lead))]
+    assert re.findall(r"^let s_(lo|hi) = (\S+)$", body, re.M)[:2] == [
+        ("lo", number(-0.5 * NS)), ("hi", number(1.5 * NS))]
+    assert counts(body) == ["12"] * (1 + pass_fail)
 
     # every run, pass-fail's too, watches Q until the moving edge has settled
     windows = re.findall(r"^\s*let m_late = lead \+ at \+ (\S+)$", body, re.M)
-    assert windows == [number(search.moved)] * (3 + pass_fail)
+    assert windows == [number(search.moved)] * (1 + pass_fail)
 
 
 def test_check_body_push_out(headers):
@@ -722,14 +733,22 @@ def test_forced_level():
     assert constraints.forced_level(KINDS["dfstp_2"], "D") is None
 
 
-# finding 59: the latch's starting state is set by opening the latch 0.3 ns before the
-# constrained edge can come, which the extracted hdll dlxtn_1 does not follow in time (Q was
+# finding 59: the latch's starting state was set by opening the latch 0.3 ns before the
+# constrained edge could come, which the extracted hdll dlxtn_1 did not follow in time (Q was
 # still at 0 V when D fell, 0.31 ns after GATE_N opened, in the release probe of 2026-12-20)
-@pytest.mark.xfail(strict=True, reason="finding 59: the latch is opened only START before "
-                                       "the constrained edge; not fixed yet")
-@pytest.mark.parametrize("timing_type", ["setup_rising"])
-def test_latch_open_before_constrained_edge(headers, timing_type):
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("slews", [(0.01, 0.01), (1.5, 1.5)])
+def test_latch_open_before_constrained_edge(headers, timing_type, edge, slews):
     constraint = kind_of("dlxtn_1", timing_type)
-    search = plan("dlxtn_1", constraint, "fall", headers[HD], 0.01, 0.01)
+    search = plan("dlxtn_1", constraint, edge, headers[HD], *slews)
     opened = search.edges[constraint.related_pin][0]
+    assert opened.level == 0 and not opened.late
     assert search.ready - (opened.start + opened.ramp) >= ASSERTED - 1e-18
+
+    # the moving edge comes no earlier than ready at either end of the bracket or in the
+    # reference run
+    for offset, lead in ((search.bracket[0], search.lead), (search.bracket[1], search.lead),
+                         (REFERENCE, search.reference_lead)):
+        times = constraints.pwl_points(search, offset, lead)
+        assert min(times["D"][-2], times["GATE_N"][-2]) >= search.ready - 1e-18

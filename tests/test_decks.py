@@ -6,7 +6,7 @@ import pytest
 
 from uvtau import characterise, decks, delays, kit, ngspice
 from uvtau.cells import KINDS
-from uvtau.decks import NS, PF, PULSES, Point, Timeline
+from uvtau.decks import NS, PF, PULSES, Point, Timeline, number
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = "sky130_fd_sc_hd"
@@ -209,6 +209,39 @@ def test_edges_start_after_settling(planned, cell):
             assert any(time == edge.start for time, _ in events), (point.label, edge.prefix)
             assert before and max(before) <= edge.start, (point.label, edge.prefix)
             assert not after or edge.settled < min(after), (point.label, edge.prefix)
+
+
+@pytest.mark.parametrize("cell", PLANNED)
+def test_read_before_stop(planned, cell):
+    # a transient aborted after its last reading keeps its figures, so that reading is the
+    # latest time that any measure of the point reads
+    job, points = planned[cell]
+    reads = re.findall(r"^let m_read = (\S+)$", job.deck.text, re.M)
+    stops = re.findall(r"^tran 1p (\S+) 0 " + re.escape(number(decks.MAX_STEP)) + "$",
+                       job.deck.text, re.M)
+    assert len(reads) == len(stops) == len(points)
+    for point, read, stop in zip(points, reads, stops):
+        times = [edge.settled for edge in point.edges] + [charge.stop for charge in point.charges]
+        assert (read, stop) == (number(max(times)), number(point.stop)), point.label
+        assert float(read) < float(stop), point.label
+
+
+@pytest.mark.parametrize("edge_at, charge_at", [(1.999e-9, 1.5e-9), (1.5e-9, 1.999e-9)])
+def test_read_at_stop(edge_at, charge_at):
+    point = Point("a0_0_0", 1e-15, {"CLK": 1e-11}, {"CLK": [(1e-10, 5e-10)]}, 2e-9,
+                  [decks.Edge("rise", "CLK", "rise", "rise", 1e-10, edge_at)],
+                  [decks.Charge("CLK_leave", "CLK", 1e-10, charge_at)])
+    assert decks.last_reading(point) == 1.999e-9
+
+    point.charges.append(decks.Charge("CLK_back", "CLK", 1e-10, 2e-9))
+    with pytest.raises(ValueError, match="a0_0_0: a measure reads at 2 ns, not before the stop"):
+        decks.last_reading(point)
+
+
+def test_read_nothing():
+    point = Point("a0_0_0", 1e-15, {"CLK": 1e-11}, {"CLK": [(1e-10, 5e-10)]}, 2e-9)
+    with pytest.raises(ValueError, match="measures nothing"):
+        decks.last_reading(point)
 
 
 # maximum step

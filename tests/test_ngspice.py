@@ -1,10 +1,12 @@
 import json
 import subprocess
 from pathlib import Path
+from string import Template
 
 import pytest
 
-from uvtau import ngspice
+from uvtau import constraints, decks, ngspice
+from uvtau.decks import number
 from uvtau.ngspice import Deck, RunError, deck_hash, parse_log
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -247,3 +249,143 @@ def test_run_all_keeps_going_when_asked(tmp_path):
     # without the dictionary the first failure stops the run
     with pytest.raises(RunError):
         ngspice.run_all(decks, jobs=2, root=tmp_path / "strict")
+
+
+# aborted transients
+
+# rc_abort's runaway source stops every transient at this time
+ABORT = 3e-9
+
+# rc_stop_abort's stop, at which ngspice 45 aborts its transient at the 5 ps step of the
+# build that met finding 58
+STOP = 2.70078e-9
+ABORTING_STEP = 5e-12
+
+
+def run_case(folder: Path, name: str, body: list[str]) -> tuple[str, int]:
+    text = Template((CASES / f"{name}.sp").read_text()).substitute(body="\n".join(body))
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
+    return result.stdout, result.returncode
+
+
+def search_transient(name: str, reading: float, after: float = constraints.STOP_AFTER) -> Deck:
+    """One search transient that reads Q at the time given."""
+    block = decks.template("run.ctl").substitute(
+        alters="", settled=number(reading), window="", after=number(after),
+        step=number(ABORTING_STEP),
+        retry=number(ABORTING_STEP * decks.RETRY_SHARE), output="q", compare="gt",
+        level="0.9", measures="", verdict="")
+    body = ["let lead = 0", block.rstrip(), "let rc_stored = stored", "print rc_stored"]
+    text = Template((CASES / f"{name}.sp").read_text()).substitute(body="\n".join(body))
+    return Deck(f"{name} read at {reading:g}", text, ["rc_stored"])
+
+
+def delay_transient(reading: float, stop: float) -> Deck:
+    """One nominal-deck transient whose last measure reads at the time given."""
+    measures = [f"meas tran m_end find v(q) at={number(reading)}", "let rc_end = m_end",
+                "print rc_end"]
+    block = decks.template("point.ctl").substitute(
+        label="rc", load="1e-12", alters="", stop=number(stop), read=number(reading),
+        step=number(decks.MAX_STEP), retry=number(decks.MAX_STEP * decks.RETRY_SHARE),
+        measures="\n".join(measures))
+    text = Template((CASES / "rc_abort.sp").read_text()).substitute(body=block.rstrip())
+    return Deck(f"rc_abort point read at {reading:g}", text, ["rc_end"])
+
+
+def test_abort_exit_status(tmp_path):
+    """ngspice's status after an aborted transient, on which the templates rely."""
+    aborted = f"tran 1p {number(STOP)} 0 {number(ABORTING_STEP)}"
+    clean = f"tran 1p {number(STOP)} 0 {number(ABORTING_STEP * decks.RETRY_SHARE)}"
+
+    # finding 58, every figure printed and exit 1 because the last transient aborted
+    log, code = run_case(tmp_path, "rc_stop_abort", [aborted, "echo status $sim_status",
+                                                     "let rc_end = v(q)[length(time) - 1]",
+                                                     "print rc_end"])
+    assert code == 1
+    assert f"Timestep too small; time = {STOP:g}" in log
+    assert "status 1" in log and "rc_end = " in log
+
+    # a later transient that runs clean leaves exit 0 and no error line behind
+    log, code = run_case(tmp_path, "rc_stop_abort", [aborted, clean, "echo status $sim_status"])
+    assert code == 0
+    assert "simulation(s) aborted" in log and "status 0" in log
+    assert not ngspice.ERROR.search(log)
+
+    # and so does clearing the status
+    log, code = run_case(tmp_path, "rc_stop_abort", [aborted, "set sim_status = 0"])
+    assert code == 0
+
+
+def test_unanswered_abort(tmp_path):
+    log, code = run_case(tmp_path, "rc_stop_abort", [
+        f"tran 1p {number(STOP)} 0 {number(ABORTING_STEP)}",
+        f"tran 1p {number(STOP)} 0 {number(ABORTING_STEP * decks.RETRY_SHARE)}",
+        "let rc_end = v(q)[length(time) - 1]", "print rc_end"])
+    assert code == 0
+    with pytest.raises(RunError, match="aborted 1 transients and the deck answered 0"):
+        parse_log(Deck("rc_stop_abort", "", ["rc_end"]), log, code)
+
+
+def test_answer_without_abort(logs):
+    log, code = logs["rc_figures"]
+    answer = "uvtau: transient aborted at 6E-09 after its reading at 5.99E-09\n"
+    with pytest.raises(RunError, match="aborted 0 transients and the deck answered 1"):
+        parse_log(case_deck("rc_figures"), log + answer, code)
+
+
+def test_abort_at_stop_after_reading(tmp_path):
+    # finding 58: the abort comes at the stop, 10 ps after Q was read
+    deck = search_transient("rc_stop_abort", STOP - constraints.STOP_AFTER)
+    figures = ngspice.run(deck, tmp_path)
+    log = (tmp_path / deck_hash(deck) / "ngspice.log").read_text()
+
+    assert figures == {"rc_stored": 0.0}
+    assert log.count("simulation(s) aborted") == 1
+    assert f"uvtau: transient aborted at {STOP:G} after its reading" in log
+    assert "rerun at" not in log
+
+
+def test_reading_at_stop(tmp_path):
+    # even a clean transient ends a rounding error short of its stop, so Q is read before it
+    deck = search_transient("rc_stop_abort", STOP, after=0)
+    with pytest.raises(RunError, match="before its reading"):
+        ngspice.run(deck, tmp_path)
+
+    log = (tmp_path / f"{deck_hash(deck)}.tmp" / "ngspice.log").read_text()
+    assert log.count("simulation(s) aborted") == 1
+    assert "rerun at" in log
+
+
+@pytest.mark.parametrize("template", ["run", "point"])
+def test_abort_just_after_reading(tmp_path, template):
+    reading = ABORT - 1e-12
+    if template == "run":
+        deck = search_transient("rc_abort", reading)
+    else:
+        deck = delay_transient(reading, ABORT + 10e-12)
+    figures = ngspice.run(deck, tmp_path)
+    log = (tmp_path / deck_hash(deck) / "ngspice.log").read_text()
+
+    assert list(figures) == deck.expect
+    assert log.count("simulation(s) aborted") == 1
+    assert "after its reading at 2.999E-09" in log
+    assert "rerun at" not in log
+
+
+@pytest.mark.parametrize("template", ["run", "point"])
+def test_abort_just_before_reading(tmp_path, template):
+    reading = ABORT + 1e-12
+    if template == "run":
+        deck = search_transient("rc_abort", reading)
+    else:
+        deck = delay_transient(reading, ABORT + 10e-12)
+    with pytest.raises(RunError, match="uvtau: error: transient stopped at 3E-09 before its "
+                                       "reading at 3.001E-09"):
+        ngspice.run(deck, tmp_path)
+
+    log = (tmp_path / f"{deck_hash(deck)}.tmp" / "ngspice.log").read_text()
+    assert log.count("simulation(s) aborted") == 2
+    assert "rerun at" in log
+    assert not (tmp_path / deck_hash(deck)).exists()

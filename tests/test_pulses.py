@@ -317,11 +317,13 @@ def test_search_body(headers):
     header = headers[HD]
     pulse = plan(header, slew=1.5)
     body, expect = pulses.search_body(pulse, True, 10.0, "Q", header, VDD)
-    assert expect == ["p0r1_0_push_out", "p0r1_0_reference", "p0r1_0_pass_fail"]
+    assert expect == ["p0r1_0_reference", "p0r1_0_push_out", "p0r1_0_pass_fail"]
     widths = re.findall(r"^let at = (\S+)$", body, re.M)
-    assert widths == [number(pulse.reference), number(pulse.bracket[1]), number(pulse.bracket[0])]
+    assert widths == [number(pulse.reference)]
+    assert re.findall(r"^let s_(lo|hi) = (\S+)$", body, re.M)[:2] == [
+        ("lo", number(pulse.bracket[0])), ("hi", number(pulse.bracket[1]))]
     # the 3.5 ns bracket of a 2.5 ns ramp halves once more than a 2 ns one
-    assert re.findall(r"^while n < (\d+)$", body, re.M) == ["20", "13"]
+    assert re.findall(r"^let s_count = (\d+)$", body, re.M) == ["20", "13"]
     assert "let po_limit = delay * 1.1" in body
     assert re.findall(r"^alter @vclk\[pwl\] = p_clk$", body, re.M)
     # no source moves through six digits, and the stop time is the read time less the width
@@ -331,6 +333,8 @@ def test_search_body(headers):
     errors = re.findall(r"echo uvtau: error: (.*)$", body, re.M)
     assert errors == [f"{pulse.name}: the reference of {pulse.reference / NS:g} ns does not store",
                       f"{pulse.name}: the push_out bracket from {pulse.bracket[0] / NS:g} to "
+                      f"{pulse.bracket[1] / NS:g} ns does not change verdict",
+                      f"{pulse.name}: the pass-fail bracket from {pulse.bracket[0] / NS:g} to "
                       f"{pulse.bracket[1] / NS:g} ns does not change verdict",
                       f"{pulse.name}: the pass-fail bracket from {pulse.bracket[0] / NS:g} to "
                       f"{pulse.bracket[1] / NS:g} ns does not change verdict"]
@@ -922,21 +926,29 @@ def test_plan_cell_pulses(cfg, build):
     labels += [pulse.label for pulses_of in job.pulse_centres.values() for pulse in pulses_of]
     assert len(set(labels)) == len(labels)
 
-    # a pulse deck joins the constraint searches of the cell
+    # a row deck of each pin, edge and stored value joins the constraint searches of the cell
     made = characterise.search_decks(job)
-    assert sum(isinstance(search, pulses.Pulse) for search, _ in made) == len(labels)
+    rows = [row for row, _ in made if isinstance(row[0], pulses.Pulse)]
+    assert len(rows) == 2 * 2 + 1
+    assert sum(len(row) for row in rows) == len(job.pulse_searches[clock.label]) + len(
+        job.pulse_searches[reset.label])
 
-    # RESET_B is written by pass-fail, so its centres search it too, and its checks run
-    # either side of its pass-fail width at every point and at no 10 percent width
-    reset_decks = [deck for search, deck in made if isinstance(search, pulses.Pulse)
-                   and search.kind.pin == "RESET_B"]
+    # RESET_B is written by pass-fail, and its checks run either side of its pass-fail width
+    # at every point and at no 10 percent width
+    reset_decks = [deck for row, deck in made if isinstance(row[0], pulses.Pulse)
+                   and row[0].kind.pin == "RESET_B"]
     assert reset_decks and all("_pass_fail" in " ".join(deck.expect) for deck in reset_decks)
     figures = {f"{pulses.figure_prefix(pulse)}_{method}": (250 + pulse.row) * PS
                for pulse in job.pulse_searches[reset.label] for method in ("push_out",
                                                                            "pass_fail")}
     checked = characterise.pulse_check_decks(job, reset, figures)
-    assert len(checked) == len(reset.index)
-    assert all(not item.push_out and item.pass_fail for item, _ in checked)
+    # one deck for RESET_B's low pulse storing 0, a point at every slew in order
+    assert len(checked) == 1
+    items, deck = checked[0]
+    assert [item.pulse.row for item in items] == list(range(len(reset.index)))
+    assert all(not item.push_out and item.pass_fail for item in items)
+    assert all(deck.points[f"{pulses.figure_prefix(item.pulse)}_safe_stored"] == item.pulse.name
+               for item in items)
     model, measured = characterise.pulse_tables(job, reset, figures)
     assert measured["fall_constraint"][0] == pytest.approx(0.250, rel=1e-12)
     del figures[f"{pulses.figure_prefix(job.pulse_searches[reset.label][1])}_pass_fail"]

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from joblib import Parallel, delayed
 
-from uvtau import characterise, checks, constraints, kit, ngspice
+from uvtau import characterise, checks, cli, constraints, kit, ngspice
 from uvtau.decks import NS
 
 pytestmark = pytest.mark.slow
@@ -194,3 +194,57 @@ def test_no_reruns(searched):
         text = log.read_text()
         assert text.count("No. of Data Rows") >= 2, log
         assert "rerun at" not in text, log
+
+
+# finding 63: a point's value does not depend on the bracket that found it
+
+@pytest.fixture(scope="module")
+def narrow_and_full(jobs, tmp_path_factory):
+    root = tmp_path_factory.mktemp("narrow")
+    job, plan, first = point(jobs, *SETUP)
+    row, = [row for row in constraints.rows_of(job.searches[plan.label]) if row[0] is first]
+    second = row[1]
+    decks = [constraints.row_deck(job.bench, [first, second], set(), plan.percent),
+             constraints.row_deck(job.bench, [second], set(), plan.percent)]
+    results = Parallel(n_jobs=2)(delayed(ngspice.run)(deck, root) for deck in decks)
+    logs = [(root / ngspice.deck_hash(deck) / "ngspice.log").read_text() for deck in decks]
+    return second, results, logs
+
+
+def test_narrow_and_full_bracket_agree(narrow_and_full):
+    second, (in_row, alone), logs = narrow_and_full
+    name = f"{constraints.figure_prefix(second)}_push_out"
+    count = constraints.HALVINGS["push_out"]
+    # the row's second point searched its narrow bracket, and the lone point the full one
+    assert logs[0].count(ngspice.TRANSIENT_START) == 1 + (2 + count) + (2 + count
+                                                                         - constraints.FEWER)
+    assert logs[1].count(ngspice.TRANSIENT_START) == 1 + 2 + count
+    resolution = max(2 * constraints.NARROW / 2 ** (count - constraints.FEWER),
+                     (second.bracket[1] - second.bracket[0]) / 2 ** count)
+    assert abs(in_row[name] - alone[name]) <= resolution, (
+        f"{in_row[name] / PS:.4f} ps in the row, {alone[name] / PS:.4f} ps alone")
+
+
+# finding 58: in the extracted view ngspice aborted this search's last pass-fail transient at
+# its stop, 10 ps after Q was read, at the 5 ps step of that build
+ABORTED = (RESET_FLOP, "setup_rising", "fall", 0.01, 0.07125)
+
+
+def test_abort_after_reading(cfg, build, tmp_path, monkeypatch):
+    _, models = build
+    folder = tmp_path / "extracted"
+    cli.extract(ROOT / "signoff/hdll_extracted_release.toml", [RESET_FLOP], folder,
+                tmp_path / "extract")
+    monkeypatch.setattr(kit, "extracted_path", lambda cell: folder / f"{cell}.spice")
+    monkeypatch.setattr(constraints, "MAX_STEP", 5e-12)
+    extracted = characterise.plan_cell(cfg, RESET_FLOP, "tt", "extracted", models,
+                                       pass_fail="all")
+    job, plan, search = point({RESET_FLOP: extracted}, *ABORTED)
+    deck = constraints.search_deck(job.bench, search, True, plan.percent)
+
+    figures = ngspice.run(deck, tmp_path / "runs")
+    log = (tmp_path / "runs" / ngspice.deck_hash(deck) / "ngspice.log").read_text()
+    assert sorted(figures) == sorted(deck.expect)
+    assert log.count("simulation(s) aborted") == 1
+    assert "uvtau: transient aborted at 2.70078E-09 after its reading at 2.69078E-09" in log
+    assert "rerun at" not in log

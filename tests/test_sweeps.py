@@ -395,18 +395,23 @@ def test_curve_body(sweep):
 
 
 def test_setup_search_shared(cfg, build):
-    # the sweeps' setup search is the run's own, so a run that searched it has it cached
+    # the sweeps' setup search is the first point of the run's own row deck, whose figures
+    # serve the sweeps
     _, models = build
     job = characterise.plan_cell(cfg, SEARCHED_FLOP, "tt", "plain", models)
     planned = sweeps.sweeps_of(job.bench, cfg.liberty_path(library_of(SEARCHED_FLOP), "tt"))
     plan, = [plan for plan in job.tables if plan.kind.timing_type == "setup_rising"]
     assert (0, 0) in plan.pass_fail
+    rows = constraints.rows_of(job.searches[plan.label])
     for item in planned:
         own, = [search for search in job.searches[plan.label]
                 if (search.edge, search.row, search.column) == (item.edge, 0, 0)]
         assert item.setup == own and item.percent == plan.percent
-        assert (constraints.search_deck(job.bench, item.setup, True, item.percent).text
-                == constraints.search_deck(job.bench, own, True, plan.percent).text)
+        row, = [row for row in rows if row[0] is own]
+        deck = constraints.row_deck(job.bench, row, plan.pass_fail, plan.percent)
+        prefix = constraints.figure_prefix(own)
+        assert {f"{prefix}_{name}" for name in ("reference", "push_out", "pass_fail")} <= set(
+            deck.expect)
 
 
 # real runs of hd dfxtp_1

@@ -209,25 +209,32 @@ def pulse_plans(cfg: kit.Config, cell: str, cell_kind, kit_liberty: Path, pass_f
     return plans
 
 
-def search_decks(job: Job) -> list[tuple[constraints.Search, ngspice.Deck]]:
-    decks_of_job = []
+def search_decks(job: Job) -> list[tuple[list, ngspice.Deck]]:
+    """A deck for every row of every constraint and pulse-width table, with its searches."""
+    made = []
     for plan in job.tables:
-        for search in job.searches[plan.label]:
-            pass_fail = (search.row, search.column) in plan.pass_fail
-            decks_of_job.append((search, constraints.search_deck(job.bench, search, pass_fail,
-                                                                 plan.percent)))
-        for search in job.centre_searches[plan.label]:
-            decks_of_job.append((search, constraints.search_deck(job.bench, search, False,
-                                                                 plan.percent)))
+        for row in constraints.rows_of(job.searches[plan.label]):
+            made.append((row, constraints.row_deck(job.bench, row, plan.pass_fail,
+                                                   plan.percent)))
     for plan in job.pulse_plans:
-        for pulse in job.pulse_searches[plan.label]:
-            decks_of_job.append((pulse, pulses.search_deck(job.bench, pulse,
-                                                           pulse.row in plan.pass_fail,
-                                                           plan.percent)))
-        for pulse in job.pulse_centres[plan.label]:
-            decks_of_job.append((pulse, pulses.search_deck(
-                job.bench, pulse, plan.kind.method == "pass_fail", plan.percent)))
-    return decks_of_job
+        for row in pulses.rows_of(job.pulse_searches[plan.label]):
+            made.append((row, pulses.row_deck(job.bench, row, plan.pass_fail, plan.percent)))
+    return made
+
+
+def unseen_decks(job: Job, plan, model: Constraint, percent: float, picoseconds: float
+                 ) -> list[tuple[list, ngspice.Deck]]:
+    """A deck for every row of a table's unseen searches, each point in its own window about
+    the written table."""
+    if isinstance(plan, pulses.Plan):
+        centres = job.pulse_centres[plan.label]
+        windows = pulses.windows(plan, centres, model, percent, picoseconds)
+        return [(row, pulses.row_deck(job.bench, row, set(), plan.percent, windows))
+                for row in pulses.rows_of(centres)]
+    centres = job.centre_searches[plan.label]
+    windows = constraints.windows(plan, centres, model, percent, picoseconds)
+    return [(row, constraints.row_deck(job.bench, row, set(), plan.percent, windows))
+            for row in constraints.rows_of(centres)]
 
 
 def cell_model(job: Job, figures: dict[str, float], vdd: float, arcs: list[Arc]) -> Cell:
@@ -254,11 +261,14 @@ def judged_unseen(result: unseen.Result, where: str, percent: float, picoseconds
                   misses: list[str]) -> bool:
     """Prints an unseen-point result and notes its miss; whether it passed."""
     passed = unseen.passes(result, percent, picoseconds)
+    larger = "more than " if result.beyond else ""
+    beyond = ", outside its unseen search's bracket" if result.beyond else ""
     print(f"unseen points {'pass' if passed else 'MISS'}: {result.arc} {result.table} worst "
-          f"{result.error * 1e3:.2f} ps ({result.error_pct:.2f} %) at {where}")
+          f"{larger}{result.error * 1e3:.2f} ps ({larger}{result.error_pct:.2f} %) at "
+          f"{where}{beyond}")
     if not passed:
-        misses.append(f"{result.arc} {result.table} {result.error * 1e3:.2f} ps "
-                      f"({result.error_pct:.2f} %) between points")
+        misses.append(f"{result.arc} {result.table} {larger}{result.error * 1e3:.2f} ps "
+                      f"({larger}{result.error_pct:.2f} %) between points{beyond}")
     return passed
 
 
@@ -274,28 +284,31 @@ def check_constraint_unseen(job: Job, plan: constraints.Plan, model: Constraint,
                             figures: dict[str, float], percent: float, picoseconds: float
                             ) -> unseen.Result:
     """The worst centre of the plan's tables against a fresh bisection there."""
-    tables = constraints.constraint_tables(plan, job.centre_searches[plan.label], figures,
-                                           constraints.centre_shape(plan))
+    tables, outside = constraints.centre_tables(plan, job.centre_searches[plan.label], figures,
+                                                constraints.centre_shape(plan))
     fresh = Constraint(plan.kind.pin, plan.kind.related_pin, plan.kind.timing_type,
                        unseen.centres(plan.index_1), unseen.centres(plan.index_2), **tables)
     results = unseen.compare(constraint_label(job.cell, plan.kind), model, fresh,
-                             liberty.CONSTRAINT_TABLES)
+                             liberty.CONSTRAINT_TABLES, outside)
     return unseen.worst(results, percent, picoseconds)
 
 
 def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: dict[str, float]
-                ) -> list[tuple[constraints.Search, ngspice.Deck]]:
-    """A deck at every point's written value, and either side of its pass-fail value."""
+                ) -> list[tuple[list[constraints.Search], ngspice.Deck]]:
+    """A deck for each row of the table: every point at its written value, and either side
+    of its pass-fail value."""
     made = []
-    for search in job.searches[plan.label]:
-        table = getattr(model, constraints.table_name(search.edge))
-        at = constraints.written(float(table[search.row, search.column]) * decks.NS)
-        pass_fail_at = None
-        if (search.row, search.column) in plan.pass_fail:
-            pass_fail_at = constraints.value(
-                figures, f"{constraints.figure_prefix(search)}_pass_fail")
-        made.append((search, constraints.check_deck(job.bench, search, at, pass_fail_at,
-                                                    plan.percent)))
+    for row in constraints.rows_of(job.searches[plan.label]):
+        points = []
+        for search in row:
+            table = getattr(model, constraints.table_name(search.edge))
+            at = constraints.written(float(table[search.row, search.column]) * decks.NS)
+            pass_fail_at = None
+            if (search.row, search.column) in plan.pass_fail:
+                pass_fail_at = constraints.value(
+                    figures, f"{constraints.figure_prefix(search)}_pass_fail")
+            points.append((search, at, pass_fail_at))
+        made.append((row, constraints.check_row_deck(job.bench, points, plan.percent)))
     return made
 
 
@@ -340,44 +353,53 @@ def check_pulse_unseen(job: Job, plan: pulses.Plan, model: Constraint,
                        figures: dict[str, float], percent: float, picoseconds: float
                        ) -> unseen.Result:
     """The worst centre of a pin's written pulse widths against a fresh search there."""
-    centres = unseen.centres(plan.index)
-    fresh = pulses.measured_tables(plan, job.pulse_centres[plan.label], figures, len(centres),
-                                   plan.kind.method)
-    return pulses.check_unseen(pulse_label(job.cell, plan.kind), plan, model,
-                               pulses.floored(job.header, centres, fresh), percent, picoseconds)
+    fresh, outside = pulses.centre_tables(plan, job.header, job.pulse_centres[plan.label],
+                                          figures)
+    return pulses.check_unseen(pulse_label(job.cell, plan.kind), plan, model, fresh, percent,
+                               picoseconds, outside)
 
 
 def pulse_check_decks(job: Job, plan: pulses.Plan, figures: dict[str, float]
-                      ) -> list[tuple[pulses.Checked, ngspice.Deck]]:
-    """A deck at every point's measured 10 percent width, and either side of its pass-fail
-    width, each on the stored value that needs the longer pulse."""
+                      ) -> list[tuple[list[pulses.Checked], ngspice.Deck]]:
+    """Decks at every point's measured 10 percent width, and either side of its pass-fail
+    width, each on the stored value that needs the longer pulse, one deck a row of one pin,
+    edge and stored value."""
     searched = job.pulse_searches[plan.label]
     chosen = pulses.widest(searched, figures)
     passing = pulses.widest([pulse for pulse in searched if pulse.row in plan.pass_fail],
                             figures, "pass_fail")
-    made = []
+    checked = []
     if plan.kind.method == "pass_fail":
         for pulse in passing.values():
             pass_fail_at = constraints.value(figures, f"{pulses.figure_prefix(pulse)}_pass_fail")
-            made.append((pulses.Checked(pulse, False, True),
-                         pulses.check_deck(job.bench, pulse, None, pass_fail_at, plan.percent)))
-        return made
-    for key, pulse in chosen.items():
-        at = constraints.written(constraints.value(
-            figures, f"{pulses.figure_prefix(pulse)}_push_out"))
-        other = passing.get(key)
-        both = other is pulse
-        pass_fail_at = None
-        if both:
-            pass_fail_at = constraints.value(figures,
-                                             f"{pulses.figure_prefix(pulse)}_pass_fail")
-        made.append((pulses.Checked(pulse, True, both),
-                     pulses.check_deck(job.bench, pulse, at, pass_fail_at, plan.percent)))
-        if other is not None and not both:
-            pass_fail_at = constraints.value(figures,
-                                             f"{pulses.figure_prefix(other)}_pass_fail")
-            made.append((pulses.Checked(other, False, True),
-                         pulses.check_deck(job.bench, other, None, pass_fail_at, plan.percent)))
+            checked.append((pulses.Checked(pulse, False, True), None, pass_fail_at))
+    else:
+        for key, pulse in chosen.items():
+            at = constraints.written(constraints.value(
+                figures, f"{pulses.figure_prefix(pulse)}_push_out"))
+            other = passing.get(key)
+            both = other is pulse
+            pass_fail_at = None
+            if both:
+                pass_fail_at = constraints.value(figures,
+                                                 f"{pulses.figure_prefix(pulse)}_pass_fail")
+            checked.append((pulses.Checked(pulse, True, both), at, pass_fail_at))
+            if other is not None and not both:
+                pass_fail_at = constraints.value(figures,
+                                                 f"{pulses.figure_prefix(other)}_pass_fail")
+                checked.append((pulses.Checked(other, False, True), None, pass_fail_at))
+
+    # the checks of one pin, edge and stored value share a deck, in order along the slew
+    rows: dict[tuple, list] = {}
+    for item in checked:
+        pulse = item[0].pulse
+        rows.setdefault((pulse.edge, pulse.expect), []).append(item)
+    made = []
+    for items in rows.values():
+        items.sort(key=lambda item: item[0].pulse.slew)
+        made.append(([item for item, _, _ in items], pulses.check_row_deck(
+            job.bench, [(item.pulse, at, pass_fail_at) for item, at, pass_fail_at in items],
+            plan.percent)))
     return made
 
 
@@ -540,18 +562,21 @@ def report_path(view: str, corner: str, folder: str = "reports") -> Path:
     return BUILD / folder / f"pass_fail_{view}_{corner}.md"
 
 
-def broken_parts(planned: list[Job], searches: list[list[tuple[object, ngspice.Deck]]],
+def part_of(searches: list) -> str:
+    return (pulses.TIMING_TYPE if isinstance(searches[0], pulses.Pulse)
+            else searches[0].kind.timing_type)
+
+
+def broken_parts(planned: list[Job], searches: list[list[tuple[list, ngspice.Deck]]],
                  failed: dict[int, str], first: int) -> dict[tuple[str, str], str]:
     """The parts (cell and timing type) of which a search deck did not run, with the first
     message of each; the search decks follow the cells' own decks from index first on."""
     broken: dict[tuple[str, str], str] = {}
     position = first
     for job, made in zip(planned, searches):
-        for search, _ in made:
+        for row, _ in made:
             if position in failed:
-                part = (pulses.TIMING_TYPE if isinstance(search, pulses.Pulse)
-                        else search.kind.timing_type)
-                broken.setdefault((job.cell, part), failed[position])
+                broken.setdefault((job.cell, part_of(row)), failed[position])
             position += 1
     unknown = [index for index in failed if index >= position]
     if unknown:
@@ -618,35 +643,32 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
               f"{message}")
         misses.append(f"{cell} {part}: a search deck did not run ({message})")
 
-    # constraint tables from the searches, and their checks at the written values
+    # constraint tables from the searches; their unseen searches and their checks at the
+    # written values follow in one second set of decks
     position = 2 * len(planned)
     search_figures = []
     for made in searches:
         search_figures.append(merged([result for result in results[position:position + len(made)]
                                       if result is not None]))
         position += len(made)
-    candidates = []
-    pulse_candidates = []
+    tabled = []
     pulse_table = []
     check_runs = []
+    unseen_runs = []
     for job, figures in zip(planned, search_figures):
-        found = []
         for plan in job.tables:
             if (job.cell, timing_type(plan)) in broken:
                 continue
             model = constraints.constraint_model(plan, constraints.constraint_tables(
                 plan, job.searches[plan.label], figures, constraints.grid_shape(plan)))
-            result = check_constraint_unseen(job, plan, model, figures, percent, picoseconds)
-            where = (f"related slew {result.slew:.4g} ns, constrained slew "
-                     f"{result.load:.4g} ns")
-            if judged_unseen(result, where, percent, picoseconds, misses) or probe:
-                found.append((plan, model))
-            check_runs += [(job, plan, search, deck, deciding(plan, search, model, figures))
-                           for search, deck in check_decks(job, plan, model, figures)]
-        candidates.append(found)
+            tabled.append((job, plan, model))
+            unseen_runs += [(job, plan, deck)
+                            for _, deck in unseen_decks(job, plan, model, percent, picoseconds)]
+            check_runs += [(job, plan, [(search, deciding(plan, search, model, figures))
+                                        for search in row], deck)
+                           for row, deck in check_decks(job, plan, model, figures)]
 
         # pulse widths, floored at the pin's full-swing ramp
-        widths = []
         for plan in job.pulse_plans:
             if (job.cell, timing_type(plan)) in broken:
                 continue
@@ -655,33 +677,67 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                 if not verdict.passed:
                     print(verdict)
                     misses.append(str(verdict))
-            result = check_pulse_unseen(job, plan, model, figures, percent, picoseconds)
-            if judged_unseen(result, f"slew {result.slew:.4g} ns", percent, picoseconds,
-                             misses) or probe:
-                widths.append((plan, model))
-            check_runs += [(job, plan, checked, deck, True)
+            tabled.append((job, plan, model))
+            unseen_runs += [(job, plan, deck)
+                            for _, deck in unseen_decks(job, plan, model, percent, picoseconds)]
+            check_runs += [(job, plan, [(item, True) for item in checked], deck)
                            for checked, deck in pulse_check_decks(job, plan, figures)]
             pulse_table.extend(pulse_rows(job, plan, model, measured, figures))
-        pulse_candidates.append(widths)
-    reused += ngspice.cached([deck for *_, deck, _ in check_runs]) if release else 0
-    failed_checks: dict[int, str] = {}
-    checked = ngspice.run_all([deck for *_, deck, _ in check_runs], jobs, failed=failed_checks)
+    second = [deck for *_, deck in unseen_runs] + [deck for *_, deck in check_runs]
+    reused += ngspice.cached(second) if release else 0
+    failed_second: dict[int, str] = {}
+    done = ngspice.run_all(second, jobs, failed=failed_second)
+
+    # unseen points of every table, from its own unseen decks
+    unseen_figures: dict[tuple[str, str], list] = {}
+    for number, (job, plan, _) in enumerate(unseen_runs):
+        unseen_figures.setdefault((job.cell, plan.label), []).append(
+            (done[number], failed_second.get(number)))
+    candidates: dict[str, list] = {job.cell: [] for job in planned}
+    for job, plan, model in tabled:
+        found = unseen_figures.get((job.cell, plan.label), [])
+        messages = [message for _, message in found if message is not None]
+        if messages or not found:
+            message = messages[0] if messages else "no unseen deck was made"
+            print(f"unseen points MISS: {job.cell} {timing_type(plan)}: its unseen deck did not "
+                  f"run: {message}")
+            misses.append(f"{job.cell} {timing_type(plan)}: an unseen deck did not run")
+            if not probe:
+                continue
+        else:
+            figures = merged([figures for figures, _ in found])
+            if isinstance(plan, pulses.Plan):
+                result = check_pulse_unseen(job, plan, model, figures, percent, picoseconds)
+                where = f"slew {result.slew:.4g} ns"
+            else:
+                result = check_constraint_unseen(job, plan, model, figures, percent,
+                                                 picoseconds)
+                where = (f"related slew {result.slew:.4g} ns, constrained slew "
+                         f"{result.load:.4g} ns")
+            if not judged_unseen(result, where, percent, picoseconds, misses) and not probe:
+                continue
+        candidates[job.cell].append((plan, model))
+
+    # checks at the written values
     failed = set()
-    for number, ((job, plan, search, _, decides), figures) in enumerate(zip(check_runs,
-                                                                              checked)):
+    offset = len(unseen_runs)
+    points = 0
+    for number, ((job, plan, row, _), figures) in enumerate(zip(check_runs, done[offset:])):
+        points += len(row)
         if figures is None:
             print(f"check MISS: {job.cell} {timing_type(plan)}: its check deck did not run: "
-                  f"{failed_checks[number]}")
+                  f"{failed_second[offset + number]}")
             misses.append(f"{job.cell} {timing_type(plan)}: a check deck did not run")
             failed.add((job.cell, timing_type(plan)))
             continue
-        for verdict in judge(job, plan, search, figures, plan.percent, decides):
-            if not verdict.passed:
-                print(verdict)
-                misses.append(str(verdict))
-                failed.add((job.cell, timing_type(plan)))
-    print(f"constraint checks: {len(check_runs)} points simulated at their written values, "
-          f"{len(failed)} constraints missed")
+        for search, decides in row:
+            for verdict in judge(job, plan, search, figures, plan.percent, decides):
+                if not verdict.passed:
+                    print(verdict)
+                    misses.append(str(verdict))
+                    failed.add((job.cell, timing_type(plan)))
+    print(f"constraint checks: {points} points simulated at their written values in "
+          f"{len(check_runs)} decks, {len(failed)} constraints missed")
 
     by_library: dict[str, list[Cell]] = {}
     headers: dict[str, Header] = {}
@@ -695,11 +751,12 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
             if judged_unseen(result, where, percent, picoseconds, misses) or probe:
                 kept.append(arc)
         model = cell_model(job, figures, settings["vdd"], kept)
-        found = [constraint for plan, constraint in candidates[number] + pulse_candidates[number]
+        found = [constraint for plan, constraint in candidates[job.cell]
                  if probe or (job.cell, timing_type(plan)) not in failed]
         model.constraints = kept_constraints(job.cell, found, leave_out)
-        for plan, constraint in candidates[number]:
-            pass_fail_table += pass_fail_rows(job, plan, constraint, search_figures[number])
+        for plan, constraint in candidates[job.cell]:
+            if isinstance(plan, constraints.Plan):
+                pass_fail_table += pass_fail_rows(job, plan, constraint, search_figures[number])
         headers[job.library] = job.header
         if (job.cell, None) in leave_out:
             continue
@@ -710,8 +767,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
     cost = None
     if release:
         ran = [deck for index, deck in enumerate(decks_to_run) if index not in failed_decks]
-        ran += [deck for number, (*_, deck, _) in enumerate(check_runs)
-                if number not in failed_checks]
+        ran += [deck for number, deck in enumerate(second) if number not in failed_second]
         cost = run_cost(time.monotonic() - start, jobs or len(os.sched_getaffinity(0)),
                         ngspice.transients(ran), len(ran), reused)
     for library, models_of_library in by_library.items():
@@ -729,8 +785,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         print(f"pulse widths of {library}: {count} of {entries} written entries stand at the "
               f"full-swing ramp")
     if sweep:
+        searched_by_run = {job.cell: figures for job, figures in zip(planned, search_figures)}
         for path in sweeps.sweep_cells(cfg, [job.bench for job in planned], corner,
-                                       BUILD / reports, jobs):
+                                       BUILD / reports, jobs, searched_by_run=searched_by_run):
             print(f"wrote {path}")
     if misses and not probe:
         raise Miss(misses)
@@ -833,9 +890,11 @@ def check_pulse_point(job: Job, edges: list[str] | None, row: int, column: int,
                                  for pulse in chosen], jobs)
         one = replace(job, pulse_searches={plan.label: chosen})
         runs = pulse_check_decks(one, replace(plan, pass_fail={row}), merged(found))
-        for (checked, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs], jobs)):
-            verdicts += pulses.judge(f"{job.cell} {checked.pulse.name}", checked, figures,
-                                     plan.percent)
+        for (row_checked, _), figures in zip(runs, ngspice.run_all([deck for _, deck in runs],
+                                                                   jobs)):
+            for checked in row_checked:
+                verdicts += pulses.judge(f"{job.cell} {checked.pulse.name}", checked, figures,
+                                         plan.percent)
     if not verdicts:
         raise kit.KitError(f"{job.cell} has no {pulses.TIMING_TYPE} at row {row} on edges "
                            f"{edges}")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -27,17 +28,22 @@ GAP = 0.1 * NS
 # their delay is measured; a glitch bound watches Q from then on, so there Q settles first
 START = 0.3 * NS
 
-# an asynchronous pin is held asserted at least this long before its release, even at the
-# bracket's far end; after 0.3 ns the extracted hd dfrtp_4's master was half reset, and Q rose
-# again 0.1 ns after RESET_B's release, ahead of the clock (release probe of 2026-12-20)
+# An asynchronous pin is held asserted, and a latch held open, at least this long before the
+# constrained edge can come, even at the bracket's far end. After 0.3 ns the extracted hd
+# dfrtp_4's master was half reset and Q rose again ahead of the clock, and the extracted hdll
+# dlxtn_1 still held Q at 0 V when D fell (release probe of 2026-12-20).
 ASSERTED = 1.0 * NS
 
-# longest ngspice step in a search transient; halving it moved no push-out figure by more
-# than 0.25 ps
-MAX_STEP = 5e-12
+# Longest ngspice step in a search transient. Halving 7 ps moved no push-out or reference
+# figure at the halving test's points by more than 0.25 ps (hd dfxtp_1's hold reference at
+# 1.5 ns moved 0.249 ps), and hdll dlxtn_1's glitch hold by one bisection step. Halving 8 ps
+# moved hd dfxtp_1's setup push-out at 0.01 ns by 0.275 ps and that hold reference by
+# 0.303 ps (runs of 2026-12-20).
+MAX_STEP = 7e-12
 
-# a transient ends this long after Q is read; its stop passes through six digits, so one
-# that ends short of half of this was stopped by ngspice
+# A transient ends this long after Q is read. ngspice can abort a transient a rounding error
+# short of its stop (the extracted hdll dfrtp_4's setup at 0.01 and 0.07125 ns), and such an
+# abort then comes after the reading.
 STOP_AFTER = 0.01 * NS
 
 # after the reference run a push-out transient ends once a capture at the limit would have
@@ -196,7 +202,7 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
             move("D", now, sharp)
             now += sharp + GAP
         move(clock, now, sharp)
-        now += sharp + hold_off
+        now += sharp + max(hold_off, ASSERTED)
     else:
         # the data input that is captured, and the levels every input starts from
         start = {}
@@ -395,8 +401,8 @@ def run_block(search: Search, method: str, output: str, header: Header, vdd: flo
         window = "\n".join([f"let m_late = lead + at + {number(search.moved)}",
                             "if m_late gt m_settled", "  let m_settled = m_late", "end"])
     return template("run.ctl").substitute(
-        alters=alter_lines(search, vdd), settled=number(search.settled), window=window, after=number(STOP_AFTER),
-        reached=number(STOP_AFTER / 2), step=number(MAX_STEP),
+        alters=alter_lines(search, vdd), settled=number(search.settled), window=window,
+        after=number(STOP_AFTER), step=number(MAX_STEP),
         retry=number(MAX_STEP * decks.RETRY_SHARE), output=output.lower(),
         compare=compare, level=level, measures=measures.rstrip(),
         verdict="\n".join(verdict)).rstrip()
@@ -422,53 +428,191 @@ def figure_prefix(search: Search) -> str:
     return search.label.lower()
 
 
-def search_body(search: Search, pass_fail: bool, percent: float, output: str, header: Header,
-                vdd: float) -> tuple[str, list[str]]:
-    """Control lines of both methods' bisections, with the ends shared."""
-    method = search.kind.method
-    prefix = figure_prefix(search)
-    run = run_block(search, method, output, header, vdd)
-    failed = f"echo uvtau: error: {search.name}:"
-    flag = flag_name(method)
-    fail_end, pass_end = search.bracket
-    lines = [f"* {search.label}: {search.name}"]
-    expect = [f"{prefix}_{method}"]
+# A later point of a row is searched this far either side of the value that the points
+# before it extrapolate to, with this many halvings fewer, which ends at the same
+# resolution (2 ns over 2^16 and 64 ps over 2^11 are both 0.03 ps).
+NARROW = 32e-12
+FEWER = 5
 
+
+@dataclass
+class Window:
+    """A fixed bracket of one point's search, and its halvings: an unseen point's, about the
+    table's interpolated value. Ends that agree print the point as outside it."""
+    low: float
+    high: float
+    halvings: int
+
+
+def flag_of(method: str) -> str:
+    return {"push_out": "pushed", "glitch": "quiet", "pass_fail": "stored"}[method]
+
+
+def along(search: Search) -> float:
+    """The slew along which a row is ordered: D's on a flip-flop, whose push-out reference
+    does not depend on it, and the clock's on the latch, whose reference is D to Q."""
+    return search.clock_slew if search.trigger[0] != search.kind.related_pin else search.data_slew
+
+
+def row_key(search: Search) -> tuple:
+    fixed = search.column if search.trigger[0] != search.kind.related_pin else search.row
+    return search.edge, search.stored, fixed
+
+
+def rows_of(searches: list[Search]) -> list[list[Search]]:
+    """Searches grouped into rows that share one push-out reference, each in order along the
+    other slew."""
+    rows: dict[tuple, list[Search]] = {}
+    for search in searches:
+        rows.setdefault(row_key(search), []).append(search)
+    return [sorted(row, key=along) for row in rows.values()]
+
+
+def centre_lines(earlier: list[tuple[float, str]], value: float, bracket: tuple[float, float],
+                 halvings: int) -> list[str]:
+    """Control lines that narrow a later point's bracket about the value that the row's
+    previous two points extrapolate to, or the previous value after the first point."""
+    if not earlier:
+        return []
+    (last_at, last), previous = earlier[-1], earlier[-2] if len(earlier) > 1 else None
+    centre = last
+    if previous is not None and last_at != previous[0]:
+        ratio = (value - last_at) / (last_at - previous[0])
+        centre = f"{last} + ({last} - {previous[1]}) * {number(ratio)}"
+    low, high = (number(end) for end in bracket)
+    return [f"let s_centre = {centre}",
+            f"if s_centre lt {low}", f"  let s_centre = {low}", "end",
+            f"if s_centre gt {high}", f"  let s_centre = {high}", "end",
+            f"let s_lo = s_centre - {number(NARROW)}",
+            f"let s_hi = s_centre + {number(NARROW)}",
+            f"if s_lo lt {low}", f"  let s_lo = {low}", "end",
+            f"if s_hi gt {high}", f"  let s_hi = {high}", "end",
+            "let s_narrow = 1", f"let s_count = {halvings - FEWER}"]
+
+
+def method_search(label: str, name: str, method: str, run: str, bracket: tuple[float, float],
+                  halvings: int, failed: str, start: list[str] | None = None,
+                  window: Window | None = None) -> str:
+    """One method's bisection of one point: both ends, then the halvings.
+
+    A narrowed bracket whose ends agree is searched again from the full bracket with the
+    full count; a full bracket whose ends agree is an error. A window's ends that agree
+    leave the point outside it, which the deck prints.
+    """
+    fail_end, pass_end = bracket
+    flag = flag_of(method)
+    span = f"from {fail_end / NS:g} to {pass_end / NS:g} ns"
+    after = []
+    if window is not None:
+        start = [f"let s_lo = {number(window.low)}", f"let s_hi = {number(window.high)}",
+                 f"let s_count = {window.halvings}", "let s_outside = 0"]
+        agree = ["let s_outside = 1 - 2 * s_hiflag", "let s_step = s_count + 2"]
+        after = ["if s_outside lt 0", "  let s_hi = s_lo", "end",
+                 f"let {name}_outside = s_outside", f"print {name}_outside"]
+    else:
+        shown = "pass-fail" if method == "pass_fail" else method
+        agree = ["if s_narrow",
+                 f"  let s_lo = {number(fail_end)}", f"  let s_hi = {number(pass_end)}",
+                 f"  let s_count = {halvings}", "  let s_narrow = 0", "  let s_step = -1",
+                 "else",
+                 f"  {failed} the {shown} bracket {span} does not change verdict",
+                 "  let s_step = s_count + 2",
+                 "end"]
+    return template("search.ctl").substitute(
+        label=label, method=method, fail_end=number(fail_end), pass_end=number(pass_end),
+        halvings=halvings, start="\n".join(start or []), run=run, flag=flag,
+        agree="\n".join(" " * 8 + line for line in agree), name=name,
+        after="\n".join(after)).rstrip()
+
+
+def shared_ends(failed: str, bracket: tuple[float, float]) -> list[str]:
+    """Start lines that take pass-fail's ends from the push-out runs just made at the same
+    bracket, whose stored verdicts they are."""
+    span = f"from {bracket[0] / NS:g} to {bracket[1] / NS:g} ns"
+    return ["let s_hiflag = s_histored", "let s_loflag = s_lostored",
+            "if s_hiflag eq 0 or s_loflag ne 0",
+            f"  {failed} the pass-fail bracket {span} does not change verdict", "end",
+            "let s_step = 2"]
+
+
+def reference_lines(search: Search, prefix: str, failed: str, percent: float, output: str,
+                    header: Header, vdd: float) -> list[str]:
+    """The push-out reference with the constrained edge 2 ns ahead, which the row shares."""
+    return [f"let at = {number(REFERENCE)}", f"let lead = {number(search.reference_lead)}",
+            "let po_limit = 1", f"let po_window = {number(full_window(search))}",
+            run_block(search, "push_out", output, header, vdd),
+            "if stored eq 0",
+            f"  {failed} the reference at {REFERENCE / NS:g} ns does not store", "end",
+            f"let {prefix}_reference = delay", f"print {prefix}_reference",
+            *push_out_window(percent)]
+
+
+def row_name(searches: list[Search]) -> str:
+    first = searches[0]
+    storing = "" if first.stored is None else f" storing {first.stored}"
+    if first.trigger[0] != first.kind.related_pin:
+        fixed = f"{first.kind.pin} slew {first.data_slew:g} ns"
+    else:
+        fixed = f"{first.kind.related_pin} slew {first.clock_slew:g} ns"
+    count = f"{len(searches)} point{'s' if len(searches) > 1 else ''}"
+    return (f"{first.kind.pin} {first.kind.timing_type} {first.edge}{storing} against "
+            f"{first.kind.related_pin} at {fixed}, {count}")
+
+
+def row_body(searches: list[Search], pass_fail: set[tuple[int, int]], percent: float,
+             output: str, header: Header, vdd: float,
+             windows: dict[str, Window] | None = None) -> tuple[str, list[str]]:
+    """Control lines of a row's searches, with one push-out reference for all of them.
+
+    The first point searches the full bracket. Each later one searches a narrow bracket
+    about the value that the points before it extrapolate to, and falls back to the full
+    bracket where its ends agree. With windows every point searches its own fixed bracket,
+    and only the constraint's own method.
+    """
+    first = searches[0]
+    method = first.kind.method
+    lines = [f"* row: {row_name(searches)}"]
+    expect = []
     if method == "push_out":
-        lines += [f"let at = {number(REFERENCE)}", f"let lead = {number(search.reference_lead)}",
-                  "let po_limit = 1", f"let po_window = {number(full_window(search))}", run,
-                  "if stored eq 0", f"  {failed} the reference at {REFERENCE / NS:g} ns does not store",
-                  "end", f"let {prefix}_reference = delay", f"print {prefix}_reference",
-                  *push_out_window(percent)]
+        prefix = figure_prefix(first)
+        lines += reference_lines(first, prefix, f"echo uvtau: error: {first.name}:", percent,
+                                 output, header, vdd)
         expect.append(f"{prefix}_reference")
 
-    # both ends of the bracket, shared by the two methods
-    lines.append(f"let lead = {number(search.lead)}")
-    for end, value in (("pass", pass_end), ("fail", fail_end)):
-        lines += [f"let at = {number(value)}", run, f"let {end}_stored = stored",
-                  f"let {end}_flag = {flag}"]
-    lines += ["if pass_flag eq 0 or fail_flag ne 0",
-              f"  {failed} the {method} bracket from {fail_end / NS:g} to {pass_end / NS:g} ns "
-              f"does not change verdict",
-              "end"]
-    if pass_fail:
-        lines += ["if pass_stored eq 0 or fail_stored ne 0",
-                  f"  {failed} the pass-fail bracket from {fail_end / NS:g} to {pass_end / NS:g} ns "
-                  f"does not change verdict",
-                  "end"]
-
-    bisect = template("bisect.ctl")
-    lines.append(bisect.substitute(fail_end=number(fail_end), pass_end=number(pass_end),
-                                   halvings=HALVINGS[method], run=run, flag=flag,
-                                   name=f"{prefix}_{method}").rstrip())
-    if pass_fail:
-        lines.append(bisect.substitute(fail_end=number(fail_end), pass_end=number(pass_end),
-                                       halvings=HALVINGS["pass_fail"],
-                                       run=run_block(search, "pass_fail", output, header, vdd),
-                                       flag="stored",
-                                       name=f"{prefix}_pass_fail").rstrip())
-        expect.append(f"{prefix}_pass_fail")
+    earlier: dict[str, list[tuple[float, str]]] = {method: [], "pass_fail": []}
+    for search in searches:
+        prefix = figure_prefix(search)
+        failed = f"echo uvtau: error: {search.name}:"
+        lines += [f"* {search.label}: {search.name}", f"let lead = {number(search.lead)}"]
+        methods = [method]
+        if windows is None and (search.row, search.column) in pass_fail:
+            methods.append("pass_fail")
+        full = not earlier[method]
+        for method_of in methods:
+            name = f"{prefix}_{method_of}"
+            halvings = HALVINGS[method_of]
+            run = run_block(search, method_of, output, header, vdd)
+            if windows is not None:
+                lines.append(method_search(search.label, name, method_of, run, search.bracket,
+                                           halvings, failed, window=windows[search.label]))
+                expect += [name, f"{name}_outside"]
+                continue
+            start = centre_lines(earlier[method_of], along(search), search.bracket, halvings)
+            if method_of == "pass_fail" and not start and full:
+                # both methods start from the full bracket, whose ends serve both
+                start = shared_ends(failed, search.bracket)
+            lines.append(method_search(search.label, name, method_of, run, search.bracket,
+                                       halvings, failed, start))
+            earlier[method_of].append((along(search), name))
+            expect.append(name)
     return "\n".join(lines), expect
+
+
+def search_body(search: Search, pass_fail: bool, percent: float, output: str, header: Header,
+                vdd: float) -> tuple[str, list[str]]:
+    """A row of one point: both methods' bisections from the full bracket."""
+    points = {(search.row, search.column)} if pass_fail else set()
+    return row_body([search], points, percent, output, header, vdd)
 
 
 def render(cell: str, corner: str, view: str, kind: Kind, search: Search, body: str,
@@ -510,20 +654,39 @@ def centre_searches(plan: Plan, bench: Bench) -> list[Search]:
     return grid(plan, bench, "u", unseen.centres(plan.index_1), unseen.centres(plan.index_2))
 
 
-def deck(bench: Bench, search: Search, body: str, expect: list[str], purpose: str
-         ) -> ngspice.Deck:
+def deck(bench: Bench, search: Search, body: str, expect: list[str], purpose: str,
+         name: str | None = None) -> ngspice.Deck:
+    name = name or search.name
     text = render(bench.cell, bench.corner, bench.view, bench.kind, search, body,
-                  f"{purpose} of {search.name}", bench.ports, bench.models.path.resolve(),
+                  f"{purpose} of {name}", bench.ports, bench.models.path.resolve(),
                   bench.netlist.resolve(), bench.vdd, bench.temp)
-    return ngspice.Deck(f"{purpose} {bench.cell} {search.name} {bench.corner} {bench.view}",
+    return ngspice.Deck(f"{purpose} {bench.cell} {name} {bench.corner} {bench.view}",
                         text, expect, includes=[bench.netlist],
                         model_files=bench.models.hash_text())
 
 
+def row_deck(bench: Bench, searches: list[Search], pass_fail: set[tuple[int, int]],
+             percent: float, windows: dict[str, Window] | None = None) -> ngspice.Deck:
+    body, expect = row_body(searches, pass_fail, percent, bench.kind.output, bench.header,
+                            bench.vdd, windows)
+    purpose = "constraint search" if windows is None else "unseen constraint search"
+    made = deck(bench, searches[0], body, expect, purpose, row_name(searches))
+    made.points = points_of(searches, expect)
+    return made
+
+
+def points_of(searches: list, expect: list[str]) -> dict[str, str]:
+    """Each figure of a row deck with the name of the point that prints it."""
+    points = {}
+    for search in searches:
+        prefix = f"{search.label.lower()}_"
+        points.update({name: search.name for name in expect if name.startswith(prefix)})
+    return points
+
+
 def search_deck(bench: Bench, search: Search, pass_fail: bool, percent: float) -> ngspice.Deck:
-    body, expect = search_body(search, pass_fail, percent, bench.kind.output, bench.header,
-                               bench.vdd)
-    return deck(bench, search, body, expect, "constraint search")
+    return row_deck(bench, [search], {(search.row, search.column)} if pass_fail else set(),
+                    percent)
 
 
 def value(figures: dict[str, float], name: str) -> float:
@@ -557,6 +720,71 @@ def constraint_tables(plan: Plan, searches: list[Search], figures: dict[str, flo
     return tables
 
 
+def centre_tables(plan: Plan, searches: list[Search], figures: dict[str, float],
+                  shape: tuple[int, int]) -> tuple[dict[str, np.ndarray], dict[str, np.ndarray]]:
+    """The tables in ns of unseen searches in fixed windows, and where a window held no value.
+
+    A select pin's larger stored level is the one written: an entry is outside its window
+    where either level lay above it, or both below it.
+    """
+    method = plan.kind.method
+    found: dict[tuple[str, int, int], list[tuple[float, float]]] = {}
+    for search in searches:
+        name = f"{figure_prefix(search)}_{method}"
+        outside = value(figures, f"{name}_outside")
+        if outside not in (-1, 0, 1):
+            raise ValueError(f"{name}_outside is {outside}, not -1, 0 or 1")
+        found.setdefault((search.edge, search.row, search.column), []).append(
+            (value(figures, name) / NS, outside))
+    tables, masks = {}, {}
+    for edge in plan.kind.edges:
+        table, mask = np.full(shape, np.nan), np.zeros(shape)
+        for (found_edge, row, column), entries in found.items():
+            if found_edge == edge:
+                table[row, column], mask[row, column] = combined(entries)
+        if np.isnan(table).any():
+            raise ValueError(f"{plan.kind.timing_type} {edge}: the grid of searches is not whole")
+        tables[table_name(edge)], masks[table_name(edge)] = table, mask
+    return tables, masks
+
+
+def combined(entries: list[tuple[float, float]]) -> tuple[float, float]:
+    """The larger of a point's values, each with its window's verdict (-1 below, 1 above)."""
+    above = [found for found, outside in entries if outside > 0]
+    if above:
+        return max(above), 1
+    inside = [found for found, outside in entries if outside == 0]
+    if inside:
+        return max(inside), 0
+    return max(found for found, _ in entries), -1
+
+
+def window(centre: float, bracket: tuple[float, float], resolution: float, percent: float,
+           picoseconds: float) -> Window:
+    """An unseen search's bracket: the interpolated value plus and minus twice its bound, within
+    the full bracket, with the halvings that reach the full search's resolution."""
+    bound = max(percent / 100 * abs(centre), picoseconds * 1e-12)
+    low = max(centre - 2 * bound, bracket[0])
+    high = min(centre + 2 * bound, bracket[1])
+    if not low < high:
+        raise ValueError(f"an unseen value of {centre / NS:g} ns lies outside the bracket from "
+                         f"{bracket[0] / NS:g} to {bracket[1] / NS:g} ns")
+    return Window(low, high, max(1, math.ceil(math.log2((high - low) / resolution))))
+
+
+def windows(plan: Plan, searches: list[Search], model: Constraint, percent: float,
+            picoseconds: float) -> dict[str, Window]:
+    """Each unseen search's window about the written table read at its slews."""
+    made = {}
+    for search in searches:
+        table = getattr(model, table_name(search.edge))
+        centre = unseen.bilinear(model.index_1, model.index_2, table, search.clock_slew,
+                                 search.data_slew) * NS
+        resolution = (search.bracket[1] - search.bracket[0]) / 2 ** HALVINGS[plan.kind.method]
+        made[search.label] = window(centre, search.bracket, resolution, percent, picoseconds)
+    return made
+
+
 def grid_shape(plan: Plan) -> tuple[int, int]:
     return len(plan.index_1), len(plan.index_2)
 
@@ -575,12 +803,15 @@ def constraint_model(plan: Plan, tables: dict[str, np.ndarray]) -> Constraint:
 
 
 def check_body(search: Search, method: str, at: float, pass_fail_at: float | None, output: str,
-               header: Header, vdd: float, percent: float) -> tuple[str, list[str]]:
+               header: Header, vdd: float, percent: float, reference: str | None = None
+               ) -> tuple[str, list[str]]:
     """Control lines that simulate a search at its written values and either side of them,
-    in the search's own windows."""
+    in the search's own windows. A later point of a row takes the push-out reference that
+    the row's first point simulated, named by reference."""
     prefix = figure_prefix(search)
-    lines = [f"* {search.label}: checks of {search.name}", "let po_limit = 1",
-             f"let po_window = {number(full_window(search))}"]
+    lines = [f"* {search.label}: checks of {search.name}"]
+    if reference is None:
+        lines += ["let po_limit = 1", f"let po_window = {number(full_window(search))}"]
     expect = []
 
     def simulate(offset: float, kind: str, names: dict[str, str]) -> None:
@@ -592,8 +823,13 @@ def check_body(search: Search, method: str, at: float, pass_fail_at: float | Non
             expect.append(f"{prefix}_{figure}")
 
     if method == "push_out":
-        simulate(REFERENCE, "push_out", {"check_reference": "delay"})
-        lines.extend(push_out_window(percent))
+        if reference is None:
+            simulate(REFERENCE, "push_out", {"check_reference": "delay"})
+            lines.extend(push_out_window(percent))
+        else:
+            lines += [f"let {prefix}_check_reference = {reference}",
+                      f"print {prefix}_check_reference"]
+            expect.append(f"{prefix}_check_reference")
         simulate(at, "push_out", {"check_delay": "delay", "check_stored": "stored"})
     else:
         simulate(at, "glitch", {"safe_quiet": "quiet"})
@@ -604,11 +840,30 @@ def check_body(search: Search, method: str, at: float, pass_fail_at: float | Non
     return "\n".join(lines), expect
 
 
+def check_row_deck(bench: Bench, points: list[tuple[Search, float, float | None]],
+                   percent: float) -> ngspice.Deck:
+    """Checks of a row's points at their written values, with the row's one reference."""
+    bodies, expect = [], []
+    searches = [search for search, _, _ in points]
+    reference = None
+    for search, at, pass_fail_at in points:
+        offsets = [at, at - CHECK_STEP]
+        if pass_fail_at is not None:
+            offsets += [pass_fail_at - CHECK_STEP, pass_fail_at + CHECK_STEP]
+        for offset in offsets:
+            pwl_points(search, offset, search.lead)
+        body, names = check_body(search, search.kind.method, at, pass_fail_at,
+                                 bench.kind.output, bench.header, bench.vdd, percent, reference)
+        bodies.append(body)
+        expect += names
+        if search.kind.method == "push_out" and reference is None:
+            reference = f"{figure_prefix(search)}_check_reference"
+    made = deck(bench, searches[0], "\n".join(bodies), expect, "constraint check",
+                row_name(searches))
+    made.points = points_of(searches, expect)
+    return made
+
+
 def check_deck(bench: Bench, search: Search, at: float, pass_fail_at: float | None,
                percent: float) -> ngspice.Deck:
-    for offset in (at, at - CHECK_STEP) if pass_fail_at is None else (
-            at, at - CHECK_STEP, pass_fail_at - CHECK_STEP, pass_fail_at + CHECK_STEP):
-        pwl_points(search, offset, search.lead)
-    body, expect = check_body(search, search.kind.method, at, pass_fail_at, bench.kind.output,
-                              bench.header, bench.vdd, percent)
-    return deck(bench, search, body, expect, "constraint check")
+    return check_row_deck(bench, [(search, at, pass_fail_at)], percent)

@@ -287,9 +287,24 @@ def point_block(point: Point, kind: Kind, header: Header, vdd: float) -> tuple[s
         names.append(f"{prefix}_charge")
     block = template("point.ctl").substitute(
         label=point.label, load=number(point.load), alters=alters, stop=number(point.stop),
-        reached=number(point.stop * (1 - 1e-9)), step=number(MAX_STEP),
+        read=number(last_reading(point)), step=number(MAX_STEP),
         retry=number(MAX_STEP * RETRY_SHARE), measures="\n".join(measures).rstrip())
     return block, names
+
+
+def last_reading(point: Point) -> float:
+    """The latest time that any measure of the point reads.
+
+    Even a clean transient ends a rounding error short of its stop, so the reading must come
+    before it.
+    """
+    times = [edge.settled for edge in point.edges] + [charge.stop for charge in point.charges]
+    if not times:
+        raise ValueError(f"{point.label}: a point that measures nothing")
+    if max(times) >= point.stop:
+        raise ValueError(f"{point.label}: a measure reads at {max(times) / NS:g} ns, not before "
+                         f"the stop at {point.stop / NS:g} ns")
+    return max(times)
 
 
 def port_nodes(ports: list[str]) -> str:

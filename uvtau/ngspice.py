@@ -19,6 +19,14 @@ FAILED_MEASURE = re.compile(r"measure\s+(\w+)\s.*:\s*out of interval\s*$", re.IG
 PWL_WARNING = re.compile(r"pwl.*(increas|monoton)|(increas|monoton).*pwl", re.IGNORECASE)
 TRANSIENT_START = "Initial Transient Solution"
 
+# An aborted transient sets ngspice's exit status only if no analysis follows it, so the
+# deck must answer every abort with a rerun or a reading made before it.
+ABORTED = re.compile(r"simulation\(s\) aborted")
+ANSWERED = re.compile(r"^uvtau: transient (stopped|aborted) at ")
+
+# the deck's own diagnosis, ahead of the errors that follow from it
+DECK_ERROR = re.compile(r"^uvtau: error: .*$", re.MULTILINE)
+
 
 class RunError(RuntimeError):
     pass
@@ -32,6 +40,8 @@ class Deck:
     may_fail: list[str] = field(default_factory=list)
     includes: list[Path] = field(default_factory=list)
     model_files: str = ""
+    # the point of a row that each figure belongs to, for messages
+    points: dict[str, str] = field(default_factory=dict)
 
 
 @lru_cache(maxsize=1)
@@ -65,12 +75,18 @@ def deck_hash(deck: Deck) -> str:
 
 def parse_log(deck: Deck, log: str, returncode: int) -> dict[str, float]:
     """Figures printed by a deck, or RunError for anything that is not a clean run."""
+    diagnosis = DECK_ERROR.search(log)
+    if diagnosis:
+        raise RunError(f"{deck.name}: {diagnosis.group(0).strip()}")
     if returncode != 0:
         raise RunError(f"{deck.name}: ngspice exited {returncode}")
 
     figures: dict[str, float] = {}
+    aborted = answered = 0
     for line in log.splitlines():
         line = line.strip()
+        aborted += bool(ABORTED.search(line))
+        answered += bool(ANSWERED.match(line))
         match = FIGURE.match(line)
         if match:
             name, value = match.groups()
@@ -90,9 +106,14 @@ def parse_log(deck: Deck, log: str, returncode: int) -> dict[str, float]:
                 continue
             raise RunError(f"{deck.name}: ngspice error: {line}")
 
+    if aborted != answered:
+        raise RunError(f"{deck.name}: ngspice aborted {aborted} transients and the deck answered "
+                       f"{answered}")
+
     missing = [name for name in deck.expect if name not in figures]
     if missing:
-        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        shown = ", ".join(name + (f" ({deck.points[name]})" if name in deck.points else "")
+                          for name in missing[:5]) + (" ..." if len(missing) > 5 else "")
         raise RunError(f"{deck.name}: {len(missing)} figures not printed: {shown}")
     return figures
 

@@ -31,9 +31,11 @@ REFERENCE = 2.0 * NS
 HALVINGS = {"push_out": 19, "pass_fail": 12}
 SPAN = 2.0 * NS
 
-# Longest ngspice step of a pulse transient. Halving the constraint searches' 5 ps moved hd
-# dfxtp_1's high clock pulse at 0.01 ns by 0.254 ps (96.636 to 96.382 ps).
-MAX_STEP = 2.5e-12
+# Longest ngspice step of a pulse transient. Halving 4 ps moved no push-out or reference
+# figure of hd dfxtp_1's two halving cases by more than 0.074 ps and left the pass-fail width
+# as it was. Halving 5 ps moved the high clock pulse's push-out at 0.01 ns from 96.636 to
+# 96.382 ps, past the 0.25 ps bound (runs of 2026-12-20).
+MAX_STEP = 4e-12
 
 # D settles this long before a clock pulse begins, so that setup is met long before the
 # capture; moving it to 1 ns moved hd dfxtp_1's references and 10 percent widths of the high
@@ -179,9 +181,10 @@ def layout(kind: Kind, pulse: PulseKind, edge: str, sharp: float, stored: int
     if stored == 0:
         now = move("D", now) + GAP
     if kind.group == "latch":
-        # the latch opens and closes, and D changes while it is opaque
+        # the latch opens long enough for Q to follow D, closes, and D changes while it is
+        # opaque
         trigger = (pin, "fall")
-        now = move(pin, now) + START
+        now = move(pin, now) + max(START, constraints.ASSERTED)
         now = move(pin, now) + GAP
         ready = move("D", now) + START
     elif edge == "rise":
@@ -318,8 +321,7 @@ def run_block(pulse: Pulse, method: str, output: str, header: Header, vdd: float
                    "let pushed = stored * (delay le po_limit)"]
     return template("run.ctl").substitute(
         alters=alter_lines(pulse, vdd), settled=number(settled(pulse)),
-        window="let m_settled = m_settled + at", after=number(STOP_AFTER),
-        reached=number(STOP_AFTER / 2), step=number(MAX_STEP),
+        window="let m_settled = m_settled + at", after=number(STOP_AFTER), step=number(MAX_STEP),
         retry=number(MAX_STEP * decks.RETRY_SHARE), output=output.lower(),
         compare="gt" if high else "lt", level=level, measures=measures.rstrip(),
         verdict="\n".join(verdict)).rstrip()
@@ -334,44 +336,77 @@ def preamble(pulse: Pulse, vdd: float) -> list[str]:
     return ["let lead = 0", *corner_vector(pulse, vdd)]
 
 
+def rows_of(pulses: list[Pulse]) -> list[list[Pulse]]:
+    """Pulses of one pin, edge and stored value, each row in order along the slew."""
+    rows: dict[tuple, list[Pulse]] = {}
+    for pulse in pulses:
+        rows.setdefault((pulse.kind.pin, pulse.edge, pulse.expect), []).append(pulse)
+    return [sorted(row, key=lambda pulse: pulse.slew) for row in rows.values()]
+
+
+def row_name(pulses: list[Pulse]) -> str:
+    first = pulses[0]
+    side = "high" if first.edge == "rise" else "low"
+    count = f"{len(pulses)} point{'s' if len(pulses) > 1 else ''}"
+    return f"{first.kind.pin} {TIMING_TYPE} {side} pulse storing {first.expect}, {count}"
+
+
+def row_body(pulses: list[Pulse], pass_fail: set[int], percent: float, output: str,
+             header: Header, vdd: float,
+             windows: dict[str, constraints.Window] | None = None) -> tuple[str, list[str]]:
+    """Control lines of a row of pulse searches along the slew, each with its own reference.
+
+    The first point searches the full bracket and each later one a narrow bracket about the
+    value that the points before it extrapolate to, as constraint rows do. With windows
+    every point searches its own fixed bracket by the pin's own method alone.
+    """
+    lines = [f"* row: {row_name(pulses)}"]
+    expect = []
+    earlier: dict[str, list[tuple[float, str]]] = {"push_out": [], "pass_fail": []}
+    for pulse in pulses:
+        prefix = figure_prefix(pulse)
+        failed = f"echo uvtau: error: {pulse.name}:"
+        lines += [f"* {pulse.label}: {pulse.name}", *preamble(pulse, vdd)]
+        if windows is None:
+            methods = ["push_out"] + ["pass_fail"] * (pulse.row in pass_fail)
+        else:
+            methods = [pulse.kind.method]
+        if "push_out" in methods:
+            lines += [f"let at = {number(pulse.reference)}", "let po_limit = 1",
+                      run_block(pulse, "push_out", output, header, vdd),
+                      "if stored eq 0",
+                      f"  {failed} the reference of {pulse.reference / NS:g} ns does not store",
+                      "end", f"let {prefix}_reference = delay", f"print {prefix}_reference",
+                      f"let po_limit = delay * {number(constraints.degrade(percent))}"]
+            expect.append(f"{prefix}_reference")
+        full = not earlier["push_out"]
+        for method in methods:
+            name = f"{prefix}_{method}"
+            halvings = pulse.halvings[method]
+            run = run_block(pulse, method, output, header, vdd)
+            if windows is not None:
+                lines.append(constraints.method_search(
+                    pulse.label, name, method, run, pulse.bracket, halvings, failed,
+                    window=windows[pulse.label]))
+                expect += [name, f"{name}_outside"]
+                continue
+            start = constraints.centre_lines(earlier[method], pulse.slew, pulse.bracket,
+                                             halvings)
+            if method == "pass_fail" and not start and full:
+                # both methods start from the full bracket, whose ends serve both
+                start = constraints.shared_ends(failed, pulse.bracket)
+            lines.append(constraints.method_search(pulse.label, name, method, run,
+                                                   pulse.bracket, halvings, failed, start))
+            earlier[method].append((pulse.slew, name))
+            expect.append(name)
+    return "\n".join(lines), expect
+
+
 def search_body(pulse: Pulse, pass_fail: bool, percent: float, output: str, header: Header,
                 vdd: float) -> tuple[str, list[str]]:
-    """Control lines of both methods' bisections of the width, with the ends shared."""
-    prefix = figure_prefix(pulse)
-    run = run_block(pulse, "push_out", output, header, vdd)
-    failed = f"echo uvtau: error: {pulse.name}:"
-    short, long = pulse.bracket
-    lines = [f"* {pulse.label}: {pulse.name}", *preamble(pulse, vdd),
-             f"let at = {number(pulse.reference)}", "let po_limit = 1", run,
-             "if stored eq 0",
-             f"  {failed} the reference of {pulse.reference / NS:g} ns does not store",
-             "end", f"let {prefix}_reference = delay", f"print {prefix}_reference",
-             f"let po_limit = delay * {number(constraints.degrade(percent))}"]
-    expect = [f"{prefix}_push_out", f"{prefix}_reference"]
-
-    # both ends of the bracket, shared by the two methods
-    for end, value in (("pass", long), ("fail", short)):
-        lines += [f"let at = {number(value)}", run, f"let {end}_stored = stored",
-                  f"let {end}_flag = pushed"]
-    span = f"from {short / NS:g} to {long / NS:g} ns"
-    lines += ["if pass_flag eq 0 or fail_flag ne 0",
-              f"  {failed} the push_out bracket {span} does not change verdict", "end"]
-    if pass_fail:
-        lines += ["if pass_stored eq 0 or fail_stored ne 0",
-                  f"  {failed} the pass-fail bracket {span} does not change verdict", "end"]
-
-    bisect = template("bisect.ctl")
-    lines.append(bisect.substitute(fail_end=number(short), pass_end=number(long),
-                                   halvings=pulse.halvings["push_out"], run=run, flag="pushed",
-                                   name=f"{prefix}_push_out").rstrip())
-    if pass_fail:
-        lines.append(bisect.substitute(
-            fail_end=number(short), pass_end=number(long),
-            halvings=pulse.halvings["pass_fail"],
-            run=run_block(pulse, "pass_fail", output, header, vdd), flag="stored",
-            name=f"{prefix}_pass_fail").rstrip())
-        expect.append(f"{prefix}_pass_fail")
-    return "\n".join(lines), expect
+    """A row of one pulse: both methods' bisections of the width from the full bracket."""
+    return row_body([pulse], {pulse.row} if pass_fail else set(), percent, output, header,
+                    vdd)
 
 
 def check_body(pulse: Pulse, at: float | None, pass_fail_at: float | None, output: str,
@@ -411,30 +446,53 @@ def render(bench: Bench, pulse: Pulse, body: str, measurement: str) -> str:
         body=body)
 
 
-def deck(bench: Bench, pulse: Pulse, body: str, expect: list[str], purpose: str
-         ) -> ngspice.Deck:
-    text = render(bench, pulse, body, f"{purpose} of {pulse.name}")
-    return ngspice.Deck(f"{purpose} {bench.cell} {pulse.name} {bench.corner} {bench.view}",
+def deck(bench: Bench, pulse: Pulse, body: str, expect: list[str], purpose: str,
+         name: str | None = None) -> ngspice.Deck:
+    name = name or pulse.name
+    text = render(bench, pulse, body, f"{purpose} of {name}")
+    return ngspice.Deck(f"{purpose} {bench.cell} {name} {bench.corner} {bench.view}",
                         text, expect, includes=[bench.netlist],
                         model_files=bench.models.hash_text())
 
 
+def row_deck(bench: Bench, pulses: list[Pulse], pass_fail: set[int], percent: float,
+             windows: dict[str, constraints.Window] | None = None) -> ngspice.Deck:
+    body, expect = row_body(pulses, pass_fail, percent, bench.kind.output, bench.header,
+                            bench.vdd, windows)
+    purpose = "pulse search" if windows is None else "unseen pulse search"
+    made = deck(bench, pulses[0], body, expect, purpose, row_name(pulses))
+    made.points = constraints.points_of(pulses, expect)
+    return made
+
+
 def search_deck(bench: Bench, pulse: Pulse, pass_fail: bool, percent: float) -> ngspice.Deck:
-    body, expect = search_body(pulse, pass_fail, percent, bench.kind.output, bench.header,
-                               bench.vdd)
-    return deck(bench, pulse, body, expect, "pulse search")
+    return row_deck(bench, [pulse], {pulse.row} if pass_fail else set(), percent)
+
+
+def check_row_deck(bench: Bench, points: list[tuple[Pulse, float | None, float | None]],
+                   percent: float) -> ngspice.Deck:
+    """Checks of a row's pulses, each at its measured 10 percent width, either side of its
+    pass-fail width, or both, each pulse with its own reference."""
+    bodies, expect = [], []
+    for pulse, at, pass_fail_at in points:
+        widths = [] if at is None else [at]
+        if pass_fail_at is not None:
+            widths += [pass_fail_at - CHECK_STEP, pass_fail_at + CHECK_STEP]
+        for width in widths:
+            pwl_points(pulse, pulse.kind.pin, width)
+        body, names = check_body(pulse, at, pass_fail_at, bench.kind.output, bench.header,
+                                 bench.vdd, percent)
+        bodies.append(body)
+        expect += names
+    chosen = [pulse for pulse, _, _ in points]
+    made = deck(bench, chosen[0], "\n".join(bodies), expect, "pulse check", row_name(chosen))
+    made.points = constraints.points_of(chosen, expect)
+    return made
 
 
 def check_deck(bench: Bench, pulse: Pulse, at: float | None, pass_fail_at: float | None,
                percent: float) -> ngspice.Deck:
-    widths = [] if at is None else [at]
-    if pass_fail_at is not None:
-        widths += [pass_fail_at - CHECK_STEP, pass_fail_at + CHECK_STEP]
-    for width in widths:
-        pwl_points(pulse, pulse.kind.pin, width)
-    body, expect = check_body(pulse, at, pass_fail_at, bench.kind.output, bench.header,
-                              bench.vdd, percent)
-    return deck(bench, pulse, body, expect, "pulse check")
+    return check_row_deck(bench, [(pulse, at, pass_fail_at)], percent)
 
 
 # tables
@@ -521,11 +579,61 @@ def at_floor(cells: list[Cell], header: Header) -> tuple[int, int]:
     return count, total
 
 
+def windows(plan: Plan, pulses: list[Pulse], model: Constraint, percent: float,
+            picoseconds: float) -> dict[str, constraints.Window]:
+    """Each unseen search's window about the written (floored) width read at its slew."""
+    method = plan.kind.method
+    made = {}
+    for pulse in pulses:
+        centre = unseen.linear(model.index_1, getattr(model, constraints.table_name(pulse.edge)),
+                               pulse.slew) * NS
+        resolution = (pulse.bracket[1] - pulse.bracket[0]) / 2 ** pulse.halvings[method]
+        made[pulse.label] = constraints.window(centre, pulse.bracket, resolution, percent,
+                                               picoseconds)
+    return made
+
+
+def centre_tables(plan: Plan, header: Header, pulses: list[Pulse], figures: dict[str, float]
+                  ) -> tuple[dict[str, np.ndarray], dict[str, np.ndarray]]:
+    """Floored widths in ns of unseen searches in fixed windows, and where a window held none.
+
+    A width below its window is known exactly once floored, where the pin's full-swing ramp
+    reaches the window.
+    """
+    method = plan.kind.method
+    centres = unseen.centres(plan.index)
+    found: dict[tuple[str, int], list[tuple[float, float]]] = {}
+    for pulse in pulses:
+        name = f"{figure_prefix(pulse)}_{method}"
+        outside = constraints.value(figures, f"{name}_outside")
+        if outside not in (-1, 0, 1):
+            raise ValueError(f"{name}_outside is {outside}, not -1, 0 or 1")
+        found.setdefault((pulse.edge, pulse.row), []).append(
+            (constraints.value(figures, name) / NS, outside))
+    tables, masks = {}, {}
+    for edge in plan.kind.edges:
+        table, mask = np.full(len(centres), np.nan), np.zeros(len(centres))
+        for (found_edge, row), entries in found.items():
+            if found_edge == edge and 0 <= row < len(centres):
+                width, outside = constraints.combined(entries)
+                ramp = floor(header, centres[row])
+                if outside < 0 and ramp >= width:
+                    outside = 0
+                table[row], mask[row] = max(width, ramp), outside
+        if not np.isfinite(table).all() or (table <= 0).any():
+            raise ValueError(f"{plan.kind.pin} {TIMING_TYPE} {edge}: the line of searches is "
+                             f"not whole or holds a width that is not positive")
+        tables[constraints.table_name(edge)] = table
+        masks[constraints.table_name(edge)] = mask
+    return tables, masks
+
+
 def check_unseen(label: str, plan: Plan, model: Constraint, fresh: dict[str, np.ndarray],
-                 percent: float, picoseconds: float) -> unseen.Result:
+                 percent: float, picoseconds: float,
+                 outside: dict[str, np.ndarray] | None = None) -> unseen.Result:
     """The worst centre of the written tables against a fresh, floored search there."""
     fresh_model = pulse_model(plan, unseen.centres(model.index_1), fresh)
-    results = unseen.compare_line(label, model, fresh_model, liberty.CONSTRAINT_TABLES)
+    results = unseen.compare_line(label, model, fresh_model, liberty.CONSTRAINT_TABLES, outside)
     return unseen.worst(results, percent, picoseconds)
 
 

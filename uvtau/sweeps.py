@@ -473,15 +473,38 @@ def sweeps_of(bench: Bench, kit_liberty: Path) -> list[Sweep]:
 
 
 def sweep_cells(cfg: kit.Config, benches: list[Bench], corner: str, folder: Path,
-                jobs: int | None = None, root: Path = Path("build/runs")) -> list[Path]:
+                jobs: int | None = None, root: Path = Path("build/runs"),
+                searched_by_run: dict[str, dict[str, float]] | None = None) -> list[Path]:
     """Both sweeps of every flip-flop, and the clock-to-Q curve of every latch, with their
-    CSV files and plots under folder. Returns the files written."""
+    CSV files and plots under folder. Returns the files written.
+
+    A setup search that the run's own row deck made, as the first point of its row, is
+    taken from searched_by_run (figures by cell); any other is searched here.
+    """
     every = [sweep for bench in benches
              for sweep in sweeps_of(bench, cfg.liberty_path(library_of(bench.cell), corner))]
+    found: list[dict[str, float] | None] = []
+    to_search = []
+    for sweep in every:
+        figures = (searched_by_run or {}).get(sweep.cell, {})
+        prefix = constraints.figure_prefix(sweep.setup)
+        names = [f"{prefix}_{name}" for name in ("reference", "push_out", "pass_fail")]
+        if all(name in figures for name in names):
+            found.append({name: figures[name] for name in names})
+        else:
+            found.append(None)
+            to_search.append(len(found) - 1)
+    failed_searches: dict[int, str] = {}
+    searched_here = ngspice.run_all([constraints.search_deck(every[index].bench,
+                                                             every[index].setup, True,
+                                                             every[index].percent)
+                                     for index in to_search], jobs, root,
+                                    failed=failed_searches)
     failed: dict[int, str] = {}
-    found = ngspice.run_all([constraints.search_deck(sweep.bench, sweep.setup, True,
-                                                     sweep.percent) for sweep in every],
-                            jobs, root, failed=failed)
+    for number, index in enumerate(to_search):
+        found[index] = searched_here[number]
+        if number in failed_searches:
+            failed[index] = failed_searches[number]
 
     # a sweep whose setup search did not run is not swept, and says so
     for index, message in sorted(failed.items()):

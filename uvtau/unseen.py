@@ -15,6 +15,8 @@ class Result:
     load: float
     written: float
     simulated: float
+    # the fresh search's bracket held no value, so the error is larger than the one given
+    beyond: bool = False
 
     @property
     def error(self) -> float:
@@ -66,30 +68,50 @@ def paired(label: str, record, fresh, tables: tuple[str, ...]
     return pairs
 
 
-def compare(label: str, arc: Arc, fresh: Arc, tables: tuple[str, ...] = TABLES) -> list[Result]:
+def outside_of(outside: dict[str, np.ndarray] | None, table: str, shape: tuple) -> np.ndarray:
+    """Where a fresh search's bracket held no value: non-zero entries of the table's mask."""
+    if outside is None or table not in outside:
+        return np.zeros(shape)
+    mask = np.asarray(outside[table])
+    if mask.shape != shape:
+        raise ValueError(f"{table}: a mask of shape {mask.shape} on a table of shape {shape}")
+    return mask
+
+
+def compare(label: str, arc: Arc, fresh: Arc, tables: tuple[str, ...] = TABLES,
+            outside: dict[str, np.ndarray] | None = None) -> list[Result]:
     """Each table of arc read at fresh's index, against fresh's own simulated figures.
 
-    A constraint serves as well as an arc, with its own table names.
+    A constraint serves as well as an arc, with its own table names. Where outside marks an
+    entry, the fresh value is the end of a bracket that held none.
     """
     results = []
     for table, written, simulated in paired(label, arc, fresh, tables):
+        mask = outside_of(outside, table, np.shape(simulated))
         for row, slew in enumerate(fresh.index_1):
             for column, load in enumerate(fresh.index_2):
                 value = bilinear(arc.index_1, arc.index_2, written, slew, load)
-                results.append(Result(label, table, slew, load, value, float(simulated[row, column])))
+                results.append(Result(label, table, slew, load, value,
+                                      float(simulated[row, column]),
+                                      bool(mask[row, column])))
     return results
 
 
+def share(result: Result, percent: float, picoseconds: float) -> float:
+    """The error as a share of its own bound."""
+    return result.error / max(percent / 100 * abs(result.simulated), picoseconds * 1e-3)
+
+
 def passes(result: Result, percent: float, picoseconds: float) -> bool:
-    return result.error <= max(percent / 100 * abs(result.simulated), picoseconds * 1e-3)
+    return not result.beyond and share(result, percent, picoseconds) <= 1
 
 
 def worst(results: list[Result], percent: float, picoseconds: float) -> Result:
-    """The result furthest past its own bound, as a share of that bound."""
+    """The result furthest past its own bound, as a share of that bound; one whose error is
+    only known to lie beyond its bracket comes before any other."""
     if not results:
         raise ValueError("no unseen points to judge")
-    return max(results, key=lambda result: result.error
-               / max(percent / 100 * abs(result.simulated), picoseconds * 1e-3))
+    return max(results, key=lambda result: (result.beyond, share(result, percent, picoseconds)))
 
 
 def linear(index: list[float], table: np.ndarray, value: float) -> float:
@@ -102,11 +124,14 @@ def linear(index: list[float], table: np.ndarray, value: float) -> float:
     return float((1 - x) * table[row] + x * table[row + 1])
 
 
-def compare_line(label: str, record, fresh, tables: tuple[str, ...]) -> list[Result]:
+def compare_line(label: str, record, fresh, tables: tuple[str, ...],
+                 outside: dict[str, np.ndarray] | None = None) -> list[Result]:
     """compare() for tables of one index; each result's load is None."""
     results = []
     for table, written, simulated in paired(label, record, fresh, tables):
+        mask = outside_of(outside, table, np.shape(simulated))
         for row, slew in enumerate(fresh.index_1):
             value = linear(record.index_1, written, slew)
-            results.append(Result(label, table, slew, None, value, float(simulated[row])))
+            results.append(Result(label, table, slew, None, value, float(simulated[row]),
+                                  bool(mask[row])))
     return results
