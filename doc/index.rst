@@ -606,7 +606,7 @@ The rule is applied to the release library, whose probe of 2026-12-20 pooled hd'
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``) makes the push-out search stop where the delay has grown by 1 percent. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hdll.toml`` plant it in a copy and run ``uvtau check`` on setup rise at the smallest slews of hd dfxtp_1 and of hdll dfrtp_4, so that only that point's decks run again. The push-out check computes its target from the kit's percentage with its own code, not the search's, and must miss with the arc named (``push-out check MISS: sky130_fd_sc_hd__dfxtp_1 D setup_rising rise against CLK at 0.01 and 0.01 ns``).
+The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``) makes the push-out search stop where the delay has grown by 1 percent. It runs once in each view, in the CI sample's configuration of that view. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hd_extracted.toml`` plant it in a copy and run ``uvtau check`` on setup rise at the smallest slews of hd dfxtp_1, the second with ``--view extracted``, so that only that point's decks run again. Every other configuration would run the same command alike, and the command writes no Liberty, so none of their libraries would be rebuilt by it. They carry no ``[[fault]]`` entry and name the configuration of their view in a comment. The push-out check computes its target from the kit's percentage with its own code, not the search's, and must miss with the arc named (``push-out check MISS: sky130_fd_sc_hd__dfxtp_1 D setup_rising rise against CLK at 0.01 and 0.01 ns``).
 
 ``uvtau check --cell CELL --timing-type TYPE`` searches one point of one table by both methods, runs that point's own checks and prints each verdict. ``--point ROW COLUMN`` picks the point (``0 0``, the smallest slews, by default) and ``--edge`` one edge (both by default). It writes no Liberty. It exits with 1 when a check misses, and with 2 on a kit or configuration error.
 
@@ -713,7 +713,7 @@ Release library
 
 ``make release`` runs ``uvtau run --release``, which characterises every cell of ``[release]`` in ``uvtau.toml`` (all nine cells) in both views with the pass-fail method at every point of every table, and the sweeps of every cell. ``--view`` narrows it to one view. It writes ``build/release/<library>/<view>/<corner>.lib`` and the pass-fail report and sweeps under ``build/release/reports/``, and ``make release`` copies the Liberty to the committed release library ``lib/release/<library>/<view>/<corner>.lib`` and the pass-fail report to ``reports/release/``. The release library's first comment names the command, the run's wall time, the cores it used, the decks taken from the cache and the transients run, counted from the ngspice logs ("Initial Transient Solution" once a transient).
 
-The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal and the same ``[[fault]]`` entries, name every cell of their library and have no ``[[rebuilt]]``. ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
+The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal, name every cell of their library and have no ``[[rebuilt]]`` and no ``[[fault]]`` entry (see `Fault and the check command`_). ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
 
 signoff simulates the cells that a configuration names, and hdll's configurations name the converted netlists ``build/netlists/<cell>.sp``. ``uvtau netlists`` writes the netlist of every cell that any ``signoff/*.toml`` names, and of each ``netlist`` key, without simulating, and CI runs it before signoff (finding 36).
 
@@ -738,7 +738,7 @@ The kit's shipped tables describe the extracted layout and not the plain netlist
      - ``lib/release/sky130_fd_sc_hdll/extracted/tt.lib``, four cells
      - at most 10 percent
 
-Each includes its locked ``*_extracted.limits.toml``, sets ``parasitics = "c"`` and carries the push-out fault, whose check command runs with ``--view extracted``.
+Each includes its locked ``*_extracted.limits.toml`` and sets ``parasitics = "c"``. ``signoff/hd_extracted.toml`` carries the extracted view's push-out fault, whose check command runs with ``--view extracted``.
 
 The release probe of 2026-12-20 (``uvtau run --probe --pass-fail all --view extracted`` of the nine cells, judged by signoff 1.6c) put the extracted delays and slews at 5.4 percent from the kit for hd and 5.7 for hdll, against 19.6 and 24.6 percent for the plain view, and every constraint table at 13.0 and 14.6 percent. The parts whose own checks missed were left out first (eight hd and five hdll), then the leave-out rule took the largest medians while the rest pooled over 10 percent (four hd and six hdll), which left 9.7 percent for hd and 8.0 for hdll. ``reports/kit_gap.md`` gives every cell's medians by kind in both views and the clock-slew trend of setup and hold beside the kit's, and ``signoff/pending`` lists every part that either view leaves out, with the other view's figure beside it. The extracted setup of D follows the kit's fall with clock slew (hd dfxtp_1 rising D: 73.1 ps at 0.01 ns against the kit's 50.8, -9.6 ps at 1 ns against -31.8), where the plain setup hardly moves.
 

@@ -27,12 +27,12 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
 | `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`; 36 minutes on six cores of this machine from an empty run cache |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
-| `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault; its Liberty holds no constraint, so it has no constraint goal |
-| `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal and the same fault |
-| `signoff run signoff/hd_release.toml` | judges the committed hd release library, with the constraints' kit median goal and the same fault (`-D libdir=build/release` judges a fresh `make release` before it is copied) |
+| `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault (the plain view's one run of it); its Liberty holds no constraint, so it has no constraint goal |
+| `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal |
+| `signoff run signoff/hd_release.toml` | judges the committed hd release library, with the constraints' kit median goal (`-D libdir=build/release` judges a fresh `make release` before it is copied) |
 | `signoff run signoff/hdll_release.toml` | the same for the hdll release library, on the netlists that `uvtau netlists` writes |
-| `signoff run signoff/hd_extracted.toml` | judges the extracted view of the CI sample (hd dfxtp_1) on the netlist that `signoff extract` wrote, with the same fault |
-| `signoff run signoff/hd_extracted_release.toml` | judges the committed extracted hd release library, with the constraints' kit median goal at 10 percent and the same fault |
+| `signoff run signoff/hd_extracted.toml` | judges the extracted view of the CI sample (hd dfxtp_1) on the netlist that `signoff extract` wrote, with the push-out fault (the extracted view's one run of it) |
+| `signoff run signoff/hd_extracted_release.toml` | judges the committed extracted hd release library, with the constraints' kit median goal at 10 percent |
 | `signoff run signoff/hdll_extracted_release.toml` | the same for the extracted hdll release library |
 | `.ci/run` | the CI entry, which installs, tests, writes the netlists, characterises the sample afresh, and runs every signoff configuration, printing each step's time |
 
