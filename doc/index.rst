@@ -96,7 +96,7 @@ Configuration
    * - ``[[corner]]``
      - ``name``, ``liberty`` (the kit's corner name), ``process``, ``vdd``, ``temp``
    * - ``[run]``
-     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
+     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, ``sweep``, the cells whose D is swept (see `Sweeps of D`_), and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
    * - ``[release]``
      - ``corner``, ``views``, ``pass_fail`` and ``cells`` of the release library, whose every cell is characterised in every view named
    * - ``[limits]``
@@ -557,7 +557,7 @@ Pass-fail report
 Sweeps of D
 ~~~~~~~~~~~
 
-``uvtau run`` sweeps D of every cell of the run at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. The search is the constraint search deck itself, so a run that searched the point has it cached, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
+The embedded default sweeps D of the cells that ``sweep`` in ``[run]`` names (hd dfxtp_1), in each view whose cells hold them, while ``uvtau run --release`` and a run with ``--cells`` sweep every cell that they run. A name in ``sweep`` that no view of ``[run.cells]`` holds stops the run before it simulates. A cell is swept at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. The search is the constraint search deck itself, so a run that searched the point has it cached, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
 
 The clock-to-Q deck runs the setup search's own transient, with its windows and leads, at offsets from 2 ns down to the pass-fail setup. The offsets are looped over as a vector in a ``while`` loop, and each delay is printed with its capture verdict after the loop. Capture is read from Q at the end of the window and the delay is measured only after a capture, as in the searches. Every offset must capture, or the run fails. Twenty offsets are spaced geometrically in their distance from the pass-fail setup, from 2 ns down to 0.25 ps from it, so that the steep end is dense. The pass-fail setup itself is added, and so are points 1 and 2 ps either side of the written 10 percent setup but none on it, so that the curve's crossing of 1.10 times its value at 2 ns is an interpolation that can be compared with the search. The crossing is interpolated linearly between the largest offset whose delay lies above the limit and the next larger offset. On the latch the delay is D to Q, as in its setup search, and the latch has no trade-off, since its hold is a glitch bound.
 
@@ -864,7 +864,7 @@ CI
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
 3. It runs ``make test``, which builds the virtual environment and runs pytest.
 4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
-5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths, sweeps and their own checks.
+5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views.
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 

@@ -78,7 +78,7 @@ def test_probe_searches_every_part(capsys, monkeypatch):
 
     monkeypatch.setattr(cli, "characterise", record)
     assert cli.main(["run", "--probe"]) == 0
-    every = {"leave_out": {}, "probe": True, "sweep": True}
+    every = {"leave_out": {}, "probe": True, "sweep": ["sky130_fd_sc_hd__dfxtp_1"]}
     assert seen == {"plain": every, "extracted": every}
     assert "left out of the plain Liberty" not in capsys.readouterr().out
 
@@ -87,7 +87,69 @@ def test_probe_searches_every_part(capsys, monkeypatch):
     assert "left out of the plain Liberty" in capsys.readouterr().out
 
     assert cli.main(["run", "--no-sweeps"]) == 0
-    assert seen["plain"]["sweep"] is False and seen["extracted"]["sweep"] is False
+    assert seen["plain"]["sweep"] == [] and seen["extracted"]["sweep"] == []
+
+
+def record_sweeps(monkeypatch) -> dict:
+    seen = {}
+
+    def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
+               sweep=()):
+        seen[view] = sweep
+        return {}
+
+    monkeypatch.setattr(cli, "characterise", record)
+    return seen
+
+
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hdll__dfrtp_4"
+RELEASE = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfstp_2",
+           "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hdll__dfrtp_4",
+           "sky130_fd_sc_hdll__dfstp_2", "sky130_fd_sc_hdll__sdfxtp_1",
+           "sky130_fd_sc_hdll__dlxtn_1"]
+
+
+@pytest.mark.parametrize("argv, swept", [
+    ([], {"plain": [DFXTP], "extracted": [DFXTP]}),
+    (["--view", "extracted"], {"extracted": [DFXTP]}),
+    (["--cells", DFRTP, DFXTP], {"plain": [DFRTP, DFXTP]}),
+    (["--release"], {"plain": RELEASE, "extracted": RELEASE}),
+    (["--release", "--no-sweeps"], {"plain": [], "extracted": []}),
+    (["--cells", DFRTP, "--no-sweeps"], {"plain": []}),
+])
+def test_sweep_selection(monkeypatch, argv, swept):
+    seen = record_sweeps(monkeypatch)
+    assert cli.main(["run", *argv]) == 0
+    assert seen == swept
+
+
+def with_sweep(tmp_path, line: str) -> Path:
+    text = (ROOT / "uvtau.toml").read_text()
+    default = 'sweep = ["sky130_fd_sc_hd__dfxtp_1"]\n'
+    assert text.count(default) == 1
+    config = tmp_path / "nokit.toml"
+    config.write_text(text.replace(default, line))
+    return config
+
+
+def test_sweep_in_one_view(monkeypatch, tmp_path):
+    seen = record_sweeps(monkeypatch)
+    config = with_sweep(tmp_path, f'sweep = ["{DFRTP}"]\n')
+    assert cli.main(["--config", str(config), "run"]) == 0
+    assert seen == {"plain": [DFRTP], "extracted": []}
+
+
+@pytest.mark.parametrize("line, named", [
+    ('sweep = ["sky130_fd_sc_hdll__dfstp_2"]\n', "sky130_fd_sc_hdll__dfstp_2 is not among"),
+    ('sweep = ["sky130_fd_sc_hd__dfxtp_1", "nokit_x"]\n', "nokit_x is not among"),
+    ('sweep = "sky130_fd_sc_hd__dfxtp_1"\n', "run.sweep"),
+    ("", "run.sweep"),
+])
+def test_sweep_refused(capsys, monkeypatch, tmp_path, line, named):
+    monkeypatch.setattr(cli, "characterise", no_run)
+    config = with_sweep(tmp_path, line)
+    assert named in one_error(capsys, ["--config", str(config), "run"])
 
 
 @pytest.mark.parametrize("argv, named", [

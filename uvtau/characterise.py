@@ -1,5 +1,6 @@
 import os
 import time
+from collections.abc import Collection
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -581,15 +582,15 @@ def left_out_constraints(cell: str, leave_out: dict[tuple[str, str | None], str]
 def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                  jobs: int | None = None, pass_fail: str = "first",
                  leave_out: dict[tuple[str, str | None], str] | None = None,
-                 probe: bool = False, release: bool = False, sweep: bool = True
+                 probe: bool = False, release: bool = False, sweep: Collection[str] = ()
                  ) -> dict[str, Path]:
     """Simulate every cell and write one Liberty file a library. Returns the files written.
 
     A constraint left out is not searched, since it cannot enter the Liberty; a cell left
     out whole is still simulated for its delays and is not written. A probe writes every
     part, those whose own checks missed too, under build/probe, to be measured against the
-    kit and never used. A release writes under build/release and names its cost. sweep adds
-    the clock-to-Q curve and the setup-hold trade-off of each cell beside the pass-fail report.
+    kit and never used. A release writes under build/release and names its cost. sweep names
+    the cells whose clock-to-Q curve and setup-hold trade-off go beside the pass-fail report.
     """
     start = time.monotonic()
     settings = cfg.corner(corner)
@@ -729,8 +730,8 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
         print(f"pulse widths of {library}: {count} of {entries} written entries stand at the "
               f"full-swing ramp")
     if sweep:
-        for path in sweeps.sweep_cells(cfg, [job.bench for job in planned], corner,
-                                       BUILD / reports, jobs):
+        for path in sweeps.sweep_cells(cfg, [job.bench for job in planned if job.cell in sweep],
+                                       corner, BUILD / reports, jobs):
             print(f"wrote {path}")
     if misses and not probe:
         raise Miss(misses)

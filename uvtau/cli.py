@@ -49,6 +49,29 @@ def run_cells(cfg: kit.Config, names: list[str] | None, view: str | None = None
     return {name: cells for name, cells in table.items() if cells}
 
 
+def swept_cells(cfg: kit.Config, by_view: dict[str, list[str]], arguments
+                ) -> dict[str, list[str]]:
+    """The cells of each view whose D is swept.
+
+    The embedded default sweeps the cells of [run]'s sweep key in each view that holds them,
+    while --cells and --release sweep every cell that they run, and --no-sweeps none.
+    """
+    if arguments.no_sweeps:
+        return {view: [] for view in by_view}
+    if arguments.release or arguments.cells:
+        return {view: list(cells) for view, cells in by_view.items()}
+    names = cfg.raw.get("run", {}).get("sweep")
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise kit.KitError(f"{cfg.path}: run.sweep must list the cells that the embedded "
+                           f"default sweeps (an empty list for none)")
+    default = {cell for cells in run_cells(cfg, None).values() for cell in cells}
+    unknown = [name for name in names if name not in default]
+    if unknown:
+        raise kit.KitError(f"run.sweep: {', '.join(unknown)} is not among the cells of "
+                           f"[run.cells]")
+    return {view: [cell for cell in cells if cell in names] for view, cells in by_view.items()}
+
+
 def release_settings(cfg: kit.Config) -> dict:
     """The [release] table: every cell of the release library, and its corner and views."""
     settings = cfg.raw.get("release")
@@ -111,6 +134,7 @@ def command_run(cfg: kit.Config, arguments) -> int:
     check_index_points(cfg)
     leaving = {view: {} if arguments.probe else characterise_left_out(cfg, view)
                for view in by_view}
+    swept = swept_cells(cfg, by_view, arguments)
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")
     missed = False
@@ -120,7 +144,7 @@ def command_run(cfg: kit.Config, arguments) -> int:
         try:
             written = characterise(cfg, cells, corner, view, arguments.jobs, pass_fail,
                                    leave_out, arguments.probe, release=arguments.release,
-                                   sweep=not arguments.no_sweeps)
+                                   sweep=swept[view])
         except Miss as miss:
             print(f"uvtau: own checks missed in the {view} view, parts left out of the "
                   f"Liberty: {miss}", file=sys.stderr)
@@ -435,7 +459,9 @@ def main(argv: list[str] | None = None) -> int:
                      help="characterise every cell of [release] in the configuration, at every "
                           "pass-fail point, under build/release")
     run.add_argument("--no-sweeps", action="store_true",
-                     help="skip the clock-to-Q curve and the setup-hold trade-off of each cell")
+                     help="skip the clock-to-Q curve and the setup-hold trade-off, which run "
+                          "on the cells of run.sweep, or on every cell with --cells or "
+                          "--release")
     run.add_argument("--sample", help="also copy each written library under this folder")
     run.add_argument("--reports", help="also copy the pass-fail report into this folder")
     run.set_defaults(handler=command_run)

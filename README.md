@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors. For D of each cell at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors. For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
@@ -22,7 +22,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | command | what it does |
 |---|---|
 | `make netlists` | creates `build/venv` with the Python packages, then writes the converted hdll netlists under `build/netlists/` and, with `signoff extract`, the extracted netlist `build/extracted/<cell>.spice` of every cell that a signoff configuration simulates with `parasitics = "c"` (seconds, no simulation) |
-| `make run` | `make netlists`, then characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and each cell's clock-to-Q curve and setup-hold trade-off as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`) |
+| `make run` | `make netlists`, then characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`) |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
 | `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`; 36 minutes on six cores of this machine from an empty run cache |
@@ -63,7 +63,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | subcommand | what it does |
 |---|---|
 | `uvtau twins` | prints each base name with the libraries that hold it, and names a missing twin |
-| `uvtau run` | characterises cells, writes one Liberty file a library and view, the pass-fail report and the sweeps of D (`--release` for every cell of `[release]` in each of its views under `build/release`, `--cells` for cells of one view, `--corner`, `--view` for one view, `plain` or `extracted`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, `--no-sweeps`, which skips the sweeps, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
+| `uvtau run` | characterises cells, writes one Liberty file a library and view, the pass-fail report and the sweeps of D (`--release` for every cell of `[release]` in each of its views under `build/release`, `--cells` for cells of one view, `--corner`, `--view` for one view, `plain` or `extracted`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, `--no-sweeps`, which skips the sweeps that otherwise run on the cells of `sweep` in `[run]`, or on every cell with `--cells` or `--release`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
 | `uvtau netlists` | writes the ngspice netlist `build/netlists/<cell>.sp` of every cell that a signoff configuration names (every `signoff/*.toml` but the limits files, or the files given), and the file of each `netlist` key, without simulating, and runs `signoff extract` for the cells of every configuration with `parasitics = "c"` |
 | `uvtau check` | searches one point of one constraint table by both methods, or with `--timing-type min_pulse_width` one slew of every pulse width of the cell, and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--pin`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints in both views, side by side, citing the run that made them (`--libdir probe` after a probe) |
