@@ -68,7 +68,7 @@ def test_probe_never_copied(capsys, monkeypatch, copy):
     assert "probe" in one_error(capsys, ["run", "--probe", *copy])
 
 
-def test_probe_searches_every_part(capsys, monkeypatch):
+def test_probe_searches_every_part(monkeypatch):
     seen = {}
 
     def record(cfg, cells, corner, view, jobs, pass_fail, leave_out, probe, release=False,
@@ -80,11 +80,9 @@ def test_probe_searches_every_part(capsys, monkeypatch):
     assert cli.main(["run", "--probe"]) == 0
     every = {"leave_out": {}, "probe": True, "sweep": ["sky130_fd_sc_hd__dfxtp_1"]}
     assert seen == {"plain": every, "extracted": every}
-    assert "left out of the plain Liberty" not in capsys.readouterr().out
 
     assert cli.main(["run"]) == 0
     assert seen["plain"]["probe"] is False and seen["plain"]["leave_out"]
-    assert "left out of the plain Liberty" in capsys.readouterr().out
 
     assert cli.main(["run", "--no-sweeps"]) == 0
     assert seen["plain"]["sweep"] == [] and seen["extracted"]["sweep"] == []

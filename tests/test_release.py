@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 from uvtau import characterise, cli, kit, ngspice
-from uvtau.characterise import first_comment, library_path, report_path, run_cost
+from uvtau.cells import library_of
+from uvtau.characterise import (first_comment, left_out_list, library_path, report_path,
+                                run_cost)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "uvtau.toml"
@@ -205,20 +207,29 @@ def test_make_release_copies(capsys, monkeypatch, tmp_path):
 
 def test_release_comment():
     comment = first_comment("plain", "tt", cost=run_cost(3599.6, 8, 51234, 4321, 12))
-    assert comment.startswith("written by `make release` (`uvtau run --release`)")
+    first = comment.splitlines()[0]
+    assert first.startswith("written by `make release` (`uvtau run --release`)")
     for part in ("3600 s of wall time", "on 8 cores", "51234 transients", "its 4321 decks",
                  "12 of them taken from the cache"):
-        assert part in comment
-    assert "\n" not in comment and "*/" not in comment
+        assert part in first
+    assert "*/" not in comment
     assert "cache" not in run_cost(1, 2, 3, 4, 0)
 
 
-def test_sample_comment_stays():
-    comment = first_comment("plain", "tt")
-    assert "release" not in comment and "wall time" not in comment
-    for library in (HD, HDLL):
-        first = (ROOT / "lib" / library / "plain/tt.lib").read_text().splitlines()[0]
-        assert first == f"/* {comment} */"
+def test_sample_comment(cfg):
+    # the committed CI sample names the configured leave-outs of its own cells, as a run
+    # with no miss writes them
+    samples = 0
+    for view, cells in cli.run_cells(cfg, None).items():
+        leave_out = characterise.left_out(cfg, view)
+        for library in sorted({library_of(cell) for cell in cells}):
+            own = [cell for cell in cells if library_of(cell) == library]
+            comment = first_comment(view, "tt", left=left_out_list(own, leave_out, {}))
+            assert "release" not in comment and "wall time" not in comment
+            text = (ROOT / "lib" / library / view / "tt.lib").read_text()
+            assert text.startswith(f"/* {comment} */\n")
+            samples += 1
+    assert samples == 3
     assert "not for use" in first_comment("plain", "tt", probe=True)
 
 

@@ -1,4 +1,5 @@
 import os
+import re
 import time
 from collections.abc import Collection
 from dataclasses import dataclass, field, replace
@@ -715,10 +716,14 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                 if number not in failed_checks]
         cost = run_cost(time.monotonic() - start, jobs or len(os.sched_getaffinity(0)),
                         ngspice.transients(ran), len(ran), reused)
+    left = left_out_by_library(planned, by_library, leave_out, misses)
+    for library, clauses in left.items():
+        for clause in clauses:
+            print(f"left out of the {view} {library} Liberty: {clause}")
     for library, models_of_library in by_library.items():
         path = library_path(library, view, corner, folder)
         liberty.write_library(headers[library], models_of_library, path,
-                              first_comment(view, corner, probe, cost))
+                              first_comment(view, corner, probe, cost, left[library]))
         same_as_written(path, models_of_library)
         written[library] = path
     reports = "release/reports" if release else "probe" if probe else "reports"
@@ -745,15 +750,126 @@ def run_cost(seconds: float, cores: int, transients: int, decks_run: int, reused
             f"counted in the ngspice logs of its {decks_run} decks (retries included{cached})")
 
 
-def first_comment(view: str, corner: str, probe: bool = False, cost: str | None = None) -> str:
-    """The Liberty file's first comment: what wrote it, and a release's cost."""
+def first_comment(view: str, corner: str, probe: bool = False, cost: str | None = None,
+                  left: list[str] | None = None) -> str:
+    """The Liberty file's first comment: what wrote it, a release's cost, and every part left
+    out of it, one a line."""
     if probe:
-        return (f"probe of every part against the kit, written by `uvtau run --probe` "
-                f"({view} view, corner {corner}) with parts whose own checks missed; "
-                f"not for use")
-    writer, cost = (RELEASE_WRITER, f" {cost}") if cost else (RUN_WRITER, "")
-    return (f"written by {writer} from its own ngspice runs ({view} view, corner {corner})"
-            f"{cost}; do not edit")
+        first = (f"probe of every part against the kit, written by `uvtau run --probe` "
+                 f"({view} view, corner {corner}) with parts whose own checks missed; "
+                 f"not for use")
+    else:
+        writer, cost = (RELEASE_WRITER, f" {cost}") if cost else (RUN_WRITER, "")
+        first = (f"written by {writer} from its own ngspice runs ({view} view, corner "
+                 f"{corner}){cost}; do not edit")
+    if not left:
+        return f"{first}.\n   No part of the cells in this file is left out."
+    lines = [f"{first}.", "Left out of this file, and so neither timed nor checked by a tool "
+                          "that reads it:"]
+    return "\n   ".join(lines + [comment_text(clause) for clause in left])
+
+
+def comment_text(text: str) -> str:
+    """Text on one line that cannot end the comment holding it."""
+    return " ".join(text.split()).replace("*/", "* /")
+
+
+def left_out_by_library(planned: list[Job], by_library: dict[str, list[Cell]],
+                        leave_out: dict[tuple[str, str | None], str], misses: list[str]
+                        ) -> dict[str, list[str]]:
+    """The parts that each library's file leaves out, a library with no cell to write too."""
+    missed = missed_parts(planned, [model for models in by_library.values() for model in models],
+                          misses)
+    libraries = dict.fromkeys(job.library for job in planned)
+    return {library: left_out_list([job.cell for job in planned if job.library == library],
+                                   leave_out, missed) for library in libraries}
+
+
+def left_out_list(cells: list[str], leave_out: dict[tuple[str, str | None], str],
+                  missed: dict[tuple[str, str], str]) -> list[str]:
+    """Every part of the cells that a file leaves out, as cell, part and reason: whole cells
+    and timing types from [[leave_out]], then the parts that missed their own checks."""
+    clauses = []
+    for cell in cells:
+        if (cell, None) in leave_out:
+            clauses.append(f"{cell} (whole cell): {leave_out[cell, None]}")
+            continue
+        clauses += [f"{cell} {part}: {reason}" for (name, part), reason in leave_out.items()
+                    if name == cell]
+        clauses += [f"{cell} {part}: {reason}" for (name, part), reason in missed.items()
+                    if name == cell]
+    return clauses
+
+
+# the misses that name a part, as characterise() and the checks word them
+CHECK_MISS = re.compile(r"([\w -]+) check MISS: ")
+UNSEEN_MISS = re.compile(r" (\w+) ([\d.]+) ps \(([\d.]+) %\) between points$")
+
+
+def missed_parts(planned: list[Job], written: list[Cell], misses: list[str]
+                 ) -> dict[tuple[str, str], str]:
+    """Each delay arc or constraint that a run planned and did not write, by cell and part,
+    with the reasons of the misses that name it.
+
+    A cell that is not written at all is left out whole and has no parts here. A part that
+    no miss explains is an error.
+    """
+    by_name = {cell.name: cell for cell in written}
+    missed = {}
+    for job in planned:
+        model = by_name.get(job.cell)
+        if model is None:
+            continue
+        cell = re.escape(job.cell)
+        arcs = {(arc.related_pin, arc.timing_type) for arc in model.arcs}
+        for plan in job.plans:
+            if (plan.kind.related_pin, plan.kind.timing_type) in arcs:
+                continue
+            part = f"{plan.kind.related_pin} to {job.kind.output}"
+            reasons = named(misses, rf"{cell} {re.escape(part)} ")
+            missed[job.cell, part] = reasons_of(job.cell, part, reasons)
+        kept = {(item.pin, item.timing_type) for item in model.constraints}
+        for plan in job.tables + job.pulse_plans:
+            key = (plan.kind.pin, timing_type(plan))
+            if key in kept:
+                continue
+            part = " ".join(key)
+            kind_of = re.escape(key[1])
+            reasons = (named(misses, rf"{cell} {re.escape(part)}(?=[\s:]|$)")
+                       + named(misses, rf"{cell} {kind_of}:"))
+            if not reasons:
+                # a check that misses at its written value takes the timing type out on
+                # every pin, so the other pins take their reason from it
+                reasons = [f"a check of {key[1]} on another pin missed at its written value"
+                           for miss in misses if CHECK_MISS.match(miss)
+                           and re.search(rf"(?<!\S){cell} \S+ {kind_of}(?=[\s:]|$)", miss)][:1]
+            missed[job.cell, part] = reasons_of(job.cell, part, reasons)
+    return missed
+
+
+def named(misses: list[str], pattern: str) -> list[str]:
+    """The short reason of every miss whose text names a part, by pattern."""
+    return [short_reason(miss) for miss in misses if re.search(rf"(?<!\S){pattern}", miss)]
+
+
+def short_reason(miss: str) -> str:
+    unseen = UNSEEN_MISS.search(miss)
+    if unseen:
+        return (f"unseen-point check missed ({unseen[1]} {unseen[2]} ps, {unseen[3]} percent "
+                f"between points)")
+    for deck in ("a search deck did not run", "a check deck did not run"):
+        if deck in miss:
+            return deck
+    check = CHECK_MISS.match(miss)
+    if check:
+        return f"{check[1]} check missed at the written value"
+    return miss
+
+
+def reasons_of(cell: str, part: str, reasons: list[str]) -> str:
+    if not reasons:
+        raise ValueError(f"{cell} {part} was not written, and no miss of the run names it")
+    return ", ".join(dict.fromkeys(reasons))
 
 
 def same_as_written(path: Path, models: list[Cell]) -> None:

@@ -150,10 +150,6 @@ def command_run(cfg: kit.Config, arguments) -> int:
                   f"Liberty: {miss}", file=sys.stderr)
             missed = True
             continue
-        for (cell, timing_type), reason in leave_out.items():
-            if cell in cells:
-                print(f"left out of the {view} Liberty: {cell} "
-                      f"{timing_type or 'whole cell'}: {reason}")
         for name, path in written.items():
             print(f"wrote {path}")
             if arguments.sample and name != "pass_fail":

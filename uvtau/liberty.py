@@ -346,8 +346,8 @@ def cell_group(cell: Cell) -> Group:
 
 def write_library(header: Header, cells: list[Cell], path, comment: str) -> Path:
     """Write the cells to one Liberty file with the header's units and conditions."""
-    if "*/" in comment or "\n" in comment:
-        raise ValueError("the file comment must be one line without '*/'")
+    if "*/" in comment:
+        raise ValueError("the file comment must not hold '*/', which would end it")
     check_header(header)
     names = [cell.name for cell in cells]
     repeated = sorted({name for name in names if names.count(name) > 1})

@@ -1,4 +1,8 @@
-/* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit */
+/* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
+   Left out of this file, and so neither timed nor checked by a tool that reads it:
+   sky130_fd_sc_hd__dfxtp_1 hold_rising: median 38.9 percent against the kit, bound 25
+   sky130_fd_sc_hd__dfxtp_1 setup_rising: median 29.1 percent against the kit, bound 25
+   sky130_fd_sc_hd__dfxtp_1 min_pulse_width: median 37.6 percent against the kit, bound 25 */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
   technology ("cmos");
   delay_model : table_lookup;

@@ -1,4 +1,6 @@
-/* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit */
+/* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
+   Left out of this file, and so neither timed nor checked by a tool that reads it:
+   sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25 */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
   technology ("cmos");
