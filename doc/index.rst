@@ -96,7 +96,7 @@ Configuration
    * - ``[[corner]]``
      - ``name``, ``liberty`` (the kit's corner name), ``process``, ``vdd``, ``temp``
    * - ``[run]``
-     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
+     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, ``sweep``, the cells whose D is swept (see `Sweeps of D`_), and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
    * - ``[release]``
      - ``corner``, ``views``, ``pass_fail`` and ``cells`` of the release library, whose every cell is characterised in every view named
    * - ``[limits]``
@@ -567,7 +567,7 @@ Pass-fail report
 Sweeps of D
 ~~~~~~~~~~~
 
-``uvtau run`` sweeps D of every cell of the run at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. That point is the first of its row in the run's own search deck, which searches it from the full bracket with pass-fail, so the sweeps take its figures from the run, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone in a deck of that one point. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
+The embedded default sweeps D of the cells that ``sweep`` in ``[run]`` names (hd dfxtp_1), in each view whose cells hold them, while ``uvtau run --release`` and a run with ``--cells`` sweep every cell that they run. A name in ``sweep`` that no view of ``[run.cells]`` holds stops the run before it simulates. A cell is swept at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. That point is the first of its row in the run's own search deck, which searches it from the full bracket with pass-fail, so the sweeps take its figures from the run, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone in a deck of that one point. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
 
 The clock-to-Q deck runs the setup search's own transient, with its windows and leads, at offsets from 2 ns down to the pass-fail setup. The offsets are looped over as a vector in a ``while`` loop, and each delay is printed with its capture verdict after the loop. Capture is read from Q at the end of the window and the delay is measured only after a capture, as in the searches. Every offset must capture, or the run fails. Twenty offsets are spaced geometrically in their distance from the pass-fail setup, from 2 ns down to 0.25 ps from it, so that the steep end is dense. The pass-fail setup itself is added, and so are points 1 and 2 ps either side of the written 10 percent setup but none on it, so that the curve's crossing of 1.10 times its value at 2 ns is an interpolation that can be compared with the search. The crossing is interpolated linearly between the largest offset whose delay lies above the limit and the next larger offset. On the latch the delay is D to Q, as in its setup search, and the latch has no trade-off, since its hold is a glitch bound.
 
@@ -616,7 +616,7 @@ The rule is applied to the release library, whose probe of 2026-12-20 pooled hd'
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``) makes the push-out search stop where the delay has grown by 1 percent. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hdll.toml`` plant it in a copy and run ``uvtau check`` on setup rise at the smallest slews of hd dfxtp_1 and of hdll dfrtp_4, so that only that point's decks run again. The push-out check computes its target from the kit's percentage with its own code, not the search's, and must miss with the arc named (``push-out check MISS: sky130_fd_sc_hd__dfxtp_1 D setup_rising rise against CLK at 0.01 and 0.01 ns``).
+The fault ``push_out_one_percent`` (``tests/faults/push_out_one_percent.patch``) makes the push-out search stop where the delay has grown by 1 percent. It runs once in each view, in the CI sample's configuration of that view. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hd_extracted.toml`` plant it in a copy and run ``uvtau check`` on setup rise at the smallest slews of hd dfxtp_1, the second with ``--view extracted``, so that only that point's decks run again. Every other configuration would run the same command alike, and the command writes no Liberty, so none of their libraries would be rebuilt by it. They carry no ``[[fault]]`` entry and name the configuration of their view in a comment. The push-out check computes its target from the kit's percentage with its own code, not the search's, and must miss with the arc named (``push-out check MISS: sky130_fd_sc_hd__dfxtp_1 D setup_rising rise against CLK at 0.01 and 0.01 ns``).
 
 ``uvtau check --cell CELL --timing-type TYPE`` searches one point of one table by both methods, runs that point's own checks and prints each verdict. ``--point ROW COLUMN`` picks the point (``0 0``, the smallest slews, by default) and ``--edge`` one edge (both by default). It writes no Liberty. It exits with 1 when a check misses, and with 2 on a kit or configuration error.
 
@@ -718,12 +718,14 @@ Liberty output
 
 The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, pulse widths on their own pin with one index, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
 
+The file's first comment says what wrote it and names every part that the file leaves out, one a line with its reason: a cell left out whole or a timing type of a cell, with the reason of its ``[[leave_out]]`` entry, and a delay arc (``CLK to Q``) or a pin's timing type (``D setup_rising``) that missed its own checks in that run, with the check that missed. A file that leaves out nothing says so. ``uvtau run`` prints the same lines, each after ``left out of`` and the file's path. The list is needed because OpenSTA reports nothing for a constraint that a library lacks. With hd dfxtp_1's setup and hold left out, a three-flop synchronizer mapped by Yosys on the hd sample times its flop-to-flop paths as unconstrained, and ``check_setup``, with ``-unconstrained_endpoints`` too, prints nothing. A reason that holds ``*/`` is written with a space inside it, so that it cannot end the comment.
+
 Release library
 ---------------
 
 ``make release`` runs ``uvtau run --release``, which characterises every cell of ``[release]`` in ``uvtau.toml`` (all nine cells) in both views with the pass-fail method at every point of every table, and the sweeps of every cell. ``--view`` narrows it to one view. It writes ``build/release/<library>/<view>/<corner>.lib`` and the pass-fail report and sweeps under ``build/release/reports/``, and ``make release`` copies the Liberty to the committed release library ``lib/release/<library>/<view>/<corner>.lib`` and the pass-fail report to ``reports/release/``. The release library's first comment names the command, the run's wall time, the cores it used, the decks taken from the cache and the transients run, counted from the ngspice logs ("Initial Transient Solution" once a transient).
 
-The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal and the same ``[[fault]]`` entries, name every cell of their library and have no ``[[rebuilt]]``. ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
+The CI sample and the release library are separate files, because signoff's ``[[rebuilt]]`` compares whole files and a committed library holding more cells than CI rebuilds would fail it (the design review, finding 31). CI rebuilds the sample and holds it equal to ``lib/``, and judges the committed release library as it is with ``signoff/hd_release.toml`` and ``signoff/hdll_release.toml``. These include the same locked limits files as ``hd.toml`` and ``hdll.toml``, carry the constraints' kit median goal, name every cell of their library and have no ``[[rebuilt]]`` and no ``[[fault]]`` entry (see `Fault and the check command`_). ``-D libdir=build/release`` judges a fresh release before it is copied, and ``-D libdir=build/probe`` a probe.
 
 signoff simulates the cells that a configuration names, and hdll's configurations name the converted netlists ``build/netlists/<cell>.sp``. ``uvtau netlists`` writes the netlist of every cell that any ``signoff/*.toml`` names, and of each ``netlist`` key, without simulating, and CI runs it before signoff (finding 36).
 
@@ -748,7 +750,7 @@ The kit's shipped tables describe the extracted layout and not the plain netlist
      - ``lib/release/sky130_fd_sc_hdll/extracted/tt.lib``, four cells
      - at most 10 percent
 
-Each includes its locked ``*_extracted.limits.toml``, sets ``parasitics = "c"`` and carries the push-out fault, whose check command runs with ``--view extracted``.
+Each includes its locked ``*_extracted.limits.toml`` and sets ``parasitics = "c"``. ``signoff/hd_extracted.toml`` carries the extracted view's push-out fault, whose check command runs with ``--view extracted``.
 
 The release probe of 2026-12-20 (``uvtau run --probe --pass-fail all --view extracted`` of the nine cells, judged by signoff 1.6c) put the extracted delays and slews at 5.4 percent from the kit for hd and 5.7 for hdll, against 19.6 and 24.6 percent for the plain view, and every constraint table at 13.0 and 14.6 percent. The parts whose own checks missed were left out first (eight hd and five hdll), then the leave-out rule took the largest medians while the rest pooled over 10 percent (four hd and six hdll), which left 9.7 percent for hd and 8.0 for hdll. ``reports/kit_gap.md`` gives every cell's medians by kind in both views and the clock-slew trend of setup and hold beside the kit's, and ``signoff/pending`` lists every part that either view leaves out, with the other view's figure beside it. The extracted setup of D follows the kit's fall with clock slew (hd dfxtp_1 rising D: 73.1 ps at 0.01 ns against the kit's 50.8, -9.6 ps at 1 ns against -31.8), where the plain setup hardly moves.
 
@@ -874,7 +876,7 @@ CI
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
 3. It runs ``make test``, which builds the virtual environment and runs pytest.
 4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
-5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths, sweeps and their own checks.
+5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views.
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
