@@ -283,7 +283,7 @@ A clear or preset arc is written at its slowest side state, since its Liberty gr
 Time step
 ~~~~~~~~~
 
-Every transient of the nominal and unseen decks runs with a 2 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells do so at the 2 ps step), so a transient that ends before its stop time is run once more at three quarters of the step (1.5 ps) in the same control session. The stop comes where a source's corner lands a rounding error away from a step, and the smaller step moves the steps off the corner. A second stop leaves the point's figures unprinted, and the run fails. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid and on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and requires that no figure moves by more than 0.25 ps.
+Every transient of the nominal and unseen decks runs with a 2.5 ps maximum step. ngspice can stop a transient early with "Timestep too small" (the hdll cells did so at the earlier 2 ps step), so a transient that ends before its last reading is run once more at three quarters of the step (1.875 ps) in the same control session. The stop comes where a source's corner lands a rounding error away from a step, and the smaller step moves the steps off the corner. A second stop before the reading prints a uvtau error, and the run fails. A stop after the last reading keeps the point's figures, and the deck says so in its log, because ngspice otherwise exits 1 when the deck's last transient stopped. A test halves the maximum step on the corners and middle of hd dfxtp_1's grid, on one corner of both hdll dlxtn_1 arcs and of hdll dfrtp_4's RESET_B arc, and at the smallest load of larger slews on hd dfxtp_1 and hdll dlxtn_1, and requires that no figure moves by more than 0.25 ps. In the runs of 2026-12-20 during this build, halving 2.5 ps moved no figure of the three CI cells' whole grids by more than 0.166 ps, and halving 3 ps moved hdll dlxtn_1's fall transition at the smallest load by 0.271 ps, so 3 ps is not used. A step of 2.5 ps takes about 0.75 of the time of 2 ps.
 
 Capture and measure failures
 ----------------------------
@@ -484,7 +484,7 @@ The clock edge and the moving edge are placed so that at zero offset their cross
 Windows
 ~~~~~~~
 
-Each run reads Q at the end of its own window and stops 0.01 ns later. Its stop time passes through six digits into ``tran``, so a run counts as aborted, and is run once more at three quarters of the step, only when it ends short of the read time plus 5 ps. The settling allowance is the delay decks' (1 ns plus 20 ns/pF times the load, divided by the drive strength).
+Each run reads Q at the end of its own window and stops 0.01 ns later. A run that ngspice stops before the read time is run once more at three quarters of the step, and one that stops before it again fails the deck with a uvtau error. A run that ngspice stops after the read time keeps its figures and clears ngspice's ``sim_status``, because ngspice 45 exits 1 whenever a deck's last transient stopped, even at its stop time (the extracted hdll dfrtp_4's setup at 0.01 and 0.07125 ns, the design review, finding 58). Every stop must be answered so in the log, or the run fails. The settling allowance is the delay decks' (1 ns plus 20 ns/pF times the load, divided by the drive strength).
 
 .. list-table::
    :header-rows: 1

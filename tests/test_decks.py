@@ -22,9 +22,11 @@ PLANNED = [
 ]
 
 # points of the maximum-step check: the grid's corners and middle, or one corner of an arc
+# the corners and middle of a grid, and the smallest load at larger slews, where halving 3 ps
+# moved a fall transition by up to 0.271 ps
 STEP_POINTS = {
-    "sky130_fd_sc_hd__dfxtp_1": ["a0_0_0", "a0_0_6", "a0_6_0", "a0_6_6", "a0_3_3"],
-    "sky130_fd_sc_hdll__dlxtn_1": ["a0_0_0", "a1_0_0"],
+    "sky130_fd_sc_hd__dfxtp_1": ["a0_0_0", "a0_0_6", "a0_6_0", "a0_6_6", "a0_3_3", "a0_1_0"],
+    "sky130_fd_sc_hdll__dlxtn_1": ["a0_0_0", "a1_0_0", "a0_3_0", "a0_6_0"],
     "sky130_fd_sc_hdll__dfrtp_4": ["a1_0_0_s01", "a1_0_0_s11"],
 }
 STEP_ERROR = 0.25e-12
@@ -267,8 +269,10 @@ def test_maximum_step(cfg, build, monkeypatch, tmp_path):
         assert moved[worst] <= STEP_ERROR, f"{cell} {worst} moved {moved[worst] * 1e12:.3f} ps"
 
 
-def test_rerun_after_stop(cfg, build, tmp_path):
-    """hdll dlxtn_1's GATE_N point at the largest slew and second load stops at 2 ps."""
+def test_rerun_after_stop(cfg, build, tmp_path, monkeypatch):
+    """hdll dlxtn_1's GATE_N point at the largest slew and second load stops at 2 ps, the
+    step of the build that met it, and not at the 2.5 ps of today's decks."""
+    monkeypatch.setattr(decks, "MAX_STEP", 2e-12)
     _, models = build
     job, points = plan(cfg, models, "sky130_fd_sc_hdll__dlxtn_1", ["a0_6_1"])
     assert [point.label for point in points] == ["a0_6_1"]

@@ -9,8 +9,11 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 NS = 1e-9
 PF = 1e-12
 
-# longest ngspice step in any transient of the nominal deck
-MAX_STEP = 2e-12
+# Longest ngspice step in any transient of the nominal deck. Halving 2.5 ps moved no delay or
+# transition by more than 0.166 ps on every grid point of hd dfxtp_1, hdll dfrtp_4 and hdll
+# dlxtn_1; halving 3 ps moved hdll dlxtn_1's fall transition at the smallest load by 0.271 ps
+# (runs of 2026-12-20).
+MAX_STEP = 2.5e-12
 
 # A transient that stops with "timestep too small" where a source's corner lands a rounding
 # error away from a step is run once more at this share of the step, which moves the steps
