@@ -708,7 +708,7 @@ Liberty output
 
 The writer uses liberty-parser's types. It refuses units other than 1ns and (1, pf), because the tables are written unconverted, and it checks every cell before writing (storage group, supply pins, pins named once, arcs to an output from another pin, constraints between two inputs given once with a known timing type, pulse widths on their own pin with one index, indices strictly increasing, table shapes and finite values). A part listed in ``[[leave_out]]`` is left out of the file (see `Leave-out`_).
 
-The file's first comment says what wrote it and names every part that the file leaves out, one a line with its reason: a cell left out whole or a timing type of a cell, with the reason of its ``[[leave_out]]`` entry, and a delay arc (``CLK to Q``) or a pin's timing type (``D setup_rising``) that missed its own checks in that run, with the check that missed. A file that leaves out nothing says so. ``uvtau run`` prints the same lines, each after ``left out of`` and the file's path. The list is needed because OpenSTA reports nothing for a constraint that a library lacks. With hd dfxtp_1's setup and hold left out, a three-flop synchronizer mapped by Yosys on the hd sample times its flop-to-flop paths as unconstrained, and ``check_setup``, with ``-unconstrained_endpoints`` too, prints nothing. A reason that holds ``*/`` is written with a space inside it, so that it cannot end the comment.
+The file's first comment says what wrote it and names every part that the file leaves out, one a line with its reason: a cell left out whole or a timing type of a cell, with the reason of its ``[[leave_out]]`` entry, and a delay arc (``CLK to Q``) or a pin's timing type (``D setup_rising``) that missed its own checks in that run, with the check that missed. A file that leaves out nothing says so. ``uvtau run`` prints the same lines, each after ``left out of the <view> <library> Liberty:``, also for a library that has no file because every cell of it is left out whole. The list is needed because OpenSTA reports nothing for a constraint that a library lacks. With hd dfxtp_1's setup and hold left out, a three-flop synchronizer mapped by Yosys on the hd sample times its flop-to-flop paths as unconstrained, and ``check_setup``, with ``-unconstrained_endpoints`` too, prints nothing. A reason that holds ``*/`` is written with a space inside it, so that it cannot end the comment.
 
 Release library
 ---------------
