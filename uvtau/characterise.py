@@ -654,6 +654,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                                       if result is not None]))
         position += len(made)
     tabled = []
+    floor_failed = set()
     pulse_table = []
     check_runs = []
     unseen_runs = []
@@ -679,6 +680,7 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                 if not verdict.passed:
                     print(verdict)
                     misses.append(str(verdict))
+                    floor_failed.add((job.cell, timing_type(plan)))
             tabled.append((job, plan, model))
             unseen_runs += [(job, plan, deck)
                             for _, deck in unseen_decks(job, plan, model, percent, picoseconds)]
@@ -720,8 +722,9 @@ def characterise(cfg: kit.Config, cells: list[str], corner: str, view: str,
                 continue
         candidates[job.cell].append((plan, model))
 
-    # checks at the written values
-    failed = set()
+    # checks at the written values; a pulse width whose written value is not its floor
+    # is left out as well
+    failed = set(floor_failed)
     offset = len(unseen_runs)
     points = 0
     for number, ((job, plan, row, _), figures) in enumerate(zip(check_runs, done[offset:])):
