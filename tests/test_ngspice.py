@@ -253,8 +253,10 @@ def test_run_all_keeps_going_when_asked(tmp_path):
 
 # aborted transients
 
-# rc_abort's runaway source stops every transient at this time
+# rc_abort's runaway source stops every transient at this time, at this step and at three
+# quarters of it
 ABORT = 3e-9
+RUNAWAY_STEP = 2e-12
 
 # rc_stop_abort's stop, at which ngspice 45 aborts its transient at the 5 ps step of the
 # build that met finding 58
@@ -288,7 +290,7 @@ def delay_transient(reading: float, stop: float) -> Deck:
                 "print rc_end"]
     block = decks.template("point.ctl").substitute(
         label="rc", load="1e-12", alters="", stop=number(stop), read=number(reading),
-        step=number(decks.MAX_STEP), retry=number(decks.MAX_STEP * decks.RETRY_SHARE),
+        step=number(RUNAWAY_STEP), retry=number(RUNAWAY_STEP * decks.RETRY_SHARE),
         measures="\n".join(measures))
     text = Template((CASES / "rc_abort.sp").read_text()).substitute(body=block.rstrip())
     return Deck(f"rc_abort point read at {reading:g}", text, ["rc_end"])
