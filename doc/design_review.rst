@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 67 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, and rows 66 and 67 are faults found while halving step 2's cost. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, and rows 66 to 68 are faults found while halving step 2's cost. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ The table keeps the 67 faults found so far. Rows 1 to 37 are the design review's
    * - 60
      - The budget had no room for a slow day. The same decks took 22.8 and 38.2 minutes on two cores on two days, and the budget column summed to 46.5 minutes, 78 minutes on a slow day. One search deck a point, with its own reference and the full 2 ns bracket, cost 19 transients a push-out point.
      - serious
-     - The budget is 35 minutes on an ordinary day. Searches run by row with one reference and narrow brackets after the first point, unseen searches start in a window about the written value, checks run by row with the row's reference, the search steps are the largest that their halving tests allow (7 ps for constraints, 4 ps for pulse widths), the sweeps run on hd dfxtp_1 alone in CI, and each fault command runs once a view.
+     - The budget is 35 minutes on an ordinary day. Searches run by row with one reference and narrow brackets after the first point, unseen searches start in a window about the written value, checks run by row with the row's reference, each template's step is the largest that its halving test allows, with the tests' points widened where a larger step failed (5 ps for constraint searches as before, 3 ps for pulse widths, 2.5 ps for the delay decks), the sweeps run on hd dfxtp_1 alone in CI, and each fault command runs once a view.
      - ``tests/test_rows.py`` (rows rising and falling, the extrapolated centre, the fallback just past and just inside 32 ps, windows whose ends agree), ``tests/test_searches.py::test_maximum_step``, ``tests/test_pulses.py::test_maximum_step``, and ``.ci/run`` pinned to two cores, whose time the README's CI table gives.
    * - 61
      - Full-grid ``ocv_sigma`` tables in the CI sample cannot fit: the three CI cells hold 90 mismatch variables, 4,410 transients for clock to Q alone and 35,640 for setup and hold.
@@ -347,3 +347,8 @@ The table keeps the 67 faults found so far. Rows 1 to 37 are the design review's
      - minor
      - None. The row shares its reference by design, and every point's check at its written value simulates the same reference, so each written value meets its own 10 percent criterion. The move lies within the 0.25 ps that the halving tests allow.
      - The constraint checks of every CI run, and the comparison of both CI samples in the closing note of this change.
+   * - 68
+     - The halving tests' points did not hold the worst cases. The constraint test's four points passed at 7 ps (the worst, hd dfxtp_1's hold reference at 1.5 ns, moved 0.249 ps), while hdll dfrtp_4's setup fall at 0.255 and 0.01 ns moved 0.610 ps when 7 ps was halved, and its hold fall at 0.01 and 0.5 ns 0.275 ps when 6 ps was halved. The pulse test passed at 4 ps on hd dfxtp_1 while hdll dfrtp_4's RESET_B at 0.01 ns moved 0.309 ps, and the delay test passed at 3 ps while hdll dlxtn_1's fall transition at the smallest load moved 0.271 ps (runs of 2026-12-20).
+     - serious
+     - The failing points joined each test, and each template keeps the largest step that its widened test allows: 5 ps for constraint searches, 3 ps for pulse widths, 2.5 ps for the delay decks.
+     - ``tests/test_searches.py::test_maximum_step``, ``tests/test_pulses.py::test_maximum_step`` and ``tests/test_decks.py::test_maximum_step`` with their added points.

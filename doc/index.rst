@@ -503,7 +503,7 @@ The swing is the reference run's time from Q's 50 percent crossing to within 10 
 Time step and load
 ~~~~~~~~~~~~~~~~~~
 
-Search and check transients run with a 7 ps maximum step, and one that stops early is run once more at three quarters of it (5.25 ps), as in the delay decks. The step is the largest that its halving test allows. ``tests/test_searches.py::test_maximum_step`` halves the step at four points (hd dfxtp_1 setup rise at the smallest slews with pass-fail, hd dfxtp_1 hold fall at 1.5 ns, hdll dfrtp_4 recovery at 0.5 ns, hdll dlxtn_1 hold rise at 0.01 and 0.5 ns), and requires every value to move by at most 0.25 ps, plus one bisection step for pass-fail and glitch values, since a bisection returns the pass end of its last step. In the runs of 2026-12-20 during this build, halving 7 ps moved hd dfxtp_1's hold reference at 1.5 ns by 0.249 ps, the most of any figure, and halving 8 ps moved hd dfxtp_1's setup at the smallest slews by 0.275 ps and that reference by 0.303 ps, so 8 ps is not used. A step of 7 ps takes about 0.85 of the time of 5 ps.
+Search and check transients run with a 5 ps maximum step, and one that stops before Q is read is run once more at three quarters of it (3.75 ps), as in the delay decks. The step is the largest that its halving test allows. ``tests/test_searches.py::test_maximum_step`` halves the step at six points (hd dfxtp_1 setup rise at the smallest slews with pass-fail, hd dfxtp_1 hold fall at 1.5 ns, hdll dfrtp_4 recovery at 0.5 ns, hdll dlxtn_1 hold rise at 0.01 and 0.5 ns, hdll dfrtp_4 hold fall at 0.01 and 0.5 ns and setup fall at 0.255 and 0.01 ns), and requires every value to move by at most 0.25 ps, plus one bisection step for pass-fail and glitch values, since a bisection returns the pass end of its last step. In the runs of 2026-12-20 during this build, halving 5 ps moved hdll dfrtp_4's setup fall at 0.255 and 0.01 ns and its hold fall at 0.01 and 0.5 ns by 0.244 ps, the most of any figure. Halving 6 ps moved that hold by 0.275 ps and halving 7 ps that setup by 0.610 ps, although both passed at the first four points, so the larger steps are not used.
 
 Q is loaded with the smallest load of the cell's first delay table (clock to Q's on the flip-flops, GATE_N to Q's on the latch).
 
@@ -665,7 +665,7 @@ Search and windows
 
 Each search bisects the width between a pulse 1 ps wider than the shortest that crosses both thresholds and a pulse 1 ns longer than the full-swing width. Both ends are simulated and must disagree. The reference is a pulse 2 ns longer than the full-swing width, and every point has its own, because the width of the reference follows the slew. The bracket is up to 3.5 ns wide, so a search halves 19 times for the 10 percent width and 12 times for pass-fail on a 2 ns bracket, and once more for every doubling beyond it. One deck searches the pulses of one pin, edge and stored value in order along the slew, and as in a constraint row, each point after the first searches 32 ps either side of the width that the previous two extrapolate to, with five halvings fewer, and falls back to the full bracket and its full count where the narrow ends agree. Near its boundary a partial-swing pulse moves clock to Q by 0.02 of the reference in 0.01 ps of width (hd dfxtp_1, low pulse at 1.5 ns), which 16 halvings did not resolve: the check found 1.0804 times the reference there.
 
-Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with a 4 ps maximum step, the largest that ``tests/test_pulses.py::test_maximum_step`` allows. That test halves the step on hd dfxtp_1's high clock pulse at 0.01 ns with pass-fail and on the low pulse at 1.5 ns. In the runs of 2026-12-20 during this build, halving 4 ps moved no figure by more than 0.074 ps, and halving 5 ps moved the high pulse's 10 percent width from 96.636 to 96.382 ps, past the 0.25 ps allowed. A step of 4 ps takes about 0.74 of the time of 2.5 ps.
+Q is read at the end of the pulse at full swing plus the settling allowance, so that a capture that fades after the pulse ends counts as a failure. Transients run with a 3 ps maximum step, the largest that ``tests/test_pulses.py::test_maximum_step`` allows. That test halves the step on hd dfxtp_1's high clock pulse at 0.01 ns with pass-fail, on its low pulse at 1.5 ns, and on hdll dfrtp_4's RESET_B pulse at 0.01 ns with pass-fail. In the runs of 2026-12-20 during this build, halving 3 ps moved no figure of those pulses, or of hdll dfrtp_4's and hdll dlxtn_1's clock and gate pulses at their smallest slews, by more than 0.122 ps. Halving 4 ps moved RESET_B's reference by 0.281 ps and its 10 percent width by 0.309 ps, and halving 5 ps moved hd dfxtp_1's high pulse from 96.636 to 96.382 ps, past the 0.25 ps allowed.
 
 Tables and checks
 ~~~~~~~~~~~~~~~~~

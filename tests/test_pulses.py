@@ -971,33 +971,41 @@ def test_check_point_rejects(cfg, build):
 
 
 # the pulse at the smallest slew with pass-fail, and the steepest partial-swing one
-STEP_CASES = [("rise", 1, 0.01, True), ("fall", 1, 1.5, False)]
+# cell, pin, edge, stored value, slew and whether pass-fail is searched; halving 4 ps moved
+# hdll dfrtp_4's RESET_B reference at 0.01 ns by 0.281 ps and its 10 percent width by 0.309 ps
+STEP_CASES = [(FLOP, "CLK", "rise", 1, 0.01, True), (FLOP, "CLK", "fall", 1, 1.5, False),
+              (f"{HDLL}__dfrtp_4", "RESET_B", "fall", 0, 0.01, True)]
 
 
 @pytest.fixture(scope="module")
-def halved(flop, tmp_path_factory):
+def halved(cfg, build, flop, tmp_path_factory):
     """Each step case searched at the maximum step and at half of it."""
+    _, models = build
     root = tmp_path_factory.mktemp("halved")
-    (plan_of,) = flop.pulse_plans
+    jobs = {FLOP: flop}
     cases = []
-    for edge, stored, slew, pass_fail in STEP_CASES:
-        (pulse,) = [pulse for pulse in flop.pulse_searches[plan_of.label]
+    for cell, pin, edge, stored, slew, pass_fail in STEP_CASES:
+        if cell not in jobs:
+            jobs[cell] = characterise.plan_cell(cfg, cell, "tt", "plain", models)
+        (plan_of,) = [plan_of for plan_of in jobs[cell].pulse_plans if plan_of.kind.pin == pin]
+        (pulse,) = [pulse for pulse in jobs[cell].pulse_searches[plan_of.label]
                     if (pulse.edge, pulse.expect, pulse.slew) == (edge, stored, slew)]
-        cases.append((pulse, pass_fail))
-    rendered = [pulses.search_deck(flop.bench, pulse, pass_fail, plan_of.percent)
-                for pulse, pass_fail in cases]
+        cases.append((jobs[cell].bench, plan_of, pulse, pass_fail))
+    rendered = [pulses.search_deck(bench, pulse, pass_fail, plan_of.percent)
+                for bench, plan_of, pulse, pass_fail in cases]
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(pulses, "MAX_STEP", pulses.MAX_STEP / 2)
-        halves = [pulses.search_deck(flop.bench, pulse, pass_fail, plan_of.percent)
-                  for pulse, pass_fail in cases]
+        halves = [pulses.search_deck(bench, pulse, pass_fail, plan_of.percent)
+                  for bench, plan_of, pulse, pass_fail in cases]
     results = Parallel(n_jobs=2)(delayed(ngspice.run)(deck, root) for deck in rendered + halves)
     return [(pulse, results[index], results[len(cases) + index])
-            for index, (pulse, _) in enumerate(cases)]
+            for index, (_, _, pulse, _) in enumerate(cases)]
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("index", range(len(STEP_CASES)),
-                         ids=[f"{edge} {stored} {slew}" for edge, stored, slew, _ in STEP_CASES])
+                         ids=[f"{pin} {edge} {stored} {slew}"
+                              for _, pin, edge, stored, slew, _ in STEP_CASES])
 def test_maximum_step(halved, index):
     pulse, rendered, half = halved[index]
     assert rendered.keys() == half.keys()

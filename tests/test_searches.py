@@ -25,6 +25,9 @@ STEP_POINTS = [
     (FLOP, "hold_rising", "fall", 1.5, 1.5),
     (RESET_FLOP, "recovery_rising", "rise", 0.5, 0.5),
     (LATCH, "hold_rising", "rise", 0.01, 0.5),
+    # where halving 6 and 7 ps moved values by 0.275 and 0.610 ps
+    (RESET_FLOP, "hold_rising", "fall", 0.01, 0.5),
+    (RESET_FLOP, "setup_rising", "fall", 0.255, 0.01),
 ]
 STEP_ERROR = 0.25 * PS
 

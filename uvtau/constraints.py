@@ -34,12 +34,11 @@ START = 0.3 * NS
 # dlxtn_1 still held Q at 0 V when D fell (release probe of 2026-12-20).
 ASSERTED = 1.0 * NS
 
-# Longest ngspice step in a search transient. Halving 7 ps moved no push-out or reference
-# figure at the halving test's points by more than 0.25 ps (hd dfxtp_1's hold reference at
-# 1.5 ns moved 0.249 ps), and hdll dlxtn_1's glitch hold by one bisection step. Halving 8 ps
-# moved hd dfxtp_1's setup push-out at 0.01 ns by 0.275 ps and that hold reference by
-# 0.303 ps (runs of 2026-12-20).
-MAX_STEP = 7e-12
+# Longest ngspice step in a search transient. Halving 5 ps moved no push-out or reference
+# figure at the halving test's points by more than 0.244 ps (hdll dfrtp_4's setup fall at
+# 0.255 and 0.01 ns and hold fall at 0.01 and 0.5 ns). Halving 6 ps moved that hold by
+# 0.275 ps, and halving 7 ps moved that setup by 0.610 ps (runs of 2026-12-20).
+MAX_STEP = 5e-12
 
 # A transient ends this long after Q is read. ngspice can abort a transient a rounding error
 # short of its stop (the extracted hdll dfrtp_4's setup at 0.01 and 0.07125 ns), and such an

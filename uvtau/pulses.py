@@ -31,11 +31,12 @@ REFERENCE = 2.0 * NS
 HALVINGS = {"push_out": 19, "pass_fail": 12}
 SPAN = 2.0 * NS
 
-# Longest ngspice step of a pulse transient. Halving 4 ps moved no push-out or reference
-# figure of hd dfxtp_1's two halving cases by more than 0.074 ps and left the pass-fail width
-# as it was. Halving 5 ps moved the high clock pulse's push-out at 0.01 ns from 96.636 to
-# 96.382 ps, past the 0.25 ps bound (runs of 2026-12-20).
-MAX_STEP = 4e-12
+# Longest ngspice step of a pulse transient. Halving 3 ps moved no reference or 10 percent
+# width of hd dfxtp_1's, hdll dfrtp_4's and hdll dlxtn_1's pulses at their smallest slews by
+# more than 0.122 ps (RESET_B's width). Halving 4 ps moved RESET_B's reference by 0.281 ps
+# and its width by 0.309 ps, and halving 5 ps hd dfxtp_1's high clock pulse at 0.01 ns by
+# 0.254 ps (runs of 2026-12-20).
+MAX_STEP = 3e-12
 
 # D settles this long before a clock pulse begins, so that setup is met long before the
 # capture; moving it to 1 ns moved hd dfxtp_1's references and 10 percent widths of the high

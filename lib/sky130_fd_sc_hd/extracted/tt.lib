@@ -73,18 +73,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : input;
-      capacitance : 0.002017666389;
-      rise_capacitance : 0.002038988889;
-      fall_capacitance : 0.001996343889;
+      capacitance : 0.0020190825;
+      rise_capacitance : 0.00203878;
+      fall_capacitance : 0.001999385;
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001796270278;
-      rise_capacitance : 0.001830467778;
-      fall_capacitance : 0.001762072778;
+      capacitance : 0.001836009167;
+      rise_capacitance : 0.001867979444;
+      fall_capacitance : 0.001804038889;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -101,52 +101,52 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.2717215, 0.2789372, 0.2960658, 0.3384282, 0.4471488, 0.7293655, 1.46721", \
-            "0.276491, 0.2837072, 0.3008354, 0.343198, 0.4519185, 0.7341353, 1.47198", \
-            "0.2875349, 0.2947514, 0.3118796, 0.3542423, 0.4629625, 0.7451797, 1.483025", \
-            "0.3128002, 0.3200186, 0.3371445, 0.3795084, 0.4882292, 0.770447, 1.508292", \
-            "0.3584423, 0.3656603, 0.382789, 0.4251503, 0.5338666, 0.8160878, 1.553936", \
-            "0.4210987, 0.4283213, 0.4454546, 0.4878114, 0.5965266, 0.8787522, 1.616608", \
-            "0.4939319, 0.5011667, 0.5183078, 0.5606537, 0.6693629, 0.9516047, 1.689479" \
+            "0.2717076, 0.2789249, 0.2960529, 0.3384131, 0.4471308, 0.7293485, 1.467193", \
+            "0.2764923, 0.2837091, 0.300834, 0.3431944, 0.451915, 0.7341321, 1.471976", \
+            "0.2875384, 0.2947562, 0.3118842, 0.3542444, 0.4629621, 0.7451797, 1.483025", \
+            "0.3128067, 0.320025, 0.3371535, 0.3795134, 0.4882307, 0.7704492, 1.508295", \
+            "0.3584497, 0.3656689, 0.3827976, 0.425156, 0.5338718, 0.8160913, 1.553939", \
+            "0.4211099, 0.4283341, 0.4454668, 0.4878215, 0.5965341, 0.8787604, 1.616616", \
+            "0.4939379, 0.5011717, 0.5183123, 0.5606579, 0.6693647, 0.951607, 1.689481" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.02557278, 0.03315258, 0.05381726, 0.1108389, 0.2633292, 0.6640933, 1.715189", \
-            "0.02557559, 0.03315204, 0.05381499, 0.1108379, 0.2633258, 0.6640927, 1.715189", \
-            "0.02557698, 0.03315263, 0.053815, 0.110839, 0.2633246, 0.6640803, 1.715189", \
-            "0.02560709, 0.03316283, 0.0538107, 0.1108402, 0.2633288, 0.6640894, 1.715189", \
-            "0.02558767, 0.03316111, 0.05381865, 0.1108413, 0.2633255, 0.6640809, 1.715189", \
-            "0.02562617, 0.033199, 0.05384785, 0.1108477, 0.2633332, 0.6640945, 1.715194", \
-            "0.02574924, 0.03327621, 0.05390839, 0.110863, 0.2633367, 0.6640843, 1.715193" \
+            "0.02560356, 0.03317697, 0.05383052, 0.1108456, 0.2633258, 0.6640884, 1.715187", \
+            "0.02563347, 0.0331809, 0.05381719, 0.1108374, 0.2633252, 0.6640865, 1.715186", \
+            "0.02560263, 0.03318261, 0.05383239, 0.1108457, 0.2633292, 0.6640854, 1.715188", \
+            "0.02560688, 0.03318698, 0.05383497, 0.1108465, 0.2633324, 0.6640878, 1.715187", \
+            "0.02561055, 0.03319334, 0.05383854, 0.1108475, 0.2633317, 0.6640881, 1.715187", \
+            "0.02566174, 0.0332227, 0.0538609, 0.1108542, 0.2633359, 0.6640952, 1.715194", \
+            "0.02579648, 0.03329551, 0.05391439, 0.1108745, 0.2633362, 0.6640806, 1.715193" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.2869565, 0.2922474, 0.3033458, 0.3259244, 0.3755443, 0.4988277, 0.818938", \
-            "0.2916742, 0.2969678, 0.3080644, 0.3306442, 0.3802639, 0.5035477, 0.8237662", \
-            "0.3025311, 0.3078274, 0.3189221, 0.3415032, 0.3911228, 0.5144073, 0.8348508", \
-            "0.3272964, 0.3325879, 0.3436819, 0.3662636, 0.4158841, 0.5391691, 0.8600217", \
-            "0.3715837, 0.37688, 0.3879762, 0.4105563, 0.4601757, 0.5834626, 0.9048694", \
-            "0.4315904, 0.4368922, 0.4479846, 0.4705688, 0.5201892, 0.6434756, 0.9652748", \
-            "0.4991892, 0.5044839, 0.5155834, 0.5381698, 0.5877933, 0.7110796, 1.032957" \
+            "0.2869478, 0.292239, 0.3033273, 0.3259109, 0.3755313, 0.4988141, 0.8189237", \
+            "0.2916666, 0.2969629, 0.3080641, 0.3306442, 0.3802632, 0.503547, 0.8237643", \
+            "0.3025355, 0.3078335, 0.3189236, 0.3415069, 0.3911271, 0.5144118, 0.8348533", \
+            "0.3272924, 0.3325903, 0.3436886, 0.3662705, 0.4158897, 0.539176, 0.8600278", \
+            "0.371597, 0.3768868, 0.3879791, 0.4105634, 0.4601838, 0.58347, 0.9048753", \
+            "0.4316043, 0.4368958, 0.4479901, 0.4705755, 0.5201964, 0.6434835, 0.9652825", \
+            "0.4991931, 0.5044897, 0.5155908, 0.5381789, 0.587802, 0.7110889, 1.032964" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.01826568, 0.02198598, 0.03074413, 0.05246051, 0.1102602, 0.2691251, 0.6921036", \
-            "0.01826411, 0.02198903, 0.03074562, 0.05245705, 0.1102621, 0.2691259, 0.6921044", \
-            "0.01828078, 0.02198916, 0.03074413, 0.05245432, 0.1102639, 0.2691261, 0.6920984", \
-            "0.01830636, 0.0219544, 0.03075398, 0.05246507, 0.1102607, 0.269126, 0.6921031", \
-            "0.01827832, 0.0219924, 0.03074709, 0.05245561, 0.1102636, 0.2691263, 0.6921031", \
-            "0.01830878, 0.02198294, 0.0307411, 0.05245431, 0.1102649, 0.2691268, 0.6921042", \
-            "0.01832406, 0.02197752, 0.03076894, 0.05247456, 0.1102653, 0.2691275, 0.692102" \
+            "0.01832489, 0.02201009, 0.0307753, 0.0524534, 0.1102709, 0.2691253, 0.6920937", \
+            "0.01831252, 0.02200228, 0.03076252, 0.05248488, 0.1102617, 0.2691227, 0.6920991", \
+            "0.01832112, 0.02197815, 0.03076787, 0.05246931, 0.110268, 0.2691259, 0.6921039", \
+            "0.01829125, 0.02198613, 0.03075487, 0.05248299, 0.1102606, 0.2691257, 0.6921039", \
+            "0.01834165, 0.02202673, 0.03078445, 0.05245998, 0.1102722, 0.2691267, 0.6921042", \
+            "0.01834742, 0.02203368, 0.03078912, 0.05246491, 0.1102722, 0.26913, 0.692105", \
+            "0.01836431, 0.02205235, 0.03080087, 0.05248383, 0.1102761, 0.2691299, 0.6921016" \
           );
         }
       }

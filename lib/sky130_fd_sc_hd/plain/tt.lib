@@ -73,18 +73,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : input;
-      capacitance : 0.001332318889;
-      rise_capacitance : 0.001333263333;
-      fall_capacitance : 0.001331374444;
+      capacitance : 0.001333114444;
+      rise_capacitance : 0.001332833333;
+      fall_capacitance : 0.001333395556;
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001080672222;
-      rise_capacitance : 0.001092776111;
-      fall_capacitance : 0.001068568333;
+      capacitance : 0.001096110278;
+      rise_capacitance : 0.001099611111;
+      fall_capacitance : 0.001092609444;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -101,52 +101,52 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.1680343, 0.1754492, 0.1925091, 0.234776, 0.3432118, 0.6251368, 1.36285", \
-            "0.1727116, 0.1801266, 0.1971878, 0.2394546, 0.3478901, 0.629815, 1.367528", \
-            "0.1834324, 0.1908515, 0.2079099, 0.250177, 0.3586124, 0.6405367, 1.37825", \
-            "0.2039727, 0.21139, 0.2284484, 0.2707142, 0.3791481, 0.6610735, 1.398788", \
-            "0.2321667, 0.2395852, 0.2566427, 0.2989082, 0.4073414, 0.6892691, 1.426986", \
-            "0.2644141, 0.2718392, 0.288894, 0.3311554, 0.439586, 0.7215181, 1.459239", \
-            "0.2865381, 0.2939684, 0.3110193, 0.3532684, 0.4616979, 0.7436474, 1.48138" \
+            "0.1680306, 0.1754484, 0.1924991, 0.2347634, 0.3431992, 0.6251233, 1.362837", \
+            "0.1727192, 0.1801374, 0.1971943, 0.2394595, 0.3478923, 0.629817, 1.36753", \
+            "0.1834509, 0.1908664, 0.2079179, 0.2501854, 0.3586197, 0.6405438, 1.378258", \
+            "0.20399, 0.2114072, 0.2284574, 0.2707228, 0.3791569, 0.6610817, 1.398797", \
+            "0.2321843, 0.2396001, 0.2566522, 0.2989159, 0.4073488, 0.6892767, 1.426994", \
+            "0.2644352, 0.2718539, 0.2889047, 0.3311651, 0.4395939, 0.7215265, 1.459247", \
+            "0.286555, 0.2939781, 0.3110298, 0.3532766, 0.4617035, 0.743652, 1.481385" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.01478632, 0.0225199, 0.04367985, 0.1014117, 0.2541896, 0.6551464, 1.706314", \
-            "0.01478463, 0.02251416, 0.0436857, 0.101413, 0.25419, 0.6551443, 1.706314", \
-            "0.01474836, 0.02251398, 0.04369156, 0.101407, 0.2541885, 0.6551427, 1.706315", \
-            "0.01479585, 0.02252942, 0.04367573, 0.1014168, 0.2541888, 0.6551437, 1.706316", \
-            "0.01476655, 0.02253051, 0.04369581, 0.1014115, 0.2541887, 0.6551428, 1.706316", \
-            "0.01480464, 0.02255124, 0.04369881, 0.1014093, 0.2541864, 0.6551427, 1.706317", \
-            "0.01485449, 0.02258782, 0.04371444, 0.1014162, 0.2541882, 0.6551403, 1.706317" \
+            "0.01488553, 0.02256399, 0.04368187, 0.1014092, 0.2541879, 0.6551426, 1.706317", \
+            "0.01477566, 0.02255608, 0.04370098, 0.1014194, 0.2541893, 0.655143, 1.706316", \
+            "0.01487815, 0.02251521, 0.04369793, 0.1014155, 0.2541899, 0.6551431, 1.706317", \
+            "0.01489288, 0.0225443, 0.04369206, 0.1014166, 0.2541895, 0.6551428, 1.706318", \
+            "0.01488094, 0.0225564, 0.0436942, 0.1014186, 0.2541918, 0.6551426, 1.706316", \
+            "0.01489574, 0.0225346, 0.04370496, 0.1014173, 0.2541879, 0.6551422, 1.706317", \
+            "0.01492373, 0.02254956, 0.04372601, 0.1014273, 0.2541914, 0.6551419, 1.706317" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.1500782, 0.1555707, 0.1660945, 0.1871317, 0.2352559, 0.3582158, 0.6783515", \
-            "0.1547115, 0.1602082, 0.1707289, 0.1917657, 0.2398902, 0.3628502, 0.6830932", \
-            "0.1654989, 0.1709845, 0.1815111, 0.2025466, 0.2506714, 0.3736315, 0.6940984", \
-            "0.1852576, 0.1907435, 0.2012707, 0.2223061, 0.2704308, 0.3933921, 0.7142636", \
-            "0.2115528, 0.2170334, 0.2275642, 0.2485996, 0.296724, 0.4196865, 0.7411033", \
-            "0.2403866, 0.2458701, 0.2564013, 0.2774388, 0.3255647, 0.4485271, 0.7703291", \
-            "0.2540056, 0.2595044, 0.2700345, 0.2910756, 0.3392026, 0.4621662, 0.7840439" \
+            "0.1500715, 0.1555589, 0.1660888, 0.1871268, 0.2352511, 0.3582101, 0.6783456", \
+            "0.1547125, 0.1602115, 0.1707376, 0.1917733, 0.2398967, 0.362856, 0.6830986", \
+            "0.1655105, 0.1709952, 0.1815189, 0.2025577, 0.2506808, 0.373642, 0.6941078", \
+            "0.1852574, 0.1907623, 0.201284, 0.2223209, 0.2704439, 0.3934055, 0.7142767", \
+            "0.2115584, 0.217045, 0.2275763, 0.2486143, 0.2967374, 0.4197003, 0.7411162", \
+            "0.2403895, 0.2458823, 0.2564173, 0.2774527, 0.3255772, 0.4485393, 0.7703412", \
+            "0.2540219, 0.2595132, 0.2700442, 0.2910862, 0.3392125, 0.462176, 0.7840534" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
           values ( \
-            "0.01083813, 0.01458248, 0.02324781, 0.04517031, 0.1043706, 0.2648857, 0.6882039", \
-            "0.01086211, 0.01457796, 0.02324413, 0.0451698, 0.1043705, 0.2648835, 0.6882036", \
-            "0.01088236, 0.01456083, 0.02325292, 0.04516515, 0.1043691, 0.2648861, 0.6882033", \
-            "0.0108842, 0.01455906, 0.02325359, 0.04516464, 0.1043689, 0.2648852, 0.6882009", \
-            "0.01089053, 0.01454348, 0.02325069, 0.04517104, 0.1043672, 0.2648872, 0.6882022", \
-            "0.01089438, 0.01453624, 0.02326581, 0.04516467, 0.1043651, 0.2648871, 0.688202", \
-            "0.01086192, 0.01459178, 0.02327314, 0.04517388, 0.1043726, 0.2648884, 0.6882021" \
+            "0.01093961, 0.01461396, 0.0232818, 0.04518028, 0.1043762, 0.2648861, 0.6882034", \
+            "0.01092877, 0.01462315, 0.02330439, 0.04518522, 0.1043695, 0.2648906, 0.6882018", \
+            "0.01087103, 0.01456081, 0.02327163, 0.04515918, 0.1043716, 0.2648892, 0.6882044", \
+            "0.01090964, 0.01460321, 0.02329965, 0.04517935, 0.1043672, 0.2648905, 0.6882034", \
+            "0.01094341, 0.01462592, 0.02324209, 0.04516744, 0.1043727, 0.264886, 0.6882026", \
+            "0.01095972, 0.01465331, 0.02330958, 0.04519372, 0.1043733, 0.2648907, 0.6882028", \
+            "0.01094209, 0.01459978, 0.02328323, 0.04517851, 0.1043781, 0.2648882, 0.6882021" \
           );
         }
       }

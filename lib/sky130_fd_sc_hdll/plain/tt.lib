@@ -99,9 +99,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : input;
-      capacitance : 0.001447790278;
-      rise_capacitance : 0.001447983889;
-      fall_capacitance : 0.001447596667;
+      capacitance : 0.001448004444;
+      rise_capacitance : 0.001448168889;
+      fall_capacitance : 0.00144784;
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -112,22 +112,22 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         rise_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.1292828947, 0.126045075, 0.1225628324, 0.125, 0.15, 0.3125, 0.625, 1.875" \
+            "0.1293967224, 0.1260685974, 0.1225443786, 0.125, 0.15, 0.3125, 0.625, 1.875" \
           );
         }
         fall_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.1355781456, 0.1389239469, 0.14582155, 0.1492339025, 0.1579133287, 0.3125, 0.625, 1.875" \
+            "0.135547277, 0.1388988395, 0.1458238395, 0.1492337354, 0.1579168083, 0.3125, 0.625, 1.875" \
           );
         }
       }
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001177931389;
-      rise_capacitance : 0.001189793333;
-      fall_capacitance : 0.001166069444;
+      capacitance : 0.001182959444;
+      rise_capacitance : 0.001196994444;
+      fall_capacitance : 0.001168924444;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -138,28 +138,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.04232788086, 0.05087280273, 0.0588684082, 0.0732421875, 0.09652709961, 0.1288146973, 0.168182373, 0.1910095215", \
-            "0.02737426758, 0.03604125977, 0.04406738281, 0.05828857422, 0.08053588867, 0.111541748, 0.1499023437, 0.1722412109", \
-            "0.02017211914, 0.02880859375, 0.03680419922, 0.05056762695, 0.07165527344, 0.100769043, 0.1370849609, 0.1582641602", \
-            "0.01177978516, 0.02038574219, 0.02822875977, 0.04147338867, 0.06158447266, 0.08901977539, 0.1228942871, 0.1423339844", \
-            "0.003204345703, 0.01168823242, 0.01928710938, 0.03210449219, 0.05142211914, 0.07736206055, 0.109161377, 0.127166748", \
-            "-0.0005493164062, 0.007843017578, 0.01525878906, 0.02780151367, 0.04672241211, 0.07183837891, 0.1024475098, 0.1196899414", \
-            "-0.001434326172, 0.006866455078, 0.01416015625, 0.02648925781, 0.04516601562, 0.06976318359, 0.09954833984, 0.1162414551", \
-            "0.002044677734, 0.01016235352, 0.01727294922, 0.029296875, 0.04763793945, 0.07159423828, 0.1002502441, 0.1162109375" \
+            "0.04217529297, 0.05080029297, 0.05880310976, 0.07318113059, 0.09640592227, 0.1286992556, 0.1680727676, 0.1908525295", \
+            "0.02734375, 0.03596875, 0.04412781679, 0.05834953661, 0.08060547627, 0.1115861056, 0.1499056297, 0.1722251538", \
+            "0.02011108398, 0.02882983398, 0.03686393139, 0.05061700325, 0.07174814697, 0.1008229344, 0.1370967353, 0.1583080362", \
+            "0.01171875, 0.02034375, 0.02825281679, 0.04153711823, 0.06160572112, 0.08905542691, 0.1229502346, 0.1423762924", \
+            "0.003112792969, 0.01161279297, 0.01933431893, 0.03211859996, 0.05143716201, 0.07735553612, 0.1091564272, 0.1271760682", \
+            "-0.0006408691406, 0.007765380859, 0.01536187621, 0.02783363682, 0.04674590804, 0.07188295049, 0.1024642871, 0.1197018738", \
+            "-0.001556396484, 0.006756103516, 0.01422756825, 0.02651180844, 0.04520528884, 0.06977974963, 0.09952546044, 0.1162399212", \
+            "0.001861572266, 0.01004907227, 0.01730174617, 0.02930472615, 0.04765443612, 0.07160385604, 0.1002302233, 0.1162003405" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.08255004883, 0.0924987793, 0.1029663086, 0.124420166, 0.1671142578, 0.2438354492, 0.3648071289, 0.4619140625", \
-            "0.06411743164, 0.07409667969, 0.08456420898, 0.1061096191, 0.1492004395, 0.2256774902, 0.3463439941, 0.4434509277", \
-            "0.05154418945, 0.06140136719, 0.07180786133, 0.09332275391, 0.136505127, 0.2124633789, 0.3325195312, 0.4293823242", \
-            "0.03341674805, 0.04330444336, 0.05377197266, 0.07534790039, 0.1181945801, 0.193359375, 0.3130187988, 0.4100646973", \
-            "0.009613037109, 0.01971435547, 0.0302734375, 0.05184936523, 0.09396362305, 0.1680603027, 0.2869567871, 0.383972168", \
-            "-0.006683349609, 0.003662109375, 0.0143737793, 0.03598022461, 0.07760620117, 0.1507568359, 0.2690429688, 0.366027832", \
-            "-0.01849365234, -0.007965087891, 0.002838134766, 0.02453613281, 0.06591796875, 0.138458252, 0.2561340332, 0.3529968262", \
-            "-0.03323364258, -0.02261352539, -0.01177978516, 0.009918212891, 0.05102539062, 0.122833252, 0.2397155762, 0.3362731934" \
+            "0.08236694336, 0.09261694336, 0.1031202908, 0.1246235567, 0.1671925885, 0.2440494019, 0.3648071289, 0.4620648559", \
+            "0.06372070312, 0.07400195312, 0.08450531082, 0.1060710971, 0.1492339197, 0.2257470648, 0.3463439941, 0.4434721735", \
+            "0.05114746094, 0.06127246094, 0.0717445176, 0.09327896204, 0.1365353509, 0.2124856287, 0.3325195312, 0.4293659338", \
+            "0.03298950195, 0.04323950195, 0.05371159944, 0.07530862551, 0.1181901777, 0.193390782, 0.3130187988, 0.4100530657", \
+            "0.009216308594, 0.01962255859, 0.03021970711, 0.05178554441, 0.09397971902, 0.1680868182, 0.2869567871, 0.383951756", \
+            "-0.007080078125, 0.003607421875, 0.01429841224, 0.03595815261, 0.07765263335, 0.1507915948, 0.2690547816, 0.3660679683", \
+            "-0.01885986328, -0.008047363281, 0.002799917908, 0.0245221889, 0.06596673088, 0.1384808148, 0.2561562413, 0.3530191678", \
+            "-0.03359985352, -0.02269360352, -0.01184629171, 0.009938540507, 0.05107070494, 0.1228350338, 0.2397303478, 0.3363131619" \
           );
         }
       }
@@ -171,37 +171,37 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "-0.02529907227, -0.03384399414, -0.04174804688, -0.05581665039, -0.07586669922, -0.1019897461, -0.1312255859, -0.1455688477", \
-            "-0.01440429687, -0.02304077148, -0.03106689453, -0.04434204102, -0.06329345703, -0.08831787109, -0.1167602539, -0.1309204102", \
-            "-0.008728027344, -0.0173034668, -0.02517700195, -0.03811645508, -0.05657958984, -0.08090209961, -0.1087036133, -0.1225891113", \
-            "-0.001861572266, -0.01040649414, -0.01806640625, -0.03067016602, -0.04870605469, -0.07232666016, -0.09951782227, -0.1132202148", \
-            "0.004730224609, -0.003662109375, -0.01107788086, -0.02337646484, -0.04110717773, -0.06414794922, -0.09069824219, -0.1042175293", \
-            "0.006805419922, -0.00146484375, -0.008697509766, -0.02081298828, -0.03845214844, -0.06115722656, -0.08737182617, -0.1007995605", \
-            "0.006256103516, -0.001892089844, -0.009033203125, -0.02096557617, -0.03857421875, -0.06106567383, -0.08700561523, -0.100402832", \
-            "0.0005187988281, -0.007476806641, -0.01443481445, -0.02612304688, -0.0436706543, -0.06591796875, -0.0915222168, -0.1047668457" \
+            "-0.025390625, -0.033828125, -0.04167463055, -0.05580257995, -0.07590222876, -0.1021015264, -0.1313194807, -0.145693685", \
+            "-0.01434326172, -0.02299951172, -0.03112733871, -0.04450533915, -0.06335509002, -0.08842959177, -0.1168832943, -0.1310557469", \
+            "-0.008636474609, -0.01732397461, -0.02523306181, -0.03823615407, -0.05664858859, -0.08100470764, -0.1088048231, -0.1226986885", \
+            "-0.001831054687, -0.01039355469, -0.01811510106, -0.03074317291, -0.04878056659, -0.07241785397, -0.09959471597, -0.113302828", \
+            "0.004791259766, -0.003521240234, -0.01118020496, -0.02343313395, -0.04118899191, -0.06420070785, -0.09075714343, -0.104282329", \
+            "0.006896972656, -0.001384277344, -0.008824481867, -0.02085871186, -0.03852092184, -0.06122034181, -0.08742068869, -0.1008710356", \
+            "0.006408691406, -0.001810058594, -0.009125242706, -0.02100322269, -0.03860293266, -0.0611148526, -0.08705754637, -0.1004377401", \
+            "0.0007019042969, -0.007423095703, -0.0144882492, -0.02614749958, -0.04368475034, -0.06597800186, -0.09156818354, -0.1048146152" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "-0.0373840332, -0.04742431641, -0.05783081055, -0.07940673828, -0.1211547852, -0.1880187988, -0.2902832031, -0.3704833984", \
-            "-0.0224609375, -0.03216552734, -0.04254150391, -0.0641784668, -0.1059265137, -0.1734008789, -0.2776489258, -0.3601074219", \
-            "-0.01086425781, -0.02069091797, -0.03109741211, -0.0524597168, -0.09371948242, -0.1614379883, -0.2670593262, -0.3513793945", \
-            "0.006713867188, -0.003479003906, -0.01397705078, -0.03533935547, -0.07629394531, -0.1438598633, -0.2503356934, -0.3363647461", \
-            "0.03073120117, 0.02005004883, 0.009185791016, -0.0124206543, -0.05307006836, -0.1203613281, -0.2273254395, -0.314453125", \
-            "0.04693603516, 0.0361328125, 0.02514648437, 0.003295898438, -0.03726196289, -0.1043395996, -0.2112121582, -0.2988891602", \
-            "0.05810546875, 0.04733276367, 0.03637695312, 0.01449584961, -0.02590942383, -0.09289550781, -0.1996459961, -0.2875366211", \
-            "0.07138061523, 0.06076049805, 0.04992675781, 0.02822875977, -0.01156616211, -0.07821655273, -0.1848449707, -0.2729492187" \
+            "-0.03707885742, -0.04748510742, -0.05789475594, -0.07949190446, -0.1214049515, -0.1882622956, -0.2906799316, -0.3709725677", \
+            "-0.02206420898, -0.03206420898, -0.04256747482, -0.06416432743, -0.1059830326, -0.1734641931, -0.2777404785, -0.360235514", \
+            "-0.01055908203, -0.02068408203, -0.03112488869, -0.05250309334, -0.09375950262, -0.1615848212, -0.2671813965, -0.3515279718", \
+            "0.007019042969, -0.003480957031, -0.01401563616, -0.0354565551, -0.07633839296, -0.1439770687, -0.2504526825, -0.3364907962", \
+            "0.03103637695, 0.02003637695, 0.009157784529, -0.01250209871, -0.05316561518, -0.1205238981, -0.2274585317, -0.3145806653", \
+            "0.04724121094, 0.03614746094, 0.0251125879, 0.003233944446, -0.03736709245, -0.1044754163, -0.2112749291, -0.299011942", \
+            "0.05841064453, 0.04731689453, 0.03634452149, 0.01440335763, -0.02604147008, -0.0930248755, -0.1997882029, -0.2876765303", \
+            "0.07162475586, 0.06074975586, 0.04990245426, 0.02814889245, -0.01167073116, -0.07834122839, -0.1849347177, -0.2730282069" \
           );
         }
       }
     }
     pin ("RESET_B") {
       direction : input;
-      capacitance : 0.002062611111;
-      rise_capacitance : 0.002064203333;
-      fall_capacitance : 0.002061018889;
+      capacitance : 0.002064961944;
+      rise_capacitance : 0.002064437778;
+      fall_capacitance : 0.002065486111;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -211,9 +211,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
           values ( \
-            "0.1909179688, 0.30078125, 0.5014648438", \
-            "0.2763671875, 0.3837890625, 0.5786132813", \
-            "0.33984375, 0.4438476563, 0.6323242188" \
+            "0.1904296875, 0.3002929688, 0.5010037469", \
+            "0.2758789062, 0.3833007813, 0.5780290976", \
+            "0.3393554688, 0.443359375, 0.6321122449" \
           );
         }
       }
@@ -224,7 +224,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         fall_constraint ("pulse_template_5") {
           index_1 ("0.01, 0.25, 0.4, 0.5, 1.5");
           values ( \
-            "0.2595558096, 0.4082832266, 0.5115246816, 0.625, 1.875" \
+            "0.2593088613, 0.4082832266, 0.5118922048, 0.625, 1.875" \
           );
         }
       }
@@ -242,52 +242,52 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.2420393, 0.2481488, 0.2622272, 0.2911342, 0.3516685, 0.5018389, 0.9374688", \
-            "0.2456305, 0.2517387, 0.2658165, 0.2947214, 0.3552566, 0.505427, 0.9410572", \
-            "0.2539205, 0.2600303, 0.2741095, 0.3030132, 0.3635485, 0.5137192, 0.9493488", \
-            "0.2722533, 0.278363, 0.2924422, 0.3213498, 0.3818842, 0.532055, 0.967685", \
-            "0.3022595, 0.3083696, 0.322449, 0.3513572, 0.4118912, 0.5620621, 0.997693", \
-            "0.3427254, 0.3488359, 0.3629157, 0.3918237, 0.4523584, 0.6025303, 1.038163", \
-            "0.3889353, 0.3950487, 0.4091324, 0.4380424, 0.4985763, 0.6487507, 1.084387" \
+            "0.2420204, 0.24813, 0.2622087, 0.2911126, 0.3516486, 0.5018181, 0.937448", \
+            "0.2456252, 0.2517306, 0.2658131, 0.2947147, 0.3552506, 0.50542, 0.9410501", \
+            "0.2539195, 0.2600298, 0.2741077, 0.3030122, 0.3635481, 0.5137175, 0.9493475", \
+            "0.2722573, 0.2783678, 0.2924466, 0.3213518, 0.3818875, 0.5320583, 0.9676882", \
+            "0.3022654, 0.3083747, 0.3224552, 0.3513601, 0.4118961, 0.5620671, 0.9976972", \
+            "0.3427294, 0.3488383, 0.3629187, 0.3918291, 0.4523633, 0.6025354, 1.038167", \
+            "0.388944, 0.3950511, 0.4091378, 0.4380482, 0.4985845, 0.6487562, 1.084393" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.03689872, 0.04213549333, 0.05494725333, 0.085594, 0.1690378667, 0.4296085333, 1.24599", \
-            "0.03694404, 0.04217321333, 0.05492196, 0.0856002, 0.169038, 0.4296064, 1.245991467", \
-            "0.03696378667, 0.04218486667, 0.05494161333, 0.08559018667, 0.1690366667, 0.4296090667, 1.2459936", \
-            "0.03689921333, 0.04213, 0.0549526, 0.08559113333, 0.1690376, 0.4296104, 1.245995333", \
-            "0.03690282667, 0.04213981333, 0.05495352, 0.08559764, 0.1690402667, 0.4296105333, 1.245995333", \
-            "0.03693729333, 0.04216968, 0.05494221333, 0.08559812, 0.1690397333, 0.4296128, 1.245995333", \
-            "0.03694392, 0.04216404, 0.05494936, 0.08560441333, 0.1690430667, 0.4296128, 1.2459948" \
+            "0.03691522667, 0.0422178, 0.05497961333, 0.08560453333, 0.1690478667, 0.429608, 1.24599", \
+            "0.03696165333, 0.04223094667, 0.05497106667, 0.08561448, 0.1690448, 0.4296062667, 1.245988533", \
+            "0.03690917333, 0.04221389333, 0.05498104, 0.08560226667, 0.1690485333, 0.4296076, 1.245988", \
+            "0.03691154667, 0.04221577333, 0.05498374667, 0.08560476, 0.1690496, 0.4296117333, 1.245995867", \
+            "0.0369274, 0.04222704, 0.05498457333, 0.08561189333, 0.1690502667, 0.4296116, 1.245995733", \
+            "0.03703384, 0.04221026667, 0.05498304, 0.08561272, 0.1690542667, 0.4296122667, 1.245995333", \
+            "0.03704414667, 0.04226281333, 0.05497728, 0.08564733333, 0.1690566667, 0.4296141333, 1.245994933" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.3122193, 0.3180222, 0.3314059, 0.3580209, 0.4069381, 0.5023786, 0.7289354", \
-            "0.315758, 0.3215631, 0.3349431, 0.3615619, 0.4104764, 0.5059179, 0.7324795", \
-            "0.3240562, 0.3298613, 0.3432423, 0.3698624, 0.4187782, 0.5142195, 0.7408017", \
-            "0.3424151, 0.3482199, 0.3616039, 0.3882207, 0.437139, 0.5325786, 0.759193", \
-            "0.37135, 0.3771548, 0.3905378, 0.4171607, 0.4660778, 0.5615179, 0.7881657", \
-            "0.4098791, 0.4156867, 0.4290696, 0.4556955, 0.5046129, 0.6000539, 0.8267214", \
-            "0.4516704, 0.4574801, 0.4708726, 0.4975016, 0.5464246, 0.6418634, 0.8685338" \
+            "0.312205, 0.3180074, 0.3313866, 0.3580055, 0.4069215, 0.502363, 0.7289135", \
+            "0.3157595, 0.3215605, 0.3349409, 0.3615588, 0.4104761, 0.5059171, 0.7324767", \
+            "0.3240678, 0.3298717, 0.343251, 0.3698707, 0.4187863, 0.5142282, 0.7408068", \
+            "0.3424253, 0.3482297, 0.3616104, 0.388231, 0.4371475, 0.5325888, 0.7592036", \
+            "0.3713596, 0.3771653, 0.3905493, 0.4171689, 0.466087, 0.5615277, 0.7881736", \
+            "0.4098889, 0.4156939, 0.429075, 0.4557011, 0.5046195, 0.6000605, 0.8267277", \
+            "0.4516824, 0.4574863, 0.4708791, 0.4975052, 0.5464325, 0.6418726, 0.8685367" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.04907730667, 0.05342444, 0.06349024, 0.08393336, 0.1277612667, 0.2422222667, 0.5959364", \
-            "0.04908222667, 0.05343106667, 0.06349678667, 0.08393612, 0.1277723867, 0.2422209333, 0.5959333333", \
-            "0.04908676, 0.05342472, 0.06350388, 0.08393536, 0.1277738267, 0.2422250667, 0.5959326667", \
-            "0.04907713333, 0.05342453333, 0.06349508, 0.08393692, 0.1277620533, 0.2422237333, 0.5959293333", \
-            "0.04909154667, 0.05343124, 0.06350886667, 0.08393937333, 0.12777584, 0.2422256, 0.5959241333", \
-            "0.04909252, 0.05343234667, 0.06351564, 0.08394476, 0.1277779333, 0.2422250667, 0.5959230667", \
-            "0.04910024, 0.0534438, 0.06351529333, 0.08394317333, 0.1277721467, 0.2422210667, 0.5959221333" \
+            "0.04908630667, 0.05343977333, 0.06350665333, 0.08395325333, 0.1277799067, 0.2422305333, 0.5959330667", \
+            "0.04909118667, 0.05343449333, 0.06351277333, 0.08395382667, 0.1277828533, 0.2422284, 0.5959328", \
+            "0.04908689333, 0.05344349333, 0.06350613333, 0.08395426667, 0.1277790533, 0.2422317333, 0.5959304", \
+            "0.04908865333, 0.05344496, 0.06350842667, 0.08395532, 0.1277800133, 0.2422317333, 0.5959318667", \
+            "0.04910058667, 0.05344570667, 0.06351286667, 0.08394054667, 0.1277762267, 0.2422318667, 0.5959229333", \
+            "0.04911070667, 0.05343877333, 0.06352634667, 0.08395964, 0.1277794667, 0.2422346667, 0.5959222667", \
+            "0.0491282, 0.05344305333, 0.06354604, 0.08396689333, 0.1277937067, 0.2422322667, 0.595922" \
           );
         }
       }
@@ -299,26 +299,26 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.2238755, 0.2298342, 0.2437939, 0.2706979, 0.3193339, 0.4034489, 0.6205298", \
-            "0.2283196, 0.2342795, 0.2482662, 0.2750505, 0.3237623, 0.4078804, 0.624962", \
-            "0.2387772, 0.2447398, 0.2587708, 0.2853071, 0.3341663, 0.418287, 0.6353694", \
-            "0.2633064, 0.2693131, 0.2835342, 0.3090313, 0.3584506, 0.4425763, 0.6596621", \
-            "0.3211059, 0.3273911, 0.3406465, 0.3658001, 0.4151807, 0.4992928, 0.7163948", \
-            "0.4504315, 0.456392, 0.470205, 0.4978265, 0.5470679, 0.6311474, 0.8483082", \
-            "0.7142589, 0.7213726, 0.7378692, 0.7703847, 0.8246026, 0.9091365, 1.125878" \
+            "0.2238246, 0.2297849, 0.2437423, 0.270637, 0.3192765, 0.4033963, 0.6204763", \
+            "0.2283069, 0.2342624, 0.24825, 0.2750234, 0.3237425, 0.4078635, 0.6249437", \
+            "0.2387714, 0.2447352, 0.2587636, 0.2852945, 0.3341559, 0.4182811, 0.6353636", \
+            "0.2633066, 0.26931, 0.2835253, 0.3090265, 0.3584461, 0.4425744, 0.6596599", \
+            "0.3211082, 0.3273838, 0.3406415, 0.3657983, 0.4151803, 0.4992928, 0.7163945", \
+            "0.4504358, 0.4563927, 0.4702064, 0.4978267, 0.5470645, 0.6311482, 0.8483086", \
+            "0.7142601, 0.7213734, 0.7378669, 0.7703837, 0.8245989, 0.9091372, 1.125878" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
           values ( \
-            "0.05214042667, 0.05692589333, 0.06666097333, 0.08812517333, 0.1211292, 0.2172068, 0.5778914667", \
-            "0.05217492, 0.05698766667, 0.06654065333, 0.08812745333, 0.1211276667, 0.2172054667, 0.5778913333", \
-            "0.05224049333, 0.0570756, 0.06631309333, 0.08812454667, 0.1211291867, 0.217206, 0.5778866667", \
-            "0.05263786667, 0.05727952, 0.06602457333, 0.08812174667, 0.1211395867, 0.2172076, 0.5778773333", \
-            "0.05220918667, 0.05538832, 0.06600050667, 0.08811521333, 0.12117588, 0.2172261333, 0.5778593333", \
-            "0.05074842667, 0.05533864, 0.06598872, 0.08821438667, 0.1213419867, 0.2172762667, 0.5778386667", \
-            "0.07229341333, 0.07691018667, 0.08786738667, 0.1102149467, 0.1347904, 0.2208190667, 0.5782853333" \
+            "0.05215390667, 0.0569246, 0.06666354667, 0.08813210667, 0.12113672, 0.2172142667, 0.5778944", \
+            "0.05218848, 0.05700166667, 0.06653634667, 0.08812428, 0.1211460533, 0.2172141333, 0.577892", \
+            "0.05226541333, 0.05708150667, 0.06631284, 0.08813338667, 0.1211400267, 0.217206, 0.5778882667", \
+            "0.05263248, 0.05728393333, 0.06603756, 0.08812538667, 0.12115504, 0.2172196, 0.5778768", \
+            "0.05219189333, 0.05539812, 0.06602016, 0.08812509333, 0.1211898533, 0.2172285333, 0.5778594667", \
+            "0.05074253333, 0.0553548, 0.06599110667, 0.08823116, 0.12135076, 0.217288, 0.5778402667", \
+            "0.07231177333, 0.07692058667, 0.08787448, 0.1102143867, 0.1348010667, 0.2208310667, 0.5782877333" \
           );
         }
       }
@@ -352,9 +352,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     }
     pin ("GATE_N") {
       direction : input;
-      capacitance : 0.001448985833;
-      rise_capacitance : 0.001447491667;
-      fall_capacitance : 0.00145048;
+      capacitance : 0.001449020278;
+      rise_capacitance : 0.001447713333;
+      fall_capacitance : 0.001450327222;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -364,16 +364,16 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         fall_constraint ("pulse_template_7") {
           index_1 ("0.01, 0.12, 0.14, 0.18, 0.25, 0.5, 1.5");
           values ( \
-            "0.1725026956, 0.1794781175, 0.1821612058, 0.225, 0.3125, 0.625, 1.875" \
+            "0.17246411, 0.1795070787, 0.1822133997, 0.225, 0.3125, 0.625, 1.875" \
           );
         }
       }
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001480779722;
-      rise_capacitance : 0.001478648333;
-      fall_capacitance : 0.001482911111;
+      capacitance : 0.001483328333;
+      rise_capacitance : 0.001481225;
+      fall_capacitance : 0.001485431667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -384,28 +384,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.1423339844, 0.1502685547, 0.1573181152, 0.1676635742, 0.1813964844, 0.1972961426, 0.2157287598", \
-            "0.125, 0.1329650879, 0.140045166, 0.150390625, 0.1641235352, 0.1800231934, 0.1984558105", \
-            "0.1100463867, 0.1180419922, 0.1251220703, 0.1353759766, 0.1491394043, 0.1651306152, 0.1836242676", \
-            "0.08975219727, 0.09774780273, 0.1047973633, 0.1151733398, 0.1288757324, 0.1447753906, 0.1632385254", \
-            "0.06390380859, 0.07196044922, 0.07904052734, 0.08947753906, 0.1032714844, 0.1192932129, 0.1378479004", \
-            "0.04748535156, 0.05557250977, 0.06274414062, 0.07327270508, 0.0871887207, 0.1033325195, 0.1221313477", \
-            "0.03634643555, 0.04449462891, 0.05172729492, 0.06231689453, 0.07638549805, 0.09268188477, 0.1116943359", \
-            "0.02359008789, 0.03182983398, 0.03915405273, 0.04989624023, 0.06414794922, 0.08062744141, 0.1000976562" \
+            "0.1429138184, 0.1507568359, 0.1577148438, 0.1682434082, 0.1818847656, 0.1977844238, 0.2161865234", \
+            "0.1255388184, 0.1333818359, 0.1403398437, 0.1508684082, 0.1642597656, 0.1804094238, 0.1988115234", \
+            "0.1106638184, 0.1185693359, 0.1254335937, 0.1358059082, 0.1494785156, 0.1655969238, 0.1840927734", \
+            "0.09032006836, 0.09822558594, 0.1052773438, 0.1155559082, 0.1292597656, 0.1451906738, 0.1636552734", \
+            "0.06453881836, 0.07244433594, 0.07940234375, 0.0900246582, 0.1037285156, 0.1197844238, 0.1383115234", \
+            "0.04810642041, 0.05607443799, 0.06312428253, 0.07381611229, 0.08767621971, 0.1038284289, 0.1225130541", \
+            "0.03698652245, 0.04498579003, 0.05209622131, 0.06292006638, 0.0768426738, 0.09312243405, 0.1120895847", \
+            "0.02421547655, 0.03227724413, 0.03941509888, 0.05044047456, 0.06458183198, 0.08105419426, 0.1004613959" \
           );
         }
         fall_constraint ("constraint_template_8x7") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.08892822266, 0.09857177734, 0.1089782715, 0.1296386719, 0.1637573242, 0.2154846191, 0.357421875", \
-            "0.07543945312, 0.08514404297, 0.09564208984, 0.1164245605, 0.1508178711, 0.202545166, 0.3446350098", \
-            "0.07232666016, 0.08209228516, 0.09255981445, 0.11328125, 0.1474304199, 0.1987304687, 0.339630127", \
-            "0.07162475586, 0.08120727539, 0.09155273438, 0.1120605469, 0.1458129883, 0.1965026855, 0.3358764648", \
-            "0.0771484375, 0.08639526367, 0.0964050293, 0.116394043, 0.1493225098, 0.1990356445, 0.3360290527", \
-            "0.08758544922, 0.09631347656, 0.1058044434, 0.1250305176, 0.1569213867, 0.2055969238, 0.3406677246", \
-            "0.1010131836, 0.1092529297, 0.1181640625, 0.1364440918, 0.1670532227, 0.2144165039, 0.3475952148", \
-            "0.1323242187, 0.1395874023, 0.1474914551, 0.1640625, 0.1920776367, 0.2365112305, 0.3655090332" \
+            "0.08871459961, 0.0983581543, 0.1090393066, 0.1296386719, 0.1636657715, 0.2154846191, 0.3574829102", \
+            "0.07533959961, 0.0852644043, 0.09585180664, 0.1165449219, 0.1509782715, 0.2027346191, 0.3448266602", \
+            "0.07246459961, 0.0822019043, 0.09278930664, 0.1133886719, 0.1475720215, 0.1988596191, 0.3397954102", \
+            "0.07152709961, 0.0812019043, 0.09172680664, 0.1121699219, 0.1459470215, 0.1966721191, 0.3360141602", \
+            "0.07693334961, 0.0862956543, 0.09657055664, 0.1164824219, 0.1494157715, 0.1991721191, 0.3361704102", \
+            "0.08729368124, 0.09611835838, 0.1059819087, 0.1251016821, 0.1570803123, 0.2057543895, 0.3407985989", \
+            "0.1006227629, 0.1089098125, 0.1183307607, 0.1365334423, 0.1671823531, 0.21455541, 0.3477080377", \
+            "0.1317496761, 0.1390239706, 0.1476534648, 0.1641157127, 0.1922301847, 0.2366574508, 0.3656206653" \
           );
         }
       }
@@ -416,28 +416,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "-0.1357421875, -0.1440429687, -0.1513671875, -0.1616210937, -0.17578125, -0.1923828125, -0.2109375", \
-            "-0.1181640625, -0.1264648437, -0.1337890625, -0.14453125, -0.1586914062, -0.1748046875, -0.1938476562", \
-            "-0.1030273437, -0.1118164062, -0.1186523437, -0.1293945312, -0.1435546875, -0.16015625, -0.1787109375", \
-            "-0.08349609375, -0.091796875, -0.09912109375, -0.109375, -0.1235351562, -0.1401367188, -0.1586914062", \
-            "-0.05810546875, -0.06640625, -0.07373046875, -0.08447265625, -0.0986328125, -0.1147460937, -0.1337890625", \
-            "-0.0419921875, -0.05029296875, -0.0576171875, -0.068359375, -0.08251953125, -0.09912109375, -0.1181640625", \
-            "-0.03125, -0.03955078125, -0.046875, -0.0576171875, -0.07177734375, -0.08837890625, -0.1079101562", \
-            "-0.0185546875, -0.02734375, -0.03466796875, -0.04541015625, -0.06005859375, -0.07666015625, -0.09619140625" \
+            "-0.1362304688, -0.1440429687, -0.1513671875, -0.162109375, -0.1762695312, -0.1923828125, -0.2114257812", \
+            "-0.1187304687, -0.1265429687, -0.1338671875, -0.144609375, -0.1587695312, -0.1748828125, -0.1939257812", \
+            "-0.1037304687, -0.1120429687, -0.1188671875, -0.129609375, -0.1437695312, -0.1603828125, -0.1789257812", \
+            "-0.08373046875, -0.09204296875, -0.0988671875, -0.109609375, -0.1237695312, -0.1398828125, -0.1589257812", \
+            "-0.05873046875, -0.06654296875, -0.0738671875, -0.084609375, -0.09876953125, -0.1148828125, -0.1339257812", \
+            "-0.04222026468, -0.05052256059, -0.05785698342, -0.06859917093, -0.08275932718, -0.09937260843, -0.1184155772", \
+            "-0.0317100606, -0.03950215244, -0.04684677935, -0.05808896685, -0.0722491231, -0.08886240435, -0.1079053731", \
+            "-0.01918965245, -0.02746133612, -0.0348263712, -0.0455685587, -0.06022871495, -0.0768419962, -0.09638496495" \
           );
         }
         fall_constraint ("constraint_template_8x7") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "-0.08349609375, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
-            "-0.0712890625, -0.0810546875, -0.091796875, -0.1127929687, -0.1474609375, -0.1997070312, -0.3427734375", \
-            "-0.0673828125, -0.0771484375, -0.087890625, -0.1088867187, -0.1435546875, -0.1953125, -0.3374023438", \
-            "-0.064453125, -0.07421875, -0.0849609375, -0.1059570312, -0.140625, -0.1918945312, -0.3330078125", \
-            "-0.0634765625, -0.0732421875, -0.083984375, -0.10546875, -0.1396484375, -0.19140625, -0.3315429687", \
-            "-0.06640625, -0.076171875, -0.0869140625, -0.1079101562, -0.142578125, -0.1938476562, -0.333984375", \
-            "-0.07080078125, -0.0810546875, -0.091796875, -0.1127929687, -0.1469726562, -0.1982421875, -0.3383789062", \
-            "-0.083984375, -0.09375, -0.1044921875, -0.1254882812, -0.1596679688, -0.2109375, -0.3505859375" \
+            "-0.0830078125, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
+            "-0.0710078125, -0.08126171875, -0.09200390625, -0.113, -0.1476796875, -0.1999140625, -0.3424804687", \
+            "-0.0675078125, -0.07726171875, -0.08800390625, -0.109, -0.1436796875, -0.1954140625, -0.3374804687", \
+            "-0.0640078125, -0.07426171875, -0.08500390625, -0.106, -0.1406796875, -0.1924140625, -0.3329804687", \
+            "-0.0635078125, -0.07326171875, -0.08450390625, -0.105, -0.1396796875, -0.1914140625, -0.3314804687", \
+            "-0.06599760842, -0.07624131059, -0.08699370217, -0.1079795918, -0.1426592793, -0.1938936543, -0.3339498565", \
+            "-0.07098740434, -0.08072090242, -0.09148349809, -0.1124591837, -0.1471388712, -0.1983732462, -0.3384192443", \
+            "-0.08346699617, -0.0936800861, -0.1044630899, -0.1254183673, -0.1595980548, -0.2108324298, -0.3508580198" \
           );
         }
       }
@@ -455,52 +455,52 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.2527618, 0.25941, 0.2732955, 0.3046299, 0.3793529, 0.5605292, 1.003317", \
-            "0.2566067, 0.2632527, 0.2771405, 0.308474, 0.383198, 0.5643726, 1.007161", \
-            "0.2665216, 0.2731689, 0.287056, 0.3183858, 0.3931112, 0.5742861, 1.017074", \
-            "0.2904959, 0.2971437, 0.3110312, 0.3423647, 0.4170887, 0.5982631, 1.041051", \
-            "0.3385211, 0.3451678, 0.3590566, 0.3903899, 0.4651143, 0.6462886, 1.089076", \
-            "0.4167248, 0.4233719, 0.4372612, 0.4685951, 0.5433203, 0.7244935, 1.16728", \
-            "0.5405656, 0.5472139, 0.5611061, 0.5924445, 0.6671722, 0.8483509, 1.291127" \
+            "0.2527505, 0.2593957, 0.2732845, 0.3046116, 0.3793338, 0.5605092, 1.003297", \
+            "0.2566098, 0.2632544, 0.2771443, 0.3084699, 0.3831939, 0.5643692, 1.007157", \
+            "0.26653, 0.2731815, 0.2870635, 0.318395, 0.3931178, 0.5742926, 1.017081", \
+            "0.2905143, 0.2971617, 0.3110494, 0.342377, 0.4171001, 0.5982742, 1.041062", \
+            "0.338537, 0.3451801, 0.3590721, 0.3903985, 0.465123, 0.6462972, 1.089084", \
+            "0.4167365, 0.4233864, 0.4372736, 0.4686039, 0.543328, 0.7245006, 1.167287", \
+            "0.5405885, 0.5472422, 0.5611269, 0.5924653, 0.667189, 0.8483602, 1.291143" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.02006316, 0.02862548, 0.05026952, 0.1057664667, 0.2444485333, 0.5853416, 1.421534667", \
-            "0.02007172, 0.02864048, 0.05027104, 0.1057596933, 0.2444558667, 0.5853434667, 1.421534667", \
-            "0.02005966667, 0.02867117333, 0.05024154667, 0.1057714267, 0.2444534667, 0.5853414667, 1.421534667", \
-            "0.02007501333, 0.02864157333, 0.05027158667, 0.1057592933, 0.244456, 0.5853432, 1.421538667", \
-            "0.02006712, 0.02864581333, 0.05027117333, 0.10576184, 0.2444566667, 0.5853418667, 1.421536", \
-            "0.020064, 0.02864888, 0.05026821333, 0.10576196, 0.2444564, 0.5853432, 1.421542667", \
-            "0.01999026667, 0.02860157333, 0.05025093333, 0.1057648933, 0.24445, 0.5853409333, 1.421542667" \
+            "0.02015109333, 0.02871706667, 0.05028610667, 0.10577112, 0.2444496, 0.5853424, 1.421536", \
+            "0.02019453333, 0.02869805333, 0.05025169333, 0.10576372, 0.2444569333, 0.5853434667, 1.421530667", \
+            "0.02003585333, 0.02869889333, 0.05029802667, 0.10578044, 0.2444454667, 0.5853406667, 1.421542667", \
+            "0.02015698667, 0.02871857333, 0.05028829333, 0.1057719733, 0.2444522667, 0.5853424, 1.421538667", \
+            "0.02019221333, 0.02869896, 0.05024801333, 0.1057661333, 0.2444610667, 0.5853428, 1.42154", \
+            "0.02013706667, 0.0286816, 0.0502666, 0.1057750267, 0.2444594667, 0.5853430667, 1.421544", \
+            "0.0200002, 0.02866794667, 0.05029464, 0.1057807733, 0.2444476, 0.5853396, 1.421541333" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.1617297, 0.1669223, 0.1766134, 0.1949495, 0.2333289, 0.323234, 0.5424533", \
-            "0.1656338, 0.1708183, 0.1805111, 0.1988476, 0.2372272, 0.3271322, 0.5463678", \
-            "0.1755595, 0.1807539, 0.1904482, 0.2087837, 0.247164, 0.3370688, 0.5563375", \
-            "0.1997075, 0.2048973, 0.2145893, 0.2329257, 0.2713044, 0.3612103, 0.580538", \
-            "0.2520591, 0.2572564, 0.2669461, 0.2852824, 0.3236637, 0.4135698, 0.6329735", \
-            "0.3413405, 0.3465437, 0.3562405, 0.374584, 0.4129782, 0.5028886, 0.7223413", \
-            "0.4846473, 0.489856, 0.4995573, 0.5179238, 0.5563462, 0.6462784, 0.8657396" \
+            "0.1616978, 0.1668908, 0.1765856, 0.194923, 0.2333022, 0.3232064, 0.5424252", \
+            "0.1656218, 0.1708197, 0.1805052, 0.1988414, 0.2372205, 0.3271248, 0.5463597", \
+            "0.1755581, 0.1807502, 0.1904476, 0.2087843, 0.2471632, 0.3370677, 0.5563365", \
+            "0.1997072, 0.2049033, 0.2145959, 0.2329334, 0.2713125, 0.3612169, 0.5805438", \
+            "0.252063, 0.2572584, 0.2669514, 0.285289, 0.32367, 0.4135754, 0.6329786", \
+            "0.341343, 0.3465484, 0.3562448, 0.3745919, 0.4129838, 0.5028942, 0.7223461", \
+            "0.4846505, 0.4898592, 0.4995677, 0.5179352, 0.5563556, 0.646283, 0.8657475" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.01471144, 0.01952938667, 0.030072, 0.05462034667, 0.11553108, 0.2702250667, 0.6541817333", \
-            "0.01473665333, 0.01952093333, 0.03006050667, 0.05461229333, 0.1155330533, 0.2702264, 0.6541826667", \
-            "0.01477053333, 0.01953994667, 0.03009672, 0.05462406667, 0.1155286133, 0.2702286667, 0.654178", \
-            "0.014722, 0.01952334667, 0.03006926667, 0.05461818667, 0.11553212, 0.2702252, 0.6541821333", \
-            "0.0147034, 0.01955, 0.03008141333, 0.05462788, 0.1155311867, 0.2702248, 0.6541830667", \
-            "0.0147924, 0.01960654667, 0.03014625333, 0.05466006667, 0.11554784, 0.2702316, 0.6541832", \
-            "0.0148106, 0.01963236, 0.03018016, 0.05471270667, 0.11557832, 0.2702448, 0.6541854667" \
+            "0.01479678667, 0.0196394, 0.03007064, 0.05464186667, 0.1155428533, 0.2702317333, 0.6541829333", \
+            "0.01471777333, 0.01956893333, 0.03013745333, 0.05464902667, 0.11553728, 0.2702310667, 0.6541810667", \
+            "0.01484328, 0.01964212, 0.03011573333, 0.05462092, 0.1155407067, 0.2702302667, 0.6541838667", \
+            "0.01476926667, 0.01962128, 0.03010125333, 0.05464282667, 0.11554108, 0.2702296, 0.6541818667", \
+            "0.01478182667, 0.01963336, 0.03010310667, 0.05464798667, 0.1155434267, 0.2702332, 0.6541837333", \
+            "0.01483368, 0.01968394667, 0.03014098667, 0.05468176, 0.1155501333, 0.2702312, 0.6541865333", \
+            "0.01498749333, 0.01978157333, 0.03027321333, 0.05473056, 0.1155940933, 0.2702473333, 0.6541892" \
           );
         }
       }
@@ -512,52 +512,52 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.2259147, 0.2325084, 0.2463455, 0.2776982, 0.3525078, 0.5338407, 0.9768569", \
-            "0.229269, 0.2358649, 0.2496996, 0.2810526, 0.3558604, 0.5371912, 0.9802051", \
-            "0.2369555, 0.2435488, 0.2573846, 0.2887346, 0.3635373, 0.5448613, 0.9878667", \
-            "0.2502926, 0.2568861, 0.2707215, 0.3020705, 0.3768692, 0.5581885, 1.00119", \
-            "0.2683166, 0.2749101, 0.2887451, 0.320092, 0.3948883, 0.5762051, 1.019211", \
-            "0.2884256, 0.295021, 0.3088546, 0.3401987, 0.4149944, 0.5963111, 1.039327", \
-            "0.3009908, 0.3075866, 0.3214186, 0.3527619, 0.4275447, 0.6088503, 1.051865" \
+            "0.2259014, 0.232492, 0.2463318, 0.2776802, 0.352487, 0.533822, 0.9768373", \
+            "0.2292771, 0.2358683, 0.2497071, 0.2810543, 0.3558592, 0.5371917, 0.9802047", \
+            "0.236971, 0.2435659, 0.2573984, 0.2887476, 0.3635493, 0.5448726, 0.9878773", \
+            "0.2503107, 0.2569059, 0.2707377, 0.302085, 0.3768829, 0.5582009, 1.001201", \
+            "0.2683326, 0.2749224, 0.2887589, 0.3200998, 0.3948964, 0.5762139, 1.019219", \
+            "0.2884347, 0.2950332, 0.308865, 0.340208, 0.4150002, 0.5963167, 1.039333", \
+            "0.3010019, 0.3076013, 0.3214291, 0.3527705, 0.4275525, 0.6088558, 1.05187" \
           );
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.0199446, 0.02846958667, 0.05009293333, 0.1057246, 0.2444534667, 0.5853418667, 1.421542667", \
-            "0.01990890667, 0.02843118667, 0.05010573333, 0.1057276133, 0.2444497333, 0.5853412, 1.421536", \
-            "0.01994390667, 0.02846914667, 0.05009757333, 0.1057238667, 0.2444530667, 0.5853436, 1.421544", \
-            "0.01994604, 0.02845761333, 0.05010749333, 0.1057208267, 0.2444530667, 0.5853450667, 1.421544", \
-            "0.0199412, 0.02846573333, 0.05010470667, 0.1057249733, 0.2444532, 0.5853449333, 1.421544", \
-            "0.01992046667, 0.02846673333, 0.05010006667, 0.1057283867, 0.2444545333, 0.5853449333, 1.421542667", \
-            "0.01996708, 0.02845345333, 0.0501228, 0.1057197467, 0.2444508, 0.5853445333, 1.421544" \
+            "0.02007312, 0.02850457333, 0.05009253333, 0.1057207733, 0.2444513333, 0.5853434667, 1.421542667", \
+            "0.02007093333, 0.02850442667, 0.05008830667, 0.10572216, 0.2444512, 0.5853433333, 1.421541333", \
+            "0.02000646667, 0.02851694667, 0.05013990667, 0.1057360933, 0.24445, 0.5853453333, 1.421544", \
+            "0.02000778667, 0.02851852, 0.05014024, 0.1057361733, 0.2444522667, 0.585346, 1.421544", \
+            "0.02007836, 0.02850574667, 0.050115, 0.1057242, 0.2444566667, 0.5853462667, 1.421545333", \
+            "0.02002834667, 0.02849637333, 0.05011638667, 0.1057339333, 0.2444561333, 0.5853464, 1.421542667", \
+            "0.01996808, 0.02852085333, 0.05015037333, 0.1057419467, 0.2444489333, 0.5853454667, 1.421542667" \
           );
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.1521523, 0.1572577, 0.1668745, 0.1851752, 0.2235673, 0.3134164, 0.5290142", \
-            "0.155997, 0.1610933, 0.170715, 0.1890163, 0.2274071, 0.3172655, 0.5329983", \
-            "0.1660582, 0.1711425, 0.1807668, 0.1990677, 0.2374581, 0.3273337, 0.5433699", \
-            "0.1901188, 0.1952173, 0.2048364, 0.2231354, 0.2615232, 0.3514294, 0.5681124", \
-            "0.234891, 0.2399836, 0.2496059, 0.2679047, 0.3062943, 0.3962368, 0.6140173", \
-            "0.3070282, 0.3121298, 0.3217493, 0.3400515, 0.3784419, 0.4684016, 0.6873685", \
-            "0.4236931, 0.428783, 0.4384101, 0.456721, 0.4951206, 0.5850824, 0.8045895" \
+            "0.1521347, 0.1572314, 0.16685, 0.1851534, 0.223546, 0.3133943, 0.528992", \
+            "0.1560004, 0.1610947, 0.1707131, 0.1890131, 0.227404, 0.3172614, 0.5329939", \
+            "0.166053, 0.1711508, 0.1807732, 0.1990743, 0.2374625, 0.3273378, 0.5433745", \
+            "0.190136, 0.1952308, 0.2048467, 0.2231461, 0.2615335, 0.3514389, 0.5681215", \
+            "0.2348992, 0.2399985, 0.2496136, 0.2679143, 0.3063027, 0.3962446, 0.6140251", \
+            "0.3070466, 0.3121398, 0.3217561, 0.3400585, 0.3784503, 0.4684087, 0.687374", \
+            "0.4237012, 0.4288003, 0.4384186, 0.4567288, 0.4951279, 0.5850886, 0.8045953" \
           );
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.0012257, 0.0030046, 0.0073655, 0.0180555, 0.0442609, 0.1085");
           values ( \
-            "0.01420278667, 0.01917065333, 0.02983521333, 0.05448964, 0.1154831467, 0.2702226667, 0.6541853333", \
-            "0.01424702667, 0.01914892, 0.02981217333, 0.05448426667, 0.11548744, 0.270222, 0.6541834667", \
-            "0.014297, 0.01910697333, 0.02983356, 0.05448850667, 0.11548648, 0.2702246667, 0.6541844", \
-            "0.01421934667, 0.01916664, 0.02982777333, 0.05448881333, 0.1154850933, 0.2702212, 0.6541841333", \
-            "0.01428529333, 0.01916241333, 0.02985421333, 0.05449706667, 0.1154846533, 0.2702252, 0.6541830667", \
-            "0.01424916, 0.01918506667, 0.02984417333, 0.05450416, 0.1154892667, 0.2702264, 0.6541848", \
-            "0.0143456, 0.01916330667, 0.02986313333, 0.05451934667, 0.1155110533, 0.2702288, 0.6541834667" \
+            "0.01428876, 0.01921044, 0.02985417333, 0.05450822667, 0.1154960133, 0.2702277333, 0.6541857333", \
+            "0.01430153333, 0.01915864, 0.02989634667, 0.0545202, 0.11549116, 0.2702256, 0.6541858667", \
+            "0.01437118667, 0.01925494667, 0.02982225333, 0.05449985333, 0.1154985467, 0.2702257333, 0.6541842667", \
+            "0.01425074667, 0.01917908, 0.02987594667, 0.05451486667, 0.1154940533, 0.2702292, 0.6541857333", \
+            "0.01428314667, 0.01920678667, 0.02986934667, 0.05451493333, 0.115497, 0.2702290667, 0.6541844", \
+            "0.01428749333, 0.01919185333, 0.02990949333, 0.05453441333, 0.1155034, 0.27023, 0.6541861333", \
+            "0.01431565333, 0.01922996, 0.02994150667, 0.05456041333, 0.1155151867, 0.270232, 0.6541833333" \
           );
         }
       }
