@@ -112,13 +112,13 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         rise_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.1293967224, 0.1260685974, 0.1225443786, 0.125, 0.15, 0.3125, 0.625, 1.875" \
+            "0.1292636019, 0.1260565706, 0.1225620394, 0.125, 0.15, 0.3125, 0.625, 1.875" \
           );
         }
         fall_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.135547277, 0.1388988395, 0.1458238395, 0.1492337354, 0.1579168083, 0.3125, 0.625, 1.875" \
+            "0.1356514583, 0.1389170833, 0.1458217708, 0.1492327083, 0.1579139583, 0.3125, 0.625, 1.875" \
           );
         }
       }
@@ -138,28 +138,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.04217529297, 0.05080029297, 0.05880310976, 0.07318113059, 0.09640592227, 0.1286992556, 0.1680727676, 0.1908525295", \
-            "0.02734375, 0.03596875, 0.04412781679, 0.05834953661, 0.08060547627, 0.1115861056, 0.1499056297, 0.1722251538", \
-            "0.02011108398, 0.02882983398, 0.03686393139, 0.05061700325, 0.07174814697, 0.1008229344, 0.1370967353, 0.1583080362", \
-            "0.01171875, 0.02034375, 0.02825281679, 0.04153711823, 0.06160572112, 0.08905542691, 0.1229502346, 0.1423762924", \
-            "0.003112792969, 0.01161279297, 0.01933431893, 0.03211859996, 0.05143716201, 0.07735553612, 0.1091564272, 0.1271760682", \
-            "-0.0006408691406, 0.007765380859, 0.01536187621, 0.02783363682, 0.04674590804, 0.07188295049, 0.1024642871, 0.1197018738", \
-            "-0.001556396484, 0.006756103516, 0.01422756825, 0.02651180844, 0.04520528884, 0.06977974963, 0.09952546044, 0.1162399212", \
-            "0.001861572266, 0.01004907227, 0.01730174617, 0.02930472615, 0.04765443612, 0.07160385604, 0.1002302233, 0.1162003405" \
+            "0.04232788086, 0.05089038086, 0.05886192723, 0.07323991746, 0.09652714791, 0.1287891088, 0.1681923453, 0.1909705819", \
+            "0.02737426758, 0.03603051758, 0.04406459457, 0.05828637562, 0.0805424377, 0.1115545619, 0.1498758612, 0.1721971606", \
+            "0.02017211914, 0.02882836914, 0.03679994613, 0.05055299758, 0.07165285048, 0.1007588063, 0.1370649661, 0.1582461259", \
+            "0.01177978516, 0.02040478516, 0.02822010194, 0.041473184, 0.0616043481, 0.08902292631, 0.1228854584, 0.1423104905", \
+            "0.003204345703, 0.0116730957, 0.01930086146, 0.03208515269, 0.05140373514, 0.07735340005, 0.1091556499, 0.1271766497", \
+            "-0.0005493164062, 0.007856933594, 0.01526592894, 0.02780025077, 0.04674389442, 0.07184993173, 0.1024617426, 0.1196985534", \
+            "-0.001434326172, 0.006878173828, 0.01416213856, 0.02647768997, 0.04517129279, 0.06974599844, 0.09955470896, 0.1162384195", \
+            "0.002044677734, 0.01016967773, 0.01726608123, 0.02930032141, 0.04765005176, 0.07159951247, 0.1002572129, 0.1161961634" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.08236694336, 0.09261694336, 0.1031202908, 0.1246235567, 0.1671925885, 0.2440494019, 0.3648071289, 0.4620648559", \
-            "0.06372070312, 0.07400195312, 0.08450531082, 0.1060710971, 0.1492339197, 0.2257470648, 0.3463439941, 0.4434721735", \
-            "0.05114746094, 0.06127246094, 0.0717445176, 0.09327896204, 0.1365353509, 0.2124856287, 0.3325195312, 0.4293659338", \
-            "0.03298950195, 0.04323950195, 0.05371159944, 0.07530862551, 0.1181901777, 0.193390782, 0.3130187988, 0.4100530657", \
-            "0.009216308594, 0.01962255859, 0.03021970711, 0.05178554441, 0.09397971902, 0.1680868182, 0.2869567871, 0.383951756", \
-            "-0.007080078125, 0.003607421875, 0.01429841224, 0.03595815261, 0.07765263335, 0.1507915948, 0.2690547816, 0.3660679683", \
-            "-0.01885986328, -0.008047363281, 0.002799917908, 0.0245221889, 0.06596673088, 0.1384808148, 0.2561562413, 0.3530191678", \
-            "-0.03359985352, -0.02269360352, -0.01184629171, 0.009938540507, 0.05107070494, 0.1228350338, 0.2397303478, 0.3363131619" \
+            "0.08255004883, 0.09248754883, 0.1029595443, 0.1244001162, 0.1670937602, 0.2438247982, 0.3648071289, 0.4619144596", \
+            "0.06411743164, 0.07411743164, 0.08455819748, 0.1060925705, 0.1491925665, 0.2257050586, 0.3463439941, 0.4434516797", \
+            "0.05154418945, 0.06138793945, 0.07179740426, 0.09330043544, 0.1364939978, 0.2124748725, 0.3325195312, 0.42937669", \
+            "0.03341674805, 0.04332299805, 0.05376373327, 0.07532929506, 0.1181791686, 0.1933476658, 0.3130187988, 0.4100649319", \
+            "0.009613037109, 0.01973803711, 0.03027259377, 0.05183826781, 0.09396961588, 0.168044812, 0.2869567871, 0.3839625122", \
+            "-0.006683349609, 0.003660400391, 0.01435127849, 0.03597954437, 0.07761107614, 0.1507491397, 0.2690417438, 0.366053098", \
+            "-0.01849365234, -0.007962402344, 0.002853536994, 0.02451313451, 0.06592607955, 0.1384394696, 0.25614473, 0.3530062404", \
+            "-0.03323364258, -0.02260864258, -0.01176142262, 0.009929475919, 0.051030023, 0.1228248672, 0.2397199573, 0.3362712975" \
           );
         }
       }
@@ -171,28 +171,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "-0.025390625, -0.033828125, -0.04167463055, -0.05580257995, -0.07590222876, -0.1021015264, -0.1313194807, -0.145693685", \
-            "-0.01434326172, -0.02299951172, -0.03112733871, -0.04450533915, -0.06335509002, -0.08842959177, -0.1168832943, -0.1310557469", \
-            "-0.008636474609, -0.01732397461, -0.02523306181, -0.03823615407, -0.05664858859, -0.08100470764, -0.1088048231, -0.1226986885", \
-            "-0.001831054687, -0.01039355469, -0.01811510106, -0.03074317291, -0.04878056659, -0.07241785397, -0.09959471597, -0.113302828", \
-            "0.004791259766, -0.003521240234, -0.01118020496, -0.02343313395, -0.04118899191, -0.06420070785, -0.09075714343, -0.104282329", \
-            "0.006896972656, -0.001384277344, -0.008824481867, -0.02085871186, -0.03852092184, -0.06122034181, -0.08742068869, -0.1008710356", \
-            "0.006408691406, -0.001810058594, -0.009125242706, -0.02100322269, -0.03860293266, -0.0611148526, -0.08705754637, -0.1004377401", \
-            "0.0007019042969, -0.007423095703, -0.0144882492, -0.02614749958, -0.04368475034, -0.06597800186, -0.09156818354, -0.1048146152" \
+            "-0.02529907227, -0.03383032227, -0.04177060844, -0.05580483845, -0.07587329849, -0.1019789686, -0.1312245963, -0.145563974", \
+            "-0.01440429687, -0.02306054687, -0.03106337387, -0.04434766511, -0.06329124761, -0.08830341259, -0.1167548973, -0.1309251319", \
+            "-0.008728027344, -0.01735302734, -0.02516834413, -0.03810892618, -0.05658384029, -0.0808774185, -0.1087061496, -0.1225973806", \
+            "-0.001861572266, -0.01039282227, -0.01805185844, -0.03067993028, -0.04868607396, -0.07235461132, -0.0995327488, -0.1132108863", \
+            "0.004730224609, -0.003644775391, -0.01105376053, -0.02336931195, -0.04112541479, -0.06413762046, -0.09069505552, -0.1041899906", \
+            "0.006805419922, -0.001444580078, -0.008697274396, -0.02082529519, -0.03845633679, -0.06115591998, -0.08735659998, -0.10080728", \
+            "0.006256103516, -0.001900146484, -0.009027810185, -0.02096831057, -0.03856806133, -0.06108006287, -0.08702292315, -0.1004032834", \
+            "0.0005187988281, -0.007481201172, -0.01442131384, -0.0261430234, -0.04364894251, -0.06594203074, -0.09153187918, -0.1047779776" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "-0.03707885742, -0.04748510742, -0.05789475594, -0.07949190446, -0.1214049515, -0.1882622956, -0.2906799316, -0.3709725677", \
-            "-0.02206420898, -0.03206420898, -0.04256747482, -0.06416432743, -0.1059830326, -0.1734641931, -0.2777404785, -0.360235514", \
-            "-0.01055908203, -0.02068408203, -0.03112488869, -0.05250309334, -0.09375950262, -0.1615848212, -0.2671813965, -0.3515279718", \
-            "0.007019042969, -0.003480957031, -0.01401563616, -0.0354565551, -0.07633839296, -0.1439770687, -0.2504526825, -0.3364907962", \
-            "0.03103637695, 0.02003637695, 0.009157784529, -0.01250209871, -0.05316561518, -0.1205238981, -0.2274585317, -0.3145806653", \
-            "0.04724121094, 0.03614746094, 0.0251125879, 0.003233944446, -0.03736709245, -0.1044754163, -0.2112749291, -0.299011942", \
-            "0.05841064453, 0.04731689453, 0.03634452149, 0.01440335763, -0.02604147008, -0.0930248755, -0.1997882029, -0.2876765303", \
-            "0.07162475586, 0.06074975586, 0.04990245426, 0.02814889245, -0.01167073116, -0.07834122839, -0.1849347177, -0.2730282069" \
+            "-0.0373840332, -0.0474152832, -0.05782480925, -0.07942171287, -0.1211780201, -0.1880343846, -0.2903442383, -0.370591592", \
+            "-0.0224609375, -0.0321484375, -0.04255785128, -0.06418578041, -0.1059103887, -0.1733908552, -0.2776794434, -0.3601867815", \
+            "-0.01086425781, -0.02067675781, -0.03108621242, -0.05243297318, -0.09372024471, -0.1614822878, -0.2670898438, -0.3514473997", \
+            "0.006713867188, -0.003473632812, -0.01397695989, -0.03535518494, -0.07626788505, -0.1438745353, -0.2503472908, -0.3363825464", \
+            "0.03073120117, 0.02004370117, 0.009196460805, -0.01243197855, -0.05306385727, -0.1203588647, -0.2273206146, -0.3144386145", \
+            "0.04693603516, 0.03612353516, 0.02515125397, 0.003304023785, -0.03723418658, -0.1043106073, -0.2112012619, -0.2988731665", \
+            "0.05810546875, 0.04732421875, 0.03638319777, 0.01450472779, -0.02590846216, -0.09289109206, -0.1996215868, -0.2874770815", \
+            "0.07138061523, 0.06075561523, 0.04993964528, 0.02824873653, -0.01153933095, -0.07820921593, -0.1847702057, -0.2728624455" \
           );
         }
       }
@@ -211,9 +211,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
           values ( \
-            "0.1904296875, 0.3002929688, 0.5010037469", \
-            "0.2758789062, 0.3833007813, 0.5780290976", \
-            "0.3393554688, 0.443359375, 0.6321122449" \
+            "0.1909179688, 0.30078125, 0.5014920281", \
+            "0.2763671875, 0.3837890625, 0.5785173789", \
+            "0.33984375, 0.4438476563, 0.6326005262" \
           );
         }
       }
@@ -224,7 +224,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         fall_constraint ("pulse_template_5") {
           index_1 ("0.01, 0.25, 0.4, 0.5, 1.5");
           values ( \
-            "0.2593088613, 0.4082832266, 0.5118922048, 0.625, 1.875" \
+            "0.2595558096, 0.4082832266, 0.5117378622, 0.625, 1.875" \
           );
         }
       }
@@ -364,7 +364,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         fall_constraint ("pulse_template_7") {
           index_1 ("0.01, 0.12, 0.14, 0.18, 0.25, 0.5, 1.5");
           values ( \
-            "0.17246411, 0.1795070787, 0.1822133997, 0.225, 0.3125, 0.625, 1.875" \
+            "0.1725509277, 0.1794884277, 0.1821794788, 0.225, 0.3125, 0.625, 1.875" \
           );
         }
       }
@@ -384,28 +384,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.1429138184, 0.1507568359, 0.1577148438, 0.1682434082, 0.1818847656, 0.1977844238, 0.2161865234", \
-            "0.1255388184, 0.1333818359, 0.1403398437, 0.1508684082, 0.1642597656, 0.1804094238, 0.1988115234", \
-            "0.1106638184, 0.1185693359, 0.1254335937, 0.1358059082, 0.1494785156, 0.1655969238, 0.1840927734", \
-            "0.09032006836, 0.09822558594, 0.1052773438, 0.1155559082, 0.1292597656, 0.1451906738, 0.1636552734", \
-            "0.06453881836, 0.07244433594, 0.07940234375, 0.0900246582, 0.1037285156, 0.1197844238, 0.1383115234", \
-            "0.04810642041, 0.05607443799, 0.06312428253, 0.07381611229, 0.08767621971, 0.1038284289, 0.1225130541", \
-            "0.03698652245, 0.04498579003, 0.05209622131, 0.06292006638, 0.0768426738, 0.09312243405, 0.1120895847", \
-            "0.02421547655, 0.03227724413, 0.03941509888, 0.05044047456, 0.06458183198, 0.08105419426, 0.1004613959" \
+            "0.1424560547, 0.1504821777, 0.1575927734, 0.1679382324, 0.1817016602, 0.1976013184, 0.216003418", \
+            "0.1252060547, 0.1332009277, 0.1403115234, 0.1506569824, 0.1643891602, 0.1803200684, 0.198722168", \
+            "0.1102685547, 0.1182946777, 0.1254052734, 0.1356569824, 0.1494204102, 0.1654450684, 0.183878418", \
+            "0.08998730469, 0.09801342773, 0.1050927734, 0.1154382324, 0.1292016602, 0.1451013184, 0.163503418", \
+            "0.06414355469, 0.07220092773, 0.07931152344, 0.08975073242, 0.1035766602, 0.1196013184, 0.138128418", \
+            "0.04777238122, 0.05586164203, 0.06303537549, 0.07353899773, 0.08749120098, 0.1036434102, 0.1223918108", \
+            "0.03661995776, 0.04477235632, 0.05200922753, 0.06263976305, 0.0766869918, 0.09296675205, 0.1119677037", \
+            "0.02384636084, 0.0320937849, 0.03942568163, 0.05018504367, 0.06442232345, 0.08092593573, 0.1003382394" \
           );
         }
         fall_constraint ("constraint_template_8x7") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.08871459961, 0.0983581543, 0.1090393066, 0.1296386719, 0.1636657715, 0.2154846191, 0.3574829102", \
-            "0.07533959961, 0.0852644043, 0.09585180664, 0.1165449219, 0.1509782715, 0.2027346191, 0.3448266602", \
-            "0.07246459961, 0.0822019043, 0.09278930664, 0.1133886719, 0.1475720215, 0.1988596191, 0.3397954102", \
-            "0.07152709961, 0.0812019043, 0.09172680664, 0.1121699219, 0.1459470215, 0.1966721191, 0.3360141602", \
-            "0.07693334961, 0.0862956543, 0.09657055664, 0.1164824219, 0.1494157715, 0.1991721191, 0.3361704102", \
-            "0.08729368124, 0.09611835838, 0.1059819087, 0.1251016821, 0.1570803123, 0.2057543895, 0.3407985989", \
-            "0.1006227629, 0.1089098125, 0.1183307607, 0.1365334423, 0.1671823531, 0.21455541, 0.3477080377", \
-            "0.1317496761, 0.1390239706, 0.1476534648, 0.1641157127, 0.1922301847, 0.2366574508, 0.3656206653" \
+            "0.08892822266, 0.09857177734, 0.1090087891, 0.129699707, 0.1637878418, 0.2155456543, 0.3575134277", \
+            "0.07545947266, 0.08519677734, 0.09569628906, 0.116449707, 0.1508815918, 0.2026081543, 0.3447321777", \
+            "0.07239697266, 0.08213427734, 0.09263378906, 0.113324707, 0.1474753418, 0.1987956543, 0.3397321777", \
+            "0.07164697266, 0.08122802734, 0.09160253906, 0.112105957, 0.1458815918, 0.1966081543, 0.3359821777", \
+            "0.07711572266, 0.08638427734, 0.09644628906, 0.116449707, 0.1494128418, 0.1991081543, 0.3361384277", \
+            "0.0875085798, 0.09623950693, 0.1057951411, 0.125069605, 0.1570161581, 0.2056904247, 0.3407666165", \
+            "0.1009014369, 0.1090947365, 0.1181439931, 0.1364707529, 0.1671194744, 0.2145226951, 0.3477073053", \
+            "0.1320309012, 0.1393051957, 0.1474041972, 0.1640230489, 0.1921698571, 0.2366559859, 0.3656511828" \
           );
         }
       }
@@ -416,28 +416,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "-0.1362304688, -0.1440429687, -0.1513671875, -0.162109375, -0.1762695312, -0.1923828125, -0.2114257812", \
-            "-0.1187304687, -0.1265429687, -0.1338671875, -0.144609375, -0.1587695312, -0.1748828125, -0.1939257812", \
-            "-0.1037304687, -0.1120429687, -0.1188671875, -0.129609375, -0.1437695312, -0.1603828125, -0.1789257812", \
-            "-0.08373046875, -0.09204296875, -0.0988671875, -0.109609375, -0.1237695312, -0.1398828125, -0.1589257812", \
-            "-0.05873046875, -0.06654296875, -0.0738671875, -0.084609375, -0.09876953125, -0.1148828125, -0.1339257812", \
-            "-0.04222026468, -0.05052256059, -0.05785698342, -0.06859917093, -0.08275932718, -0.09937260843, -0.1184155772", \
-            "-0.0317100606, -0.03950215244, -0.04684677935, -0.05808896685, -0.0722491231, -0.08886240435, -0.1079053731", \
-            "-0.01918965245, -0.02746133612, -0.0348263712, -0.0455685587, -0.06022871495, -0.0768419962, -0.09638496495" \
+            "-0.1357421875, -0.1440429687, -0.1513671875, -0.1616210937, -0.17578125, -0.1923828125, -0.2109375", \
+            "-0.1182421875, -0.1265429687, -0.1338671875, -0.1446210937, -0.15878125, -0.1748828125, -0.1939375", \
+            "-0.1032421875, -0.1115429687, -0.1188671875, -0.1296210937, -0.14378125, -0.1598828125, -0.1789375", \
+            "-0.0832421875, -0.09154296875, -0.0988671875, -0.1096210937, -0.12378125, -0.1398828125, -0.1589375", \
+            "-0.0582421875, -0.06654296875, -0.0738671875, -0.08412109375, -0.09828125, -0.1148828125, -0.1339375", \
+            "-0.04223198343, -0.05053276467, -0.05785698342, -0.06860068559, -0.08276084184, -0.09887260843, -0.1179272959", \
+            "-0.03122177935, -0.0395225606, -0.04684677935, -0.05758027744, -0.07224043369, -0.08836240435, -0.1079170918", \
+            "-0.0187013712, -0.02700215245, -0.0348263712, -0.04553946112, -0.06019961737, -0.0768419962, -0.0963966837" \
           );
         }
         fall_constraint ("constraint_template_8x7") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "-0.0830078125, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
-            "-0.0710078125, -0.08126171875, -0.09200390625, -0.113, -0.1476796875, -0.1999140625, -0.3424804687", \
-            "-0.0675078125, -0.07726171875, -0.08800390625, -0.109, -0.1436796875, -0.1954140625, -0.3374804687", \
-            "-0.0640078125, -0.07426171875, -0.08500390625, -0.106, -0.1406796875, -0.1924140625, -0.3329804687", \
-            "-0.0635078125, -0.07326171875, -0.08450390625, -0.105, -0.1396796875, -0.1914140625, -0.3314804687", \
-            "-0.06599760842, -0.07624131059, -0.08699370217, -0.1079795918, -0.1426592793, -0.1938936543, -0.3339498565", \
-            "-0.07098740434, -0.08072090242, -0.09148349809, -0.1124591837, -0.1471388712, -0.1983732462, -0.3384192443", \
-            "-0.08346699617, -0.0936800861, -0.1044630899, -0.1254183673, -0.1595980548, -0.2108324298, -0.3508580198" \
+            "-0.08349609375, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
+            "-0.07099609375, -0.08076171875, -0.09150390625, -0.1125, -0.1476796875, -0.1994140625, -0.3424804687", \
+            "-0.06749609375, -0.07726171875, -0.08800390625, -0.109, -0.1436796875, -0.1954140625, -0.3374804687", \
+            "-0.06449609375, -0.07426171875, -0.08500390625, -0.106, -0.1406796875, -0.1919140625, -0.3329804687", \
+            "-0.06349609375, -0.07326171875, -0.08400390625, -0.105, -0.1396796875, -0.1914140625, -0.3314804687", \
+            "-0.06647568559, -0.07624131059, -0.08698349809, -0.1079795918, -0.1421592793, -0.1939038584, -0.3339498565", \
+            "-0.07095527742, -0.08072090242, -0.09146308992, -0.1124591837, -0.1471388712, -0.1983936543, -0.3384192443", \
+            "-0.0839144611, -0.0936800861, -0.1044222736, -0.1254183673, -0.1595980548, -0.2108732462, -0.3508580198" \
           );
         }
       }

@@ -4,15 +4,15 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 
 | cell | pin | related pin | timing type | table | related slew (ns) | constrained slew (ns) | pass-fail (ps) | written (ps) | written by |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 33.2 | 42.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -55.7 | -37.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 190.4 | 190.4 | glitch |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.7 | 142.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 83.5 | 88.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -136.2 | -136.2 | glitch |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -83.0 | -83.0 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -56.2 | -37.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 142.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 88.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -135.7 | -135.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
 
 ## Minimum pulse width
 
@@ -20,7 +20,7 @@ Pulse widths by both methods beside the pin's full-swing ramp and the written va
 
 | cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | ramp (ps) | written (ps) | at the ramp |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 | 126.9 | 135.5 | 12.5 | 135.5 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 | 127.2 | 135.7 | 12.5 | 135.7 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 | - | 138.9 | 75.0 | 138.9 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 | - | 145.8 | 112.5 | 145.8 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 | - | 149.2 | 125.0 | 149.2 | no |
@@ -28,23 +28,23 @@ Pulse widths by both methods beside the pin's full-swing ramp and the written va
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 | - | 219.7 | 312.5 | 312.5 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 | - | 316.2 | 625.0 | 625.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 | - | 576.7 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 | 115.6 | 129.4 | 12.5 | 129.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 | 115.3 | 129.3 | 12.5 | 129.3 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 | - | 126.1 | 75.0 | 126.1 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 | - | 122.5 | 112.5 | 122.5 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 | - | 122.6 | 112.5 | 122.6 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 | - | 121.7 | 125.0 | 125.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 | - | 120.7 | 150.0 | 150.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 | - | 120.8 | 150.0 | 150.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.25 | 1 | - | 143.6 | 312.5 | 312.5 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 | - | 183.3 | 625.0 | 625.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 1.5 | 1 | - | 251.9 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 | 259.3 | 259.2 | 12.5 | 259.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 | 259.6 | 259.4 | 12.5 | 259.6 | no |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 | 408.3 | 408.2 | 312.5 | 408.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 | 511.9 | 511.4 | 500.0 | 511.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 | 579.5 | 582.4 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 | 511.7 | 511.4 | 500.0 | 511.7 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 | 579.7 | 582.5 | 625.0 | 625.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 | 1074.5 | 1117.4 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.5 | 172.5 | 12.5 | 172.5 | no |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.7 | 172.6 | 12.5 | 172.6 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.12 | 1 | - | 179.5 | 150.0 | 179.5 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.14 | 1 | - | 182.2 | 175.0 | 182.2 | no |
-| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.18 | 1 | - | 190.8 | 225.0 | 225.0 | yes |
-| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.25 | 0 | - | 219.1 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.18 | 1 | - | 190.7 | 225.0 | 225.0 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.25 | 0 | - | 219.2 | 312.5 | 312.5 | yes |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.5 | 0 | - | 324.9 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 1.5 | 0 | - | 595.5 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 1.5 | 0 | - | 595.6 | 1875.0 | 1875.0 | yes |
