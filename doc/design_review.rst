@@ -343,10 +343,10 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - The sweeps take the setup figures of the run's own row deck, in which that point comes first and is searched from the full bracket with pass-fail. A cell whose setup is left out (hd dfxtp_1) is still searched for the sweeps alone.
      - ``tests/test_sweeps.py::test_setup_search_shared``.
    * - 67
-     - A row's one reference is not exactly each point's own. On hdll dfrtp_4's hold (D falling, 0.01 ns clock) the references of the old one-point decks fell from 241.867 to 241.825 ps along the D slew, and with the row's first reference the 10 percent hold at 1.5 ns moved from -370.483 to -370.592 ps, 0.108 ps against the push-out search's 0.031 ps resolution (both at the 5 ps step, runs of 2026-12-20).
-     - minor
-     - None. The row shares its reference by design, and every point's check at its written value simulates the same reference, so each written value meets its own 10 percent criterion. The move lies within the 0.25 ps that the halving tests allow.
-     - The constraint checks of every CI run, and the comparison of both CI samples in the closing note of this change.
+     - A row's one reference is not exactly each point's own. On hdll dfrtp_4's hold (D falling, 0.01 ns clock) the references of the old one-point decks fell from 241.867 to 241.825 ps along the D slew, and with the row's first reference the 10 percent hold at 1.5 ns moved from -370.483 to -370.592 ps, 0.108 ps against the push-out search's 0.031 ps resolution. Along a recovery row the released RESET_B's slew moved the extracted hdll dfrtp_4's reference from 415.12 to 413.37 ps, and the 10 percent recovery at 0.01 and 1.5 ns from 164.19 ps with its own reference to 155.44 ps with the row's (runs of 2026-12-20).
+     - serious
+     - Recovery points keep a reference of their own in their row's search, unseen and check decks, and still take their narrow brackets from the row. The data inputs' rows share one reference, whose spread along a row was at most 0.094 ps on the CI sample, and every point's check at its written value simulates the same reference as its search, so each written value meets its own 10 percent criterion.
+     - ``tests/test_constraints.py::test_row_references``, and the constraint checks of every CI run.
    * - 68
      - The halving tests' points did not hold the worst cases. The constraint test's four points passed at 7 ps (the worst, hd dfxtp_1's hold reference at 1.5 ns, moved 0.249 ps), while hdll dfrtp_4's setup fall at 0.255 and 0.01 ns moved 0.610 ps when 7 ps was halved, and its hold fall at 0.01 and 0.5 ns 0.275 ps when 6 ps was halved. The pulse test passed at 4 ps on hd dfxtp_1 while hdll dfrtp_4's RESET_B at 0.01 ns moved 0.309 ps, and the delay test passed at 3 ps while hdll dlxtn_1's fall transition at the smallest load moved 0.271 ps (runs of 2026-12-20).
      - serious

@@ -414,7 +414,7 @@ The written method gives the value in the Liberty file, and the pass-fail value 
 Search
 ~~~~~~
 
-Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. One deck (``decks/search.ctl`` for each point and method) searches one row of a table: the points that share one push-out reference, in order along the other slew. On a flip-flop a row is one clock slew, taken in order of data slew, because the reference clock to Q does not depend on D's slew. On the latch a row is one D slew, taken in order of GATE_N slew, because the reference is D to Q. The reference run is made once, with the row's first point, and its delay sets the limit and the push-out window of every later run of the row.
+Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. One deck (``decks/search.ctl`` for each point and method) searches one row of a table: the points that share one push-out reference, in order along the other slew. On a flip-flop a row is one clock slew, taken in order of data slew, because the reference clock to Q does not depend on D's slew. On the latch a row is one D slew, taken in order of GATE_N slew, because the reference is D to Q. The reference run is made once, with the row's first point, and its delay sets the limit and the push-out window of every later run of the row. Recovery is the exception: the released pin's slew moves the reference (by 1.75 ps along a row of the extracted hdll dfrtp_4, which moved a 10 percent value by 8.7 ps), so each recovery point runs its own reference before its search, in the search, unseen and check decks alike.
 
 The first point of a row searches the full bracket, from -1 to 1 ns for setup, hold and recovery, and from -0.5 to 1.5 ns for removal, which is met well after the clock edge. The recovery and removal brackets span the clock edge, because recovery is negative on dfrtp_4 and a bracket wholly before the clock would have ends that agree. Each later point searches 32 ps either side of the value that the row's previous two points extrapolate to along the slew (the previous value after the first point), kept inside the full bracket, with five halvings fewer, which ends at the same resolution (2 ns over 2^16 and 64 ps over 2^11 are both 0.03 ps). Where both ends of that narrow bracket give the same verdict, the point is searched again from the full bracket with the full count, so that the count of every search is fixed by its brackets. The stimulus of a point is laid out for the full bracket whichever bracket searches it, so a value never depends on the bracket that found it (see Stimulus_).
 

@@ -442,6 +442,36 @@ def test_search_body_push_out(headers):
                       f"verdict"]
 
 
+@pytest.mark.parametrize("timing_type, shared", [("setup_rising", True),
+                                                  ("recovery_rising", False)])
+def test_row_references(headers, timing_type, shared):
+    # a released RESET_B's slew moves the reference, so recovery points keep their own
+    header = headers[HD]
+    constraint = kind_of("dfrtp_4", timing_type)
+    row = [constraints.plan_search(f"c0r_0_{column}", KINDS["dfrtp_4"], constraint, "rise", 0,
+                                   column, 0.01, slew, LOAD, header, SHARP)
+           for column, slew in enumerate([0.01, 0.5, 1.5])]
+    body, expect = constraints.row_body(row, set(), 10.0, "Q", header, 1.8)
+    references = [name for name in expect if name.endswith("_reference")]
+    assert references == (["c0r_0_0_reference"] if shared else
+                          [f"c0r_0_{column}_reference" for column in range(3)])
+    assert body.count(f"let at = {number(REFERENCE)}") == len(references)
+
+    points = [(search, 50e-12, None) for search in row]
+    bench = Bench("nokit__dfrtp_4", "tt", "plain", KINDS["dfrtp_4"], header, [], None, None,
+                  1.8, 25.0, LOAD, SHARP)
+    checked, names = [], []
+    for search, at, _ in points:
+        body, found = constraints.check_body(search, "push_out", at, None, "Q", header, 1.8,
+                                             10.0, None if not checked or not shared
+                                             else "c0r_0_0_check_reference")
+        checked.append(body)
+        names += found
+    assert sum(f"let at = {number(REFERENCE)}" in body for body in checked) == (
+        1 if shared else 3)
+    assert constraints.shares_reference(row[0]) is shared
+
+
 @pytest.mark.parametrize("pass_fail", [False, True])
 def test_search_body_glitch(headers, pass_fail):
     header = headers[HD]

@@ -534,6 +534,17 @@ def shared_ends(failed: str, bracket: tuple[float, float]) -> list[str]:
             "let s_step = 2"]
 
 
+def shares_reference(search: Search) -> bool:
+    """Whether the points of the search's row share one push-out reference.
+
+    A data input's slew moved the reference of hdll dfrtp_4's setup and hold by at most
+    0.094 ps along a row, but the slew of a released RESET_B moved the extracted cell's
+    recovery reference by 1.75 ps and its 10 percent value by up to 8.7 ps (runs of
+    2026-12-20), so recovery points keep a reference of their own.
+    """
+    return search.kind.timing_type not in ("recovery_rising", "removal_rising")
+
+
 def reference_lines(search: Search, prefix: str, failed: str, percent: float, output: str,
                     header: Header, vdd: float) -> list[str]:
     """The push-out reference with the constrained edge 2 ns ahead, which the row shares."""
@@ -572,16 +583,13 @@ def row_body(searches: list[Search], pass_fail: set[tuple[int, int]], percent: f
     method = first.kind.method
     lines = [f"* row: {row_name(searches)}"]
     expect = []
-    if method == "push_out":
-        prefix = figure_prefix(first)
-        lines += reference_lines(first, prefix, f"echo uvtau: error: {first.name}:", percent,
-                                 output, header, vdd)
-        expect.append(f"{prefix}_reference")
-
     earlier: dict[str, list[tuple[float, str]]] = {method: [], "pass_fail": []}
     for search in searches:
         prefix = figure_prefix(search)
         failed = f"echo uvtau: error: {search.name}:"
+        if method == "push_out" and (search is first or not shares_reference(search)):
+            lines += reference_lines(search, prefix, failed, percent, output, header, vdd)
+            expect.append(f"{prefix}_reference")
         lines += [f"* {search.label}: {search.name}", f"let lead = {number(search.lead)}"]
         methods = [method]
         if windows is None and (search.row, search.column) in pass_fail:
@@ -855,7 +863,7 @@ def check_row_deck(bench: Bench, points: list[tuple[Search, float, float | None]
                                  bench.kind.output, bench.header, bench.vdd, percent, reference)
         bodies.append(body)
         expect += names
-        if search.kind.method == "push_out" and reference is None:
+        if search.kind.method == "push_out" and shares_reference(search) and reference is None:
             reference = f"{figure_prefix(search)}_check_reference"
     made = deck(bench, searches[0], "\n".join(bodies), expect, "constraint check",
                 row_name(searches))
