@@ -880,7 +880,7 @@ CI
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit b193d26, ``.ci/run`` took 3260 s (54.3 minutes) on this machine on 2026-12-20, over the 50-minute working budget and within the 60 minutes that CI allows.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit ce1d9bd (the row decks and this build's steps), ``.ci/run`` took 1243 s (20.7 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -889,28 +889,71 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit b193d26, ``.
      - budget (minutes)
      - measured
    * - install
-     - 3
+     - 0.5
      - 0 s (packages present)
    * - pytest, with the virtual environment
-     - inside the signoff row
-     - 420 s
+     - 5
+     - 232 s
    * - netlists, with the extraction of nine cells
-     - seconds
-     - 12 s
-   * - plain CI sample: delay tables, constraints, pulse widths and sweeps of three cells
-     - 5 + 21
-     - 2292 s
-   * - extracted view: hd dfxtp_1's tables and sweeps (its constraints are left out)
-     - 6
-     - 128 s
-   * - mismatch, sensitivity, tau
-     - 11 + 2 + 1
+     - 0.2
+     - 6 s
+   * - CI sample in both views: delay tables, constraints, pulse widths, unseen checks, and the sweeps of hd dfxtp_1
+     - 11 + 1.5
+     - 883 s
+   * - tau, solver, mismatch and sensitivity, synchronizer
+     - 3 + 1 + 6 + 1
      - not built
-   * - signoff on seven configurations, with their faults
-     - 12
-     - 392 s
+   * - signoff on seven configurations, with the push-out fault in hd.toml and hd_extracted.toml
+     - 6
+     - 122 s
 
-The plain CI sample's decks are the same as at commit 9036e2d, where they took 1366 s and the whole run 1725 s; on 2026-12-20 the same hd dfxtp_1 trade-off decks took 80.1 s against 62.8 s at commit 7413bf0, so the machine ran slower that day. No cut was made in this build: the architecture's first cut, window lengths and brackets, changes every search deck and the committed sample with it, and stands on the pending list as ``uvtau:ci:two_core_time``.
+The plain CI sample's cost was measured in the same session at commit e65b431 and at this build, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while the two-core CI run above used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - decks, e65b431 / this build
+     - transients, e65b431 / this build
+     - deck-seconds, e65b431 / this build
+   * - constraint searches
+     - 491 / 63
+     - 8856 / 6419
+     - 741 / 581
+   * - unseen constraint searches
+     - 368 / 54
+     - 6552 / 4043
+     - 559 / 373
+   * - pulse-width searches
+     - 51 / 7
+     - 1262 / 1114
+     - 194 / 185
+   * - unseen pulse-width searches
+     - 44 / 7
+     - 1024 / 366
+     - 160 / 58
+   * - checks at the written values
+     - 518 / 70
+     - 1058 / 736
+     - 196 / 86
+   * - delay and transition tables
+     - 3 / 3
+     - 410 / 396
+     - 250 / 211
+   * - unseen delay decks
+     - 3 / 3
+     - 288 / 288
+     - 152 / 154
+   * - sweeps (three cells, then hd dfxtp_1 alone)
+     - 10 / 6
+     - 1163 / 628
+     - 98 / 65
+   * - total
+     - 1488 / 213
+     - 20613 / 13990
+     - 2349 / 1711
+
+The whole run took 2374 and 1721 CPU seconds (0.725), and 608 and 458 s of wall time. That misses the half that the search order and the steps were meant to reach, and it stands on the pending list as ``uvtau:ci:step2_cost``. Transients fell to 0.68, but a transient near a boundary, which the narrow brackets keep, costs more than the far ones that they save (0.091 s against 0.084 s a constraint transient). The step, the second lever, gave less than planned: halving 6 and 7 ps moved values by 0.275 and 0.610 ps at points outside the first four of the halving test (the design review, finding 68), so constraint searches stay at 5 ps, and only the pulse and delay decks gained (3 and 2.5 ps).
 
 Parts not built yet
 -------------------

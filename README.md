@@ -70,6 +70,10 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 
 `uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay, constraint or pulse-width table, or a constraint or pulse-width check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
 
+## CI
+
+`.ci/run` installs what it uses, runs `make test` with an empty `HOME`, writes the netlists, characterises the CI sample afresh in both views, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of ce1d9bd on 2026-12-20 it took 1243 s (20.7 minutes), of which the CI sample took 883 s and pytest 232 s. The reference manual's CI section gives every step and the cost of the plain CI sample beside that of e65b431, kind by kind.
+
 ## Pending list
 
 `signoff/pending` is the one list of figures not met and parts not built. CI prints it and fails when an accuracy gate (kit median, unseen points, timed paths) stands on it. No release is cut while it holds a row.
