@@ -136,7 +136,7 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
      - serious
      - The budget counts them, the CI Monte Carlo covers clock to Q and setup, and the first cut is named (hdll dlxtn_1's plain view, 5 minutes).
-     - CI's time on two cores in the closing note and in the reference manual's CI section, with hd dfxtp_1's extracted view in CI and seven signoff runs: 3260 s on 2026-12-20 (128 s for the extracted view, 392 s for the seven signoff runs), over the 50-minute working budget, with the cut not yet made (``uvtau:ci:two_core_time``).
+     - CI's time on two cores in the closing note and in the reference manual's CI section, with hd dfxtp_1's extracted view in CI and seven signoff runs: 3260 s on 2026-12-20 at b193d26 (128 s for the extracted view, 392 s for the seven signoff runs), over the 50-minute working budget, and 1243 s at ce1d9bd after the row decks (the reference manual's CI section).
    * - 26
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious
@@ -346,7 +346,7 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - A row's one reference is not exactly each point's own. On hdll dfrtp_4's hold (D falling, 0.01 ns clock) the references of the old one-point decks fell from 241.867 to 241.825 ps along the D slew, and with the row's first reference the 10 percent hold at 1.5 ns moved from -370.483 to -370.592 ps, 0.108 ps against the push-out search's 0.031 ps resolution. Along a recovery row the released RESET_B's slew moved the extracted hdll dfrtp_4's reference from 415.12 to 413.37 ps, and the 10 percent recovery at 0.01 and 1.5 ns from 164.19 ps with its own reference to 155.44 ps with the row's (runs of 2026-12-20).
      - serious
      - Recovery points keep a reference of their own in their row's search, unseen and check decks, and still take their narrow brackets from the row. The data inputs' rows share one reference, whose spread along a row was at most 0.094 ps on the CI sample, and every point's check at its written value simulates the same reference as its search, so each written value meets its own 10 percent criterion.
-     - ``tests/test_constraints.py::test_row_references``, and the constraint checks of every CI run.
+     - ``tests/test_constraints.py::test_row_references``, and the constraint checks of every CI run. In the extracted probe of hdll dfrtp_4 of 2026-12-20, recovery's unseen points missed at 3.94 ps (11.47 percent, at 0.04062 and 1.125 ns) with the row's reference and passed at 1.77 ps (3.69 percent) with each point's own.
    * - 68
      - The halving tests' points did not hold the worst cases. The constraint test's four points passed at 7 ps (the worst, hd dfxtp_1's hold reference at 1.5 ns, moved 0.249 ps), while hdll dfrtp_4's setup fall at 0.255 and 0.01 ns moved 0.610 ps when 7 ps was halved, and its hold fall at 0.01 and 0.5 ns 0.275 ps when 6 ps was halved. The pulse test passed at 4 ps on hd dfxtp_1 while hdll dfrtp_4's RESET_B at 0.01 ns moved 0.309 ps, and the delay test passed at 3 ps while hdll dlxtn_1's fall transition at the smallest load moved 0.271 ps (runs of 2026-12-20).
      - serious
