@@ -394,8 +394,7 @@ def pulse_check_decks(job: Job, plan: pulses.Plan, figures: dict[str, float]
     # the checks of one pin, edge and stored value share a deck, in order along the slew
     rows: dict[tuple, list] = {}
     for item in checked:
-        pulse = item[0].pulse
-        rows.setdefault((pulse.edge, pulse.expect), []).append(item)
+        rows.setdefault(pulses.row_key(item[0].pulse), []).append(item)
     made = []
     for items in rows.values():
         items.sort(key=lambda item: item[0].pulse.slew)

@@ -737,12 +737,8 @@ def centre_tables(plan: Plan, searches: list[Search], figures: dict[str, float],
     method = plan.kind.method
     found: dict[tuple[str, int, int], list[tuple[float, float]]] = {}
     for search in searches:
-        name = f"{figure_prefix(search)}_{method}"
-        outside = value(figures, f"{name}_outside")
-        if outside not in (-1, 0, 1):
-            raise ValueError(f"{name}_outside is {outside}, not -1, 0 or 1")
         found.setdefault((search.edge, search.row, search.column), []).append(
-            (value(figures, name) / NS, outside))
+            windowed(figures, f"{figure_prefix(search)}_{method}"))
     tables, masks = {}, {}
     for edge in plan.kind.edges:
         table, mask = np.full(shape, np.nan), np.zeros(shape)
@@ -753,6 +749,14 @@ def centre_tables(plan: Plan, searches: list[Search], figures: dict[str, float],
             raise ValueError(f"{plan.kind.timing_type} {edge}: the grid of searches is not whole")
         tables[table_name(edge)], masks[table_name(edge)] = table, mask
     return tables, masks
+
+
+def windowed(figures: dict[str, float], name: str) -> tuple[float, float]:
+    """An unseen search's value in ns and its window's verdict (-1 below, 0 inside, 1 above)."""
+    outside = value(figures, f"{name}_outside")
+    if outside not in (-1, 0, 1):
+        raise ValueError(f"{name}_outside is {outside}, not -1, 0 or 1")
+    return value(figures, name) / NS, outside
 
 
 def combined(entries: list[tuple[float, float]]) -> tuple[float, float]:

@@ -337,11 +337,15 @@ def preamble(pulse: Pulse, vdd: float) -> list[str]:
     return ["let lead = 0", *corner_vector(pulse, vdd)]
 
 
+def row_key(pulse: Pulse) -> tuple[str, str, int]:
+    return pulse.kind.pin, pulse.edge, pulse.expect
+
+
 def rows_of(pulses: list[Pulse]) -> list[list[Pulse]]:
     """Pulses of one pin, edge and stored value, each row in order along the slew."""
     rows: dict[tuple, list[Pulse]] = {}
     for pulse in pulses:
-        rows.setdefault((pulse.kind.pin, pulse.edge, pulse.expect), []).append(pulse)
+        rows.setdefault(row_key(pulse), []).append(pulse)
     return [sorted(row, key=lambda pulse: pulse.slew) for row in rows.values()]
 
 
@@ -605,12 +609,8 @@ def centre_tables(plan: Plan, header: Header, pulses: list[Pulse], figures: dict
     centres = unseen.centres(plan.index)
     found: dict[tuple[str, int], list[tuple[float, float]]] = {}
     for pulse in pulses:
-        name = f"{figure_prefix(pulse)}_{method}"
-        outside = constraints.value(figures, f"{name}_outside")
-        if outside not in (-1, 0, 1):
-            raise ValueError(f"{name}_outside is {outside}, not -1, 0 or 1")
         found.setdefault((pulse.edge, pulse.row), []).append(
-            (constraints.value(figures, name) / NS, outside))
+            constraints.windowed(figures, f"{figure_prefix(pulse)}_{method}"))
     tables, masks = {}, {}
     for edge in plan.kind.edges:
         table, mask = np.full(len(centres), np.nan), np.zeros(len(centres))
