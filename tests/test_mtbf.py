@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+from uvtau import mtbf, tau
+
+# the MTBF check's bound
+HAND = 1e-3
+
+
+# the paper's example by hand: exp(100 / 30) = 28.0316
+
+@pytest.mark.parametrize("frequency, expected", [(1e9, 14.016e-9), (2e9, 7.0079e-9),
+                                                 (5e9, 2.8032e-9)])
+def test_paper_form_by_hand(frequency, expected):
+    assert mtbf.paper_form(100e-12, 30e-12, frequency) == pytest.approx(expected, rel=HAND)
+
+
+def test_century_by_hand():
+    assert mtbf.YEAR == 31_557_600
+    assert mtbf.settling_needed(100 * mtbf.YEAR, 30e-12, 1e9) == pytest.approx(1.2987e-9,
+                                                                                rel=HAND)
+
+
+def test_settling_needed_inverts_the_paper_form():
+    needed = mtbf.settling_needed(3600.0, 45e-12, 2e8)
+    assert mtbf.paper_form(needed, 45e-12, 2e8) == pytest.approx(3600.0, rel=1e-12)
+
+
+def test_paper_example_rows():
+    rows, needed = mtbf.paper_example()
+    assert [f for f, _ in rows] == [1e9, 2e9, 5e9]
+    for (_, value), expected in zip(rows, [14.016e-9, 7.0079e-9, 2.8032e-9]):
+        assert value == pytest.approx(expected, rel=HAND)
+    assert needed == pytest.approx(1.2987e-9, rel=HAND)
+
+
+def test_example_lines():
+    text = "\n".join(mtbf.example_lines())
+    assert ("hundreds of years for a two-stage synchronizer at multi-gigahertz frequencies "
+            "(Metastability in clock-domain crossings, section 2.4)") in text
+    assert "no pass mark" in text
+    for row in ["| 1 GHz | 14.016 ns | 4.44e-16 |", "| 2 GHz | 7.0079 ns | 2.22e-16 |",
+                "| 5 GHz | 2.8032 ns | 8.88e-17 |"]:
+        assert row in text
+    assert "t = 1.2987 ns" in text
+
+
+# the usual form from two sides' intercepts
+
+A_EARLY = -1225e-12
+A_LATE = -1322e-12
+TAU_EARLY = 45e-12
+TAU_LATE = 47e-12
+MASTER_TO_Q = 100e-12
+SETTLING = 920e-12
+F_CLOCK = 1e9
+F_DATA = 1e8
+
+# by hand:
+# early (A_EARLY + MASTER_TO_Q) / TAU_EARLY = -1125 / 45 = -25, exp(-25) = 1.388794e-11 s
+# late  (A_LATE + MASTER_TO_Q) / TAU_LATE   = -1222 / 47 = -26, exp(-26) = 5.109089e-12 s
+# T_w = 1.899703e-11 s, and tau = (45 + 47) / 2 = 46 ps
+# exp(920 / 46) = exp(20) = 4.851652e8
+# MTBF = 4.851652e8 / (1.899703e-11 * 1e9 * 1e8) = 4.851652e8 / 1.899703e6 = 255.390 s
+EXPECTED = 255.390
+
+
+def side(intercept: float, time_constant: float) -> tau.Side:
+    offsets = np.logspace(-13, -18, 6)
+    return tau.fit_side(offsets, intercept - time_constant * np.log(offsets))
+
+
+def test_usual_form_by_hand():
+    fit = tau.Fit(side(A_EARLY, TAU_EARLY), side(A_LATE, TAU_LATE), MASTER_TO_Q)
+    assert fit.tau == pytest.approx(46e-12, rel=1e-9)
+    value = mtbf.usual_form(SETTLING, fit.tau, fit.capture_window, F_CLOCK, F_DATA)
+    assert value == pytest.approx(EXPECTED, rel=1e-5)
+
+
+def test_usual_form_swapped_sides():
+    # each intercept with the other side's tau gives T_w = exp(-23.94) + exp(-27.16)
+    swapped = tau.Fit(side(A_EARLY, TAU_LATE), side(A_LATE, TAU_EARLY), MASTER_TO_Q)
+    value = mtbf.usual_form(SETTLING, swapped.tau, swapped.capture_window, F_CLOCK, F_DATA)
+    assert value != pytest.approx(EXPECTED, rel=0.1)
+
+
+def test_usual_form_without_master_to_q():
+    # settling timed to the master's nodes overstates MTBF by exp(100 / 45) and exp(100 / 47)
+    early = side(A_EARLY, TAU_EARLY)
+    late = side(A_LATE, TAU_LATE)
+    window = math.exp(early.intercept / early.tau) + math.exp(late.intercept / late.tau)
+    value = mtbf.usual_form(SETTLING, 46e-12, window, F_CLOCK, F_DATA)
+    assert value > 8 * EXPECTED
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf])
+def test_garbled_inputs(value):
+    with pytest.raises(ValueError):
+        mtbf.paper_form(100e-12, value, 1e9)
+    with pytest.raises(ValueError):
+        mtbf.paper_form(100e-12, 30e-12, value)
+    with pytest.raises(ValueError):
+        mtbf.usual_form(SETTLING, 46e-12, value, F_CLOCK, F_DATA)
+    with pytest.raises(ValueError):
+        mtbf.usual_form(SETTLING, 46e-12, 1.9e-11, F_CLOCK, value)
+    with pytest.raises(ValueError):
+        mtbf.settling_needed(value, 30e-12, 1e9)

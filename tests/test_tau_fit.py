@@ -1,0 +1,308 @@
+import math
+
+import numpy as np
+import pytest
+
+from uvtau import tau
+
+WHERE = "sky130_fd_sc_hd__dfxtp_1 plain master"
+
+# six offsets over five decades, the deck's span
+OFFSETS = np.logspace(-13, -18, 6)
+
+# residuals of +1, -1, 0, 0, -1, +1 sum to zero and are orthogonal to the equally spaced logs,
+# so adding them leaves the fitted line in place
+PATTERN = np.array([1.0, -1.0, 0.0, 0.0, -1.0, 1.0])
+
+EARLY_TAU = 45e-12
+LATE_TAU = 47e-12
+
+# settling of 300 ps at the largest offset
+EARLY_INTERCEPT = 300e-12 + EARLY_TAU * math.log(1e-13)
+LATE_INTERCEPT = 300e-12 + LATE_TAU * math.log(1e-13)
+
+MASTER_TO_Q = 100e-12
+
+
+def times(time_constant: float, intercept: float, offsets=OFFSETS) -> np.ndarray:
+    return intercept - time_constant * np.log(offsets)
+
+
+def side(time_constant: float = EARLY_TAU, intercept: float = EARLY_INTERCEPT,
+         residual: float = 0.0) -> tau.Side:
+    return tau.fit_side(OFFSETS, times(time_constant, intercept) + residual * PATTERN)
+
+
+def fit(early: tau.Side | None = None, late: tau.Side | None = None) -> tau.Fit:
+    return tau.Fit(early or side(), late or side(LATE_TAU, LATE_INTERCEPT), MASTER_TO_Q)
+
+
+# fit
+
+def test_fit_known_taus():
+    both = fit()
+    assert both.early.tau == pytest.approx(EARLY_TAU, rel=1e-6)
+    assert both.late.tau == pytest.approx(LATE_TAU, rel=1e-6)
+    assert both.early.intercept == pytest.approx(EARLY_INTERCEPT, rel=1e-6)
+    assert both.tau == pytest.approx(46e-12, rel=1e-6)
+    assert both.worst_residual < 1e-18
+    assert len(both.early.residuals) == len(OFFSETS)
+
+
+def test_log10_fault_factor():
+    # the fault's fit takes log10 of the offsets, which scales the slope by ln 10
+    measured = times(EARLY_TAU, EARLY_INTERCEPT)
+    natural = tau.fit_side(OFFSETS, measured).tau
+    slope, _ = np.polyfit(np.log10(OFFSETS), measured, 1)
+    assert -slope / natural == pytest.approx(2.303, rel=1e-3)
+    assert -slope / natural == pytest.approx(math.log(10), rel=1e-9)
+
+
+def test_log10_fault_fails_playback():
+    measured = times(EARLY_TAU, EARLY_INTERCEPT)
+    slope, intercept = np.polyfit(np.log10(OFFSETS), measured, 1)
+    faulty = tau.Side(-slope, intercept, tuple(OFFSETS), tuple(measured), (0.0,) * len(OFFSETS))
+    unseen = [3e-14, 3e-16]
+    points = {name: [(offset, float(times(EARLY_TAU, EARLY_INTERCEPT, offset)))
+                     for offset in unseen] for name in tau.SIDES}
+    results = tau.playback(tau.Fit(faulty, faulty, MASTER_TO_Q), points)
+    assert len(tau.playback_misses(results, WHERE)) == 4
+    assert tau.playback_misses(tau.playback(fit(side(), side()), points), WHERE) == []
+
+
+# residual bound
+
+def test_residual_just_past():
+    both = fit(early=side(residual=2.002e-12))
+    assert both.worst_residual == pytest.approx(2.002e-12, rel=1e-6)
+    misses = tau.fit_misses(both, WHERE)
+    assert len(misses) == 4
+    assert all(miss.startswith(f"tau fit MISS: {WHERE} early at ") for miss in misses)
+    assert "residual 2.002 ps over 2 ps" in misses[0]
+    assert "1e-13 s" in misses[0]
+
+
+def test_residual_just_under():
+    both = fit(late=side(LATE_TAU, LATE_INTERCEPT, residual=1.998e-12))
+    assert both.worst_residual == pytest.approx(1.998e-12, rel=1e-6)
+    assert tau.fit_misses(both, WHERE) == []
+
+
+def test_residual_negative_past():
+    both = fit(late=side(LATE_TAU, LATE_INTERCEPT, residual=-2.002e-12))
+    misses = tau.fit_misses(both, WHERE)
+    assert len(misses) == 4
+    assert "late at" in misses[0] and "residual -2.002 ps" in misses[0]
+
+
+# slope agreement
+
+@pytest.mark.parametrize("larger", ["early", "late"])
+def test_slopes_just_past(larger):
+    wide = side(EARLY_TAU * 1.0501)
+    narrow = side(EARLY_TAU)
+    both = fit(wide, narrow) if larger == "early" else fit(narrow, wide)
+    assert both.slope_mismatch == pytest.approx(0.0501, rel=1e-6)
+    misses = tau.fit_misses(both, WHERE)
+    assert len(misses) == 1
+    assert misses[0].startswith(f"tau fit MISS: {WHERE} slopes 5.01 percent apart")
+    taus = (f"{wide.tau * 1e12:.3f}", "45.000")
+    early_ps, late_ps = taus if larger == "early" else taus[::-1]
+    assert f"tau {early_ps} ps early and {late_ps} ps late" in misses[0]
+
+
+@pytest.mark.parametrize("larger", ["early", "late"])
+def test_slopes_just_under(larger):
+    wide = side(EARLY_TAU * 1.0499)
+    narrow = side(EARLY_TAU)
+    both = fit(wide, narrow) if larger == "early" else fit(narrow, wide)
+    assert both.slope_mismatch == pytest.approx(0.0499, rel=1e-6)
+    assert tau.fit_misses(both, WHERE) == []
+
+
+# capture window
+
+def test_capture_window_by_hand():
+    # (a + master_to_q) / tau of -25 early and -26 late:
+    # T_w = exp(-25) + exp(-26) = 1.38879e-11 + 5.10909e-12 = 1.89970e-11 s
+    both = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    assert both.capture_window == pytest.approx(1.89970e-11, rel=1e-5)
+
+
+# garbled inputs
+
+@pytest.mark.parametrize("offset", [math.nan, 0.0, -1e-15, math.inf])
+def test_garbled_offset(offset):
+    offsets = OFFSETS.copy()
+    offsets[2] = offset
+    with pytest.raises(tau.FitError, match="offsets"):
+        tau.fit_side(offsets, times(EARLY_TAU, EARLY_INTERCEPT))
+
+
+@pytest.mark.parametrize("time", [math.nan, 0.0, -300e-12])
+def test_garbled_time(time):
+    measured = times(EARLY_TAU, EARLY_INTERCEPT)
+    measured[3] = time
+    with pytest.raises(tau.FitError, match="settling times"):
+        tau.fit_side(OFFSETS, measured)
+
+
+def test_text_in_place_of_a_number():
+    with pytest.raises(tau.FitError, match="not numbers"):
+        tau.fit_side(["1e-13", "nokit", "1e-15"], [1e-10, 2e-10, 3e-10])
+
+
+def test_two_points():
+    with pytest.raises(tau.FitError, match="2 points"):
+        tau.fit_side(OFFSETS[:2], times(EARLY_TAU, EARLY_INTERCEPT)[:2])
+
+
+def test_unequal_lengths():
+    with pytest.raises(tau.FitError, match="6 offsets against 5"):
+        tau.fit_side(OFFSETS, times(EARLY_TAU, EARLY_INTERCEPT)[:5])
+
+
+def test_equal_offsets():
+    with pytest.raises(tau.FitError, match="every offset"):
+        tau.fit_side([1e-15] * 4, [1e-10, 2e-10, 3e-10, 4e-10])
+
+
+def test_settling_that_falls_with_the_offset():
+    with pytest.raises(tau.FitError, match="does not grow"):
+        tau.fit_side(OFFSETS, times(-EARLY_TAU, 2e-9))
+
+
+@pytest.mark.parametrize("delay", [math.nan, 0.0, -100e-12])
+def test_garbled_master_to_q(delay):
+    with pytest.raises(tau.FitError, match="master to Q"):
+        tau.Fit(side(), side(), delay)
+
+
+# playback
+
+def model(name: str, offset: float) -> float:
+    return tau.settling(getattr(fit(), name), offset)
+
+
+def one_point(name: str, offset: float, measured: float) -> list[tau.Playback]:
+    other = "late" if name == "early" else "early"
+    points = {name: [(offset, measured)], other: [(3e-16, model(other, 3e-16))]}
+    return tau.playback(fit(), points)
+
+
+def test_settling_of_the_model():
+    assert model("early", 1e-13) == pytest.approx(300e-12, rel=1e-9)
+    assert model("late", 1e-14) == pytest.approx(300e-12 + LATE_TAU * math.log(10), rel=1e-9)
+
+
+def percent_governs(measured: float) -> bool:
+    return tau.PLAYBACK_PCT / 100 * measured > tau.PLAYBACK_S
+
+
+# at 3e-15 s the model settles in about 458 ps early and 465 ps late, where 5 percent is the
+# larger bound; at 4e-11 s in about 30 ps early and 18 ps late, where 2 ps is
+LONG = 3e-15
+SHORT = 4e-11
+
+
+@pytest.mark.parametrize("name", tau.SIDES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_percent_just_past(name, sign):
+    predicted = model(name, LONG)
+    assert percent_governs(predicted)
+    results = one_point(name, LONG, predicted / (1 - sign * 0.0501))
+    misses = tau.playback_misses(results, WHERE)
+    assert len(misses) == 1
+    assert misses[0].startswith(f"tau playback MISS: {WHERE} {name} at 3e-15 s: measured ")
+    worst = tau.worst_playback(results)
+    assert worst.side == name
+    assert worst.error / worst.measured == pytest.approx(0.0501, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", tau.SIDES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_percent_just_under(name, sign):
+    predicted = model(name, LONG)
+    results = one_point(name, LONG, predicted / (1 - sign * 0.0499))
+    assert tau.playback_misses(results, WHERE) == []
+
+
+@pytest.mark.parametrize("name", tau.SIDES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_time_just_past(name, sign):
+    predicted = model(name, SHORT)
+    assert not percent_governs(predicted + 2e-12)
+    results = one_point(name, SHORT, predicted + sign * 2.002e-12)
+    misses = tau.playback_misses(results, WHERE)
+    assert len(misses) == 1
+    assert "error 2.002 ps over 2.000 ps" in misses[0]
+
+
+@pytest.mark.parametrize("name", tau.SIDES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_time_just_under(name, sign):
+    predicted = model(name, SHORT)
+    results = one_point(name, SHORT, predicted + sign * 1.998e-12)
+    assert tau.playback_misses(results, WHERE) == []
+
+
+def test_playback_bound():
+    assert tau.Playback("early", LONG, 400e-12, 380e-12).bound == pytest.approx(20e-12)
+    assert tau.Playback("early", SHORT, 30e-12, 29e-12).bound == pytest.approx(2e-12)
+
+
+# the larger error, 10 ps, is half its 20 ps bound; the smaller, 1.5 ps, is 0.75 of its 2 ps
+LARGER_ERROR = tau.Playback("early", LONG, 400e-12, 390e-12)
+LARGER_RATIO = tau.Playback("late", SHORT, 30e-12, 28.5e-12)
+
+
+@pytest.mark.parametrize("results", [[LARGER_ERROR, LARGER_RATIO],
+                                     [LARGER_RATIO, LARGER_ERROR]])
+def test_worst_playback_both_orders(results):
+    assert tau.worst_playback(results) is LARGER_RATIO
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_playback_unequal_ratios(order):
+    smaller = tau.Playback("early", LONG, 400e-12, 395e-12)
+    larger = tau.Playback("late", LONG, 400e-12, 388e-12)
+    assert tau.worst_playback([smaller, larger][::order]) is larger
+
+
+def test_playback_at_a_fitted_offset():
+    points = {"early": [(1e-15, 400e-12)], "late": [(3e-16, 400e-12)]}
+    with pytest.raises(tau.FitError, match="an offset of the fit"):
+        tau.playback(fit(), points)
+
+
+@pytest.mark.parametrize("points", [
+    {"early": [(3e-16, 400e-12)]},
+    {"early": [(3e-16, 400e-12)], "late": []},
+    {"late": [(3e-16, 400e-12)], "early": None},
+    {"early": [(3e-16, 400e-12)], "late": [(3e-16, 400e-12)], "middle": [(3e-16, 400e-12)]},
+])
+def test_playback_missing_side(points):
+    with pytest.raises(tau.FitError):
+        tau.playback(fit(), points)
+
+
+@pytest.mark.parametrize("offset, measured", [
+    (math.nan, 400e-12), (0.0, 400e-12), (-3e-16, 400e-12),
+    (3e-16, math.nan), (3e-16, 0.0), (3e-16, -400e-12), ("nokit", 400e-12),
+])
+def test_playback_garbled_point(offset, measured):
+    points = {"early": [(offset, measured)], "late": [(3e-16, 400e-12)]}
+    with pytest.raises(tau.FitError):
+        tau.playback(fit(), points)
+
+
+def test_no_playback_results():
+    with pytest.raises(tau.FitError):
+        tau.worst_playback([])
+    with pytest.raises(tau.FitError):
+        tau.playback_misses([], WHERE)
+
+
+def test_settling_garbled_offset():
+    with pytest.raises(tau.FitError):
+        tau.settling(side(), 0.0)
