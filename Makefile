@@ -17,13 +17,16 @@ $(BIN)/uvtau: pyproject.toml
 netlists: venv
 	$(BIN)/uvtau netlists
 
+# the Liberty of the CI sample, then tau of its master pairs
 run: netlists
 	$(BIN)/uvtau run
+	$(BIN)/uvtau tau
 
 # the committed Liberty under lib/, which signoff holds equal to a fresh build, and the
-# pass-fail report under reports/
+# pass-fail and tau reports under reports/
 sample: netlists
 	$(BIN)/uvtau run --sample lib --reports reports
+	$(BIN)/uvtau tau --reports reports
 
 # every cell of [release] in uvtau.toml in both views at every pass-fail point, copied to
 # the committed release library under lib/release/ and its report under reports/release/

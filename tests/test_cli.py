@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from uvtau import cli, kit
+from uvtau import cli, kit, ngspice, pairs, settling, tau
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -182,3 +183,75 @@ def test_garbled_run_table(capsys, monkeypatch, tmp_path, table, named):
     config = tmp_path / "nokit.toml"
     config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
     assert named in one_error(capsys, ["--config", str(config), "run"])
+
+
+# uvtau tau
+
+def test_tau_cells_by_view():
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    assert cli.tau_cells(cfg, None, None) == {
+        "plain": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hdll__dfrtp_4"],
+        "extracted": ["sky130_fd_sc_hd__dfxtp_1"]}
+    assert cli.tau_cells(cfg, None, "extracted") == {"extracted": ["sky130_fd_sc_hd__dfxtp_1"]}
+    assert cli.tau_cells(cfg, ["sky130_fd_sc_hdll__dlxtn_1"], None) == {
+        "plain": ["sky130_fd_sc_hdll__dlxtn_1"]}
+
+
+@pytest.mark.parametrize("table, named", [
+    ("", "[tau.cells]"),
+    ("[tau.cells]\nnokit = []", "tau.cells.nokit"),
+    ('[tau.cells]\nplain = "sky130_fd_sc_hd__dfxtp_1"', "tau.cells.plain"),
+])
+def test_garbled_tau_table(capsys, monkeypatch, tmp_path, table, named):
+    monkeypatch.setattr(tau, "measure", lambda *args: pytest.fail("a deck was run"))
+    text = (ROOT / "uvtau.toml").read_text()
+    start = text.index("[tau.cells]\n")
+    end = text.index("\n]\n", text.index("extracted = [", start)) + 3
+    config = tmp_path / "nokit.toml"
+    config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
+    assert named in one_error(capsys, ["--config", str(config), "tau"])
+
+
+def test_tau_unknown_cell(capsys):
+    assert "nokit_x" in one_error(capsys, ["tau", "--cells", "nokit_x"])
+
+
+def fitted(playback_error: float, residual: float = 0.0) -> tau.Result:
+    """A result of hd dfxtp_1's master pair whose playback misses by the error given."""
+    offsets = [10 ** (-13 - step / 2) for step in range(11)]
+    wobble = [residual * (-1) ** step for step in range(11)]
+    times = [-1.1e-9 - 45e-12 * math.log(offset) + extra
+             for offset, extra in zip(offsets, wobble)]
+    side = tau.fit_side(offsets, times)
+    fit = tau.Fit(side, side, 70e-12)
+    measured = tau.settling_time(side, 10 ** -15.25) + playback_error
+    played = tau.playback(fit, {"early": [(10 ** -15.25, measured)],
+                                "late": [(10 ** -15.25, measured)]})
+    where = "sky130_fd_sc_hd__dfxtp_1 plain master pair"
+    measured_figures = settling.Settling(30e-12, 29.5e-12, 7.45e-21, {}, {}, [70e-12])
+    return tau.Result("sky130_fd_sc_hd__dfxtp_1", "plain", "tt", pairs.Pair(
+        "master", ("a", "b"), 1), measured_figures, fit, played, tau.fit_misses(fit, where),
+        tau.playback_misses(played, where))
+
+
+@pytest.mark.parametrize("error, residual, status", [
+    (0.0, 0.0, 0),
+    (40e-12, 0.0, 1),
+    (0.0, 2.5e-12, 0),
+])
+def test_tau_exit_status(capsys, monkeypatch, tmp_path, error, residual, status):
+    monkeypatch.setattr(tau, "measure", lambda *args: [fitted(error, residual)])
+    monkeypatch.setattr(tau, "write_reports", lambda *args: ())
+    assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == status
+    out, _ = capsys.readouterr()
+    assert ("tau playback MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair" in out) == bool(error)
+    assert ("tau fit MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair" in out) == bool(residual)
+
+
+def test_tau_deck_that_fails(capsys, monkeypatch):
+    def broken(*args):
+        raise ngspice.RunError("tau sky130_fd_sc_hd__dfxtp_1 tt plain master: ngspice exited 1")
+    monkeypatch.setattr(tau, "measure", broken)
+    assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == 1
+    _, err = capsys.readouterr()
+    assert "did not run" in err and "ngspice exited 1" in err

@@ -61,10 +61,10 @@ F_DATA = 1e8
 # by hand:
 # early (A_EARLY + MASTER_TO_Q) / TAU_EARLY = -1125 / 45 = -25, exp(-25) = 1.388794e-11 s
 # late  (A_LATE + MASTER_TO_Q) / TAU_LATE   = -1222 / 47 = -26, exp(-26) = 5.109089e-12 s
-# T_w = 1.899703e-11 s, and tau = (45 + 47) / 2 = 46 ps
-# exp(920 / 46) = exp(20) = 4.851652e8
-# MTBF = 4.851652e8 / (1.899703e-11 * 1e9 * 1e8) = 4.851652e8 / 1.899703e6 = 255.390 s
-EXPECTED = 255.390
+# T_w = 1.899703e-11 s, and tau is the slower side's, 47 ps
+# exp(920 / 47) = exp(19.574468) = 3.170177e8
+# MTBF = 3.170177e8 / (1.899703e-11 * 1e9 * 1e8) = 3.170177e8 / 1.899703e6 = 166.877 s
+EXPECTED = 166.877
 
 
 def side(intercept: float, time_constant: float) -> tau.Side:
@@ -74,7 +74,7 @@ def side(intercept: float, time_constant: float) -> tau.Side:
 
 def test_usual_form_by_hand():
     fit = tau.Fit(side(A_EARLY, TAU_EARLY), side(A_LATE, TAU_LATE), MASTER_TO_Q)
-    assert fit.tau == pytest.approx(46e-12, rel=1e-9)
+    assert fit.tau == pytest.approx(47e-12, rel=1e-9)
     value = mtbf.usual_form(SETTLING, fit.tau, fit.capture_window, F_CLOCK, F_DATA)
     assert value == pytest.approx(EXPECTED, rel=1e-5)
 
@@ -91,7 +91,7 @@ def test_usual_form_without_master_to_q():
     early = side(A_EARLY, TAU_EARLY)
     late = side(A_LATE, TAU_LATE)
     window = math.exp(early.intercept / early.tau) + math.exp(late.intercept / late.tau)
-    value = mtbf.usual_form(SETTLING, 46e-12, window, F_CLOCK, F_DATA)
+    value = mtbf.usual_form(SETTLING, 47e-12, window, F_CLOCK, F_DATA)
     assert value > 8 * EXPECTED
 
 

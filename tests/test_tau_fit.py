@@ -44,9 +44,16 @@ def test_fit_known_taus():
     assert both.early.tau == pytest.approx(EARLY_TAU, rel=1e-6)
     assert both.late.tau == pytest.approx(LATE_TAU, rel=1e-6)
     assert both.early.intercept == pytest.approx(EARLY_INTERCEPT, rel=1e-6)
-    assert both.tau == pytest.approx(46e-12, rel=1e-6)
+    assert both.tau == pytest.approx(LATE_TAU, rel=1e-6)
     assert both.worst_residual < 1e-18
     assert len(both.early.residuals) == len(OFFSETS)
+
+
+def test_slower_side_tau_in_both_orders():
+    slower_early = fit(side(LATE_TAU), side(EARLY_TAU, LATE_INTERCEPT))
+    slower_late = fit(side(EARLY_TAU), side(LATE_TAU, LATE_INTERCEPT))
+    assert slower_early.tau == pytest.approx(LATE_TAU, rel=1e-6)
+    assert slower_late.tau == pytest.approx(LATE_TAU, rel=1e-6)
 
 
 def test_log10_fault_factor():
@@ -172,16 +179,23 @@ def test_settling_that_falls_with_the_offset():
         tau.fit_side(OFFSETS, times(-EARLY_TAU, 2e-9))
 
 
-@pytest.mark.parametrize("delay", [math.nan, 0.0, -100e-12])
+@pytest.mark.parametrize("delay", [math.nan, math.inf, "nokit"])
 def test_garbled_master_to_q(delay):
     with pytest.raises(tau.FitError, match="master to Q"):
         tau.Fit(side(), side(), delay)
 
 
+def test_q_ahead_of_the_pair():
+    # a latch's Q inverter switches before its pair is half a supply apart
+    ahead = tau.Fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12), -20e-12)
+    assert ahead.capture_window == pytest.approx(math.exp(-1245 / 45) + math.exp(-1342 / 47),
+                                                 rel=1e-5)
+
+
 # playback
 
 def model(name: str, offset: float) -> float:
-    return tau.settling(getattr(fit(), name), offset)
+    return tau.settling_time(getattr(fit(), name), offset)
 
 
 def one_point(name: str, offset: float, measured: float) -> list[tau.Playback]:
@@ -305,4 +319,4 @@ def test_no_playback_results():
 
 def test_settling_garbled_offset():
     with pytest.raises(tau.FitError):
-        tau.settling(side(), 0.0)
+        tau.settling_time(side(), 0.0)

@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import kit, liberty, pulses, report
+from . import kit, liberty, ngspice, pairs, pulses, report, settling, tau
 from .cells import library_of
 from .characterise import left_out as characterise_left_out
 from .characterise import (VIEWS, Miss, cell_of, characterise, check_index_points,
@@ -165,6 +165,70 @@ def command_run(cfg: kit.Config, arguments) -> int:
         print(f"characterised {len(cells)} cells in the {view} view in "
               f"{time.monotonic() - start:.0f} s")
     return 1 if missed else 0
+
+
+def tau_cells(cfg: kit.Config, names: list[str] | None, view: str | None) -> dict[str, list[str]]:
+    """The cells of each view whose pairs `uvtau tau` fits: --cells in one view, else
+    [tau.cells] by view, narrowed by --view."""
+    if view is not None and view not in VIEWS:
+        raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
+    if names:
+        return {view or "plain": list(names)}
+    table = cfg.raw.get("tau", {}).get("cells")
+    if not isinstance(table, dict) or not table:
+        raise kit.KitError(f"{cfg.path}: no cells to fit: give --cells or a [tau.cells] table "
+                           f"of cells by view")
+    for name, cells in table.items():
+        if name not in VIEWS:
+            raise kit.KitError(f"tau.cells.{name}: no such view; the views are "
+                               f"{', '.join(VIEWS)}")
+        if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+            raise kit.KitError(f"tau.cells.{name} must be a list of cell names")
+    if view is not None:
+        if view not in table:
+            raise kit.KitError(f"tau.cells has no {view} view")
+        return {view: table[view]}
+    return {name: cells for name, cells in table.items() if cells}
+
+
+def command_tau(cfg: kit.Config, arguments) -> int:
+    corner = arguments.corner or cfg.raw.get("run", {}).get("corner", cfg.run_corner)
+    by_view = tau_cells(cfg, arguments.cells, arguments.view)
+    for cells in by_view.values():
+        for cell in cells:
+            cell_of(cfg, cell)
+
+    found = []
+    gate = False
+    for view, cells in by_view.items():
+        try:
+            results = tau.measure(cfg, cells, view, corner, arguments.jobs)
+        except (ngspice.RunError, settling.SettlingError, tau.FitError,
+                pairs.PairError) as error:
+            print(f"uvtau: tau of the {view} view did not run: {error}", file=sys.stderr)
+            return 1
+        for path in tau.write_reports(results, view, corner):
+            print(f"wrote {path}")
+        for result in results:
+            fit = result.fit
+            print(f"{result.where}: tau {fit.early.tau * 1e12:.2f} ps early, "
+                  f"{fit.late.tau * 1e12:.2f} ps late, T_w {fit.capture_window * 1e12:.1f} ps, "
+                  f"worst residual {fit.worst_residual * 1e12:.2f} ps, worst playback "
+                  f"{tau.worst_playback(result.playback).error * 1e12:.2f} ps")
+            for miss in result.misses + result.gate_misses:
+                print(miss)
+            gate = gate or bool(result.gate_misses)
+        found += results
+
+    if arguments.reports:
+        command = "`uvtau tau --reports " + arguments.reports + "`"
+        run = (f"({command}, {', '.join(by_view)} view, corner {corner}) from its own ngspice "
+               f"runs {tau.commit()} on {time.strftime('%Y-%m-%d')}")
+        path = Path(arguments.reports) / "tau.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(tau.report_lines(found, run)) + "\n")
+        print(f"wrote {path}")
+    return 1 if gate else 0
 
 
 def signoff_configurations(folder: Path = SIGNOFF) -> list[Path]:
@@ -480,6 +544,15 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--view")
     check.add_argument("--jobs", type=int)
     check.set_defaults(handler=command_check)
+
+    fit = commands.add_parser("tau", help="fit tau of each cell's master pair by its settling "
+                                          "time, play the fit back in ngspice and write MTBF")
+    fit.add_argument("--cells", nargs="+")
+    fit.add_argument("--view")
+    fit.add_argument("--corner")
+    fit.add_argument("--jobs", type=int)
+    fit.add_argument("--reports", help="also write tau.md of every view run into this folder")
+    fit.set_defaults(handler=command_tau)
 
     kit_gap = commands.add_parser("report", help="write the kit gap report from signoff's runs")
     kit_gap.add_argument("--corner")

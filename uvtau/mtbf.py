@@ -72,3 +72,14 @@ def example_lines() -> list[str]:
         f"{needed * 1e9:.5g} ns.",
     ]
     return lines
+
+
+def usual_settling_needed(mtbf: float, tau: float, capture_window: float, f_clock: float,
+                          f_data: float) -> float:
+    """The settling time that the usual form needs for an MTBF in seconds."""
+    mtbf = positive("MTBF", mtbf)
+    tau = positive("tau", tau)
+    capture_window = positive("capture window", capture_window)
+    f_clock = positive("clock frequency", f_clock)
+    f_data = positive("data rate", f_data)
+    return tau * math.log(mtbf * capture_window * f_clock * f_data)

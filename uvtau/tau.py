@@ -1,7 +1,14 @@
+import csv
 import math
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+from . import characterise, kit, mtbf, ngspice, pairs, settling
+from .decks import NS, PF
+from .models import write_model_include
 
 # largest residual of a fitted point (s)
 RESIDUAL = 2e-12
@@ -25,6 +32,16 @@ def positive(name: str, value) -> float:
         raise FitError(f"{name} is {value!r}, not a number") from None
     if not math.isfinite(value) or value <= 0:
         raise FitError(f"{name} is {value}, not a positive finite number")
+    return value
+
+
+def finite(name: str, value) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{name} is {value}, not a finite number")
     return value
 
 
@@ -61,7 +78,7 @@ def fit_side(offsets, times) -> Side:
     if np.ptp(offsets) == 0:
         raise FitError(f"every offset is {offsets[0]}")
 
-    # the fit's only log, the line that the log10 fault patch replaces
+    # the one log of the offsets in the fit
     logs = np.log(offsets)
     matrix = np.column_stack([logs, np.ones_like(logs)])
     (slope, intercept), *_ = np.linalg.lstsq(matrix, times, rcond=None)
@@ -74,7 +91,7 @@ def fit_side(offsets, times) -> Side:
                 tuple(residuals.tolist()))
 
 
-def settling(side: Side, offset: float) -> float:
+def settling_time(side: Side, offset: float) -> float:
     offset = positive("offset", offset)
     log = math.log(offset)
     return side.intercept - side.tau * log
@@ -87,11 +104,12 @@ class Fit:
     master_to_q: float
 
     def __post_init__(self):
-        positive("master to Q delay", self.master_to_q)
+        finite("master to Q delay", self.master_to_q)
 
     @property
     def tau(self) -> float:
-        return (self.early.tau + self.late.tau) / 2
+        """The slower side's tau, which MTBF takes, since it gives the shorter MTBF."""
+        return max(self.early.tau, self.late.tau)
 
     @property
     def capture_window(self) -> float:
@@ -161,7 +179,7 @@ def playback(fit: Fit, points: dict[str, list[tuple[float, float]]]) -> list[Pla
             measured = positive(f"{name} settling time at {offset:.3g} s", measured)
             if any(math.isclose(offset, seen, rel_tol=1e-9) for seen in side.offsets):
                 raise FitError(f"{name} playback at {offset:.3g} s, an offset of the fit")
-            results.append(Playback(name, offset, measured, settling(side, offset)))
+            results.append(Playback(name, offset, measured, settling_time(side, offset)))
     return results
 
 
@@ -180,3 +198,228 @@ def playback_misses(results, where: str) -> list[str]:
             f"{result.measured * 1e12:.3f} ps, model {result.predicted * 1e12:.3f} ps, error "
             f"{result.error * 1e12:.3f} ps over {result.bound * 1e12:.3f} ps"
             for result in results if result.error > result.bound]
+
+
+# the tau decks of a run
+
+@dataclass
+class Result:
+    cell: str
+    view: str
+    corner: str
+    pair: object
+    settling: object
+    fit: Fit
+    playback: list[Playback]
+    misses: list[str]
+    gate_misses: list[str]
+
+    @property
+    def where(self) -> str:
+        return f"{self.cell} {self.view} {self.pair.name} pair"
+
+
+def cell_devices(cfg, library: str, cell: str, view: str):
+    if view == "extracted":
+        name = cfg.cell_name(library, cell)
+        return kit.extracted_subckt(kit.extracted_path(name), name).devices
+    return kit.subckt(cfg, library, cell).devices
+
+
+def bench(cfg, cell: str, view: str, corner: str, models, pair_name: str | None = None):
+    """The tau deck's bench of a cell's master pair (the latch's own pair on a latch)."""
+    library, kind = characterise.cell_of(cfg, cell)
+    settings = cfg.corner(corner)
+    header = kit.read_header(cfg.header_liberty_path(library, corner))
+    kit_liberty = cfg.liberty_path(library, corner)
+    netlist, ports = characterise.netlist_file(cfg, library, cell, view)
+    found = pairs.storage_pairs(cell_devices(cfg, library, cell, view), kind)
+    name = pair_name or ("latch" if "latch" in found else "master")
+    if name not in found:
+        raise pairs.PairError(f"{cell} {view}: no {name} pair, only {', '.join(found)}")
+
+    # clock and D take the point of the clock's slew index nearest settling.SLEW, and Q the
+    # smallest load of its table
+    slews, loads = kit.kit_index(kit_liberty, cell, kind.output, kind.clock,
+                                 kind.arcs[0].timing_type)
+    slew = min(slews, key=lambda value: abs(value - settling.SLEW))
+    ramp = header.ramp_time(slew) * NS
+    return settling.Bench(cell, corner, view, kind, header, found[name], ports, models,
+                          netlist, settings["vdd"], settings["temp"], loads[0] * PF, ramp, ramp)
+
+
+def judged(bench_, figures: dict[str, float]) -> Result:
+    where = f"{bench_.cell} {bench_.view} {bench_.pair.name} pair"
+    measured = settling.read(figures, where)
+    early = fit_side(*zip(*measured.fit["early"]))
+    late = fit_side(*zip(*measured.fit["late"]))
+
+    # Q's delay after the pair separates shrinks as the offset does (75.6 to 60.7 ps on hd
+    # dfxtp_1), so T_w takes the largest, which gives the shorter MTBF
+    fitted = Fit(early, late, max(measured.master_to_q))
+    played = playback(fitted, measured.playback)
+    return Result(bench_.cell, bench_.view, bench_.corner, bench_.pair, measured, fitted,
+                  played, fit_misses(fitted, where), playback_misses(played, where))
+
+
+def measure(cfg, cells: list[str], view: str, corner: str, jobs: int | None = None
+            ) -> list[Result]:
+    settings = cfg.corner(corner)
+    models = write_model_include(cfg.models_path, settings["process"],
+                                 characterise.BUILD / "models" / f"{settings['process']}.spice")
+    benches = [bench(cfg, cell, view, corner, models) for cell in cells]
+    results = ngspice.run_all([settling.render(item) for item in benches], jobs)
+    return [judged(item, figures) for item, figures in zip(benches, results)]
+
+
+# reports
+
+# clock rates at which the report gives MTBF, with data changing at a tenth of the clock
+CLOCK_RATES = (100e6, 200e6, 500e6)
+DATA_SHARE = 0.1
+
+WRITER = "`uvtau tau`"
+
+COLUMNS = ("cell", "view", "corner", "pair", "node_a", "node_b", "pass_fail_ps", "balance_ps",
+           "tau_early_ps", "tau_late_ps", "tau_ps", "slopes_apart_pct", "worst_residual_ps",
+           "master_to_q_ps", "master_to_q_least_ps", "capture_window_ps", "worst_playback_ps",
+           "worst_playback_bound_ps", "fit", "playback")
+
+
+def picoseconds(seconds: float) -> str:
+    return f"{seconds * 1e12:.3f}"
+
+
+def verdict(misses: list[str]) -> str:
+    return "MISS" if misses else "pass"
+
+
+def csv_row(result: Result) -> dict[str, str]:
+    fit = result.fit
+    worst = worst_playback(result.playback)
+    return {
+        "cell": result.cell, "view": result.view, "corner": result.corner,
+        "pair": result.pair.name, "node_a": result.pair.nodes[0],
+        "node_b": result.pair.nodes[1],
+        "pass_fail_ps": picoseconds(result.settling.pass_fail),
+        "balance_ps": f"{result.settling.balance * 1e12:.6f}",
+        "tau_early_ps": picoseconds(fit.early.tau), "tau_late_ps": picoseconds(fit.late.tau),
+        "tau_ps": picoseconds(fit.tau), "slopes_apart_pct": f"{fit.slope_mismatch * 100:.2f}",
+        "worst_residual_ps": picoseconds(fit.worst_residual),
+        "master_to_q_ps": picoseconds(fit.master_to_q),
+        "master_to_q_least_ps": picoseconds(min(result.settling.master_to_q)),
+        "capture_window_ps": picoseconds(fit.capture_window),
+        "worst_playback_ps": picoseconds(worst.error),
+        "worst_playback_bound_ps": picoseconds(worst.bound),
+        "fit": verdict(result.misses), "playback": verdict(result.gate_misses),
+    }
+
+
+def available(result: Result, clock_rate: float) -> float:
+    """t: from the clock edge to the next stage's setup point, a flop of the same cell."""
+    return 1 / clock_rate - result.settling.pass_fail
+
+
+def mtbf_rows(result: Result) -> list[list[str]]:
+    fit = result.fit
+    rows = []
+    for clock_rate in CLOCK_RATES:
+        data_rate = clock_rate * DATA_SHARE
+        t = available(result, clock_rate)
+        paper = mtbf.paper_form(t, fit.tau, data_rate)
+        usual = mtbf.usual_form(t, fit.tau, fit.capture_window, clock_rate, data_rate)
+        rows.append([result.cell, result.view, result.pair.name, f"{clock_rate / 1e6:g}",
+                     f"{data_rate / 1e6:g}", picoseconds(t), f"{paper / mtbf.YEAR:.3g}",
+                     f"{usual / mtbf.YEAR:.3g}",
+                     picoseconds(mtbf.settling_needed(mtbf.CENTURY, fit.tau, data_rate)),
+                     picoseconds(mtbf.usual_settling_needed(mtbf.CENTURY, fit.tau,
+                                                            fit.capture_window, clock_rate,
+                                                            data_rate))])
+    return rows
+
+
+def table(header: list[str], rows: list[list[str]]) -> list[str]:
+    return (["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            + ["| " + " | ".join(row) + " |" for row in rows])
+
+
+def report_lines(results: list[Result], run: str) -> list[str]:
+    lines = [
+        "# Resolution time constants",
+        "",
+        "tau of each storage pair by the settling-time fit, with its ngspice playback and the "
+        f"MTBF constants. Written by {WRITER} {run}; do not edit.",
+        "",
+        "The settling time runs from the clock's 50 percent point until the pair's two nodes "
+        "are half a supply apart, at offsets of D from the balance point over five decades "
+        "(1e-13 to 1e-18 s, two points a decade) on each side. Early is the side that "
+        "captures. tau is the slower side's, T_w is the sum of both sides' windows with the "
+        "largest delay from the pair's separation to Q added, and the playback compares the "
+        "fitted model with fresh runs at eight offsets between the fitted ones. A fit passes "
+        f"with every residual within {RESIDUAL * 1e12:g} ps and the two taus within "
+        f"{SLOPES * 100:g} percent, and the playback with every error within "
+        f"{PLAYBACK_PCT:g} percent or {PLAYBACK_S * 1e12:g} ps, whichever is larger.",
+        "",
+    ]
+    header = ["cell", "view", "pair", "pass-fail setup (ps)", "balance (ps)",
+              "tau early (ps)", "tau late (ps)", "slopes apart (%)", "worst residual (ps)",
+              "master to Q (ps)", "T_w (ps)", "worst playback (ps)", "bound (ps)", "fit",
+              "playback"]
+    rows = []
+    for result in results:
+        row = csv_row(result)
+        rows.append([row["cell"], row["view"], row["pair"], row["pass_fail_ps"],
+                     row["balance_ps"], row["tau_early_ps"], row["tau_late_ps"],
+                     row["slopes_apart_pct"], row["worst_residual_ps"], row["master_to_q_ps"],
+                     row["capture_window_ps"], row["worst_playback_ps"],
+                     row["worst_playback_bound_ps"], row["fit"], row["playback"]])
+    lines += table(header, rows)
+
+    misses = [miss for result in results for miss in result.misses + result.gate_misses]
+    if misses:
+        lines += ["", "Misses:", ""] + [f"- {miss}" for miss in misses]
+
+    lines += [
+        "",
+        "## MTBF",
+        "",
+        "Each pair as the first stage of a synchronizer whose next stage is the same cell, "
+        "with data changing at a tenth of the clock rate. t is the clock period less the "
+        "pair's own pass-fail setup. The paper's form is exp(t / tau) / (2 f) with f the data "
+        "rate, and the usual form exp(t / tau) / (T_w f_clock f_data). MTBF is in years of "
+        "365.25 days.",
+        "",
+    ]
+    lines += table(["cell", "view", "pair", "f_clock (MHz)", "f_data (MHz)", "t (ps)",
+                    "paper's form (years)", "usual form (years)",
+                    "t for 100 years, paper's form (ps)", "t for 100 years, usual form (ps)"],
+                   [row for result in results for row in mtbf_rows(result)])
+    lines += ["", "## The paper's example", ""] + mtbf.example_lines()
+    return lines
+
+
+def write_reports(results: list[Result], view: str, corner: str,
+                  folder: Path = characterise.BUILD / "reports") -> tuple[Path, Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    markdown = folder / f"tau_{view}_{corner}.md"
+    markdown.write_text("\n".join(report_lines(results, f"({view} view, corner {corner})"))
+                        + "\n")
+    table_file = folder / f"tau_{view}_{corner}.csv"
+    with open(table_file, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for result in results:
+            writer.writerow(csv_row(result))
+    return markdown, table_file
+
+
+def commit() -> str:
+    """HEAD's short hash, marked when the tree has changes of its own."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git work tree"
+    return f"at commit {head}" + (" with uncommitted changes" if changed else "")

@@ -1,0 +1,259 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import constraints, decks, ngspice
+from .cellmodel import Header
+from .cells import Kind
+from .decks import NS, number, template
+from .pairs import Pair
+
+# offsets from the balance point (s): the fit's, a point each half decade over five decades,
+# and the playback's, between them and never seen by the fit
+FIT_OFFSETS = tuple(10 ** (-13 - step / 2) for step in range(11))
+PLAYBACK_OFFSETS = tuple(10 ** exponent for exponent in (-13.25, -14.75, -16.25, -17.75))
+SIDES = {"early": 1, "late": -1}
+
+PASS_FAIL_HALVINGS = constraints.HALVINGS["pass_fail"]
+
+# Clock and D take the point of the kit's clock slew index nearest this table slew (0.1225 ns
+# in both libraries). A 0.01 ns clock edge couples through the extracted wiring into the pair
+# and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s,
+# against residuals under 1.6 ps at 0.1225 ns (probes of 2026-12-20).
+SLEW = 0.1
+
+# The balance point is bisected from 2 ps about the pass-fail setup (known to 0.49 ps) for 28
+# halvings, which ends at 7.5e-21 s.
+BALANCE_BRACKET = 2e-12
+BALANCE_HALVINGS = 28
+
+# alterparam keeps six digits, so the coarse shift is a multiple of 10 fs and the fine one
+# is split into a multiple of a microvolt and the rest
+COARSE = 1e-14
+MICROVOLT = 1e-6
+
+# Longest step and tolerances of every tau transient. A time shift of D that moves a
+# breakpoint changes the steps around it, which scattered settling times on hd dfxtp_1 by up
+# to 27 ps at 1e-16 s, so the fine shift is made by D's level (probes of 2026-12-20).
+MAX_STEP = 1e-12
+RELTOL = 1e-6
+VNTOL = 1e-9
+
+# a step of D's level takes this long, so that no PWL corner repeats a time
+LEVEL_STEP = 1e-15
+
+# the starting state is set this long into the transient, and the first clock pulse that
+# stores it lasts constraints.START
+START_AT = 0.1 * NS
+
+# Q is read this long after the clock edge: in a pass-fail run, and in every later run,
+# which must see the pair separate at the deepest offset
+PASS_FAIL_WINDOW = 1.5 * NS
+WINDOW = 3.0 * NS
+
+
+@dataclass
+class Bench:
+    cell: str
+    corner: str
+    view: str
+    kind: Kind
+    header: Header
+    pair: Pair
+    ports: list[str]
+    models: object
+    netlist: Path
+    vdd: float
+    temp: float
+    load: float
+    clock_ramp: float
+    data_ramp: float
+
+
+@dataclass
+class Timing:
+    """Where the tau deck's edges lie: the clock's threshold crossing and the readings."""
+    clock_at: float
+    pass_fail_read: float
+    read: float
+
+
+def timing(bench: Bench) -> Timing:
+    kind = bench.kind
+    if kind.idle[kind.clock] == bench.pair.clock_level:
+        # the latch is held open from the start and closes at the measured edge
+        ready = START_AT + bench.clock_ramp + constraints.ASSERTED
+    else:
+        ready = START_AT + 2 * bench.clock_ramp + constraints.START + constraints.GAP
+    clock_at = ready + constraints.BRACKET[1] + bench.data_ramp
+    return Timing(clock_at, clock_at + PASS_FAIL_WINDOW, clock_at + WINDOW)
+
+
+def threshold(header: Header, edge: str) -> float:
+    return getattr(header, f"input_threshold_pct_{edge}") / 100
+
+
+def clock_source(bench: Bench, at: Timing) -> str:
+    """The clock: a start pulse that stores 0, then the edge that closes the pair."""
+    kind = bench.kind
+    ramp = bench.clock_ramp
+    closing = bench.pair.clock_level
+    levels = {0: "0", 1: "{vdd}"}
+    edge = "rise" if closing == 1 else "fall"
+    start = at.clock_at - ramp * threshold(bench.header, edge)
+    points = [(0.0, 1 - closing)]
+    if kind.idle[kind.clock] == closing:
+        points = [(0.0, closing), (START_AT, closing), (START_AT + ramp, 1 - closing)]
+    else:
+        high = START_AT + ramp + constraints.START
+        points += [(START_AT, 1 - closing), (START_AT + ramp, closing), (high, closing),
+                   (high + ramp, 1 - closing)]
+    points += [(start, 1 - closing), (start + ramp, closing)]
+    text = " ".join(f"{number(time)} {levels[level]}" for time, level in points)
+    return f"v{kind.clock.lower()} {kind.clock.lower()} 0 pwl({text})"
+
+
+def data_points(bench: Bench, at: Timing) -> str:
+    """D rises at the clock's crossing less the setup sc, raised by am + af over its ramp."""
+    ramp = bench.data_ramp
+    start = f"{number(at.clock_at - ramp * threshold(bench.header, 'rise'))}-sc"
+    end = f"{number(at.clock_at + ramp * (1 - threshold(bench.header, 'rise')))}-sc"
+    step = number(LEVEL_STEP)
+    return (f"0 0 {{{start}}} 0 {{{start}+{step}}} {{am+af}} {{{end}}} {{vdd+am+af}} "
+            f"{{{end}+{step}}} {{vdd}}")
+
+
+def held_sources(kind: Kind) -> list[str]:
+    """Every input other than the clock and D, held at its idle level."""
+    return [f"v{pin.lower()} {pin.lower()} 0 {'{vdd}' if level else '0'}"
+            for pin, level in kind.idle.items() if pin not in (kind.clock, "D")]
+
+
+def probe(node: str) -> str:
+    return f"xdut.{node}"
+
+
+def run_block(bench: Bench, stop: float, read: float, measures: str = "") -> str:
+    node_a, node_b = bench.pair.nodes
+    return template("tau_run.ctl").substitute(
+        stop=number(stop), step=number(MAX_STEP), read=number(read),
+        node_a=probe(node_a), node_b=probe(node_b), output=bench.kind.output.lower(),
+        measures=measures.rstrip())
+
+
+def fine_lines(variable: str) -> str:
+    return (f"  let p_a = {variable} * slope\n"
+            f"  let p_m = floor(p_a / {number(MICROVOLT)}) * {number(MICROVOLT)}\n"
+            f"  let p_f = p_a - p_m")
+
+
+def figure(kind: str, side: str, index: int) -> str:
+    return f"settle_{kind}_{side}_{index}"
+
+
+def master_to_q_figure(index: int) -> str:
+    return f"q_fit_early_{index}"
+
+
+def point_block(bench: Bench, at: Timing, kind: str, side: str, index: int, offset: float
+                ) -> tuple[str, list[str]]:
+    half = number(bench.vdd / 2)
+    output_level = number(bench.vdd * bench.header.output_threshold_pct_rise / 100)
+    name = figure(kind, side, index)
+    measures = [f"  let m_apart_v = abs(m_pair)",
+                f"  meas tran m_apart when m_apart_v={half} rise=last",
+                f"  let {name} = m_apart - {number(at.clock_at)}",
+                f"  print {name}"]
+    names = [name]
+    if kind == "fit" and side == "early":
+        # Q follows the pair on the side that captures
+        output = bench.kind.output.lower()
+        to_q = master_to_q_figure(index)
+        measures += [f"  meas tran m_out when v({output})={output_level} rise=last",
+                     f"  let {to_q} = m_out - m_apart",
+                     f"  print {to_q}"]
+        names.append(to_q)
+    sign = "+" if SIDES[side] > 0 else "-"
+    lines = [f"* {kind} {side} {offset:.4g} s",
+             "setplot const",
+             f"let at = centre {sign} {offset:.6e}",
+             fine_lines("at"),
+             run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))]
+    return "\n".join(lines), names
+
+
+def render(bench: Bench) -> ngspice.Deck:
+    at = timing(bench)
+    expect = ["pass_fail", "balance", "balance_width"]
+    points = []
+    for kind, offsets in (("fit", FIT_OFFSETS), ("play", PLAYBACK_OFFSETS)):
+        for side in SIDES:
+            for index, offset in enumerate(offsets):
+                block, names = point_block(bench, at, kind, side, index, offset)
+                points.append(block)
+                expect += names
+
+    node_data = "d"
+    sources = [clock_source(bench, at), *held_sources(bench.kind)]
+    text = template("tau.sp").substitute(
+        pair=bench.pair.name, cell=bench.cell, corner=bench.corner, view=bench.view,
+        models=Path(bench.models.path).resolve(), netlist=Path(bench.netlist).resolve(),
+        temp=number(bench.temp), vdd=number(bench.vdd), load=number(bench.load),
+        reltol=number(RELTOL), vntol=number(VNTOL), sources="\n".join(sources),
+        data="d", data_node=node_data, data_points=data_points(bench, at),
+        ports=decks.port_nodes(bench.ports), output=bench.kind.output.lower(),
+        slope=number(bench.vdd / bench.data_ramp),
+        fail_end=number(constraints.BRACKET[0]), pass_end=number(constraints.BRACKET[1]),
+        pass_fail_halvings=PASS_FAIL_HALVINGS, half=number(bench.vdd / 2),
+        run=run_block(bench, at.pass_fail_read + constraints.STOP_AFTER, at.pass_fail_read),
+        coarse=number(COARSE), half_bracket=number(BALANCE_BRACKET / 2),
+        balance_halvings=BALANCE_HALVINGS, fine=fine_lines("at"),
+        balance_run=run_block(bench, at.read + constraints.STOP_AFTER, at.read),
+        points="\n".join(points))
+    return ngspice.Deck(f"tau {bench.cell} {bench.corner} {bench.view} {bench.pair.name}",
+                        text, expect, includes=[Path(bench.netlist)],
+                        model_files=bench.models.hash_text())
+
+
+@dataclass
+class Settling:
+    pass_fail: float
+    balance: float
+    balance_width: float
+    fit: dict[str, list[tuple[float, float]]]
+    playback: dict[str, list[tuple[float, float]]]
+    master_to_q: list[float]
+
+
+class SettlingError(ValueError):
+    pass
+
+
+def value(figures: dict[str, float], name: str, where: str, positive: bool = True) -> float:
+    if name not in figures:
+        raise SettlingError(f"{where}: the tau deck printed no {name}")
+    number_ = figures[name]
+    if not isinstance(number_, (int, float)) or not math.isfinite(number_):
+        raise SettlingError(f"{where}: {name} is {number_!r}, not a number")
+    if positive and not number_ > 0:
+        raise SettlingError(f"{where}: {name} is {number_:g}, not a positive time")
+    return float(number_)
+
+
+def read(figures: dict[str, float], where: str) -> Settling:
+    """The tau deck's figures, each checked by name."""
+    pass_fail = value(figures, "pass_fail", where, positive=False)
+    balance = value(figures, "balance", where, positive=False)
+    width = value(figures, "balance_width", where)
+    if width > BALANCE_BRACKET / 2 ** BALANCE_HALVINGS * 1.01:
+        raise SettlingError(f"{where}: the balance point is known to {width:.3g} s, not to "
+                            f"the {BALANCE_BRACKET / 2 ** BALANCE_HALVINGS:.3g} s of "
+                            f"{BALANCE_HALVINGS} halvings")
+    fit = {side: [(offset, value(figures, figure("fit", side, index), where))
+                  for index, offset in enumerate(FIT_OFFSETS)] for side in SIDES}
+    playback = {side: [(offset, value(figures, figure("play", side, index), where))
+                       for index, offset in enumerate(PLAYBACK_OFFSETS)] for side in SIDES}
+    # a latch's Q can cross before its pair is half a supply apart
+    master_to_q = [value(figures, master_to_q_figure(index), where, positive=False)
+                   for index in range(len(FIT_OFFSETS))]
+    return Settling(pass_fail, balance, width, fit, playback, master_to_q)
