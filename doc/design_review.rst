@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, and rows 66 to 68 are faults found while halving step 2's cost. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 73 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, and rows 69 to 73 while building the tau fit of step 3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
    * - 5
      - The tau search cannot reach its resolution. ``echo $&x`` and ``alterparam`` keep six digits, so the offset moves in 1e-16 s steps and leaves about 2.5 decades, and Q does not move on the side that keeps the old value.
      - serious
-     - A fine offset parameter is added to a coarse one, figures are printed under ``numdgt=15``, the search stops after 27 halvings from a 1 ps bracket, and settling is taken from the storage pair's separation, which exists on both sides.
-     - Build step 3, where settling must stay log-linear from 1e-13 to 1e-18 s on dfxtp_1 with residuals under 2 ps (``uvtau:tau:fit``). Figures are already printed under ``numdgt=15``.
+     - A fine offset is added to a coarse one, figures are printed under ``numdgt=15``, the search stops after 28 halvings from a 2 ps bracket (row 65), and settling is taken from the storage pair's separation, which exists on both sides. The fine offset is split into a multiple of 1 uV of D's level and the rest, each within six digits (row 69).
+     - ``tests/test_settling.py::test_settling_log_linear``, where hd dfxtp_1's settling in the plain view stays log-linear from 1e-13 to 1e-18 s with every residual under 2 ps (1.54 ps in the run of 2026-12-20), and the fit of every CI run, whose extracted view's worst residual was 1.60 ps.
    * - 6
      - The balance-point stop rule cannot fire. Both ends staying unresolved to the window's end needs an offset near 1e-22 to 1e-29 s, below a double's resolution at 1.5 ns.
      - serious
-     - A fixed count of 27 halvings, with ``reltol=1e-6`` and ``vntol=1e-9`` in the tau deck.
-     - Build step 3, by the test of finding 5.
+     - A fixed count of 28 halvings, with ``reltol=1e-6`` and ``vntol=1e-9`` in the tau deck.
+     - ``tests/test_settling.py::test_settling_log_linear`` as in row 5, and ``tests/test_settling.py::test_balance_just_past_its_resolution_fails``, which refuses a balance point known less well than 28 halvings give.
    * - 7
      - The solver and its ngspice circuit differ. The master's feedback is a clocked inverter with a stacked internal node (hd dfxtp_1 X10 and X2, hdll dfrtp_4 MI4, MI34 and MI33), which a per-device table over gate and drain cannot hold, and the ngspice side counted the devices' charge twice.
      - serious
@@ -141,7 +141,7 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - Device names mean different transistors in the two views. Plain X7 is a master nfet and extracted X7 a slave pfet, and node names differ by a trailing "#".
      - serious
      - Per-device figures are keyed by view, model, terminals and size, and nodes are resolved from each view's netlist.
-     - ``tests/test_extracted.py::test_extracted_matches_plain`` requires the same ports, device models and total width per model in both views of hd dfxtp_1 and shows X7 to be a different device in each, and ``test_extracted_fingers_of_hdll`` the same of hdll dfrtp_4, whose four fingers are one CDL device. uvtau reads each view's ports from its own netlist and names no inner node. The pair detector on both views of hd dfxtp_1 comes with build step 3 (``uvtau:tau:small_signal``).
+     - ``tests/test_extracted.py::test_extracted_matches_plain`` requires the same ports, device models and total width per model in both views of hd dfxtp_1 and shows X7 to be a different device in each, and ``test_extracted_fingers_of_hdll`` the same of hdll dfrtp_4, whose four fingers are one CDL device. uvtau reads each view's ports from its own netlist and names no inner node. ``tests/test_pairs.py::test_views_find_the_same_pair`` finds the same electrical pair in both views of hd dfxtp_1 by the devices that touch each node, and ``tests/test_pairs.py::test_pairs_of_every_cell`` one master and one slave pair in every cell of the release in both views.
    * - 27
      - MTBF uses only the master's tau. A dfxtp_1 synchronizer at 1 GHz and 50 percent duty hands an undecided value to the slave pair when the clock falls. With a master tau of 45 ps and a slave tau of 60 ps, the second 500 ps is overstated about 16 times, and playback and the small-signal estimate both use the master.
      - serious
@@ -160,8 +160,8 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
    * - 30
      - T_w is timed to the master's nodes, so MTBF leaves out the delay to Q. At a 1 ns period and 80 ps setup a master that separates at 920 ps counts as resolved, while Q needs 100 ps more, which overstates MTBF about 9 times.
      - serious
-     - Not built yet. t runs from the clock edge to the next stage's setup, and the measured master-to-Q delay is added to the settling time before T_w is derived.
-     - Build step 3, the usual form checked against a hand calculation from offsets simulated on both sides of the balance point (``uvtau:mtbf:master_to_q``).
+     - t runs from the clock edge to the next stage's setup (the report takes the clock period less the pair's own pass-fail setup), and the largest measured delay from the pair's separation to Q is added to each side's intercept before T_w is derived (row 72).
+     - ``tests/test_mtbf.py::test_usual_form_by_hand`` against a hand calculation from both sides' intercepts, and ``tests/test_mtbf.py::test_usual_form_without_master_to_q``, which shows the MTBF more than 8 times too high without the delay.
    * - 31
      - The committed library cannot hold more cells than CI rebuilds. signoff's ``[[rebuilt]]`` compares whole files, so a committed hd library with one cell more than the fresh CI build fails with "1 entries differ (its groups)", as a trial on a copy showed.
      - serious
@@ -331,12 +331,12 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - The MTBF hand values failed their own 0.1 percent bound: 14.0, 7.0 and 2.8 ns are each 0.113 percent from exp(100/30)/(2 f), and 1.30 ns is 0.103 percent from 1.2987 ns.
      - minor
      - The hand values are 14.016, 7.0079 and 2.8032 ns and 1.2987 ns, with a year of 365.25 days.
-     - Build step 3 (``uvtau:mtbf:forms``).
+     - ``tests/test_mtbf.py::test_paper_form_by_hand`` and ``tests/test_mtbf.py::test_century_by_hand``, within 0.1 percent.
    * - 65
      - Cutting hdll dlxtn_1's constraints from CI would remove the pass-fail setup that a tau deck brackets, the setup section gave 12 halvings where push-out uses 16, and a 1 ps tau bracket about a setup known to 0.49 ps left 0.01 ps of margin.
      - minor
      - Each tau deck searches its own pass-fail start, both counts are stated, and the tau bracket is 2 ps with 28 halvings.
-     - Build step 3 (``uvtau:tau:fit``). No constraint of the CI sample was cut.
+     - The tau deck (``decks/tau.sp``) searches its own pass-fail setup and brackets the balance point with 2 ps about it, and ``tests/test_settling.py::test_balance_just_past_its_resolution_fails`` holds the 28 halvings. No constraint of the CI sample was cut.
    * - 66
      - Once searches ran by row, the sweeps' one-point setup deck no longer matched any deck of the run, so every swept cell would have searched its setup twice.
      - minor
@@ -352,3 +352,28 @@ The table keeps the 68 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - The failing points joined each test, and each template keeps the largest step that its widened test allows: 5 ps for constraint searches, 3 ps for pulse widths, 2.5 ps for the delay decks.
      - ``tests/test_searches.py::test_maximum_step``, ``tests/test_pulses.py::test_maximum_step`` and ``tests/test_decks.py::test_maximum_step`` with their added points.
+   * - 69
+     - Moving D's PWL corners for the fine offset moved a breakpoint, and with it every step around it. On hd dfxtp_1 in the plain view, with 0.01 ns slews and a 1 ps step, settling times scattered by up to 27 ps about the fit at 1e-16 s, and from 1e-16 to 1.1e-16 s the settling time rose by 12.8 ps where the fit falls (probe of 2026-12-20).
+     - serious
+     - D's corners move only with the coarse offset. The fine offset raises D's level by its slope times the offset during its ramp, which to first order is the same shift in time, so that no breakpoint moves.
+     - ``tests/test_settling.py::test_fine_shift_keeps_every_breakpoint`` and ``tests/test_settling.py::test_settling_log_linear``.
+   * - 70
+     - A 0.01 ns clock edge couples through the extracted wiring into the pair. On the extracted hd dfxtp_1 with a 1 ps step the late side's residuals reached 13.6 ps at 3.16e-18 s and a playback error 25.7 ps, and none of a 2 ps step, gear integration, ``trtol=1``, ``reltol=1e-7`` or a smaller ``abstol`` brought every residual under 2 ps (their worst were 8.4 to 120.7 ps, probes of 2026-12-20).
+     - serious
+     - Clock and D take the point of the kit's clock slew index nearest 0.1 ns (0.1225 ns in both libraries), a clock tree's slew rather than the table's sharpest, after which the worst residual was 1.60 ps and the worst playback error 0.69 ps. Halving the 1 ps step moved no tau of the CI pairs by more than 0.017 ps.
+     - The extracted fit of every CI run, and ``tests/test_settling.py::test_maximum_step`` on hd dfxtp_1 in the plain view (the extracted view and hdll dfrtp_4 by the runs of 2026-12-20).
+   * - 71
+     - A latch's Q crosses its threshold before its pair is half a supply apart (hdll dlxtn_1: -112 ps), so a delay from separation to Q that had to be positive stopped the latch's fit.
+     - minor
+     - The delay may be negative, and T_w takes it as it is.
+     - ``tests/test_tau_fit.py::test_q_ahead_of_the_pair`` and ``tests/test_settling.py::test_q_ahead_of_the_pair_is_read``.
+   * - 72
+     - The delay from the pair's separation to Q is not one number. On hd dfxtp_1 in the plain view it fell from 75.7 ps at 1e-13 s to 60.7 ps at 1e-18 s.
+     - minor
+     - T_w takes the largest, which gives the shorter MTBF, and the report's csv gives the least beside it.
+     - ``build/reports/tau_<view>_<corner>.csv`` of every run (``master_to_q_ps`` and ``master_to_q_least_ps``).
+   * - 73
+     - The usual form with the mean of the two sides' taus gave a longer MTBF than the sum of each side's own failure rate: 1.5 times at taus of 45 and 47 ps and t = 920 ps.
+     - minor
+     - The MTBF forms take the slower side's tau, which never gives a longer MTBF than each side's own.
+     - ``tests/test_tau_fit.py::test_slower_side_tau_in_both_orders`` and ``tests/test_mtbf.py::test_usual_form_by_hand``.

@@ -695,6 +695,113 @@ Pass-fail runs where it runs for the constraints. A pin whose widths miss a chec
 
 The pass-fail report holds a second table, of every pulse-width entry with its stored value, pass-fail width where it was searched, 10 percent width, ramp and written value, and whether it stands at the ramp. ``uvtau run`` prints how many written entries of each library stand at the ramp, and the kit gap report counts them from the Liberty that signoff judged.
 
+Resolution time constant
+------------------------
+
+tau is the time constant with which a storage pair escapes its metastable point ("Metastability in clock-domain crossings", section 2.4). ``uvtau tau`` measures it on the master pair of each flip-flop and on the latch's own pair by the settling-time fit, plays the fitted model back in ngspice at offsets that the fit never saw, and gives MTBF in two forms.
+
+Storage pairs
+~~~~~~~~~~~~~
+
+``uvtau/pairs.py`` finds each pair from the view's own netlist, since inner node and device names differ between the views. It evaluates the transistors at switch level with three values, with the supplies, the cell's idle inputs and the clock at the level that holds the latch opaque. A storage node is one that no input decides. A pair is two such nodes in which forcing either one to a level drives the other to the opposite level, through any stage whose other inputs are decided (a clocked inverter, or a NAND with its reset inactive). The detector must find exactly one pair at each clock level and fails otherwise. The first node of a pair is the one that the data path reaches through the clocked pass gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - master pair (CLK at 1)
+     - slave pair (CLK at 0)
+   * - hd dfxtp_1, plain view
+     - a_466_413#, a_634_159#
+     - a_891_413#, a_1059_315#
+   * - hdll dfrtp_4, plain view
+     - M0, M1
+     - s0, net82
+
+The latch's pair holds with GATE_N at 1. ``tests/test_pairs.py`` finds one master and one slave pair (one latch pair on dlxtn_1) in every cell of the release in both views, requires the same electrical pair in both views of hd dfxtp_1 by the devices that touch each node, and shows in ngspice that each pair holds both opposite states.
+
+Tau deck
+~~~~~~~~
+
+One deck (``decks/tau.sp`` with ``decks/tau_run.ctl``) covers one cell, view, corner and pair. Clock and D take the point of the kit's clock slew index nearest 0.1 ns (0.1225 ns in both libraries), and Q the smallest load of its table. A clock pulse first stores 0 (the latch is opened instead and held open 1 ns), and D then rises before the measured clock edge by the setup offset.
+
+1. The deck searches its own pass-fail setup from the 2 ns bracket with 12 halvings, with Q read 1.5 ns after the clock edge.
+2. It bisects the offset to the balance point from a 2 ps bracket about the pass-fail setup, for 28 halvings (7.5e-21 s). The verdict is the sign of the pair's difference 3 ns after the clock edge, and both ends must disagree.
+3. It takes the settling time at offsets from the balance point of 10^-13 to 10^-18 s, two a decade, on each side (22 transients), and at 10^-13.25, 10^-14.75, 10^-16.25 and 10^-17.75 s on each side for the playback (8 transients).
+
+The settling time runs from the clock's threshold crossing until the pair's two nodes are half a supply apart, at their last rising crossing of that level. It exists on both sides of the balance point, unlike Q's delay. On the early side, which captures, the deck also prints the delay from that separation to Q's last crossing of its output threshold.
+
+``alterparam`` and ``$&`` keep six digits, so the setup is a coarse time shift of D (a multiple of 10 fs) plus a fine shift. The fine shift is made by raising D's level by its slope times the shift during its ramp, which to first order is the same shift in time, split into a multiple of 1 uV and the rest. A fine shift made by moving D's corners moves a breakpoint and with it every step around it, which scattered settling times on hd dfxtp_1 by up to 27 ps at 1e-16 s. Every transient uses ``reltol=1e-6``, ``vntol=1e-9`` and a 1 ps maximum step. Halving the step moved hd dfxtp_1's taus by at most 0.009 ps in the plain view and 0.017 ps in the extracted view, and hdll dfrtp_4's by 0.011 ps (``tests/test_settling.py::test_maximum_step``, with the other two from runs of 2026-12-20). A 0.01 ns clock edge couples through the extracted wiring into the pair, and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s, which is why the deck takes a slew near 0.1 ns.
+
+A deck costs 74 transients: 14 for pass-fail, 30 for the balance point and 30 settling times. A transient spans 4.6 ns in the plain view of hd dfxtp_1, and the deck took about 60 s on one core.
+
+Fit and playback
+~~~~~~~~~~~~~~~~
+
+On each side, tau is minus the least-squares slope of settling time against the natural logarithm of the offset, t_s = a - tau ln(offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - bound
+     - on a miss
+   * - every residual of the fit
+     - 2 ps
+     - the pair stands on the pending list with its residuals
+   * - the two sides' taus, the larger over the smaller
+     - 1.05
+     - the same
+   * - playback of the model at the eight unseen offsets
+     - 5 percent of the measured settling time or 2 ps, whichever is larger
+     - ``uvtau tau`` exits with 1, and CI fails
+
+T_w, the capture window, is the sum of each side's offset at which the time to Q is zero: exp((a_early + d) / tau_early) + exp((a_late + d) / tau_late), where d is the delay from the pair's separation to Q. That delay shrinks as the offset does (75.7 to 60.7 ps on hd dfxtp_1 in the plain view), and the largest is taken, which gives the shorter MTBF. On a latch Q can cross before the pair is half a supply apart, and d is then negative. The MTBF forms take the slower side's tau.
+
+The runs of ``uvtau tau`` of 2026-12-20 (commit ab021f6) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - tau early (ps)
+     - tau late (ps)
+     - T_w (ps)
+     - worst residual (ps)
+     - worst playback error (ps)
+   * - hd dfxtp_1 master, plain view
+     - 46.21
+     - 46.30
+     - 809.8
+     - 1.54
+     - 0.65
+   * - hd dfxtp_1 master, extracted view
+     - 72.28
+     - 72.43
+     - 1207.1
+     - 1.60
+     - 0.69
+   * - hdll dfrtp_4 master, plain view
+     - 50.31
+     - 50.37
+     - 2926.6
+     - 0.73
+     - 0.39
+
+The extracted view's tau is 56 percent larger than the plain view's on the same cell, so a synchronizer signed off on the plain view's tau is signed off on too small a capacitance.
+
+MTBF
+~~~~
+
+``uvtau/mtbf.py`` gives the paper's form, MTBF = exp(t / tau) / (2 f) with f the rate of crossing events, and the usual form, MTBF = exp(t / tau) / (T_w f_clock f_data). The report takes each pair as the first stage of a synchronizer whose next stage is the same cell, with t the clock period less the pair's own pass-fail setup, at clock rates of 100, 200 and 500 MHz with data at a tenth of the clock, and gives the t that 100 years needs in each form. The pair's tau stands for all of t, because the slave pair's own tau for the clock's low time comes with build step 3b. It also recomputes the paper's example (tau = 30 ps, t = 100 ps): 14.016 ns at 1 GHz, 7.0079 ns at 2 GHz and 2.8032 ns at 5 GHz, and t = 1.2987 ns for 100 years of 365.25 days at 1 GHz, which ``tests/test_mtbf.py`` holds to 0.1 percent. These stand beside the paper's claim of hundreds of years for a two-stage synchronizer, which is compared and never used as a pass mark. ``tests/test_mtbf.py::test_usual_form_by_hand`` checks the usual form against a hand calculation from both sides' intercepts.
+
+Reports and the command
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``uvtau tau`` fits the cells of ``[tau.cells]`` in ``uvtau.toml`` by view (hd dfxtp_1 in both views and hdll dfrtp_4 in the plain view), or ``--cells`` in the view of ``--view`` (plain by default), at ``--corner``, with ``--jobs`` workers. ``make run`` runs it after ``uvtau run``. It writes ``build/reports/tau_<view>_<corner>.md`` and ``.csv`` with every pair's figures, and ``--reports DIR`` also writes ``DIR/tau.md`` of every view run. ``make sample`` writes the committed ``reports/tau.md``, which names the run that made it. It prints each pair's figures and every miss.
+
+The fault ``tau_log10`` (``tests/faults/tau_log10.patch``) takes log10 of the offsets in the fit, which makes tau ln 10 times too large. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hd_extracted.toml`` run ``uvtau tau`` on hd dfxtp_1 in that view, whose decks come from the cache, and the playback must miss with the cell, view and pair named (``tau playback MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair``).
+
 Liberty output
 --------------
 
@@ -802,9 +909,12 @@ signoff is the sign-off. It reads the Liberty with OpenSTA and Yosys, compares i
    * - pulse width at every interval centre, push-out at the measured width, pass-fail either side, written width against the measured width and the pin's ramp
      - uvtau (see `Tables and checks`_)
      - built
-   * - tau fit against playback and the small-signal estimate, MTBF against a hand calculation
+   * - tau fit residuals and slopes, playback of the fit in ngspice, MTBF against a hand calculation
+     - uvtau (see `Fit and playback`_)
+     - built
+   * - tau fit against the small-signal estimate, and the slave pair
      - uvtau
-     - build step 3
+     - build step 3b
    * - solver tau against ngspice
      - uvtau
      - build step 4
@@ -835,8 +945,8 @@ Each fault is a patch under ``tests/faults/`` that a ``[[fault]]`` entry plants 
      - written ocv_sigma against the root sum of squares
      - build step 6
    * - tau fit with log10 in place of the natural logarithm
-     - settling-time playback
-     - build step 3
+     - settling-time playback (see `Reports and the command`_)
+     - built
    * - minimum and maximum Monte Carlo setup exchanged
      - pessimistic setup against every sample
      - build step 5
@@ -858,6 +968,10 @@ Exit status
    * - ``uvtau check``
      - every check at the point passed
      - a check at the point missed
+     - a kit or configuration error
+   * - ``uvtau tau``
+     - every playback passed (a fit that misses its residual or slope bound is printed and stands on the pending list)
+     - a playback missed, or a tau deck did not run or printed a figure that is missing or not a number
      - a kit or configuration error
 
 A failed ngspice run stops ``uvtau run`` with an error that names the deck, and no Liberty is written.
@@ -970,7 +1084,7 @@ The build order is as follows.
    * - 2
      - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (built)
    * - 3
-     - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example
+     - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example (the fit of the CI sample's master pairs, its playback and both MTBF forms are built)
    * - 4
      - the transient solver, checked against ngspice on the reduced circuit
    * - 5
@@ -981,25 +1095,12 @@ The build order is as follows.
      - the SS and FF corners, the system MTBF budget and the Dask backend (next release)
 
 
-Resolution time constant
-~~~~~~~~~~~~~~~~~~~~~~~~
+Small-signal tau and the slave pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tau is the time constant with which the storage pair escapes its metastable point ("Metastability in clock-domain crossings", section 2.4). The fit method bisects the data-to-clock offset to the balance point, starting from a 1 ps bracket about the pass-fail setup and stopping after 27 halvings. The search steps a fine offset parameter added to a coarse one, because ``alterparam`` keeps six digits. The settling time runs from the clock's 50 percent point until the pair's two nodes are half a supply apart. Unlike Q's delay, it exists on both sides of the balance point. Settling times are taken at offsets from 1e-13 to 1e-18 s on both sides. tau is minus the slope of settling time against the natural logarithm of the offset, by least squares, and the intercept gives the capture window T_w. A residual above 2 ps is an error. The tau deck sets ``reltol=1e-6`` and ``vntol=1e-9``.
+The small-signal method sweeps each stage of the storage pair in DC as a whole stage and reads g_m and g_o at the metastable point, with each node's capacitance from a charge sweep. tau is the inverse of the positive root of (s (C1 + Cc) + g_o1)(s (C2 + Cc) + g_o2) = (g_m1 - s Cc)(g_m2 - s Cc), where Cc is the capacitance between the two nodes. It must agree with the fit within a factor of 1.5.
 
-The small-signal method sweeps each stage of the storage pair in DC as a whole stage and reads g_m and g_o at the metastable point, with each node's capacitance from a charge sweep. tau is the inverse of the positive root of (s (C1 + Cc) + g_o1)(s (C2 + Cc) + g_o2) = (g_m1 - s Cc)(g_m2 - s Cc), where Cc is the capacitance between the two nodes. It must agree with the fit within a factor of 1.5. The storage pair is found from the netlist as the two nodes that drive each other through inverting stages while the clock holds the latch opaque.
-
-For flip-flops the slave pair's tau is measured as well, with the clock low. After the clock falls, the master opens and a value that is still undecided is held by the slave pair, which resolves with its devices and load.
-
-MTBF
-~~~~
-
-Two forms are computed for every cell. The paper's form (section 2.4) is MTBF = exp(t / tau) / (2 f), with f the rate of crossing events. The usual form is MTBF = exp(t / tau) / (T_w f_clock f_data).
-
-* t runs from the clock edge to the next stage's setup.
-* T_w is derived from the master's settling time with the measured master-to-Q delay added, so that the window describes Q and not the master's nodes.
-* For flip-flops, exp(t / tau) becomes exp(t_high / tau_master + t_low / tau_slave), where t_high and t_low are the parts of t with the clock high and low.
-
-The settling-time model is played back in ngspice at offsets that the fit never saw and must agree within 5 percent or 2 ps, with one playback across the falling clock edge. The usual form is checked against a hand calculation from settling times simulated at offsets on both sides of the balance point. The report recomputes the paper's example (tau = 30 ps, t = 100 ps, at 1, 2 and 5 GHz) within 0.1 percent, and prints it beside the paper's claim of hundreds of years for a two-stage synchronizer, which is never used as a pass mark.
+For flip-flops the slave pair's tau is measured as well, with the clock low. After the clock falls, the master opens and a value that is still undecided is held by the slave pair, which resolves with its devices and load. The slave pair is started by ``.ic`` near its metastable point, and its differential offset is bisected to the balance point with a coarse and a fine parameter. MTBF then takes exp(t_high / tau_master + t_low / tau_slave), where t_high and t_low are the parts of t with the clock high and low, and one playback case runs across the falling clock edge. Both come with build step 3b, with the fit of every cell of the release in both views and the report that sets each hdll cell beside its hd twin.
 
 Transient solver
 ~~~~~~~~~~~~~~~~

@@ -242,6 +242,7 @@ def fitted(playback_error: float, residual: float = 0.0) -> tau.Result:
 def test_tau_exit_status(capsys, monkeypatch, tmp_path, error, residual, status):
     monkeypatch.setattr(tau, "measure", lambda *args: [fitted(error, residual)])
     monkeypatch.setattr(tau, "write_reports", lambda *args: ())
+    monkeypatch.setattr(ngspice, "transients", lambda decks: 74 * len(decks))
     assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == status
     out, _ = capsys.readouterr()
     assert ("tau playback MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair" in out) == bool(error)

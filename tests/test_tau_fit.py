@@ -320,3 +320,46 @@ def test_no_playback_results():
 def test_settling_garbled_offset():
     with pytest.raises(tau.FitError):
         tau.settling_time(side(), 0.0)
+
+
+# report
+
+def reported(playback_error: float = 0.0) -> tau.Result:
+    from uvtau import pairs, settling
+    both = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    both = tau.Fit(both.early, both.late, 100e-12)
+    offset = 10 ** -15.25
+    played = tau.playback(both, {name: [(offset, tau.settling_time(getattr(both, name), offset)
+                                         + playback_error)] for name in tau.SIDES})
+    measured = settling.Settling(30e-12, 29.5e-12, 7.45e-21, {}, {}, [100e-12, 80e-12])
+    return tau.Result("sky130_fd_sc_hd__dfxtp_1", "plain", "tt",
+                      pairs.Pair("master", ("a", "b"), 1), measured, both, played, [],
+                      tau.playback_misses(played, WHERE))
+
+
+def test_mtbf_rows_by_hand():
+    # at 200 MHz and data at 20 MHz: t = 5000 - 30 = 4970 ps, tau = 47 ps (the slower side),
+    # T_w = exp(-1125 / 45) + exp(-1222 / 47) = 1.899703e-11 s, exp(4970 / 47) = 8.401008e45
+    # paper's form: 8.401008e45 / (2 * 20e6) s = 6.6553e30 years of 365.25 days
+    # usual form: 8.401008e45 / (1.899703e-11 * 200e6 * 20e6) s = 3.5033e33 years
+    # t for 100 years: 47 ps * ln(2 * 20e6 * 100 years) = 1850.714 ps, and
+    # 47 ps * ln(100 years * 1.899703e-11 * 200e6 * 20e6) = 1556.209 ps
+    row = tau.mtbf_rows(reported())[1]
+    assert row[3:6] == ["200", "20", "4970.000"]
+    assert float(row[6]) == pytest.approx(6.6553e30, rel=1e-3)
+    assert float(row[7]) == pytest.approx(3.5033e33, rel=1e-3)
+    assert float(row[8]) == pytest.approx(1850.714, abs=1e-3)
+    assert float(row[9]) == pytest.approx(1556.209, abs=1e-3)
+
+
+def test_report_sections():
+    lines = tau.report_lines([reported(), reported(40e-12)], "(a test)")
+    text = "\n".join(lines)
+    for heading in ("# Resolution time constants", "## MTBF", "## The paper's example"):
+        assert heading in lines
+    assert "| sky130_fd_sc_hd__dfxtp_1 | plain | master | 30.000 | 29.500000 | 45.000 | 47.000 |" \
+        in text
+    assert text.count("tau playback MISS") == 2
+    row = tau.csv_row(reported())
+    assert row["tau_ps"] == "47.000" and row["master_to_q_least_ps"] == "80.000"
+    assert row["capture_window_ps"] == "18.997"

@@ -200,6 +200,7 @@ def command_tau(cfg: kit.Config, arguments) -> int:
 
     found = []
     gate = False
+    start = time.monotonic()
     for view, cells in by_view.items():
         try:
             results = tau.measure(cfg, cells, view, corner, arguments.jobs)
@@ -219,6 +220,9 @@ def command_tau(cfg: kit.Config, arguments) -> int:
                 print(miss)
             gate = gate or bool(result.gate_misses)
         found += results
+    print(f"fitted {len(found)} pairs in {time.monotonic() - start:.0f} s, "
+          f"{ngspice.transients([result.deck for result in found])} transients as counted in "
+          f"the ngspice logs of their decks")
 
     if arguments.reports:
         command = "`uvtau tau --reports " + arguments.reports + "`"

@@ -213,6 +213,7 @@ class Result:
     playback: list[Playback]
     misses: list[str]
     gate_misses: list[str]
+    deck: object = None
 
     @property
     def where(self) -> str:
@@ -268,8 +269,12 @@ def measure(cfg, cells: list[str], view: str, corner: str, jobs: int | None = No
     models = write_model_include(cfg.models_path, settings["process"],
                                  characterise.BUILD / "models" / f"{settings['process']}.spice")
     benches = [bench(cfg, cell, view, corner, models) for cell in cells]
-    results = ngspice.run_all([settling.render(item) for item in benches], jobs)
-    return [judged(item, figures) for item, figures in zip(benches, results)]
+    decks = [settling.render(item) for item in benches]
+    results = ngspice.run_all(decks, jobs)
+    judged_results = [judged(item, figures) for item, figures in zip(benches, results)]
+    for result, deck in zip(judged_results, decks):
+        result.deck = deck
+    return judged_results
 
 
 # reports
@@ -387,7 +392,9 @@ def report_lines(results: list[Result], run: str) -> list[str]:
         "with data changing at a tenth of the clock rate. t is the clock period less the "
         "pair's own pass-fail setup. The paper's form is exp(t / tau) / (2 f) with f the data "
         "rate, and the usual form exp(t / tau) / (T_w f_clock f_data). MTBF is in years of "
-        "365.25 days.",
+        "365.25 days. The pair's tau stands for all of t here. On a flip-flop the slave pair "
+        "holds a value still undecided when the clock falls, and its own tau for the clock's "
+        "low time is not measured yet (signoff/pending, uvtau:tau:slave_pair).",
         "",
     ]
     lines += table(["cell", "view", "pair", "f_clock (MHz)", "f_data (MHz)", "t (ps)",

@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. `uvtau tau` fits tau of the master pairs of the CI sample's flip-flops by their settling time, plays the fit back in ngspice at offsets that it never saw, and writes the MTBF constants in the paper's form and the usual form (`reports/tau.md`). For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
@@ -22,16 +22,16 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | command | what it does |
 |---|---|
 | `make netlists` | creates `build/venv` with the Python packages, then writes the converted hdll netlists under `build/netlists/` and, with `signoff extract`, the extracted netlist `build/extracted/<cell>.spice` of every cell that a signoff configuration simulates with `parasitics = "c"` (seconds, no simulation) |
-| `make run` | `make netlists`, then characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`) |
+| `make run` | `make netlists`, then runs `uvtau run` and `uvtau tau`. The first characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`). The second fits the master pairs of `[tau.cells]` (hd dfxtp_1 in both views, hdll dfrtp_4 in the plain view) and writes `build/reports/tau_<view>_<corner>.md` and `.csv` |
 | `make test` | the same set-up, then runs pytest |
-| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
+| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/`, and writes `reports/tau.md` |
 | `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`; 36 minutes on six cores of this machine from an empty run cache |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
-| `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault (the plain view's one run of it); its Liberty holds no constraint, so it has no constraint goal |
+| `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault and the tau fit's log10 fault (the plain view's one run of each); its Liberty holds no constraint, so it has no constraint goal |
 | `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal |
 | `signoff run signoff/hd_release.toml` | judges the committed hd release library, with the constraints' kit median goal (`-D libdir=build/release` judges a fresh `make release` before it is copied) |
 | `signoff run signoff/hdll_release.toml` | the same for the hdll release library, on the netlists that `uvtau netlists` writes |
-| `signoff run signoff/hd_extracted.toml` | judges the extracted view of the CI sample (hd dfxtp_1) on the netlist that `signoff extract` wrote, with the push-out fault (the extracted view's one run of it) |
+| `signoff run signoff/hd_extracted.toml` | judges the extracted view of the CI sample (hd dfxtp_1) on the netlist that `signoff extract` wrote, with the push-out and log10 faults (the extracted view's one run of each) |
 | `signoff run signoff/hd_extracted_release.toml` | judges the committed extracted hd release library, with the constraints' kit median goal at 10 percent |
 | `signoff run signoff/hdll_extracted_release.toml` | the same for the extracted hdll release library |
 | `.ci/run` | the CI entry, which installs, tests, writes the netlists, characterises the sample afresh, and runs every signoff configuration, printing each step's time |
@@ -66,9 +66,10 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 | `uvtau run` | characterises cells, writes one Liberty file a library and view, the pass-fail report and the sweeps of D (`--release` for every cell of `[release]` in each of its views under `build/release`, `--cells` for cells of one view, `--corner`, `--view` for one view, `plain` or `extracted`, `--jobs`, `--pass-fail first` or `all`, `--sample FOLDER`, `--reports FOLDER`, `--no-sweeps`, which skips the sweeps that otherwise run on the cells of `sweep` in `[run]`, or on every cell with `--cells` or `--release`, and `--probe`, which writes every part, those left out and those that missed their own checks, under `build/probe` to be measured against the kit) |
 | `uvtau netlists` | writes the ngspice netlist `build/netlists/<cell>.sp` of every cell that a signoff configuration names (every `signoff/*.toml` but the limits files, or the files given), and the file of each `netlist` key, without simulating, and runs `signoff extract` for the cells of every configuration with `parasitics = "c"` |
 | `uvtau check` | searches one point of one constraint table by both methods, or with `--timing-type min_pulse_width` one slew of every pulse width of the cell, and prints the verdicts of its own checks (`--cell`, `--timing-type`, `--pin`, `--edge`, `--point ROW COLUMN`, `--corner`, `--view`, `--jobs`) |
+| `uvtau tau` | fits tau of each cell's master pair (the latch's own pair on a latch) by its settling time, plays the fit back in ngspice, and writes the figures and MTBF to `build/reports/tau_<view>_<corner>.md` and `.csv` (`--cells` for cells of one view, `--view`, `--corner`, `--jobs`, and `--reports FOLDER`, which also writes `tau.md` of every view run there) |
 | `uvtau report --run NAME` | writes `reports/kit_gap.md` from signoff's reference figures for delays and constraints in both views, side by side, citing the run that made them (`--libdir probe` after a probe) |
 
-`uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay, constraint or pulse-width table, or a constraint or pulse-width check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed.
+`uvtau run` and `uvtau check` exit with 1 when an own check misses (unseen points of a delay, constraint or pulse-width table, or a constraint or pulse-width check at its written value), and with 2 on a kit or configuration error, such as a cell name that no library holds. `uvtau run` still writes the Liberty without the parts that missed. `uvtau tau` exits with 1 when a playback misses or a tau deck does not run, and prints a fit that misses its residual or slope bound, which then stands on `signoff/pending`.
 
 ## CI
 
