@@ -5,7 +5,7 @@ from string import Template
 
 import pytest
 
-from uvtau import characterise, decks, kit, ngspice
+from uvtau import characterise, cli, decks, kit, ngspice
 from uvtau.cells import KINDS, kind, library_of
 from uvtau.pairs import Pair, PairError, find_pair, storage_pairs
 
@@ -51,6 +51,18 @@ def in_project(monkeypatch):
 @pytest.fixture(scope="module")
 def cfg():
     return kit.load_config(ROOT / "uvtau.toml")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def extracted_views():
+    # a fresh clone runs its tests before `uvtau netlists`, so the extracted view of every
+    # release cell is written here as that command writes it
+    for name in ("hd_extracted_release", "hdll_extracted_release"):
+        configuration = ROOT / "signoff" / f"{name}.toml"
+        with open(configuration, "rb") as handle:
+            cells = cli.extracted_cells(configuration, tomllib.load(handle))
+        if any(not (ROOT / kit.extracted_path(cell)).is_file() for cell in cells):
+            cli.extract(configuration, cells, ROOT / kit.EXTRACTED, ROOT / "build/extract" / name)
 
 
 def devices_of(cfg, cell, view):

@@ -226,7 +226,8 @@ def command_tau(cfg: kit.Config, arguments) -> int:
 
     if arguments.reports:
         command = "`uvtau tau --reports " + arguments.reports + "`"
-        run = (f"({command}, {', '.join(by_view)} view, corner {corner}) from its own ngspice "
+        views = " and ".join(by_view) + (" views" if len(by_view) > 1 else " view")
+        run = (f"({command}, {views}, corner {corner}) from its own ngspice "
                f"runs {tau.commit()} on {time.strftime('%Y-%m-%d')}")
         path = Path(arguments.reports) / "tau.md"
         path.parent.mkdir(parents=True, exist_ok=True)
