@@ -24,6 +24,16 @@ def in_project(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
+def replaced(tmp_path, header: str, table: str) -> Path:
+    """The project's configuration with the cells table under header replaced by table."""
+    text = (ROOT / "uvtau.toml").read_text()
+    start = text.index(header)
+    end = text.index("\n]\n", text.index("extracted = [", start)) + 3
+    config = tmp_path / "nokit.toml"
+    config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
+    return config
+
+
 @pytest.mark.parametrize("argv", [
     ["run", "--cells", "nokit_x"],
     ["run", "--cells", "sky130_fd_sc_hd__dfxtp_1", "nokit_x"],
@@ -177,11 +187,7 @@ def test_run_cells_by_view():
 ])
 def test_garbled_run_table(capsys, monkeypatch, tmp_path, table, named):
     monkeypatch.setattr(cli, "characterise", no_run)
-    text = (ROOT / "uvtau.toml").read_text()
-    start = text.index("[run]\n")
-    end = text.index("\n]\n", text.index("extracted = [", start)) + 3
-    config = tmp_path / "nokit.toml"
-    config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
+    config = replaced(tmp_path, "[run]\n", table)
     assert named in one_error(capsys, ["--config", str(config), "run"])
 
 
@@ -204,11 +210,7 @@ def test_tau_cells_by_view():
 ])
 def test_garbled_tau_table(capsys, monkeypatch, tmp_path, table, named):
     monkeypatch.setattr(tau, "measure", lambda *args: pytest.fail("a deck was run"))
-    text = (ROOT / "uvtau.toml").read_text()
-    start = text.index("[tau.cells]\n")
-    end = text.index("\n]\n", text.index("extracted = [", start)) + 3
-    config = tmp_path / "nokit.toml"
-    config.write_text(f"{text[:start]}{text[end:]}\n{table}\n")
+    config = replaced(tmp_path, "[tau.cells]\n", table)
     assert named in one_error(capsys, ["--config", str(config), "tau"])
 
 

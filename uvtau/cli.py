@@ -21,32 +21,41 @@ SIGNOFF = Path("signoff")
 NETLISTS = Path("build/netlists")
 
 
-def run_cells(cfg: kit.Config, names: list[str] | None, view: str | None = None
-              ) -> dict[str, list[str]]:
-    """The cells of each view that a run characterises.
+def cells_by_view(cfg: kit.Config, section: str, names: list[str] | None,
+                  view: str | None = None) -> dict[str, list[str]]:
+    """The cells of each view that a command takes from the [SECTION.cells] table.
 
-    [run.cells] names the embedded default's cells by view; --cells gives cells of one view,
+    The table names the embedded default's cells by view; --cells gives cells of one view,
     the plain one unless --view names another, and --view alone narrows the default to it.
     """
     if view is not None and view not in VIEWS:
         raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
     if names:
         return {view or "plain": list(names)}
-    table = cfg.raw.get("run", {}).get("cells", {})
+    table = cfg.raw.get(section, {}).get("cells", {})
     if not isinstance(table, dict) or not table:
-        raise kit.KitError("no cells to run: give --cells or a [run.cells] table of cells by "
-                           "view in the configuration")
+        raise kit.KitError(f"no cells to {SECTION_VERBS[section]}: give --cells or a "
+                           f"[{section}.cells] table of cells by view in the configuration")
     for name, cells in table.items():
         if name not in VIEWS:
-            raise kit.KitError(f"run.cells.{name}: no such view; the views are "
+            raise kit.KitError(f"{section}.cells.{name}: no such view; the views are "
                                f"{', '.join(VIEWS)}")
         if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-            raise kit.KitError(f"run.cells.{name} must be a list of cell names")
+            raise kit.KitError(f"{section}.cells.{name} must be a list of cell names")
     if view is not None:
         if view not in table:
-            raise kit.KitError(f"run.cells has no {view} view")
+            raise kit.KitError(f"{section}.cells has no {view} view")
         return {view: table[view]}
     return {name: cells for name, cells in table.items() if cells}
+
+
+SECTION_VERBS = {"run": "run", "tau": "fit"}
+
+
+def run_cells(cfg: kit.Config, names: list[str] | None, view: str | None = None
+              ) -> dict[str, list[str]]:
+    """The cells of each view that a run characterises."""
+    return cells_by_view(cfg, "run", names, view)
 
 
 def swept_cells(cfg: kit.Config, by_view: dict[str, list[str]], arguments
@@ -168,27 +177,8 @@ def command_run(cfg: kit.Config, arguments) -> int:
 
 
 def tau_cells(cfg: kit.Config, names: list[str] | None, view: str | None) -> dict[str, list[str]]:
-    """The cells of each view whose pairs `uvtau tau` fits: --cells in one view, else
-    [tau.cells] by view, narrowed by --view."""
-    if view is not None and view not in VIEWS:
-        raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
-    if names:
-        return {view or "plain": list(names)}
-    table = cfg.raw.get("tau", {}).get("cells")
-    if not isinstance(table, dict) or not table:
-        raise kit.KitError(f"{cfg.path}: no cells to fit: give --cells or a [tau.cells] table "
-                           f"of cells by view")
-    for name, cells in table.items():
-        if name not in VIEWS:
-            raise kit.KitError(f"tau.cells.{name}: no such view; the views are "
-                               f"{', '.join(VIEWS)}")
-        if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-            raise kit.KitError(f"tau.cells.{name} must be a list of cell names")
-    if view is not None:
-        if view not in table:
-            raise kit.KitError(f"tau.cells has no {view} view")
-        return {view: table[view]}
-    return {name: cells for name, cells in table.items() if cells}
+    """The cells of each view whose pairs `uvtau tau` fits."""
+    return cells_by_view(cfg, "tau", names, view)
 
 
 def command_tau(cfg: kit.Config, arguments) -> int:
