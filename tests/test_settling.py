@@ -174,10 +174,20 @@ def test_q_ahead_of_the_pair_is_read():
 
 # in ngspice
 
+@pytest.fixture(scope="module")
+def stepped(flop):
+    """hd dfxtp_1's tau deck at its own step and at half of it, run side by side."""
+    full = settling.render(flop)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(settling, "MAX_STEP", settling.MAX_STEP / 2)
+        half = settling.render(flop)
+    return ngspice.run_all([full, half], jobs=2)
+
+
 @pytest.mark.slow
-def test_settling_log_linear(flop):
+def test_settling_log_linear(flop, stepped):
     """Settling stays log-linear from 1e-13 to 1e-18 s on hd dfxtp_1 (design review 5, 6)."""
-    result = tau.judged(flop, ngspice.run(settling.render(flop)))
+    result = tau.judged(flop, stepped[0])
     assert result.fit.worst_residual < tau.RESIDUAL
     assert result.fit.slope_mismatch < tau.SLOPES
     assert result.gate_misses == []
@@ -193,10 +203,8 @@ STEP_DEPTH = 1e-17
 
 
 @pytest.mark.slow
-def test_maximum_step(flop, monkeypatch):
-    full = ngspice.run(settling.render(flop))
-    monkeypatch.setattr(settling, "MAX_STEP", settling.MAX_STEP / 2)
-    half = ngspice.run(settling.render(flop))
+def test_maximum_step(flop, stepped):
+    full, half = stepped
     where = "halving test"
     for figures in (full, half):
         assert tau.judged(flop, figures).gate_misses == []
