@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 73 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, and rows 69 to 73 while building the tau fit of step 3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, and rows 69 to 74 while building the tau fit of step 3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,8 @@ The table keeps the 73 faults found so far. Rows 1 to 37 are the design review's
      - minor
      - The MTBF forms take the slower side's tau, which never gives a longer MTBF than each side's own.
      - ``tests/test_tau_fit.py::test_slower_side_tau_in_both_orders`` and ``tests/test_mtbf.py::test_usual_form_by_hand``.
+   * - 74
+     - A fault's copy of the project ran again every deck that its command needs, since a deck's hash held the project's absolute path. In the CI run of 4f398d4 the ``tau_log10`` fault's clean and patched runs each ran hd dfxtp_1's tau deck afresh, 76 s a run, though its patch changes no deck.
+     - minor
+     - The hash names the project's own folder as ``$PROJECT`` in the deck text and the netlist paths, so that the copy finds the results of the original's decks in its copied cache.
+     - ``tests/test_ngspice.py::test_hash_equal_in_a_copy_of_the_project``, and the fault times in signoff's report of every CI run.

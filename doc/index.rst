@@ -327,6 +327,8 @@ A deck's hash is the SHA-256 of the following.
 * ``$HOME/.spiceinit``, if there is one
 * the output of ``ngspice -v``
 
+In the deck text and the netlist paths, the project's own folder is replaced by ``$PROJECT``. signoff plants each fault in a copy of the project, whose decks include the copy's files by its own path, and the copy then finds in its copied cache the result of every deck that the fault leaves as it was. The ``tau_log10`` fault changes no deck, so its command takes its decks from the cache.
+
 ``build/runs/<hash>/`` holds the deck, ngspice's log and the parsed figures as ``figures.json``. A deck runs in ``build/runs/<hash>.tmp/`` as one ``ngspice -b`` process with ``OMP_NUM_THREADS=1``, and the folder is renamed only when its log passes. A failed run keeps its deck and log in the ``.tmp`` folder, is not cached, and is started afresh next time. joblib runs decks in parallel with one worker a core (``--jobs`` sets the count), and prints a line with the deck's time as each finishes.
 
 Measurements

@@ -203,6 +203,27 @@ def test_hash_follows_netlist(tmp_path, home):
     assert deck_hash(netlist_deck(tmp_path)) != before
 
 
+def test_hash_equal_in_a_copy_of_the_project(tmp_path, home, monkeypatch):
+    keys = []
+    for copy in ("project", "copy"):
+        root = tmp_path / copy
+        netlist = root / "build" / "netlists" / "cell.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+        monkeypatch.setattr(ngspice, "PROJECT", root)
+        keys.append(deck_hash(Deck("rc", f"* rc\n.include {netlist}\n.end\n", ["rc_delay"],
+                                   includes=[netlist], model_files="tt 1 2\n")))
+    assert keys[0] == keys[1]
+
+    # the same folders outside the project keep their own paths in the key
+    monkeypatch.setattr(ngspice, "PROJECT", tmp_path / "elsewhere")
+    outside = [deck_hash(Deck("rc", f"* rc\n.include {netlist}\n.end\n", ["rc_delay"],
+                              includes=[netlist], model_files="tt 1 2\n"))
+               for netlist in (tmp_path / copy / "build/netlists/cell.sp"
+                               for copy in ("project", "copy"))]
+    assert outside[0] != outside[1]
+
+
 def test_hash_follows_model_files(tmp_path, home):
     assert (deck_hash(netlist_deck(tmp_path))
             != deck_hash(netlist_deck(tmp_path, model_files="tt 1 3\n")))

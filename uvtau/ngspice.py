@@ -61,11 +61,25 @@ def spiceinit_text() -> str:
     return path.read_text() if path.is_file() else ""
 
 
+# the folder that holds the package and its build/
+PROJECT = Path(__file__).resolve().parent.parent
+
+
+def located(text: str) -> str:
+    """Text with the project's own folder named as such.
+
+    signoff plants a fault in a copy of the project, whose decks include the copy's files by
+    its own absolute path; keyed so, a deck the fault leaves alone finds its result in the
+    copied cache.
+    """
+    return text.replace(f"{PROJECT}{os.sep}", f"$PROJECT{os.sep}")
+
+
 def deck_hash(deck: Deck) -> str:
     digest = hashlib.sha256()
-    digest.update(deck.text.encode())
+    digest.update(located(deck.text).encode())
     for path in deck.includes:
-        digest.update(str(path).encode())
+        digest.update(located(str(path)).encode())
         digest.update(Path(path).read_bytes())
     digest.update(deck.model_files.encode())
     digest.update(spiceinit_text().encode())
