@@ -242,7 +242,7 @@ def fitted(playback_error: float, residual: float = 0.0) -> tau.Result:
     (0.0, 2.5e-12, 0),
 ])
 def test_tau_exit_status(capsys, monkeypatch, tmp_path, error, residual, status):
-    monkeypatch.setattr(tau, "measure", lambda *args: [fitted(error, residual)])
+    monkeypatch.setattr(tau, "measure", lambda *args: {"plain": [fitted(error, residual)]})
     monkeypatch.setattr(tau, "write_reports", lambda *args: ())
     monkeypatch.setattr(ngspice, "transients", lambda decks: 74 * len(decks))
     assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == status

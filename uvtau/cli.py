@@ -191,13 +191,12 @@ def command_tau(cfg: kit.Config, arguments) -> int:
     found = []
     gate = False
     start = time.monotonic()
-    for view, cells in by_view.items():
-        try:
-            results = tau.measure(cfg, cells, view, corner, arguments.jobs)
-        except (ngspice.RunError, settling.SettlingError, tau.FitError,
-                pairs.PairError) as error:
-            print(f"uvtau: tau of the {view} view did not run: {error}", file=sys.stderr)
-            return 1
+    try:
+        measured = tau.measure(cfg, by_view, corner, arguments.jobs)
+    except (ngspice.RunError, settling.SettlingError, tau.FitError, pairs.PairError) as error:
+        print(f"uvtau: tau did not run: {error}", file=sys.stderr)
+        return 1
+    for view, results in measured.items():
         for path in tau.write_reports(results, view, corner):
             print(f"wrote {path}")
         for result in results:

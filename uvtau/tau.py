@@ -263,18 +263,21 @@ def judged(bench_, figures: dict[str, float]) -> Result:
                   played, fit_misses(fitted, where), playback_misses(played, where))
 
 
-def measure(cfg, cells: list[str], view: str, corner: str, jobs: int | None = None
-            ) -> list[Result]:
+def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = None
+            ) -> dict[str, list[Result]]:
+    """The fitted pairs of the cells of each view, their decks all run side by side."""
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  characterise.BUILD / "models" / f"{settings['process']}.spice")
-    benches = [bench(cfg, cell, view, corner, models) for cell in cells]
+    benches = [bench(cfg, cell, view, corner, models)
+               for view, cells in by_view.items() for cell in cells]
     decks = [settling.render(item) for item in benches]
-    results = ngspice.run_all(decks, jobs)
-    judged_results = [judged(item, figures) for item, figures in zip(benches, results)]
-    for result, deck in zip(judged_results, decks):
+    found: dict[str, list[Result]] = {view: [] for view in by_view}
+    for item, figures, deck in zip(benches, ngspice.run_all(decks, jobs), decks):
+        result = judged(item, figures)
         result.deck = deck
-    return judged_results
+        found[item.view].append(result)
+    return found
 
 
 # reports
