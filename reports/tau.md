@@ -1,6 +1,6 @@
 # Resolution time constants
 
-tau of each storage pair by the settling-time fit, with its ngspice playback and the MTBF constants. Written by `uvtau tau` (`uvtau tau --reports reports`, plain and extracted views, corner tt) from its own ngspice runs at commit 6b8a44a on 2026-12-20; do not edit.
+tau of each storage pair by the settling-time fit, with its ngspice playback and the MTBF constants. Written by `uvtau tau` (`uvtau tau --reports reports`, plain and extracted views, corner tt) from its own ngspice runs at commit 9dbb4a2 on 2026-12-20; do not edit.
 
 The settling time runs from the clock's 50 percent point until the pair's two nodes are half a supply apart, at offsets of D from the balance point over five decades (1e-13 to 1e-18 s, two points a decade) on each side. Early is the side that captures. tau is the slower side's, T_w is the sum of both sides' windows with the largest delay from the pair's separation to Q added, and the playback compares the fitted model with fresh runs at eight offsets between the fitted ones. A fit passes with every residual within 2 ps and the two taus within 5 percent, and the playback with every error within 5 percent or 2 ps, whichever is larger.
 
