@@ -992,11 +992,11 @@ CI
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
 3. It runs ``make test``, which builds the virtual environment and runs pytest.
 4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
-5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views.
+5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views, and then fits tau of the master pairs of ``[tau.cells]`` (hd dfxtp_1 in both views, hdll dfrtp_4 plain) with ``uvtau tau``.
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit ce1d9bd (the row decks and this build's steps), ``.ci/run`` took 1243 s (20.7 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 4e6ab98 (the tau fit of build step 3), ``.ci/run`` took 1589 s (26.5 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS. The same session's CI sample took 1053 s with the decks that took 883 s in the two-core run of ce1d9bd earlier that day, a spread of the machine's own between runs.
 
 .. list-table::
    :header-rows: 1
@@ -1009,19 +1009,22 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit ce1d9bd (the
      - 0 s (packages present)
    * - pytest, with the virtual environment
      - 5
-     - 232 s
+     - 353 s, of which the tau deck of hd dfxtp_1 at its step and at half of it take about 120 s (232 s at ce1d9bd)
    * - netlists, with the extraction of nine cells
      - 0.2
-     - 6 s
+     - 7 s
    * - CI sample in both views: delay tables, constraints, pulse widths, unseen checks, and the sweeps of hd dfxtp_1
      - 11 + 1.5
-     - 883 s
-   * - tau, solver, mismatch and sensitivity, synchronizer
-     - 3 + 1 + 6 + 1
+     - 1053 s
+   * - tau of three master pairs (hd dfxtp_1 plain from the tests' cache), 222 transients
+     - 3
+     - 65 s
+   * - solver, mismatch and sensitivity, synchronizer
+     - 1 + 6 + 1
      - not built
-   * - signoff on seven configurations, with the push-out fault in hd.toml and hd_extracted.toml
+   * - signoff on seven configurations, with the push-out and tau_log10 faults in hd.toml and hd_extracted.toml
      - 6
-     - 122 s
+     - 102 s
 
 The plain CI sample's cost was measured in the same session at commit e65b431 and at this build, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while the two-core CI run above used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
 
