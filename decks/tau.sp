@@ -11,7 +11,7 @@
 vvpwr vpwr 0 {vdd}
 vvgnd vgnd 0 0
 $sources
-v$data $data_node 0 pwl($data_points)
+vd d 0 pwl($data_points)
 xdut $ports $cell
 cload $output 0 {cl}
 

@@ -101,13 +101,12 @@ def clock_source(bench: Bench, at: Timing) -> str:
     levels = {0: "0", 1: "{vdd}"}
     edge = "rise" if closing == 1 else "fall"
     start = at.clock_at - ramp * threshold(bench.header, edge)
-    points = [(0.0, 1 - closing)]
     if kind.idle[kind.clock] == closing:
         points = [(0.0, closing), (START_AT, closing), (START_AT + ramp, 1 - closing)]
     else:
         high = START_AT + ramp + constraints.START
-        points += [(START_AT, 1 - closing), (START_AT + ramp, closing), (high, closing),
-                   (high + ramp, 1 - closing)]
+        points = [(0.0, 1 - closing), (START_AT, 1 - closing), (START_AT + ramp, closing),
+                  (high, closing), (high + ramp, 1 - closing)]
     points += [(start, 1 - closing), (start + ramp, closing)]
     text = " ".join(f"{number(time)} {levels[level]}" for time, level in points)
     return f"v{kind.clock.lower()} {kind.clock.lower()} 0 pwl({text})"
@@ -193,14 +192,13 @@ def render(bench: Bench) -> ngspice.Deck:
                 points.append(block)
                 expect += names
 
-    node_data = "d"
     sources = [clock_source(bench, at), *held_sources(bench.kind)]
     text = template("tau.sp").substitute(
         pair=bench.pair.name, cell=bench.cell, corner=bench.corner, view=bench.view,
         models=Path(bench.models.path).resolve(), netlist=Path(bench.netlist).resolve(),
         temp=number(bench.temp), vdd=number(bench.vdd), load=number(bench.load),
         reltol=number(RELTOL), vntol=number(VNTOL), sources="\n".join(sources),
-        data="d", data_node=node_data, data_points=data_points(bench, at),
+        data_points=data_points(bench, at),
         ports=decks.port_nodes(bench.ports), output=bench.kind.output.lower(),
         slope=number(bench.vdd / bench.data_ramp),
         fail_end=number(constraints.BRACKET[0]), pass_end=number(constraints.BRACKET[1]),

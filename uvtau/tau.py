@@ -217,7 +217,11 @@ class Result:
 
     @property
     def where(self) -> str:
-        return f"{self.cell} {self.view} {self.pair.name} pair"
+        return named_pair(self.cell, self.view, self.pair)
+
+
+def named_pair(cell: str, view: str, pair) -> str:
+    return f"{cell} {view} {pair.name} pair"
 
 
 def cell_devices(cfg, library: str, cell: str, view: str):
@@ -227,7 +231,7 @@ def cell_devices(cfg, library: str, cell: str, view: str):
     return kit.subckt(cfg, library, cell).devices
 
 
-def bench(cfg, cell: str, view: str, corner: str, models, pair_name: str | None = None):
+def bench(cfg, cell: str, view: str, corner: str, models):
     """The tau deck's bench of a cell's master pair (the latch's own pair on a latch)."""
     library, kind = characterise.cell_of(cfg, cell)
     settings = cfg.corner(corner)
@@ -235,9 +239,7 @@ def bench(cfg, cell: str, view: str, corner: str, models, pair_name: str | None 
     kit_liberty = cfg.liberty_path(library, corner)
     netlist, ports = characterise.netlist_file(cfg, library, cell, view)
     found = pairs.storage_pairs(cell_devices(cfg, library, cell, view), kind)
-    name = pair_name or ("latch" if "latch" in found else "master")
-    if name not in found:
-        raise pairs.PairError(f"{cell} {view}: no {name} pair, only {', '.join(found)}")
+    name = "latch" if "latch" in found else "master"
 
     # clock and D take the point of the clock's slew index nearest settling.SLEW, and Q the
     # smallest load of its table
@@ -250,17 +252,17 @@ def bench(cfg, cell: str, view: str, corner: str, models, pair_name: str | None 
 
 
 def judged(bench_, figures: dict[str, float]) -> Result:
-    where = f"{bench_.cell} {bench_.view} {bench_.pair.name} pair"
-    measured = settling.read(figures, where)
+    here = named_pair(bench_.cell, bench_.view, bench_.pair)
+    measured = settling.read(figures, here)
     early = fit_side(*zip(*measured.fit["early"]))
     late = fit_side(*zip(*measured.fit["late"]))
 
-    # Q's delay after the pair separates shrinks as the offset does (75.6 to 60.7 ps on hd
+    # Q's delay after the pair separates shrinks as the offset does (75.7 to 60.7 ps on hd
     # dfxtp_1), so T_w takes the largest, which gives the shorter MTBF
     fitted = Fit(early, late, max(measured.master_to_q))
     played = playback(fitted, measured.playback)
     return Result(bench_.cell, bench_.view, bench_.corner, bench_.pair, measured, fitted,
-                  played, fit_misses(fitted, where), playback_misses(played, where))
+                  played, fit_misses(fitted, here), playback_misses(played, here))
 
 
 def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = None
