@@ -231,15 +231,18 @@ def cell_devices(cfg, library: str, cell: str, view: str):
     return kit.subckt(cfg, library, cell).devices
 
 
-def bench(cfg, cell: str, view: str, corner: str, models):
-    """The tau deck's bench of a cell's master pair (the latch's own pair on a latch)."""
+def bench(cfg, cell: str, view: str, corner: str, models, pair: str | None = None):
+    """The bench of one of a cell's pairs, by default the master (the latch's own on a latch)."""
     library, kind = characterise.cell_of(cfg, cell)
     settings = cfg.corner(corner)
     header = kit.read_header(cfg.header_liberty_path(library, corner))
     kit_liberty = cfg.liberty_path(library, corner)
     netlist, ports = characterise.netlist_file(cfg, library, cell, view)
     found = pairs.storage_pairs(cell_devices(cfg, library, cell, view), kind)
-    name = "latch" if "latch" in found else "master"
+    name = pair or ("latch" if "latch" in found else "master")
+    if name not in found:
+        raise pairs.PairError(f"{cell} {view} view has no {name} pair, only "
+                              f"{', '.join(sorted(found))}")
 
     # clock and D take the point of the clock's slew index nearest settling.SLEW, and Q the
     # smallest load of its table
