@@ -77,7 +77,7 @@ while n lt $balance_halvings + 2
   end
 $fine
 $balance_run
-  let m_end = $$s_end
+  let m_end = $balance_sign
   if n lt 2
     if n eq 0
       let early_sign = m_end gt 0

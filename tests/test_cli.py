@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -233,7 +234,7 @@ def fitted(playback_error: float, residual: float = 0.0) -> tau.Result:
     measured_figures = settling.Settling(30e-12, 29.5e-12, 7.45e-21, {}, {}, [70e-12])
     return tau.Result("sky130_fd_sc_hd__dfxtp_1", "plain", "tt", pairs.Pair(
         "master", ("a", "b"), 1), measured_figures, fit, played, tau.fit_misses(fit, where),
-        tau.playback_misses(played, where))
+        tau.playback_misses(played, where), small_signal=SimpleNamespace(tau=40e-12))
 
 
 @pytest.mark.parametrize("error, residual, status", [
@@ -242,13 +243,70 @@ def fitted(playback_error: float, residual: float = 0.0) -> tau.Result:
     (0.0, 2.5e-12, 0),
 ])
 def test_tau_exit_status(capsys, monkeypatch, tmp_path, error, residual, status):
-    monkeypatch.setattr(tau, "measure", lambda *args: {"plain": [fitted(error, residual)]})
-    monkeypatch.setattr(tau, "write_reports", lambda *args: ())
+    monkeypatch.setattr(tau, "measure",
+                        lambda *args: tau.Run({"plain": [fitted(error, residual)]}, None))
+    monkeypatch.setattr(tau, "write_reports", lambda *args, **keywords: ())
     monkeypatch.setattr(ngspice, "transients", lambda decks: 74 * len(decks))
     assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == status
     out, _ = capsys.readouterr()
     assert ("tau playback MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair" in out) == bool(error)
     assert ("tau fit MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair" in out) == bool(residual)
+
+
+@pytest.mark.parametrize("misses, status", [([], 0), (["tau playback MISS: across"], 1)])
+def test_tau_edge_exit_status(capsys, monkeypatch, misses, status):
+    offset = settling.EDGE_OFFSETS[0]
+    played = [tau.Playback("across the opening edge", offset, 700e-12, 690e-12)]
+    crossing = tau.EdgeResult("sky130_fd_sc_hd__dfxtp_1", "plain", None, played, misses)
+    monkeypatch.setattr(tau, "measure",
+                        lambda *args: tau.Run({"plain": [fitted(0.0)]}, crossing))
+    monkeypatch.setattr(tau, "write_reports", lambda *args, **keywords: ())
+    monkeypatch.setattr(ngspice, "transients", lambda decks: 74 * len(decks))
+    assert cli.main(["tau", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == status
+    out, _ = capsys.readouterr()
+    assert "sky130_fd_sc_hd__dfxtp_1 plain across the opening edge: worst playback 10.00 ps" in out
+
+
+def test_tau_plan_of_the_default():
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    arguments = SimpleNamespace(release=False, cells=None, view=None)
+    by_view, slaves, edge = cli.tau_plan(cfg, arguments)
+    assert slaves == {"plain": ["sky130_fd_sc_hd__dfxtp_1"]}
+    assert edge == ("sky130_fd_sc_hd__dfxtp_1", "plain")
+    # the extracted view alone fits no slave, so nothing crosses the edge
+    arguments.view = "extracted"
+    assert cli.tau_plan(cfg, arguments)[1:] == ({}, None)
+    arguments.view, arguments.cells = None, ["sky130_fd_sc_hd__dfxtp_1"]
+    assert cli.tau_plan(cfg, arguments)[1:] == ({}, None)
+
+
+def test_tau_plan_of_the_release():
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    arguments = SimpleNamespace(release=True, cells=None, view=None)
+    by_view, slaves, edge = cli.tau_plan(cfg, arguments)
+    assert set(by_view) == {"plain", "extracted"} and len(by_view["plain"]) == 9
+    # every flip-flop's slave, never the latches'
+    assert len(slaves["extracted"]) == 7
+    assert not any("dlxtn" in cell for cell in slaves["plain"])
+    arguments.cells = ["sky130_fd_sc_hd__dfxtp_1"]
+    with pytest.raises(kit.KitError, match="no --cells or --view"):
+        cli.tau_plan(cfg, arguments)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('[tau.edge]\ncell = "sky130_fd_sc_hd__dfxtp_1"\nview = "plain"',
+     '[tau.edge]\ncell = "sky130_fd_sc_hd__dfxtp_1"\nview = "nokit"'),
+    ('[tau.edge]\ncell = "sky130_fd_sc_hd__dfxtp_1"\n', '[tau.edge]\n'),
+    ('[tau.slaves]\nplain = ["sky130_fd_sc_hd__dfxtp_1"]',
+     '[tau.slaves]\nplain = "sky130_fd_sc_hd__dfxtp_1"'),
+])
+def test_garbled_tau_plan(capsys, monkeypatch, tmp_path, old, new):
+    monkeypatch.setattr(tau, "measure", lambda *args: pytest.fail("a deck was run"))
+    text = (ROOT / "uvtau.toml").read_text()
+    assert old in text
+    config = tmp_path / "nokit.toml"
+    config.write_text(text.replace(old, new))
+    assert "tau." in one_error(capsys, ["--config", str(config), "tau"])
 
 
 def test_tau_deck_that_fails(capsys, monkeypatch):

@@ -107,3 +107,43 @@ def test_garbled_inputs(value):
         mtbf.usual_form(SETTLING, 46e-12, 1.9e-11, F_CLOCK, value)
     with pytest.raises(ValueError):
         mtbf.settling_needed(value, 30e-12, 1e9)
+
+
+# the clock's high time at the master's tau, the rest at the slave's (design review 27)
+
+def test_two_taus_by_hand():
+    # 500 ps at 45 ps and 500 ps at 60 ps: 11.111111 + 8.333333 = 19.444444, and
+    # exp(19.444444) = 2.7837e8, so at 1 GHz and 100 MHz of data the paper's form gives
+    # 2.7837e8 / (2 * 100e6) s = 1.3918 s, where 45 ps alone gives exp(22.222222) / 2e8 s =
+    # 22.385 s, 16 times more
+    taus = mtbf.Resolution(45e-12, 60e-12, 500e-12)
+    assert taus.exponent(1e-9) == pytest.approx(19.444444, rel=1e-6)
+    assert mtbf.paper_form(1e-9, taus, 100e6) == pytest.approx(1.3918, rel=HAND)
+    assert mtbf.paper_form(1e-9, 45e-12, 100e6) == pytest.approx(22.385, rel=HAND)
+
+
+def test_two_taus_within_the_high_time():
+    taus = mtbf.Resolution(45e-12, 60e-12, 500e-12)
+    assert taus.exponent(400e-12) == pytest.approx(400 / 45)
+    assert taus.time(400 / 45) == pytest.approx(400e-12)
+
+
+@pytest.mark.parametrize("t", [300e-12, 500e-12, 1.7e-9])
+def test_two_taus_time_inverts_the_exponent(t):
+    taus = mtbf.Resolution(45e-12, 60e-12, 500e-12)
+    assert taus.time(taus.exponent(t)) == pytest.approx(t, rel=1e-12)
+
+
+def test_two_taus_settling_needed():
+    taus = mtbf.Resolution(45e-12, 60e-12, 500e-12)
+    needed = mtbf.settling_needed(mtbf.CENTURY, taus, 1e8)
+    assert mtbf.paper_form(needed, taus, 1e8) == pytest.approx(mtbf.CENTURY, rel=1e-9)
+    # past the high time, so longer than 45 ps alone would need
+    assert needed > mtbf.settling_needed(mtbf.CENTURY, 45e-12, 1e8)
+
+
+@pytest.mark.parametrize("low, high", [(60e-12, None), (None, 500e-12), (-60e-12, 500e-12),
+                                       (60e-12, 0.0)])
+def test_two_taus_garbled(low, high):
+    with pytest.raises(ValueError):
+        mtbf.Resolution(45e-12, low, high)

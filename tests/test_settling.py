@@ -216,3 +216,128 @@ def test_maximum_step(flop, stepped):
         for (offset, first), (_, second) in zip(measured[0].fit[side], measured[1].fit[side]):
             if offset >= STEP_DEPTH:
                 assert abs(first - second) < STEP_ERROR, (side, offset)
+
+
+# the slave pair from its metastable point
+
+@pytest.fixture(scope="module")
+def slave(cfg, models):
+    return tau.bench(cfg, FLOP, "plain", "tt", models, pair="slave")
+
+
+def slave_figures() -> dict[str, float]:
+    values = {"balance": 4.2e-4, "balance_width": 1.86e-11}
+    for kind, offsets in (("fit", settling.SLAVE_FIT_OFFSETS),
+                          ("play", settling.SLAVE_PLAYBACK_OFFSETS)):
+        for side in settling.SIDES:
+            for index, offset in enumerate(offsets):
+                values[settling.figure(kind, side, index)] = -0.006e-9 - 48e-12 * math.log(offset)
+    return values
+
+
+def test_slave_deck_starts_at_its_point(slave):
+    text = settling.render_slave(slave, (0.798226, 0.779101)).text
+    assert ("\n.ic v(xdut.a_891_413#)={0.798226+(am+af)/2} "
+            "v(xdut.a_1059_315#)={0.779101-(am+af)/2}\n") in text
+    # the clock holds the slave and D stays put
+    assert re.search(r"^vclk clk 0 0$", text, re.M)
+    assert re.search(r"^vd d 0 0$", text, re.M)
+    for offsets in (settling.SLAVE_FIT_OFFSETS, settling.SLAVE_PLAYBACK_OFFSETS):
+        for offset in offsets:
+            assert f"let at = centre + {offset:.6e}" in text
+            assert f"let at = centre - {offset:.6e}" in text
+
+
+def test_slave_offsets_above_the_resolution():
+    resolution = settling.SLAVE_BRACKET / 2 ** settling.SLAVE_HALVINGS
+    fitted = [math.log10(offset) for offset in settling.SLAVE_FIT_OFFSETS]
+    assert max(fitted) == pytest.approx(-4) and min(fitted) == pytest.approx(-9)
+    assert min(settling.SLAVE_FIT_OFFSETS) > 50 * resolution
+    for offset in settling.SLAVE_PLAYBACK_OFFSETS:
+        assert min(abs(math.log10(offset) - seen) for seen in fitted) > 0.2
+
+
+def test_slave_read_complete():
+    measured = settling.read_slave(slave_figures(), "here")
+    fit = tau.Fit(tau.fit_side(*zip(*measured.fit["early"])),
+                  tau.fit_side(*zip(*measured.fit["late"])), None)
+    assert fit.tau == pytest.approx(48e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["balance", "balance_width", "settle_fit_late_10",
+                                  "settle_play_early_3"])
+def test_slave_missing_figure_named(name):
+    values = slave_figures()
+    del values[name]
+    with pytest.raises(settling.SettlingError, match=f"here: the tau deck printed no {name}"):
+        settling.read_slave(values, "here")
+
+
+@pytest.mark.parametrize("garbled", [math.nan, "nokit", -1e-12])
+def test_slave_garbled_figure_named(garbled):
+    values = slave_figures()
+    values["settle_fit_early_2"] = garbled
+    with pytest.raises(settling.SettlingError, match="settle_fit_early_2 is"):
+        settling.read_slave(values, "here")
+
+
+def test_slave_balance_just_past_its_resolution_fails():
+    values = slave_figures()
+    values["balance_width"] = settling.SLAVE_BRACKET / 2 ** settling.SLAVE_HALVINGS * 1.02
+    with pytest.raises(settling.SettlingError, match="balance point is known to"):
+        settling.read_slave(values, "here")
+
+
+def test_slave_bracket_ends_agree(slave, tmp_path):
+    # started at a stable state, both ends of the bracket fall the same way
+    deck = settling.render_slave(slave, (1.8, 0.0))
+    with pytest.raises(ngspice.RunError,
+                       match=f"{FLOP} tt plain slave: uvtau: error: balance bracket ends agree"):
+        ngspice.run(deck, tmp_path)
+
+
+# across the opening edge
+
+def test_clock_opens_after_its_closing_edge(flop):
+    at = settling.timing(flop)
+    source = settling.clock_source(flop, at, 500e-12)
+    levels = re.findall(r"(\S+) (0|\{vdd\})", source.split("pwl(")[1].rstrip(")"))
+    assert [level for _, level in levels][-4:] == ["0", "{vdd}", "{vdd}", "0"]
+    start, end = float(levels[-2][0]), float(levels[-1][0])
+    assert start + (end - start) * 0.5 == pytest.approx(at.clock_at + 500e-12, abs=1e-18)
+
+
+def edge_figures() -> dict[str, float]:
+    values = {"pass_fail": 30e-12, "balance": 29.5e-12, "balance_width": 7.45e-21,
+              "edge_master_apart": 306e-12, "edge_slave_apart": 380e-12}
+    for index, offset in enumerate(settling.EDGE_OFFSETS):
+        values[settling.edge_figure(index)] = 700e-12 + index * 60e-12
+    return values
+
+
+def test_edge_deck_measures_the_slave(flop, slave):
+    deck = settling.render_edge(flop, slave.pair, settling.OPEN_AFTER)
+    assert "v(xdut.a_891_413#) - v(xdut.a_1059_315#)" in deck.text
+    assert "let m_end = $s_q - 0.9" in deck.text
+    assert set(edge_figures()) == set(deck.expect)
+
+
+def test_edge_read():
+    measured = settling.read_edge(edge_figures(), "here", 500e-12)
+    assert measured.slave_apart - measured.master_apart == pytest.approx(74e-12)
+    assert [offset for offset, _ in measured.points] == list(settling.EDGE_OFFSETS)
+
+
+@pytest.mark.parametrize("master, slave_", [(306e-12, 520e-12), (390e-12, 380e-12)])
+def test_edge_reference_out_of_order(master, slave_):
+    values = edge_figures()
+    values["edge_master_apart"], values["edge_slave_apart"] = master, slave_
+    with pytest.raises(settling.SettlingError, match="not both before it opens"):
+        settling.read_edge(values, "here", 500e-12)
+
+
+def test_edge_missing_figure():
+    values = edge_figures()
+    del values[settling.edge_figure(1)]
+    with pytest.raises(settling.SettlingError, match="printed no slave_edge_1"):
+        settling.read_edge(values, "here", 500e-12)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from uvtau import tau
+from uvtau import mtbf, tau
 
 WHERE = "sky130_fd_sc_hd__dfxtp_1 plain master"
 
@@ -344,12 +344,51 @@ def test_mtbf_rows_by_hand():
     # usual form: 8.401008e45 / (1.899703e-11 * 200e6 * 20e6) s = 3.5033e33 years
     # t for 100 years: 47 ps * ln(2 * 20e6 * 100 years) = 1850.714 ps, and
     # 47 ps * ln(100 years * 1.899703e-11 * 200e6 * 20e6) = 1556.209 ps
-    row = tau.mtbf_rows(reported())[1]
-    assert row[3:6] == ["200", "20", "4970.000"]
-    assert float(row[6]) == pytest.approx(6.6553e30, rel=1e-3)
-    assert float(row[7]) == pytest.approx(3.5033e33, rel=1e-3)
-    assert float(row[8]) == pytest.approx(1850.714, abs=1e-3)
-    assert float(row[9]) == pytest.approx(1556.209, abs=1e-3)
+    result = reported()
+    row = tau.mtbf_rows(result, [result])[1]
+    assert row[2:7] == ["200", "20", "4970.000", "47.000", ""]
+    assert float(row[7]) == pytest.approx(6.6553e30, rel=1e-3)
+    assert float(row[8]) == pytest.approx(3.5033e33, rel=1e-3)
+    assert float(row[9]) == pytest.approx(1850.714, abs=1e-3)
+    assert float(row[10]) == pytest.approx(1556.209, abs=1e-3)
+
+
+def slave_result(slave_tau: float) -> tau.Result:
+    from uvtau import pairs, settling
+    side_ = side(slave_tau, 10e-12)
+    both = tau.Fit(side_, side_, None)
+    measured = settling.SlaveSettling(4e-4, 1.9e-11, {}, {})
+    return tau.Result("sky130_fd_sc_hd__dfxtp_1", "plain", "tt",
+                      pairs.Pair("slave", ("c", "d"), 0), measured, both, [], [], [])
+
+
+def test_two_tau_mtbf_rows_by_hand():
+    # at 200 MHz the master holds 2500 ps at 47 ps and the slave resolves the other 2470 ps
+    # at 60 ps: exponent 2500 / 47 + 2470 / 60 = 53.191489 + 41.166667 = 94.358156,
+    # exp(94.358156) = 9.5329e40; paper's form 9.5329e40 / (2 * 20e6) s = 7.5520e25 years,
+    # usual form 9.5329e40 / (1.899703e-11 * 200e6 * 20e6) s = 3.9754e28 years
+    # t for 100 years, paper's form: ln(2 * 20e6 * 100 years) = 39.377 < 2500 / 47, so
+    # 47 ps * 39.377 = 1850.714 ps, within the high time, as with one tau
+    master = reported()
+    slave = slave_result(60e-12)
+    row = tau.mtbf_rows(master, [master, slave])[1]
+    assert row[2:7] == ["200", "20", "4970.000", "47.000", "60.000"]
+    assert row[7:9] == ["7.55e+25", "3.98e+28"]
+    taus = tau.resolution(master, [master, slave], 200e6)
+    assert mtbf.paper_form(4970e-12, taus, 20e6) / mtbf.YEAR == pytest.approx(7.5520e25,
+                                                                              rel=1e-4)
+    assert mtbf.usual_form(4970e-12, taus, master.fit.capture_window, 200e6,
+                           20e6) / mtbf.YEAR == pytest.approx(3.9754e28, rel=1e-4)
+    assert float(row[9]) == pytest.approx(1850.714, abs=1e-3)
+    # the slave of another cell is not this cell's
+    other = slave_result(60e-12)
+    other.cell = "sky130_fd_sc_hd__dfrtp_4"
+    assert tau.mtbf_rows(master, [master, other])[1][6] == ""
+
+
+def test_slave_has_no_capture_window():
+    with pytest.raises(tau.FitError, match="no capture window"):
+        slave_result(60e-12).fit.capture_window
 
 
 def test_report_sections():
@@ -357,9 +396,50 @@ def test_report_sections():
     text = "\n".join(lines)
     for heading in ("# Resolution time constants", "## MTBF", "## The paper's example"):
         assert heading in lines
-    assert "| sky130_fd_sc_hd__dfxtp_1 | plain | master | 30.000 | 29.500000 | 45.000 | 47.000 |" \
-        in text
+    assert ("| sky130_fd_sc_hd__dfxtp_1 | plain | master | 30.000 | 29.500000 ps | 45.000 | "
+            "47.000 |") in text
     assert text.count("tau playback MISS") == 2
     row = tau.csv_row(reported())
     assert row["tau_ps"] == "47.000" and row["master_to_q_least_ps"] == "80.000"
     assert row["capture_window_ps"] == "18.997"
+
+
+# across the opening edge
+
+def edge(measured: float, slave_apart: float = 300e-12) -> object:
+    from uvtau import settling
+    return settling.Edge(500e-12, 30e-12, 230e-12, slave_apart, [(1e-17, measured)])
+
+
+def test_edge_playback_by_hand():
+    # the master alone separates at -1225 - 45 ln(1e-17) = 536.478 ps, the slave 70 ps behind,
+    # so 606.478 ps; of that, 106.478 ps after the edge at 500 ps takes 60 / 45 as long at the
+    # slave's tau: 500 + 141.970 = 641.970 ps
+    master = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    [result] = tau.edge_playback(master, 60e-12, edge(650e-12))
+    assert result.predicted == pytest.approx(641.970e-12, abs=1e-15)
+    assert result.error == pytest.approx(8.030e-12, abs=1e-15)
+    assert tau.playback_misses([result], WHERE) == []
+
+
+def test_edge_playback_just_past():
+    master = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    predicted = 641.970e-12
+    # 5 percent of the measured time: measured = predicted / 0.95 is on the bound
+    [result] = tau.edge_playback(master, 60e-12, edge(predicted / 0.95 * 1.001))
+    assert len(tau.playback_misses([result], WHERE)) == 1
+    [result] = tau.edge_playback(master, 60e-12, edge(predicted / 0.95 * 0.999))
+    assert tau.playback_misses([result], WHERE) == []
+
+
+def test_edge_playback_resolved_before_the_edge():
+    master = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    with pytest.raises(tau.FitError, match="before the clock opens the master"):
+        tau.edge_playback(master, 60e-12, edge(650e-12, slave_apart=230e-12 - 110e-12))
+
+
+@pytest.mark.parametrize("slave_tau", [0.0, -60e-12, math.nan])
+def test_edge_playback_garbled_slave_tau(slave_tau):
+    master = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
+    with pytest.raises(tau.FitError):
+        tau.edge_playback(master, slave_tau, edge(650e-12))

@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import kit, liberty, ngspice, pairs, pulses, report, settling, tau
+from . import kit, liberty, ngspice, pairs, pulses, report, settling, stages, tau
 from .cells import library_of
 from .characterise import left_out as characterise_left_out
 from .characterise import (VIEWS, Miss, cell_of, characterise, check_index_points,
@@ -181,9 +182,42 @@ def tau_cells(cfg: kit.Config, names: list[str] | None, view: str | None) -> dic
     return cells_by_view(cfg, "tau", names, view)
 
 
+def tau_plan(cfg: kit.Config, arguments) -> tuple[dict, dict, tuple[str, str] | None]:
+    """The cells of each view whose first pair is fitted, those whose slave pair is fitted
+    beside it, and the cell and view played back across the opening edge."""
+    settings = cfg.raw.get("tau", {})
+    edge = settings.get("edge")
+    if edge is not None:
+        if (not isinstance(edge, dict) or set(edge) != {"cell", "view"}
+                or edge["view"] not in VIEWS):
+            raise kit.KitError(f"{cfg.path}: tau.edge must give a cell and one view of "
+                               f"{', '.join(VIEWS)}")
+        edge = (edge["cell"], edge["view"])
+    if arguments.release:
+        if arguments.cells or arguments.view:
+            raise kit.KitError("a release fits every cell of [release] in its views, with no "
+                               "--cells or --view")
+        release = release_settings(cfg)
+        by_view = {view: list(release["cells"]) for view in release["views"]}
+        slaves = {view: [cell for cell in cells if cell_of(cfg, cell)[1].group == "ff"]
+                  for view, cells in by_view.items()}
+        return by_view, slaves, edge
+    by_view = tau_cells(cfg, arguments.cells, arguments.view)
+    if arguments.cells:
+        return by_view, {}, None
+    table = settings.get("slaves", {})
+    if not isinstance(table, dict) or not all(
+            view in VIEWS and isinstance(cells, list) for view, cells in table.items()):
+        raise kit.KitError(f"{cfg.path}: tau.slaves must list cells by view")
+    slaves = {view: cells for view, cells in table.items() if view in by_view}
+    if edge is not None and edge[0] not in slaves.get(edge[1], []):
+        edge = None
+    return by_view, slaves, edge
+
+
 def command_tau(cfg: kit.Config, arguments) -> int:
     corner = arguments.corner or cfg.raw.get("run", {}).get("corner", cfg.run_corner)
-    by_view = tau_cells(cfg, arguments.cells, arguments.view)
+    by_view, slaves, edge = tau_plan(cfg, arguments)
     for cells in by_view.values():
         for cell in cells:
             cell_of(cfg, cell)
@@ -192,35 +226,50 @@ def command_tau(cfg: kit.Config, arguments) -> int:
     gate = False
     start = time.monotonic()
     try:
-        measured = tau.measure(cfg, by_view, corner, arguments.jobs)
-    except (ngspice.RunError, settling.SettlingError, tau.FitError, pairs.PairError) as error:
+        run = tau.measure(cfg, by_view, corner, arguments.jobs, slaves, edge)
+    except (ngspice.RunError, settling.SettlingError, tau.FitError, pairs.PairError,
+            stages.StageError) as error:
         print(f"uvtau: tau did not run: {error}", file=sys.stderr)
         return 1
-    for view, results in measured.items():
-        for path in tau.write_reports(results, view, corner):
+    for view, results in run.results.items():
+        crossing = run.edge if run.edge and run.edge.view == view else None
+        for path in tau.write_reports(results, view, corner, edge=crossing):
             print(f"wrote {path}")
         for result in results:
             fit = result.fit
+            window = ("" if tau.is_slave(result)
+                      else f", T_w {fit.capture_window * 1e12:.1f} ps")
             print(f"{result.where}: tau {fit.early.tau * 1e12:.2f} ps early, "
-                  f"{fit.late.tau * 1e12:.2f} ps late, T_w {fit.capture_window * 1e12:.1f} ps, "
+                  f"{fit.late.tau * 1e12:.2f} ps late{window}, small-signal "
+                  f"{result.small_signal.tau * 1e12:.2f} ps ({result.ratio:.3f} of the fit), "
                   f"worst residual {fit.worst_residual * 1e12:.2f} ps, worst playback "
                   f"{tau.worst_playback(result.playback).error * 1e12:.2f} ps")
             for miss in result.misses + result.gate_misses:
                 print(miss)
             gate = gate or bool(result.gate_misses)
         found += results
+    if run.edge is not None:
+        worst = tau.worst_playback(run.edge.playback)
+        print(f"{run.edge.where}: worst playback {worst.error * 1e12:.2f} ps of "
+              f"{worst.bound * 1e12:.2f} ps")
+        for miss in run.edge.misses:
+            print(miss)
+        gate = gate or bool(run.edge.misses)
     print(f"fitted {len(found)} pairs in {time.monotonic() - start:.0f} s, "
-          f"{ngspice.transients([result.deck for result in found])} transients as counted in "
-          f"the ngspice logs of their decks")
+          f"{ngspice.transients(run.decks)} transients as counted in the ngspice logs of their "
+          f"decks")
 
     if arguments.reports:
-        command = "`uvtau tau --reports " + arguments.reports + "`"
+        command = ("`uvtau tau --release --reports " if arguments.release
+                   else "`uvtau tau --reports ") + arguments.reports + "`"
         views = " and ".join(by_view) + (" views" if len(by_view) > 1 else " view")
-        run = (f"({command}, {views}, corner {corner}) from its own ngspice "
-               f"runs {tau.commit()} on {time.strftime('%Y-%m-%d')}")
+        made = (f"({command}, {views}, corner {corner}) from its own ngspice "
+                f"runs {tau.commit()} on {time.strftime('%Y-%m-%d')}, in "
+                f"{time.monotonic() - start:.0f} s of wall time on "
+                f"{arguments.jobs or len(os.sched_getaffinity(0))} cores")
         path = Path(arguments.reports) / "tau.md"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("\n".join(tau.report_lines(found, run)) + "\n")
+        path.write_text("\n".join(tau.report_lines(found, made, run.edge)) + "\n")
         print(f"wrote {path}")
     return 1 if gate else 0
 
@@ -539,13 +588,17 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--jobs", type=int)
     check.set_defaults(handler=command_check)
 
-    fit = commands.add_parser("tau", help="fit tau of each cell's master pair by its settling "
-                                          "time, play the fit back in ngspice and write MTBF")
+    fit = commands.add_parser("tau", help="fit tau of each cell's storage pairs by their settling "
+                                          "time, play the fit back in ngspice, set the "
+                                          "small-signal estimate beside it and write MTBF")
     fit.add_argument("--cells", nargs="+")
     fit.add_argument("--view")
     fit.add_argument("--corner")
     fit.add_argument("--jobs", type=int)
     fit.add_argument("--reports", help="also write tau.md of every view run into this folder")
+    fit.add_argument("--release", action="store_true",
+                     help="every cell of [release] in its views, with every flip-flop's slave "
+                          "pair")
     fit.set_defaults(handler=command_tau)
 
     kit_gap = commands.add_parser("report", help="write the kit gap report from signoff's runs")

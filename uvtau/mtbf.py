@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 YEAR = 365.25 * 86400
 
@@ -17,30 +18,63 @@ def positive(name: str, value: float) -> float:
     return value
 
 
-def paper_form(t: float, tau: float, f: float) -> float:
-    """MTBF in seconds with f the rate of crossing events."""
-    t = positive("settling time", t)
-    tau = positive("tau", tau)
+@dataclass(frozen=True)
+class Resolution:
+    """The taus that resolve a flip-flop: the master's until the clock opens it again after
+    high_time, then the slave's. A latch or a single tau has no low_tau."""
+    high_tau: float
+    low_tau: float | None = None
+    high_time: float | None = None
+
+    def __post_init__(self):
+        positive("tau", self.high_tau)
+        if (self.low_tau is None) != (self.high_time is None):
+            raise ValueError("a slave's tau needs the clock's high time, and the other way")
+        if self.low_tau is not None:
+            positive("slave tau", self.low_tau)
+            positive("clock high time", self.high_time)
+
+    def exponent(self, t: float) -> float:
+        """t in units of tau, with the part of t after high_time at the slave's tau."""
+        t = positive("settling time", t)
+        if self.low_tau is None:
+            return t / self.high_tau
+        high = min(t, self.high_time)
+        return high / self.high_tau + (t - high) / self.low_tau
+
+    def time(self, exponent: float) -> float:
+        """The t whose exponent this is."""
+        exponent = positive("exponent", exponent)
+        if self.low_tau is None or exponent <= self.high_time / self.high_tau:
+            return exponent * self.high_tau
+        return self.high_time + (exponent - self.high_time / self.high_tau) * self.low_tau
+
+
+def resolved(tau) -> Resolution:
+    return tau if isinstance(tau, Resolution) else Resolution(positive("tau", tau))
+
+
+def paper_form(t: float, tau, f: float) -> float:
+    """MTBF in seconds with f the rate of crossing events; tau may be a Resolution."""
+    exponent = resolved(tau).exponent(t)
     f = positive("crossing rate", f)
-    return math.exp(t / tau) / (2 * f)
+    return math.exp(exponent) / (2 * f)
 
 
-def usual_form(t: float, tau: float, capture_window: float, f_clock: float, f_data: float
+def usual_form(t: float, tau, capture_window: float, f_clock: float, f_data: float
                ) -> float:
-    t = positive("settling time", t)
-    tau = positive("tau", tau)
+    exponent = resolved(tau).exponent(t)
     capture_window = positive("capture window", capture_window)
     f_clock = positive("clock frequency", f_clock)
     f_data = positive("data rate", f_data)
-    return math.exp(t / tau) / (capture_window * f_clock * f_data)
+    return math.exp(exponent) / (capture_window * f_clock * f_data)
 
 
-def settling_needed(mtbf: float, tau: float, f: float) -> float:
+def settling_needed(mtbf: float, tau, f: float) -> float:
     """The settling time that the paper's form needs for an MTBF in seconds."""
     mtbf = positive("MTBF", mtbf)
-    tau = positive("tau", tau)
     f = positive("crossing rate", f)
-    return tau * math.log(2 * f * mtbf)
+    return resolved(tau).time(math.log(2 * f * mtbf))
 
 
 def paper_example() -> tuple[list[tuple[float, float]], float]:
@@ -78,8 +112,7 @@ def usual_settling_needed(mtbf: float, tau: float, capture_window: float, f_cloc
                           f_data: float) -> float:
     """The settling time that the usual form needs for an MTBF in seconds."""
     mtbf = positive("MTBF", mtbf)
-    tau = positive("tau", tau)
     capture_window = positive("capture window", capture_window)
     f_clock = positive("clock frequency", f_clock)
     f_data = positive("data rate", f_data)
-    return tau * math.log(mtbf * capture_window * f_clock * f_data)
+    return resolved(tau).time(math.log(mtbf * capture_window * f_clock * f_data))

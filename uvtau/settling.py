@@ -14,6 +14,25 @@ FIT_OFFSETS = tuple(10 ** (-13 - step / 2) for step in range(11))
 PLAYBACK_OFFSETS = tuple(10 ** exponent for exponent in (-13.25, -14.75, -16.25, -17.75))
 SIDES = {"early": 1, "late": -1}
 
+# The slave pair's start offsets from its balance point (V), over five decades above the
+# balance's resolution, with the playback's between them. On the slave, early is the side on
+# which the pair's first node starts above the balance.
+SLAVE_FIT_OFFSETS = tuple(10 ** (-4 - step / 2) for step in range(11))
+SLAVE_PLAYBACK_OFFSETS = tuple(10 ** exponent for exponent in (-4.25, -5.75, -7.25, -8.75))
+
+# The start is bisected from 20 mV about the dc deck's metastable point for 30 halvings, which
+# ends at 1.9e-11 V.
+SLAVE_BRACKET = 20e-3
+SLAVE_HALVINGS = 30
+SLAVE_WINDOW = 3e-9
+
+# The deck across the opening edge opens the master 500 ps after it closes (a 1 GHz clock),
+# times the slave's separation at offsets whose master is still undecided then, and takes the
+# slave's delay behind the master at an offset whose master resolves before.
+OPEN_AFTER = 500e-12
+EDGE_OFFSETS = tuple(10 ** exponent for exponent in (-16.0, -16.75, -17.5))
+EDGE_REFERENCE = 1e-13
+
 PASS_FAIL_HALVINGS = constraints.HALVINGS["pass_fail"]
 
 # Clock and D take the point of the kit's clock slew index nearest this table slew (0.1225 ns
@@ -93,14 +112,24 @@ def threshold(header: Header, edge: str) -> float:
     return getattr(header, f"input_threshold_pct_{edge}") / 100
 
 
-def clock_source(bench: Bench, at: Timing) -> str:
-    """The clock: a start pulse that stores 0, then the edge that closes the pair."""
+def lead(header: Header, edge: str, ramp: float) -> float:
+    """From the start of an input ramp to its threshold crossing."""
+    share = threshold(header, edge)
+    return ramp * (share if edge == "rise" else 1 - share)
+
+
+def clock_source(bench: Bench, at: Timing, open_after: float | None = None) -> str:
+    """The clock: a start pulse that stores 0, then the edge that closes the pair.
+
+    With open_after, the clock opens the pair again that long after the closing edge's
+    threshold crossing.
+    """
     kind = bench.kind
     ramp = bench.clock_ramp
     closing = bench.pair.clock_level
     levels = {0: "0", 1: "{vdd}"}
     edge = "rise" if closing == 1 else "fall"
-    start = at.clock_at - ramp * threshold(bench.header, edge)
+    start = at.clock_at - lead(bench.header, edge, ramp)
     if kind.idle[kind.clock] == closing:
         points = [(0.0, closing), (START_AT, closing), (START_AT + ramp, 1 - closing)]
     else:
@@ -108,6 +137,10 @@ def clock_source(bench: Bench, at: Timing) -> str:
         points = [(0.0, 1 - closing), (START_AT, 1 - closing), (START_AT + ramp, closing),
                   (high, closing), (high + ramp, 1 - closing)]
     points += [(start, 1 - closing), (start + ramp, closing)]
+    if open_after is not None:
+        opening = at.clock_at + open_after - lead(bench.header,
+                                                  "fall" if closing else "rise", ramp)
+        points += [(opening, closing), (opening + ramp, 1 - closing)]
     text = " ".join(f"{number(time)} {levels[level]}" for time, level in points)
     return f"v{kind.clock.lower()} {kind.clock.lower()} 0 pwl({text})"
 
@@ -191,8 +224,13 @@ def render(bench: Bench) -> ngspice.Deck:
                 block, names = point_block(bench, at, kind, side, index, offset)
                 points.append(block)
                 expect += names
+    return master_deck(bench, at, clock_source(bench, at), points, expect,
+                       f"tau {bench.cell} {bench.corner} {bench.view} {bench.pair.name}")
 
-    sources = [clock_source(bench, at), *held_sources(bench.kind)]
+
+def master_deck(bench: Bench, at: Timing, clock: str, points: list[str], expect: list[str],
+                name: str, balance_sign: str = "$s_end") -> ngspice.Deck:
+    sources = [clock, *held_sources(bench.kind)]
     text = template("tau.sp").substitute(
         pair=bench.pair.name, cell=bench.cell, corner=bench.corner, view=bench.view,
         models=Path(bench.models.path).resolve(), netlist=Path(bench.netlist).resolve(),
@@ -205,8 +243,143 @@ def render(bench: Bench) -> ngspice.Deck:
         pass_fail_halvings=PASS_FAIL_HALVINGS, half=number(bench.vdd / 2),
         run=run_block(bench, at.pass_fail_read + constraints.STOP_AFTER, at.pass_fail_read),
         coarse=number(COARSE), half_bracket=number(BALANCE_BRACKET / 2),
-        balance_halvings=BALANCE_HALVINGS, fine=fine_lines("at"),
+        balance_halvings=BALANCE_HALVINGS, fine=fine_lines("at"), balance_sign=balance_sign,
         balance_run=run_block(bench, at.read + constraints.STOP_AFTER, at.read),
+        points="\n".join(points))
+    return ngspice.Deck(name, text, expect, includes=[Path(bench.netlist)],
+                        model_files=bench.models.hash_text())
+
+
+# across the clock edge that opens the master again
+
+def edge_figure(index: int) -> str:
+    return f"slave_edge_{index}"
+
+
+def render_edge(bench: Bench, slave: Pair, open_after: float) -> ngspice.Deck:
+    """The master deck with the clock opening the master open_after its closing edge.
+
+    The balance point is searched again with that edge in place, judged by Q, and the slave
+    pair's separation is timed at offsets on the capturing side at which the master is still
+    undecided when the clock opens it, so the slave resolves the rest.
+    """
+    at = timing(bench)
+    node_a, node_b = (probe(node) for node in slave.nodes)
+    half = number(bench.vdd / 2)
+    expect = ["pass_fail", "balance", "balance_width", "edge_master_apart", "edge_slave_apart"]
+
+    # the slave's separation behind the master's, where the master resolves before it opens
+    measures = ["  let m_apart_v = abs(m_pair)",
+                f"  meas tran m_apart when m_apart_v={half} rise=last",
+                f"  let m_slave_v = abs(v({node_a}) - v({node_b}))",
+                f"  meas tran m_slave when m_slave_v={half} rise=last",
+                f"  let edge_master_apart = m_apart - {number(at.clock_at)}",
+                f"  let edge_slave_apart = m_slave - {number(at.clock_at)}",
+                "  print edge_master_apart edge_slave_apart"]
+    points = ["\n".join([
+        f"* before the opening edge, early {EDGE_REFERENCE:.4g} s",
+        "setplot const",
+        f"let at = centre + {EDGE_REFERENCE:.6e}",
+        fine_lines("at"),
+        run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))])]
+    for index, offset in enumerate(EDGE_OFFSETS):
+        name = edge_figure(index)
+        measures = [f"  let m_slave_v = abs(v({node_a}) - v({node_b}))",
+                    f"  meas tran m_apart when m_slave_v={half} rise=last",
+                    f"  let {name} = m_apart - {number(at.clock_at)}",
+                    f"  print {name}"]
+        points.append("\n".join([
+            f"* across the opening edge, early {offset:.4g} s",
+            "setplot const",
+            f"let at = centre + {offset:.6e}",
+            fine_lines("at"),
+            run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))]))
+        expect.append(name)
+
+    # the master follows D again once open, so the balance is judged by Q
+    return master_deck(bench, at, clock_source(bench, at, open_after), points, expect,
+                       f"tau across the opening edge {bench.cell} {bench.corner} {bench.view} "
+                       f"{bench.pair.name} {open_after * 1e12:g} ps",
+                       balance_sign=f"$s_q - {number(bench.vdd / 2)}")
+
+
+@dataclass
+class Edge:
+    open_after: float
+    balance: float
+    master_apart: float
+    slave_apart: float
+    points: list[tuple[float, float]]
+
+
+def read_edge(figures: dict[str, float], where: str, open_after: float) -> Edge:
+    """The slave's separation after the closing edge at each offset of the deck across the
+    opening edge, and at the reference offset the master's and the slave's."""
+    value(figures, "pass_fail", where, positive=False)
+    balance = value(figures, "balance", where, positive=False)
+    width = value(figures, "balance_width", where)
+    if width > BALANCE_BRACKET / 2 ** BALANCE_HALVINGS * 1.01:
+        raise SettlingError(f"{where}: the balance point is known to {width:.3g} s, not to "
+                            f"the {BALANCE_BRACKET / 2 ** BALANCE_HALVINGS:.3g} s of "
+                            f"{BALANCE_HALVINGS} halvings")
+    master = value(figures, "edge_master_apart", where)
+    slave = value(figures, "edge_slave_apart", where)
+    if not master < slave < open_after:
+        raise SettlingError(f"{where}: at {EDGE_REFERENCE:.3g} s the master separates "
+                            f"{master * 1e12:.1f} ps and the slave {slave * 1e12:.1f} ps after "
+                            f"the closing edge, not both before it opens at "
+                            f"{open_after * 1e12:g} ps")
+    points = [(offset, value(figures, edge_figure(index), where))
+              for index, offset in enumerate(EDGE_OFFSETS)]
+    return Edge(open_after, balance, master, slave, points)
+
+
+# the slave pair from its metastable point
+
+def slave_point_block(bench: Bench, kind: str, side: str, index: int, offset: float
+                      ) -> tuple[str, str]:
+    name = figure(kind, side, index)
+    measures = [f"  let m_apart_v = abs(m_pair)",
+                f"  meas tran m_apart when m_apart_v={number(bench.vdd / 2)} rise=last",
+                f"  let {name} = m_apart",
+                f"  print {name}"]
+    sign = "+" if SIDES[side] > 0 else "-"
+    lines = [f"* {kind} {side} {offset:.4g} V",
+             "setplot const",
+             f"let at = centre {sign} {offset:.6e}",
+             fine_lines("at"),
+             run_block(bench, SLAVE_WINDOW + constraints.STOP_AFTER, SLAVE_WINDOW,
+                       "\n".join(measures))]
+    return "\n".join(lines), name
+
+
+def render_slave(bench: Bench, start: tuple[float, float]) -> ngspice.Deck:
+    """The pair started by .ic at start (V), its metastable point, with the clock holding it."""
+    kind = bench.kind
+    expect = ["balance", "balance_width"]
+    points = []
+    for kind_, offsets in (("fit", SLAVE_FIT_OFFSETS), ("play", SLAVE_PLAYBACK_OFFSETS)):
+        for side in SIDES:
+            for index, offset in enumerate(offsets):
+                block, name = slave_point_block(bench, kind_, side, index, offset)
+                points.append(block)
+                expect.append(name)
+
+    level = "{vdd}" if bench.pair.clock_level else "0"
+    sources = [f"v{kind.clock.lower()} {kind.clock.lower()} 0 {level}",
+               "vd d 0 0", *held_sources(kind)]
+    node_a, node_b = bench.pair.nodes
+    text = template("slave.sp").substitute(
+        pair=bench.pair.name, cell=bench.cell, corner=bench.corner, view=bench.view,
+        models=Path(bench.models.path).resolve(), netlist=Path(bench.netlist).resolve(),
+        temp=number(bench.temp), vdd=number(bench.vdd), load=number(bench.load),
+        reltol=number(RELTOL), vntol=number(VNTOL), sources="\n".join(sources),
+        ports=decks.port_nodes(bench.ports), output=kind.output.lower(),
+        node_a=probe(node_a), node_b=probe(node_b),
+        start_a=f"{start[0]:.6f}", start_b=f"{start[1]:.6f}",
+        half_bracket=number(SLAVE_BRACKET / 2), balance_halvings=SLAVE_HALVINGS,
+        fine=fine_lines("at"),
+        balance_run=run_block(bench, SLAVE_WINDOW + constraints.STOP_AFTER, SLAVE_WINDOW),
         points="\n".join(points))
     return ngspice.Deck(f"tau {bench.cell} {bench.corner} {bench.view} {bench.pair.name}",
                         text, expect, includes=[Path(bench.netlist)],
@@ -255,3 +428,27 @@ def read(figures: dict[str, float], where: str) -> Settling:
     master_to_q = [value(figures, master_to_q_figure(index), where, positive=False)
                    for index in range(len(FIT_OFFSETS))]
     return Settling(pass_fail, balance, width, fit, playback, master_to_q)
+
+
+@dataclass
+class SlaveSettling:
+    balance: float
+    balance_width: float
+    fit: dict[str, list[tuple[float, float]]]
+    playback: dict[str, list[tuple[float, float]]]
+
+
+def read_slave(figures: dict[str, float], where: str) -> SlaveSettling:
+    """The slave deck's figures: offsets in volts and settling times from the release."""
+    balance = value(figures, "balance", where, positive=False)
+    width = value(figures, "balance_width", where)
+    resolution = SLAVE_BRACKET / 2 ** SLAVE_HALVINGS
+    if width > resolution * 1.01:
+        raise SettlingError(f"{where}: the balance point is known to {width:.3g} V, not to "
+                            f"the {resolution:.3g} V of {SLAVE_HALVINGS} halvings")
+    fit = {side: [(offset, value(figures, figure("fit", side, index), where))
+                  for index, offset in enumerate(SLAVE_FIT_OFFSETS)] for side in SIDES}
+    playback = {side: [(offset, value(figures, figure("play", side, index), where))
+                       for index, offset in enumerate(SLAVE_PLAYBACK_OFFSETS)]
+                for side in SIDES}
+    return SlaveSettling(balance, width, fit, playback)

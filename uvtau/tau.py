@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kit, mtbf, ngspice, pairs, settling
+from . import characterise, kit, mtbf, ngspice, pairs, settling, stages
 from .decks import NS, PF
 from .models import write_model_include
 
@@ -101,10 +101,11 @@ def settling_time(side: Side, offset: float) -> float:
 class Fit:
     early: Side
     late: Side
-    master_to_q: float
+    master_to_q: float | None
 
     def __post_init__(self):
-        finite("master to Q delay", self.master_to_q)
+        if self.master_to_q is not None:
+            finite("master to Q delay", self.master_to_q)
 
     @property
     def tau(self) -> float:
@@ -117,6 +118,8 @@ class Fit:
 
         Only the master pair has one, because the slave's offsets are voltages.
         """
+        if self.master_to_q is None:
+            raise FitError("a pair started from its metastable point has no capture window")
         return (math.exp((self.early.intercept + self.master_to_q) / self.early.tau)
                 + math.exp((self.late.intercept + self.master_to_q) / self.late.tau))
 
@@ -190,14 +193,38 @@ def worst_playback(results) -> Playback:
     return max(results, key=lambda result: result.error / result.bound)
 
 
-def playback_misses(results, where: str) -> list[str]:
+def playback_misses(results, where: str, unit: str = "s") -> list[str]:
     results = list(results)
     if not results:
         raise FitError(f"{where}: no playback results")
-    return [f"tau playback MISS: {where} {result.side} at {result.offset:.3g} s: measured "
+    return [f"tau playback MISS: {where} {result.side} at {result.offset:.3g} {unit}: measured "
             f"{result.measured * 1e12:.3f} ps, model {result.predicted * 1e12:.3f} ps, error "
             f"{result.error * 1e12:.3f} ps over {result.bound * 1e12:.3f} ps"
             for result in results if result.error > result.bound]
+
+
+def edge_playback(master: Fit, slave_tau: float, edge) -> list[Playback]:
+    """The slave's separation across the opening edge beside the two-tau model's.
+
+    The model lets the master resolve at its own tau until the clock opens it, and the slave
+    resolve what is left at the slave's tau. Its time is the master's separation without the
+    edge plus the slave's delay behind it, with the part after the edge scaled from the
+    master's tau to the slave's.
+    """
+    slave_tau = positive("slave tau", slave_tau)
+    delay = edge.slave_apart - edge.master_apart
+    results = []
+    for offset, measured in edge.points:
+        offset = positive("offset across the opening edge", offset)
+        measured = positive(f"slave separation at {offset:.3g} s", measured)
+        alone = settling_time(master.early, offset) + delay
+        if alone <= edge.open_after:
+            raise FitError(f"at {offset:.3g} s the model resolves {alone * 1e12:.1f} ps after "
+                           f"the closing edge, before the clock opens the master at "
+                           f"{edge.open_after * 1e12:g} ps")
+        predicted = edge.open_after + slave_tau / master.early.tau * (alone - edge.open_after)
+        results.append(Playback("across the opening edge", offset, measured, predicted))
+    return results
 
 
 # the tau decks of a run
@@ -214,6 +241,13 @@ class Result:
     misses: list[str]
     gate_misses: list[str]
     deck: object = None
+    small_signal: object = None
+    dc_deck: object = None
+
+    @property
+    def ratio(self) -> float:
+        """Small-signal tau over the fitted one."""
+        return self.small_signal.tau / self.fit.tau
 
     @property
     def where(self) -> str:
@@ -268,21 +302,103 @@ def judged(bench_, figures: dict[str, float]) -> Result:
                   played, fit_misses(fitted, here), playback_misses(played, here))
 
 
-def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = None
-            ) -> dict[str, list[Result]]:
-    """The fitted pairs of the cells of each view, their decks all run side by side."""
+def judged_slave(bench_, figures: dict[str, float]) -> Result:
+    here = named_pair(bench_.cell, bench_.view, bench_.pair)
+    measured = settling.read_slave(figures, here)
+    early = fit_side(*zip(*measured.fit["early"]))
+    late = fit_side(*zip(*measured.fit["late"]))
+    fitted = Fit(early, late, None)
+    played = playback(fitted, measured.playback)
+    return Result(bench_.cell, bench_.view, bench_.corner, bench_.pair, measured, fitted,
+                  played, fit_misses(fitted, here), playback_misses(played, here, "V"))
+
+
+@dataclass
+class EdgeResult:
+    cell: str
+    view: str
+    edge: object
+    playback: list[Playback]
+    misses: list[str]
+    deck: object = None
+
+    @property
+    def where(self) -> str:
+        return f"{self.cell} {self.view} across the opening edge"
+
+
+@dataclass
+class Run:
+    results: dict[str, list[Result]]
+    edge: EdgeResult | None
+
+    @property
+    def decks(self) -> list:
+        found = [deck for results in self.results.values() for result in results
+                 for deck in (result.deck, result.dc_deck) if deck is not None]
+        return found + ([self.edge.deck] if self.edge else [])
+
+
+def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = None,
+            slaves: dict[str, list[str]] | None = None, edge: tuple[str, str] | None = None
+            ) -> Run:
+    """The fitted pairs of the cells of each view, and of the slaves named, with the
+    small-signal tau of each and the playback across the opening edge of one cell and view.
+
+    The dc decks run first, since each slave deck starts from its pair's metastable point.
+    """
     settings = cfg.corner(corner)
     models = write_model_include(cfg.models_path, settings["process"],
                                  characterise.BUILD / "models" / f"{settings['process']}.spice")
-    benches = [bench(cfg, cell, view, corner, models)
+    slaves = slaves or {}
+    for view, cells in slaves.items():
+        for cell in cells:
+            if cell not in by_view.get(view, []):
+                raise kit.KitError(f"the slave pair of {cell} is fitted only beside its master "
+                                   f"pair, which this run does not fit in the {view} view")
+    if edge is not None and edge[0] not in slaves.get(edge[1], []):
+        raise kit.KitError(f"the playback across the opening edge of {edge[0]} needs its slave "
+                           f"pair fitted in the {edge[1]} view")
+
+    masters = [bench(cfg, cell, view, corner, models)
                for view, cells in by_view.items() for cell in cells]
-    decks = [settling.render(item) for item in benches]
+    followers = [bench(cfg, cell, view, corner, models, pair="slave")
+                 for view, cells in slaves.items() for cell in cells]
+    benches = masters + followers
+    dc_decks = [stages.render(item) for item in benches]
+    small = [stages.read(figures, named_pair(item.cell, item.view, item.pair))
+             for item, figures in zip(benches, ngspice.run_all(dc_decks, jobs))]
+
+    decks = [settling.render(item) for item in masters]
+    decks += [settling.render_slave(item, estimate.point)
+              for item, estimate in zip(followers, small[len(masters):])]
+    edge_bench = None
+    if edge is not None:
+        edge_bench = next(item for item in masters if (item.cell, item.view) == edge)
+        slave_pair = next(item.pair for item in followers if (item.cell, item.view) == edge)
+        decks.append(settling.render_edge(edge_bench, slave_pair, settling.OPEN_AFTER))
+    figures = ngspice.run_all(decks, jobs)
+
     found: dict[str, list[Result]] = {view: [] for view in by_view}
-    for item, figures, deck in zip(benches, ngspice.run_all(decks, jobs), decks):
-        result = judged(item, figures)
-        result.deck = deck
+    for index, item in enumerate(benches):
+        judge = judged if index < len(masters) else judged_slave
+        result = judge(item, figures[index])
+        result.deck, result.dc_deck, result.small_signal = decks[index], dc_decks[index], small[index]
+        result.gate_misses += stages.ratio_misses(small[index].tau, result.fit.tau, result.where)
         found[item.view].append(result)
-    return found
+
+    crossing = None
+    if edge_bench is not None:
+        where = f"{edge_bench.cell} {edge_bench.view} across the opening edge"
+        measured = settling.read_edge(figures[-1], where, settling.OPEN_AFTER)
+        master = next(result for result in found[edge[1]]
+                      if result.cell == edge[0] and result.pair.name != "slave")
+        slave = next(result for result in found[edge[1]]
+                     if result.cell == edge[0] and result.pair.name == "slave")
+        played = edge_playback(master.fit, slave.fit.tau, measured)
+        crossing = EdgeResult(edge[0], edge[1], measured, played,
+                              playback_misses(played, where), decks[-1])
+    return Run(found, crossing)
 
 
 # reports
@@ -294,8 +410,9 @@ DATA_SHARE = 0.1
 WRITER = "`uvtau tau`"
 
 COLUMNS = ("cell", "view", "corner", "pair", "node_a", "node_b", "pass_fail_ps", "balance_ps",
-           "tau_early_ps", "tau_late_ps", "tau_ps", "slopes_apart_pct", "worst_residual_ps",
-           "master_to_q_ps", "master_to_q_least_ps", "capture_window_ps", "worst_playback_ps",
+           "balance_v", "tau_early_ps", "tau_late_ps", "tau_ps", "slopes_apart_pct",
+           "worst_residual_ps", "master_to_q_ps", "master_to_q_least_ps", "capture_window_ps",
+           "small_signal_ps", "small_signal_ratio", "worst_playback_ps",
            "worst_playback_bound_ps", "fit", "playback")
 
 
@@ -307,25 +424,39 @@ def verdict(misses: list[str]) -> str:
     return "MISS" if misses else "pass"
 
 
+def is_slave(result: Result) -> bool:
+    return result.fit.master_to_q is None
+
+
 def csv_row(result: Result) -> dict[str, str]:
     fit = result.fit
     worst = worst_playback(result.playback)
-    return {
+    row = dict.fromkeys(COLUMNS, "")
+    row.update({
         "cell": result.cell, "view": result.view, "corner": result.corner,
         "pair": result.pair.name, "node_a": result.pair.nodes[0],
         "node_b": result.pair.nodes[1],
-        "pass_fail_ps": picoseconds(result.settling.pass_fail),
-        "balance_ps": f"{result.settling.balance * 1e12:.6f}",
         "tau_early_ps": picoseconds(fit.early.tau), "tau_late_ps": picoseconds(fit.late.tau),
         "tau_ps": picoseconds(fit.tau), "slopes_apart_pct": f"{fit.slope_mismatch * 100:.2f}",
         "worst_residual_ps": picoseconds(fit.worst_residual),
-        "master_to_q_ps": picoseconds(fit.master_to_q),
-        "master_to_q_least_ps": picoseconds(min(result.settling.master_to_q)),
-        "capture_window_ps": picoseconds(fit.capture_window),
         "worst_playback_ps": picoseconds(worst.error),
         "worst_playback_bound_ps": picoseconds(worst.bound),
         "fit": verdict(result.misses), "playback": verdict(result.gate_misses),
-    }
+    })
+    if is_slave(result):
+        row["balance_v"] = f"{result.settling.balance:.6e}"
+    else:
+        row.update({
+            "pass_fail_ps": picoseconds(result.settling.pass_fail),
+            "balance_ps": f"{result.settling.balance * 1e12:.6f}",
+            "master_to_q_ps": picoseconds(fit.master_to_q),
+            "master_to_q_least_ps": picoseconds(min(result.settling.master_to_q)),
+            "capture_window_ps": picoseconds(fit.capture_window),
+        })
+    if result.small_signal is not None:
+        row["small_signal_ps"] = picoseconds(result.small_signal.tau)
+        row["small_signal_ratio"] = f"{result.ratio:.3f}"
+    return row
 
 
 def available(result: Result, clock_rate: float) -> float:
@@ -333,19 +464,35 @@ def available(result: Result, clock_rate: float) -> float:
     return 1 / clock_rate - result.settling.pass_fail
 
 
-def mtbf_rows(result: Result) -> list[list[str]]:
+def slave_of(result: Result, results: list[Result]) -> Result | None:
+    return next((other for other in results if is_slave(other) and other.cell == result.cell
+                 and other.view == result.view and other.corner == result.corner), None)
+
+
+def resolution(result: Result, results: list[Result], clock_rate: float) -> mtbf.Resolution:
+    """The master's tau for the clock's high time and the slave's for the rest, where the
+    slave was fitted; a latch's own tau, or a master alone, for all of t."""
+    slave = slave_of(result, results)
+    if slave is None:
+        return mtbf.Resolution(result.fit.tau)
+    return mtbf.Resolution(result.fit.tau, slave.fit.tau, 0.5 / clock_rate)
+
+
+def mtbf_rows(result: Result, results: list[Result]) -> list[list[str]]:
     fit = result.fit
     rows = []
     for clock_rate in CLOCK_RATES:
         data_rate = clock_rate * DATA_SHARE
         t = available(result, clock_rate)
-        paper = mtbf.paper_form(t, fit.tau, data_rate)
-        usual = mtbf.usual_form(t, fit.tau, fit.capture_window, clock_rate, data_rate)
-        rows.append([result.cell, result.view, result.pair.name, f"{clock_rate / 1e6:g}",
-                     f"{data_rate / 1e6:g}", picoseconds(t), f"{paper / mtbf.YEAR:.3g}",
-                     f"{usual / mtbf.YEAR:.3g}",
-                     picoseconds(mtbf.settling_needed(mtbf.CENTURY, fit.tau, data_rate)),
-                     picoseconds(mtbf.usual_settling_needed(mtbf.CENTURY, fit.tau,
+        taus = resolution(result, results, clock_rate)
+        paper = mtbf.paper_form(t, taus, data_rate)
+        usual = mtbf.usual_form(t, taus, fit.capture_window, clock_rate, data_rate)
+        slave = "" if taus.low_tau is None else picoseconds(taus.low_tau)
+        rows.append([result.cell, result.view, f"{clock_rate / 1e6:g}", f"{data_rate / 1e6:g}",
+                     picoseconds(t), picoseconds(taus.high_tau), slave,
+                     f"{paper / mtbf.YEAR:.3g}", f"{usual / mtbf.YEAR:.3g}",
+                     picoseconds(mtbf.settling_needed(mtbf.CENTURY, taus, data_rate)),
+                     picoseconds(mtbf.usual_settling_needed(mtbf.CENTURY, taus,
                                                             fit.capture_window, clock_rate,
                                                             data_rate))])
     return rows
@@ -356,69 +503,189 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
             + ["| " + " | ".join(row) + " |" for row in rows])
 
 
-def report_lines(results: list[Result], run: str) -> list[str]:
-    lines = [
-        "# Resolution time constants",
-        "",
-        "tau of each storage pair by the settling-time fit, with its ngspice playback and the "
-        f"MTBF constants. Written by {WRITER} {run}; do not edit.",
-        "",
-        "The settling time runs from the clock's 50 percent point until the pair's two nodes "
-        "are half a supply apart, at offsets of D from the balance point over five decades "
-        "(1e-13 to 1e-18 s, two points a decade) on each side. Early is the side that "
-        "captures. tau is the slower side's, T_w is the sum of both sides' windows with the "
-        "largest delay from the pair's separation to Q added, and the playback compares the "
-        "fitted model with fresh runs at eight offsets between the fitted ones. A fit passes "
-        f"with every residual within {RESIDUAL * 1e12:g} ps and the two taus within "
-        f"{SLOPES * 100:g} percent, and the playback with every error within "
-        f"{PLAYBACK_PCT:g} percent or {PLAYBACK_S * 1e12:g} ps, whichever is larger.",
-        "",
-    ]
-    header = ["cell", "view", "pair", "pass-fail setup (ps)", "balance (ps)",
-              "tau early (ps)", "tau late (ps)", "slopes apart (%)", "worst residual (ps)",
-              "master to Q (ps)", "T_w (ps)", "worst playback (ps)", "bound (ps)", "fit",
-              "playback"]
+def pair_rows(results: list[Result]) -> list[list[str]]:
     rows = []
     for result in results:
         row = csv_row(result)
-        rows.append([row["cell"], row["view"], row["pair"], row["pass_fail_ps"],
-                     row["balance_ps"], row["tau_early_ps"], row["tau_late_ps"],
-                     row["slopes_apart_pct"], row["worst_residual_ps"], row["master_to_q_ps"],
-                     row["capture_window_ps"], row["worst_playback_ps"],
+        balance = (f"{row['balance_v']} V" if is_slave(result)
+                   else f"{row['balance_ps']} ps")
+        rows.append([row["cell"], row["view"], row["pair"], row["pass_fail_ps"], balance,
+                     row["tau_early_ps"], row["tau_late_ps"], row["slopes_apart_pct"],
+                     row["worst_residual_ps"], row["master_to_q_ps"],
+                     row["capture_window_ps"], row["small_signal_ps"],
+                     row["small_signal_ratio"], row["worst_playback_ps"],
                      row["worst_playback_bound_ps"], row["fit"], row["playback"]])
-    lines += table(header, rows)
+    return rows
+
+
+def edge_lines(edge: EdgeResult) -> list[str]:
+    measured = edge.edge
+    lines = [
+        "",
+        "## Across the opening edge",
+        "",
+        f"{edge.cell}, {edge.view} view: the clock opens the master "
+        f"{measured.open_after * 1e12:g} ps after it closes, the balance point is searched "
+        f"again with that edge in place ({measured.balance * 1e12:.6f} ps), and the slave "
+        "pair's separation is timed at offsets whose master is still undecided when it "
+        "opens. The model lets the master resolve at its own tau until then and the slave "
+        "resolve the rest at its own, with the slave's delay behind the master "
+        f"({(measured.slave_apart - measured.master_apart) * 1e12:.2f} ps, at "
+        f"{settling.EDGE_REFERENCE:.3g} s, where the master separates "
+        f"{measured.master_apart * 1e12:.2f} ps after the closing edge).",
+        "",
+    ]
+    lines += table(["offset (s)", "slave apart, measured (ps)", "model (ps)", "error (ps)",
+                    "bound (ps)", "playback"],
+                   [[f"{result.offset:.3g}", picoseconds(result.measured),
+                     picoseconds(result.predicted), picoseconds(result.error),
+                     picoseconds(result.bound),
+                     "MISS" if result.error > result.bound else "pass"]
+                    for result in edge.playback])
+    return lines
+
+
+def twin_key(cell: str) -> str:
+    return cell.split("__", 1)[1]
+
+
+def library_of(cell: str) -> str:
+    return cell.split("__", 1)[0]
+
+
+def twin_lines(results: list[Result], libraries: tuple[str, str]) -> list[str]:
+    """Each cell of the second library beside its twin of the first, in every view."""
+    lines = []
+    views = [view for view in ("plain", "extracted")
+             if any(result.view == view for result in results)]
+    for view in views:
+        here = [result for result in results if result.view == view]
+        keys = sorted({twin_key(result.cell) for result in here})
+        rows = []
+        for key in keys:
+            row = [key]
+            for library in libraries:
+                cell = f"{library}__{key}"
+                pairs_ = [result for result in here if result.cell == cell]
+                first = next((result for result in pairs_ if not is_slave(result)), None)
+                slave = next((result for result in pairs_ if is_slave(result)), None)
+                if first is None:
+                    row += ["no such cell", "", "", "", ""]
+                    continue
+                row += [picoseconds(first.fit.tau),
+                        picoseconds(first.small_signal.tau) if first.small_signal else "",
+                        picoseconds(slave.fit.tau) if slave else
+                        ("latch" if first.pair.name == "latch" else "not fitted"),
+                        picoseconds(slave.small_signal.tau) if slave and slave.small_signal
+                        else "",
+                        f"{first.fit.capture_window * 1e12:.1f}"]
+            rows.append(row)
+        lines += ["", f"### {view.capitalize()} view", ""]
+        header = ["cell"]
+        for library in libraries:
+            short = library.rsplit("_", 1)[-1]
+            header += [f"{short} master tau, fit (ps)", f"{short} master tau, small-signal (ps)",
+                       f"{short} slave tau, fit (ps)", f"{short} slave tau, small-signal (ps)",
+                       f"{short} T_w (ps)"]
+        lines += table(header, rows)
+    return lines
+
+
+def view_ratio_lines(results: list[Result]) -> list[str]:
+    rows = []
+    for plain in results:
+        if plain.view != "plain":
+            continue
+        extracted = next((other for other in results if other.view == "extracted"
+                          and other.cell == plain.cell and other.pair.name == plain.pair.name
+                          and other.corner == plain.corner), None)
+        if extracted is None:
+            continue
+        rows.append([plain.cell, plain.pair.name, picoseconds(plain.fit.tau),
+                     picoseconds(extracted.fit.tau), f"{extracted.fit.tau / plain.fit.tau:.3f}"])
+    if not rows:
+        return []
+    return ["", "## Extracted over plain", "",
+            "The extracted view carries the layout's wiring and junction capacitance, which "
+            "the plain netlist lacks. A synchronizer signed off on the plain view's tau is "
+            "signed off on too small a capacitance.", ""] + table(
+        ["cell", "pair", "tau, plain (ps)", "tau, extracted (ps)", "extracted over plain"],
+        rows)
+
+
+def report_lines(results: list[Result], run: str, edge: EdgeResult | None = None) -> list[str]:
+    lines = [
+        "# Resolution time constants",
+        "",
+        "tau of each storage pair by the settling-time fit, with its ngspice playback, the "
+        f"small-signal estimate and the MTBF constants. Written by {WRITER} {run}; do not edit.",
+        "",
+        "A master or latch pair's settling time runs from the clock's 50 percent point until "
+        "the pair's two nodes are half a supply apart, at offsets of D from the balance point "
+        "over five decades (1e-13 to 1e-18 s, two points a decade) on each side. Early is the "
+        "side that captures. A slave pair is held by the clock and started by `.ic` at its "
+        "metastable point, whose differential offset is bisected to the balance point, and its "
+        "settling time runs from the start, at offsets over five decades from 1e-4 to 1e-9 V "
+        "(early is the side on which its first node starts high). tau is the slower side's, "
+        "T_w is the sum of both sides' windows with the largest delay from the pair's "
+        "separation to Q added, and the playback compares the fitted model with fresh runs at "
+        "eight offsets between the fitted ones. The small-signal tau comes from each stage's "
+        "g_m and g_o and the nodes' capacitances at the metastable point of the dc deck. A fit "
+        f"passes with every residual within {RESIDUAL * 1e12:g} ps and the two taus within "
+        f"{SLOPES * 100:g} percent, the playback with every error within {PLAYBACK_PCT:g} "
+        f"percent or {PLAYBACK_S * 1e12:g} ps, whichever is larger, and the small-signal tau "
+        f"within the design's factor of {stages.RATIO:g} of the fit.",
+        "",
+    ]
+    lines += table(["cell", "view", "pair", "pass-fail setup (ps)", "balance",
+                    "tau early (ps)", "tau late (ps)", "slopes apart (%)",
+                    "worst residual (ps)", "master to Q (ps)", "T_w (ps)",
+                    "small-signal tau (ps)", "small-signal over fit", "worst playback (ps)",
+                    "bound (ps)", "fit", "checks"], pair_rows(results))
 
     misses = [miss for result in results for miss in result.misses + result.gate_misses]
+    misses += edge.misses if edge else []
     if misses:
         lines += ["", "Misses:", ""] + [f"- {miss}" for miss in misses]
 
+    libraries = sorted({library_of(result.cell) for result in results})
+    if len(libraries) == 2:
+        lines += ["", f"## {libraries[1]} beside {libraries[0]}"]
+        lines += twin_lines(results, (libraries[0], libraries[1]))
+    lines += view_ratio_lines(results)
+    if edge is not None:
+        lines += edge_lines(edge)
+
+    firsts = [result for result in results if not is_slave(result)]
     lines += [
         "",
         "## MTBF",
         "",
-        "Each pair as the first stage of a synchronizer whose next stage is the same cell, "
-        "with data changing at a tenth of the clock rate. t is the clock period less the "
-        "pair's own pass-fail setup. The paper's form is exp(t / tau) / (2 f) with f the data "
-        "rate, and the usual form exp(t / tau) / (T_w f_clock f_data). MTBF is in years of "
-        "365.25 days. The pair's tau stands for all of t here. On a flip-flop the slave pair "
-        "holds a value still undecided when the clock falls, and its own tau for the clock's "
-        "low time is not measured yet (signoff/pending, uvtau:tau:slave_pair).",
+        "Each flip-flop or latch as the first stage of a synchronizer whose next stage is the "
+        "same cell, with data changing at a tenth of the clock rate. t is the clock period less "
+        "the pair's own pass-fail setup. The paper's form is exp(t / tau) / (2 f) with f the "
+        "data rate, and the usual form exp(t / tau) / (T_w f_clock f_data). Where the slave "
+        "pair was fitted, t / tau is the clock's high time over the master's tau plus the rest "
+        "of t over the slave's. Where it was not, or on a latch, the one tau stands for all of "
+        "t. MTBF is in years of 365.25 days.",
         "",
     ]
-    lines += table(["cell", "view", "pair", "f_clock (MHz)", "f_data (MHz)", "t (ps)",
-                    "paper's form (years)", "usual form (years)",
-                    "t for 100 years, paper's form (ps)", "t for 100 years, usual form (ps)"],
-                   [row for result in results for row in mtbf_rows(result)])
+    lines += table(["cell", "view", "f_clock (MHz)", "f_data (MHz)", "t (ps)",
+                    "master tau (ps)", "slave tau (ps)", "paper's form (years)",
+                    "usual form (years)", "t for 100 years, paper's form (ps)",
+                    "t for 100 years, usual form (ps)"],
+                   [row for result in firsts for row in mtbf_rows(result, results)])
     lines += ["", "## The paper's example", ""] + mtbf.example_lines()
     return lines
 
 
 def write_reports(results: list[Result], view: str, corner: str,
-                  folder: Path = characterise.BUILD / "reports") -> tuple[Path, Path]:
+                  folder: Path = characterise.BUILD / "reports",
+                  edge: EdgeResult | None = None) -> tuple[Path, Path]:
     folder.mkdir(parents=True, exist_ok=True)
     markdown = folder / f"tau_{view}_{corner}.md"
-    markdown.write_text("\n".join(report_lines(results, f"({view} view, corner {corner})"))
-                        + "\n")
+    markdown.write_text("\n".join(report_lines(results, f"({view} view, corner {corner})",
+                                                edge)) + "\n")
     table_file = folder / f"tau_{view}_{corner}.csv"
     with open(table_file, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
