@@ -17,21 +17,23 @@ $(BIN)/uvtau: pyproject.toml
 netlists: venv
 	$(BIN)/uvtau netlists
 
-# the Liberty of the CI sample, then tau of its master pairs
+# the Liberty of the CI sample, then tau of its pairs
 run: netlists
 	$(BIN)/uvtau run
 	$(BIN)/uvtau tau
 
 # the committed Liberty under lib/, which signoff holds equal to a fresh build, and the
-# pass-fail and tau reports under reports/
+# pass-fail reports under reports/
 sample: netlists
 	$(BIN)/uvtau run --sample lib --reports reports
-	$(BIN)/uvtau tau --reports reports
+	$(BIN)/uvtau tau
 
 # every cell of [release] in uvtau.toml in both views at every pass-fail point, copied to
-# the committed release library under lib/release/ and its report under reports/release/
+# the committed release library under lib/release/ and its report under reports/release/,
+# then tau of every pair of those cells in both views into reports/tau.md
 release: netlists
 	$(BIN)/uvtau run --release --sample lib/release --reports reports/release
+	$(BIN)/uvtau tau --release --reports reports
 
 test: venv
 	$(BIN)/python -m pytest -q

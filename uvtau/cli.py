@@ -228,7 +228,7 @@ def command_tau(cfg: kit.Config, arguments) -> int:
     try:
         run = tau.measure(cfg, by_view, corner, arguments.jobs, slaves, edge)
     except (ngspice.RunError, settling.SettlingError, tau.FitError, pairs.PairError,
-            stages.StageError) as error:
+            stages.StagesError) as error:
         print(f"uvtau: tau did not run: {error}", file=sys.stderr)
         return 1
     for view, results in run.results.items():

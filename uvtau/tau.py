@@ -384,7 +384,7 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
         judge = judged if index < len(masters) else judged_slave
         result = judge(item, figures[index])
         result.deck, result.dc_deck, result.small_signal = decks[index], dc_decks[index], small[index]
-        result.gate_misses += stages.ratio_misses(small[index].tau, result.fit.tau, result.where)
+        result.misses += stages.ratio_misses(small[index].tau, result.fit.tau, result.where)
         found[item.view].append(result)
 
     crossing = None
@@ -412,7 +412,9 @@ WRITER = "`uvtau tau`"
 COLUMNS = ("cell", "view", "corner", "pair", "node_a", "node_b", "pass_fail_ps", "balance_ps",
            "balance_v", "tau_early_ps", "tau_late_ps", "tau_ps", "slopes_apart_pct",
            "worst_residual_ps", "master_to_q_ps", "master_to_q_least_ps", "capture_window_ps",
-           "small_signal_ps", "small_signal_ratio", "worst_playback_ps",
+           "small_signal_ps", "small_signal_ratio", "metastable_a_v", "metastable_b_v",
+           "g_m_a_us", "g_o_a_us", "g_m_b_us", "g_o_b_us", "c_aa_ff", "c_ab_ff", "c_ba_ff",
+           "c_bb_ff", "worst_playback_ps",
            "worst_playback_bound_ps", "fit", "playback")
 
 
@@ -453,9 +455,20 @@ def csv_row(result: Result) -> dict[str, str]:
             "master_to_q_least_ps": picoseconds(min(result.settling.master_to_q)),
             "capture_window_ps": picoseconds(fit.capture_window),
         })
-    if result.small_signal is not None:
-        row["small_signal_ps"] = picoseconds(result.small_signal.tau)
+    small = result.small_signal
+    if small is not None:
+        row["small_signal_ps"] = picoseconds(small.tau)
         row["small_signal_ratio"] = f"{result.ratio:.3f}"
+        if hasattr(small, "stages"):
+            (c_aa, c_ab), (c_ba, c_bb) = small.capacitance
+            row.update({
+                "metastable_a_v": f"{small.point[0]:.6f}", "metastable_b_v": f"{small.point[1]:.6f}",
+                "g_m_a_us": f"{small.stages[0].g_m * 1e6:.3f}",
+                "g_o_a_us": f"{small.stages[0].g_o * 1e6:.3f}",
+                "g_m_b_us": f"{small.stages[1].g_m * 1e6:.3f}",
+                "g_o_b_us": f"{small.stages[1].g_o * 1e6:.3f}",
+                "c_aa_ff": f"{c_aa * 1e15:.4f}", "c_ab_ff": f"{c_ab * 1e15:.4f}",
+                "c_ba_ff": f"{c_ba * 1e15:.4f}", "c_bb_ff": f"{c_bb * 1e15:.4f}"})
     return row
 
 
