@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, and rows 69 to 74 while building the tau fit of step 3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 78 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, rows 69 to 74 while building the tau fit of step 3, and rows 75 to 78 while building its small-signal estimate, the slave pair and the playback across the opening edge. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's
      - The solver and its ngspice circuit differ. The master's feedback is a clocked inverter with a stacked internal node (hd dfxtp_1 X10 and X2, hdll dfrtp_4 MI4, MI34 and MI33), which a per-device table over gate and drain cannot hold, and the ngspice side counted the devices' charge twice.
      - serious
      - Each stage is one tabulated element over its input and output voltages, and the reduced ngspice circuit gets only the capacitance outside the pair.
-     - Build step 4, the solver against ngspice on the reduced pair of hd dfxtp_1 within 5 percent or 2 ps (``uvtau:solver:two_node``).
+     - The stages as whole elements: the dc deck forces both nodes of the pair and leaves the clocked inverter's stacked node free inside each stage, and its current tables are the ones the solver will take (``tests/test_stages.py::test_deck_forces_the_pair``, ``tests/test_stages.py::test_dc_deck`` on hd dfxtp_1 and hdll dfrtp_4). The solver against ngspice on the reduced pair comes with build step 4 (``uvtau:solver:two_node``).
    * - 8
      - The sensitivity sigma uses the wrong threshold spread. For ``nfet_01v8`` at 0.42 by 0.15 um the kit's size terms add a factor of about 4.15 (58 mV against 13.4 mV), and ``special_nfet_01v8`` draws vth0, voff and toxe separately (22 mV against 14.4 mV).
      - serious
@@ -131,7 +131,7 @@ The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's
      - The capacitance between the two storage nodes had no place. Extracted hd dfxtp_1 has 0.24 fF of wiring between its master nodes, which counts twice in the regenerative mode.
      - serious
      - A two by two capacitance in the solver's charge form and in the small-signal equation, kept between the nodes in the reduced ngspice circuit.
-     - Build step 4, the solver check on the extracted pair (``uvtau:solver:two_node``).
+     - The small-signal equation: ``tests/test_stages.py::test_pair_with_cc``, ``test_cc_counts_twice`` and ``test_unequal_off_diagonal_terms_in_both_orders``, and the dc deck of the extracted hd dfxtp_1 master pair in ``tests/test_stages.py::test_dc_deck`` (C_ab -1.56 fF and C_ba -0.90 fF). The solver check on the extracted pair comes with build step 4 (``uvtau:solver:two_node``).
    * - 25
      - The CI budget left out the extracted decks (13 to 19 percent slower a step) and two more signoff runs.
      - serious
@@ -145,8 +145,8 @@ The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's
    * - 27
      - MTBF uses only the master's tau. A dfxtp_1 synchronizer at 1 GHz and 50 percent duty hands an undecided value to the slave pair when the clock falls. With a master tau of 45 ps and a slave tau of 60 ps, the second 500 ps is overstated about 16 times, and playback and the small-signal estimate both use the master.
      - serious
-     - Not built yet. For flip-flops the slave pair's tau is measured with the clock low, MTBF takes the clock's high and low times each with its own tau, and one playback runs across the falling edge.
-     - Build step 3 (``uvtau:tau:slave_pair``).
+     - For flip-flops the slave pair's tau is measured with the clock low, MTBF takes the clock's high time at the master's tau and the rest of t at the slave's, and one playback runs across the edge that opens the master again.
+     - ``tests/test_mtbf.py::test_two_taus_by_hand``, ``tests/test_tau_fit.py::test_two_tau_mtbf_rows_by_hand`` and ``tests/test_tau_fit.py::test_edge_playback_by_hand``, and ``uvtau tau`` in CI (``make run``), which fits hd dfxtp_1's slave pair (48.14 ps against the master's 46.30 ps in the plain view) and plays the model back across the opening edge. The release found hdll dfrtp_4's slave at more than twice its master's tau (``reports/tau.md``).
    * - 28
      - The 2 ps alternative passes a sigma that is wrong by a factor of 2, or zero. A Monte Carlo sigma of 1.8 ps passes a sensitivity sigma of 3.6 ps or 0, and a clock-to-Q sigma of 3 ps passes 1.5 ps, so LVF is written at half the spread.
      - serious
@@ -321,7 +321,7 @@ The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's
      - The slave pair's ``.ic`` release had no balance point. An error in the dc deck's metastable point shifts settling time by opposite amounts on the two sides, and a double at 0.9 V cannot hold offsets of 1e-13 V.
      - serious
      - The ``.ic`` differential offset is bisected to the balance point with coarse and fine parameters, settling is fitted over 1e-4 to 1e-9 V above that resolution, and the slave gives no T_w.
-     - Build step 3 (``uvtau:tau:slave_pair``).
+     - ``tests/test_settling.py::test_slave_bracket_ends_agree``, ``test_slave_offsets_above_the_resolution`` and ``test_slave_balance_just_past_its_resolution_fails``, and ``uvtau tau`` in CI, which fits and plays back hd dfxtp_1's slave pair (worst residual 0.04 ps, worst playback 0.01 ps at d5dcae0), and the release run, which does so for every flip-flop in both views (``reports/tau.md``).
    * - 63
      - A lead that followed the bracket overlapped the start pulse. At a 1.5 ns clock slew hd dfxtp_1's setup fall is -63 ps, so a bracket of -95 to -31 ps gives a lead of 27 ps against a 1.25 ns half ramp, and a point's value would depend on the bracket that found it.
      - serious
@@ -382,3 +382,23 @@ The table keeps the 74 faults found so far. Rows 1 to 37 are the design review's
      - minor
      - The hash names the project's own folder as ``$PROJECT`` in the deck text and the netlist paths, so that the copy finds the results of the original's decks in its copied cache.
      - ``tests/test_ngspice.py::test_hash_equal_in_a_copy_of_the_project``, and the fault times in signoff's report of every CI run.
+   * - 75
+     - The balance point across the opening edge had bracket ends that agreed. The master deck judges a run by the sign of the master pair 3 ns after the clock edge, but once the clock opens the master again it follows D, which is high at both ends.
+     - minor
+     - The deck across the opening edge judges by Q's level at the same time.
+     - ``tests/test_settling.py::test_edge_deck_measures_the_slave``, and ``uvtau tau`` in CI.
+   * - 76
+     - Q's crossing is no settling time across the opening edge. In a probe with the edge 250 ps after the closing edge, the slave sat near its metastable point (0.80 and 0.78 V) from 375 ps on, and Q rested near its own threshold and crossed 0.9 V at about 570 ps, with the slave's nodes still 0.023 V apart.
+     - serious
+     - The deck times the slave pair's separation, and takes the slave's delay behind the master at 1e-13 s, where the master resolves before the edge. The edge opens the master 500 ps after it closes (a 1 GHz clock), at which the master's difference is still small at the three offsets. At 250 ps, only 50 ps after the clock's ramp ends, the slave's time grew by 38 and then 11.5 ps a decade instead of its tau's 111.
+     - ``tests/test_settling.py::test_edge_read``, ``test_edge_reference_out_of_order``, ``tests/test_tau_fit.py::test_edge_playback_by_hand``, ``test_edge_playback_just_past`` and ``test_edge_playback_resolved_before_the_edge``, and ``uvtau tau`` in CI (worst error 21.1 ps of 39.1 ps at d5dcae0).
+   * - 77
+     - The small-signal estimate lies 1.28 to 1.54 times above the fit. With the clock at its hold level the master drives the open slave, whose first inverter sits near its threshold, so its gain multiplies the coupling into node B. The settled charge of node B gives 8.81 fF on hd dfxtp_1 in the plain view and 17.2 fF in the extracted view, where the admittance at about 3 GHz, the pair's rate of resolving, gives 3.67 and 5.2 fF. The extracted hd dfxtp_1 master misses the factor of 1.5 (1.540).
+     - serious
+     - None in this build. The specification takes each node's capacitance from its charge, and the bound is the design's own, so neither is changed. The miss stands on the pending list with its ratio.
+     - ``uvtau:tau:sky130_fd_sc_hd__dfxtp_1/master/extracted`` in ``signoff/pending``, and the small-signal column of ``reports/tau.md``.
+   * - 78
+     - Integrating a forcing source's current with ``meas integ`` moved the dc deck's capacitances by up to 60 percent with the ramp and the time step, since the conductive current at the metastable point dwarfs the charging current after the step.
+     - minor
+     - A charge meter: a capacitor fed by each source's current less its conductive part, integrated by the transient's own method (Gear), which holds its charge however coarse the steps are.
+     - ``tests/test_stages.py::test_charges_hold_with_step_and_ramp`` and ``tests/test_stages.py::test_admittance_agrees`` (within 0.018 percent of the admittance at 100 kHz).

@@ -14,7 +14,7 @@ The flow for one library, cell and corner is:
 7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
 8. ``signoff run`` judges the written Liberty.
 
-The present build completes the second of seven build steps. It covers two netlist views at tt, the plain view (the kit's own SPICE or CDL netlist) and the extracted view (the kit's layout extracted by Magic, see `Extracted view`_), with the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables of the cells below, and the sweeps of D at the smallest slews (see `Sweeps of D`_). The later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
+The present build completes the third of seven build steps. It covers two netlist views at tt, the plain view (the kit's own SPICE or CDL netlist) and the extracted view (the kit's layout extracted by Magic, see `Extracted view`_), with the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables of the cells below, the sweeps of D at the smallest slews (see `Sweeps of D`_), and tau of every storage pair by the settling-time fit and the small-signal estimate with MTBF (see `Resolution time constant`_). The later steps are described under `Parts not built yet`_, and each stands as a row of ``signoff/pending`` until it is built.
 
 Cells and corner
 ----------------
@@ -700,7 +700,7 @@ The pass-fail report holds a second table, of every pulse-width entry with its s
 Resolution time constant
 ------------------------
 
-tau is the time constant with which a storage pair escapes its metastable point ("Metastability in clock-domain crossings", section 2.4). ``uvtau tau`` measures it on the master pair of each flip-flop and on the latch's own pair by the settling-time fit, plays the fitted model back in ngspice at offsets that the fit never saw, and gives MTBF in two forms.
+tau is the time constant with which a storage pair escapes its metastable point ("Metastability in clock-domain crossings", section 2.4). ``uvtau tau`` measures it by the settling-time fit on the master pair of each flip-flop, on the latch's own pair, and on the slave pair of a flip-flop with the clock low. It plays each fitted model back in ngspice at offsets that the fit never saw, sets the small-signal estimate from the dc deck beside the fit, plays the two-tau model back across the clock edge that opens the master again, and gives MTBF in two forms with the clock's high and low times each at its own tau.
 
 Storage pairs
 ~~~~~~~~~~~~~
@@ -737,6 +737,32 @@ The settling time runs from the clock's threshold crossing until the pair's two 
 
 A deck costs 74 transients: 14 for pass-fail, 30 for the balance point and 30 settling times. A transient spans 4.6 ns in the plain view of hd dfxtp_1, and the deck took about 60 s on one core.
 
+Slave deck
+~~~~~~~~~~
+
+A flip-flop's slave pair holds a value that is still undecided when the clock opens the master, and resolves it with its own devices and load (design review, finding 27). ``decks/slave.sp`` holds the clock at the slave's hold level (low on the flip-flops here), D at 0 and every other input idle, and starts the pair by ``.ic`` at the metastable point of its dc deck, with the first node raised and the second lowered by half of a differential offset. Without ``uic`` the other nodes start from the operating point with the pair held there.
+
+1. The offset is bisected to the balance point from 20 mV about the dc deck's point, for 30 halvings (1.9e-11 V). The verdict is the sign of the pair's difference 3 ns after the start, and the deck stops with an error that names the pair when both ends of the bracket agree.
+2. Settling times are taken at offsets from the balance point of 10^-4 to 10^-9 V, two a decade on each side, and at 10^-4.25, 10^-5.75, 10^-7.25 and 10^-8.75 V for the playback. The settling time runs from the start until the pair's nodes are half a supply apart. The early side is the one on which the first node starts above the balance.
+
+The offset is stepped as the master's D level is, a multiple of 1 uV plus the rest, because ``alterparam`` keeps six digits. The bisection makes the fit independent of the dc deck's error in the point, which would otherwise shift settling times by opposite amounts on the two sides (finding 62). A slave pair's intercept is a voltage, so it gives no T_w. The deck costs 62 transients, about 32 s on one core for hd dfxtp_1.
+
+Dc deck and small-signal tau
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One dc deck (``decks/stages.sp`` with ``decks/stages.ctl`` and ``decks/stages_charge.ctl``) covers one cell, view, corner and pair. The cell sits with the clock at the pair's hold level, D at 0 and every other input idle, and both nodes of the pair are forced by voltage sources on ``xdut.<node>``, which join the cell's own nodes. Each stage of the pair is so swept as a whole, with the clocked inverter's stacked node free inside it (finding 7).
+
+1. Stage currents. A 2-D DC sweep of both nodes from 0 to the supply in 50 mV steps (37 by 37 points) gives the current into each node against both voltages. These tables are printed as named figures and are the tables that the own solver of build step 4 will take.
+2. Transfer curves and the metastable point. Each stage's curve is its output voltage at zero output current against its input, read from the tables. A copy of the cell with only the first node forced finds the point where the current into that node crosses zero with a loop gain above one, refined by sweeps at 1 mV and 10 uV. The curves must cross exactly once with a loop gain above one, the deck's point must lie within one grid step of that crossing, and the residual currents at the point must put it less than 10 uV off.
+3. g_m and g_o. Stage i drives node i. g_o,i is minus the change of the current into node i with its own voltage, and g_m,i minus its change with the other node's, by central differences over 1 mV at the point. Both must be positive, which makes the stage inverting.
+4. Capacitance. Each node is stepped by 1 mV either way over 50 ps while the other is held, and the transient runs to 100 ns, because hdll dfrtp_4's master node B takes charge through the open slave with a time constant of about 8 ns. A charge meter, a capacitor that takes each source's current less its conductive part and is integrated by the transient's own method (Gear), gives C[i][j] = dQ_i/dV_j. The two terms between the nodes need not be equal in MOS charge models, and both are kept (finding 24).
+
+The small-signal tau is 1 / s at the positive root of det(s C + G) = 0, with G = [[g_o1, g_m1], [g_m2, g_o2]]. With C = [[C1 + Cc, -Cc], [-Cc, C2 + Cc]] this is (s (C1 + Cc) + g_o1)(s (C2 + Cc) + g_o2) = (g_m1 - s Cc)(g_m2 - s Cc), and for a symmetric pair without Cc it is C / (g_m - g_o). The estimate must lie within the design's own factor of 1.5 of the fit either way. A pair that misses is printed and stands on the pending list with its ratio, as a fit that misses its residuals does.
+
+A deck takes about 2 s on one core. An AC analysis at 100 kHz at the same point (``decks/admittance.ctl``) is the second simulation of the g's and C's, and ``tests/test_stages.py`` holds the two within 1 percent on hd dfxtp_1's master pair (they agreed within 0.0005 percent for the g's and 0.018 percent for the C's on four pairs). Halving the step, a ramp of a tenth and a time step of a fiftieth moved no C by more than 0.003 percent.
+
+With the clock at its hold level, a flip-flop's master drives the open slave, whose first inverter sits near its own threshold. Its gain multiplies the coupling into the master's node B, so the settled C_bb (8.81 fF on hd dfxtp_1 in the plain view, 17.2 fF in the extracted view) is much larger than the pair sees while it resolves at a few GHz (3.67 and 5.2 fF from the admittance at about 3 GHz). The estimate therefore lies above the fit on every master pair, and the extracted hd dfxtp_1 misses the factor of 1.5.
+
 Fit and playback
 ~~~~~~~~~~~~~~~~
 
@@ -757,10 +783,16 @@ On each side, tau is minus the least-squares slope of settling time against the 
    * - playback of the model at the eight unseen offsets
      - 5 percent of the measured settling time or 2 ps, whichever is larger
      - ``uvtau tau`` exits with 1, and CI fails
+   * - small-signal tau over the fitted tau
+     - between 1 / 1.5 and 1.5
+     - the pair stands on the pending list with its ratio
+   * - playback of the two-tau model across the opening edge
+     - 5 percent of the measured time or 2 ps, whichever is larger
+     - ``uvtau tau`` exits with 1, and CI fails
 
 T_w, the capture window, is the sum of each side's offset at which the time to Q is zero: exp((a_early + d) / tau_early) + exp((a_late + d) / tau_late), where d is the delay from the pair's separation to Q. That delay shrinks as the offset does (75.7 to 60.7 ps on hd dfxtp_1 in the plain view), and the largest is taken, which gives the shorter MTBF. On a latch Q can cross before the pair is half a supply apart, and d is then negative. The MTBF forms take the slower side's tau.
 
-The runs of ``uvtau tau`` of 2026-12-20 (commit ab021f6) gave the following.
+The CI sample's pairs, from ``uvtau tau`` of 2026-12-20 at commit d5dcae0 (the masters' decks as at ab021f6), gave the following. The release's pairs are in ``reports/tau.md``.
 
 .. list-table::
    :header-rows: 1
@@ -771,36 +803,67 @@ The runs of ``uvtau tau`` of 2026-12-20 (commit ab021f6) gave the following.
      - T_w (ps)
      - worst residual (ps)
      - worst playback error (ps)
+     - small-signal tau (ps)
+     - small-signal over fit
    * - hd dfxtp_1 master, plain view
      - 46.21
      - 46.30
      - 809.8
      - 1.54
      - 0.65
+     - 66.54
+     - 1.437
+   * - hd dfxtp_1 slave, plain view
+     - 48.14
+     - 48.14
+     - none
+     - 0.04
+     - 0.01
+     - 61.75
+     - 1.283
    * - hd dfxtp_1 master, extracted view
      - 72.28
      - 72.43
      - 1207.1
      - 1.60
      - 0.69
+     - 111.58
+     - 1.540 (over 1.5)
    * - hdll dfrtp_4 master, plain view
      - 50.31
      - 50.37
      - 2926.6
      - 0.73
      - 0.39
+     - 70.60
+     - 1.402
 
 The extracted view's tau is 56 percent larger than the plain view's on the same cell, so a synchronizer signed off on the plain view's tau is signed off on too small a capacitance.
+
+Across the opening edge
+~~~~~~~~~~~~~~~~~~~~~~~
+
+One case plays the two-tau model back across the clock edge that opens the master again (hd dfxtp_1 in the plain view, ``[tau.edge]`` of ``uvtau.toml``). The master deck's clock opens the master 500 ps after its closing edge (a 1 GHz clock), and the balance point is searched again with that edge in place. The master follows D once it is open, so the verdict is Q's level 3 ns after the closing edge. At 1e-13 s, where the master resolves before the edge, the deck times the master's separation and the slave's, and the slave's delay behind the master (d_s) is their difference. At 1e-16, 10^-16.75 and 10^-17.5 s, where the master is still undecided at the edge, it times the slave pair's separation. The model gives
+
+t = T_o + (tau_slave / tau_master) (a - tau_master ln(offset) + d_s - T_o)
+
+with T_o the 500 ps and a the master's early intercept: the master resolves at its own tau until the edge and the slave the rest at its own. It must agree within 5 percent or 2 ps, as the playback does. Q is not timed here, because while the slave sits near its metastable point Q rests near its own threshold and crosses it before the pair resolves.
+
+In the run of d5dcae0 the balance point with the edge was 43.892851 ps, against 43.892568 ps without it, d_s was 64.04 ps, and the three offsets measured 692.5, 781.8 and 865.7 ps against 677.6, 760.8 and 843.9 ps by the model, errors of 14.9, 21.1 and 21.7 ps within bounds of 34.6, 39.1 and 43.3 ps. The deck costs 49 transients.
 
 MTBF
 ~~~~
 
-``uvtau/mtbf.py`` gives the paper's form, MTBF = exp(t / tau) / (2 f) with f the rate of crossing events, and the usual form, MTBF = exp(t / tau) / (T_w f_clock f_data). The report takes each pair as the first stage of a synchronizer whose next stage is the same cell, with t the clock period less the pair's own pass-fail setup, at clock rates of 100, 200 and 500 MHz with data at a tenth of the clock, and gives the t that 100 years needs in each form. The pair's tau stands for all of t, because the slave pair's own tau for the clock's low time comes with build step 3b. It also recomputes the paper's example (tau = 30 ps, t = 100 ps): 14.016 ns at 1 GHz, 7.0079 ns at 2 GHz and 2.8032 ns at 5 GHz, and t = 1.2987 ns for 100 years of 365.25 days at 1 GHz, which ``tests/test_mtbf.py`` holds to 0.1 percent. These stand beside the paper's claim of hundreds of years for a two-stage synchronizer, which is compared and never used as a pass mark. ``tests/test_mtbf.py::test_usual_form_by_hand`` checks the usual form against a hand calculation from both sides' intercepts.
+``uvtau/mtbf.py`` gives the paper's form, MTBF = exp(t / tau) / (2 f) with f the rate of crossing events, and the usual form, MTBF = exp(t / tau) / (T_w f_clock f_data). On a flip-flop whose slave pair was fitted, t / tau becomes t_h / tau_master + (t - t_h) / tau_slave, where t_h is the clock's high time (half the period) and the first term takes all of t when t is shorter than t_h. A latch, or a flip-flop whose slave was not fitted in the run, takes its one tau for all of t. The report takes each cell as the first stage of a synchronizer whose next stage is the same cell, with t the clock period less the pair's own pass-fail setup, at clock rates of 100, 200 and 500 MHz with data at a tenth of the clock, and gives the t that 100 years needs in each form. ``tests/test_mtbf.py`` checks the two-tau form by hand (45 ps for 500 ps and 60 ps for 500 ps give 1.3918 s at 100 MHz of data, 16 times less than 45 ps for all of t), and ``tests/test_tau_fit.py::test_two_tau_mtbf_rows_by_hand`` the report's rows.
+
+The report also recomputes the paper's example (tau = 30 ps, t = 100 ps): 14.016 ns at 1 GHz, 7.0079 ns at 2 GHz and 2.8032 ns at 5 GHz, and t = 1.2987 ns for 100 years of 365.25 days at 1 GHz, which ``tests/test_mtbf.py`` holds to 0.1 percent. These stand beside the paper's claim of hundreds of years for a two-stage synchronizer, which is compared and never used as a pass mark. ``tests/test_mtbf.py::test_usual_form_by_hand`` checks the usual form against a hand calculation from both sides' intercepts.
 
 Reports and the command
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``uvtau tau`` fits the cells of ``[tau.cells]`` in ``uvtau.toml`` by view (hd dfxtp_1 in both views and hdll dfrtp_4 in the plain view), or ``--cells`` in the view of ``--view`` (plain by default), at ``--corner``, with ``--jobs`` workers. ``make run`` runs it after ``uvtau run``. It writes ``build/reports/tau_<view>_<corner>.md`` and ``.csv`` with every pair's figures, and ``--reports DIR`` also writes ``DIR/tau.md`` of every view run. ``make sample`` writes the committed ``reports/tau.md``, which names the run that made it. It prints each pair's figures and every miss.
+``uvtau tau`` fits the first pair (master or latch) of the cells of ``[tau.cells]`` in ``uvtau.toml`` by view, the slave pairs of ``[tau.slaves]`` beside them, and the case of ``[tau.edge]``: hd dfxtp_1 in both views and hdll dfrtp_4 in the plain view, the slave of hd dfxtp_1 in the plain view, and that cell and view across the opening edge. ``--cells`` fits the first pairs of the cells named in the view of ``--view`` (plain by default), without slaves. ``--release`` fits every cell of ``[release]`` in both views, with the slave pair of every flip-flop and the ``[tau.edge]`` case. ``--corner`` and ``--jobs`` work as for ``uvtau run``. The dc decks run first, because each slave deck starts from its pair's metastable point, and then every tau deck runs side by side.
+
+It writes ``build/reports/tau_<view>_<corner>.md`` and ``.csv`` with every pair's figures, among them the dc deck's point, g's and C's, and ``--reports DIR`` also writes ``DIR/tau.md`` of every view run. ``make run`` runs the default after ``uvtau run``, and ``make release`` runs ``--release --reports reports`` after the release's Liberty, which writes the committed ``reports/tau.md``. That report sets each hdll cell beside its hd twin in both views, names the missing twin, and gives the ratio of extracted to plain tau of every pair. The command prints each pair's figures and every miss, and exits with 1 when a playback misses or a deck fails.
 
 The fault ``tau_log10`` (``tests/faults/tau_log10.patch``) takes log10 of the offsets in the fit, which makes tau ln 10 times too large. The ``[[fault]]`` entries of ``signoff/hd.toml`` and ``signoff/hd_extracted.toml`` run ``uvtau tau`` on hd dfxtp_1 in that view, whose decks come from the cache, and the playback must miss with the cell, view and pair named (``tau playback MISS: sky130_fd_sc_hd__dfxtp_1 plain master pair``).
 
@@ -1089,7 +1152,7 @@ The build order is as follows.
    * - 2
      - setup, hold, recovery, removal and minimum pulse width by both methods, the trade-off sweep and the clock-to-Q plot, the unseen-point checks and the constraints' kit median, first on the CI cells, then on all nine cells as the release library, then in the extracted view of every cell (built)
    * - 3
-     - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example (the fit of the CI sample's master pairs, its playback and both MTBF forms are built)
+     - tau by both methods in both views, with the slave pair, the settling-time playback, and MTBF with the paper's example (built)
    * - 4
      - the transient solver, checked against ngspice on the reduced circuit
    * - 5
@@ -1099,13 +1162,6 @@ The build order is as follows.
    * - 7
      - the SS and FF corners, the system MTBF budget and the Dask backend (next release)
 
-
-Small-signal tau and the slave pair
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The small-signal method sweeps each stage of the storage pair in DC as a whole stage and reads g_m and g_o at the metastable point, with each node's capacitance from a charge sweep. tau is the inverse of the positive root of (s (C1 + Cc) + g_o1)(s (C2 + Cc) + g_o2) = (g_m1 - s Cc)(g_m2 - s Cc), where Cc is the capacitance between the two nodes. It must agree with the fit within a factor of 1.5.
-
-For flip-flops the slave pair's tau is measured as well, with the clock low. After the clock falls, the master opens and a value that is still undecided is held by the slave pair, which resolves with its devices and load. The slave pair is started by ``.ic`` near its metastable point, and its differential offset is bisected to the balance point with a coarse and a fine parameter. MTBF then takes exp(t_high / tau_master + t_low / tau_slave), where t_high and t_low are the parts of t with the clock high and low, and one playback case runs across the falling clock edge. Both come with build step 3b, with the fit of every cell of the release in both views and the report that sets each hdll cell beside its hd twin.
 
 Transient solver
 ~~~~~~~~~~~~~~~~

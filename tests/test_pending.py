@@ -32,6 +32,7 @@ def test_case_fails(case, named):
     "hd_*:liberty:tt/present  a corner left out",
     "hdll-dense:arcs:sky130_fd_sc_hdll__dfrtp_4  a variant's item",
     "uvtau:corner:ss_n40C\tthe SS and FF corners are for the next release",
+    "uvtau:tau:sky130_fd_sc_hd__dfxtp_1/master/extracted  a small-signal ratio",
 ])
 def test_row_accepted(tmp_path, row):
     path = tmp_path / "pending"
@@ -45,6 +46,9 @@ def test_row_accepted(tmp_path, row):
     ("uvtau:tau  a key of two fields", "NAME:CHECK:ITEM"),
     ("uvtau:constraint:sky130_fd_sc_hd__dfxtp_1/setup_rising/nokit  a view", "VIEW"),
     ("uvtau:constraint:sky130_fd_sc_hd__dfxtp_1/nokit_rising/plain  a timing type", "VIEW"),
+    ("uvtau:tau:sky130_fd_sc_hd__dfxtp_1/nokit/plain  a pair", "CELL/PAIR/VIEW"),
+    ("uvtau:tau:sky130_fd_sc_hd__dfxtp_1/master/nokit  a view", "CELL/PAIR/VIEW"),
+    ("uvtau:tau:sky130_fd_sc_hd__dfxtp_1/master  no view", "CELL/PAIR/VIEW"),
     ("uvtau:ci:two_core_time,  a comma", "one word"),
 ])
 def test_row_refused(tmp_path, row, named):

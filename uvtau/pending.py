@@ -10,6 +10,7 @@ NAME = re.compile(r"[A-Za-z0-9_*-]+")
 CHECK = re.compile(r"[a-z_]+")
 WORD = re.compile(r"\w+")
 CELL = re.compile(r"[a-z0-9_]+__[a-z0-9_]+")
+PAIRS = ("master", "slave", "latch")
 
 
 class PendingError(ValueError):
@@ -19,11 +20,18 @@ class PendingError(ValueError):
 def item_error(name: str, check: str, item: str) -> str | None:
     """What is wrong with a key's item, or None.
 
-    A constraint left out is CELL/TIMING_TYPE/VIEW, and a cell or corner that signoff's
+    A constraint left out is CELL/TIMING_TYPE/VIEW, a storage pair that misses a tau check
+    CELL/PAIR/VIEW, and a cell or corner that signoff's
     liberty check misses is CELL/CORNER/present or CORNER/present, so a reason run into
     the key leaves an item that none of these accepts.
     """
     parts = item.split("/")
+    if name == "uvtau" and check == "tau" and len(parts) > 1:
+        if (len(parts) != 3 or not CELL.fullmatch(parts[0]) or parts[1] not in PAIRS
+                or parts[2] not in VIEWS):
+            return (f"{item} is not CELL/PAIR/VIEW with a pair of {', '.join(PAIRS)} and a "
+                    f"view of {', '.join(VIEWS)}")
+        return None
     if name == "uvtau" and check == "constraint":
         if (len(parts) != 3 or not CELL.fullmatch(parts[0])
                 or parts[1] not in CONSTRAINT_TYPES + PULSE_TYPES or parts[2] not in VIEWS):

@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. `uvtau tau` fits tau of the master pairs of the CI sample's flip-flops by their settling time, plays the fit back in ngspice at offsets that it never saw, and writes the MTBF constants in the paper's form and the usual form (`reports/tau.md`). For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. `uvtau tau` fits tau of each storage pair by its settling time (the master and slave pairs of a flip-flop, the latch's own pair), plays the fit back in ngspice at offsets that it never saw, sets beside it the small-signal estimate from each stage's g_m, g_o and the nodes' capacitances at the metastable point, plays the model back across the clock edge that opens the master again, and writes the MTBF constants in the paper's form and the usual form with the clock's high and low times each at its own tau. `reports/tau.md` gives every pair of the release in both views, each hdll cell beside its hd twin. For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
@@ -22,10 +22,10 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | command | what it does |
 |---|---|
 | `make netlists` | creates `build/venv` with the Python packages, then writes the converted hdll netlists under `build/netlists/` and, with `signoff extract`, the extracted netlist `build/extracted/<cell>.spice` of every cell that a signoff configuration simulates with `parasitics = "c"` (seconds, no simulation) |
-| `make run` | `make netlists`, then runs `uvtau run` and `uvtau tau`. The first characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`). The second fits the master pairs of `[tau.cells]` (hd dfxtp_1 in both views, hdll dfrtp_4 in the plain view) and writes `build/reports/tau_<view>_<corner>.md` and `.csv` |
+| `make run` | `make netlists`, then runs `uvtau run` and `uvtau tau`. The first characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`). The second fits the first pairs of `[tau.cells]` (hd dfxtp_1 in both views, hdll dfrtp_4 in the plain view), the slave pair of hd dfxtp_1 in the plain view, and the playback across the opening edge, and writes `build/reports/tau_<view>_<corner>.md` and `.csv` |
 | `make test` | the same set-up, then runs pytest |
-| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/`, and writes `reports/tau.md` |
-| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`; 36 minutes on six cores of this machine from an empty run cache |
+| `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
+| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`, then fits tau of every pair of those cells in both views into `reports/tau.md`; 36 minutes on six cores of this machine from an empty run cache |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
 | `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault and the tau fit's log10 fault (the plain view's one run of each); its Liberty holds no constraint, so it has no constraint goal |
 | `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal |
