@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -443,3 +444,29 @@ def test_edge_playback_garbled_slave_tau(slave_tau):
     master = fit(side(45e-12, -1225e-12), side(47e-12, -1322e-12))
     with pytest.raises(tau.FitError):
         tau.edge_playback(master, slave_tau, edge(650e-12))
+
+
+def test_twins_side_by_side():
+    from uvtau import pairs
+    hd = reported()
+    hd.small_signal = SimpleNamespace(tau=60e-12)
+    latch = reported()
+    latch.cell, latch.pair = "sky130_fd_sc_hdll__dlxtn_1", pairs.Pair("latch", ("a", "b"), 1)
+    hd_latch = reported()
+    hd_latch.cell, hd_latch.pair = "sky130_fd_sc_hd__dlxtn_1", pairs.Pair("latch", ("a", "b"), 1)
+    slave = slave_result(60e-12)
+    lines = tau.twin_lines([hd, slave, latch, hd_latch], ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"))
+    text = "\n".join(lines)
+    assert "| dfxtp_1 | 47.000 | 60.000 | 60.000 |  | 19.0 | missing (sky130_fd_sc_hdll__dfxtp_1) |" \
+        in text
+    assert "| dlxtn_1 | 47.000 |  | latch |" in text
+
+
+def test_extracted_over_plain():
+    plain = reported()
+    extracted = reported()
+    extracted.view = "extracted"
+    extracted.fit = fit(side(70.5e-12, -1225e-12), side(70.5e-12, -1322e-12))
+    text = "\n".join(tau.view_ratio_lines([plain, extracted]))
+    # 70.5 over the plain pair's slower 47 ps
+    assert "| sky130_fd_sc_hd__dfxtp_1 | master | 47.000 | 70.500 | 1.500 |" in text

@@ -255,9 +255,10 @@ def command_tau(cfg: kit.Config, arguments) -> int:
         for miss in run.edge.misses:
             print(miss)
         gate = gate or bool(run.edge.misses)
-    print(f"fitted {len(found)} pairs in {time.monotonic() - start:.0f} s, "
-          f"{ngspice.transients(run.decks)} transients as counted in the ngspice logs of their "
-          f"decks")
+    cost = (f"{len(run.decks)} decks ({run.from_cache} of them from the cache of an earlier "
+            f"run) with {ngspice.transients(run.decks)} transients as counted in their ngspice "
+            f"logs")
+    print(f"fitted {len(found)} pairs in {time.monotonic() - start:.0f} s, {cost}")
 
     if arguments.reports:
         command = ("`uvtau tau --release --reports " if arguments.release
@@ -266,7 +267,7 @@ def command_tau(cfg: kit.Config, arguments) -> int:
         made = (f"({command}, {views}, corner {corner}) from its own ngspice "
                 f"runs {tau.commit()} on {time.strftime('%Y-%m-%d')}, in "
                 f"{time.monotonic() - start:.0f} s of wall time on "
-                f"{arguments.jobs or len(os.sched_getaffinity(0))} cores")
+                f"{arguments.jobs or len(os.sched_getaffinity(0))} cores, {cost}")
         path = Path(arguments.reports) / "tau.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(tau.report_lines(found, made, run.edge)) + "\n")

@@ -331,6 +331,7 @@ class EdgeResult:
 class Run:
     results: dict[str, list[Result]]
     edge: EdgeResult | None
+    from_cache: int = 0
 
     @property
     def decks(self) -> list:
@@ -366,6 +367,7 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
                  for view, cells in slaves.items() for cell in cells]
     benches = masters + followers
     dc_decks = [stages.render(item) for item in benches]
+    from_cache = ngspice.cached(dc_decks)
     small = [stages.read(figures, named_pair(item.cell, item.view, item.pair))
              for item, figures in zip(benches, ngspice.run_all(dc_decks, jobs))]
 
@@ -377,6 +379,7 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
         edge_bench = next(item for item in masters if (item.cell, item.view) == edge)
         slave_pair = next(item.pair for item in followers if (item.cell, item.view) == edge)
         decks.append(settling.render_edge(edge_bench, slave_pair, settling.OPEN_AFTER))
+    from_cache += ngspice.cached(decks)
     figures = ngspice.run_all(decks, jobs)
 
     found: dict[str, list[Result]] = {view: [] for view in by_view}
@@ -398,7 +401,7 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
         played = edge_playback(master.fit, slave.fit.tau, measured)
         crossing = EdgeResult(edge[0], edge[1], measured, played,
                               playback_misses(played, where), decks[-1])
-    return Run(found, crossing)
+    return Run(found, crossing, from_cache)
 
 
 # reports
@@ -583,7 +586,7 @@ def twin_lines(results: list[Result], libraries: tuple[str, str]) -> list[str]:
                 first = next((result for result in pairs_ if not is_slave(result)), None)
                 slave = next((result for result in pairs_ if is_slave(result)), None)
                 if first is None:
-                    row += ["no such cell", "", "", "", ""]
+                    row += [f"missing ({cell})", "", "", "", ""]
                     continue
                 row += [picoseconds(first.fit.tau),
                         picoseconds(first.small_signal.tau) if first.small_signal else "",
