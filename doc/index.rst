@@ -742,7 +742,7 @@ Slave deck
 
 A flip-flop's slave pair holds a value that is still undecided when the clock opens the master, and resolves it with its own devices and load (design review, finding 27). ``decks/slave.sp`` holds the clock at the slave's hold level (low on the flip-flops here), D at 0 and every other input idle, and starts the pair by ``.ic`` at the metastable point of its dc deck, with the first node raised and the second lowered by half of a differential offset. Without ``uic`` the other nodes start from the operating point with the pair held there.
 
-1. The offset is bisected to the balance point from 20 mV about the dc deck's point, for 30 halvings (1.9e-11 V). The verdict is the sign of the pair's difference 3 ns after the start, and the deck stops with an error that names the pair when both ends of the bracket agree.
+1. The offset is bisected to the balance point from 20 mV about the dc deck's point, for 30 halvings (1.9e-11 V). The verdict is the sign of the pair's difference 6 ns after the start, and the deck stops with an error that names the pair when both ends of the bracket agree. The window is that long because hd dfrtp_4's slave in the extracted view, with a tau of about 163 ps, took 2.87 ns to separate from 1.78e-9 V, past the 3 ns of a first run.
 2. Settling times are taken at offsets from the balance point of 10^-4 to 10^-9 V, two a decade on each side, and at 10^-4.25, 10^-5.75, 10^-7.25 and 10^-8.75 V for the playback. The settling time runs from the start until the pair's nodes are half a supply apart. The early side is the one on which the first node starts above the balance.
 
 The offset is stepped as the master's D level is, a multiple of 1 uV plus the rest, because ``alterparam`` keeps six digits. The bisection makes the fit independent of the dc deck's error in the point, which would otherwise shift settling times by opposite amounts on the two sides (finding 62). A slave pair's intercept is a voltage, so it gives no T_w. The deck costs 62 transients, about 32 s on one core for hd dfxtp_1.

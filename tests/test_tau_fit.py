@@ -457,8 +457,8 @@ def test_twins_side_by_side():
     slave = slave_result(60e-12)
     lines = tau.twin_lines([hd, slave, latch, hd_latch], ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"))
     text = "\n".join(lines)
-    assert "| dfxtp_1 | 47.000 | 60.000 | 60.000 |  | 19.0 | missing (sky130_fd_sc_hdll__dfxtp_1) |" \
-        in text
+    assert ("| dfxtp_1 | 47.000 | 60.000 | 60.000 |  | 19.0 | "
+            "missing (sky130_fd_sc_hdll__dfxtp_1) |") in text
     assert "| dlxtn_1 | 47.000 |  | latch |" in text
 
 

@@ -21,10 +21,11 @@ SLAVE_FIT_OFFSETS = tuple(10 ** (-4 - step / 2) for step in range(11))
 SLAVE_PLAYBACK_OFFSETS = tuple(10 ** exponent for exponent in (-4.25, -5.75, -7.25, -8.75))
 
 # The start is bisected from 20 mV about the dc deck's metastable point for 30 halvings, which
-# ends at 1.9e-11 V.
+# ends at 1.9e-11 V. hd dfrtp_4's slave in the extracted view (tau about 163 ps) took 2.87 ns
+# to separate from 1.78e-9 V, so every slave run is read 6 ns after its start.
 SLAVE_BRACKET = 20e-3
 SLAVE_HALVINGS = 30
-SLAVE_WINDOW = 3e-9
+SLAVE_WINDOW = 6e-9
 
 # The deck across the opening edge opens the master 500 ps after it closes (a 1 GHz clock),
 # times the slave's separation at offsets whose master is still undecided then, and takes the

@@ -386,7 +386,8 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
     for index, item in enumerate(benches):
         judge = judged if index < len(masters) else judged_slave
         result = judge(item, figures[index])
-        result.deck, result.dc_deck, result.small_signal = decks[index], dc_decks[index], small[index]
+        result.deck, result.dc_deck = decks[index], dc_decks[index]
+        result.small_signal = small[index]
         result.misses += stages.ratio_misses(small[index].tau, result.fit.tau, result.where)
         found[item.view].append(result)
 
@@ -465,7 +466,8 @@ def csv_row(result: Result) -> dict[str, str]:
         if hasattr(small, "stages"):
             (c_aa, c_ab), (c_ba, c_bb) = small.capacitance
             row.update({
-                "metastable_a_v": f"{small.point[0]:.6f}", "metastable_b_v": f"{small.point[1]:.6f}",
+                "metastable_a_v": f"{small.point[0]:.6f}",
+                "metastable_b_v": f"{small.point[1]:.6f}",
                 "g_m_a_us": f"{small.stages[0].g_m * 1e6:.3f}",
                 "g_o_a_us": f"{small.stages[0].g_o * 1e6:.3f}",
                 "g_m_b_us": f"{small.stages[1].g_m * 1e6:.3f}",
