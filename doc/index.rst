@@ -840,6 +840,8 @@ The CI sample's pairs, from ``uvtau tau`` of 2026-12-20 at commit d5dcae0 (the m
 
 The extracted view's tau is 56 percent larger than the plain view's on the same cell, so a synchronizer signed off on the plain view's tau is signed off on too small a capacitance.
 
+The release run (``uvtau tau --release``, ``reports/tau.md``) fitted all 32 pairs of the nine cells in both views. Every playback passed. Over all pairs the extracted tau is 1.44 to 1.95 times the plain one, and more on hdll than on hd (1.58 to 1.95 against 1.44 to 1.76). The slave pairs of both dfrtp_4, which drive the four-fold output stage, resolve far slower than their masters: 106.5 against 46.0 ps on hd and 117.0 against 50.4 ps on hdll in the plain view, and 163.2 and 201.7 ps in the extracted view. At 500 MHz the clock's low time then dominates, and hd dfrtp_4 as a synchronizer's first stage needs 2979 ps for 100 years by the paper's form, where the period less its setup is 1956 ps. The other slaves lie within 7.4 percent of their masters. Six pairs miss a fit check and stand on the pending list: five small-signal ratios between 1.512 and 1.573 (finding 77), two of them on hdll sdfxtp_1 whose residual at 1e-13 s is also just over 2 ps (2.03 and 2.08 ps), and the extracted hdll dlxtn_1 latch, two of whose settling times lie 8.3 and 6.2 ps off its line while its neighbours are within 3.1 ps, for a reason not found yet.
+
 Across the opening edge
 ~~~~~~~~~~~~~~~~~~~~~~~
 
