@@ -119,6 +119,17 @@ def test_unequal_off_diagonal_terms_in_both_orders():
     assert taus[0] != pytest.approx(taus[1], rel=1e-3)
 
 
+def test_printed_master_pair_by_hand():
+    # hd dfxtp_1's master pair in the plain view as its dc deck printed it (fF and uS):
+    # C 2.6730, -1.1315 / -0.6557, 8.8107; g_o 2.0468 and 6.8689; g_m 67.035 and 127.379.
+    # det(s C + G) = 22.8091 s^2 + 224.478 s - 8524.80, in 1e9/s, whose positive root is
+    # (-224.478 + 910.035) / 45.6182 = 15.0282, so tau = 66.54 ps
+    capacitance = [[2.6730e-15, -1.1315e-15], [-0.6557e-15, 8.8107e-15]]
+    conductance = [[2.0468e-6, 67.035e-6], [127.379e-6, 6.8689e-6]]
+    assert stages.small_signal_tau(capacitance, conductance) == pytest.approx(66.54e-12,
+                                                                              rel=1e-3)
+
+
 def test_loop_gain_below_one_has_no_positive_root():
     with pytest.raises(stages.StagesError, match=f"{WHERE}: det.*no positive root"):
         stages.read(figures(gm_a=5 * MICRO, gm_b=5 * MICRO), WHERE)
