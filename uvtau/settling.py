@@ -318,11 +318,7 @@ def read_edge(figures: dict[str, float], where: str, open_after: float) -> Edge:
     opening edge, and at the reference offset the master's and the slave's."""
     value(figures, "pass_fail", where, positive=False)
     balance = value(figures, "balance", where, positive=False)
-    width = value(figures, "balance_width", where)
-    if width > BALANCE_BRACKET / 2 ** BALANCE_HALVINGS * 1.01:
-        raise SettlingError(f"{where}: the balance point is known to {width:.3g} s, not to "
-                            f"the {BALANCE_BRACKET / 2 ** BALANCE_HALVINGS:.3g} s of "
-                            f"{BALANCE_HALVINGS} halvings")
+    balance_width(figures, where, BALANCE_BRACKET, BALANCE_HALVINGS, "s")
     master = value(figures, "edge_master_apart", where)
     slave = value(figures, "edge_slave_apart", where)
     if not master < slave < open_after:
@@ -412,15 +408,22 @@ def value(figures: dict[str, float], name: str, where: str, positive: bool = Tru
     return float(number_)
 
 
+def balance_width(figures: dict[str, float], where: str, bracket: float, halvings: int,
+                  unit: str) -> float:
+    """The balance point's final bracket, which must be that of the deck's halvings."""
+    width = value(figures, "balance_width", where)
+    resolution = bracket / 2 ** halvings
+    if width > resolution * 1.01:
+        raise SettlingError(f"{where}: the balance point is known to {width:.3g} {unit}, not "
+                            f"to the {resolution:.3g} {unit} of {halvings} halvings")
+    return width
+
+
 def read(figures: dict[str, float], where: str) -> Settling:
     """The tau deck's figures, each checked by name."""
     pass_fail = value(figures, "pass_fail", where, positive=False)
     balance = value(figures, "balance", where, positive=False)
-    width = value(figures, "balance_width", where)
-    if width > BALANCE_BRACKET / 2 ** BALANCE_HALVINGS * 1.01:
-        raise SettlingError(f"{where}: the balance point is known to {width:.3g} s, not to "
-                            f"the {BALANCE_BRACKET / 2 ** BALANCE_HALVINGS:.3g} s of "
-                            f"{BALANCE_HALVINGS} halvings")
+    width = balance_width(figures, where, BALANCE_BRACKET, BALANCE_HALVINGS, "s")
     fit = {side: [(offset, value(figures, figure("fit", side, index), where))
                   for index, offset in enumerate(FIT_OFFSETS)] for side in SIDES}
     playback = {side: [(offset, value(figures, figure("play", side, index), where))
@@ -442,11 +445,7 @@ class SlaveSettling:
 def read_slave(figures: dict[str, float], where: str) -> SlaveSettling:
     """The slave deck's figures: offsets in volts and settling times from the release."""
     balance = value(figures, "balance", where, positive=False)
-    width = value(figures, "balance_width", where)
-    resolution = SLAVE_BRACKET / 2 ** SLAVE_HALVINGS
-    if width > resolution * 1.01:
-        raise SettlingError(f"{where}: the balance point is known to {width:.3g} V, not to "
-                            f"the {resolution:.3g} V of {SLAVE_HALVINGS} halvings")
+    width = balance_width(figures, where, SLAVE_BRACKET, SLAVE_HALVINGS, "V")
     fit = {side: [(offset, value(figures, figure("fit", side, index), where))
                   for index, offset in enumerate(SLAVE_FIT_OFFSETS)] for side in SIDES}
     playback = {side: [(offset, value(figures, figure("play", side, index), where))
