@@ -733,7 +733,7 @@ One deck (``decks/tau.sp`` with ``decks/tau_run.ctl``) covers one cell, view, co
 
 The settling time runs from the clock's threshold crossing until the pair's two nodes are half a supply apart, at their last rising crossing of that level. It exists on both sides of the balance point, unlike Q's delay. On the early side, which captures, the deck also prints the delay from that separation to Q's last crossing of its output threshold.
 
-``alterparam`` and ``$&`` keep six digits, so the setup is a coarse time shift of D (a multiple of 10 fs) plus a fine shift. The fine shift is made by raising D's level by its slope times the shift during its ramp, which to first order is the same shift in time, split into a multiple of 1 uV and the rest. A fine shift made by moving D's corners moves a breakpoint and with it every step around it, which scattered settling times on hd dfxtp_1 by up to 27 ps at 1e-16 s. Every transient uses ``reltol=1e-6``, ``vntol=1e-9`` and a 1 ps maximum step. Halving the step moved hd dfxtp_1's taus by at most 0.009 ps in the plain view and 0.017 ps in the extracted view, and hdll dfrtp_4's by 0.011 ps (``tests/test_settling.py::test_maximum_step``, with the other two from runs of 2026-12-20). A 0.01 ns clock edge couples through the extracted wiring into the pair, and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s, which is why the deck takes a slew near 0.1 ns.
+``alterparam`` and ``$&`` keep six digits, so the setup is a coarse time shift of D (a multiple of 10 fs) plus a fine shift. The fine shift is made by raising D's level by its slope times the shift during its ramp, which to first order is the same shift in time, split into a multiple of 1 uV and the rest. A fine shift made by moving D's corners moves a breakpoint and with it every step around it, which scattered settling times on hd dfxtp_1 by up to 27 ps at 1e-16 s. Every transient uses ``reltol=1e-6``, ``vntol=1e-9`` and a 1 ps maximum step. Halving the step moved hd dfxtp_1's taus by at most 0.009 ps in the plain view and 0.017 ps in the extracted view, and hdll dfrtp_4's by 0.011 ps (``tests/test_settling.py::test_maximum_step``, with the other two from runs of 2026-12-20). The extracted hdll dlxtn_1 latch fails that proof (see `Fit and playback`_). A 0.01 ns clock edge couples through the extracted wiring into the pair, and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s, which is why the deck takes a slew near 0.1 ns.
 
 A deck costs 74 transients: 14 for pass-fail, 30 for the balance point and 30 settling times. A transient spans 4.6 ns in the plain view of hd dfxtp_1, and the deck took about 60 s on one core.
 
@@ -840,7 +840,7 @@ The CI sample's pairs, from ``uvtau tau`` of 2026-12-20 at commit d5dcae0 (the m
 
 The extracted view's tau is 56 percent larger than the plain view's on the same cell, so a synchronizer signed off on the plain view's tau is signed off on too small a capacitance.
 
-The release run (``uvtau tau --release``, ``reports/tau.md``) fitted all 32 pairs of the nine cells in both views. Every playback passed. Over all pairs the extracted tau is 1.44 to 1.95 times the plain one, and more on hdll than on hd (1.58 to 1.95 against 1.44 to 1.76). The slave pairs of both dfrtp_4, which drive the four-fold output stage, resolve far slower than their masters: 106.5 against 46.0 ps on hd and 117.0 against 50.4 ps on hdll in the plain view, and 163.2 and 201.7 ps in the extracted view. At 500 MHz the clock's low time then dominates, and hd dfrtp_4 as a synchronizer's first stage needs 2979 ps for 100 years by the paper's form, where the period less its setup is 1956 ps. The other slaves lie within 7.4 percent of their masters. Six pairs miss a fit check and stand on the pending list: five small-signal ratios between 1.512 and 1.573 (finding 77), two of them on hdll sdfxtp_1 whose residual at 1e-13 s is also just over 2 ps (2.03 and 2.08 ps), and the extracted hdll dlxtn_1 latch, two of whose settling times lie 8.3 and 6.2 ps off its line while its neighbours are within 3.1 ps, for a reason not found yet.
+The release run (``uvtau tau --release``, ``reports/tau.md``) fitted all 32 pairs of the nine cells in both views. Every playback passed. Over all pairs the extracted tau is 1.44 to 1.95 times the plain one, and more on hdll than on hd (1.58 to 1.95 against 1.44 to 1.76). The slave pairs of both dfrtp_4, which drive the four-fold output stage, resolve far slower than their masters: 106.5 against 46.0 ps on hd and 117.0 against 50.4 ps on hdll in the plain view, and 163.2 and 201.7 ps in the extracted view. At 500 MHz the clock's low time then dominates, and hd dfrtp_4 as a synchronizer's first stage needs 2979 ps for 100 years by the paper's form, where the period less its setup is 1956 ps. The other slaves lie within 7.4 percent of their masters. Six pairs miss a fit check and stand on the pending list: five small-signal ratios between 1.512 and 1.573 (finding 77), two of them on hdll sdfxtp_1 whose residual at 1e-13 s is also just over 2 ps (2.03 and 2.08 ps), and the extracted hdll dlxtn_1 latch, two of whose settling times lie 8.3 and 6.2 ps off its line while its neighbours are within 3.1 ps. Halving its maximum step to 0.5 ps moved those two by 6.5 and 10.1 ps, left a worst residual of 1.12 ps and moved its taus by 0.66 and 0.57 ps, so the 1 ps step fails its halving proof on that pair.
 
 Across the opening edge
 ~~~~~~~~~~~~~~~~~~~~~~~
