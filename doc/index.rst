@@ -733,7 +733,7 @@ One deck (``decks/tau.sp`` with ``decks/tau_run.ctl``) covers one cell, view, co
 
 The settling time runs from the clock's threshold crossing until the pair's two nodes are half a supply apart, at their last rising crossing of that level. It exists on both sides of the balance point, unlike Q's delay. On the early side, which captures, the deck also prints the delay from that separation to Q's last crossing of its output threshold.
 
-``alterparam`` and ``$&`` keep six digits, so the setup is a coarse time shift of D (a multiple of 10 fs) plus a fine shift. The fine shift is made by raising D's level by its slope times the shift during its ramp, which to first order is the same shift in time, split into a multiple of 1 uV and the rest. A fine shift made by moving D's corners moves a breakpoint and with it every step around it, which scattered settling times on hd dfxtp_1 by up to 27 ps at 1e-16 s. Every transient uses ``reltol=1e-6``, ``vntol=1e-9`` and a 1 ps maximum step. Halving the step moved hd dfxtp_1's taus by at most 0.009 ps in the plain view and 0.017 ps in the extracted view, and hdll dfrtp_4's by 0.011 ps (``tests/test_settling.py::test_maximum_step``, with the other two from runs of 2026-12-20). The extracted hdll dlxtn_1 latch fails that proof (see `Fit and playback`_). A 0.01 ns clock edge couples through the extracted wiring into the pair, and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s, which is why the deck takes a slew near 0.1 ns.
+``alterparam`` and ``$&`` keep six digits, so the setup is a coarse time shift of D (a multiple of 10 fs) plus a fine shift. The fine shift is made by raising D's level by its slope times the shift during its ramp, which to first order is the same shift in time, split into a multiple of 1 uV and the rest. A fine shift made by moving D's corners moves a breakpoint and with it every step around it, which scattered settling times on hd dfxtp_1 by up to 27 ps at 1e-16 s. Every transient uses ``reltol=1e-6``, ``vntol=1e-9`` and a 1 ps maximum step. Halving the step moved hd dfxtp_1's taus by at most 0.009 ps in the plain view and 0.017 ps in the extracted view, and hdll dfrtp_4's by 0.011 ps (``tests/test_settling.py::test_maximum_step``, with the other two from runs of 2026-12-20). A run of all 32 release pairs at 0.5 ps (2026-12-20) moved no tau by more than 0.036 ps except the extracted hdll dlxtn_1 latch's, which moved by 0.57 ps, so the 1 ps step fails its proof on that pair alone (see `Fit and playback`_). Halving is no cure for a single scattered settling time, though: at 0.5 ps hdll dfstp_2's master in the plain view gained one 4.3 ps away from its 1 ps value and a residual of 3.42 ps, where at 1 ps its worst residual was 0.17 ps. A 0.01 ns clock edge couples through the extracted wiring into the pair, and scattered the extracted hd dfxtp_1's settling times by up to 13.6 ps at 3.16e-18 s, which is why the deck takes a slew near 0.1 ns.
 
 A deck costs 74 transients: 14 for pass-fail, 30 for the balance point and 30 settling times. A transient spans 4.6 ns in the plain view of hd dfxtp_1, and the deck took about 60 s on one core.
 
