@@ -1057,7 +1057,7 @@ CI
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
 3. It runs ``make test``, which builds the virtual environment and runs pytest.
 4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
-5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views, and then fits tau of the master pairs of ``[tau.cells]`` (hd dfxtp_1 in both views, hdll dfrtp_4 plain) with ``uvtau tau``.
+5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views, and then runs ``uvtau tau``: the dc decks and small-signal tau of its pairs, the fits of the master pairs of ``[tau.cells]`` (hd dfxtp_1 in both views, hdll dfrtp_4 plain) and of hd dfxtp_1's slave pair in the plain view, and the playback across the opening edge.
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
