@@ -1,7 +1,7 @@
 /* written by `uvtau run` from its own ngspice runs (extracted view, corner tt); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
-   sky130_fd_sc_hd__dfxtp_1 setup_rising: its unseen-point check misses (9.02 ps, 7.38 percent, at 0.875 and 1 ns); median 20.3 percent against the kit, bound 10
-   sky130_fd_sc_hd__dfxtp_1 hold_rising: its unseen-point check misses (3.59 ps, 7.31 percent, at 0.75 and 0.1019 ns); median 16.2 percent against the kit, bound 10
+   sky130_fd_sc_hd__dfxtp_1 setup_rising: its unseen-point check misses (9.00 ps, 7.36 percent, at 0.875 and 1 ns); median 20.2 percent against the kit, bound 10
+   sky130_fd_sc_hd__dfxtp_1 hold_rising: its unseen-point check misses (3.57 ps, 7.28 percent, at 0.75 and 0.1019 ns); median 16.1 percent against the kit, bound 10
    sky130_fd_sc_hd__dfxtp_1 min_pulse_width: median 17.2 percent against the kit, bound 10 */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
   technology ("cmos");
