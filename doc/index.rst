@@ -613,7 +613,7 @@ A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-The rule is applied to the release library, whose probe of 2026-12-20 pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (110.0 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup, hold and pulse width, which pool at 20.4 percent in CI.
+The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup, hold and pulse width, which pool at 20.4 percent in CI.
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -840,7 +840,7 @@ The CI sample's pairs, from ``uvtau tau`` of 2026-12-20 at commit d5dcae0 (the m
 
 The extracted view's tau is 56 percent larger than the plain view's on the same cell, so a synchronizer signed off on the plain view's tau is signed off on too small a capacitance.
 
-The release run (``uvtau tau --release``, ``reports/tau.md``) fitted all 32 pairs of the nine cells in both views. Every playback passed. Over all pairs the extracted tau is 1.44 to 1.95 times the plain one, and more on hdll than on hd (1.58 to 1.95 against 1.44 to 1.76). The slave pairs of both dfrtp_4, which drive the four-fold output stage, resolve far slower than their masters: 106.5 against 46.0 ps on hd and 117.0 against 50.4 ps on hdll in the plain view, and 163.2 and 201.7 ps in the extracted view. At 500 MHz the clock's low time then dominates, and hd dfrtp_4 as a synchronizer's first stage needs 2979 ps for 100 years by the paper's form, where the period less its setup is 1956 ps. The other slaves lie within 7.4 percent of their masters. Six pairs miss a fit check and stand on the pending list: five small-signal ratios between 1.512 and 1.573 (finding 77), two of them on hdll sdfxtp_1 whose residual at 1e-13 s is also just over 2 ps (2.03 and 2.08 ps), and the extracted hdll dlxtn_1 latch, two of whose settling times lie 8.3 and 6.2 ps off its line while its neighbours are within 3.1 ps. Halving its maximum step to 0.5 ps moved those two by 6.5 and 10.1 ps, left a worst residual of 1.12 ps and moved its taus by 0.66 and 0.57 ps, so the 1 ps step fails its halving proof on that pair.
+The release run (``uvtau tau --release``, ``reports/tau.md``) fitted all 32 pairs of the nine cells in both views. Its 65 decks (2,376 transients) ran on three cores in two starts: the first stopped after about 14 minutes on hd dfrtp_4's extracted slave, whose settling outgrew the slave deck's first 3 ns window, and the second took 370 s with 51 decks from the first's cache. The committed report was written from the cache at the final commit, so it counts every deck as cached. Every playback passed. Over all pairs the extracted tau is 1.44 to 1.95 times the plain one, and more on hdll than on hd (1.58 to 1.95 against 1.44 to 1.76). The slave pairs of both dfrtp_4, which drive the four-fold output stage, resolve far slower than their masters: 106.5 against 46.0 ps on hd and 117.0 against 50.4 ps on hdll in the plain view, and 163.2 and 201.7 ps in the extracted view. At 500 MHz the clock's low time then dominates, and hd dfrtp_4 as a synchronizer's first stage needs 2979 ps for 100 years by the paper's form, where the period less its setup is 1956 ps. The other slaves lie within 7.4 percent of their masters. Six pairs miss a fit check and stand on the pending list: five small-signal ratios between 1.512 and 1.573 (finding 77), two of them on hdll sdfxtp_1 whose residual at 1e-13 s is also just over 2 ps (2.03 and 2.08 ps), and the extracted hdll dlxtn_1 latch, two of whose settling times lie 8.3 and 6.2 ps off its line while its neighbours are within 3.1 ps. Halving its maximum step to 0.5 ps moved those two by 6.5 and 10.1 ps, left a worst residual of 1.12 ps and moved its taus by 0.66 and 0.57 ps, so the 1 ps step fails its halving proof on that pair.
 
 Across the opening edge
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -926,9 +926,9 @@ The kit's shipped tables describe the extracted layout and not the plain netlist
 
 Each includes its locked ``*_extracted.limits.toml`` and sets ``parasitics = "c"``. ``signoff/hd_extracted.toml`` carries the extracted view's push-out fault, whose check command runs with ``--view extracted``.
 
-The release probe of 2026-12-20 (``uvtau run --probe --pass-fail all --view extracted`` of the nine cells, judged by signoff 1.6c) put the extracted delays and slews at 5.4 percent from the kit for hd and 5.7 for hdll, against 19.6 and 24.6 percent for the plain view, and every constraint table at 13.0 and 14.6 percent. The parts whose own checks missed were left out first (eight hd and five hdll), then the leave-out rule took the largest medians while the rest pooled over 10 percent (four hd and six hdll), which left 9.7 percent for hd and 8.0 for hdll. ``reports/kit_gap.md`` gives every cell's medians by kind in both views and the clock-slew trend of setup and hold beside the kit's, and ``signoff/pending`` lists every part that either view leaves out, with the other view's figure beside it. The extracted setup of D follows the kit's fall with clock slew (hd dfxtp_1 rising D: 73.1 ps at 0.01 ns against the kit's 50.8, -9.6 ps at 1 ns against -31.8), where the plain setup hardly moves.
+The probe of the release rebuilt on 2026-12-20 with the decks of 20cef0e (``uvtau run --probe --pass-fail all --view extracted`` of the nine cells, judged by signoff 1.6c) put the extracted delays and slews at 5.4 percent from the kit for hd and 5.8 for hdll, against 19.6 and 24.6 percent for the plain view, and every constraint table at 13.0 and 14.7 percent. The parts whose own checks missed were left out first (nine hd and two hdll), then the leave-out rule took the largest medians while the rest pooled over 10 percent (three hd and eight hdll), which left 9.6 percent for hd and 8.1 for hdll. ``reports/kit_gap.md`` applies the rule to every probed part without taking the own checks' misses out first, so its lists differ (eight hd parts to 9.9 percent and nine hdll parts to 8.2). ``reports/kit_gap.md`` gives every cell's medians by kind in both views and the clock-slew trend of setup and hold beside the kit's, and ``signoff/pending`` lists every part that either view leaves out, with the other view's figure beside it. The extracted setup of D follows the kit's fall with clock slew (hd dfxtp_1 rising D: 73.1 ps at 0.01 ns against the kit's 50.8, -9.6 ps at 1 ns against -31.8), where the plain setup hardly moves.
 
-The specification asks for the kit's plain netlists and a 25 percent median against tables that describe the layout, and bounds the extracted view at 10 percent. The plain view's written constraints pool within 25 percent only after fifteen hd and six hdll parts are left out, with medians up to 110 percent in the plain release probe of 2026-12-20, while the same parts in the extracted view lie between 5.7 and 22.7 percent. No change to the plain method adds the layout's capacitance, so these plain parts stay on the pending list, each with its extracted figure, and ``reports/kit_gap.md`` opens with this conflict in both views' numbers.
+The specification asks for the kit's plain netlists and a 25 percent median against tables that describe the layout, and bounds the extracted view at 10 percent. The plain view's written constraints pool within 25 percent only after fifteen hd and six hdll parts are left out, with medians up to 109.9 percent in the plain probe of the release rebuilt on 2026-12-20, while the same parts in the extracted view lie between 5.7 and 22.9 percent. No change to the plain method adds the layout's capacitance, so these plain parts stay on the pending list, each with its extracted figure, and ``reports/kit_gap.md`` opens with this conflict in both views' numbers.
 
 Kit gap report
 --------------

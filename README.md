@@ -25,7 +25,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `make run` | `make netlists`, then runs `uvtau run` and `uvtau tau`. The first characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`). The second fits the first pairs of `[tau.cells]` (hd dfxtp_1 in both views, hdll dfrtp_4 in the plain view), the slave pair of hd dfxtp_1 in the plain view, and the playback across the opening edge, and writes `build/reports/tau_<view>_<corner>.md` and `.csv` |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
-| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`, then fits tau of every pair of those cells in both views into `reports/tau.md`; 36 minutes on six cores of this machine from an empty run cache |
+| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`, then fits tau of every pair of those cells in both views into `reports/tau.md`; about 65 minutes on five cores of this machine from an empty run cache for the Liberty of both views, and 20 minutes on three cores for tau |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
 | `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault and the tau fit's log10 fault (the plain view's one run of each); its Liberty holds no constraint, so it has no constraint goal |
 | `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal |
@@ -50,9 +50,9 @@ signoff run signoff/hd_extracted_release.toml
 signoff run signoff/hdll_extracted_release.toml
 ```
 
-The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The plain release library was written at commit c47bed4, where `make release` ran the plain view alone: from an empty run cache it took 36 minutes of wall time on six cores (pinned with `taskset -c 2-7`, beside a CI run on the other two), 86,873 transients in 4,780 decks for the Liberty, counted in the ngspice logs, in 2049 s, and the sweeps of the nine cells after them. Its first comment gives the same figures. The extracted release library was written on 2026-12-20 by `uvtau run --release --view extracted` from the run cache of its probe (`uvtau run --probe --pass-fail all --view extracted` of the nine cells), so its first comment counts 3,365 decks taken from the cache. The probe ran in five starts on six to eight cores, for about 2.6 hours of wall time: the faults of design review findings 57 and 58 stopped it twice, and it stopped once more in its sweeps on finding 58 after its Liberty was written, was restarted once on eight cores, and ran once more for the index points added after it; its 13,611 extracted decks, with their checks and sweeps, hold 255,678 transients, and their run times from deck to figures add up to 19.6 core-hours, with the machine at times running more processes than cores.
+The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The release library was rebuilt in both views on 2026-12-20 from an empty run cache with the decks of 20cef0e, by `uvtau run --release --jobs 5` pinned to five cores (1 hour 5 minutes of wall time for both views with their sweeps). The plain view's Liberty took 1852 s, 62,054 transients in 671 decks counted in the ngspice logs, and its first comment gives the same figures. The extracted view's Liberty took 1838 s, 46,111 transients in 442 decks, but one part missed its own check (hd dlxtn_1's hold, 2.00 ps at an unseen point), so the run ended with exit status 1 and copied nothing. After that part joined `[[leave_out]]`, `uvtau run --release --view extracted` rewrote the extracted library from the cache in 5 s, and its first comment counts those 494 decks as taken from the cache. The parts that `[[leave_out]]` names are not searched by a release, so they were measured by a probe of the nine cells in each view from the same cache: 945 new decks (97,747 transients) in 1 hour 26 minutes on three cores for the plain view, and 1,192 new decks (121,905 transients) in 1 hour 21 minutes on five cores for the extracted view. The tau decks of every pair of the release (`uvtau tau --release`, 65 decks with 2,376 transients) ran on three cores in two starts, the first of which stopped after about 14 minutes on a slave deck whose 3 ns window was too short, and the second in 370 s with 51 decks from the first's cache; `reports/tau.md` was then written from the cache at the final commit.
 
-The extracted view is each cell's layout from the kit, extracted by Magic through `signoff extract` (capacitance only, with junction areas); `make netlists` writes all nine in about 7 s. Its delays and slews lie 5.4 percent (hd) and 5.7 percent (hdll) from the kit's tables at the median, against 19.6 and 24.6 percent for the plain view, and its written constraints 9.7 and 8.0 percent, within the specification's 10 percent for the extracted view after 12 hd and 11 hdll parts are left out (`reports/kit_gap.md`, `signoff/pending`).
+The extracted view is each cell's layout from the kit, extracted by Magic through `signoff extract` (capacitance only, with junction areas); `make netlists` writes all nine in about 7 s. Its delays and slews lie 5.4 percent (hd) and 5.8 percent (hdll) from the kit's tables at the median, against 19.6 and 24.6 percent for the plain view, and its written constraints 9.6 and 8.1 percent, within the specification's 10 percent for the extracted view after 12 hd and 10 hdll parts are left out (`reports/kit_gap.md`, `signoff/pending`).
 
 A signoff run takes minutes, and its report is written to `build/signoff/<name>/`. Only a last line of `SIGNOFF PASS` is signed off. `signoff` is a tool that the project needs and does not ship.
 
