@@ -1061,7 +1061,7 @@ CI
 6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 4e6ab98 (the tau fit of build step 3), ``.ci/run`` took 1589 s (26.5 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS. The same session's CI sample took 1053 s with the decks that took 883 s in the two-core run of ce1d9bd earlier that day, a spread of the machine's own between runs.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 0760875 (build step 3b), ``.ci/run`` took 1592 s (26.5 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day, while a release probe and another CI run used the other six cores. Every configuration ended SIGNOFF PASS. The commits after 0760875 changed the release library, its reports, the leave-out entries of parts outside the CI sample, the pending list and the documents.
 
 .. list-table::
    :header-rows: 1
@@ -1072,24 +1072,26 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 4e6ab98 (the
    * - install
      - 0.5
      - 0 s (packages present)
-   * - pytest, with the virtual environment
+   * - ``make test``: the virtual environment and pytest
      - 5
-     - 353 s, of which the tau deck of hd dfxtp_1 at its step and at half of it take about 120 s (232 s at ce1d9bd)
+     - 384 s, of which pytest 338 s (353 s at 4e6ab98)
    * - netlists, with the extraction of nine cells
      - 0.2
-     - 7 s
+     - 8 s
    * - CI sample in both views: delay tables, constraints, pulse widths, unseen checks, and the sweeps of hd dfxtp_1
      - 11 + 1.5
-     - 1053 s
-   * - tau of three master pairs (hd dfxtp_1 plain from the tests' cache), 222 transients
+     - 875 s plain and 71 s extracted
+   * - tau: the dc decks of four pairs, the master pairs of hd dfxtp_1 in both views and of hdll dfrtp_4, hd dfxtp_1's slave pair and the playback across the opening edge, 9 decks (5 from the tests' cache) with 348 transients
      - 3
-     - 65 s
+     - 126 s
    * - solver, mismatch and sensitivity, synchronizer
      - 1 + 6 + 1
      - not built
    * - signoff on seven configurations, with the push-out and tau_log10 faults in hd.toml and hd_extracted.toml
      - 6
-     - 102 s
+     - 116 s
+
+The pytest row is over its 5 minutes, as it was at 4e6ab98, and the plain CI sample's row over its 11, which ``uvtau:ci:step2_cost`` keeps on the pending list.
 
 The plain CI sample's cost was measured in the same session at commit e65b431 and at this build, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while the two-core CI run above used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
 

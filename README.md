@@ -73,7 +73,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` with an empty `HOME`, writes the netlists, characterises the CI sample afresh in both views and fits its master pairs' tau, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of 4e6ab98 on 2026-12-20 it took 1589 s (26.5 minutes), of which the CI sample took 1053 s, tau 65 s, pytest 353 s and signoff 102 s. The reference manual's CI section gives every step and the cost of the plain CI sample beside that of e65b431, kind by kind.
+`.ci/run` installs what it uses, runs `make test` with an empty `HOME`, writes the netlists, characterises the CI sample afresh in both views, fits tau of its master pairs and of hd dfxtp_1's slave pair with their small-signal estimates and the playback across the opening edge, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of 0760875 on 2026-12-20 it took 1592 s (26.5 minutes), of which the CI sample took 946 s, tau 126 s, `make test` 384 s and signoff 116 s. The reference manual's CI section gives every step and the cost of the plain CI sample beside that of e65b431, kind by kind.
 
 ## Pending list
 
