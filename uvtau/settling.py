@@ -188,6 +188,17 @@ def master_to_q_figure(index: int) -> str:
     return f"q_fit_early_{index}"
 
 
+def offset_block(bench: Bench, title: str, offset: float, read: float,
+                 measures: list[str]) -> str:
+    """One run at an offset from the balance point, signed, read at read."""
+    sign = "+" if offset > 0 else "-"
+    return "\n".join([f"* {title}",
+                      "setplot const",
+                      f"let at = centre {sign} {abs(offset):.6e}",
+                      fine_lines("at"),
+                      run_block(bench, read + constraints.STOP_AFTER, read, "\n".join(measures))])
+
+
 def point_block(bench: Bench, at: Timing, kind: str, side: str, index: int, offset: float
                 ) -> tuple[str, list[str]]:
     half = number(bench.vdd / 2)
@@ -206,13 +217,9 @@ def point_block(bench: Bench, at: Timing, kind: str, side: str, index: int, offs
                      f"  let {to_q} = m_out - m_apart",
                      f"  print {to_q}"]
         names.append(to_q)
-    sign = "+" if SIDES[side] > 0 else "-"
-    lines = [f"* {kind} {side} {offset:.4g} s",
-             "setplot const",
-             f"let at = centre {sign} {offset:.6e}",
-             fine_lines("at"),
-             run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))]
-    return "\n".join(lines), names
+    block = offset_block(bench, f"{kind} {side} {offset:.4g} s", SIDES[side] * offset, at.read,
+                         measures)
+    return block, names
 
 
 def render(bench: Bench) -> ngspice.Deck:
@@ -277,24 +284,16 @@ def render_edge(bench: Bench, slave: Pair, open_after: float) -> ngspice.Deck:
                 f"  let edge_master_apart = m_apart - {number(at.clock_at)}",
                 f"  let edge_slave_apart = m_slave - {number(at.clock_at)}",
                 "  print edge_master_apart edge_slave_apart"]
-    points = ["\n".join([
-        f"* before the opening edge, early {EDGE_REFERENCE:.4g} s",
-        "setplot const",
-        f"let at = centre + {EDGE_REFERENCE:.6e}",
-        fine_lines("at"),
-        run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))])]
+    points = [offset_block(bench, f"before the opening edge, early {EDGE_REFERENCE:.4g} s",
+                           EDGE_REFERENCE, at.read, measures)]
     for index, offset in enumerate(EDGE_OFFSETS):
         name = edge_figure(index)
         measures = [f"  let m_slave_v = abs(v({node_a}) - v({node_b}))",
                     f"  meas tran m_apart when m_slave_v={half} rise=last",
                     f"  let {name} = m_apart - {number(at.clock_at)}",
                     f"  print {name}"]
-        points.append("\n".join([
-            f"* across the opening edge, early {offset:.4g} s",
-            "setplot const",
-            f"let at = centre + {offset:.6e}",
-            fine_lines("at"),
-            run_block(bench, at.read + constraints.STOP_AFTER, at.read, "\n".join(measures))]))
+        points.append(offset_block(bench, f"across the opening edge, early {offset:.4g} s",
+                                   offset, at.read, measures))
         expect.append(name)
 
     # the master follows D again once open, so the balance is judged by Q
@@ -340,14 +339,9 @@ def slave_point_block(bench: Bench, kind: str, side: str, index: int, offset: fl
                 f"  meas tran m_apart when m_apart_v={number(bench.vdd / 2)} rise=last",
                 f"  let {name} = m_apart",
                 f"  print {name}"]
-    sign = "+" if SIDES[side] > 0 else "-"
-    lines = [f"* {kind} {side} {offset:.4g} V",
-             "setplot const",
-             f"let at = centre {sign} {offset:.6e}",
-             fine_lines("at"),
-             run_block(bench, SLAVE_WINDOW + constraints.STOP_AFTER, SLAVE_WINDOW,
-                       "\n".join(measures))]
-    return "\n".join(lines), name
+    block = offset_block(bench, f"{kind} {side} {offset:.4g} V", SIDES[side] * offset,
+                         SLAVE_WINDOW, measures)
+    return block, name
 
 
 def render_slave(bench: Bench, start: tuple[float, float]) -> ngspice.Deck:
@@ -408,6 +402,13 @@ def value(figures: dict[str, float], name: str, where: str, positive: bool = Tru
     return float(number_)
 
 
+def settling_times(figures: dict[str, float], where: str, kind: str, offsets
+                   ) -> dict[str, list[tuple[float, float]]]:
+    """Each side's offsets with the settling time printed at each."""
+    return {side: [(offset, value(figures, figure(kind, side, index), where))
+                   for index, offset in enumerate(offsets)] for side in SIDES}
+
+
 def balance_width(figures: dict[str, float], where: str, bracket: float, halvings: int,
                   unit: str) -> float:
     """The balance point's final bracket, which must be that of the deck's halvings."""
@@ -424,10 +425,8 @@ def read(figures: dict[str, float], where: str) -> Settling:
     pass_fail = value(figures, "pass_fail", where, positive=False)
     balance = value(figures, "balance", where, positive=False)
     width = balance_width(figures, where, BALANCE_BRACKET, BALANCE_HALVINGS, "s")
-    fit = {side: [(offset, value(figures, figure("fit", side, index), where))
-                  for index, offset in enumerate(FIT_OFFSETS)] for side in SIDES}
-    playback = {side: [(offset, value(figures, figure("play", side, index), where))
-                       for index, offset in enumerate(PLAYBACK_OFFSETS)] for side in SIDES}
+    fit = settling_times(figures, where, "fit", FIT_OFFSETS)
+    playback = settling_times(figures, where, "play", PLAYBACK_OFFSETS)
     # a latch's Q can cross before its pair is half a supply apart
     master_to_q = [value(figures, master_to_q_figure(index), where, positive=False)
                    for index in range(len(FIT_OFFSETS))]
@@ -446,9 +445,6 @@ def read_slave(figures: dict[str, float], where: str) -> SlaveSettling:
     """The slave deck's figures: offsets in volts and settling times from the release."""
     balance = value(figures, "balance", where, positive=False)
     width = balance_width(figures, where, SLAVE_BRACKET, SLAVE_HALVINGS, "V")
-    fit = {side: [(offset, value(figures, figure("fit", side, index), where))
-                  for index, offset in enumerate(SLAVE_FIT_OFFSETS)] for side in SIDES}
-    playback = {side: [(offset, value(figures, figure("play", side, index), where))
-                       for index, offset in enumerate(SLAVE_PLAYBACK_OFFSETS)]
-                for side in SIDES}
+    fit = settling_times(figures, where, "fit", SLAVE_FIT_OFFSETS)
+    playback = settling_times(figures, where, "play", SLAVE_PLAYBACK_OFFSETS)
     return SlaveSettling(balance, width, fit, playback)
