@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, kit, mtbf, ngspice, pairs, settling, stages
+from .cells import base_name, library_of
 from .decks import NS, PF
 from .models import write_model_include
 
@@ -291,26 +292,25 @@ def bench(cfg, cell: str, view: str, corner: str, models, pair: str | None = Non
 def judged(bench_, figures: dict[str, float]) -> Result:
     here = named_pair(bench_.cell, bench_.view, bench_.pair)
     measured = settling.read(figures, here)
-    early = fit_side(*zip(*measured.fit["early"]))
-    late = fit_side(*zip(*measured.fit["late"]))
 
     # Q's delay after the pair separates shrinks as the offset does (75.7 to 60.7 ps on hd
     # dfxtp_1), so T_w takes the largest, which gives the shorter MTBF
-    fitted = Fit(early, late, max(measured.master_to_q))
-    played = playback(fitted, measured.playback)
-    return Result(bench_.cell, bench_.view, bench_.corner, bench_.pair, measured, fitted,
-                  played, fit_misses(fitted, here), playback_misses(played, here))
+    return fitted_result(bench_, measured, max(measured.master_to_q), "s")
 
 
 def judged_slave(bench_, figures: dict[str, float]) -> Result:
+    measured = settling.read_slave(figures, named_pair(bench_.cell, bench_.view, bench_.pair))
+    return fitted_result(bench_, measured, None, "V")
+
+
+def fitted_result(bench_, measured, master_to_q: float | None, unit: str) -> Result:
+    """Both sides fitted and played back, with the misses of each."""
     here = named_pair(bench_.cell, bench_.view, bench_.pair)
-    measured = settling.read_slave(figures, here)
-    early = fit_side(*zip(*measured.fit["early"]))
-    late = fit_side(*zip(*measured.fit["late"]))
-    fitted = Fit(early, late, None)
+    fitted = Fit(fit_side(*zip(*measured.fit["early"])), fit_side(*zip(*measured.fit["late"])),
+                 master_to_q)
     played = playback(fitted, measured.playback)
     return Result(bench_.cell, bench_.view, bench_.corner, bench_.pair, measured, fitted,
-                  played, fit_misses(fitted, here), playback_misses(played, here, "V"))
+                  played, fit_misses(fitted, here), playback_misses(played, here, unit))
 
 
 @dataclass
@@ -324,7 +324,11 @@ class EdgeResult:
 
     @property
     def where(self) -> str:
-        return f"{self.cell} {self.view} across the opening edge"
+        return edge_where(self.cell, self.view)
+
+
+def edge_where(cell: str, view: str) -> str:
+    return f"{cell} {view} across the opening edge"
 
 
 @dataclass
@@ -393,12 +397,11 @@ def measure(cfg, by_view: dict[str, list[str]], corner: str, jobs: int | None = 
 
     crossing = None
     if edge_bench is not None:
-        where = f"{edge_bench.cell} {edge_bench.view} across the opening edge"
+        where = edge_where(*edge)
         measured = settling.read_edge(figures[-1], where, settling.OPEN_AFTER)
         master = next(result for result in found[edge[1]]
-                      if result.cell == edge[0] and result.pair.name != "slave")
-        slave = next(result for result in found[edge[1]]
-                     if result.cell == edge[0] and result.pair.name == "slave")
+                      if result.cell == edge[0] and not is_slave(result))
+        slave = slave_of(master, found[edge[1]])
         played = edge_playback(master.fit, slave.fit.tau, measured)
         crossing = EdgeResult(edge[0], edge[1], measured, played,
                               playback_misses(played, where), decks[-1])
@@ -463,17 +466,16 @@ def csv_row(result: Result) -> dict[str, str]:
     if small is not None:
         row["small_signal_ps"] = picoseconds(small.tau)
         row["small_signal_ratio"] = f"{result.ratio:.3f}"
-        if hasattr(small, "stages"):
-            (c_aa, c_ab), (c_ba, c_bb) = small.capacitance
-            row.update({
-                "metastable_a_v": f"{small.point[0]:.6f}",
-                "metastable_b_v": f"{small.point[1]:.6f}",
-                "g_m_a_us": f"{small.stages[0].g_m * 1e6:.3f}",
-                "g_o_a_us": f"{small.stages[0].g_o * 1e6:.3f}",
-                "g_m_b_us": f"{small.stages[1].g_m * 1e6:.3f}",
-                "g_o_b_us": f"{small.stages[1].g_o * 1e6:.3f}",
-                "c_aa_ff": f"{c_aa * 1e15:.4f}", "c_ab_ff": f"{c_ab * 1e15:.4f}",
-                "c_ba_ff": f"{c_ba * 1e15:.4f}", "c_bb_ff": f"{c_bb * 1e15:.4f}"})
+        (c_aa, c_ab), (c_ba, c_bb) = small.capacitance
+        row.update({
+            "metastable_a_v": f"{small.point[0]:.6f}",
+            "metastable_b_v": f"{small.point[1]:.6f}",
+            "g_m_a_us": f"{small.stages[0].g_m * 1e6:.3f}",
+            "g_o_a_us": f"{small.stages[0].g_o * 1e6:.3f}",
+            "g_m_b_us": f"{small.stages[1].g_m * 1e6:.3f}",
+            "g_o_b_us": f"{small.stages[1].g_o * 1e6:.3f}",
+            "c_aa_ff": f"{c_aa * 1e15:.4f}", "c_ab_ff": f"{c_ab * 1e15:.4f}",
+            "c_ba_ff": f"{c_ba * 1e15:.4f}", "c_bb_ff": f"{c_bb * 1e15:.4f}"})
     return row
 
 
@@ -563,14 +565,6 @@ def edge_lines(edge: EdgeResult) -> list[str]:
     return lines
 
 
-def twin_key(cell: str) -> str:
-    return cell.split("__", 1)[1]
-
-
-def library_of(cell: str) -> str:
-    return cell.split("__", 1)[0]
-
-
 def twin_lines(results: list[Result], libraries: tuple[str, str]) -> list[str]:
     """Each cell of the second library beside its twin of the first, in every view."""
     lines = []
@@ -578,7 +572,7 @@ def twin_lines(results: list[Result], libraries: tuple[str, str]) -> list[str]:
              if any(result.view == view for result in results)]
     for view in views:
         here = [result for result in results if result.view == view]
-        keys = sorted({twin_key(result.cell) for result in here})
+        keys = sorted({base_name(result.cell) for result in here})
         rows = []
         for key in keys:
             row = [key]
