@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 78 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, rows 69 to 74 while building the tau fit of step 3, and rows 75 to 78 while building its small-signal estimate, the slave pair and the playback across the opening edge. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 79 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, rows 69 to 74 while building the tau fit of step 3, rows 75 to 78 while building its small-signal estimate, the slave pair and the playback across the opening edge, and row 79 in a repair of the starting state. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +402,8 @@ The table keeps the 78 faults found so far. Rows 1 to 37 are the design review's
      - minor
      - A charge meter: a capacitor fed by each source's current less its conductive part, integrated by the transient's own method (Gear), which holds its charge however coarse the steps are.
      - ``tests/test_stages.py::test_charges_hold_with_step_and_ramp`` and ``tests/test_stages.py::test_admittance_agrees`` (within 0.018 percent of the admittance at 100 kHz).
+   * - 79
+     - Searches from the dc operating point were optimistic once clocked (hdll dfrtp_4 recovery by 36 ps).
+     - serious
+     - Each point is also searched after a clock cycle, recovery and removal with the clock running; the largest is written.
+     - ``tests/test_history.py``

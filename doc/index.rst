@@ -7,9 +7,9 @@ The flow for one library, cell and corner is:
 
 1. The kit is read. This gives the cell's netlist, the header, table indices and ``violation_delay_degrade_pct`` of the library's shipped Liberty at that corner, and the cell's area from the LEF.
 2. The model include of the corner and the cell's ngspice netlist are written under ``build/``.
-3. Decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's delay tables and the pin charge windows, and the unseen deck one point at the centre of every table cell. Each constraint gets a search deck for every row of its table, the points that share one push-out reference, and once its table is made, an unseen deck for every row of the centres between its points.
+3. Decks are rendered from the templates in ``decks/``. The nominal deck holds every point of the cell's delay tables and the pin charge windows, and the unseen deck one point at the centre of every table cell. Each constraint gets a search deck for every row of its table in every starting history, the points that share one push-out reference, and once its table is made, an unseen deck for every row of the centres between its points.
 4. Each deck is run in ngspice unless a result with the same hash is cached.
-5. The printed figures become delay and transition tables, pin capacitances and constraint tables, and the unseen-point checks compare every table with fresh figures at the centres.
+5. The printed figures become delay and transition tables, pin capacitances and constraint tables, each constraint the largest over its starting histories, and the unseen-point checks compare every table with fresh figures at the centres.
 6. A check deck at every constraint point simulates the point again at its written value, and uvtau's own checks judge the results.
 7. The parts that pass are written to Liberty, one file a library, view and corner, the constraint tables are read back from the file, and the pass-fail values go to a report.
 8. ``signoff run`` judges the written Liberty.
@@ -416,7 +416,7 @@ The written method gives the value in the Liberty file, and the pass-fail value 
 Search
 ~~~~~~
 
-Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. One deck (``decks/search.ctl`` for each point and method) searches one row of a table: the points that share one push-out reference, in order along the other slew. On a flip-flop a row is one clock slew, taken in order of data slew, because the reference clock to Q does not depend on D's slew. On the latch a row is one D slew, taken in order of GATE_N slew, because the reference is D to Q. The reference run is made once, with the row's first point, and its delay sets the limit and the push-out window of every later run of the row. Recovery is the exception: the released pin's slew moves the reference (by 1.75 ps along a row of the extracted hdll dfrtp_4, which moved a 10 percent value by 8.7 ps), so each recovery point runs its own reference before its search, in the search, unseen and check decks alike.
+Each search bisects the offset inside the control session, as a ``while`` loop with a fixed count of halvings, so that no search is bounded by time. One deck (``decks/search.ctl`` for each point and method) searches one row of a table: the points of one edge, stored level and starting history (see `Starting histories`_) that share one push-out reference, in order along the other slew. On a flip-flop a row is one clock slew, taken in order of data slew, because the reference clock to Q does not depend on D's slew. On the latch a row is one D slew, taken in order of GATE_N slew, because the reference is D to Q. The reference run is made once, with the row's first point, and its delay sets the limit and the push-out window of every later run of the row. Recovery is the exception: the released pin's slew moves the reference (by 1.75 ps along a row of the extracted hdll dfrtp_4, which moved a 10 percent value by 8.7 ps), so each recovery point runs its own reference before its search, in the search, unseen and check decks alike.
 
 The first point of a row searches the full bracket, from -1 to 1 ns for setup, hold and recovery, and from -0.5 to 1.5 ns for removal, which is met well after the clock edge. The recovery and removal brackets span the clock edge, because recovery is negative on dfrtp_4 and a bracket wholly before the clock would have ends that agree. Each later point searches 32 ps either side of the value that the row's previous two points extrapolate to along the slew (the previous value after the first point), kept inside the full bracket, with five halvings fewer, which ends at the same resolution (2 ns over 2^16 and 64 ps over 2^11 are both 0.03 ps). Where both ends of that narrow bracket give the same verdict, the point is searched again from the full bracket with the full count, so that the count of every search is fixed by its brackets. The stimulus of a point is laid out for the full bracket whichever bracket searches it, so a value never depends on the bracket that found it (see Stimulus_).
 
@@ -483,6 +483,31 @@ RESET_B follows D by START because a reset asserted sooner finds the master stil
 
 The clock edge and the moving edge are placed so that at zero offset their crossings coincide, one lead after the ready time. The moving edge is then shifted by the offset, earlier for setup and recovery and later for hold and removal. The lead is the least that keeps every run's edges after the ready time. For setup and recovery it is the larger of the clock ramp's time to its crossing and the bracket's pass end plus the moving ramp's time to its crossing, so that the moving edge starts at the ready time at the pass end. For hold and removal the fail end puts the moving edge before the clock, and the lead keeps it GAP after the ready time, so that the stored value has been held that long first. Setup is thus searched with D held to the end of the run, and a flip-flop's hold with D settled at least GAP plus 1 ns before the clock edge. The reference run of setup and recovery has a lead of its own, found the same way with 2 ns in place of the pass end. Edges of one source that overlap, or a moving edge that starts before the ready time, stop the run when the deck is rendered.
 
+Starting histories
+~~~~~~~~~~~~~~~~~~
+
+A Liberty constraint has no ``when``, so its value must hold in every state that the cell meets in use. Each point is therefore searched in more than one starting history, and the largest value over them is written. The dc history is the sequence above, run from ngspice's dc operating point. There a node that floats in one clock phase holds the level that the operating point solved for, which the cell never has again once it has been clocked. In hd dlxtn_1's extracted view the stack node of the feedback between the pfets gated by the internal clock and by the inverted gate sits at 2.02 V before the measured edge in the dc history and at 1.03 V after a real closing. The other histories run the cell in ordinary operation first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - history
+     - parts
+     - before the measured edges
+   * - dc
+     - every constraint and pulse width
+     - the starting sequence of the tables above and under `Minimum pulse width`_
+   * - clocked
+     - every constraint and pulse width but a flip-flop's hold
+     - The same sequence, with one full clock cycle inserted after the first data edges and before the sequence's own clock pulse, latch opening or asynchronous assertion. The clock is high and then low for a settling allowance each, and the latch open and then closed, so the cell stores the value held before the measured edge once more, or on recovery and removal the value that D presents before the pin is asserted.
+   * - running
+     - recovery and removal
+     - The dc sequence, with one full clock cycle START after the pin is asserted, high and low for a settling allowance each, and the pin then held ``ASSERTED`` (removal a settling allowance) before the measured edges can come.
+
+A flip-flop's hold is searched in the dc history alone. Its sequence already stores the held value with a full clock cycle, and in the probes of 2026-12-21 a settled cycle ahead of it moved hold by -0.09 to +0.09 ps at 160 points of hd dfxtp_1 and hdll dfrtp_4 in both views and hdll sdfxtp_1 in the plain view, less than the 0.25 ps that the maximum step may move a figure, where it moved setup by up to 1.65 ps (hdll sdfxtp_1 SCD falling, plain view).
+
+Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 was 395.9 ps in the dc sequence and 415.3 ps after a settled cycle). Decks, labels and figure names of the clocked and running histories carry ``k`` and ``r`` after the edge, and search names say "after a clock cycle" and "with the clock running". @@HISTORY_FIGURES@@
+
 Windows
 ~~~~~~~
 
@@ -536,9 +561,9 @@ Each table is on the kit's index of the same timing group, index_1 the related p
 Constraint checks
 ~~~~~~~~~~~~~~~~~
 
-Once the tables are made, a check deck for every row of every table simulates each point's written value as the Liberty file gives it back. It is rendered from the searches themselves, with the same sources, leads, step and load, and the row's one push-out reference, simulated with its first point, serves every point of the row as it served the search. The unseen searches run in the same second set of decks as the checks.
+Once the tables are made, a check deck for every row of every table simulates each point's written value as the Liberty file gives it back. It is rendered from the searches themselves, with the same sources, leads, step and load, and the row's one push-out reference, simulated with its first point, serves every point of the row as it served the search. Every starting history and stored level of a point is simulated at the written value. The one whose own value was written must meet the checks below, and every other must capture with a delay of at most 1.11 times its reference, or keep Q within 10 percent of its rail for a glitch bound, since the written value lies on its safe side. The unseen searches run in the same second set of decks as the checks.
 
-An unseen search starts from the written table read at its centre, plus and minus twice the bound there (5 percent or 2 ps, the larger), kept inside the full bracket, with the halvings that reach at least the full search's resolution (9 halvings for push-out on an 8 ps window, 5 for a glitch bound). Its ends are simulated first. Where they agree, the fresh value lies outside the window, the deck prints the point as outside (-1 below, 1 above) with the window's end as its value, and the check counts a miss whose error is larger than the one printed, because the error is then more than twice the bound. A select pin's centre is outside where either stored level lies above its window or both lie below it.
+An unseen search starts from the written table read at its centre, plus and minus twice the bound there (5 percent or 2 ps, the larger), kept inside the full bracket, with the halvings that reach at least the full search's resolution (9 halvings for push-out on an 8 ps window, 5 for a glitch bound). Its ends are simulated first. Where they agree, the fresh value lies outside the window, the deck prints the point as outside (-1 below, 1 above) with the window's end as its value, and the check counts a miss whose error is larger than the one printed, because the error is then more than twice the bound. Each starting history and stored level is searched at every centre, and the largest is compared, so a centre is outside where any of them lies above its window or all lie below it.
 
 .. list-table::
    :header-rows: 1
@@ -564,12 +589,12 @@ A constraint that misses any of these checks is left out of the Liberty by cell 
 Pass-fail report
 ~~~~~~~~~~~~~~~~
 
-``uvtau run`` writes ``build/reports/pass_fail_<view>_<corner>.md``, a table of every point searched by pass-fail, with the cell, pins, timing type, table, both slews, the pass-fail value, the written value and the written method. ``uvtau run --reports reports`` (``make sample``) copies it into ``reports/``.
+``uvtau run`` writes ``build/reports/pass_fail_<view>_<corner>.md``, a table of every point searched by pass-fail, with the cell, pins, timing type, table, both slews, the pass-fail value, the written value and the written method, and a row for each starting history, named after the timing type. ``uvtau run --reports reports`` (``make sample``) copies it into ``reports/``.
 
 Sweeps of D
 ~~~~~~~~~~~
 
-The embedded default sweeps D of the cells that ``sweep`` in ``[run]`` names (hd dfxtp_1), in each view whose cells hold them, while ``uvtau run --release`` and a run with ``--cells`` sweep every cell that they run. A name in ``sweep`` that no view of ``[run.cells]`` holds stops the run before it simulates. A cell is swept at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods. That point is the first of its row in the run's own search deck, which searches it from the full bracket with pass-fail, so the sweeps take its figures from the run, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone in a deck of that one point. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
+The embedded default sweeps D of the cells that ``sweep`` in ``[run]`` names (hd dfxtp_1), in each view whose cells hold them, while ``uvtau run --release`` and a run with ``--cells`` sweep every cell that they run. A name in ``sweep`` that no view of ``[run.cells]`` holds stops the run before it simulates. A cell is swept at the smallest slews of its setup table (0.01 ns on the clock and on D in both tt libraries), on both edges of D. Each sweep starts from the figures of the setup search at that point by both methods, in the clocked history (see `Starting histories`_), so that the curves show the cell in ordinary operation. That point is the first of its row in the run's own search deck, which searches it from the full bracket with pass-fail, so the sweeps take its figures from the run, and a run that leaves setup out (hd dfxtp_1) searches it for the sweeps alone in a deck of that one point. Each cell and edge then gets a clock-to-Q deck and, on the flip-flops, a trade-off deck, each with its transients in one control session. ``uvtau run --no-sweeps`` skips the sweeps.
 
 The clock-to-Q deck runs the setup search's own transient, with its windows and leads, at offsets from 2 ns down to the pass-fail setup. The offsets are looped over as a vector in a ``while`` loop, and each delay is printed with its capture verdict after the loop. Capture is read from Q at the end of the window and the delay is measured only after a capture, as in the searches. Every offset must capture, or the run fails. Twenty offsets are spaced geometrically in their distance from the pass-fail setup, from 2 ns down to 0.25 ps from it, so that the steep end is dense. The pass-fail setup itself is added, and so are points 1 and 2 ps either side of the written 10 percent setup but none on it, so that the curve's crossing of 1.10 times its value at 2 ns is an interpolation that can be compared with the search. The crossing is interpolated linearly between the largest offset whose delay lies above the limit and the next larger offset. On the latch the delay is D to Q, as in its setup search, and the latch has no trade-off, since its hold is a glitch bound.
 
@@ -653,7 +678,7 @@ RESET_B and SET_B are written by pass-fail instead, floored the same way. Their 
      - D holds the other value, and the latch opens for 1 ns (``ASSERTED``) and closes to store it. D changes GAP after it closes and is still for START before the pulse.
      - the pulse's fall
 
-A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. The report names the value that set each written width.
+A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. Every pulse is also searched in the dc and clocked histories (see `Starting histories`_), the clocked one with a full clock cycle (an opening and closing of the latch) of a settling allowance a phase after D's first edge, and the longest width over the values and histories is written. In the dc sequence the measured high pulse comes about 0.4 ns after the short clock pulse that set the starting state, before the cell has settled. @@PULSE_FIGURES@@ The report names the value and history that set each written width.
 
 Pulse shape
 ~~~~~~~~~~~
@@ -695,7 +720,7 @@ Each pin's widths are one ``timing`` group in the pin's own group, with ``relate
 
 Pass-fail runs where it runs for the constraints. A pin whose widths miss a check is left out by cell and ``min_pulse_width`` like a constraint, and ``[[leave_out]]`` may name that timing type. ``uvtau check --timing-type min_pulse_width`` searches and checks every pulse of the cell at the row of ``--point`` (whose column must be 0) and the edges of ``--edge``.
 
-The pass-fail report holds a second table, of every pulse-width entry with its stored value, pass-fail width where it was searched, 10 percent width, ramp and written value, and whether it stands at the ramp. ``uvtau run`` prints how many written entries of each library stand at the ramp, and the kit gap report counts them from the Liberty that signoff judged.
+The pass-fail report holds a second table, of every pulse-width entry with the stored value and starting history that set it, pass-fail width where it was searched, 10 percent width, ramp and written value, and whether it stands at the ramp. ``uvtau run`` prints how many written entries of each library stand at the ramp, and the kit gap report counts them from the Liberty that signoff judged.
 
 Resolution time constant
 ------------------------

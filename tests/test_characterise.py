@@ -217,6 +217,30 @@ def test_left_out_unknown_timing_type(cfg, cell, timing_type):
                                     "reason": "nokit reason", "view": "plain"}]))
 
 
+def test_left_out_of_the_default(cfg):
+    """[[run.leave_out]] serves the embedded default alone, and [[leave_out]] every run."""
+    both = kit.Config(raw=cfg.raw | {
+        "leave_out": [{"cell": CELL, "timing_type": "removal_rising", "reason": "nokit every",
+                       "view": "plain"}],
+        "run": cfg.raw["run"] | {"leave_out": [
+            {"cell": f"{HDLL}__dlxtn_1", "timing_type": "setup_rising",
+             "reason": "nokit default", "view": "plain"}]}}, path=cfg.path)
+    assert left_out(both) == {(CELL, "removal_rising"): "nokit every"}
+    assert left_out(both, "plain", "run.leave_out") == {
+        (f"{HDLL}__dlxtn_1", "setup_rising"): "nokit default"}
+    assert left_out(both, "extracted", "run.leave_out") == {}
+    bare = kit.Config(raw={"run": {}}, path=cfg.path)
+    assert left_out(bare, "plain", "run.leave_out") == {}
+
+
+@pytest.mark.parametrize("entries", ["nokit", {"cell": CELL}, 5])
+def test_left_out_of_the_default_garbled(cfg, entries):
+    garbled = kit.Config(raw=cfg.raw | {"run": cfg.raw["run"] | {"leave_out": entries}},
+                         path=cfg.path)
+    with pytest.raises(kit.KitError, match="run.leave_out"):
+        left_out(garbled, "plain", "run.leave_out")
+
+
 def test_left_out_cell_not_a_name(cfg):
     with pytest.raises(kit.KitError, match="leave_out"):
         left_out(leaving_out(cfg, [{"cell": 5, "reason": "nokit reason", "view": "plain"}]))

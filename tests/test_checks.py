@@ -67,7 +67,7 @@ def test_push_out_garbled_percent(percent):
         push_out(1.1, percent=percent)
 
 
-# push-out at the value written for a select pin's other stored level
+# push-out at the value written for a select pin's other stored level, or another history
 
 @pytest.mark.parametrize("ratio", [1.0, 1.05, 1.1099])
 def test_push_out_margin_inside(ratio):
@@ -77,7 +77,7 @@ def test_push_out_margin_inside(ratio):
 def test_push_out_margin_just_past():
     verdict = checks.push_out_margin(ARC, REFERENCE, 1.1101 * REFERENCE, 1.0, 10)
     assert not verdict.passed
-    assert "other stored level" in verdict.detail
+    assert "another stored level or history" in verdict.detail
 
 
 def test_push_out_margin_not_stored():
@@ -111,6 +111,21 @@ def test_either_side(check, safe, unsafe, passed):
 def test_either_side_garbled(check, safe, unsafe):
     with pytest.raises(ValueError, match="side"):
         check(ARC, safe, unsafe)
+
+
+# glitch bound at the value written for another starting history
+
+@pytest.mark.parametrize("safe, passed", [(1.0, True), (0.0, False)])
+def test_glitch_margin(safe, passed):
+    verdict = checks.glitch_margin(ARC, safe)
+    assert verdict.passed is passed
+    assert verdict.check == "glitch-bound" and "another starting history" in verdict.detail
+
+
+@pytest.mark.parametrize("safe", [0.5, 2.0, -1.0, math.nan])
+def test_glitch_margin_garbled(safe):
+    with pytest.raises(ValueError, match="safe side"):
+        checks.glitch_margin(ARC, safe)
 
 
 # verdict text

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from uvtau import cli, kit, ngspice, pairs, settling, tau
+from uvtau import characterise, cli, kit, ngspice, pairs, settling, tau
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -95,6 +95,16 @@ def test_probe_searches_every_part(monkeypatch):
 
     assert cli.main(["run"]) == 0
     assert seen["plain"]["probe"] is False and seen["plain"]["leave_out"]
+
+    # the embedded default leaves out the parts of [[run.leave_out]] too, and a run of named
+    # cells or the release does not
+    cfg = kit.load_config(ROOT / "uvtau.toml")
+    default = set(characterise.left_out(cfg, "plain", "run.leave_out"))
+    assert default and default <= set(seen["plain"]["leave_out"])
+    for argv in (["run", "--cells", "sky130_fd_sc_hdll__dlxtn_1"], ["run", "--release"]):
+        assert cli.main(argv) == 0
+        assert not default & set(seen["plain"]["leave_out"]), argv
+        assert set(characterise.left_out(cfg, "plain")) <= set(seen["plain"]["leave_out"])
 
     assert cli.main(["run", "--no-sweeps"]) == 0
     assert seen["plain"]["sweep"] == [] and seen["extracted"]["sweep"] == []

@@ -531,8 +531,11 @@ def bench(headers):
 
 @pytest.fixture(scope="module")
 def grid(bench):
+    """The dc history's searches of a setup table; test_histories_table_takes_the_larger
+    takes the larger over histories."""
     plan = Plan(SETUP, "c0", INDEX_1, INDEX_2, 10.0)
-    return plan, constraints.grid_searches(plan, bench)
+    return plan, [search for search in constraints.grid_searches(plan, bench)
+                  if search.history == "dc"]
 
 
 def figure(search: Search) -> float:
@@ -569,8 +572,9 @@ def test_constraint_tables_centres(grid, bench):
     plan, _ = grid
     centres = constraints.centre_searches(plan, bench)
     assert constraints.centre_shape(plan) == (2, 1)
-    assert [search.label for search in centres] == ["uc0r_0_0", "uc0r_1_0", "uc0f_0_0",
-                                                    "uc0f_1_0"]
+    assert [search.label for search in centres] == [
+        "uc0r_0_0", "uc0r_1_0", "uc0rk_0_0", "uc0rk_1_0", "uc0f_0_0", "uc0f_1_0", "uc0fk_0_0",
+        "uc0fk_1_0"]
     for order in (centres, centres[::-1]):
         made = constraints.constraint_tables(plan, order, figures(centres),
                                              constraints.centre_shape(plan))
@@ -731,8 +735,9 @@ def select_grid(headers):
 @pytest.mark.parametrize("larger", [0, 1])
 def test_select_table_takes_the_larger(select_grid, larger):
     plan, searches = select_grid
-    assert len(searches) == 2 * 2 * 3 * 2
-    assert {search.label[:5] for search in searches} == {"c4rs0", "c4rs1", "c4fs0", "c4fs1"}
+    assert len(searches) == 2 * 2 * 2 * 3 * 2
+    assert {search.label.split("_")[0] for search in searches} == {
+        f"c4{edge}s{stored}{history}" for edge in "rf" for stored in "01" for history in ("", "k")}
     printed = {f"{search.label.lower()}_push_out": figure(search) + (
         5e-12 if search.stored == larger else 0.0) for search in searches}
     for order in (searches, searches[::-1]):
@@ -782,3 +787,128 @@ def test_latch_open_before_constrained_edge(headers, timing_type, edge, slews):
                          (REFERENCE, search.reference_lead)):
         times = constraints.pwl_points(search, offset, lead)
         assert min(times["D"][-2], times["GATE_N"][-2]) >= search.ready - 1e-18
+
+
+# starting histories
+
+def test_histories_of_every_kind():
+    found = {(base, item.pin, item.timing_type): constraints.histories(KINDS[base], item)
+             for base, kind in KINDS.items() for item in kind.constraints}
+    for (base, pin, timing_type), histories in found.items():
+        if pin in ("RESET_B", "SET_B"):
+            assert histories == ("dc", "clocked", "running"), (base, pin)
+        elif base != "dlxtn_1" and timing_type == "hold_rising":
+            assert histories == ("dc",), (base, pin)
+        else:
+            assert histories == ("dc", "clocked"), (base, pin)
+    with pytest.raises(ValueError, match="history"):
+        constraints.history_phrase("nokit")
+
+
+def test_dc_history_keeps_its_layout(headers):
+    """The dc history is the sequence that the searches had before the others came."""
+    for base, constraint, edge, stored in SEARCHES:
+        search = plan(base, constraint, edge, headers[HDLL], 0.01, 0.5, stored)
+        assert search.history == "dc"
+        assert " after a clock cycle" not in search.name and "running" not in search.name
+
+
+# the latch closes on the held value and opens again; each phase of the cycle lasts a
+# settling allowance
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hand_worked_latch_closing(headers, edge):
+    constraint = kind_of("dlxtn_1", "setup_rising")
+    dc = plan("dlxtn_1", constraint, edge, headers[HD], 0.01, 0.01)
+    search = constraints.plan_search("c0", KINDS["dlxtn_1"], constraint, edge, 0, 0, 0.01,
+                                     0.01, LOAD, headers[HD], SHARP, history="clocked")
+    ramp = 0.01 * NS / 0.6
+    half = 0.5 * ramp
+    settle = decks.settle_time(LOAD, 1)
+    # setup of a rising D holds 0, so D stays low; a falling D first takes 1
+    start = 0.1 * NS + (ramp + GAP if edge == "fall" else 0.0)
+    opened = start + 2 * ramp + 2 * settle
+    ready = opened + ramp + ASSERTED
+    expected = {
+        "GATE_N": [Edge(start, ramp, 0), Edge(start + ramp + settle, ramp, 1),
+                   Edge(opened, ramp, 0), Edge(ready - half, ramp, 1, late=True)],
+        "D": ([Edge(0.1 * NS, ramp, 1)] if edge == "fall" else [])
+        + [Edge(ready - half, ramp, int(edge == "rise"), late=True, moving=True)],
+    }
+    same_edges(search, expected)
+    assert search.ready == pytest.approx(ready, abs=1e-18)
+    assert search.ready - dc.ready == pytest.approx(2 * ramp + 2 * settle, abs=1e-18)
+    assert (search.lead, search.reference_lead, search.expect) == (
+        dc.lead, dc.reference_lead, dc.expect)
+    assert search.name == dc.name.replace(" against", " after a clock cycle against")
+
+
+# the reset of a clocked dfrtp_4 follows a clock cycle that stores D's 1; with the clock
+# running, the clock pulses once while RESET_B is held low
+@pytest.mark.parametrize("history", ["clocked", "running"])
+@pytest.mark.parametrize("timing_type", ["recovery_rising", "removal_rising"])
+def test_hand_worked_asynchronous_histories(headers, history, timing_type):
+    constraint = kind_of("dfrtp_4", timing_type)
+    search = constraints.plan_search("c0", KINDS["dfrtp_4"], constraint, "rise", 0, 0, 0.01,
+                                     0.01, LOAD, headers[HD], SHARP, history=history)
+    ramp = 0.01 * NS / 0.6
+    half = 0.5 * ramp
+    settle = decks.settle_time(LOAD, 4)
+    wait = ASSERTED if timing_type == "recovery_rising" else max(settle, ASSERTED)
+    pulse = 0.1 * NS
+    if history == "clocked":
+        asserted = pulse + ramp + START + 2 * ramp + 2 * settle
+        clock = [Edge(pulse + ramp + START, ramp, 1),
+                 Edge(pulse + 2 * ramp + START + settle, ramp, 0)]
+        ready = asserted + ramp + wait
+    else:
+        asserted = pulse + ramp + START
+        rise = asserted + ramp + START
+        clock = [Edge(rise, ramp, 1), Edge(rise + ramp + settle, ramp, 0)]
+        ready = rise + 2 * ramp + settle + wait
+    same_edges(search, {
+        "CLK": clock + [Edge(ready - half, ramp, 1, late=True)],
+        "D": [Edge(pulse, ramp, 1)],
+        "RESET_B": [Edge(asserted, ramp, 0),
+                    Edge(ready - half, ramp, 1, late=True, moving=True)],
+    })
+    assert search.ready == pytest.approx(ready, abs=1e-18)
+    # the pin is held asserted at least ASSERTED after the last clock edge before the
+    # measured one, at either end of the bracket and in the reference
+    for offset, lead in ((search.bracket[0], search.lead), (search.bracket[1], search.lead),
+                         (REFERENCE, search.reference_lead)):
+        times = constraints.pwl_points(search, offset, lead)
+        assert times["RESET_B"][3] - times["CLK"][4] >= ASSERTED - 1e-18
+
+
+@pytest.fixture(scope="module")
+def latch_grid(headers):
+    bench = Bench("nokit__dlxtn_1", "tt", "plain", KINDS["dlxtn_1"], headers[HD], [], None,
+                  None, 1.8, 25.0, LOAD, SHARP)
+    plan_of = Plan(kind_of("dlxtn_1", "setup_rising"), "c0", INDEX_1, INDEX_2, 10.0)
+    return plan_of, constraints.grid_searches(plan_of, bench)
+
+
+@pytest.mark.parametrize("larger", ["dc", "clocked"])
+def test_histories_table_takes_the_larger(latch_grid, larger):
+    from uvtau import characterise
+
+    plan_of, searches = latch_grid
+    assert len(searches) == 2 * 2 * 3 * 2
+    assert {search.label[:4] for search in searches} == {"c0r_", "c0rk", "c0f_", "c0fk"}
+    assert len({search.label for search in searches}) == len(searches)
+    printed = {f"{search.label.lower()}_push_out": figure(search) + (
+        3e-12 if search.history == larger else 0.0) for search in searches}
+    for order in (searches, searches[::-1]):
+        made = tables(plan_of, order, printed)
+        assert made["rise_constraint"][1, 1] == pytest.approx(0.114, rel=1e-12)
+        assert made["fall_constraint"][1, 1] == pytest.approx(-0.108, rel=1e-12)
+    model = constraints.constraint_model(plan_of, tables(plan_of, searches, printed))
+    for search in searches:
+        assert characterise.deciding(plan_of, search, model, printed) == (
+            search.history == larger)
+
+    # each history searches rows of its own, and names itself
+    rows = constraints.rows_of(searches)
+    assert len(rows) == 2 * 2 * 2
+    assert all(len({search.history for search in row}) == 1 for row in rows)
+    assert sum("after a clock cycle" in constraints.row_name(row) for row in rows) == 4

@@ -547,10 +547,22 @@ def test_rule_matches_config(cfg):
 
 # the first comment
 
-def test_left_out_in_release():
-    path = RELEASE / "sky130_fd_sc_hdll" / "extracted" / "tt.lib"
-    assert left_out(path, "sky130_fd_sc_hdll__dlxtn_1", "setup_rising")
-    assert not left_out(path, "sky130_fd_sc_hdll__dfrtp_4", "recovery_rising")
+@pytest.mark.parametrize("path", sorted(RELEASE.glob("*/*/tt.lib")),
+                         ids=lambda path: f"{path.parts[-3]} {path.parts[-2]}")
+def test_left_out_in_release(path):
+    """A part that a release library's first comment names by timing type reads as left out
+    and has no table there, and a part with a table reads as kept."""
+    tables = {(cell.name, constraint.timing_type) for cell in cells_of(path).values()
+              for constraint in cell.constraints}
+    named = {tuple(line.split(":")[0].split()) for line in first_comment(path)[2:]}
+    by_type = {words for words in named if len(words) == 2 and words[1].endswith(
+        ("_rising", "_width"))}
+    assert by_type
+    for cell, timing_type in by_type:
+        assert left_out(path, cell, timing_type)
+        assert (cell, timing_type) not in tables
+    for cell, timing_type in tables:
+        assert not left_out(path, cell, timing_type)
 
 
 def comment_file(tmp_path: Path, comment: str) -> Path:
@@ -606,9 +618,9 @@ SAMPLE = ROOT / "lib" / "sky130_fd_sc_hdll" / "plain" / "tt.lib"
 
 
 def test_written_value():
-    case = Case("hdll", "plain", **LATCH, slews=(0.01, 0.01))
+    case = Case("hdll", "plain", "dfrtp_4", "D", "CLK", "setup_rising", slews=(0.01, 0.01))
     (table,) = [constraint for constraint in cells_of(SAMPLE)[case.cell].constraints
-                if constraint.timing_type == "setup_rising"]
+                if (constraint.pin, constraint.timing_type) == ("D", "setup_rising")]
     assert written_value(case, SAMPLE) == pytest.approx(table.rise_constraint[0, 0] * NS)
 
 

@@ -385,28 +385,36 @@ def line(bench):
     return plan_of, pulses.grid_pulses(plan_of, bench)
 
 
-def widths(searched, larger: int, method: str = "push_out") -> dict[str, float]:
-    """Unequal widths, the stored value larger taking the longer pulse at every point."""
+def widths(searched, larger: int, method: str = "push_out", longer: str = "clocked"
+           ) -> dict[str, float]:
+    """Unequal widths, the stored value larger taking the longer pulse at every point, and
+    the history longer 3 ps more."""
     figures = {}
     for pulse in searched:
         value = (100 + 50 * pulse.row + (20 if pulse.edge == "fall" else 0)) * PS
         if pulse.expect == larger:
             value += 7 * PS
+        if pulse.history == longer:
+            value += 3 * PS
         figures[f"{pulses.figure_prefix(pulse)}_{method}"] = value
     return figures
 
 
+@pytest.mark.parametrize("longer", ["dc", "clocked"])
 @pytest.mark.parametrize("larger", [0, 1])
-def test_measured_tables_take_the_longer_value(line, larger):
+def test_measured_tables_take_the_longer_value(line, larger, longer):
     plan_of, searched = line
-    assert len(searched) == 2 * 2 * 3
-    figures = widths(searched, larger)
+    # both edges, both stored values and both histories at three slews
+    assert len(searched) == 2 * 2 * 2 * 3
+    assert {pulse.history for pulse in searched} == {"dc", "clocked"}
+    figures = widths(searched, larger, longer=longer)
     for order in (searched, searched[::-1]):
         tables = pulses.measured_tables(plan_of, order, figures, 3)
-        assert tables["rise_constraint"] == pytest.approx([0.107, 0.157, 0.207], rel=1e-12)
-        assert tables["fall_constraint"] == pytest.approx([0.127, 0.177, 0.227], rel=1e-12)
+        assert tables["rise_constraint"] == pytest.approx([0.110, 0.160, 0.210], rel=1e-12)
+        assert tables["fall_constraint"] == pytest.approx([0.130, 0.180, 0.230], rel=1e-12)
         chosen = pulses.widest(order, figures)
-        assert {pulse.expect for pulse in chosen.values()} == {larger}
+        assert {(pulse.expect, pulse.history) for pulse in chosen.values()} == {
+            (larger, longer)}
 
 
 @pytest.mark.parametrize("missing", [0, 5, 11])
@@ -767,7 +775,8 @@ def flop(cfg, build):
 def uvtau_pulse(job, case: Second) -> tuple[pulses.Plan, pulses.Pulse]:
     (plan_of,) = job.pulse_plans
     (pulse,) = [pulse for pulse in job.pulse_searches[plan_of.label]
-                if (pulse.edge, pulse.expect, pulse.slew) == (case.edge, case.stored, case.slew)]
+                if (pulse.edge, pulse.expect, pulse.slew, pulse.history) == (
+                    case.edge, case.stored, case.slew, "dc")]
     return plan_of, pulse
 
 
@@ -918,18 +927,21 @@ def test_plan_cell_pulses(cfg, build):
     job = characterise.plan_cell(cfg, f"{HDLL}__dfrtp_4", "tt", "plain", models)
     assert [plan_of.kind.pin for plan_of in job.pulse_plans] == ["CLK", "RESET_B"]
     clock, reset = job.pulse_plans
-    # CLK's high and low pulses store either value, RESET_B's low pulse its own 0
-    assert len(job.pulse_searches[clock.label]) == 2 * 2 * len(clock.index)
-    assert len(job.pulse_centres[clock.label]) == 2 * 2 * (len(clock.index) - 1)
+    # CLK's high and low pulses store either value, RESET_B's low pulse its own 0, each from
+    # the dc operating point and after a clock cycle
+    assert len(job.pulse_searches[clock.label]) == 2 * 2 * 2 * len(clock.index)
+    assert len(job.pulse_centres[clock.label]) == 2 * 2 * 2 * (len(clock.index) - 1)
     assert {pulse.expect for pulse in job.pulse_searches[reset.label]} == {0}
+    assert {pulse.history for pulse in job.pulse_searches[reset.label]} == {"dc", "clocked"}
     labels = [pulse.label for pulses_of in job.pulse_searches.values() for pulse in pulses_of]
     labels += [pulse.label for pulses_of in job.pulse_centres.values() for pulse in pulses_of]
     assert len(set(labels)) == len(labels)
 
-    # a row deck of each pin, edge and stored value joins the constraint searches of the cell
+    # a row deck of each pin, edge, stored value and history joins the constraint searches of
+    # the cell
     made = characterise.search_decks(job)
     rows = [row for row, _ in made if isinstance(row[0], pulses.Pulse)]
-    assert len(rows) == 2 * 2 + 1
+    assert len(rows) == 2 * (2 * 2 + 1)
     assert sum(len(row) for row in rows) == len(job.pulse_searches[clock.label]) + len(
         job.pulse_searches[reset.label])
 
@@ -942,15 +954,32 @@ def test_plan_cell_pulses(cfg, build):
                for pulse in job.pulse_searches[reset.label] for method in ("push_out",
                                                                            "pass_fail")}
     checked = characterise.pulse_check_decks(job, reset, figures)
-    # one deck for RESET_B's low pulse storing 0, a point at every slew in order
+    # one deck for RESET_B's low pulse storing 0, a point at every slew in order, in the
+    # history that needs the longer pulse (equal here, so the first)
     assert len(checked) == 1
     items, deck = checked[0]
+    assert {item.pulse.history for item in items} == {"dc"}
     assert [item.pulse.row for item in items] == list(range(len(reset.index)))
     assert all(not item.push_out and item.pass_fail for item in items)
     assert all(deck.points[f"{pulses.figure_prefix(item.pulse)}_safe_stored"] == item.pulse.name
                for item in items)
     model, measured = characterise.pulse_tables(job, reset, figures)
     assert measured["fall_constraint"][0] == pytest.approx(0.250, rel=1e-12)
+
+    # a longer pulse after a clock cycle is written and checked, in both orders
+    for order in (1, -1):
+        longer = dict(figures)
+        searched = job.pulse_searches[reset.label][::order]
+        for pulse in searched:
+            if pulse.history == "clocked" and pulse.row == 1:
+                longer[f"{pulses.figure_prefix(pulse)}_pass_fail"] += 4 * PS
+        model, measured = characterise.pulse_tables(job, reset, longer)
+        assert measured["fall_constraint"][:2] == pytest.approx([0.250, 0.255], rel=1e-12)
+        # one deck a history, since a row deck shares one starting sequence
+        checked = characterise.pulse_check_decks(job, reset, longer)
+        assert sorted((item.pulse.row, item.pulse.history) for items, _ in checked
+                      for item in items) == [(row, "clocked" if row == 1 else "dc")
+                                             for row in range(len(reset.index))]
     del figures[f"{pulses.figure_prefix(job.pulse_searches[reset.label][1])}_pass_fail"]
     with pytest.raises(ValueError, match="not printed"):
         characterise.pulse_tables(job, reset, figures)
@@ -971,10 +1000,12 @@ def test_check_point_rejects(cfg, build):
 
 
 # the pulse at the smallest slew with pass-fail, and the steepest partial-swing one
-# cell, pin, edge, stored value, slew and whether pass-fail is searched; halving 4 ps moved
-# hdll dfrtp_4's RESET_B reference at 0.01 ns by 0.281 ps and its 10 percent width by 0.309 ps
-STEP_CASES = [(FLOP, "CLK", "rise", 1, 0.01, True), (FLOP, "CLK", "fall", 1, 1.5, False),
-              (f"{HDLL}__dfrtp_4", "RESET_B", "fall", 0, 0.01, True)]
+# cell, pin, edge, stored value, slew, whether pass-fail is searched, and the starting
+# history; halving 4 ps moved hdll dfrtp_4's RESET_B reference at 0.01 ns by 0.281 ps and its
+# 10 percent width by 0.309 ps
+STEP_CASES = [(FLOP, "CLK", "rise", 1, 0.01, True, "dc"),
+              (FLOP, "CLK", "fall", 1, 1.5, False, "clocked"),
+              (f"{HDLL}__dfrtp_4", "RESET_B", "fall", 0, 0.01, True, "dc")]
 
 
 @pytest.fixture(scope="module")
@@ -984,12 +1015,13 @@ def halved(cfg, build, flop, tmp_path_factory):
     root = tmp_path_factory.mktemp("halved")
     jobs = {FLOP: flop}
     cases = []
-    for cell, pin, edge, stored, slew, pass_fail in STEP_CASES:
+    for cell, pin, edge, stored, slew, pass_fail, history in STEP_CASES:
         if cell not in jobs:
             jobs[cell] = characterise.plan_cell(cfg, cell, "tt", "plain", models)
         (plan_of,) = [plan_of for plan_of in jobs[cell].pulse_plans if plan_of.kind.pin == pin]
         (pulse,) = [pulse for pulse in jobs[cell].pulse_searches[plan_of.label]
-                    if (pulse.edge, pulse.expect, pulse.slew) == (edge, stored, slew)]
+                    if (pulse.edge, pulse.expect, pulse.slew, pulse.history) == (
+                        edge, stored, slew, history)]
         cases.append((jobs[cell].bench, plan_of, pulse, pass_fail))
     rendered = [pulses.search_deck(bench, pulse, pass_fail, plan_of.percent)
                 for bench, plan_of, pulse, pass_fail in cases]
@@ -1004,8 +1036,8 @@ def halved(cfg, build, flop, tmp_path_factory):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("index", range(len(STEP_CASES)),
-                         ids=[f"{pin} {edge} {stored} {slew}"
-                              for _, pin, edge, stored, slew, _ in STEP_CASES])
+                         ids=[f"{pin} {edge} {stored} {slew} {history}"
+                              for _, pin, edge, stored, slew, _, history in STEP_CASES])
 def test_maximum_step(halved, index):
     pulse, rendered, half = halved[index]
     assert rendered.keys() == half.keys()

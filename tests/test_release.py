@@ -217,11 +217,12 @@ def test_release_comment():
 
 
 def test_sample_comment(cfg):
-    # the committed CI sample names the configured leave-outs of its own cells, as a run
-    # with no miss writes them
+    # the committed CI sample names the configured leave-outs of its own cells, those of
+    # the embedded default too, as a run with no miss writes them
     samples = 0
     for view, cells in cli.run_cells(cfg, None).items():
-        leave_out = characterise.left_out(cfg, view)
+        leave_out = (characterise.left_out(cfg, view)
+                     | characterise.left_out(cfg, view, "run.leave_out"))
         for library in sorted({library_of(cell) for cell in cells}):
             own = [cell for cell in cells if library_of(cell) == library]
             comment = first_comment(view, "tt", left=left_out_list(own, leave_out, {}))

@@ -281,8 +281,11 @@ def test_row_deck_names_its_point():
 def test_pulse_rows():
     kind = KINDS["dfxtp_1"]
     from types import SimpleNamespace
-    made = [SimpleNamespace(kind=kind.pulses[0], edge=edge, expect=stored, slew=slew)
-            for slew in (1.5, 0.01, 0.5) for edge in ("rise", "fall") for stored in (0, 1)]
+    made = [SimpleNamespace(kind=kind.pulses[0], edge=edge, expect=stored, slew=slew,
+                            history=history)
+            for slew in (1.5, 0.01, 0.5) for edge in ("rise", "fall") for stored in (0, 1)
+            for history in ("dc", "clocked")]
     rows = pulses.rows_of(made)
-    assert len(rows) == 4
+    assert len(rows) == 8
+    assert all(len({pulse.history for pulse in found}) == 1 for found in rows)
     assert all([pulse.slew for pulse in found] == [0.01, 0.5, 1.5] for found in rows)

@@ -18,13 +18,14 @@ FLOP = "sky130_fd_sc_hd__dfxtp_1"
 RESET_FLOP = "sky130_fd_sc_hdll__dfrtp_4"
 LATCH = "sky130_fd_sc_hdll__dlxtn_1"
 
-# cell, timing type, edge, clock slew and data slew in ns
+# cell, timing type, edge, clock slew and data slew in ns, and the starting history where it
+# is not the dc one
 SETUP = (FLOP, "setup_rising", "rise", 0.01, 0.01)
 STEP_POINTS = [
     SETUP,
     (FLOP, "hold_rising", "fall", 1.5, 1.5),
-    (RESET_FLOP, "recovery_rising", "rise", 0.5, 0.5),
-    (LATCH, "hold_rising", "rise", 0.01, 0.5),
+    (RESET_FLOP, "recovery_rising", "rise", 0.5, 0.5, "running"),
+    (LATCH, "hold_rising", "rise", 0.01, 0.5, "clocked"),
     # where halving 6 and 7 ps moved values by 0.275 and 0.610 ps
     (RESET_FLOP, "hold_rising", "fall", 0.01, 0.5),
     (RESET_FLOP, "setup_rising", "fall", 0.255, 0.01),
@@ -47,12 +48,13 @@ def jobs(cfg, build):
             for cell in (FLOP, RESET_FLOP, LATCH)}
 
 
-def point(jobs, cell: str, timing_type: str, edge: str, clock_slew: float, data_slew: float):
+def point(jobs, cell: str, timing_type: str, edge: str, clock_slew: float, data_slew: float,
+          history: str = "dc"):
     job = jobs[cell]
     plan, = [plan for plan in job.tables if plan.kind.timing_type == timing_type]
     search, = [search for search in job.searches[plan.label]
-               if (search.edge, search.clock_slew, search.data_slew) == (edge, clock_slew,
-                                                                          data_slew)]
+               if (search.edge, search.clock_slew, search.data_slew, search.history) == (
+                   edge, clock_slew, data_slew, history)]
     return job, plan, search
 
 

@@ -119,7 +119,9 @@ def uvtau_search(job, case: Case):
         if plan.kind.timing_type != case.timing_type:
             continue
         for search in job.searches[plan.label]:
-            if search.edge == case.edge and search.row == search.column == 0:
+            # the second simulation's decks start from the dc operating point
+            if (search.edge == case.edge and search.row == search.column == 0
+                    and search.history == "dc"):
                 assert search.clock_slew == search.data_slew == SLEW
                 return plan, search
     raise LookupError(f"no search of {case.name}")

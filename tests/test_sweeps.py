@@ -404,8 +404,10 @@ def test_setup_search_shared(cfg, build):
     assert (0, 0) in plan.pass_fail
     rows = constraints.rows_of(job.searches[plan.label])
     for item in planned:
+        # the sweeps start from the history that clocks the cell first
         own, = [search for search in job.searches[plan.label]
-                if (search.edge, search.row, search.column) == (item.edge, 0, 0)]
+                if (search.edge, search.row, search.column, search.history) == (
+                    item.edge, 0, 0, "clocked")]
         assert item.setup == own and item.percent == plan.percent
         row, = [row for row in rows if row[0] is own]
         deck = constraints.row_deck(job.bench, row, plan.pass_fail, plan.percent)
@@ -467,6 +469,8 @@ def test_tradeoff_long_setup(swept, edge):
     assert log.count("No. of Data Rows") == sweeps.tradeoff_transients(beyond)
 
     plan, = [plan for plan in job.tables if plan.kind.timing_type == "hold_rising"]
+    # a flip-flop's hold is searched in the dc history alone, which a settled clock cycle
+    # moved by less than 0.1 ps in the probes behind constraints.histories
     hold, = [search for search in job.searches[plan.label]
              if (search.edge, search.row, search.column) == (
                  "fall" if edge == "rise" else "rise", 0, 0)]

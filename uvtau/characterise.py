@@ -316,10 +316,8 @@ def check_decks(job: Job, plan: constraints.Plan, model: Constraint, figures: di
 
 def deciding(plan: constraints.Plan, search: constraints.Search, model: Constraint,
              figures: dict[str, float]) -> bool:
-    """Whether a search's own value is the written one; a select pin writes the larger of its
-    two stored levels."""
-    if not plan.kind.select:
-        return True
+    """Whether a search's own value is the written one, which is the larger over a select
+    pin's two stored levels and over the starting histories."""
     table = getattr(model, constraints.table_name(search.edge))
     own = constraints.value(figures, f"{constraints.figure_prefix(search)}_{plan.kind.method}")
     return constraints.written(own) == constraints.written(
@@ -423,40 +421,49 @@ def judge(job: Job, plan: constraints.Plan, search: constraints.Search,
         check = checks.push_out if decides else checks.push_out_margin
         verdicts = [check(arc, figure("check_reference"), figure("check_delay"),
                           figure("check_stored"), percent)]
-    else:
+    elif decides:
         verdicts = [checks.glitch(arc, figure("safe_quiet"), figure("unsafe_quiet"))]
+    else:
+        verdicts = [checks.glitch_margin(arc, figure("safe_quiet"))]
     if (search.row, search.column) in plan.pass_fail:
         verdicts.append(checks.pass_fail(arc, figure("safe_stored"), figure("unsafe_stored")))
     return verdicts
 
 
-def left_out(cfg: kit.Config, view: str = "plain") -> dict[tuple[str, str | None], str]:
+def left_out(cfg: kit.Config, view: str = "plain", table: str = "leave_out"
+             ) -> dict[tuple[str, str | None], str]:
     """Parts that uvtau.toml leaves out of one view's Liberty, by cell and timing type.
 
     Every entry names its view, since a part that misses the kit in one view may pass in
-    the other.
+    the other. The [[leave_out]] entries serve every run, and those of [[run.leave_out]]
+    (table "run.leave_out") the embedded default alone.
     """
     if view not in VIEWS:
         raise kit.KitError(f"no view {view}: the views are {', '.join(VIEWS)}")
     parts = {}
-    for entry in cfg.raw.get("leave_out", []):
+    entries = cfg.raw
+    for key in table.split("."):
+        entries = entries.get(key, []) if isinstance(entries, dict) else []
+    if not isinstance(entries, list):
+        raise kit.KitError(f"{cfg.path}: {table} must be a list of entries")
+    for entry in entries:
         if (not isinstance(entry, dict) or not isinstance(entry.get("cell"), str)
                 or not isinstance(entry.get("reason"), str) or not entry["reason"]
                 or not isinstance(entry.get("timing_type", ""), str)):
-            raise kit.KitError(f"leave_out entry {entry} needs a cell and a reason, and a "
+            raise kit.KitError(f"{table} entry {entry} needs a cell and a reason, and a "
                                f"timing type if any, as strings")
         if entry.get("view") not in VIEWS:
-            raise kit.KitError(f"leave_out entry {entry} names no view of {', '.join(VIEWS)}")
+            raise kit.KitError(f"{table} entry {entry} names no view of {', '.join(VIEWS)}")
         try:
             _, cell_kind = cell_of(cfg, entry["cell"])
         except kit.KitError as error:
-            raise kit.KitError(f"leave_out: {error}") from None
+            raise kit.KitError(f"{table}: {error}") from None
         timing_type = entry.get("timing_type")
         known = {constraint.timing_type for constraint in cell_kind.constraints}
         if cell_kind.pulses:
             known.add(pulses.TIMING_TYPE)
         if timing_type is not None and timing_type not in known:
-            raise kit.KitError(f"leave_out {entry['cell']}: the cell has no {timing_type}")
+            raise kit.KitError(f"{table} {entry['cell']}: the cell has no {timing_type}")
         if entry["view"] == view:
             parts[(entry["cell"], timing_type)] = entry["reason"]
     return parts
@@ -496,7 +503,8 @@ def pass_fail_rows(job: Job, plan: constraints.Plan, model: Constraint,
         table = getattr(model, constraints.table_name(search.edge))
         storing = "" if search.stored is None else f" storing {search.stored}"
         rows.append([job.cell, plan.kind.pin, plan.kind.related_pin,
-                     plan.kind.timing_type + storing,
+                     plan.kind.timing_type + storing
+                     + constraints.history_phrase(search.history),
                      constraints.table_name(search.edge), f"{search.clock_slew:g}",
                      f"{search.data_slew:g}",
                      f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}",
@@ -511,7 +519,9 @@ def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str,
              f"Constraints by pass-fail bisection beside the written values, {view} view, corner "
              f"{corner}. The pass-fail value is the last offset at which Q still takes the new "
              f"value by the end of the window (the last at which it keeps the old one, for hold "
-             f"and removal). Written by {writer}; do not edit.", "",
+             f"and removal). A part searched in more than one starting history has a row for "
+             f"each, and the written value is the largest over them. Written by {writer}; do "
+             f"not edit.", "",
              "| cell | pin | related pin | timing type | table | related slew (ns) | "
              "constrained slew (ns) | pass-fail (ps) | written (ps) | written by |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -524,8 +534,9 @@ def write_pass_fail(path: Path, rows: list[list[str]], view: str, corner: str,
                   "grow as the pulse shrinks). The pass-fail "
                   "width is the last at which Q still takes and keeps the value, and the 10 percent "
                   "width the last at which its delay has grown by no more than "
-                  "violation_delay_degrade_pct. Each is the longer of the two values that a clock "
-                  "or gate pulse stores, and stored names the value of the 10 percent width. A dash "
+                  "violation_delay_degrade_pct. Each is the longest over the two values that a "
+                  "clock or gate pulse stores and over the starting histories, and stored names the "
+                  "value and history of the 10 percent width. A dash "
                   "stands where pass-fail was not searched.", "",
                   "| cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | "
                   "ramp (ps) | written (ps) | at the ramp |",
@@ -553,7 +564,8 @@ def pulse_rows(job: Job, plan: pulses.Plan, model: Constraint, measured: dict[st
             prefix = pulses.figure_prefix(passing[edge, row])
             pass_fail = f"{constraints.value(figures, prefix + '_pass_fail') * 1e12:.1f}"
         ten = constraints.value(figures, f"{pulses.figure_prefix(pulse)}_push_out")
-        rows.append([job.cell, plan.kind.pin, name, f"{slew:g}", str(pulse.expect), pass_fail,
+        rows.append([job.cell, plan.kind.pin, name, f"{slew:g}",
+                     f"{pulse.expect}{constraints.history_phrase(pulse.history)}", pass_fail,
                      f"{ten * 1e12:.1f}", f"{ramp * 1e3:.1f}",
                      f"{written * 1e3:.1f}", "yes" if ramp > measured[name][row] else "no"])
     return rows

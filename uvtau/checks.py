@@ -57,14 +57,15 @@ def push_out(arc: str, reference: float, delay: float, stored: float, percent: f
 
 def push_out_margin(arc: str, reference: float, delay: float, stored: float, percent: float
                     ) -> Verdict:
-    """Delay to Q at a value written for another stored level, which must be no later than
-    the push-out allows."""
+    """Delay to Q at a value written for another stored level or starting history, which must
+    be no later than the push-out allows."""
     ratio, target = pushed_ratio(arc, reference, delay, stored, percent)
     if ratio is None:
         return Verdict("push-out", arc, False, "Q does not store at the written value")
     return Verdict("push-out", arc, ratio <= target + RATIO_TOLERANCE,
-                   f"delay to Q {ratio:.4f} times the reference at the value written for the "
-                   f"other stored level, against at most {target:.2f} within {RATIO_TOLERANCE}")
+                   f"delay to Q {ratio:.4f} times the reference at the value written for "
+                   f"another stored level or history, against at most {target:.2f} within "
+                   f"{RATIO_TOLERANCE}")
 
 
 def either_side(check: str, arc: str, safe: float, unsafe: float, what: str) -> Verdict:
@@ -77,6 +78,15 @@ def either_side(check: str, arc: str, safe: float, unsafe: float, what: str) -> 
 
 def glitch(arc: str, safe: float, unsafe: float) -> Verdict:
     return either_side("glitch-bound", arc, safe, unsafe, "Q within 10 percent of its rail")
+
+
+def glitch_margin(arc: str, safe: float) -> Verdict:
+    """Q at a value written for another starting history, which must stay within 10 percent
+    of its rail there."""
+    quiet = flag(f"{arc}: safe side", safe)
+    return Verdict("glitch-bound", arc, quiet,
+                   f"Q within 10 percent of its rail {'holds' if quiet else 'fails'} at the "
+                   f"value written for another starting history")
 
 
 def pass_fail(arc: str, safe: float, unsafe: float) -> Verdict:

@@ -142,8 +142,14 @@ def command_run(cfg: kit.Config, arguments) -> int:
         for cell in cells:
             cell_of(cfg, cell)
     check_index_points(cfg)
+    # the embedded default, which is also the CI sample, leaves out the parts of
+    # [[run.leave_out]] as well
+    default = not (arguments.release or arguments.probe or arguments.cells)
     leaving = {view: {} if arguments.probe else characterise_left_out(cfg, view)
                for view in by_view}
+    if default:
+        for view in by_view:
+            leaving[view] |= characterise_left_out(cfg, view, "run.leave_out")
     swept = swept_cells(cfg, by_view, arguments)
 
     print(kit.format_twins(kit.twins(cfg, corner)), end="")

@@ -58,6 +58,14 @@ CHECK_STEP = 1e-12
 # a moving edge comes before the clock edge for these, after it for the others
 BEFORE_CLOCK = ("setup_rising", "recovery_rising")
 
+# Starting histories of a search. dc starts from the dc operating point, where a node that
+# floats in one clock phase keeps a level that the cell never has again once clocked.
+# clocked first runs one full clock cycle (a closing and opening on the latch) on the value
+# held before the measured edge, each phase a settling allowance long, and running clocks
+# the cell once while an asynchronous pin is asserted. The written value is the safest over
+# the histories that a part searches.
+HISTORIES = {"dc": "", "clocked": "k", "running": "r"}
+
 
 @dataclass
 class Edge:
@@ -95,12 +103,14 @@ class Search:
     output_edge: str
     idle: dict[str, int]
     stored: int | None = None
+    history: str = "dc"
 
     @property
     def name(self) -> str:
         storing = "" if self.stored is None else f" storing {self.stored}"
-        return (f"{self.kind.pin} {self.kind.timing_type} {self.edge}{storing} against "
-                f"{self.kind.related_pin} at {self.clock_slew:g} and {self.data_slew:g} ns")
+        return (f"{self.kind.pin} {self.kind.timing_type} {self.edge}{storing}"
+                f"{history_phrase(self.history)} against {self.kind.related_pin} at "
+                f"{self.clock_slew:g} and {self.data_slew:g} ns")
 
 
 @dataclass
@@ -131,6 +141,30 @@ class Plan:
     pass_fail: set[tuple[int, int]] = field(default_factory=set)
 
 
+def history_phrase(history: str) -> str:
+    if history not in HISTORIES:
+        raise ValueError(f"no starting history {history!r}: the histories are "
+                         f"{', '.join(HISTORIES)}")
+    return {"dc": "", "clocked": " after a clock cycle",
+            "running": " with the clock running"}[history]
+
+
+def histories(kind: Kind, constraint: ConstraintKind) -> tuple[str, ...]:
+    """The starting histories that a constraint is searched in: an asynchronous pin's with
+    the clock both still and running while it is asserted.
+
+    A flip-flop's hold is searched from the dc operating point alone. Its sequence stores
+    the held value with a full clock cycle, and a settled cycle ahead of it moved hold by
+    -0.09 to +0.09 ps at 160 points of three flip-flops, where it moved setup by up to
+    1.65 ps (probes of 2026-12-21).
+    """
+    if forced_level(kind, constraint.pin) is not None:
+        return ("dc", "clocked", "running")
+    if kind.group == "ff" and constraint.timing_type == "hold_rising":
+        return ("dc",)
+    return ("dc", "clocked")
+
+
 def degrade(percent: float) -> float:
     return 1 + percent / 100
 
@@ -158,14 +192,24 @@ def selected(constraint: ConstraintKind, edge: str) -> tuple[str, str]:
     return ("D", "SCD") if edge == "rise" else ("SCD", "D")
 
 
+def cycle(move, clock: str, now: float, sharp: float, settle: float) -> float:
+    """A clock pulse (an opening of the latch) a settling allowance long; returns the end of
+    its second edge."""
+    move(clock, now, sharp)
+    move(clock, now + sharp + settle, sharp)
+    return now + 2 * sharp + settle
+
+
 def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
            clock_ramp: float, data_ramp: float, sharp: float, settle: float,
-           stored: int | None = None) -> tuple[dict[str, list[Edge]], float, int]:
+           stored: int | None = None, history: str = "dc"
+           ) -> tuple[dict[str, list[Edge]], float, int]:
     """Input edges of one search, with the constrained edge placed at zero offset.
 
     Returns the edges, the time at which the starting state has settled, and the value Q
     ends at in a passing run. A select pin's search stores the level given as stored.
     """
+    history_phrase(history)
     clock, pin = constraint.related_pin, constraint.pin
     edges: dict[str, list[Edge]] = {name: [] for name in kind.idle}
     level = dict(kind.idle)
@@ -193,13 +237,23 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
         expect = 1 - forced if before else forced
         if forced == 0:
             move("D", now, sharp)
-        move(pin, now + sharp + START, sharp)
-        now += 2 * sharp + START + max(hold_off, ASSERTED)
+        now += sharp + START
+        if history == "clocked":
+            now = cycle(move, clock, now, sharp, settle) + settle
+        move(pin, now, sharp)
+        now += sharp
+        if history == "running":
+            now = cycle(move, clock, now + START, sharp, settle)
+        now += max(hold_off, ASSERTED)
     elif kind.group == "latch":
         expect = 1 if rising == before else 0
         if (1 - expect if before else expect) == 1:
             move("D", now, sharp)
             now += sharp + GAP
+        if history == "clocked":
+            # a real closing on the held value, so that the nodes that float while the
+            # latch is transparent leave their operating-point levels
+            now = cycle(move, clock, now, sharp, settle) + settle
         move(clock, now, sharp)
         now += sharp + max(hold_off, ASSERTED)
     else:
@@ -223,6 +277,8 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
             move(name, now, sharp)
         if first:
             now += sharp + GAP
+        if history == "clocked":
+            now = cycle(move, clock, now, sharp, settle) + settle
         move(clock, now, sharp)
         move(clock, now + sharp + START, sharp)
         now += 2 * sharp + START + GAP
@@ -260,14 +316,14 @@ def leads(before: bool, clock_crossing: float, data_crossing: float,
 
 def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, row: int,
                 column: int, clock_slew: float, data_slew: float, load: float, header: Header,
-                sharp_slew: float, stored: int | None = None) -> Search:
+                sharp_slew: float, stored: int | None = None, history: str = "dc") -> Search:
     clock_ramp = header.ramp_time(clock_slew * NS)
     data_ramp = header.ramp_time(data_slew * NS)
     sharp = header.ramp_time(sharp_slew * NS)
     settle = decks.settle_time(load, kind.drive)
     bracket = REMOVAL_BRACKET if constraint.timing_type == "removal_rising" else BRACKET
     edges, ready, expect = layout(kind, constraint, edge, header, clock_ramp, data_ramp,
-                                  sharp, settle, stored)
+                                  sharp, settle, stored, history)
     clock_crossing = crossing(header, "rise", clock_ramp)
     data_crossing = crossing(header, edge, data_ramp)
     before = constraint.timing_type in BEFORE_CLOCK
@@ -279,7 +335,7 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
                     edges, -1 if before else 1, bracket, lead, reference_lead, ready,
                     ready + clock_ramp - clock_crossing + settle,
                     ready + data_ramp - data_crossing + settle, expect, trigger,
-                    direction(expect), dict(kind.idle), stored)
+                    direction(expect), dict(kind.idle), stored, history)
     for offset in bracket:
         pwl_points(search, offset, lead)
     pwl_points(search, REFERENCE, reference_lead)
@@ -455,7 +511,7 @@ def along(search: Search) -> float:
 
 def row_key(search: Search) -> tuple:
     fixed = search.column if search.trigger[0] != search.kind.related_pin else search.row
-    return search.edge, search.stored, fixed
+    return search.edge, search.stored, search.history, fixed
 
 
 def rows_of(searches: list[Search]) -> list[list[Search]]:
@@ -565,8 +621,9 @@ def row_name(searches: list[Search]) -> str:
     else:
         fixed = f"{first.kind.related_pin} slew {first.clock_slew:g} ns"
     count = f"{len(searches)} point{'s' if len(searches) > 1 else ''}"
-    return (f"{first.kind.pin} {first.kind.timing_type} {first.edge}{storing} against "
-            f"{first.kind.related_pin} at {fixed}, {count}")
+    return (f"{first.kind.pin} {first.kind.timing_type} {first.edge}{storing}"
+            f"{history_phrase(first.history)} against {first.kind.related_pin} at {fixed}, "
+            f"{count}")
 
 
 def row_body(searches: list[Search], pass_fail: set[tuple[int, int]], percent: float,
@@ -642,13 +699,14 @@ def grid(plan: Plan, bench: Bench, prefix: str, slews_1: list[float], slews_2: l
     searches = []
     for edge in plan.kind.edges:
         for stored in (0, 1) if plan.kind.select else (None,):
-            variant = "" if stored is None else f"s{stored}"
-            for row, clock_slew in enumerate(slews_1):
-                for column, data_slew in enumerate(slews_2):
-                    searches.append(plan_search(
-                        f"{prefix}{plan.label}{edge[0]}{variant}_{row}_{column}", bench.kind,
-                        plan.kind, edge, row, column, clock_slew, data_slew, bench.load,
-                        bench.header, bench.sharp_slew, stored))
+            for history in histories(bench.kind, plan.kind):
+                variant = ("" if stored is None else f"s{stored}") + HISTORIES[history]
+                for row, clock_slew in enumerate(slews_1):
+                    for column, data_slew in enumerate(slews_2):
+                        searches.append(plan_search(
+                            f"{prefix}{plan.label}{edge[0]}{variant}_{row}_{column}",
+                            bench.kind, plan.kind, edge, row, column, clock_slew, data_slew,
+                            bench.load, bench.header, bench.sharp_slew, stored, history))
     return searches
 
 

@@ -70,12 +70,13 @@ class Pulse:
     expect: int
     trigger: tuple[str, str]
     output_edge: str
+    history: str = "dc"
 
     @property
     def name(self) -> str:
         side = "high" if self.edge == "rise" else "low"
-        return (f"{self.kind.pin} {TIMING_TYPE} {side} pulse storing {self.expect} at "
-                f"{self.slew:g} ns")
+        return (f"{self.kind.pin} {TIMING_TYPE} {side} pulse storing {self.expect}"
+                f"{constraints.history_phrase(self.history)} at {self.slew:g} ns")
 
     @property
     def base(self) -> int:
@@ -149,7 +150,15 @@ def values(kind: Kind, pulse: PulseKind) -> tuple[int, ...]:
     return (0, 1) if forced is None else (forced,)
 
 
-def layout(kind: Kind, pulse: PulseKind, edge: str, sharp: float, stored: int
+def histories(kind: Kind, pulse: PulseKind) -> tuple[str, ...]:
+    """The starting histories that a pin's pulses are searched in: from the dc operating
+    point, and after a full clock cycle (a closing and opening of the latch) on the value
+    held before the pulse."""
+    return ("dc", "clocked")
+
+
+def layout(kind: Kind, pulse: PulseKind, edge: str, sharp: float, stored: int,
+           settle: float = 0.0, history: str = "dc"
            ) -> tuple[dict[str, list[Edge]], float, tuple[str, str]]:
     """Sharp edges that set the starting state before one pulse of pin, which then stores.
 
@@ -159,11 +168,20 @@ def layout(kind: Kind, pulse: PulseKind, edge: str, sharp: float, stored: int
     pin = pulse.pin
     edges: dict[str, list[Edge]] = {name: [] for name in kind.idle}
     level = dict(kind.idle)
+    constraints.history_phrase(history)
+    if history == "clocked" and not settle > 0:
+        raise ValueError(f"{pin} {edge} pulse: a clock cycle of {settle} s")
 
     def move(name: str, start: float) -> float:
         level[name] = 1 - level[name]
         edges[name].append(Edge(start, sharp, level[name]))
         return start + sharp
+
+    def run_in(now: float) -> float:
+        # ordinary operation: a full clock cycle on the value held before the pulse
+        if history != "clocked":
+            return now
+        return move(kind.clock, move(kind.clock, now) + settle) + settle
 
     now = 0.1 * NS
     forced = clears(kind, pin)
@@ -174,13 +192,14 @@ def layout(kind: Kind, pulse: PulseKind, edge: str, sharp: float, stored: int
         trigger = (pin, "fall")
         if forced == 0:
             now = move("D", now) + GAP
-        now = move(kind.clock, now) + START
+        now = move(kind.clock, run_in(now)) + START
         ready = move(kind.clock, now) + START
         return finish(edges, level, pin, edge, ready, trigger)
 
     # D holds the other value first
     if stored == 0:
         now = move("D", now) + GAP
+    now = run_in(now)
     if kind.group == "latch":
         # the latch opens long enough for Q to follow D, closes, and D changes while it is
         # opaque
@@ -212,16 +231,19 @@ def finish(edges: dict[str, list[Edge]], level: dict[str, int], pin: str, edge: 
 
 
 def plan_pulse(label: str, kind: Kind, pulse: PulseKind, edge: str, expect: int, row: int,
-               slew: float, load: float, header: Header, sharp_slew: float) -> Pulse:
+               slew: float, load: float, header: Header, sharp_slew: float,
+               history: str = "dc") -> Pulse:
     ramp = header.ramp_time(slew * NS)
     first, second = shares(header, edge)
-    edges, ready, trigger = layout(kind, pulse, edge, header.ramp_time(sharp_slew * NS), expect)
+    settle = decks.settle_time(load, kind.drive)
+    edges, ready, trigger = layout(kind, pulse, edge, header.ramp_time(sharp_slew * NS), expect,
+                                   settle, history)
     full = full_swing(ramp, first, second)
     bracket = (TOP + abs(first - second) * ramp + SHORTEST, full + LONG)
     made = Pulse(label, pulse, edge, row, slew, load, ramp, edges, dict(kind.idle), ready,
-                 first, second, decks.settle_time(load, kind.drive), bracket, full + REFERENCE,
+                 first, second, settle, bracket, full + REFERENCE,
                  halvings(bracket[1] - bracket[0]), expect, trigger,
-                 constraints.direction(expect))
+                 constraints.direction(expect), history)
     for width in (*bracket, made.reference):
         pwl_points(made, pulse.pin, width)
     return made
@@ -337,8 +359,8 @@ def preamble(pulse: Pulse, vdd: float) -> list[str]:
     return ["let lead = 0", *corner_vector(pulse, vdd)]
 
 
-def row_key(pulse: Pulse) -> tuple[str, str, int]:
-    return pulse.kind.pin, pulse.edge, pulse.expect
+def row_key(pulse: Pulse) -> tuple[str, str, int, str]:
+    return pulse.kind.pin, pulse.edge, pulse.expect, pulse.history
 
 
 def rows_of(pulses: list[Pulse]) -> list[list[Pulse]]:
@@ -353,7 +375,8 @@ def row_name(pulses: list[Pulse]) -> str:
     first = pulses[0]
     side = "high" if first.edge == "rise" else "low"
     count = f"{len(pulses)} point{'s' if len(pulses) > 1 else ''}"
-    return f"{first.kind.pin} {TIMING_TYPE} {side} pulse storing {first.expect}, {count}"
+    return (f"{first.kind.pin} {TIMING_TYPE} {side} pulse storing {first.expect}"
+            f"{constraints.history_phrase(first.history)}, {count}")
 
 
 def row_body(pulses: list[Pulse], pass_fail: set[int], percent: float, output: str,
@@ -503,10 +526,11 @@ def check_deck(bench: Bench, pulse: Pulse, at: float | None, pass_fail_at: float
 # tables
 
 def line(plan: Plan, bench: Bench, prefix: str, slews: list[float]) -> list[Pulse]:
-    return [plan_pulse(f"{prefix}{plan.label}{edge[0]}{value}_{row}", bench.kind, plan.kind, edge,
-                       value, row, slew, bench.load, bench.header, bench.sharp_slew)
+    return [plan_pulse(f"{prefix}{plan.label}{edge[0]}{value}"
+                       f"{constraints.HISTORIES[history]}_{row}", bench.kind, plan.kind, edge,
+                       value, row, slew, bench.load, bench.header, bench.sharp_slew, history)
             for edge in plan.kind.edges for value in values(bench.kind, plan.kind)
-            for row, slew in enumerate(slews)]
+            for history in histories(bench.kind, plan.kind) for row, slew in enumerate(slews)]
 
 
 def grid_pulses(plan: Plan, bench: Bench) -> list[Pulse]:
@@ -520,7 +544,8 @@ def centre_pulses(plan: Plan, bench: Bench) -> list[Pulse]:
 
 def widest(pulses: list[Pulse], figures: dict[str, float], method: str = "push_out"
            ) -> dict[tuple[str, int], Pulse]:
-    """By edge and row, the search whose stored value needs the longer pulse."""
+    """By edge and row, the search whose stored value and starting history need the longest
+    pulse."""
     chosen: dict[tuple[str, int], Pulse] = {}
     for pulse in pulses:
         width = constraints.value(figures, f"{figure_prefix(pulse)}_{method}")

@@ -81,7 +81,11 @@ def delay_name(kind: Kind) -> str:
 
 def setup_searches(bench: Bench, kit_liberty: Path) -> list[tuple[Search, float]]:
     """The setup search of D at the smallest slews on both edges, labelled as the cell's own
-    constraint search there, so that a run that searched it already has it cached."""
+    constraint search there, so that a run that searched it already has it cached.
+
+    The sweeps start from the last starting history that setup is searched in, which has
+    the cell clocked before the measured edge.
+    """
     kind = bench.kind
     found = [(number_of, item) for number_of, item in enumerate(kind.constraints)
              if item.pin == "D" and item.timing_type == "setup_rising"]
@@ -91,9 +95,11 @@ def setup_searches(bench: Bench, kit_liberty: Path) -> list[tuple[Search, float]
     key = (bench.cell, setup.pin, setup.related_pin, setup.timing_type)
     index_1, index_2 = kit.kit_constraint_index(kit_liberty, *key)
     percent = kit.kit_degrade_pct(kit_liberty, *key)
-    return [(constraints.plan_search(f"c{number_of}{edge[0]}_0_0", kind, setup, edge, 0, 0,
-                                     index_1[0], index_2[0], bench.load, bench.header,
-                                     bench.sharp_slew), percent)
+    history = constraints.histories(kind, setup)[-1]
+    variant = constraints.HISTORIES[history]
+    return [(constraints.plan_search(f"c{number_of}{edge[0]}{variant}_0_0", kind, setup, edge,
+                                     0, 0, index_1[0], index_2[0], bench.load, bench.header,
+                                     bench.sharp_slew, history=history), percent)
             for edge in setup.edges]
 
 
