@@ -1,6 +1,8 @@
 /* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
-   sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25 */
+   sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25
+   sky130_fd_sc_hdll__dlxtn_1 setup_rising: not searched in the CI sample, which CI's budget holds to its cost; the release library holds it
+   sky130_fd_sc_hdll__dlxtn_1 hold_rising: not searched in the CI sample, which CI's budget holds to its cost; the release library holds it */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
   technology ("cmos");
@@ -45,12 +47,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3");
     index_2 ("1, 2, 3");
-  }
-  lu_table_template ("constraint_template_8x7") {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   lu_table_template ("constraint_template_8x8") {
     variable_1 : related_pin_transition;
@@ -112,13 +108,13 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         rise_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.1292636019, 0.1260565706, 0.1225620394, 0.125, 0.15, 0.3125, 0.625, 1.875" \
+            "0.1296919027, 0.1264497152, 0.122945809, 0.125, 0.15, 0.3125, 0.625, 1.875" \
           );
         }
         fall_constraint ("pulse_template_8") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
           values ( \
-            "0.1356514583, 0.1389170833, 0.1458217708, 0.1492327083, 0.1579139583, 0.3125, 0.625, 1.875" \
+            "0.1364154545, 0.1396224857, 0.1463865482, 0.1497349857, 0.1582717045, 0.3125, 0.625, 1.875" \
           );
         }
       }
@@ -138,28 +134,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.04232788086, 0.05089038086, 0.05886192723, 0.07323991746, 0.09652714791, 0.1287891088, 0.1681923453, 0.1909705819", \
-            "0.02737426758, 0.03603051758, 0.04406459457, 0.05828637562, 0.0805424377, 0.1115545619, 0.1498758612, 0.1721971606", \
-            "0.02017211914, 0.02882836914, 0.03679994613, 0.05055299758, 0.07165285048, 0.1007588063, 0.1370649661, 0.1582461259", \
-            "0.01177978516, 0.02040478516, 0.02822010194, 0.041473184, 0.0616043481, 0.08902292631, 0.1228854584, 0.1423104905", \
-            "0.003204345703, 0.0116730957, 0.01930086146, 0.03208515269, 0.05140373514, 0.07735340005, 0.1091556499, 0.1271766497", \
-            "-0.0005493164062, 0.007856933594, 0.01526592894, 0.02780025077, 0.04674389442, 0.07184993173, 0.1024617426, 0.1196985534", \
-            "-0.001434326172, 0.006878173828, 0.01416213856, 0.02647768997, 0.04517129279, 0.06974599844, 0.09955470896, 0.1162384195", \
-            "0.002044677734, 0.01016967773, 0.01726608123, 0.02930032141, 0.04765005176, 0.07159951247, 0.1002572129, 0.1161961634" \
+            "0.04232788086, 0.05092163086, 0.05892443744, 0.07327118787, 0.09658968873, 0.1288829405, 0.1682562858, 0.1910671312", \
+            "0.02743530273, 0.03606030273, 0.04412561952, 0.05834736995, 0.08060337082, 0.1116153726, 0.149936422, 0.1722887215", \
+            "0.02020263672, 0.02885888672, 0.03683046371, 0.05058351516, 0.07168336806, 0.1008205739, 0.1371280092, 0.1583104445", \
+            "0.01181030273, 0.02040478516, 0.02825060932, 0.04150366076, 0.06163476364, 0.08905321941, 0.1229467516, 0.1424027838", \
+            "0.003234863281, 0.01170361328, 0.01933137904, 0.03211567027, 0.05143425272, 0.07738391762, 0.1091861674, 0.1272071673", \
+            "-0.0005187988281, 0.007856933594, 0.01529643631, 0.02783072753, 0.04677430996, 0.07188022483, 0.1024917858, 0.1197283468", \
+            "-0.001403808594, 0.006908691406, 0.01419265614, 0.02650820755, 0.04520181037, 0.06977651602, 0.09958522654, 0.1163001871", \
+            "0.002075195312, 0.01020019531, 0.01729659881, 0.02933083898, 0.04768056934, 0.07163003005, 0.1002877305, 0.1162579309" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.08255004883, 0.09248754883, 0.1029595443, 0.1244001162, 0.1670937602, 0.2438247982, 0.3648071289, 0.4619144596", \
-            "0.06411743164, 0.07411743164, 0.08455819748, 0.1060925705, 0.1491925665, 0.2257050586, 0.3463439941, 0.4434516797", \
-            "0.05154418945, 0.06138793945, 0.07179740426, 0.09330043544, 0.1364939978, 0.2124748725, 0.3325195312, 0.42937669", \
-            "0.03341674805, 0.04332299805, 0.05376373327, 0.07532929506, 0.1181791686, 0.1933476658, 0.3130187988, 0.4100649319", \
-            "0.009613037109, 0.01973803711, 0.03027259377, 0.05183826781, 0.09396961588, 0.168044812, 0.2869567871, 0.3839625122", \
-            "-0.006683349609, 0.003660400391, 0.01435127849, 0.03597954437, 0.07761107614, 0.1507491397, 0.2690417438, 0.366053098", \
-            "-0.01849365234, -0.007962402344, 0.002853536994, 0.02451313451, 0.06592607955, 0.1384394696, 0.25614473, 0.3530062404", \
-            "-0.03323364258, -0.02260864258, -0.01176142262, 0.009929475919, 0.051030023, 0.1228248672, 0.2397199573, 0.3362712975" \
+            "0.08288574219, 0.09285449219, 0.1032952478, 0.1247671004, 0.1674920556, 0.244191966, 0.3651733398, 0.4623109637", \
+            "0.064453125, 0.074390625, 0.08489387043, 0.1063969322, 0.1494968058, 0.226009053, 0.3466796875, 0.443819072", \
+            "0.05181884766, 0.06166259766, 0.07207206247, 0.09360634364, 0.136768656, 0.2127807807, 0.3328552246, 0.4297421685", \
+            "0.03366088867, 0.04356713867, 0.05403912389, 0.07560467548, 0.1184545286, 0.193654235, 0.3133544922, 0.4103984994", \
+            "0.009857177734, 0.01998217773, 0.0305167344, 0.05208240843, 0.0942137565, 0.1683202026, 0.2872619629, 0.3842974731", \
+            "-0.006439208984, 0.003904541016, 0.01459541912, 0.036192435, 0.07785521676, 0.1510245303, 0.26931841, 0.3663935396", \
+            "-0.01824951172, -0.007718261719, 0.003097677619, 0.02475727514, 0.06617022018, 0.1387148603, 0.2564213962, 0.3533466821", \
+            "-0.03298950195, -0.02239575195, -0.0115485422, 0.01014233593, 0.0512428422, 0.1230688547, 0.2399963038, 0.3366112529" \
           );
         }
       }
@@ -224,7 +220,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         fall_constraint ("pulse_template_5") {
           index_1 ("0.01, 0.25, 0.4, 0.5, 1.5");
           values ( \
-            "0.2595558096, 0.4082832266, 0.5117378622, 0.625, 1.875" \
+            "0.2602966543, 0.408603417, 0.5117951437, 0.625, 1.875" \
           );
         }
       }
@@ -376,71 +372,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.001485431667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      timing () {
-        related_pin : "GATE_N";
-        timing_type : setup_rising;
-        violation_delay_degrade_pct : 10;
-        rise_constraint ("constraint_template_8x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
-          values ( \
-            "0.1424560547, 0.1504821777, 0.1575927734, 0.1679382324, 0.1817016602, 0.1976013184, 0.216003418", \
-            "0.1252060547, 0.1332009277, 0.1403115234, 0.1506569824, 0.1643891602, 0.1803200684, 0.198722168", \
-            "0.1102685547, 0.1182946777, 0.1254052734, 0.1356569824, 0.1494204102, 0.1654450684, 0.183878418", \
-            "0.08998730469, 0.09801342773, 0.1050927734, 0.1154382324, 0.1292016602, 0.1451013184, 0.163503418", \
-            "0.06414355469, 0.07220092773, 0.07931152344, 0.08975073242, 0.1035766602, 0.1196013184, 0.138128418", \
-            "0.04777238122, 0.05586164203, 0.06303537549, 0.07353899773, 0.08749120098, 0.1036434102, 0.1223918108", \
-            "0.03661995776, 0.04477235632, 0.05200922753, 0.06263976305, 0.0766869918, 0.09296675205, 0.1119677037", \
-            "0.02384636084, 0.0320937849, 0.03942568163, 0.05018504367, 0.06442232345, 0.08092593573, 0.1003382394" \
-          );
-        }
-        fall_constraint ("constraint_template_8x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
-          values ( \
-            "0.08892822266, 0.09857177734, 0.1090087891, 0.129699707, 0.1637878418, 0.2155456543, 0.3575134277", \
-            "0.07545947266, 0.08519677734, 0.09569628906, 0.116449707, 0.1508815918, 0.2026081543, 0.3447321777", \
-            "0.07239697266, 0.08213427734, 0.09263378906, 0.113324707, 0.1474753418, 0.1987956543, 0.3397321777", \
-            "0.07164697266, 0.08122802734, 0.09160253906, 0.112105957, 0.1458815918, 0.1966081543, 0.3359821777", \
-            "0.07711572266, 0.08638427734, 0.09644628906, 0.116449707, 0.1494128418, 0.1991081543, 0.3361384277", \
-            "0.0875085798, 0.09623950693, 0.1057951411, 0.125069605, 0.1570161581, 0.2056904247, 0.3407666165", \
-            "0.1009014369, 0.1090947365, 0.1181439931, 0.1364707529, 0.1671194744, 0.2145226951, 0.3477073053", \
-            "0.1320309012, 0.1393051957, 0.1474041972, 0.1640230489, 0.1921698571, 0.2366559859, 0.3656511828" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "GATE_N";
-        timing_type : hold_rising;
-        rise_constraint ("constraint_template_8x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
-          values ( \
-            "-0.1357421875, -0.1440429687, -0.1513671875, -0.1616210937, -0.17578125, -0.1923828125, -0.2109375", \
-            "-0.1182421875, -0.1265429687, -0.1338671875, -0.1446210937, -0.15878125, -0.1748828125, -0.1939375", \
-            "-0.1032421875, -0.1115429687, -0.1188671875, -0.1296210937, -0.14378125, -0.1598828125, -0.1789375", \
-            "-0.0832421875, -0.09154296875, -0.0988671875, -0.1096210937, -0.12378125, -0.1398828125, -0.1589375", \
-            "-0.0582421875, -0.06654296875, -0.0738671875, -0.08412109375, -0.09828125, -0.1148828125, -0.1339375", \
-            "-0.04223198343, -0.05053276467, -0.05785698342, -0.06860068559, -0.08276084184, -0.09887260843, -0.1179272959", \
-            "-0.03122177935, -0.0395225606, -0.04684677935, -0.05758027744, -0.07224043369, -0.08836240435, -0.1079170918", \
-            "-0.0187013712, -0.02700215245, -0.0348263712, -0.04553946112, -0.06019961737, -0.0768419962, -0.0963966837" \
-          );
-        }
-        fall_constraint ("constraint_template_8x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
-          values ( \
-            "-0.08349609375, -0.09326171875, -0.1040039062, -0.125, -0.1591796875, -0.2119140625, -0.3549804687", \
-            "-0.07099609375, -0.08076171875, -0.09150390625, -0.1125, -0.1476796875, -0.1994140625, -0.3424804687", \
-            "-0.06749609375, -0.07726171875, -0.08800390625, -0.109, -0.1436796875, -0.1954140625, -0.3374804687", \
-            "-0.06449609375, -0.07426171875, -0.08500390625, -0.106, -0.1406796875, -0.1919140625, -0.3329804687", \
-            "-0.06349609375, -0.07326171875, -0.08400390625, -0.105, -0.1396796875, -0.1914140625, -0.3314804687", \
-            "-0.06647568559, -0.07624131059, -0.08698349809, -0.1079795918, -0.1421592793, -0.1939038584, -0.3339498565", \
-            "-0.07095527742, -0.08072090242, -0.09146308992, -0.1124591837, -0.1471388712, -0.1983936543, -0.3384192443", \
-            "-0.0839144611, -0.0936800861, -0.1044222736, -0.1254183673, -0.1595980548, -0.2108732462, -0.3508580198" \
-          );
-        }
-      }
     }
     pin ("Q") {
       direction : output;

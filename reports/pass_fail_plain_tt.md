@@ -1,46 +1,46 @@
 # Pass-fail constraints
 
-Constraints by pass-fail bisection beside the written values, plain view, corner tt. The pass-fail value is the last offset at which Q still takes the new value by the end of the window (the last at which it keeps the old one, for hold and removal). Written by `uvtau run`; do not edit.
+Constraints by pass-fail bisection beside the written values, plain view, corner tt. The pass-fail value is the last offset at which Q still takes the new value by the end of the window (the last at which it keeps the old one, for hold and removal). A part searched in more than one starting history has a row for each, and the written value is the largest over them. Written by `uvtau run`; do not edit.
 
 | cell | pin | related pin | timing type | table | related slew (ns) | constrained slew (ns) | pass-fail (ps) | written (ps) | written by |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -56.2 | -37.4 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 142.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 88.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -135.7 | -135.7 | glitch |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.01 | 130.4 | 190.9 | glitch |
 
 ## Minimum pulse width
 
-Pulse widths by both methods beside the pin's full-swing ramp and the written value, which is the larger of the 10 percent width and the ramp (of the pass-fail width and the ramp for RESET_B and SET_B, whose delay to Q does not grow as the pulse shrinks). The pass-fail width is the last at which Q still takes and keeps the value, and the 10 percent width the last at which its delay has grown by no more than violation_delay_degrade_pct. Each is the longer of the two values that a clock or gate pulse stores, and stored names the value of the 10 percent width. A dash stands where pass-fail was not searched.
+Pulse widths by both methods beside the pin's full-swing ramp and the written value, which is the larger of the 10 percent width and the ramp (of the pass-fail width and the ramp for RESET_B and SET_B, whose delay to Q does not grow as the pulse shrinks). The pass-fail width is the last at which Q still takes and keeps the value, and the 10 percent width the last at which its delay has grown by no more than violation_delay_degrade_pct. Each is the longest over the two values that a clock or gate pulse stores and over the starting histories, and stored names the value and history of the 10 percent width. A dash stands where pass-fail was not searched.
 
 | cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | ramp (ps) | written (ps) | at the ramp |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 | 127.2 | 135.7 | 12.5 | 135.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 | - | 138.9 | 75.0 | 138.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 | - | 145.8 | 112.5 | 145.8 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 | - | 149.2 | 125.0 | 149.2 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.12 | 0 | - | 157.9 | 150.0 | 157.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 | - | 219.7 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 | - | 316.2 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 | - | 576.7 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 | 115.3 | 129.3 | 12.5 | 129.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 | - | 126.1 | 75.0 | 126.1 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 | - | 122.6 | 112.5 | 122.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 | - | 121.7 | 125.0 | 125.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 | - | 120.8 | 150.0 | 150.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 after a clock cycle | 127.7 | 136.4 | 12.5 | 136.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 after a clock cycle | - | 139.6 | 75.0 | 139.6 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 after a clock cycle | - | 146.4 | 112.5 | 146.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 after a clock cycle | - | 149.7 | 125.0 | 149.7 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.12 | 0 after a clock cycle | - | 158.3 | 150.0 | 158.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 after a clock cycle | - | 219.8 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 after a clock cycle | - | 316.2 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 after a clock cycle | - | 576.7 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 after a clock cycle | 115.3 | 129.7 | 12.5 | 129.7 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 after a clock cycle | - | 126.4 | 75.0 | 126.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 after a clock cycle | - | 122.9 | 112.5 | 122.9 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 after a clock cycle | - | 122.0 | 125.0 | 125.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 after a clock cycle | - | 121.1 | 150.0 | 150.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.25 | 1 | - | 143.6 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 | - | 183.3 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 after a clock cycle | - | 183.3 | 625.0 | 625.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 1.5 | 1 | - | 251.9 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 | 259.6 | 259.4 | 12.5 | 259.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 | 408.3 | 408.2 | 312.5 | 408.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 | 511.7 | 511.4 | 500.0 | 511.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 | 579.7 | 582.5 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 | 1074.5 | 1117.4 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 after a clock cycle | 260.3 | 260.2 | 12.5 | 260.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 after a clock cycle | 408.6 | 408.4 | 312.5 | 408.6 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 after a clock cycle | 511.8 | 511.6 | 500.0 | 511.8 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 after a clock cycle | 579.7 | 582.5 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 after a clock cycle | 1074.9 | 1117.5 | 1875.0 | 1875.0 | yes |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.7 | 172.6 | 12.5 | 172.6 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.12 | 1 | - | 179.5 | 150.0 | 179.5 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.14 | 1 | - | 182.2 | 175.0 | 182.2 | no |
