@@ -35,5 +35,6 @@ release: netlists
 	$(BIN)/uvtau run --release --sample lib/release --reports reports/release
 	$(BIN)/uvtau tau --release --reports reports
 
-test: venv
+# the same set-up as `make run`: the tests of ordinary operation simulate extracted netlists
+test: netlists
 	$(BIN)/python -m pytest -q

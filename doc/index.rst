@@ -75,7 +75,7 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The c
      - setup and hold of D, pulse width of GATE_N
      - none
 
-Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32). The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason the sample leaves hdll dlxtn_1's setup and hold unsearched (``[[run.leave_out]]`` in ``uvtau.toml``) since every point is searched in its starting histories (see `Starting histories`_). The release library holds them, and the sample's first comment names them. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -96,7 +96,7 @@ Configuration
    * - ``[[corner]]``
      - ``name``, ``liberty`` (the kit's corner name), ``process``, ``vdd``, ``temp``
    * - ``[run]``
-     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, ``sweep``, the cells whose D is swept (see `Sweeps of D`_), and ``[run.cells]``, the cells of each view (``plain`` and ``extracted``)
+     - ``corner`` of the embedded default, ``pass_fail`` (``first`` or ``all``), the constraint points that the pass-fail method searches, ``sweep``, the cells whose D is swept (see `Sweeps of D`_), ``[run.cells]``, the cells of each view (``plain`` and ``extracted``), and ``[[run.leave_out]]``, parts that the embedded default leaves out beside those of ``[[leave_out]]`` (see `Leave-out`_)
    * - ``[release]``
      - ``corner``, ``views``, ``pass_fail`` and ``cells`` of the release library, whose every cell is characterised in every view named
    * - ``[limits]``
@@ -486,7 +486,7 @@ The clock edge and the moving edge are placed so that at zero offset their cross
 Starting histories
 ~~~~~~~~~~~~~~~~~~
 
-A Liberty constraint has no ``when``, so its value must hold in every state that the cell meets in use. Each point is therefore searched in more than one starting history, and the largest value over them is written. The dc history is the sequence above, run from ngspice's dc operating point. There a node that floats in one clock phase holds the level that the operating point solved for, which the cell never has again once it has been clocked. In hd dlxtn_1's extracted view the stack node of the feedback between the pfets gated by the internal clock and by the inverted gate sits at 2.02 V before the measured edge in the dc history and at 1.03 V after a real closing. The other histories run the cell in ordinary operation first.
+A Liberty constraint has no ``when``, so its value must hold in every state that the cell meets in use. Each point is therefore searched in more than one starting history, and the largest value over them is written. The dc history is the sequence above, run from ngspice's dc operating point. There a node that floats in one clock phase holds the level that the operating point solved for, which the cell never has again once it has been clocked. On dlxtn_1 such a node is the stack node of the feedback between the pfets gated by the internal clock and by the inverted gate, which floats while the latch is transparent, so a real closing leaves it at another level than the operating point. The other histories run the cell in ordinary operation first.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +506,7 @@ A Liberty constraint has no ``when``, so its value must hold in every state that
 
 A flip-flop's hold is searched in the dc history alone. Its sequence already stores the held value with a full clock cycle, and in the probes of 2026-12-21 a settled cycle ahead of it moved hold by -0.09 to +0.09 ps at 160 points of hd dfxtp_1 and hdll dfrtp_4 in both views and hdll sdfxtp_1 in the plain view, less than the 0.25 ps that the maximum step may move a figure, where it moved setup by up to 1.65 ps (hdll sdfxtp_1 SCD falling, plain view).
 
-Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 was 395.9 ps in the dc sequence and 415.3 ps after a settled cycle). Decks, labels and figure names of the clocked and running histories carry ``k`` and ``r`` after the edge, and search names say "after a clock cycle" and "with the clock running". @@HISTORY_FIGURES@@
+Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 at 0.01 ns was 395.8 ps in the dc sequence and 414.7 ps after a settled cycle, in the release of 2026-12-21). Decks, labels and figure names of the clocked and running histories carry ``k`` and ``r`` after the edge, and search names say "after a clock cycle" and "with the clock running". In the release rebuilt on 2026-12-21 (``uvtau run --release`` with the decks of c0dfa38), against the release of 2026-12-20 searched in the dc history alone, the written values rose most on the parts that the dc history had left optimistic: hdll dfrtp_4's RESET_B recovery in the extracted view by up to 47.2 ps (at 0.01 and 0.01 ns from -234.56 to -197.08 ps, with the clock running), hd dfstp_2's SET_B recovery in the extracted view by 3.3 to 10.1 ps, and the latch's setup of rising D by 3.9 to 4.8 ps (hd, plain view), 9.6 to 12.0 ps (hd, extracted view) and 4.2 to 5.2 ps (hdll, plain view; the hdll extracted setup is left out). A flip-flop's setup of D rose by at most 0.9 ps, and the scan flip-flop's falling setup of SCD and SCE by up to 2.0 and 1.3 ps. No written value fell, and every other table moved by less than 1 ps. ``tests/test_history.py`` runs nine points of the committed release libraries (hdll dfrtp_4's RESET_B and hd dfstp_2's SET_B recovery, dlxtn_1's setup of rising D in three library views, and hdll dfrtp_4's high CLK pulse) in ordinary operation (recovery with a clock cycle of 1 ns high while the pin is held, the latch after a real closing and opening, the pulse after a 1 ns clock pulse and D settled 1.5 ns ahead), and also in the dc sequence, with Q loaded by 0.5 fF. At the edge that the specification's bound allows (5 percent or 2 ps on the unsafe side of the written value) the cell must store with at most the 10 percent push-out against its reference.
 
 Windows
 ~~~~~~~
@@ -634,11 +634,13 @@ A cell costs the curve's 25 or so transients and about 250 to 270 for the trade-
 Leave-out
 ~~~~~~~~~
 
-A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, from one view's Liberty, and gives the view and the reason. The views have their own entries, because a part that misses the kit in the plain view may pass in the extracted one. A constraint left out is not searched, since it cannot enter the Liberty, and the cell keeps its delay arcs and other constraints in the file. A cell left out whole is still simulated for its delays and is missing from its library's file. The rule is applied to each library's pooled constraint median against the kit, in each view. While it is over its bound (25 percent for the plain view, 10 for the extracted view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` with their medians and stand on the pending list with their errors.
+A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one of its constraints, from one view's Liberty, and gives the view and the reason. The views have their own entries, because a part that misses the kit in the plain view may pass in the extracted one. A constraint left out is not searched, since it cannot enter the Liberty, and the cell keeps its delay arcs and other constraints in the file. A cell left out whole is still simulated for its delays and is missing from its library's file. A ``[[run.leave_out]]`` entry, of the same form, serves the embedded default alone (``uvtau run`` with neither ``--cells``, ``--release`` nor ``--probe``), which is the CI sample. The rule is applied to each library's pooled constraint median against the kit, in each view. While it is over its bound (25 percent for the plain view, 10 for the extracted view), the part with the largest median error is left out, equal medians going by cell and then by timing type. The parts that the rule names are entered in ``[[leave_out]]`` with their medians and stand on the pending list with their errors.
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup, hold and pulse width, which pool at 20.4 percent in CI.
+The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's pulse width (its setup and hold are left to the release by ``[[run.leave_out]]``), which pool at @@CI_HDLL_MEDIAN@@ percent in CI.
+
+The release rebuilt on 2026-12-21 in its starting histories (see `Starting histories`_) searched the parts that these entries let in. Judged by signoff 1.6c with ``--only reference,goals``, they pool at 21.7 percent for hd and 24.5 percent for hdll in the plain view, and at 8.9 and 8.2 percent in the extracted view, all within their bounds, so the rule leaves out no further part. The left-out parts were not probed again in the starting histories: their medians, here, in ``reports/kit_gap.md`` and on the pending list, are those of the dc sequence alone in the probe of 2026-12-20.
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -678,7 +680,7 @@ RESET_B and SET_B are written by pass-fail instead, floored the same way. Their 
      - D holds the other value, and the latch opens for 1 ns (``ASSERTED``) and closes to store it. D changes GAP after it closes and is still for START before the pulse.
      - the pulse's fall
 
-A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. Every pulse is also searched in the dc and clocked histories (see `Starting histories`_), the clocked one with a full clock cycle (an opening and closing of the latch) of a settling allowance a phase after D's first edge, and the longest width over the values and histories is written. In the dc sequence the measured high pulse comes about 0.4 ns after the short clock pulse that set the starting state, before the cell has settled. @@PULSE_FIGURES@@ The report names the value and history that set each written width.
+A clock or gate pulse is searched storing 1 and storing 0, and the longer width of the two is written, because one value alone misses the other. On hd dfxtp_1 at 0.01 ns the high pulse needs 97 ps to store 1 and 53 ps to store 0, and the low pulse 93 ps and 129 ps. An asynchronous pin stores the value that it forces. Every pulse is also searched in the dc and clocked histories (see `Starting histories`_), the clocked one with a full clock cycle (an opening and closing of the latch) of a settling allowance a phase after D's first edge, and the longest width over the values and histories is written. In the dc sequence the measured high pulse comes about 0.4 ns after the short clock pulse that set the starting state, before the cell has settled. That state left the extracted hdll dfrtp_4's high CLK pulse storing 1 optimistic: at 0.01 ns it needs 198.12 ps in the dc sequence and 211.73 ps after a settled cycle, which the release of 2026-12-21 writes (pass-fail 186.46 and 200.78 ps). Every other written width of that release moved by less than 1 ps against the release of 2026-12-20. The report names the value and history that set each written width.
 
 Pulse shape
 ~~~~~~~~~~~

@@ -24,7 +24,6 @@ LOAD = 0.0005
 SLEW = 0.01
 MAX_STEP = 2 * PS
 RETRY = 0.75
-PENDING = "uvtau:history:ordinary_operation"
 
 # the project's bound on a written value, and the push-out that defines the constraints
 PERCENT = 5
@@ -122,30 +121,17 @@ LATCH = dict(base="dlxtn_1", pin="D", related_pin="GATE_N", timing_type="setup_r
 PULSE = dict(short="hdll", view="extracted", base="dfrtp_4", pin="CLK", related_pin="CLK",
              timing_type="min_pulse_width")
 
-RECOVERY_REASON = (f"{PENDING}: recovery was searched from the dc operating point, and a clock "
-                   f"cycle while the pin is held moves it later")
-LATCH_REASON = (f"{PENDING}: setup was searched from the dc operating point, where a stack node "
-                f"of the feedback that floats while the latch is transparent keeps a level "
-                f"that a real closing changes")
-PULSE_REASON = (f"{PENDING}: the width was searched with the measured pulse 0.4 ns after the "
-                f"clock pulse that set the starting state, before the cell had settled")
-
-HISTORY_CASES = [
-    (Case(**RESET_FLOP, slews=(0.01, 0.01)), RECOVERY_REASON),
-    (Case(**RESET_FLOP, slews=(0.041, 0.1325)), RECOVERY_REASON),
-    # ordinary operation moves this one to -131.0 ps in these decks, inside the bound of the
-    # written -137.06 ps, where the measurement behind the pending row gave -129.8 ps
-    (Case(**SET_FLOP, slews=(0.0175, 0.041)), None),
-    (Case("hd", "extracted", **LATCH, slews=(0.01, 0.01)), LATCH_REASON),
-    (Case("hd", "extracted", **LATCH, slews=(1.5, 1.5)), LATCH_REASON),
-    # ordinary operation moves this one to 92.6 ps in these decks, inside the bound of the
-    # written 88.16 ps, where the measurement behind the pending row gave 94.41 ps
-    (Case("hd", "plain", **LATCH, slews=(1.5, 1.5)), None),
-    (Case("hdll", "plain", **LATCH, slews=(1.25, 1.0)), LATCH_REASON),
-    (Case(**PULSE, slews=(0.01,)), PULSE_REASON),
-    (Case(**PULSE, slews=(0.035,)), PULSE_REASON),
+ALL = [
+    Case(**RESET_FLOP, slews=(0.01, 0.01)),
+    Case(**RESET_FLOP, slews=(0.041, 0.1325)),
+    Case(**SET_FLOP, slews=(0.0175, 0.041)),
+    Case("hd", "extracted", **LATCH, slews=(0.01, 0.01)),
+    Case("hd", "extracted", **LATCH, slews=(1.5, 1.5)),
+    Case("hd", "plain", **LATCH, slews=(1.5, 1.5)),
+    Case("hdll", "plain", **LATCH, slews=(1.25, 1.0)),
+    Case(**PULSE, slews=(0.01,)),
+    Case(**PULSE, slews=(0.035,)),
 ]
-ALL = [case for case, _ in HISTORY_CASES]
 
 ROW = re.compile(r"^(\w+) (?:start (\S+) end (\S+)|delay (\S+))$", re.M)
 
@@ -494,13 +480,7 @@ def check(case: Case, written: float, runs: dict[str, Run]) -> str:
     return message
 
 
-def xfail(case: Case, reason: str | None):
-    marks = [] if reason is None else [
-        pytest.mark.xfail(strict=True, raises=Optimistic, reason=reason)]
-    return pytest.param(case, marks=marks, id=case.name)
-
-
-@pytest.mark.parametrize("case", [xfail(case, reason) for case, reason in HISTORY_CASES])
+@pytest.mark.parametrize("case", ALL, ids=lambda case: case.name)
 def test_ordinary_operation(simulated, case):
     written, runs = simulated[case]
     if written is not None:

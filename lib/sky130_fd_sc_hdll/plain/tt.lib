@@ -1,8 +1,8 @@
 /* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25
-   sky130_fd_sc_hdll__dlxtn_1 setup_rising: not searched in the CI sample, which CI's budget holds to its cost; the release library holds it
-   sky130_fd_sc_hdll__dlxtn_1 hold_rising: not searched in the CI sample, which CI's budget holds to its cost; the release library holds it */
+   sky130_fd_sc_hdll__dlxtn_1 setup_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it
+   sky130_fd_sc_hdll__dlxtn_1 hold_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
   technology ("cmos");

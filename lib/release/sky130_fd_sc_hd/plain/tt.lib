@@ -1,14 +1,14 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 1852 s of wall time on 5 cores, 62054 transients as counted in the ngspice logs of its 671 decks (retries included); do not edit.
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 13 s of wall time on 2 cores, 99771 transients as counted in the ngspice logs of its 1105 decks (retries included, 1105 of them taken from the cache of an earlier run); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hd__dfxtp_1 hold_rising: median 38.9 percent against the kit, bound 25
    sky130_fd_sc_hd__dfxtp_1 setup_rising: median 29.1 percent against the kit, bound 25
    sky130_fd_sc_hd__dfxtp_1 min_pulse_width: median 37.6 percent against the kit, bound 25
-   sky130_fd_sc_hd__dfrtp_4 recovery_rising: median 110.0 percent against the kit, bound 25
+   sky130_fd_sc_hd__dfrtp_4 recovery_rising: median 109.9 percent against the kit, bound 25
    sky130_fd_sc_hd__dfrtp_4 min_pulse_width: median 40.6 percent against the kit, bound 25
    sky130_fd_sc_hd__dfrtp_4 hold_rising: median 37.2 percent against the kit, bound 25
    sky130_fd_sc_hd__dfrtp_4 setup_rising: median 32.2 percent against the kit, bound 25
    sky130_fd_sc_hd__dfstp_2 hold_rising: median 62.7 percent against the kit, bound 25
-   sky130_fd_sc_hd__dfstp_2 recovery_rising: median 49.1 percent against the kit, bound 25
+   sky130_fd_sc_hd__dfstp_2 recovery_rising: median 49.2 percent against the kit, bound 25
    sky130_fd_sc_hd__dfstp_2 removal_rising: median 47.5 percent against the kit, bound 25
    sky130_fd_sc_hd__dfstp_2 setup_rising: median 44.9 percent against the kit, bound 25
    sky130_fd_sc_hd__dfstp_2 min_pulse_width: median 37.4 percent against the kit, bound 25
@@ -245,8 +245,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
           values ( \
-            "0.1821289063, 0.3393554688, 0.5981445312", \
-            "0.2661132813, 0.4194335938, 0.6694335938", \
+            "0.1821289063, 0.3393554688, 0.5986328125", \
+            "0.2661132813, 0.4194335938, 0.669921875", \
             "0.3032226563, 0.4506835937, 0.6938476563" \
           );
         }
@@ -679,28 +679,28 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.1329650879, 0.1426086426, 0.1497192383, 0.1590881348, 0.1697998047, 0.1784362793, 0.1766357422, 0.1639709473", \
-            "0.1118088379, 0.1214523926, 0.1285629883, 0.1379318848, 0.1486435547, 0.1572487793, 0.1554482422, 0.1428146973", \
-            "0.09759008789, 0.1072961426, 0.1143442383, 0.1237131348, 0.1343935547, 0.1429362793, 0.1410732422, 0.1284709473", \
-            "0.07934008789, 0.08895239258, 0.09606298828, 0.1054631348, 0.1162373047, 0.1248425293, 0.1231044922, 0.1105021973", \
-            "0.06027758789, 0.06998364258, 0.07718798828, 0.08671313477, 0.09758105469, 0.1063425293, 0.1046669922, 0.09212719727", \
-            "0.05154480728, 0.06134652524, 0.0686777842, 0.07829923171, 0.0893253149, 0.09827747828, 0.09682196668, 0.08434594727", \
-            "0.04862452668, 0.05852190789, 0.06591758013, 0.07566657865, 0.08681957511, 0.09589992727, 0.09463319118, 0.08228344728", \
-            "0.05397146546, 0.06396642321, 0.07139717197, 0.08118252254, 0.09237059552, 0.1015510752, 0.1004118902, 0.08815844729" \
+            "0.1370849609, 0.1466674805, 0.1537475586, 0.1630859375, 0.1737365723, 0.1823730469, 0.1805114746, 0.1678161621", \
+            "0.1159912109, 0.1255737305, 0.1326538086, 0.1419921875, 0.1527053223, 0.1612480469, 0.1593864746, 0.1467224121", \
+            "0.1019287109, 0.1115112305, 0.1185288086, 0.1278359375, 0.1383928223, 0.1469980469, 0.1451052246, 0.1324724121", \
+            "0.08361621094, 0.09322998047, 0.1003413086, 0.1097109375, 0.1203303223, 0.1289980469, 0.1271989746, 0.1145661621", \
+            "0.06470996094, 0.07438623047, 0.08159130859, 0.0910546875, 0.1018303223, 0.1106230469, 0.1088864746, 0.09628491211", \
+            "0.05619911911, 0.06600166415, 0.07330240554, 0.08286144771, 0.09379652125, 0.1027167969, 0.1011690001, 0.08866182538", \
+            "0.05337577727, 0.06327334783, 0.07063850248, 0.08032445792, 0.09138772023, 0.1004667969, 0.09907652564, 0.08669498865", \
+            "0.05863534361, 0.06850421518, 0.07606069637, 0.08581297834, 0.0969763682, 0.1061230469, 0.1049228267, 0.09263631519" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.0788269043, 0.09188842773, 0.1056518555, 0.1301269531, 0.1679992676, 0.2257385254, 0.31640625, 0.3926696777", \
-            "0.0677644043, 0.08088842773, 0.09468310547, 0.1191582031, 0.1569055176, 0.2143010254, 0.304375, 0.3800134277", \
-            "0.0673581543, 0.08038842773, 0.09408935547, 0.1183769531, 0.1557180176, 0.2125197754, 0.301625, 0.3766696777", \
-            "0.0717331543, 0.08451342773, 0.09796435547, 0.1217832031, 0.1584992676, 0.2143635254, 0.30221875, 0.3764509277", \
-            "0.0887331543, 0.1006384277, 0.1134018555, 0.1360332031, 0.1714055176, 0.2258010254, 0.31184375, 0.3848571777", \
-            "0.1120488431, 0.1229987594, 0.1347794065, 0.1558240194, 0.1894189104, 0.2420969438, 0.3264464286, 0.3985287339", \
-            "0.1380832818, 0.148109091, 0.1590319575, 0.1786148358, 0.2102760533, 0.2610803621, 0.3436428571, 0.41476279", \
-            "0.1942146594, 0.2025485042, 0.2118183095, 0.2286964684, 0.256834089, 0.3037346988, 0.3825357143, 0.4517621522" \
+            "0.07888793945, 0.09194946289, 0.105682373, 0.1301879883, 0.1680908203, 0.2257995605, 0.3164978027, 0.392791748", \
+            "0.06782543945, 0.08094946289, 0.09474487305, 0.1192192383, 0.1569658203, 0.2143933105, 0.3044665527, 0.380135498", \
+            "0.06741918945, 0.08048071289, 0.09418237305, 0.1184379883, 0.1558095703, 0.2126120605, 0.3017478027, 0.376791748", \
+            "0.07182543945, 0.08460571289, 0.09805737305, 0.1218754883, 0.1585595703, 0.2144558105, 0.3023415527, 0.376541748", \
+            "0.08882543945, 0.1007619629, 0.113494873, 0.1361254883, 0.1715283203, 0.2259245605, 0.3119665527, 0.385010498", \
+            "0.1121411282, 0.1230916823, 0.1348724241, 0.1559475546, 0.1895117387, 0.2422211167, 0.3265692313, 0.3986520797", \
+            "0.138206817, 0.1482651517, 0.1591249751, 0.1787696209, 0.210432657, 0.2612051728, 0.3437969099, 0.4149186613", \
+            "0.1942756945, 0.2026433404, 0.2119113271, 0.2288200036, 0.2569619938, 0.303923285, 0.382721017, 0.4519205746" \
           );
         }
       }
@@ -727,12 +727,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           values ( \
             "-0.07421875, -0.08740234375, -0.1015625, -0.1264648437, -0.1645507812, -0.2231445312, -0.314453125, -0.390625", \
             "-0.06371875, -0.07690234375, -0.0910625, -0.1159648437, -0.1540507812, -0.2116445312, -0.302453125, -0.378125", \
-            "-0.06171875, -0.07540234375, -0.0895625, -0.1139648438, -0.1520507812, -0.2096445312, -0.299453125, -0.374625", \
+            "-0.06171875, -0.07540234375, -0.0895625, -0.1139648438, -0.1520507812, -0.2096445312, -0.299453125, -0.3746132812", \
             "-0.06271875, -0.07590234375, -0.0900625, -0.1144648438, -0.1525507812, -0.2096445312, -0.298953125, -0.373625", \
             "-0.06971875, -0.08340234375, -0.0970625, -0.1219648437, -0.1595507812, -0.2166445312, -0.305453125, -0.380125", \
-            "-0.08136160714, -0.09455540497, -0.1087053571, -0.133617905, -0.1711936384, -0.2282873884, -0.3170857781, -0.3912576531", \
-            "-0.09500446428, -0.1082084662, -0.1223482143, -0.1467709662, -0.1848364955, -0.2419302455, -0.3302184311, -0.4048903061", \
-            "-0.1262901786, -0.1395145886, -0.1536339286, -0.1780770886, -0.2156222098, -0.2727159598, -0.3614837372, -0.4356556122" \
+            "-0.08136160714, -0.09455540497, -0.1087053571, -0.1336077009, -0.1711936384, -0.2282873884, -0.3170857781, -0.3912576531", \
+            "-0.09500446428, -0.1082084662, -0.1223482143, -0.1467709662, -0.1848364955, -0.2419302455, -0.3302184311, -0.4048785874", \
+            "-0.1262901786, -0.1395145886, -0.1536339286, -0.1780362723, -0.2156222098, -0.2727159598, -0.3614837372, -0.4356556122" \
           );
         }
       }

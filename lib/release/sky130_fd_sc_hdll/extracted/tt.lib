@@ -1,4 +1,4 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (extracted view, corner tt) in 5 s of wall time on 8 cores, 52728 transients as counted in the ngspice logs of its 494 decks (retries included, 494 of them taken from the cache of an earlier run); do not edit.
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (extracted view, corner tt) in 12 s of wall time on 2 cores, 115157 transients as counted in the ngspice logs of its 1079 decks (retries included, 1079 of them taken from the cache of an earlier run); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hdll__dfrtp_4 hold_rising: median 16.5 percent against the kit, bound 10
    sky130_fd_sc_hdll__dfstp_2 min_pulse_width: its unseen-point check misses (31.12 ps, 6.64 percent, at 0.375 ns); median 14.6 percent against the kit, bound 10
@@ -127,13 +127,13 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         rise_constraint ("pulse_template_9") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.185, 0.25, 0.5, 1.5");
           values ( \
-            "0.1981235758, 0.2029204508, 0.2054938883, 0.2063907633, 0.2083017008, 0.23125, 0.3125, 0.625, 1.875" \
+            "0.211732739, 0.2124788328, 0.2130866453, 0.2134025307, 0.2142569578, 0.23125, 0.3125, 0.625, 1.875" \
           );
         }
         fall_constraint ("pulse_template_9") {
           index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.185, 0.25, 0.5, 1.5");
           values ( \
-            "0.2643983103, 0.2711092478, 0.2783389353, 0.2811355498, 0.2873029978, 0.3136909535, 0.3489382842, 0.625, 1.875" \
+            "0.2645487943, 0.2712050443, 0.2784058256, 0.281196711, 0.2873448881, 0.3136909535, 0.3489382842, 0.625, 1.875" \
           );
         }
       }
@@ -153,28 +153,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.08395385742, 0.09251635742, 0.1007379038, 0.1157408124, 0.1419966296, 0.181695764, 0.2327456557, 0.2640142974", \
-            "0.06503295898, 0.07362670898, 0.08187951557, 0.09691368438, 0.123607022, 0.1636811972, 0.2147464784, 0.2458430095", \
-            "0.04998779297, 0.05867529297, 0.06699063017, 0.0821810898, 0.1084682591, 0.1476050976, 0.1977886966, 0.2284097957", \
-            "0.03073120117, 0.03944995117, 0.04782779858, 0.06308075821, 0.08855542748, 0.125629766, 0.1732916814, 0.2024535968", \
-            "0.01223754883, 0.02083129883, 0.02911535541, 0.04405576402, 0.06878033124, 0.1041982157, 0.1486671125, 0.1755422593", \
-            "0.003173828125, 0.01167382813, 0.01980160409, 0.03446075249, 0.05871654928, 0.09357189286, 0.1367052471, 0.1624323514", \
-            "-0.001251220703, 0.007123779297, 0.01515776444, 0.02953561181, 0.05344755655, 0.08799019603, 0.1303916287, 0.1554805613", \
-            "-0.002105712891, 0.006175537109, 0.01402199163, 0.02799358899, 0.05128053371, 0.08544817316, 0.1270530496, 0.151376676" \
+            "0.08413696289, 0.09269946289, 0.1009210093, 0.1158926679, 0.1421172351, 0.1818163695, 0.2328350112, 0.2640411529", \
+            "0.06518554688, 0.07377929688, 0.08203210346, 0.09706627227, 0.1237283599, 0.1637712851, 0.2148040408, 0.2458680464", \
+            "0.05010986328, 0.05879736328, 0.06711270048, 0.08227191011, 0.1085590794, 0.1476959179, 0.1978482669, 0.228438116", \
+            "0.03082275391, 0.03951025391, 0.0478880911, 0.06314103033, 0.08861565878, 0.1256586657, 0.173319139, 0.2024796123", \
+            "0.01226806641, 0.02086181641, 0.02914587299, 0.0440862816, 0.06881084881, 0.1042287332, 0.1486976301, 0.1755422593", \
+            "0.003204345703, 0.0117043457, 0.01983212167, 0.03449127006, 0.05874706686, 0.09360241044, 0.1367357647, 0.1624323514", \
+            "-0.001220703125, 0.007154296875, 0.01518828202, 0.02956612939, 0.05344755655, 0.08802071361, 0.1303921718, 0.1554823799", \
+            "-0.002105712891, 0.006206787109, 0.01402200184, 0.02802487981, 0.05128063575, 0.08544839764, 0.1270535239, 0.1513774003" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.1153564453, 0.1249501953, 0.1353283285, 0.1570499566, 0.2017432128, 0.2913484752, 0.4558413578, 0.5953029904", \
-            "0.09921264648, 0.1087751465, 0.1191532694, 0.1408748771, 0.1856305925, 0.2754232733, 0.4390173924, 0.5778615114", \
-            "0.08624267578, 0.09533642578, 0.1057143957, 0.1274044472, 0.1722220504, 0.2618260067, 0.4246287237, 0.5629001907", \
-            "0.06256103516, 0.07196728516, 0.08215785709, 0.103629424, 0.1481663077, 0.2370525752, 0.3984843712, 0.5360724171", \
-            "0.02908325195, 0.03861450195, 0.04886761471, 0.07030799281, 0.114563749, 0.2019815114, 0.3609476082, 0.497601205", \
-            "0.004516601562, 0.01432910156, 0.02483230617, 0.04652278632, 0.09071624664, 0.1770719173, 0.3344642298, 0.4702315423", \
-            "-0.0143737793, -0.004373779297, 0.006285736543, 0.02828878814, 0.07266989132, 0.1583695977, 0.3143919577, 0.4495705677", \
-            "-0.04055786133, -0.03046411133, -0.01964831487, 0.002698496935, 0.04726712055, 0.1323418678, 0.2865888009, 0.4206169841" \
+            "0.116027832, 0.125590332, 0.135999705, 0.1576900525, 0.2024144975, 0.2920508875, 0.4565760457, 0.5961324539", \
+            "0.09982299805, 0.109385498, 0.119794871, 0.1414852185, 0.1862409135, 0.2760648035, 0.4397226147, 0.578661676", \
+            "0.08682250977, 0.09597875977, 0.1063255001, 0.1280156026, 0.1728333078, 0.2624687182, 0.4253356272, 0.5636712862", \
+            "0.06317138672, 0.07257763672, 0.08279945865, 0.1042710153, 0.1487766287, 0.2376941054, 0.3991895935, 0.5368413317", \
+            "0.02966308594, 0.03919433594, 0.04947869869, 0.07091906659, 0.1151435524, 0.202592524, 0.361653563, 0.498402102", \
+            "0.005126953125, 0.01490820312, 0.02541139752, 0.04710185727, 0.09129527677, 0.1776821158, 0.3351380372, 0.4710002087", \
+            "-0.01397705078, -0.003789550781, 0.006870026293, 0.02887320034, 0.07322329842, 0.1589547446, 0.3150418797, 0.4503165147", \
+            "-0.03997802734, -0.02988427734, -0.01906848089, 0.003247080919, 0.04784695453, 0.1329529518, 0.2872324104, 0.4213556191" \
           );
         }
       }
@@ -194,15 +194,15 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.255, 0.3775, 0.5, 0.625, 0.75, 0.875, 0.9375, 1, 1.25, 1.5");
           values ( \
-            "-0.2345581055, -0.1885986328, -0.1634313965, -0.1342329102, -0.09959478636, -0.06370666256, -0.02759978877, -0.008983851869, 0.00991333503, 0.08659583262, 0.1641845802", \
-            "-0.2534484863, -0.2077026367, -0.1826109619, -0.1539255371, -0.1200609455, -0.08463385385, -0.04911301222, -0.0308213414, -0.01224842059, 0.06323076267, 0.1396161959", \
-            "-0.2720947266, -0.2265625, -0.2016088867, -0.1733740234, -0.1402504385, -0.1052831035, -0.07028451852, -0.05231647603, -0.03406718354, 0.0402737364, 0.1154896563", \
-            "-0.3062744141, -0.2613525391, -0.2366416016, -0.2090869141, -0.177157386, -0.142977858, -0.1087983299, -0.09145856587, -0.07377505185, -0.001509745739, 0.07172431037", \
-            "-0.3333129883, -0.2889404297, -0.2644416504, -0.2373178711, -0.2062342953, -0.1726507195, -0.1389733937, -0.1220409808, -0.1048273179, -0.03416016626, 0.03763198535", \
-            "-0.3553161621, -0.3113708496, -0.2870544434, -0.2602067871, -0.2298424695, -0.1966656519, -0.1633638343, -0.1467129255, -0.1298432667, -0.06042713154, 0.01020775365", \
-            "-0.390411377, -0.3471679687, -0.3231087646, -0.2967370605, -0.2672646584, -0.2348547563, -0.2019761041, -0.1856617781, -0.169284952, -0.1018713977, -0.03295784345", \
-            "-0.4173583984, -0.3746643066, -0.3508485107, -0.3246889648, -0.2959643007, -0.2639583865, -0.2314524723, -0.2152932652, -0.1991340581, -0.1332159798, -0.06557915144", \
-            "-0.4565429688, -0.414642334, -0.3911295166, -0.3653354492, -0.3375149723, -0.3062569954, -0.2740615185, -0.25805753, -0.2421160416, -0.1781313377, -0.1123341339" \
+            "-0.1970825195, -0.1771762695, -0.1560356445, -0.1266450195, -0.09068583587, -0.0555079022, -0.02145496853, -0.004209751701, 0.01328546513, 0.08698508246, 0.1642159498", \
+            "-0.2153320312, -0.1962070312, -0.1753320312, -0.1467695313, -0.1115928731, -0.07666621494, -0.04298955678, -0.02593247771, -0.008687898627, 0.06369666768, 0.139643734", \
+            "-0.2329711914, -0.2149086914, -0.1943774414, -0.1665024414, -0.1321523139, -0.09748968632, -0.06417080878, -0.04735512, -0.03035193123, 0.04078582386, 0.1155485789", \
+            "-0.265411377, -0.249317627, -0.229395752, -0.202692627, -0.1696320402, -0.1354464535, -0.1026046168, -0.08621494841, -0.06966903004, -0.0007978565875, 0.07182331687", \
+            "-0.2911682129, -0.2765119629, -0.2571525879, -0.2311994629, -0.1991541823, -0.1652964017, -0.1326886211, -0.1166034808, -0.1003933405, -0.03317777926, 0.03772528195", \
+            "-0.3121337891, -0.2985712891, -0.2796337891, -0.2542587891, -0.2229909319, -0.1894418248, -0.1569552177, -0.1410556641, -0.1251248605, -0.05918289625, 0.01035281803", \
+            "-0.3457946777, -0.3337009277, -0.3155290527, -0.2909196777, -0.2608393206, -0.2277902135, -0.1954598563, -0.1797946778, -0.1641607492, -0.1000937849, -0.03271432064", \
+            "-0.3716430664, -0.3605805664, -0.3429868164, -0.3189555664, -0.2898088827, -0.2570684491, -0.2248592654, -0.2092234236, -0.1937438317, -0.1309504644, -0.06515709707", \
+            "-0.4093017578, -0.3994267578, -0.3828330078, -0.3595205078, -0.3316384925, -0.2995064772, -0.2673432119, -0.2516990793, -0.2362736966, -0.175103416, -0.1115268854" \
           );
         }
       }
@@ -384,13 +384,13 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           values ( \
-            "0.1899414063, 0.1674414063, 0.1579414063, 0.1494414063, 0.1472679369, 0.1485944675, 0.1592475287", \
-            "0.2065429688, 0.1845429688, 0.1745429688, 0.1660429688, 0.1638694994, 0.16519603, 0.1758490912", \
-            "0.2231445313, 0.2011445313, 0.1911445313, 0.1826445313, 0.1804710619, 0.1817975925, 0.1919506537", \
-            "0.25390625, 0.23190625, 0.22190625, 0.21340625, 0.2107327806, 0.2120593112, 0.2222123725", \
-            "0.2983398438, 0.2763398438, 0.2663398437, 0.2568398437, 0.2541459662, 0.2554520887, 0.2650643336", \
-            "0.3544921875, 0.3329921875, 0.3224921875, 0.3129921875, 0.30979831, 0.3101044324, 0.3192166773", \
-            "0.3896484375, 0.3681484375, 0.3581484375, 0.3481484375, 0.3444443559, 0.3447402742, 0.353332111" \
+            "0.1899414063, 0.1679414063, 0.1584414063, 0.1494414063, 0.1472679369, 0.1490740593, 0.1592475287", \
+            "0.2065429688, 0.1845429688, 0.1750429688, 0.1665429688, 0.1643694994, 0.16569603, 0.1758490912", \
+            "0.2231445313, 0.2011445313, 0.1916445313, 0.1831445313, 0.1804710619, 0.1822975925, 0.1924506537", \
+            "0.2543945313, 0.2323945313, 0.2223945313, 0.21340625, 0.2107327806, 0.2120593112, 0.2226598374", \
+            "0.2983398438, 0.2768398438, 0.2663398437, 0.2573398437, 0.2541561703, 0.2554724968, 0.2651051499", \
+            "0.3544921875, 0.3329921875, 0.3229921875, 0.3129921875, 0.30979831, 0.3105840242, 0.319675861", \
+            "0.3896484375, 0.3686484375, 0.3581484375, 0.3481484375, 0.3449443559, 0.3452402742, 0.353832111" \
           );
         }
       }

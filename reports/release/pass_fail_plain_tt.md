@@ -1,146 +1,292 @@
 # Pass-fail constraints
 
-Constraints by pass-fail bisection beside the written values, plain view, corner tt. The pass-fail value is the last offset at which Q still takes the new value by the end of the window (the last at which it keeps the old one, for hold and removal). Written by `make release` (`uvtau run --release`); do not edit.
+Constraints by pass-fail bisection beside the written values, plain view, corner tt. The pass-fail value is the last offset at which Q still takes the new value by the end of the window (the last at which it keeps the old one, for hold and removal). A part searched in more than one starting history has a row for each, and the written value is the largest over them. Written by `make release` (`uvtau run --release`); do not edit.
 
 | cell | pin | related pin | timing type | table | related slew (ns) | constrained slew (ns) | pass-fail (ps) | written (ps) | written by |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 182.1 | 182.1 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.5 | 339.4 | 339.4 | glitch |
-| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 1.5 | 598.1 | 598.1 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 1.5 | 598.1 | 598.6 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.5 | 0.01 | 266.1 | 266.1 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.5 | 0.5 | 419.4 | 419.4 | glitch |
-| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.5 | 1.5 | 669.4 | 669.4 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.5 | 1.5 | 669.4 | 669.9 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 0.01 | 303.2 | 303.2 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 0.5 | 450.7 | 450.7 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 1.5 | 693.8 | 693.8 | glitch |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 127.9 | 133.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 137.7 | 142.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 145.0 | 149.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 154.8 | 159.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 166.0 | 169.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 174.8 | 178.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 172.9 | 176.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 159.7 | 164.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 106.4 | 111.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 116.7 | 121.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 124.0 | 128.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 133.3 | 137.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 144.5 | 148.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 153.3 | 157.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 151.4 | 155.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 138.7 | 142.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 92.4 | 97.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 102.2 | 107.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 109.5 | 114.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 119.3 | 123.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 130.5 | 134.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 138.8 | 142.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 137.4 | 141.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 124.2 | 128.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 74.4 | 79.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 84.2 | 89.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 91.5 | 96.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 101.3 | 105.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 112.5 | 116.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 121.3 | 124.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 119.4 | 123.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 106.2 | 110.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 55.9 | 60.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 65.7 | 70.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 73.0 | 77.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 82.8 | 86.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 94.0 | 97.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 102.8 | 106.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 101.4 | 104.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 88.2 | 92.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 47.6 | 51.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 57.3 | 61.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 64.6 | 68.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 74.4 | 78.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 85.6 | 89.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 94.9 | 98.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 93.5 | 96.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 80.8 | 84.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 44.7 | 48.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 54.9 | 58.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 62.3 | 65.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 72.0 | 75.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 83.3 | 86.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 92.5 | 95.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 91.1 | 94.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 78.4 | 82.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 50.4 | 54.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 60.7 | 64.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 68.0 | 71.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 77.8 | 81.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 89.0 | 92.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 98.3 | 101.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 97.4 | 100.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 84.7 | 88.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 74.7 | 78.8 | push_out |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 182.1 | 182.1 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 339.4 | 339.4 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 598.6 | 598.6 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 266.1 | 266.1 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 419.4 | 419.4 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 669.9 | 669.9 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 302.7 | 303.2 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 450.7 | 450.7 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 693.8 | 693.8 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.01 | 119.1 | 182.1 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.5 | 263.7 | 339.4 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 1.5 | 478.5 | 598.6 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 0.01 | 204.1 | 266.1 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 0.5 | 337.4 | 419.4 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 1.5 | 541.5 | 669.9 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.01 | 238.3 | 303.2 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.5 | 361.3 | 450.7 | glitch |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 1.5 | 558.6 | 693.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 127.9 | 137.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 137.7 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 145.0 | 153.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 154.8 | 163.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 166.0 | 173.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 174.8 | 182.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 172.9 | 180.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 159.7 | 167.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 106.4 | 116.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 116.7 | 125.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 124.0 | 132.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 133.3 | 142.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 144.5 | 152.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 153.3 | 161.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 151.4 | 159.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 138.7 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 92.4 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 102.2 | 111.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 109.5 | 118.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 119.3 | 127.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 130.5 | 138.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 138.8 | 147.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 137.4 | 145.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 124.2 | 132.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 74.4 | 83.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 84.2 | 93.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 91.5 | 100.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 101.3 | 109.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 112.5 | 120.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 121.3 | 129.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 119.4 | 127.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 106.2 | 114.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 55.9 | 64.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 65.7 | 74.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 73.0 | 81.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 82.8 | 91.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 94.0 | 101.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 102.8 | 110.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 101.4 | 108.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 88.2 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 47.6 | 56.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 57.3 | 66.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 64.6 | 73.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 74.4 | 82.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 85.6 | 93.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 94.9 | 102.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 93.5 | 101.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 80.8 | 88.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 44.7 | 53.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 54.9 | 63.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 62.3 | 70.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 72.0 | 80.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 83.3 | 91.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 92.5 | 100.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 91.1 | 99.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 78.4 | 86.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 50.4 | 58.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 60.7 | 68.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 68.0 | 76.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 77.8 | 85.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 89.0 | 97.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 98.3 | 106.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 97.4 | 104.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 84.7 | 92.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 131.8 | 137.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 141.6 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 148.9 | 153.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 158.7 | 163.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 169.4 | 173.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 178.2 | 182.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 176.3 | 180.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 163.1 | 167.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 110.3 | 116.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 120.6 | 125.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 127.9 | 132.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 137.2 | 142.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 148.4 | 152.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 157.2 | 161.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 155.3 | 159.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 142.1 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 96.3 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 106.6 | 111.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 113.9 | 118.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 123.2 | 127.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 134.4 | 138.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 142.7 | 147.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 140.8 | 145.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 128.1 | 132.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 78.3 | 83.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 88.6 | 93.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 95.9 | 100.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 105.2 | 109.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 116.4 | 120.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 125.2 | 129.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 123.3 | 127.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 110.6 | 114.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 60.3 | 64.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 70.1 | 74.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 77.4 | 81.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 87.2 | 91.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 97.9 | 101.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 107.2 | 110.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 105.3 | 108.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 92.6 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 52.0 | 56.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 61.7 | 66.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 69.5 | 73.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 79.3 | 82.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 90.1 | 93.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 99.4 | 102.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 97.9 | 101.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 84.7 | 88.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 49.6 | 53.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 59.3 | 63.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 66.7 | 70.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 77.0 | 80.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 88.2 | 91.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 97.0 | 100.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 95.5 | 99.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 82.9 | 86.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 54.9 | 58.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 65.1 | 68.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 72.4 | 76.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 82.7 | 85.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 93.9 | 97.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 103.3 | 106.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 101.8 | 104.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 89.1 | 92.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 74.7 | 78.9 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 87.9 | 91.9 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 102.1 | 105.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 165.5 | 168.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 223.6 | 225.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 314.9 | 316.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 391.6 | 392.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 165.5 | 168.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 223.6 | 225.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 314.9 | 316.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 391.6 | 392.8 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 64.2 | 67.8 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 77.9 | 80.9 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 91.6 | 94.7 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 116.5 | 119.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 154.5 | 156.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 212.6 | 214.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 302.9 | 304.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 379.1 | 380.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 154.5 | 157.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 212.6 | 214.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 302.9 | 304.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 379.1 | 380.1 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 62.7 | 67.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 75.9 | 80.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 90.1 | 94.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 75.9 | 80.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 90.1 | 94.2 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 115.0 | 118.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 153.0 | 155.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 210.1 | 212.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 299.9 | 301.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 375.6 | 376.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 63.2 | 71.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 76.9 | 84.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 90.6 | 98.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 115.5 | 121.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 153.5 | 158.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 210.6 | 214.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 299.9 | 302.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 153.0 | 155.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 210.1 | 212.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 299.9 | 301.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 375.6 | 376.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 63.2 | 71.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 76.9 | 84.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 90.6 | 98.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 115.5 | 121.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 153.5 | 158.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 210.6 | 214.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 299.9 | 302.3 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 374.6 | 376.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 70.7 | 88.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 84.4 | 100.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.6 | 113.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 123.0 | 136.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 161.0 | 171.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 217.6 | 225.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 306.9 | 311.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 381.6 | 384.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 82.4 | 112.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 96.0 | 123.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 109.7 | 134.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 134.6 | 155.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 172.2 | 189.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 229.3 | 242.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 318.1 | 326.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 392.7 | 398.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 96.5 | 138.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 109.7 | 148.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 123.9 | 159.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 148.3 | 178.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 185.8 | 210.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 242.9 | 261.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 331.7 | 343.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 406.4 | 414.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 127.8 | 194.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 141.0 | 202.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 155.2 | 211.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 179.6 | 228.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 217.1 | 256.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 273.7 | 303.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 362.5 | 382.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 437.2 | 451.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 70.7 | 88.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 84.4 | 100.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.6 | 113.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 123.0 | 136.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 161.0 | 171.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 217.6 | 225.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 306.9 | 312.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 381.6 | 385.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 82.4 | 112.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 96.0 | 123.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 109.7 | 134.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 134.6 | 155.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 172.2 | 189.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 229.3 | 242.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 318.1 | 326.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 392.7 | 398.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 96.5 | 138.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 109.7 | 148.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 123.9 | 159.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 148.3 | 178.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 185.8 | 210.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 242.9 | 261.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 331.7 | 343.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 406.4 | 414.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 127.8 | 194.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 141.0 | 202.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 155.2 | 211.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 179.6 | 228.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 217.1 | 257.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 273.7 | 303.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 362.5 | 382.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 437.2 | 451.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 74.7 | 78.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 88.4 | 91.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 102.1 | 105.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 165.5 | 168.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 223.6 | 225.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 314.9 | 316.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 391.6 | 392.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 64.7 | 67.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 77.9 | 80.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.1 | 94.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 116.5 | 119.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 155.0 | 157.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 212.6 | 214.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 303.4 | 304.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 379.1 | 380.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 62.7 | 67.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 76.4 | 80.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 90.1 | 94.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 115.0 | 118.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 153.0 | 155.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 210.1 | 212.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 299.9 | 301.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 375.6 | 376.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 63.2 | 71.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 76.9 | 84.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 91.1 | 98.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 115.5 | 121.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 153.5 | 158.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 210.6 | 214.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 299.9 | 302.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 374.6 | 376.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 71.2 | 88.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 84.4 | 100.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 98.6 | 113.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 123.0 | 136.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 161.0 | 171.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 218.1 | 225.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 306.9 | 312.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 381.6 | 385.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 82.9 | 112.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 96.0 | 123.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 110.2 | 134.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 134.6 | 155.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 172.7 | 189.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 229.3 | 242.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 318.1 | 326.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 392.7 | 398.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 96.5 | 138.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 109.7 | 148.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 123.9 | 159.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 148.3 | 178.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 186.3 | 210.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 242.9 | 261.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 331.7 | 343.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 406.4 | 414.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 127.9 | 194.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 141.5 | 202.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 155.2 | 211.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 179.6 | 228.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 217.1 | 257.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 274.2 | 303.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 363.0 | 382.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 437.2 | 451.9 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -127.4 | -127.0 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.04062 | -137.2 | -137.2 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.07125 | -144.5 | -144.5 | glitch |
@@ -205,6 +351,70 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.5 | -97.8 | -97.8 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1 | -96.9 | -96.4 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1.5 | -84.2 | -83.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | -131.3 | -127.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | -141.1 | -137.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | -148.4 | -144.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | -158.2 | -153.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | -168.9 | -165.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | -177.7 | -173.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 1 | -175.8 | -171.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | -162.6 | -159.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | -109.8 | -106.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | -120.1 | -115.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | -127.4 | -123.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | -136.7 | -132.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | -147.9 | -143.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | -156.7 | -152.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 1 | -154.8 | -150.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | -141.6 | -137.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | -95.8 | -92.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | -106.1 | -101.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | -113.4 | -109.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | -122.7 | -118.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | -133.9 | -129.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | -142.2 | -138.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 1 | -140.3 | -136.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | -127.6 | -123.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | -77.8 | -73.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | -88.1 | -83.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | -95.4 | -91.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | -104.7 | -100.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | -115.9 | -111.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | -124.7 | -120.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 1 | -122.8 | -118.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | -110.1 | -105.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | -59.8 | -55.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | -69.6 | -65.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | -76.9 | -72.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | -86.7 | -82.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | -97.4 | -93.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | -106.7 | -101.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 1 | -104.8 | -100.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | -92.1 | -87.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | -51.5 | -46.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | -61.2 | -56.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | -69.1 | -64.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | -78.8 | -73.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | -89.6 | -85.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | -98.9 | -94.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 1 | -97.4 | -92.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | -84.2 | -79.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.01 | -48.6 | -43.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.04062 | -58.9 | -54.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.07125 | -66.2 | -61.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.1325 | -76.5 | -71.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.255 | -87.7 | -82.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.5 | -96.5 | -92.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 1 | -95.0 | -90.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 1.5 | -82.4 | -77.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | -54.4 | -49.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | -64.6 | -59.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | -71.9 | -67.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | -82.2 | -77.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | -93.4 | -88.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | -102.8 | -97.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 1 | -101.3 | -96.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | -88.6 | -83.7 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -74.2 | -74.2 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.04062 | -87.4 | -87.4 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.07125 | -101.6 | -101.6 | glitch |
@@ -264,43 +474,107 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.01 | -127.3 | -126.3 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.04062 | -140.5 | -139.5 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.07125 | -154.7 | -153.6 | glitch |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.1325 | -179.1 | -178.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.1325 | -179.1 | -178.0 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.255 | -216.7 | -215.6 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.5 | -273.2 | -272.7 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1 | -362.0 | -361.5 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1.5 | -436.7 | -435.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | -74.2 | -74.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | -87.9 | -87.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | -101.6 | -101.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | -126.5 | -126.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | -165.0 | -164.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | -223.1 | -223.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 1 | -314.5 | -314.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | -391.1 | -390.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | -64.2 | -63.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | -77.4 | -76.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | -91.6 | -91.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | -116.0 | -116.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | -154.5 | -154.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | -212.1 | -211.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 1 | -303.0 | -302.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | -378.6 | -378.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | -62.2 | -61.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | -75.4 | -75.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | -89.6 | -89.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | -114.5 | -114.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | -152.5 | -152.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | -209.6 | -209.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 1 | -299.5 | -299.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | -375.1 | -374.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | -62.7 | -62.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | -76.4 | -75.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | -90.6 | -90.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | -115.0 | -114.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | -153.0 | -152.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | -210.1 | -209.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 1 | -299.5 | -299.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | -374.1 | -373.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | -70.7 | -69.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | -83.9 | -83.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | -98.1 | -97.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | -122.5 | -122.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | -160.5 | -159.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | -217.6 | -216.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 1 | -306.5 | -305.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | -381.1 | -380.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | -82.4 | -81.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | -95.5 | -94.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | -109.7 | -108.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | -134.1 | -133.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | -172.2 | -171.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | -228.8 | -228.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 1 | -317.6 | -317.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | -392.3 | -391.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.01 | -96.0 | -95.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.04062 | -109.2 | -108.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.07125 | -123.4 | -122.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.1325 | -147.8 | -146.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.255 | -185.8 | -184.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.5 | -242.5 | -241.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 1 | -331.2 | -330.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 1.5 | -405.9 | -404.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | -127.4 | -126.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | -141.0 | -139.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | -154.7 | -153.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | -179.1 | -178.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | -216.7 | -215.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | -273.8 | -272.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 1 | -362.5 | -361.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | -436.7 | -435.7 | glitch |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 41.7 | 50.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 49.7 | 58.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 64.2 | 73.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 85.7 | 96.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 115.7 | 128.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 150.5 | 168.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 169.7 | 191.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 64.2 | 73.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 85.7 | 96.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 115.7 | 128.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 150.5 | 168.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 169.7 | 191.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 21.0 | 27.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 29.5 | 36.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 29.5 | 36.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 38.0 | 44.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 51.5 | 58.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 72.5 | 80.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 72.5 | 80.6 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 100.5 | 111.6 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 134.2 | 149.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 152.8 | 172.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 152.8 | 172.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.01 | 14.6 | 20.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 23.1 | 28.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 23.1 | 28.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.07125 | 31.2 | 36.8 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 44.7 | 50.6 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 64.7 | 71.7 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 91.7 | 100.8 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 123.8 | 137.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 141.4 | 158.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 141.4 | 158.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 6.8 | 11.8 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.04062 | 15.3 | 20.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 23.3 | 28.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 23.3 | 28.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.1325 | 36.3 | 41.5 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 55.8 | 61.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 81.4 | 89.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 81.4 | 89.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 112.4 | 122.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 129.0 | 142.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 129.0 | 142.4 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | -1.0 | 3.2 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 7.5 | 11.7 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 15.0 | 19.3 | push_out |
@@ -313,8 +587,8 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 4.1 | 7.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 11.6 | 15.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.1325 | 23.6 | 27.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 42.1 | 46.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 66.6 | 71.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 42.1 | 46.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 66.6 | 71.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 95.7 | 102.5 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 111.2 | 119.7 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | -4.9 | -1.4 | push_out |
@@ -322,81 +596,209 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 10.6 | 14.2 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 23.1 | 26.5 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 41.1 | 45.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 65.1 | 69.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 65.1 | 69.8 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 93.6 | 99.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 109.2 | 116.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | -0.5 | 2.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 109.2 | 116.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | -0.5 | 2.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 7.5 | 10.2 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 14.5 | 17.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 26.5 | 29.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 44.5 | 47.7 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 68.0 | 71.6 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 95.5 | 100.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 111.0 | 116.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 83.7 | 92.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 94.2 | 103.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 115.7 | 124.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 158.2 | 167.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 234.8 | 243.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 355.0 | 364.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 451.2 | 461.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 57.1 | 64.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 67.1 | 74.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 77.6 | 84.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 99.1 | 106.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 142.1 | 149.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 218.2 | 225.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 337.4 | 346.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 433.7 | 443.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 44.9 | 51.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 54.4 | 61.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 64.9 | 71.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 86.4 | 93.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 129.9 | 136.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 204.9 | 212.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 324.2 | 332.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 420.0 | 429.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 26.9 | 33.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 36.9 | 43.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 47.4 | 53.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 68.9 | 75.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 111.9 | 118.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 186.4 | 193.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 304.7 | 313.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 401.0 | 410.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 3.4 | 9.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 13.9 | 19.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 24.4 | 30.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 45.9 | 51.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 87.9 | 94.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 161.4 | 168.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 279.3 | 287.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 375.6 | 384.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | -12.7 | -6.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | -2.2 | 3.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 8.8 | 14.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 30.3 | 36.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 71.8 | 77.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 144.3 | 150.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 261.3 | 269.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 357.8 | 366.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | -24.4 | -18.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | -13.9 | -8.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | -2.9 | 2.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 19.1 | 24.5 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 60.1 | 65.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 132.1 | 138.4 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 248.6 | 256.1 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 345.0 | 353.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | -38.6 | -33.2 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | -28.1 | -22.6 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | -17.6 | -11.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 4.4 | 9.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 45.4 | 51.0 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 117.0 | 122.8 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 232.4 | 239.7 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 328.3 | 336.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 111.0 | 116.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 41.7 | 50.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 49.7 | 58.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 64.2 | 73.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 85.7 | 96.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 115.7 | 128.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 150.5 | 168.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 169.7 | 191.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 21.0 | 27.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 30.0 | 36.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 38.0 | 44.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 51.5 | 58.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 72.5 | 80.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 100.5 | 111.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 134.2 | 149.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 152.9 | 172.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 14.6 | 20.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 23.1 | 28.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 31.2 | 36.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 44.7 | 50.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 64.7 | 71.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 91.7 | 100.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 123.8 | 137.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 141.4 | 158.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 6.8 | 11.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 15.3 | 20.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 23.3 | 28.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 36.3 | 41.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 55.8 | 61.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 81.4 | 89.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 112.4 | 122.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 129.5 | 142.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | -1.0 | 3.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 7.5 | 11.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 15.0 | 19.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 27.5 | 32.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 46.5 | 51.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 71.0 | 77.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 101.1 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 117.1 | 127.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | -4.4 | -0.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 4.1 | 7.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 11.6 | 15.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 23.6 | 27.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 42.1 | 46.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 66.6 | 71.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 95.7 | 102.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 111.2 | 119.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | -4.9 | -1.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 3.6 | 6.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 10.6 | 14.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 23.1 | 26.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 41.1 | 45.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 65.1 | 69.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 93.6 | 99.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 109.2 | 116.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | -0.5 | 2.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 7.5 | 10.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 14.5 | 17.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 26.5 | 29.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 44.5 | 47.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 68.0 | 71.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 96.0 | 100.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 111.0 | 116.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 83.7 | 92.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 94.2 | 103.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 115.7 | 124.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 158.2 | 167.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 234.8 | 244.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 355.0 | 365.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 451.2 | 462.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 57.1 | 64.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 67.1 | 74.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 77.6 | 84.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 99.1 | 106.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 142.1 | 149.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 218.2 | 226.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 337.4 | 346.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 433.7 | 443.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 44.9 | 51.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 54.4 | 61.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 64.9 | 72.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 86.4 | 93.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 129.9 | 136.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 204.9 | 212.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 324.2 | 332.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 420.0 | 429.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 26.9 | 33.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 36.9 | 43.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 47.4 | 54.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 68.9 | 75.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 111.9 | 118.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 186.4 | 193.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 304.7 | 313.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 401.0 | 410.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 3.4 | 9.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 13.9 | 20.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 24.4 | 30.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 45.9 | 52.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 87.9 | 94.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 161.4 | 168.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 279.3 | 287.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 375.6 | 384.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | -12.7 | -6.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | -2.2 | 3.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 8.8 | 14.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 30.3 | 36.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 71.8 | 77.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 144.3 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 261.3 | 269.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 357.8 | 366.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | -24.4 | -18.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | -13.9 | -7.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | -2.9 | 3.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 19.1 | 24.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 60.1 | 66.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 132.1 | 138.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 248.6 | 256.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 345.0 | 353.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | -38.6 | -33.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | -28.1 | -22.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | -17.6 | -11.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 4.4 | 10.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 45.4 | 51.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 117.0 | 123.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 232.4 | 240.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 328.3 | 336.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 83.7 | 92.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 94.2 | 103.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 115.7 | 124.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 158.2 | 167.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 234.8 | 244.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 355.0 | 365.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 451.7 | 462.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 57.1 | 64.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 67.1 | 74.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 77.6 | 84.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 99.1 | 106.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 142.1 | 149.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 218.2 | 226.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 337.4 | 346.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 433.7 | 443.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 44.9 | 51.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 54.9 | 61.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 64.9 | 72.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 86.9 | 93.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 129.9 | 136.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 205.4 | 212.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 324.2 | 332.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 420.5 | 429.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 26.9 | 33.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 36.9 | 43.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 47.4 | 54.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 68.9 | 75.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 111.9 | 118.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 186.4 | 193.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 305.2 | 313.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 401.5 | 410.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 3.9 | 9.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 13.9 | 20.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 24.4 | 30.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 45.9 | 52.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 87.9 | 94.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 161.4 | 168.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 279.3 | 287.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 375.7 | 384.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | -12.7 | -6.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | -2.2 | 3.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 8.8 | 14.6 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 30.3 | 36.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 71.8 | 77.9 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 144.3 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 261.8 | 269.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 357.8 | 366.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | -23.9 | -18.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | -13.4 | -7.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | -2.9 | 3.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 19.1 | 24.8 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 60.1 | 66.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 132.1 | 138.7 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 249.1 | 256.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 345.0 | 353.3 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | -38.6 | -33.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | -28.1 | -22.4 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | -17.1 | -11.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 4.4 | 10.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 45.4 | 51.2 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 117.0 | 123.1 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 232.4 | 240.0 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 328.3 | 336.6 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.04062 | -35.8 | -33.8 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.07125 | -43.8 | -41.8 | push_out |
@@ -534,37 +936,55 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 0.01 | 339.8 | 339.8 | glitch |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 0.5 | 443.8 | 443.8 | glitch |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 1.5 | 1.5 | 632.6 | 632.6 | glitch |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 64.0 | 74.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.5 | push_out |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 300.8 | 300.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 501.5 | 501.5 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 275.9 | 276.4 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 383.8 | 383.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 578.5 | 578.5 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 339.4 | 339.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 443.8 | 443.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 632.6 | 632.6 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.01 | 130.4 | 190.9 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.5 | 235.8 | 300.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 1.5 | 402.3 | 501.5 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 0.01 | 216.3 | 276.4 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 0.5 | 315.4 | 383.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.5 | 1.5 | 472.7 | 578.5 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.01 | 278.8 | 339.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.5 | 370.6 | 443.8 | glitch |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 1.5 | 521.0 | 632.6 | glitch |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 64.0 | 74.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 80.0 | 90.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 95.5 | 106.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 160.5 | 172.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 208.6 | 224.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 237.6 | 256.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 208.6 | 224.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 237.6 | 256.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 81.8 | 88.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 108.3 | 116.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 81.8 | 88.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 108.3 | 116.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 145.3 | 155.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 192.3 | 205.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 220.9 | 237.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 192.3 | 205.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 220.9 | 237.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.01 | 43.5 | 48.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 52.0 | 56.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.07125 | 60.0 | 64.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 75.0 | 80.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 75.0 | 80.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 100.5 | 106.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 136.0 | 143.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 182.0 | 192.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 209.9 | 223.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 36.6 | 40.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 182.0 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 209.9 | 223.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 36.6 | 40.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.04062 | 44.6 | 48.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 52.6 | 56.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.1325 | 67.6 | 71.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 126.1 | 132.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 170.5 | 178.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 170.5 | 178.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 197.4 | 207.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
@@ -578,15 +998,15 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.1325 | 57.9 | 60.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 81.4 | 84.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 154.2 | 159.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 180.0 | 186.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 57.9 | 60.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 81.4 | 84.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 57.9 | 60.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 178.5 | 183.2 | push_out |
@@ -594,74 +1014,202 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 85.7 | 88.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 155.5 | 158.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 180.3 | 184.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 131.8 | 146.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 146.8 | 161.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 165.3 | 179.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 203.8 | 218.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 278.9 | 293.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 398.4 | 413.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 495.0 | 509.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 114.3 | 126.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 121.3 | 133.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 129.3 | 141.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 147.3 | 159.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 185.8 | 198.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 261.8 | 273.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 380.9 | 394.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 477.4 | 490.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 101.6 | 113.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 108.6 | 119.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 117.1 | 128.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 135.1 | 146.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 173.6 | 185.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 249.1 | 260.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 368.2 | 380.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 464.3 | 476.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 84.0 | 94.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 91.0 | 101.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 99.0 | 109.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 117.5 | 128.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 156.0 | 166.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 231.5 | 242.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 350.1 | 361.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 446.2 | 458.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 60.1 | 70.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 67.1 | 77.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 75.1 | 85.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 93.6 | 103.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 132.6 | 142.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 207.1 | 217.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 325.2 | 336.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 421.3 | 433.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | 43.9 | 53.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | 50.9 | 60.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 58.9 | 68.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 77.4 | 87.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 116.5 | 126.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 190.5 | 200.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 308.1 | 318.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 404.2 | 415.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | 32.2 | 41.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | 39.2 | 48.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 47.7 | 57.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 66.2 | 75.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 105.2 | 114.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 178.7 | 188.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 295.9 | 306.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 392.1 | 402.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 17.6 | 26.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | 24.6 | 33.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 33.1 | 42.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 52.1 | 60.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 91.1 | 99.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 163.6 | 172.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 280.1 | 290.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 376.0 | 386.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 180.3 | 184.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 64.5 | 74.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 80.5 | 90.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 95.5 | 106.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 208.5 | 224.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 237.6 | 256.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 81.8 | 88.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 108.3 | 116.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 145.3 | 155.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 192.3 | 205.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 221.4 | 237.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 43.9 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 51.9 | 56.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 59.9 | 64.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 75.0 | 80.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 100.5 | 106.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 136.5 | 143.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 182.0 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 209.9 | 223.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 36.6 | 40.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 44.6 | 48.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 52.6 | 56.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 67.6 | 71.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 126.6 | 132.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 170.6 | 178.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 197.5 | 207.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 45.3 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 60.3 | 63.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 84.3 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 116.8 | 121.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 159.2 | 165.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 185.5 | 192.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 26.9 | 29.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 57.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 180.0 | 186.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 57.9 | 60.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 178.5 | 183.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 32.2 | 34.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 156.0 | 158.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 180.8 | 184.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 146.8 | 162.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 165.3 | 180.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 203.8 | 218.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 278.9 | 293.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 398.4 | 413.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 495.0 | 509.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 114.3 | 126.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 121.3 | 133.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 129.3 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 147.3 | 160.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 185.8 | 198.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 261.8 | 274.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 380.9 | 394.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 477.4 | 490.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 101.6 | 113.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 108.6 | 120.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 117.1 | 128.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 135.1 | 146.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 173.6 | 185.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 249.1 | 260.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 368.2 | 380.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 464.3 | 476.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 84.0 | 95.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 91.0 | 102.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 99.0 | 110.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 117.5 | 128.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 156.0 | 166.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 231.5 | 242.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 350.1 | 361.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 446.2 | 458.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 60.1 | 70.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 67.1 | 77.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 75.1 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 93.6 | 103.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 132.6 | 142.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 207.1 | 217.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 325.2 | 336.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 421.3 | 433.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | 43.9 | 53.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | 50.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 58.9 | 68.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 77.4 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 116.5 | 126.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 190.5 | 200.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 308.1 | 319.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 404.2 | 416.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | 32.2 | 41.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | 39.2 | 48.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 47.7 | 57.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 66.2 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 105.2 | 114.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 178.7 | 188.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 295.9 | 306.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 392.1 | 403.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 17.6 | 26.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | 24.6 | 34.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 33.1 | 42.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 52.1 | 61.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 91.1 | 100.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 163.6 | 173.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 280.1 | 290.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 376.0 | 386.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 147.3 | 162.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 165.3 | 180.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 203.8 | 218.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 279.4 | 293.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 398.9 | 413.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 495.0 | 509.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 114.3 | 126.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 121.3 | 133.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 129.3 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 147.8 | 160.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 186.3 | 198.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 261.8 | 274.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 381.3 | 394.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 477.4 | 490.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 102.1 | 113.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 108.6 | 120.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 117.1 | 128.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 135.1 | 146.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 174.1 | 185.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 249.6 | 260.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 368.2 | 380.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 464.3 | 476.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 84.0 | 95.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 91.0 | 102.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 99.5 | 110.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 117.5 | 128.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 156.0 | 166.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 231.5 | 242.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 350.1 | 361.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 446.2 | 458.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 60.1 | 70.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 67.1 | 77.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 75.1 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 93.6 | 103.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 132.6 | 142.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 207.6 | 217.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 325.2 | 336.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 421.3 | 433.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 43.9 | 53.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 50.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 58.9 | 68.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 77.4 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 116.5 | 126.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 191.0 | 200.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 308.1 | 319.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 404.7 | 416.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 32.2 | 41.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 39.7 | 48.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 47.7 | 57.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 66.2 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 105.2 | 114.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 178.7 | 188.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 295.9 | 306.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 392.1 | 403.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 17.6 | 26.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 25.1 | 34.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 33.6 | 42.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 52.1 | 61.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 91.1 | 100.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 164.1 | 173.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 280.3 | 290.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 376.0 | 386.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -53.2 | -48.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.04062 | -61.2 | -56.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.07125 | -69.2 | -64.4 | push_out |
@@ -790,78 +1338,150 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.5 | -139.2 | -126.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 1 | -251.5 | -236.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 1.5 | -343.8 | -327.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 88.9 | 99.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 103.4 | 114.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 143.9 | 154.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 186.9 | 198.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1 | 248.1 | 261.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 290.4 | 305.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 74.7 | 82.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 89.2 | 96.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 129.7 | 137.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 171.7 | 180.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 232.9 | 243.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 275.1 | 287.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 61.0 | 64.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 75.5 | 79.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 115.5 | 119.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 156.9 | 161.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1 | 215.2 | 220.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 256.1 | 262.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 53.7 | 57.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 68.7 | 72.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 108.2 | 111.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 149.4 | 153.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1 | 206.9 | 211.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 246.9 | 251.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.01 | 51.8 | 54.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 66.3 | 69.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.255 | 105.8 | 108.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.5 | 146.9 | 149.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1 | 203.4 | 206.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1.5 | 243.0 | 246.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 56.6 | 58.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 71.6 | 73.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 111.1 | 113.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 151.8 | 154.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 208.3 | 210.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 247.3 | 249.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 177.2 | 193.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 196.7 | 212.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 246.7 | 262.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 311.4 | 327.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 424.4 | 440.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 517.9 | 533.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 158.2 | 172.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 177.2 | 191.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 227.7 | 241.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 292.5 | 306.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 404.8 | 419.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 498.2 | 512.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 130.4 | 141.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 149.4 | 160.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 199.9 | 210.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 264.7 | 275.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 377.5 | 388.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 470.8 | 482.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 108.4 | 118.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 127.4 | 137.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 178.4 | 188.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 243.4 | 253.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 357.1 | 367.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 451.2 | 462.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 82.5 | 92.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 102.0 | 111.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 152.5 | 162.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 217.9 | 227.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 332.7 | 342.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 427.5 | 437.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 69.8 | 78.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 89.3 | 98.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 139.8 | 148.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 205.2 | 213.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 319.5 | 328.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 415.3 | 424.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 88.9 | 99.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 103.4 | 114.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 143.9 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 186.9 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1 | 248.1 | 261.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 290.4 | 306.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 74.7 | 82.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 89.2 | 96.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 129.7 | 137.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 171.7 | 180.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 232.9 | 243.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 275.1 | 288.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 61.0 | 65.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 75.5 | 79.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 115.5 | 119.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 156.9 | 161.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1 | 215.2 | 221.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 256.1 | 263.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 53.7 | 57.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 68.7 | 72.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 108.2 | 111.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 149.4 | 153.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1 | 206.9 | 211.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 246.9 | 252.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.01 | 51.8 | 54.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 66.3 | 69.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.255 | 105.8 | 108.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.5 | 146.9 | 149.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1 | 203.4 | 206.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1.5 | 243.0 | 246.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 56.6 | 59.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 71.6 | 73.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 111.1 | 113.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 151.8 | 154.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 208.3 | 210.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 247.3 | 250.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 88.9 | 99.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 103.9 | 114.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 143.9 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 186.7 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 248.1 | 261.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 290.5 | 306.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 74.7 | 82.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 89.2 | 96.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 129.7 | 137.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 172.2 | 180.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 232.9 | 243.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 275.2 | 288.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 61.0 | 65.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 75.5 | 79.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 115.5 | 119.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 156.9 | 161.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 215.2 | 221.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 256.1 | 263.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 54.2 | 57.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 68.7 | 72.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 108.2 | 111.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 149.4 | 153.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 206.9 | 211.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 246.9 | 252.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 51.8 | 54.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 66.3 | 69.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 106.3 | 108.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 147.1 | 149.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 203.4 | 206.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 243.3 | 246.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 57.1 | 59.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 71.6 | 73.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 111.1 | 113.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 151.8 | 154.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 208.3 | 210.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 247.3 | 250.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 177.2 | 194.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 196.7 | 213.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 246.7 | 264.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 311.4 | 328.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 424.4 | 441.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 517.9 | 535.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 158.2 | 173.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 177.2 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 227.7 | 243.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 292.5 | 308.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 404.8 | 421.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 498.2 | 514.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 130.4 | 142.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 149.4 | 161.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 199.9 | 212.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 264.7 | 277.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 377.5 | 390.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 470.8 | 483.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 108.4 | 119.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 127.4 | 139.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 178.4 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 243.4 | 254.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 357.1 | 369.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 451.2 | 463.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 82.5 | 93.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 102.0 | 112.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 152.5 | 163.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 217.9 | 228.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 332.7 | 343.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 427.5 | 439.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 69.8 | 79.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 89.3 | 99.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 139.8 | 150.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 205.2 | 215.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 319.5 | 330.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 415.3 | 426.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 178.7 | 194.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 197.7 | 213.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 248.2 | 264.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 312.5 | 328.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 425.8 | 441.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 519.1 | 535.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 159.2 | 173.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 178.7 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 229.2 | 243.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 294.0 | 308.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 406.3 | 421.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 499.6 | 514.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 131.3 | 142.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 150.3 | 161.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 200.8 | 212.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 266.2 | 277.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 379.0 | 390.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 472.3 | 483.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 109.4 | 119.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 128.9 | 139.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 179.4 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 244.7 | 254.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 358.5 | 369.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 452.9 | 463.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 84.0 | 93.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 103.0 | 112.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 154.0 | 163.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 219.0 | 228.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 333.6 | 343.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 428.8 | 439.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 70.8 | 79.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 90.3 | 99.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 141.3 | 150.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 206.3 | 215.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 321.0 | 330.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 416.6 | 426.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -77.6 | -72.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.07125 | -92.1 | -87.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.255 | -132.1 | -127.0 | push_out |
@@ -934,150 +1554,294 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 0.5 | -179.4 | -166.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 1 | -291.1 | -276.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 1.5 | -383.7 | -368.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.01 | 174.8 | 189.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.07125 | 190.8 | 205.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.255 | 214.8 | 229.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.5 | 229.3 | 244.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 1 | 243.4 | 258.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.01 | 174.8 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.07125 | 190.8 | 206.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.255 | 214.8 | 229.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.5 | 229.3 | 244.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 1 | 243.4 | 258.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 1.5 | 247.5 | 297.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.01 | 156.7 | 169.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.07125 | 173.2 | 185.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.255 | 196.7 | 209.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.5 | 211.6 | 224.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.01 | 156.7 | 169.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.07125 | 173.2 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.255 | 196.7 | 209.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 0.5 | 211.6 | 224.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 1 | 225.3 | 238.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.07125 | 1.5 | 229.6 | 278.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.01 | 127.4 | 138.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.07125 | 143.9 | 154.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.255 | 166.9 | 177.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.5 | 182.1 | 192.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.01 | 127.4 | 138.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.07125 | 143.9 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.255 | 166.9 | 178.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 0.5 | 182.1 | 192.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 1 | 195.6 | 212.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.255 | 1.5 | 200.0 | 249.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.01 | 103.5 | 113.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.07125 | 120.0 | 130.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.255 | 143.5 | 153.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.5 | 158.3 | 168.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.01 | 103.5 | 114.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.07125 | 120.0 | 130.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.255 | 143.5 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 0.5 | 158.3 | 168.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 1 | 172.1 | 199.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.5 | 1.5 | 176.4 | 235.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.01 | 76.2 | 85.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.07125 | 92.7 | 101.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.255 | 116.2 | 125.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.01 | 76.2 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.07125 | 92.7 | 101.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.255 | 116.2 | 125.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 0.5 | 131.0 | 140.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 1 | 144.8 | 192.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1 | 1.5 | 149.0 | 226.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.01 | 61.5 | 70.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.07125 | 78.0 | 87.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.255 | 102.0 | 110.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.01 | 61.5 | 70.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.07125 | 78.0 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.255 | 102.0 | 111.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 0.5 | 117.0 | 144.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 1 | 130.6 | 194.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 1.5 | 1.5 | 135.2 | 228.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.01 | 76.7 | 189.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.07125 | 92.2 | 205.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.255 | 138.7 | 229.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.5 | 183.2 | 244.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 1 | 242.2 | 258.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 0.01 | 174.8 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 0.07125 | 191.3 | 206.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 0.255 | 214.8 | 229.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 0.5 | 229.6 | 244.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 1 | 243.4 | 258.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.01 | 1.5 | 247.7 | 297.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 0.01 | 156.7 | 169.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 173.2 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 0.255 | 196.7 | 209.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 0.5 | 211.6 | 224.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 1 | 225.8 | 238.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.07125 | 1.5 | 230.1 | 278.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 0.01 | 127.4 | 138.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 0.07125 | 143.9 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 0.255 | 167.4 | 178.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 0.5 | 181.8 | 192.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 1 | 196.0 | 212.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.255 | 1.5 | 200.3 | 249.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 0.01 | 104.0 | 114.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 0.07125 | 120.0 | 130.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 0.255 | 143.5 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 0.5 | 158.3 | 168.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 1 | 172.1 | 199.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 0.5 | 1.5 | 176.4 | 235.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 0.01 | 76.2 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 0.07125 | 92.7 | 101.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 0.255 | 116.2 | 125.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 0.5 | 131.0 | 140.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 1 | 144.8 | 192.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1 | 1.5 | 149.0 | 226.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 0.01 | 61.5 | 70.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 0.07125 | 78.0 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 0.255 | 102.0 | 111.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 0.5 | 117.0 | 144.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 1 | 131.1 | 194.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | rise_constraint | 1.5 | 1.5 | 135.2 | 228.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.01 | 76.7 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.07125 | 92.2 | 206.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.255 | 138.7 | 229.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 0.5 | 183.2 | 244.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 1 | 242.2 | 258.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.01 | 1.5 | 279.7 | 297.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.01 | 62.5 | 169.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.07125 | 78.0 | 185.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.255 | 124.5 | 209.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.5 | 168.0 | 224.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.01 | 62.5 | 169.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.07125 | 78.0 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.255 | 124.5 | 209.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 0.5 | 168.0 | 224.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 1 | 226.3 | 238.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.07125 | 1.5 | 263.6 | 278.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.01 | 48.8 | 138.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.07125 | 64.3 | 154.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.255 | 109.3 | 177.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.5 | 150.3 | 192.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.01 | 48.8 | 138.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.07125 | 64.3 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.255 | 109.3 | 178.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 0.5 | 150.3 | 192.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 1 | 205.0 | 212.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.255 | 1.5 | 240.7 | 249.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.01 | 42.0 | 113.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.07125 | 57.5 | 130.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.255 | 101.5 | 153.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.5 | 141.2 | 168.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.01 | 42.0 | 114.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.07125 | 57.5 | 130.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.255 | 101.5 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 0.5 | 141.2 | 168.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 1 | 194.1 | 199.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 0.5 | 1.5 | 229.1 | 235.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.01 | 39.6 | 85.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.07125 | 55.1 | 101.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.255 | 98.6 | 125.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.01 | 39.6 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.07125 | 55.1 | 101.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.255 | 98.6 | 125.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 0.5 | 137.6 | 140.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 1 | 188.6 | 192.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1 | 1.5 | 222.2 | 226.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.01 | 44.9 | 70.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.07125 | 60.4 | 87.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.255 | 103.4 | 110.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.01 | 44.9 | 70.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.07125 | 60.4 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.255 | 103.4 | 111.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 0.5 | 141.8 | 144.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 1 | 191.5 | 194.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | rise_constraint | 1.5 | 1.5 | 224.7 | 228.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.01 | 140.1 | 154.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.07125 | 158.1 | 172.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.255 | 207.6 | 222.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.5 | 270.6 | 285.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 1 | 374.7 | 389.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 1.5 | 460.3 | 475.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.01 | 122.6 | 134.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.07125 | 140.6 | 152.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.255 | 190.1 | 202.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.5 | 252.6 | 265.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 1 | 356.6 | 369.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 1.5 | 442.2 | 455.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.01 | 92.3 | 103.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.07125 | 110.3 | 120.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.255 | 159.8 | 170.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.5 | 222.8 | 233.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 1 | 326.9 | 338.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 1.5 | 412.9 | 424.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.01 | 68.4 | 78.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.07125 | 86.4 | 96.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.255 | 135.9 | 150.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.5 | 199.4 | 209.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 1 | 304.0 | 314.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 1.5 | 390.0 | 401.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 0.01 | 76.2 | 189.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 0.07125 | 92.2 | 206.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 0.255 | 138.7 | 229.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 0.5 | 183.2 | 244.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 1 | 241.7 | 258.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.01 | 1.5 | 279.2 | 297.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 0.01 | 62.0 | 169.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 78.0 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 0.255 | 124.0 | 209.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 0.5 | 167.8 | 224.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 1 | 225.8 | 238.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.07125 | 1.5 | 262.8 | 278.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 0.01 | 48.3 | 138.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 0.07125 | 63.8 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 0.255 | 108.8 | 178.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 0.5 | 149.8 | 192.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 1 | 204.5 | 212.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.255 | 1.5 | 240.2 | 249.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 0.01 | 41.5 | 114.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 0.07125 | 57.0 | 130.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 0.255 | 101.5 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 0.5 | 140.8 | 168.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 1 | 193.6 | 199.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 0.5 | 1.5 | 228.4 | 235.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 0.01 | 39.6 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 0.07125 | 55.1 | 101.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 0.255 | 98.6 | 125.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 0.5 | 137.1 | 140.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 1 | 188.1 | 192.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1 | 1.5 | 221.7 | 226.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 0.01 | 44.4 | 70.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 0.07125 | 59.9 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 0.255 | 103.4 | 111.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 0.5 | 141.4 | 144.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 1 | 191.5 | 194.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | rise_constraint | 1.5 | 1.5 | 224.5 | 228.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.01 | 140.1 | 155.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.07125 | 158.1 | 173.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.255 | 207.6 | 223.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 0.5 | 270.6 | 286.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 1 | 374.7 | 391.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.01 | 1.5 | 460.3 | 476.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.01 | 122.6 | 135.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.07125 | 140.6 | 153.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.255 | 190.1 | 203.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 0.5 | 252.6 | 266.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 1 | 356.6 | 371.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.07125 | 1.5 | 442.2 | 456.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.01 | 92.3 | 103.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.07125 | 110.3 | 121.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.255 | 159.8 | 171.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 0.5 | 222.8 | 234.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 1 | 326.9 | 339.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.255 | 1.5 | 412.9 | 425.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.01 | 68.4 | 79.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.07125 | 86.4 | 97.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.255 | 135.9 | 151.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 0.5 | 199.4 | 210.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 1 | 304.0 | 315.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 0.5 | 1.5 | 390.0 | 402.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.01 | 41.0 | 71.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.07125 | 59.0 | 91.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.255 | 109.0 | 147.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.5 | 171.7 | 200.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 1 | 276.1 | 286.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 1.5 | 362.5 | 373.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.01 | 26.4 | 75.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.07125 | 44.9 | 96.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.255 | 94.9 | 152.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.5 | 157.5 | 204.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 1 | 261.4 | 283.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 1.5 | 347.8 | 358.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.01 | 106.0 | 154.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.07125 | 126.5 | 172.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.255 | 182.5 | 222.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.5 | 234.6 | 285.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 1 | 314.6 | 389.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 1.5 | 378.5 | 475.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.01 | 91.8 | 134.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.07125 | 112.3 | 152.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.255 | 168.3 | 202.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.5 | 221.0 | 265.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 1 | 300.4 | 369.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 1.5 | 364.4 | 455.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.01 | 78.1 | 103.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.07125 | 98.6 | 120.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.255 | 154.6 | 170.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.5 | 206.8 | 233.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 1 | 286.3 | 338.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 1.5 | 350.2 | 424.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.01 | 70.8 | 78.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.07125 | 91.8 | 96.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.255 | 147.8 | 150.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.5 | 200.0 | 209.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 1 | 279.4 | 314.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 1.5 | 342.9 | 401.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.07125 | 59.0 | 91.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.255 | 109.0 | 147.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 0.5 | 171.7 | 200.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 1 | 276.1 | 287.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1 | 1.5 | 362.5 | 374.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.01 | 26.4 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.07125 | 44.9 | 96.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.255 | 94.9 | 152.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 0.5 | 157.5 | 204.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 1 | 261.4 | 284.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | fall_constraint | 1.5 | 1.5 | 347.8 | 359.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 0.01 | 140.6 | 155.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 0.07125 | 158.6 | 173.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 0.255 | 208.1 | 223.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 0.5 | 271.6 | 286.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 1 | 375.7 | 391.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.01 | 1.5 | 461.3 | 476.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 0.01 | 123.0 | 135.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 141.0 | 153.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 0.255 | 190.5 | 203.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 0.5 | 253.5 | 266.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 1 | 357.6 | 371.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.07125 | 1.5 | 442.7 | 456.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 0.01 | 92.8 | 103.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 0.07125 | 110.8 | 121.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 0.255 | 160.3 | 171.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 0.5 | 223.8 | 234.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 1 | 327.9 | 339.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.255 | 1.5 | 414.0 | 425.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 0.01 | 68.8 | 79.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 0.07125 | 86.8 | 97.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 0.255 | 136.8 | 151.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 0.5 | 200.0 | 210.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 1 | 304.9 | 315.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 0.5 | 1.5 | 390.8 | 402.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 0.01 | 41.5 | 71.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 0.07125 | 59.5 | 91.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 0.255 | 109.5 | 147.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 0.5 | 172.2 | 200.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 1 | 277.1 | 287.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1 | 1.5 | 363.5 | 374.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 0.01 | 26.9 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 0.07125 | 45.4 | 96.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 0.255 | 95.4 | 152.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 0.5 | 158.0 | 204.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 1 | 262.4 | 284.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 after a clock cycle | fall_constraint | 1.5 | 1.5 | 348.8 | 359.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.01 | 106.0 | 155.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.07125 | 126.5 | 173.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.255 | 182.5 | 223.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 0.5 | 234.6 | 286.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 1 | 314.6 | 391.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.01 | 1.5 | 378.5 | 476.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.01 | 91.8 | 135.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.07125 | 112.3 | 153.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.255 | 168.3 | 203.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 0.5 | 221.0 | 266.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 1 | 300.4 | 371.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.07125 | 1.5 | 364.4 | 456.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.01 | 78.1 | 103.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.07125 | 98.6 | 121.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.255 | 154.6 | 171.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 0.5 | 206.8 | 234.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 1 | 286.3 | 339.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.255 | 1.5 | 350.2 | 425.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.01 | 70.8 | 79.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.07125 | 91.8 | 97.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.255 | 147.8 | 151.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 0.5 | 200.0 | 210.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 1 | 279.4 | 315.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 0.5 | 1.5 | 342.9 | 402.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.01 | 68.4 | 71.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.07125 | 89.4 | 91.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.255 | 145.4 | 147.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.5 | 197.5 | 200.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 1 | 277.0 | 286.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 1.5 | 340.5 | 373.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.01 | 73.2 | 75.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.07125 | 94.2 | 96.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.255 | 150.2 | 152.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.5 | 202.4 | 204.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 1 | 281.9 | 283.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 1.5 | 345.3 | 358.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.07125 | 89.4 | 91.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.255 | 145.4 | 147.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 0.5 | 197.5 | 200.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 1 | 277.0 | 287.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1 | 1.5 | 340.5 | 374.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.01 | 73.2 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.07125 | 94.2 | 96.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.255 | 150.2 | 152.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 0.5 | 202.4 | 204.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 1 | 281.9 | 284.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 | fall_constraint | 1.5 | 1.5 | 345.3 | 359.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 0.01 | 106.0 | 155.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 0.07125 | 126.5 | 173.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 0.255 | 182.5 | 223.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 0.5 | 235.1 | 286.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 1 | 314.6 | 391.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.01 | 1.5 | 378.6 | 476.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 0.01 | 91.8 | 135.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 112.8 | 153.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 0.255 | 168.3 | 203.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 0.5 | 220.8 | 266.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 1 | 300.4 | 371.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.07125 | 1.5 | 364.6 | 456.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 0.01 | 78.1 | 103.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 0.07125 | 98.6 | 121.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 0.255 | 154.6 | 171.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 0.5 | 207.3 | 234.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 1 | 286.8 | 339.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.255 | 1.5 | 350.3 | 425.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 0.01 | 70.8 | 79.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 0.07125 | 91.8 | 97.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 0.255 | 147.8 | 151.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 0.5 | 200.0 | 210.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 1 | 279.4 | 315.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 0.5 | 1.5 | 343.4 | 402.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 0.01 | 68.4 | 71.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 0.07125 | 89.4 | 91.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 0.255 | 145.4 | 147.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 0.5 | 197.5 | 200.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 1 | 277.0 | 287.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1 | 1.5 | 341.0 | 374.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.01 | 73.7 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.07125 | 94.2 | 96.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.255 | 150.2 | 152.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.5 | 202.4 | 204.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1 | 281.9 | 284.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1.5 | 345.8 | 359.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.01 | -65.4 | -60.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.07125 | -80.9 | -75.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.1325 | -97.4 | -92.0 | push_out |
@@ -1402,118 +2166,230 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.75 | -186.7 | -173.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 1 | -234.4 | -220.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 1.5 | -317.8 | -302.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 142.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 144.5 | 150.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 151.9 | 157.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 162.6 | 167.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 176.8 | 181.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 192.9 | 197.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 211.9 | 216.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 119.2 | 125.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 127.5 | 133.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 134.9 | 140.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 145.1 | 150.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 159.3 | 164.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 175.9 | 180.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 194.4 | 198.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 104.2 | 110.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 112.5 | 118.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 119.9 | 125.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 130.1 | 135.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 144.3 | 149.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 160.9 | 165.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 179.9 | 183.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 84.2 | 90.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 92.5 | 98.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 99.9 | 105.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 110.1 | 115.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 124.3 | 129.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 140.9 | 145.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 159.4 | 163.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 58.7 | 64.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 67.0 | 72.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 74.4 | 79.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.1 | 89.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 99.3 | 103.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 115.4 | 119.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 134.4 | 138.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 42.7 | 47.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 51.0 | 55.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 58.3 | 63.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 69.1 | 73.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 83.2 | 87.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 99.9 | 103.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 118.9 | 122.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 31.7 | 36.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 40.0 | 44.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 47.8 | 52.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 58.6 | 62.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 72.7 | 76.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 89.3 | 93.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 108.4 | 112.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 19.6 | 23.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 27.9 | 32.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 35.3 | 39.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 46.6 | 50.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 60.7 | 64.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 77.3 | 80.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 96.9 | 100.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 88.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 147.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 144.5 | 155.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 151.9 | 162.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 162.6 | 172.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 176.8 | 186.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 192.9 | 202.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 211.9 | 220.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 119.2 | 129.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 127.5 | 137.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 134.9 | 144.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 145.1 | 155.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 159.3 | 168.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 175.9 | 184.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 194.4 | 202.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 104.2 | 115.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 112.5 | 123.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 119.9 | 130.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 130.1 | 140.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 144.3 | 153.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 160.9 | 169.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 179.9 | 188.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 84.2 | 94.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 92.5 | 102.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 99.9 | 109.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 110.1 | 120.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 124.3 | 133.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 140.9 | 149.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 159.4 | 167.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 58.7 | 68.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 67.0 | 76.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 74.4 | 83.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.1 | 94.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 99.3 | 108.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 115.4 | 124.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 134.4 | 142.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 42.7 | 52.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 51.0 | 60.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 58.3 | 67.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 69.1 | 78.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 83.2 | 92.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 99.9 | 108.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 118.9 | 126.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 31.7 | 41.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 40.0 | 49.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 47.8 | 56.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 58.6 | 67.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 72.7 | 81.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 89.3 | 97.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 108.4 | 116.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 19.6 | 29.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 27.9 | 37.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 35.3 | 44.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 46.6 | 55.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 60.7 | 69.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 77.3 | 85.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 96.9 | 105.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 140.6 | 147.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 148.9 | 155.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 156.2 | 162.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 166.5 | 172.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 180.7 | 186.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 197.3 | 202.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 215.8 | 220.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 123.1 | 129.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 131.4 | 137.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 138.8 | 144.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 149.5 | 155.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 163.2 | 168.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 179.8 | 184.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 198.3 | 202.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 108.6 | 115.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 116.9 | 123.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 123.8 | 130.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 134.5 | 140.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 148.7 | 153.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 164.8 | 169.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 183.8 | 188.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 88.6 | 94.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 96.9 | 102.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 103.8 | 109.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 114.5 | 120.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 128.7 | 133.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 144.8 | 149.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 163.8 | 167.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 63.1 | 68.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 71.4 | 76.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 78.7 | 83.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 89.5 | 94.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 103.7 | 108.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 119.8 | 124.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 138.8 | 142.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 47.6 | 52.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 55.9 | 60.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 63.2 | 67.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 73.5 | 78.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 87.7 | 92.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 104.3 | 108.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 123.3 | 126.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 36.6 | 41.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 44.9 | 49.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 52.2 | 56.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 63.0 | 67.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 77.6 | 81.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 93.7 | 97.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 113.3 | 116.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 24.5 | 29.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 32.8 | 37.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 40.7 | 44.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 51.5 | 55.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 65.6 | 69.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 82.2 | 85.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 101.8 | 105.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 93.8 | 98.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.1 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 125.5 | 129.7 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 159.7 | 163.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 212.4 | 215.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 355.5 | 357.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 212.4 | 215.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 355.5 | 357.6 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 71.5 | 75.5 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.2 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 92.0 | 95.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 113.5 | 116.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 113.5 | 116.5 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 148.2 | 150.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 200.4 | 202.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 343.0 | 344.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 68.0 | 72.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 77.8 | 82.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 88.5 | 92.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 109.5 | 113.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 200.4 | 202.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 343.0 | 344.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 68.0 | 72.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 77.8 | 82.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 88.5 | 92.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 109.5 | 113.4 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 144.2 | 147.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 195.9 | 198.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 338.0 | 339.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 65.0 | 71.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 74.8 | 81.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 85.5 | 91.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 106.5 | 112.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 141.2 | 145.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 192.9 | 196.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 333.5 | 336.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 64.5 | 77.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 74.3 | 86.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 85.0 | 96.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 106.0 | 116.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 140.2 | 149.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 191.9 | 199.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 332.0 | 336.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 67.0 | 87.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 76.7 | 96.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 87.5 | 105.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 108.5 | 125.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 143.1 | 157.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 194.9 | 205.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 334.4 | 340.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 72.0 | 100.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 81.7 | 109.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 92.5 | 118.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 113.5 | 136.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 147.6 | 167.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 199.4 | 214.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 338.9 | 347.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 84.9 | 132.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 94.7 | 139.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 105.5 | 147.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 126.4 | 164.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 160.6 | 192.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 211.8 | 236.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 351.8 | 365.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 195.9 | 198.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 338.0 | 339.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 65.0 | 71.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 74.8 | 81.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 85.5 | 91.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 106.5 | 112.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 141.2 | 146.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 192.9 | 196.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 333.5 | 336.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 64.5 | 77.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 74.3 | 86.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 85.0 | 96.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 106.0 | 116.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 140.2 | 149.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 191.9 | 199.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 332.0 | 336.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 67.0 | 87.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 76.7 | 96.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 87.5 | 105.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 108.5 | 125.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 143.1 | 157.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 194.9 | 205.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 334.4 | 340.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 72.0 | 101.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 81.7 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 92.5 | 118.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 113.5 | 136.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 147.6 | 167.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 199.4 | 214.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 338.9 | 347.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 84.9 | 132.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 94.7 | 139.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 105.5 | 147.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 126.4 | 164.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 160.6 | 192.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 211.8 | 236.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 351.8 | 365.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 93.8 | 98.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 125.5 | 129.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 160.2 | 163.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 212.4 | 215.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 355.5 | 357.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 71.5 | 75.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.5 | 95.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 113.5 | 116.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 148.2 | 150.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 200.4 | 202.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 343.0 | 344.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 68.0 | 72.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 77.8 | 82.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 88.5 | 92.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 109.5 | 113.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 144.2 | 147.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 196.4 | 198.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 338.0 | 339.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 65.0 | 71.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 74.8 | 81.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 85.5 | 91.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 106.5 | 112.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 141.2 | 146.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 192.9 | 196.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 334.0 | 336.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 64.5 | 77.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 74.3 | 86.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 85.0 | 96.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 106.0 | 116.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 140.7 | 149.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 191.9 | 199.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 332.5 | 336.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 67.0 | 87.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 77.2 | 96.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 88.0 | 105.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 109.0 | 125.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 143.1 | 157.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 194.9 | 205.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 334.4 | 340.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 72.0 | 101.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 81.7 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 92.5 | 118.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 113.5 | 136.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 148.1 | 167.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 199.4 | 214.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 339.4 | 347.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 84.9 | 132.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 94.7 | 139.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 105.5 | 147.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 126.4 | 164.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 160.6 | 192.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 212.3 | 236.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 351.8 | 365.8 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -135.7 | -135.7 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.04062 | -144.0 | -144.0 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.07125 | -151.4 | -151.4 | glitch |
@@ -1570,6 +2446,62 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.255 | -60.2 | -60.2 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.5 | -76.8 | -76.8 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1.5 | -96.9 | -96.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | -140.1 | -135.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | -148.4 | -144.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | -155.8 | -151.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | -166.0 | -161.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | -180.2 | -175.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | -196.8 | -192.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | -215.3 | -210.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | -122.6 | -118.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | -130.9 | -126.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | -138.3 | -133.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | -149.0 | -144.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | -162.7 | -158.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | -179.3 | -174.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | -197.8 | -193.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | -108.1 | -103.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | -116.4 | -111.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | -123.3 | -118.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | -134.0 | -129.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | -148.2 | -143.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | -164.3 | -159.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | -183.3 | -178.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | -88.1 | -83.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | -96.4 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | -103.3 | -98.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | -114.0 | -109.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | -128.2 | -123.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | -144.3 | -139.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | -163.3 | -158.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | -62.6 | -58.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | -70.9 | -66.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | -78.3 | -73.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | -89.0 | -84.1 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | -103.2 | -98.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | -119.3 | -114.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | -138.3 | -133.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | -47.1 | -42.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | -55.4 | -50.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | -62.8 | -57.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | -73.0 | -68.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | -87.2 | -82.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | -103.8 | -98.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | -122.8 | -117.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.01 | -36.1 | -31.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.04062 | -44.4 | -39.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.07125 | -51.7 | -46.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.1325 | -62.5 | -57.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.255 | -77.2 | -72.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 0.5 | -93.3 | -88.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1 | 1.5 | -112.8 | -107.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | -24.1 | -18.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | -32.4 | -27.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | -40.2 | -34.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | -51.0 | -45.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | -65.1 | -60.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | -81.7 | -76.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | -101.3 | -96.4 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.04062 | -93.3 | -93.3 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 0.01 | 0.07125 | -104.0 | -104.0 | glitch |
@@ -1626,10 +2558,66 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.255 | -160.1 | -159.6 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.5 | -211.3 | -210.9 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1.5 | -351.4 | -350.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | -93.3 | -93.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | -104.0 | -104.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | -125.0 | -125.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | -159.7 | -159.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | -211.9 | -211.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | -355.0 | -355.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | -71.0 | -71.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | -81.3 | -80.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | -91.5 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | -113.0 | -112.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | -147.7 | -147.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | -199.9 | -199.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | -342.5 | -342.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | -67.5 | -67.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | -77.3 | -77.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | -88.0 | -88.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | -109.0 | -109.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | -143.7 | -143.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | -195.9 | -195.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | -337.5 | -337.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | -64.5 | -64.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | -74.3 | -74.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | -85.0 | -85.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | -106.0 | -106.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | -140.7 | -140.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | -192.4 | -191.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | -333.5 | -333.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | -64.0 | -63.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | -73.8 | -73.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | -84.5 | -84.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | -105.5 | -105.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | -140.2 | -139.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | -191.4 | -191.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | -332.0 | -331.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | -66.5 | -66.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | -76.8 | -76.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | -87.5 | -87.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | -108.5 | -108.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | -142.7 | -142.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | -194.4 | -193.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | -333.9 | -333.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.01 | -71.5 | -71.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.04062 | -81.2 | -80.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.07125 | -92.0 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.1325 | -113.0 | -112.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.255 | -147.6 | -147.1 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 0.5 | -198.9 | -198.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1 | 1.5 | -338.9 | -338.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | -84.5 | -83.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | -94.2 | -93.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | -105.0 | -104.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | -126.0 | -125.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | -160.1 | -159.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | -211.8 | -210.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | -351.4 | -350.9 | glitch |
 
 ## Minimum pulse width
 
-Pulse widths by both methods beside the pin's full-swing ramp and the written value, which is the larger of the 10 percent width and the ramp (of the pass-fail width and the ramp for RESET_B and SET_B, whose delay to Q does not grow as the pulse shrinks). The pass-fail width is the last at which Q still takes and keeps the value, and the 10 percent width the last at which its delay has grown by no more than violation_delay_degrade_pct. Each is the longer of the two values that a clock or gate pulse stores, and stored names the value of the 10 percent width. A dash stands where pass-fail was not searched.
+Pulse widths by both methods beside the pin's full-swing ramp and the written value, which is the larger of the 10 percent width and the ramp (of the pass-fail width and the ramp for RESET_B and SET_B, whose delay to Q does not grow as the pulse shrinks). The pass-fail width is the last at which Q still takes and keeps the value, and the 10 percent width the last at which its delay has grown by no more than violation_delay_degrade_pct. Each is the longest over the two values that a clock or gate pulse stores and over the starting histories, and stored names the value and history of the 10 percent width. A dash stands where pass-fail was not searched.
 
 | cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | ramp (ps) | written (ps) | at the ramp |
 |---|---|---|---|---|---|---|---|---|---|
@@ -1643,55 +2631,55 @@ Pulse widths by both methods beside the pin's full-swing ramp and the written va
 | sky130_fd_sc_hd__dlxtn_1 | GATE_N | fall_constraint | 0.25 | 0 | 229.5 | 243.1 | 416.7 | 416.7 | yes |
 | sky130_fd_sc_hd__dlxtn_1 | GATE_N | fall_constraint | 0.5 | 0 | 334.6 | 357.7 | 833.3 | 833.3 | yes |
 | sky130_fd_sc_hd__dlxtn_1 | GATE_N | fall_constraint | 1.5 | 0 | 636.1 | 671.9 | 2500.0 | 2500.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 | 127.2 | 135.7 | 12.5 | 135.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 | 132.7 | 138.9 | 75.0 | 138.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 | 141.5 | 145.8 | 112.5 | 145.8 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 | 145.4 | 149.2 | 125.0 | 149.2 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.12 | 0 | 155.3 | 157.9 | 150.0 | 157.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 | 218.4 | 219.7 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 | 315.4 | 316.2 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 | 576.7 | 576.7 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 | 115.3 | 129.3 | 12.5 | 129.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 | 114.8 | 126.1 | 75.0 | 126.1 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 | 114.5 | 122.6 | 112.5 | 122.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 | 114.9 | 121.7 | 125.0 | 125.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 | 117.2 | 120.8 | 150.0 | 150.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 after a clock cycle | 127.7 | 136.4 | 12.5 | 136.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 after a clock cycle | 133.2 | 139.6 | 75.0 | 139.6 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 after a clock cycle | 142.0 | 146.4 | 112.5 | 146.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 after a clock cycle | 145.9 | 149.7 | 125.0 | 149.7 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.12 | 0 after a clock cycle | 155.3 | 158.3 | 150.0 | 158.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 after a clock cycle | 218.7 | 219.8 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 after a clock cycle | 315.4 | 316.2 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 after a clock cycle | 576.7 | 576.7 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 after a clock cycle | 115.3 | 129.7 | 12.5 | 129.7 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 after a clock cycle | 114.8 | 126.4 | 75.0 | 126.4 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 after a clock cycle | 114.5 | 122.9 | 112.5 | 122.9 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 after a clock cycle | 114.9 | 122.0 | 125.0 | 125.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 after a clock cycle | 117.2 | 121.1 | 150.0 | 150.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.25 | 1 | 141.2 | 143.6 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 | 174.2 | 183.3 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 after a clock cycle | 174.2 | 183.3 | 625.0 | 625.0 | yes |
 | sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 1.5 | 1 | 212.2 | 251.9 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 | 259.6 | 259.4 | 12.5 | 259.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 | 408.3 | 408.2 | 312.5 | 408.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 | 511.7 | 511.4 | 500.0 | 511.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 | 579.7 | 582.5 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 | 1074.5 | 1117.4 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.01 | 0 | 108.4 | 123.4 | 12.5 | 123.4 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.06 | 0 | 117.9 | 127.5 | 75.0 | 127.5 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.09 | 0 | 131.1 | 136.8 | 112.5 | 136.8 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.1 | 0 | 137.1 | 141.3 | 125.0 | 141.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 after a clock cycle | 260.3 | 260.2 | 12.5 | 260.3 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 after a clock cycle | 408.6 | 408.4 | 312.5 | 408.6 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 after a clock cycle | 511.8 | 511.6 | 500.0 | 511.8 | no |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 after a clock cycle | 579.7 | 582.5 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 after a clock cycle | 1074.9 | 1117.5 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.01 | 0 after a clock cycle | 108.4 | 123.7 | 12.5 | 123.7 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.06 | 0 after a clock cycle | 118.2 | 127.7 | 75.0 | 127.7 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.09 | 0 after a clock cycle | 131.2 | 136.9 | 112.5 | 136.9 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.1 | 0 after a clock cycle | 137.1 | 141.3 | 125.0 | 141.3 | no |
 | sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.12 | 0 | 149.4 | 151.7 | 150.0 | 151.7 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.15 | 1 | 167.8 | 168.1 | 187.5 | 187.5 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.2 | 1 | 194.9 | 195.3 | 250.0 | 250.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.25 | 1 | 219.1 | 219.7 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.5 | 1 | 317.9 | 318.1 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 1.5 | 1 | 580.6 | 580.5 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.01 | 1 | 215.6 | 242.7 | 12.5 | 242.7 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.06 | 1 | 213.1 | 239.4 | 75.0 | 239.4 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.09 | 1 | 212.1 | 238.1 | 112.5 | 238.1 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.1 | 1 | 211.8 | 237.9 | 125.0 | 237.9 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.12 | 1 | 211.1 | 237.5 | 150.0 | 237.5 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.15 | 1 | 210.1 | 237.0 | 187.5 | 237.0 | no |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.2 | 1 | 208.9 | 236.4 | 250.0 | 250.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.25 | 1 | 207.8 | 235.8 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.5 | 1 | 216.9 | 239.0 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 1.5 | 1 | 269.1 | 306.7 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.01 | 1 | 127.4 | 149.6 | 12.5 | 127.4 | no |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.06 | 1 | 157.9 | 185.0 | 75.0 | 157.9 | no |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.12 | 1 | 198.5 | 229.2 | 150.0 | 198.5 | no |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.18 | 1 | 241.1 | 274.7 | 225.0 | 241.1 | no |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.25 | 1 | 289.3 | 329.4 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.4 | 1 | 379.1 | 441.8 | 500.0 | 500.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.5 | 1 | 431.0 | 504.8 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 1.5 | 1 | 807.6 | 928.8 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.15 | 1 after a clock cycle | 167.8 | 168.2 | 187.5 | 187.5 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.2 | 1 after a clock cycle | 194.9 | 195.4 | 250.0 | 250.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.25 | 1 after a clock cycle | 219.6 | 219.8 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 0.5 | 1 after a clock cycle | 317.9 | 318.2 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | fall_constraint | 1.5 | 1 after a clock cycle | 580.6 | 580.7 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.01 | 1 after a clock cycle | 216.1 | 243.1 | 12.5 | 243.1 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.06 | 1 after a clock cycle | 213.6 | 239.7 | 75.0 | 239.7 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.09 | 1 after a clock cycle | 212.6 | 238.5 | 112.5 | 238.5 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.1 | 1 after a clock cycle | 212.3 | 238.2 | 125.0 | 238.2 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.12 | 1 after a clock cycle | 211.6 | 237.8 | 150.0 | 237.8 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.15 | 1 after a clock cycle | 210.6 | 237.3 | 187.5 | 237.3 | no |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.2 | 1 after a clock cycle | 208.9 | 236.7 | 250.0 | 250.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.25 | 1 after a clock cycle | 208.3 | 236.0 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 0.5 | 1 after a clock cycle | 216.9 | 239.1 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | CLK | rise_constraint | 1.5 | 1 after a clock cycle | 269.1 | 306.7 | 1875.0 | 1875.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.01 | 1 after a clock cycle | 127.9 | 150.2 | 12.5 | 127.9 | no |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.06 | 1 after a clock cycle | 157.9 | 185.6 | 75.0 | 157.9 | no |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.12 | 1 after a clock cycle | 198.9 | 229.6 | 150.0 | 198.9 | no |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.18 | 1 after a clock cycle | 241.4 | 275.1 | 225.0 | 241.4 | no |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.25 | 1 after a clock cycle | 290.0 | 329.7 | 312.5 | 312.5 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.4 | 1 after a clock cycle | 379.6 | 442.2 | 500.0 | 500.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 0.5 | 1 after a clock cycle | 431.4 | 505.3 | 625.0 | 625.0 | yes |
+| sky130_fd_sc_hdll__dfstp_2 | SET_B | fall_constraint | 1.5 | 1 after a clock cycle | 807.9 | 929.3 | 1875.0 | 1875.0 | yes |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.7 | 172.6 | 12.5 | 172.6 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.12 | 1 | 174.7 | 179.5 | 150.0 | 179.5 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.14 | 1 | 178.2 | 182.2 | 175.0 | 182.2 | no |
