@@ -75,7 +75,7 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The c
      - setup and hold of D, pulse width of GATE_N
      - none
 
-Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason the sample leaves hdll dlxtn_1's setup and hold unsearched (``[[run.leave_out]]`` in ``uvtau.toml``) since every point is searched in its starting histories (see `Starting histories`_). The release library holds them, and the sample's first comment names them. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason the sample leaves hdll dlxtn_1's hold unsearched (``[[run.leave_out]]`` in ``uvtau.toml``) since every point is searched in its starting histories (see `Starting histories`_). The release library holds it, and the sample's first comment names it. The latch's setup stays in the sample: without both, the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -638,7 +638,7 @@ A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's pulse width (its setup and hold are left to the release by ``[[run.leave_out]]``), which pool at @@CI_HDLL_MEDIAN@@ percent in CI.
+The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup and pulse width (its hold is left to the release by ``[[run.leave_out]]``), which pool at 21.7 percent in CI (signoff 1.6c on the committed sample).
 
 The release rebuilt on 2026-12-21 in its starting histories (see `Starting histories`_) searched the parts that these entries let in. Judged by signoff 1.6c with ``--only reference,goals``, they pool at 21.7 percent for hd and 24.5 percent for hdll in the plain view, and at 8.9 and 8.2 percent in the extracted view, all within their bounds, so the rule leaves out no further part. The left-out parts were not probed again in the starting histories: their medians, here, in ``reports/kit_gap.md`` and on the pending list, are those of the dc sequence alone in the probe of 2026-12-20.
 

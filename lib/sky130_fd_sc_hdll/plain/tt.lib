@@ -1,7 +1,6 @@
 /* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25
-   sky130_fd_sc_hdll__dlxtn_1 setup_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it
    sky130_fd_sc_hdll__dlxtn_1 hold_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
@@ -47,6 +46,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     variable_2 : constrained_pin_transition;
     index_1 ("1, 2, 3");
     index_2 ("1, 2, 3");
+  }
+  lu_table_template ("constraint_template_8x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   lu_table_template ("constraint_template_8x8") {
     variable_1 : related_pin_transition;
@@ -372,6 +377,39 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.001485431667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : setup_rising;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "0.1471557617, 0.1551513672, 0.1622314453, 0.1725158691, 0.1861877441, 0.2020568848, 0.2203369141", \
+            "0.1297495117, 0.1377138672, 0.1447939453, 0.1551096191, 0.1687814941, 0.1846818848, 0.2029306641", \
+            "0.1149682617, 0.1229638672, 0.1300126953, 0.1402658691, 0.1539377441, 0.1698693848, 0.1882119141", \
+            "0.09465576172, 0.1026201172, 0.1096689453, 0.1200158691, 0.1337502441, 0.1495881348, 0.1678369141", \
+            "0.06874951172, 0.07674511719, 0.08388769531, 0.09426586914, 0.1080627441, 0.1240256348, 0.1424306641", \
+            "0.05243956275, 0.06052955597, 0.06770529736, 0.07814660894, 0.09206975945, 0.1081602011, 0.1267559192", \
+            "0.04150461377, 0.04962649475, 0.05686664941, 0.06743359875, 0.08145177477, 0.09763851743, 0.1164561743", \
+            "0.02907221583, 0.03725787232, 0.0445956035, 0.05528882835, 0.06949705539, 0.0859076501, 0.1051379345" \
+          );
+        }
+        fall_constraint ("constraint_template_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+          values ( \
+            "0.08898925781, 0.0986328125, 0.1090698242, 0.1297302246, 0.163848877, 0.2156066895, 0.3576049805", \
+            "0.07552050781, 0.0852265625, 0.09572607422, 0.1165114746, 0.150942627, 0.2026691895, 0.3448237305", \
+            "0.07248925781, 0.0821953125, 0.09269482422, 0.1133864746, 0.147536377, 0.1988879395, 0.3398549805", \
+            "0.07173925781, 0.0813203125, 0.09166357422, 0.1121989746, 0.145973877, 0.1966691895, 0.3360737305", \
+            "0.07720800781, 0.0864765625, 0.09653857422, 0.1165427246, 0.149505127, 0.1992316895, 0.3362612305", \
+            "0.08760086495, 0.09633179209, 0.105919314, 0.1251626226, 0.1571396933, 0.2058152354, 0.340921307", \
+            "0.1009937221, 0.1091870217, 0.1182688038, 0.1365950205, 0.1672742596, 0.2146800313, 0.3478313835", \
+            "0.1321544364, 0.1393974809, 0.1475615334, 0.1641785664, 0.1923246423, 0.2368158731, 0.3658077866" \
+          );
+        }
+      }
     }
     pin ("Q") {
       direction : output;
