@@ -72,9 +72,9 @@ def ramp_time(header, slew: float) -> float:
 
 
 def plan(base: str, constraint: ConstraintKind, edge: str, header, clock_slew: float,
-         data_slew: float, stored: int | None = None) -> Search:
+         data_slew: float, stored: int | None = None, mux: str = "") -> Search:
     return constraints.plan_search("c0", KINDS[base], constraint, edge, 0, 0, clock_slew,
-                                   data_slew, LOAD, header, SHARP, stored)
+                                   data_slew, LOAD, header, SHARP, stored, mux=mux)
 
 
 def kind_of(base: str, timing_type: str) -> ConstraintKind:
@@ -687,12 +687,15 @@ def captured(search: Search, time: float, offset: float, lead: float) -> int:
 
 SYNCHRONOUS = [case for case in SEARCHES if KINDS[case[0]].group == "ff"
                and case[1].timing_type in ("setup_rising", "hold_rising")]
+MUXED = [(case, mux) for case in SYNCHRONOUS
+         for mux in constraints.mux_states(KINDS[case[0]], case[1])]
 
 
-@pytest.mark.parametrize("case", SYNCHRONOUS, ids=search_id)
-def test_search_stores_the_new_value(headers, case):
+@pytest.mark.parametrize("case, mux", MUXED,
+                         ids=[f"{search_id(case)}{'-' + mux if mux else ''}" for case, mux in MUXED])
+def test_search_stores_the_new_value(headers, case, mux):
     base, constraint, edge, stored = case
-    search = plan(base, constraint, edge, headers[HD], 0.01, 0.01, stored)
+    search = plan(base, constraint, edge, headers[HD], 0.01, 0.01, stored, mux)
     clock = search.edges["CLK"]
     start = clock[0].start + clock[0].ramp / 2
     fail_end, pass_end = search.bracket
@@ -707,6 +710,76 @@ def test_search_stores_the_new_value(headers, case):
         # the hold edge undoes it, after the clock at the pass end and before it at the fail end
         assert captured(search, edge_time, fail_end, search.lead) == 1 - search.expect
         assert captured(search, edge_time + 2 * NS, pass_end, search.lead) == 1 - search.expect
+
+    # the unselected data input stays high from the start, and a moving SCE leaves both data
+    # inputs still while it selects the stored value before the clock edge
+    if mux == "high":
+        other = constraints.unselected(constraint)
+        assert [item.level for item in search.edges[other]] == [1]
+        assert search.edges[other][0].start < start
+    if mux == "moving":
+        assert all(len(search.edges[name]) <= 1 for name in ("D", "SCD"))
+        assert [item.level for item in search.edges["SCE"]][-2:] == [
+            1 - int(edge == "rise"), int(edge == "rise")]
+        moved = search.edges["SCE"][-2]
+        assert start < moved.start and moved.start + moved.ramp <= search.ready + 1e-18
+
+
+def test_mux_states_of_every_kind(headers):
+    found = {(base, item.pin, item.timing_type): constraints.mux_states(KINDS[base], item)
+             for base, kind in KINDS.items() for item in kind.constraints}
+    for (base, pin, timing_type), states in found.items():
+        if base != "sdfxtp_1":
+            assert states == ("",), (base, pin)
+        elif pin == "SCE":
+            assert states == (("", "moving") if timing_type == "hold_rising" else ("",))
+        else:
+            assert states == ("", "high"), (pin, timing_type)
+    with pytest.raises(ValueError, match="mux state"):
+        plan("dfxtp_1", SETUP, "rise", headers[HD], 0.01, 0.01, mux="high")
+    scd = kind_of_pin("sdfxtp_1", "SCD", "setup_rising")
+    with pytest.raises(ValueError, match="mux state"):
+        plan("sdfxtp_1", scd, "rise", headers[HD], 0.01, 0.01, mux="moving")
+    with pytest.raises(ValueError, match="mux state"):
+        constraints.mux_phrase(scd, "nokit")
+    assert constraints.mux_phrase(scd, "high") == " with D at 1"
+
+
+def kind_of_pin(base: str, pin: str, timing_type: str) -> ConstraintKind:
+    constraint, = [item for item in KINDS[base].constraints
+                   if (item.pin, item.timing_type) == (pin, timing_type)]
+    return constraint
+
+
+@pytest.fixture(scope="module")
+def scan_grid(headers):
+    bench = Bench("nokit__sdfxtp_1", "tt", "plain", KINDS["sdfxtp_1"], headers[HD], [], None,
+                  None, 1.8, 25.0, LOAD, SHARP)
+    plan_of = Plan(kind_of_pin("sdfxtp_1", "SCD", "hold_rising"), "c3", INDEX_1, INDEX_2, 10.0)
+    return plan_of, constraints.grid_searches(plan_of, bench)
+
+
+@pytest.mark.parametrize("larger", ["", "high"])
+def test_mux_table_takes_the_larger(scan_grid, larger):
+    from uvtau import characterise
+
+    plan_of, searches = scan_grid
+    # SCD's hold: both edges, D low and high, the dc history alone, 3 by 2 points
+    assert len(searches) == 2 * 2 * 3 * 2
+    assert {search.label.split("_")[0] for search in searches} == {"c3r", "c3ro", "c3f", "c3fo"}
+    printed = {f"{search.label.lower()}_push_out": figure(search) + (
+        6e-12 if search.mux == larger else 0.0) for search in searches}
+    for order in (searches, searches[::-1]):
+        made = tables(plan_of, order, printed)
+        assert made["rise_constraint"][2, 0] == pytest.approx(0.126, rel=1e-12)
+        assert made["fall_constraint"][2, 0] == pytest.approx(-0.114, rel=1e-12)
+    model = constraints.constraint_model(plan_of, tables(plan_of, searches, printed))
+    for search in searches:
+        assert characterise.deciding(plan_of, search, model, printed) == (search.mux == larger)
+    # a flip-flop's row is one clock slew
+    rows = constraints.rows_of(searches)
+    assert len(rows) == 2 * 2 * 3
+    assert sum(" with D at 1 " in constraints.row_name(row) for row in rows) == 6
 
 
 def test_select_searches_store_either_level(headers):

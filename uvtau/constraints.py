@@ -66,6 +66,11 @@ BEFORE_CLOCK = ("setup_rising", "recovery_rising")
 # the histories that a part searches.
 HISTORIES = {"dc": "", "clocked": "k", "running": "r"}
 
+# States of a scan flip-flop's mux besides the plain one: the unselected data input held
+# high, and for SCE's hold SCE itself moving before the clock edge to select the captured
+# input. The unselected path keeps a level that depends on that state.
+MUX = {"": "", "high": "o", "moving": "m"}
+
 
 @dataclass
 class Edge:
@@ -104,13 +109,14 @@ class Search:
     idle: dict[str, int]
     stored: int | None = None
     history: str = "dc"
+    mux: str = ""
 
     @property
     def name(self) -> str:
         storing = "" if self.stored is None else f" storing {self.stored}"
         return (f"{self.kind.pin} {self.kind.timing_type} {self.edge}{storing}"
-                f"{history_phrase(self.history)} against {self.kind.related_pin} at "
-                f"{self.clock_slew:g} and {self.data_slew:g} ns")
+                f"{history_phrase(self.history)}{mux_phrase(self.kind, self.mux)} against "
+                f"{self.kind.related_pin} at {self.clock_slew:g} and {self.data_slew:g} ns")
 
 
 @dataclass
@@ -165,6 +171,33 @@ def histories(kind: Kind, constraint: ConstraintKind) -> tuple[str, ...]:
     return ("dc", "clocked")
 
 
+def unselected(constraint: ConstraintKind) -> str:
+    """The data input that a scan flip-flop's D or SCD constraint leaves unselected."""
+    return {"D": "SCD", "SCD": "D"}[constraint.pin]
+
+
+def mux_states(kind: Kind, constraint: ConstraintKind) -> tuple[str, ...]:
+    """The states of a scan flip-flop's mux that a constraint is searched in.
+
+    D and SCD are searched with the other data input low and high, and SCE's hold with the
+    captured input moving before the clock edge and with SCE moving, since scan shift
+    carries functional data at either level and SCE toggles around the capture clock.
+    """
+    if "SCE" not in kind.idle:
+        return ("",)
+    if constraint.select:
+        return ("", "moving") if constraint.timing_type == "hold_rising" else ("",)
+    return ("", "high")
+
+
+def mux_phrase(constraint: ConstraintKind, mux: str) -> str:
+    if mux not in MUX:
+        raise ValueError(f"no mux state {mux!r}: the states are {', '.join(map(repr, MUX))}")
+    if mux == "high":
+        return f" with {unselected(constraint)} at 1"
+    return " with SCE moving" if mux == "moving" else ""
+
+
 def degrade(percent: float) -> float:
     return 1 + percent / 100
 
@@ -202,7 +235,7 @@ def cycle(move, clock: str, now: float, sharp: float, settle: float) -> float:
 
 def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
            clock_ramp: float, data_ramp: float, sharp: float, settle: float,
-           stored: int | None = None, history: str = "dc"
+           stored: int | None = None, history: str = "dc", mux: str = ""
            ) -> tuple[dict[str, list[Edge]], float, int]:
     """Input edges of one search, with the constrained edge placed at zero offset.
 
@@ -210,6 +243,9 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
     ends at in a passing run. A select pin's search stores the level given as stored.
     """
     history_phrase(history)
+    if mux not in mux_states(kind, constraint):
+        raise ValueError(f"{constraint.timing_type} of {constraint.pin}: no mux state "
+                         f"{mux!r} on {kind.base}")
     clock, pin = constraint.related_pin, constraint.pin
     edges: dict[str, list[Edge]] = {name: [] for name in kind.idle}
     level = dict(kind.idle)
@@ -259,7 +295,16 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
     else:
         # the data input that is captured, and the levels every input starts from
         start = {}
-        if constraint.select:
+        if constraint.select and mux == "moving":
+            # SCE selects the other input first, and moves to select the stored value after
+            # the starting pulse, long before the clock edge
+            expect = stored
+            other, chosen = selected(constraint, edge)
+            start[pin] = int(rising)
+            start[other] = expect
+            start[chosen] = 1 - expect
+            data = pin
+        elif constraint.select:
             expect = stored
             other, chosen = selected(constraint, edge)
             start[pin] = 1 - int(rising)
@@ -271,6 +316,7 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
             start[pin] = 1 - expect
             if "SCE" in kind.idle:
                 start["SCE"] = int(pin == "SCD")
+                start[unselected(constraint)] = int(mux == "high")
             data = pin
         first = [name for name in kind.idle if start.get(name, level[name]) != level[name]]
         for name in first:
@@ -316,14 +362,15 @@ def leads(before: bool, clock_crossing: float, data_crossing: float,
 
 def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, row: int,
                 column: int, clock_slew: float, data_slew: float, load: float, header: Header,
-                sharp_slew: float, stored: int | None = None, history: str = "dc") -> Search:
+                sharp_slew: float, stored: int | None = None, history: str = "dc",
+                mux: str = "") -> Search:
     clock_ramp = header.ramp_time(clock_slew * NS)
     data_ramp = header.ramp_time(data_slew * NS)
     sharp = header.ramp_time(sharp_slew * NS)
     settle = decks.settle_time(load, kind.drive)
     bracket = REMOVAL_BRACKET if constraint.timing_type == "removal_rising" else BRACKET
     edges, ready, expect = layout(kind, constraint, edge, header, clock_ramp, data_ramp,
-                                  sharp, settle, stored, history)
+                                  sharp, settle, stored, history, mux)
     clock_crossing = crossing(header, "rise", clock_ramp)
     data_crossing = crossing(header, edge, data_ramp)
     before = constraint.timing_type in BEFORE_CLOCK
@@ -335,7 +382,7 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
                     edges, -1 if before else 1, bracket, lead, reference_lead, ready,
                     ready + clock_ramp - clock_crossing + settle,
                     ready + data_ramp - data_crossing + settle, expect, trigger,
-                    direction(expect), dict(kind.idle), stored, history)
+                    direction(expect), dict(kind.idle), stored, history, mux)
     for offset in bracket:
         pwl_points(search, offset, lead)
     pwl_points(search, REFERENCE, reference_lead)
@@ -511,7 +558,7 @@ def along(search: Search) -> float:
 
 def row_key(search: Search) -> tuple:
     fixed = search.column if search.trigger[0] != search.kind.related_pin else search.row
-    return search.edge, search.stored, search.history, fixed
+    return search.edge, search.stored, search.history, search.mux, fixed
 
 
 def rows_of(searches: list[Search]) -> list[list[Search]]:
@@ -622,8 +669,8 @@ def row_name(searches: list[Search]) -> str:
         fixed = f"{first.kind.related_pin} slew {first.clock_slew:g} ns"
     count = f"{len(searches)} point{'s' if len(searches) > 1 else ''}"
     return (f"{first.kind.pin} {first.kind.timing_type} {first.edge}{storing}"
-            f"{history_phrase(first.history)} against {first.kind.related_pin} at {fixed}, "
-            f"{count}")
+            f"{history_phrase(first.history)}{mux_phrase(first.kind, first.mux)} against "
+            f"{first.kind.related_pin} at {fixed}, {count}")
 
 
 def row_body(searches: list[Search], pass_fail: set[tuple[int, int]], percent: float,
@@ -697,16 +744,19 @@ def table_name(edge: str) -> str:
 def grid(plan: Plan, bench: Bench, prefix: str, slews_1: list[float], slews_2: list[float]
          ) -> list[Search]:
     searches = []
+    states = [(stored, history, mux) for stored in ((0, 1) if plan.kind.select else (None,))
+              for history in histories(bench.kind, plan.kind)
+              for mux in mux_states(bench.kind, plan.kind)]
     for edge in plan.kind.edges:
-        for stored in (0, 1) if plan.kind.select else (None,):
-            for history in histories(bench.kind, plan.kind):
-                variant = ("" if stored is None else f"s{stored}") + HISTORIES[history]
-                for row, clock_slew in enumerate(slews_1):
-                    for column, data_slew in enumerate(slews_2):
-                        searches.append(plan_search(
-                            f"{prefix}{plan.label}{edge[0]}{variant}_{row}_{column}",
-                            bench.kind, plan.kind, edge, row, column, clock_slew, data_slew,
-                            bench.load, bench.header, bench.sharp_slew, stored, history))
+        for stored, history, mux in states:
+            variant = (("" if stored is None else f"s{stored}") + HISTORIES[history]
+                       + MUX[mux])
+            for row, clock_slew in enumerate(slews_1):
+                for column, data_slew in enumerate(slews_2):
+                    searches.append(plan_search(
+                        f"{prefix}{plan.label}{edge[0]}{variant}_{row}_{column}", bench.kind,
+                        plan.kind, edge, row, column, clock_slew, data_slew, bench.load,
+                        bench.header, bench.sharp_slew, stored, history, mux))
     return searches
 
 
