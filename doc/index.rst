@@ -67,8 +67,8 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The c
    * - sky130_fd_sc_hdll__sdfxtp_1
      - ff with scan mux
      - CLK to Q
-     - setup and hold of D, SCD and SCE
-     - pulse width
+     - setup of D, SCD and SCE
+     - hold, pulse width
    * - sky130_fd_sc_hdll__dlxtn_1
      - latch, enable low
      - GATE_N to Q, D to Q
@@ -378,6 +378,8 @@ A constraint is the offset between the 50 percent input-threshold crossings (``i
 
 On sdfxtp_1, SCD is constrained with SCE held high, so that the flip-flop captures SCD, and D with SCE held low. SCE selects between the two, so its edge changes the captured value only when D and SCD differ. A rising SCE selects SCD and a falling one D. Each point of SCE's tables is searched twice, once storing 0 and once storing 1, with D and SCD at opposite levels, and the larger value is written, since signoff's arcs check stores either level at a select pin's written value (the design review, finding 52).
 
+The mux's unselected path keeps a level that depends on the other inputs, and in scan shift D carries functional data at either level while SCE toggles around the capture clock. Every point of D's and SCD's tables is therefore searched with the unselected data input low and high, and SCE's hold with the captured input moving before the clock edge and with SCE itself moving to select it, with both data inputs still. The largest value is written. In the release of 2026-12-21 the other states raised SCD's falling setup by 1.95 to 15.78 ps on hd in the extracted view and by up to 13.12 ps on hdll in the plain view, and D's setup by at most 0.15 ps. On hdll in the plain view SCD's hold rising storing 0 at 0.01 and 0.01 ns is -65.89 ps with D held high against -72.45 ps with D low, and SCE's hold at 0.04062 ns -59.49 ps with SCE moving against -62.53 ps with D moving (the search decks of that release). There the largest value of SCE's hold passes from SCE moving storing 0 to SCE moving storing 1 between 1 and 1.25 ns of clock slew, and the unseen points miss by 2.13 ps at 1.25 and 0.04062 ns, so that library leaves sdfxtp_1's hold out (see `Leave-out`_).
+
 The latch's related pin is GATE_N, whose rising edge closes it. Its setup is measured against the D to Q delay with D arriving while the latch is transparent, because with D set long before the closing edge Q follows D early and the closing edge launches nothing. Setup is then the latest arrival of D before GATE_N rises at which that delay has grown by the push-out percentage. The latch's hold is the earliest change of D after GATE_N rises at which Q stays within 10 percent of its rail, which is a glitch bound.
 
 Methods
@@ -471,9 +473,9 @@ A search deck drives each input with one PWL source. The edges that set the star
    * - timing types
      - starting sequence
    * - flip-flop setup
-     - The inputs that must start high rise together at 0.1 ns (D if Q is to start at 1, SCE for SCD's searches, and for SCE's the selected inputs' levels), and the clock pulse starts GAP after their ramps, or at 0.1 ns if none moves. The clock rises, falls START after its rise has ended, and the state is ready GAP after the fall.
+     - The inputs that must start high rise together at 0.1 ns (D if Q is to start at 1, SCE for SCD's searches, the unselected data input where it is searched high, and for SCE's the selected inputs' levels), and the clock pulse starts GAP after their ramps, or at 0.1 ns if none moves. The clock rises, falls START after its rise has ended, and the state is ready GAP after the fall.
    * - flip-flop hold
-     - As for setup, and the captured input (D or SCD, or for SCE the input selected before its edge) then moves to the value that the clock edge is to store. The state is ready at the end of its ramp.
+     - As for setup, and the captured input (D or SCD, or for SCE the input selected before its edge) then moves to the value that the clock edge is to store. In SCE's other state the data inputs hold their levels from the start and SCE moves instead, to select the input that holds the value to store. The state is ready at the end of its ramp.
    * - recovery and removal
      - On dfrtp_4 D rises at 0.1 ns, and on dfstp_2 it stays low, so that the clock would store the opposite of the forced value. RESET_B or SET_B is asserted START after that. The state is ready 1 ns (``ASSERTED``) after its ramp for recovery, and a settling allowance after it for removal, so the pin is held asserted at least 1 ns before its release.
    * - latch setup and hold
@@ -640,7 +642,7 @@ The medians come from a probe. ``uvtau run --probe`` searches every part, the le
 
 The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup and pulse width (its hold is left to the release by ``[[run.leave_out]]``), which pool at 21.7 percent in CI (signoff 1.6c on the committed sample).
 
-The release rebuilt on 2026-12-21 in its starting histories (see `Starting histories`_) searched the parts that these entries let in. Judged by signoff 1.6c with ``--only reference,goals``, they pool at 21.7 percent for hd and 24.5 percent for hdll in the plain view, and at 8.9 and 8.2 percent in the extracted view, all within their bounds, so the rule leaves out no further part. The left-out parts were not probed again in the starting histories: their medians, here, in ``reports/kit_gap.md`` and on the pending list, are those of the dc sequence alone in the probe of 2026-12-20.
+The release rebuilt on 2026-12-21 in its starting histories (see `Starting histories`_) searched the parts that these entries let in. One more part is left out on its own check: hdll sdfxtp_1's hold in the plain view, whose unseen points miss on SCE once SCE's hold is searched with SCE moving (see `Definitions`_), and which two added index points did not mend. Judged by signoff 1.6c with ``--only reference,goals``, the rest pool at 21.7 percent for hd and 23.1 percent for hdll in the plain view, and at 9.0 and 8.2 percent in the extracted view, all within their bounds, so the rule leaves out no further part. The left-out parts were not probed again in the starting histories: their medians, here, in ``reports/kit_gap.md`` and on the pending list, are those of the dc sequence alone in the probe of 2026-12-20.
 
 Fault and the check command
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -14,7 +14,6 @@ from uvtau import characterise, kit
 
 pytestmark = pytest.mark.slow
 
-PENDING = "uvtau:scan:unselected_level"
 
 # the input that sets up the stored value crosses this long ahead of the measured clock edge
 AHEAD = 2 * NS
@@ -58,19 +57,10 @@ class Case:
                 f"{self.stored} at {slews} ns")
 
 
-SCD_REASON = (f"{PENDING}: SCD was searched with D held at 0 only, and D held at 1 leaves "
-              f"the unselected input of the mux at a level that moves hold later")
-SCE_REASON = (f"{PENDING}: SCE's hold was searched with D moving before the clock edge only, "
-              f"and SCE moving instead leaves the unselected input of the mux at a level that "
-              f"moves hold later")
-
-SCAN_CASES = [
-    *[(Case("SCD", 0, (slew, slew)), SCD_REASON) for slew in (0.01, 0.041, 1.5, 0.3775, 1.25)],
-    # SCE's written value is the larger of its two stored levels, and storing 1 passes in the
-    # untried state at these points (clock to Q 1.03 times the reference at L)
-    *[(Case("SCE", 0, (slew, slew)), SCE_REASON) for slew in (0.041, 0.01)],
+ALL = [
+    *[Case("SCD", 0, (slew, slew)) for slew in (0.01, 0.041, 1.5, 0.3775, 1.25)],
+    *[Case("SCE", 0, (slew, slew)) for slew in (0.041, 0.01)],
 ]
-ALL = [case for case, _ in SCAN_CASES]
 
 
 @pytest.fixture(scope="module")
@@ -221,13 +211,7 @@ def check(case: Case, written: float, runs: dict[str, Run]) -> str:
     return message
 
 
-def xfail(case: Case, reason: str | None):
-    marks = [] if reason is None else [
-        pytest.mark.xfail(strict=True, raises=Unselected, reason=reason)]
-    return pytest.param(case, marks=marks, id=case.name)
-
-
-@pytest.mark.parametrize("case", [xfail(case, reason) for case, reason in SCAN_CASES])
+@pytest.mark.parametrize("case", ALL, ids=lambda case: case.name)
 def test_untried_state(simulated, case):
     written, runs = simulated[case]
     if written is not None:

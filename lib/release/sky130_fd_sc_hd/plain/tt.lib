@@ -1,4 +1,4 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 13 s of wall time on 2 cores, 99771 transients as counted in the ngspice logs of its 1105 decks (retries included, 1105 of them taken from the cache of an earlier run); do not edit.
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 11 s of wall time on 6 cores, 96417 transients as counted in the ngspice logs of its 1081 decks (retries included, 1081 of them taken from the cache of an earlier run); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hd__dfxtp_1 hold_rising: median 38.9 percent against the kit, bound 25
    sky130_fd_sc_hd__dfxtp_1 setup_rising: median 29.1 percent against the kit, bound 25

@@ -934,128 +934,256 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 132.8 | 177.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 169.3 | 214.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 221.4 | 271.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 285.2 | 343.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 321.0 | 388.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 72.3 | 109.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 285.2 | 343.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 321.0 | 388.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 72.3 | 109.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 83.3 | 120.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 93.8 | 131.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 114.8 | 152.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 151.3 | 189.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 201.8 | 246.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 264.6 | 318.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 300.0 | 362.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 300.0 | 362.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.01 | 62.0 | 90.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 73.0 | 101.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.07125 | 83.5 | 112.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 104.0 | 133.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 250.5 | 296.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 285.4 | 340.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 285.4 | 340.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 48.8 | 70.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.04062 | 59.8 | 81.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 70.3 | 92.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.1325 | 91.3 | 113.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 126.3 | 149.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 174.4 | 201.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 233.9 | 270.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 268.4 | 312.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 174.4 | 202.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 233.9 | 270.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 268.4 | 312.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 55.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 57.1 | 76.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.1325 | 77.7 | 97.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 112.2 | 132.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 159.2 | 182.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1 | 217.3 | 246.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 251.9 | 286.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.01 | 30.3 | 49.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 40.8 | 59.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 112.2 | 132.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 159.2 | 182.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1 | 217.3 | 246.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 251.9 | 286.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.01 | 30.3 | 49.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 40.8 | 60.0 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 51.3 | 70.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.1325 | 71.8 | 90.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 106.3 | 125.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 106.3 | 125.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 152.8 | 174.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 210.0 | 236.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 244.1 | 275.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 244.1 | 275.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | 28.8 | 47.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.04062 | 39.8 | 58.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 50.3 | 68.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 70.3 | 89.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 104.3 | 123.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 150.8 | 172.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 207.5 | 233.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 241.2 | 270.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 34.7 | 52.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 150.8 | 172.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 207.5 | 233.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 241.2 | 270.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 34.7 | 52.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 45.7 | 63.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 55.7 | 73.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 75.7 | 93.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 109.7 | 128.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 155.7 | 175.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 211.4 | 235.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 244.7 | 271.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 155.7 | 176.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 211.4 | 235.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 244.7 | 271.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 90.3 | 135.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 101.3 | 146.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 111.8 | 156.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 132.8 | 177.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 169.3 | 214.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 221.9 | 271.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 285.2 | 343.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 321.0 | 388.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 72.3 | 109.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 83.3 | 120.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 93.8 | 131.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 114.8 | 152.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 151.3 | 189.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 201.8 | 246.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 264.6 | 318.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 300.5 | 362.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.01 | 62.0 | 90.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 73.0 | 101.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.07125 | 83.5 | 112.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 104.0 | 133.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 250.5 | 296.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 285.9 | 340.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 48.8 | 70.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.04062 | 59.8 | 81.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 70.3 | 92.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.1325 | 91.3 | 113.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 126.3 | 149.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 174.4 | 202.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 234.4 | 270.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 268.9 | 312.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 55.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 57.1 | 76.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.1325 | 77.7 | 97.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 112.2 | 132.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 159.2 | 182.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1 | 217.8 | 246.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 251.9 | 286.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.01 | 30.3 | 49.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 40.8 | 60.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 51.3 | 70.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.1325 | 71.8 | 90.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 106.3 | 125.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 152.8 | 174.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 210.0 | 236.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 244.1 | 275.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | 28.8 | 47.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.04062 | 39.8 | 58.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 50.3 | 68.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 70.3 | 89.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 104.3 | 123.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 150.8 | 172.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 207.5 | 233.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 241.2 | 270.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 34.7 | 52.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 45.7 | 63.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 55.7 | 73.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 75.7 | 93.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 109.7 | 128.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 155.7 | 176.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 211.4 | 235.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 245.2 | 271.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 90.3 | 135.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 101.3 | 146.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 111.8 | 156.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 132.8 | 177.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 169.3 | 214.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 221.9 | 271.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 285.2 | 343.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 321.0 | 388.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 72.8 | 109.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 285.2 | 343.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 321.0 | 388.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 72.8 | 109.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 83.3 | 120.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 93.8 | 131.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 114.8 | 152.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 151.3 | 189.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 201.8 | 246.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 264.6 | 318.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 300.5 | 362.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 300.5 | 362.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 62.0 | 90.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 73.0 | 101.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 83.5 | 112.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 104.0 | 133.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 250.5 | 296.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 285.9 | 340.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 285.9 | 340.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 48.8 | 70.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 59.8 | 81.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 70.3 | 92.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 91.3 | 113.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 126.3 | 149.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 174.4 | 201.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 234.4 | 270.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 268.9 | 312.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 174.4 | 202.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 234.4 | 270.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 268.9 | 312.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 35.6 | 55.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 57.1 | 76.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 77.7 | 97.3 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 112.2 | 132.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 159.2 | 182.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 217.8 | 246.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 251.9 | 286.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 30.3 | 49.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 40.8 | 59.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 112.2 | 132.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 159.2 | 182.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 217.8 | 246.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 251.9 | 286.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 30.3 | 49.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 40.8 | 60.0 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 51.3 | 70.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 71.8 | 90.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 106.3 | 125.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 106.3 | 125.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 152.8 | 174.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 210.0 | 236.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 244.1 | 275.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 244.1 | 275.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 28.8 | 47.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 39.8 | 58.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 50.3 | 68.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 70.3 | 89.1 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 104.3 | 123.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 150.8 | 172.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 207.5 | 233.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 241.2 | 270.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 34.7 | 52.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 150.8 | 172.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 207.5 | 233.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 241.2 | 270.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 34.7 | 52.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 45.7 | 63.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 55.7 | 73.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 75.7 | 93.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 109.7 | 128.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 155.7 | 175.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 211.4 | 235.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 244.7 | 271.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 155.7 | 176.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 211.4 | 235.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 244.7 | 271.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 90.3 | 135.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 101.3 | 146.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 111.8 | 156.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 132.8 | 177.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 169.3 | 214.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 221.9 | 271.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 285.2 | 343.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 321.0 | 388.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 72.8 | 109.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 83.3 | 120.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 94.3 | 131.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 114.8 | 152.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 151.3 | 189.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 201.8 | 246.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 264.6 | 318.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 300.5 | 362.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 62.0 | 90.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 73.0 | 101.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 83.5 | 112.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 104.0 | 133.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 140.0 | 170.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 189.5 | 225.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 250.5 | 296.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 285.9 | 340.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 48.8 | 70.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 59.8 | 81.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 70.3 | 92.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 91.3 | 113.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 126.3 | 149.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 174.4 | 202.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 234.4 | 270.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 268.9 | 312.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 35.6 | 55.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 46.6 | 66.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 57.1 | 76.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 77.7 | 97.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 112.2 | 132.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 159.2 | 182.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 217.8 | 246.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 251.9 | 286.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 30.3 | 49.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 40.8 | 60.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 51.3 | 70.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 71.8 | 90.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 106.3 | 125.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 152.8 | 174.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 210.0 | 236.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 244.1 | 275.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 28.8 | 47.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 39.8 | 58.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 50.3 | 68.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 70.3 | 89.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 104.3 | 123.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 150.8 | 172.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 207.5 | 233.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 241.2 | 270.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 34.7 | 52.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 45.7 | 63.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 55.7 | 73.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 75.7 | 93.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 109.7 | 128.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 155.7 | 176.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 211.4 | 235.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 244.7 | 271.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 189.0 | 207.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 199.5 | 217.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 210.5 | 229.1 | push_out |
@@ -1120,6 +1248,70 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 220.0 | 231.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 394.5 | 407.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 538.5 | 552.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 189.0 | 207.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 199.0 | 217.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 210.5 | 229.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 235.0 | 253.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 285.5 | 304.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 389.0 | 407.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 568.7 | 588.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 713.4 | 733.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 168.0 | 184.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 178.0 | 194.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 189.5 | 206.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 213.5 | 230.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 264.5 | 281.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 368.0 | 384.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 546.9 | 564.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 691.4 | 709.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 150.4 | 165.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 160.4 | 176.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 171.9 | 187.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 195.9 | 211.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 246.9 | 262.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 350.4 | 366.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 528.8 | 545.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 672.9 | 690.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 122.6 | 137.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 132.6 | 147.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 144.1 | 158.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 168.1 | 183.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 219.1 | 234.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 322.6 | 337.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 500.5 | 516.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 645.0 | 661.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 85.9 | 99.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 95.9 | 109.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 107.4 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 131.4 | 145.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 182.9 | 196.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 285.5 | 299.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 462.4 | 477.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 607.4 | 623.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | 61.0 | 74.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | 71.0 | 84.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 82.5 | 95.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 107.0 | 119.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 158.0 | 171.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 260.1 | 273.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 436.7 | 451.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 581.1 | 596.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | 43.0 | 55.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | 53.5 | 65.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 65.0 | 77.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 89.5 | 101.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 140.5 | 153.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 242.5 | 255.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 418.0 | 431.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 562.4 | 577.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 20.0 | 31.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | 30.5 | 42.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 42.0 | 54.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 67.0 | 78.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 118.5 | 130.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 220.0 | 231.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 394.5 | 407.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 538.0 | 552.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 189.5 | 207.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 199.5 | 217.8 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 211.0 | 229.1 | push_out |
@@ -1184,6 +1376,70 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 220.0 | 231.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 394.7 | 407.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 538.8 | 552.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 189.0 | 207.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 199.5 | 217.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 211.0 | 229.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 235.0 | 253.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 286.0 | 304.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 389.0 | 407.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 568.7 | 588.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 713.4 | 733.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 168.0 | 184.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 178.5 | 194.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 189.5 | 206.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 214.0 | 230.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 265.0 | 281.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 368.5 | 384.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 547.4 | 564.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 691.9 | 709.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 150.4 | 165.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 160.4 | 176.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 171.9 | 187.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 196.4 | 211.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 247.4 | 262.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 350.9 | 366.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 528.8 | 545.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 673.3 | 690.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 122.6 | 137.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 133.1 | 147.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 144.1 | 158.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 168.6 | 183.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 219.6 | 234.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 323.1 | 337.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 501.0 | 516.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 645.0 | 661.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 85.9 | 99.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 95.9 | 109.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 107.4 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 131.9 | 145.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 182.9 | 196.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 286.0 | 299.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 462.9 | 477.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 607.4 | 623.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 61.0 | 74.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 71.0 | 84.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 82.5 | 95.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 107.0 | 119.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 158.5 | 171.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 260.6 | 273.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 437.0 | 451.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 581.5 | 596.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 43.0 | 55.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 53.5 | 65.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 65.0 | 77.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 89.5 | 101.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 141.0 | 153.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 242.5 | 255.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 418.2 | 431.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 562.3 | 577.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 20.0 | 31.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 30.5 | 42.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 42.5 | 54.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 67.0 | 78.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 118.5 | 130.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 220.0 | 231.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 394.5 | 407.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 538.5 | 552.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 117.2 | 163.0 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 135.7 | 181.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 186.2 | 232.2 | push_out |
@@ -1220,6 +1476,42 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 180.4 | 199.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 248.5 | 269.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 292.2 | 315.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 112.8 | 163.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 131.3 | 181.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 180.8 | 232.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 230.8 | 287.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1 | 298.8 | 364.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 341.9 | 416.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 94.7 | 137.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 112.7 | 155.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 162.2 | 206.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 211.7 | 261.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 279.3 | 339.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 322.4 | 391.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 71.8 | 98.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 90.3 | 116.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 139.3 | 166.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 188.6 | 220.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1 | 253.9 | 293.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 295.7 | 343.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 59.1 | 82.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 77.6 | 100.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 127.1 | 150.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 176.1 | 203.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1 | 241.2 | 274.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 283.3 | 321.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.01 | 52.7 | 74.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 71.2 | 92.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.255 | 120.2 | 142.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.5 | 170.1 | 195.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1 | 235.4 | 265.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1.5 | 277.6 | 311.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 58.6 | 78.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 77.1 | 97.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 126.1 | 147.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 175.9 | 199.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 241.7 | 269.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 284.0 | 315.0 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 117.7 | 163.0 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 135.7 | 181.3 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 186.7 | 232.2 | push_out |
@@ -1256,78 +1548,186 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 180.7 | 199.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 248.5 | 269.6 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 292.4 | 315.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 244.1 | 265.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 267.6 | 289.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 334.6 | 356.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 423.5 | 444.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 586.3 | 608.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 723.6 | 745.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 222.7 | 241.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 246.2 | 265.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 313.2 | 332.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 402.0 | 421.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 564.3 | 584.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 701.6 | 721.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 179.2 | 195.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 203.2 | 219.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 270.2 | 286.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 359.0 | 375.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 521.8 | 538.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 659.6 | 677.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 144.5 | 159.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 168.0 | 183.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 235.0 | 250.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 324.4 | 339.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 487.7 | 503.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 626.5 | 642.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 104.5 | 118.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 128.0 | 142.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 195.0 | 209.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 283.8 | 297.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 447.6 | 461.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 586.9 | 601.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 84.0 | 96.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 108.0 | 120.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 175.0 | 188.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 263.3 | 276.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 426.6 | 440.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 565.9 | 579.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 245.6 | 265.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 269.6 | 289.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 336.1 | 356.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 425.3 | 444.9 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 587.7 | 608.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 725.2 | 745.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 223.6 | 241.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 247.6 | 265.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 314.6 | 332.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 403.5 | 421.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 565.8 | 584.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 703.1 | 721.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 180.7 | 195.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 204.7 | 219.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 271.7 | 286.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 360.5 | 375.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 523.3 | 538.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 661.1 | 677.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 146.0 | 159.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 169.5 | 183.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 236.5 | 250.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 325.8 | 339.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 489.1 | 503.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 628.0 | 642.6 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 106.0 | 118.1 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 129.5 | 142.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 196.5 | 209.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 285.3 | 297.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 449.1 | 461.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 587.9 | 601.5 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 85.0 | 96.7 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 109.5 | 120.8 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 176.5 | 188.0 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 264.8 | 276.4 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 428.1 | 440.2 | push_out |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 567.3 | 579.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 113.3 | 163.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 131.3 | 181.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 180.8 | 232.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 230.8 | 287.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 298.8 | 364.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 341.9 | 416.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 94.7 | 137.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 113.2 | 155.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 162.2 | 206.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 212.1 | 261.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 279.8 | 339.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 322.5 | 391.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 72.3 | 98.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 90.8 | 116.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 139.8 | 166.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 188.6 | 220.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 254.4 | 293.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 296.2 | 343.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 59.6 | 82.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 78.1 | 100.5 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 127.1 | 150.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 176.4 | 203.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 241.7 | 274.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 283.5 | 321.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 53.2 | 74.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 71.2 | 92.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 120.7 | 142.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 170.2 | 195.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 235.8 | 265.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 278.0 | 311.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 59.1 | 78.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 77.1 | 97.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 126.1 | 147.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 176.4 | 199.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 242.2 | 269.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 284.0 | 315.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 244.1 | 272.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 267.6 | 296.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 334.6 | 363.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 423.5 | 452.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 586.3 | 619.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 723.6 | 760.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 222.7 | 249.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 246.2 | 273.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 313.2 | 340.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 402.0 | 429.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 564.3 | 595.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 701.6 | 737.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 179.2 | 202.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 203.2 | 226.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 270.2 | 293.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 359.0 | 382.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 521.8 | 548.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 659.6 | 690.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 144.5 | 164.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 168.0 | 188.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 235.0 | 255.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 324.4 | 344.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 487.7 | 511.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 626.5 | 653.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 104.5 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 128.0 | 145.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 195.0 | 212.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 283.8 | 301.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 447.6 | 467.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 586.9 | 609.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 84.0 | 98.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 108.0 | 123.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 175.0 | 190.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 263.3 | 279.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 426.6 | 445.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 565.9 | 586.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 252.9 | 272.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 276.9 | 296.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 343.4 | 363.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 432.6 | 452.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 598.6 | 619.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 740.0 | 760.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 231.9 | 249.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 255.9 | 273.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 322.4 | 340.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 411.6 | 429.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 577.6 | 595.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 718.5 | 737.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 187.0 | 202.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 210.5 | 226.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 277.5 | 293.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 366.8 | 382.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 532.7 | 548.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 674.0 | 690.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 149.9 | 164.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 173.9 | 188.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 240.9 | 255.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 330.2 | 344.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 496.5 | 511.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 638.4 | 653.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 108.4 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 131.9 | 145.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 198.9 | 212.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 287.7 | 301.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 454.0 | 467.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 595.8 | 609.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 86.4 | 98.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 110.9 | 123.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 177.9 | 190.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 266.8 | 279.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 432.1 | 445.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 573.8 | 586.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 245.6 | 272.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 269.6 | 296.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 336.1 | 363.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 425.3 | 452.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 587.7 | 619.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 725.2 | 760.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 223.6 | 249.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 247.6 | 273.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 314.6 | 340.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 403.5 | 429.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 565.8 | 595.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 703.1 | 737.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 180.7 | 202.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 204.7 | 226.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 271.7 | 293.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 360.5 | 382.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 523.3 | 548.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 661.1 | 690.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 146.0 | 164.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 169.5 | 188.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 236.5 | 255.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 325.8 | 344.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 489.1 | 511.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 628.0 | 653.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 106.0 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 129.5 | 145.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 196.5 | 212.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 285.3 | 301.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 449.1 | 467.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 587.9 | 609.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 85.0 | 98.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 109.5 | 123.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 176.5 | 190.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 264.8 | 279.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 428.1 | 445.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 567.3 | 586.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 253.9 | 272.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 277.9 | 296.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 344.4 | 363.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 433.6 | 452.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 599.5 | 619.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 741.0 | 760.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 232.9 | 249.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 256.9 | 273.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 323.4 | 340.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 412.6 | 429.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 578.5 | 595.8 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 719.5 | 737.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 187.5 | 202.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 211.5 | 226.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 278.5 | 293.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 367.8 | 382.3 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 533.6 | 548.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 675.0 | 690.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 150.9 | 164.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 174.9 | 188.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 241.9 | 255.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 331.2 | 344.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 497.5 | 511.4 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 638.8 | 653.6 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 108.9 | 121.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 132.9 | 145.2 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 199.9 | 212.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 288.7 | 301.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 455.0 | 467.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 596.8 | 609.9 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 87.4 | 98.7 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 111.4 | 123.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 178.9 | 190.1 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 267.4 | 279.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 433.0 | 445.0 | push_out |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 574.6 | 586.9 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.01 | 256.8 | 275.7 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.07125 | 278.8 | 297.4 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.1325 | 294.8 | 313.7 | push_out |

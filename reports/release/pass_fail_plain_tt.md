@@ -961,7 +961,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 208.6 | 224.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 237.6 | 256.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 237.6 | 256.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
@@ -985,7 +985,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 126.1 | 132.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 170.5 | 178.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 197.4 | 207.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 197.4 | 207.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 45.3 | 48.7 | push_out |
@@ -993,7 +993,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 84.3 | 88.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 116.8 | 121.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1 | 159.2 | 165.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 185.5 | 192.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 185.5 | 192.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.01 | 26.9 | 29.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
@@ -1001,7 +1001,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 180.0 | 186.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 180.0 | 186.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
@@ -1009,15 +1009,79 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 178.5 | 183.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 178.5 | 183.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 32.2 | 34.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 155.5 | 158.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 155.5 | 159.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 180.3 | 184.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 64.0 | 74.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 80.0 | 90.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.1325 | 95.5 | 106.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1 | 208.6 | 224.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 237.6 | 256.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.1325 | 81.8 | 88.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 108.3 | 116.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 145.3 | 155.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 192.3 | 205.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 221.4 | 237.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.01 | 43.5 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.04062 | 52.0 | 56.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.07125 | 60.0 | 64.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.1325 | 75.0 | 80.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.255 | 100.5 | 106.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 0.5 | 136.5 | 143.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1 | 182.0 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.1325 | 1.5 | 210.0 | 223.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 36.6 | 40.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.04062 | 44.6 | 48.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 52.6 | 56.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.1325 | 67.6 | 71.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 126.6 | 132.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1 | 170.6 | 178.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 197.5 | 207.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 45.3 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.1325 | 60.3 | 63.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 84.3 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 116.8 | 121.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1 | 159.2 | 165.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 185.5 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.01 | 26.9 | 29.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.1325 | 57.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 0.75 | 1.5 | 180.0 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.1325 | 57.9 | 60.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1 | 1.5 | 178.5 | 183.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 32.2 | 34.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1 | 156.0 | 159.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 180.8 | 184.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 64.5 | 74.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 80.5 | 90.5 | push_out |
@@ -1025,7 +1089,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 208.5 | 224.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 237.6 | 256.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 237.6 | 256.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
@@ -1049,7 +1113,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 126.6 | 132.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 170.6 | 178.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 197.5 | 207.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 197.5 | 207.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 45.3 | 48.7 | push_out |
@@ -1057,7 +1121,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 84.3 | 88.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 116.8 | 121.4 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 159.2 | 165.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 185.5 | 192.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 185.5 | 192.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 26.9 | 29.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
@@ -1065,7 +1129,7 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 180.0 | 186.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 180.0 | 186.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
@@ -1073,14 +1137,78 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 178.5 | 183.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 178.5 | 183.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 32.2 | 34.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 156.0 | 158.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 156.0 | 159.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 180.8 | 184.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 64.5 | 74.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 72.5 | 82.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 80.5 | 90.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 95.5 | 106.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 122.5 | 133.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 160.5 | 172.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 208.5 | 224.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 237.6 | 256.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 50.3 | 57.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 58.3 | 65.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 66.3 | 73.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 81.8 | 88.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 108.3 | 116.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 145.3 | 155.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 192.3 | 205.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 221.4 | 237.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 43.9 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 51.9 | 56.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 59.9 | 64.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 75.0 | 80.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 100.5 | 106.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 136.5 | 143.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 182.0 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 209.9 | 223.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 36.6 | 40.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 44.6 | 48.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 52.6 | 56.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 67.6 | 71.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 92.6 | 96.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 126.6 | 132.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 170.6 | 178.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 197.5 | 207.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 29.3 | 32.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 37.3 | 40.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 45.3 | 48.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 60.3 | 63.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 84.3 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 116.8 | 121.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 159.2 | 165.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 185.5 | 192.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 26.9 | 29.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 34.9 | 37.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 42.9 | 45.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 57.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 81.4 | 84.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 113.4 | 117.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 154.2 | 159.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 180.0 | 186.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 26.9 | 29.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 35.4 | 37.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 42.9 | 45.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 57.9 | 60.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 81.4 | 84.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 112.4 | 115.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 152.7 | 157.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 178.5 | 183.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 32.2 | 34.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 40.2 | 42.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 47.7 | 49.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 62.2 | 64.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 85.7 | 88.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 116.7 | 119.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 156.0 | 159.0 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 180.8 | 184.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
@@ -1146,6 +1274,70 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 163.6 | 173.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 280.1 | 290.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 376.0 | 386.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 146.8 | 162.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.1325 | 165.3 | 180.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 203.3 | 218.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 278.9 | 293.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1 | 398.4 | 413.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 494.5 | 509.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 114.3 | 126.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.04062 | 120.8 | 133.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 129.3 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.1325 | 147.3 | 160.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 185.8 | 198.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 261.3 | 274.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 380.9 | 394.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 476.9 | 490.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.01 | 101.6 | 113.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.04062 | 108.6 | 120.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.07125 | 117.1 | 128.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.1325 | 135.1 | 146.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.255 | 173.6 | 185.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 0.5 | 249.1 | 260.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1 | 368.2 | 380.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.1325 | 1.5 | 463.8 | 476.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 84.0 | 95.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.04062 | 91.0 | 102.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 99.0 | 110.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.1325 | 117.0 | 128.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 156.0 | 166.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 231.0 | 242.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1 | 349.6 | 361.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 445.7 | 458.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 60.1 | 70.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.04062 | 66.6 | 77.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 75.1 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.1325 | 93.6 | 103.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 132.6 | 142.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 207.1 | 217.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1 | 325.2 | 336.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 421.3 | 433.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.01 | 43.9 | 53.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.04062 | 50.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.07125 | 58.9 | 68.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.1325 | 77.4 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.255 | 116.5 | 126.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 0.5 | 190.5 | 200.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1 | 308.1 | 319.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 0.75 | 1.5 | 404.2 | 416.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.01 | 32.2 | 41.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.04062 | 39.2 | 48.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 47.7 | 57.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.1325 | 66.2 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.255 | 105.2 | 114.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 0.5 | 178.7 | 188.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1 | 295.9 | 306.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1 | 1.5 | 391.6 | 403.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 17.6 | 26.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.04062 | 24.6 | 34.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 33.1 | 42.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.1325 | 52.1 | 61.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 91.1 | 100.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 163.6 | 173.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1 | 280.1 | 290.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 375.5 | 386.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 147.3 | 162.1 | push_out |
@@ -1210,134 +1402,70 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 164.1 | 173.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 280.3 | 290.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 376.0 | 386.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -53.2 | -48.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.04062 | -61.2 | -56.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.07125 | -69.2 | -64.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.1325 | -84.7 | -79.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.255 | -110.7 | -104.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.5 | -145.7 | -138.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 1 | -188.7 | -177.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.01 | 1.5 | -213.1 | -198.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.01 | -42.0 | -37.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.04062 | -50.0 | -45.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.07125 | -58.0 | -53.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.1325 | -73.5 | -69.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.255 | -98.5 | -93.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 0.5 | -132.5 | -126.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 1 | -174.9 | -165.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.07125 | 1.5 | -199.3 | -187.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.01 | -36.6 | -32.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.04062 | -44.6 | -40.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.07125 | -52.6 | -48.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.1325 | -67.6 | -63.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.255 | -92.1 | -87.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 0.5 | -125.6 | -119.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 1 | -167.0 | -158.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.1325 | 1.5 | -191.4 | -181.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.01 | -30.3 | -26.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.04062 | -38.3 | -34.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.07125 | -46.3 | -42.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.1325 | -61.3 | -57.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.255 | -85.3 | -81.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 0.5 | -117.3 | -112.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 1 | -157.6 | -151.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.255 | 1.5 | -181.9 | -174.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.01 | -24.4 | -21.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.04062 | -32.4 | -29.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.07125 | -40.4 | -37.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.1325 | -55.4 | -52.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.255 | -78.9 | -75.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 0.5 | -109.4 | -105.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 1 | -148.7 | -143.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.5 | 1.5 | -173.0 | -166.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.01 | -22.9 | -20.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.04062 | -30.9 | -28.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.07125 | -39.0 | -36.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.1325 | -53.5 | -51.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.255 | -77.0 | -74.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 0.5 | -107.0 | -103.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 1 | -145.7 | -141.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 0.75 | 1.5 | -169.5 | -164.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.01 | -23.9 | -21.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.04062 | -31.9 | -29.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.07125 | -39.9 | -37.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.1325 | -54.4 | -52.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.255 | -77.4 | -75.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 0.5 | -107.4 | -104.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 1 | -145.2 | -141.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1 | 1.5 | -168.9 | -164.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.01 | -30.3 | -28.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.04062 | -38.3 | -36.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.07125 | -46.3 | -44.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.1325 | -60.8 | -58.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.255 | -83.8 | -81.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 0.5 | -113.3 | -110.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 1 | -150.5 | -147.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | rise_constraint | 1.5 | 1.5 | -173.2 | -170.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -105.0 | -78.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.04062 | -112.0 | -85.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.07125 | -120.5 | -93.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.1325 | -138.5 | -112.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.255 | -177.0 | -150.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.5 | -250.5 | -219.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 1 | -365.2 | -322.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.01 | 1.5 | -455.5 | -401.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.01 | -90.3 | -64.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.04062 | -97.3 | -71.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.07125 | -105.3 | -80.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.1325 | -123.3 | -98.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.255 | -162.3 | -137.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 0.5 | -235.8 | -207.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 1 | -350.1 | -313.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.07125 | 1.5 | -440.8 | -395.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.01 | -78.1 | -54.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.04062 | -85.1 | -61.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.07125 | -93.1 | -69.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.1325 | -111.6 | -88.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.255 | -150.1 | -127.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 0.5 | -224.1 | -197.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 1 | -338.4 | -305.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.1325 | 1.5 | -429.6 | -390.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.01 | -60.5 | -39.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.04062 | -67.0 | -46.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.07125 | -75.5 | -54.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.1325 | -93.6 | -73.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.255 | -132.6 | -112.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 0.5 | -206.1 | -183.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 1 | -319.8 | -292.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.255 | 1.5 | -412.1 | -380.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.01 | -36.6 | -19.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.04062 | -43.6 | -26.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.07125 | -51.6 | -34.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.1325 | -70.1 | -52.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.255 | -109.1 | -91.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 0.5 | -181.6 | -162.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 1 | -295.4 | -273.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.5 | 1.5 | -387.7 | -362.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.01 | -20.5 | -4.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.04062 | -27.5 | -11.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.07125 | -36.0 | -20.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.1325 | -54.5 | -38.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.255 | -93.0 | -77.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 0.5 | -165.5 | -148.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 1 | -278.3 | -258.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 0.75 | 1.5 | -371.1 | -349.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.01 | -8.8 | 5.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.04062 | -16.3 | -1.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.07125 | -24.3 | -10.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.1325 | -43.3 | -28.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.255 | -81.8 | -67.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 0.5 | -153.8 | -138.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 1 | -266.6 | -248.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1 | 1.5 | -358.9 | -339.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.01 | 5.9 | 18.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.04062 | -1.1 | 10.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.07125 | -10.1 | 2.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.1325 | -28.6 | -16.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.255 | -67.6 | -56.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 0.5 | -139.2 | -126.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 1 | -251.5 | -236.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | hold_rising | fall_constraint | 1.5 | 1.5 | -343.8 | -327.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 131.8 | 146.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 138.8 | 153.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 147.3 | 162.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 165.3 | 180.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 203.8 | 218.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 279.4 | 293.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 398.4 | 413.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 495.0 | 509.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 114.3 | 126.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 121.3 | 133.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 129.3 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 147.8 | 160.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 186.3 | 198.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 261.8 | 274.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 381.3 | 394.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 477.4 | 490.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 102.1 | 113.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 108.6 | 120.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 117.1 | 128.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 135.1 | 146.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 174.1 | 185.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 249.6 | 260.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 368.2 | 380.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 464.3 | 476.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 84.0 | 95.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 91.0 | 102.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 99.0 | 110.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 117.5 | 128.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 156.0 | 166.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 231.5 | 242.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 350.1 | 361.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 446.2 | 458.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 60.1 | 70.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 67.1 | 77.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 75.1 | 85.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 93.6 | 103.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 132.6 | 142.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 207.6 | 217.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 325.2 | 336.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 421.3 | 433.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 43.9 | 53.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 50.9 | 60.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 58.9 | 68.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 77.4 | 87.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 116.5 | 126.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 190.5 | 200.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 308.1 | 319.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 404.2 | 416.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 32.2 | 41.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 39.2 | 48.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 47.7 | 57.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 66.2 | 75.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 105.2 | 114.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 178.7 | 188.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 295.9 | 306.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 392.1 | 403.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 17.6 | 26.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 25.1 | 34.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 33.6 | 42.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 52.1 | 61.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 91.1 | 100.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 163.6 | 173.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 280.1 | 290.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | D | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 376.0 | 386.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 88.9 | 99.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 103.4 | 114.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 143.9 | 154.7 | push_out |
@@ -1374,6 +1502,42 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 151.8 | 154.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 208.3 | 210.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 247.3 | 250.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 83.0 | 99.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 97.5 | 114.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.255 | 137.0 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 0.5 | 177.2 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1 | 234.1 | 261.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.01 | 1.5 | 272.6 | 306.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.01 | 68.8 | 82.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.07125 | 83.3 | 96.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.255 | 122.3 | 137.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 0.5 | 162.3 | 180.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1 | 219.0 | 243.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.07125 | 1.5 | 257.1 | 288.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.01 | 55.7 | 65.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.07125 | 70.2 | 79.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.255 | 108.7 | 119.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 0.5 | 147.5 | 161.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1 | 202.2 | 221.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.255 | 1.5 | 239.0 | 263.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.01 | 49.3 | 57.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.07125 | 63.8 | 72.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.255 | 102.3 | 111.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 0.5 | 141.1 | 153.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1 | 194.9 | 211.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 0.5 | 1.5 | 231.7 | 252.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.01 | 47.9 | 54.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.07125 | 62.4 | 69.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.255 | 100.9 | 108.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 0.5 | 139.2 | 149.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1 | 192.9 | 206.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1 | 1.5 | 229.1 | 246.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.01 | 53.2 | 59.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.07125 | 67.7 | 73.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.255 | 106.2 | 113.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 0.5 | 145.1 | 154.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1 | 197.8 | 210.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | 1.5 | 1.5 | 234.6 | 250.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 88.9 | 99.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 103.9 | 114.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 143.9 | 154.7 | push_out |
@@ -1410,150 +1574,186 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 151.8 | 154.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 208.3 | 210.9 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 247.3 | 250.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 177.2 | 194.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 196.7 | 213.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 246.7 | 264.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 311.4 | 328.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 424.4 | 441.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 517.9 | 535.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 158.2 | 173.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 177.2 | 192.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 227.7 | 243.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 292.5 | 308.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 404.8 | 421.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 498.2 | 514.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 130.4 | 142.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 149.4 | 161.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 199.9 | 212.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 264.7 | 277.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 377.5 | 390.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 470.8 | 483.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 108.4 | 119.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 127.4 | 139.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 178.4 | 189.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 243.4 | 254.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 357.1 | 369.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 451.2 | 463.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 82.5 | 93.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 102.0 | 112.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 152.5 | 163.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 217.9 | 228.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 332.7 | 343.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 427.5 | 439.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 83.5 | 99.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 98.0 | 114.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 137.0 | 154.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 177.5 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 234.1 | 261.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 272.8 | 306.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 69.3 | 82.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 83.8 | 96.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 122.8 | 137.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 162.8 | 180.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 219.5 | 243.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 257.6 | 288.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 56.2 | 65.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 70.7 | 79.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 109.2 | 119.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 148.0 | 161.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 202.2 | 221.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 239.5 | 263.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 49.8 | 57.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 64.3 | 72.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 102.8 | 111.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 141.1 | 153.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 194.9 | 211.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 232.1 | 252.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 48.3 | 54.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 62.8 | 69.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 100.8 | 108.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 139.5 | 149.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 192.9 | 206.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 229.8 | 246.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 53.7 | 59.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 68.2 | 73.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 106.2 | 113.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 144.9 | 154.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 198.3 | 210.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 234.7 | 250.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 177.2 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 196.7 | 217.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 246.7 | 268.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 311.4 | 333.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 424.4 | 450.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 517.9 | 547.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 158.2 | 178.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 177.2 | 197.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 227.7 | 248.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 292.5 | 313.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 404.8 | 430.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 498.2 | 527.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 130.4 | 146.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 149.4 | 166.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 199.9 | 216.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 264.7 | 282.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 377.5 | 399.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 470.8 | 496.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 108.4 | 122.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 127.4 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 178.4 | 192.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 243.4 | 258.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 357.1 | 375.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 451.2 | 473.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 82.5 | 94.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 102.0 | 113.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 152.5 | 164.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 217.9 | 230.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 332.7 | 347.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 427.5 | 445.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 69.8 | 79.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 89.3 | 99.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 89.3 | 99.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 139.8 | 150.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 205.2 | 215.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 319.5 | 330.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 415.3 | 426.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 178.7 | 194.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 197.7 | 213.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 248.2 | 264.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 312.5 | 328.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 425.8 | 441.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 519.1 | 535.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 159.2 | 173.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 178.7 | 192.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 229.2 | 243.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 294.0 | 308.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 406.3 | 421.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 499.6 | 514.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 131.3 | 142.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 150.3 | 161.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 200.8 | 212.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 266.2 | 277.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 379.0 | 390.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 472.3 | 483.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 109.4 | 119.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 128.9 | 139.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 179.4 | 189.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 244.7 | 254.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 358.5 | 369.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 452.9 | 463.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 84.0 | 93.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 103.0 | 112.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 154.0 | 163.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 219.0 | 228.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 333.6 | 343.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 428.8 | 439.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 205.2 | 215.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 319.5 | 333.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 415.3 | 431.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 183.1 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.07125 | 202.1 | 217.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.255 | 252.6 | 268.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 0.5 | 317.9 | 333.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1 | 434.3 | 450.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.01 | 1.5 | 531.1 | 547.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.01 | 165.0 | 178.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.07125 | 184.5 | 197.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.255 | 234.5 | 248.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 0.5 | 300.2 | 313.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1 | 416.2 | 430.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.07125 | 1.5 | 513.2 | 527.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.01 | 135.7 | 146.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.07125 | 154.7 | 166.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.255 | 205.2 | 216.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 0.5 | 270.6 | 282.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1 | 386.9 | 399.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.255 | 1.5 | 484.2 | 496.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.01 | 111.8 | 122.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.07125 | 131.3 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.255 | 181.8 | 192.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 0.5 | 247.6 | 258.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1 | 364.0 | 375.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 0.5 | 1.5 | 461.4 | 473.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.01 | 84.5 | 94.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.07125 | 103.5 | 113.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.255 | 154.5 | 164.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 0.5 | 220.0 | 230.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1 | 337.1 | 347.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1 | 1.5 | 434.8 | 445.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.01 | 70.3 | 79.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.07125 | 89.8 | 99.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.255 | 140.8 | 150.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 0.5 | 206.3 | 215.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1 | 323.0 | 333.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | 1.5 | 1.5 | 420.7 | 431.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 178.7 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 197.7 | 217.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 248.2 | 268.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 312.5 | 333.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 425.8 | 450.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 519.1 | 547.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 159.2 | 178.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 178.7 | 197.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 229.2 | 248.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 294.0 | 313.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 406.3 | 430.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 499.6 | 527.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 131.3 | 146.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 150.3 | 166.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 200.8 | 216.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 266.2 | 282.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 379.0 | 399.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 472.3 | 496.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 109.4 | 122.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 128.9 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 179.4 | 192.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 244.7 | 258.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 358.5 | 375.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 452.9 | 473.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 84.0 | 94.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 103.0 | 113.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 154.0 | 164.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 219.0 | 230.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 333.6 | 347.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 428.8 | 445.6 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 70.8 | 79.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 90.3 | 99.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 90.3 | 99.3 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 141.3 | 150.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 206.3 | 215.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 321.0 | 330.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 416.6 | 426.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -77.6 | -72.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.07125 | -92.1 | -87.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.255 | -132.1 | -127.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 0.5 | -174.0 | -167.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 1 | -231.8 | -223.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.01 | 1.5 | -271.7 | -261.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 0.01 | -65.9 | -61.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 0.07125 | -80.4 | -76.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 0.255 | -120.4 | -116.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 0.5 | -161.8 | -156.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 1 | -219.6 | -213.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.07125 | 1.5 | -259.0 | -251.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 0.01 | -54.2 | -50.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 0.07125 | -69.2 | -65.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 0.255 | -108.7 | -105.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 0.5 | -149.4 | -145.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 1 | -206.4 | -201.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.255 | 1.5 | -245.4 | -240.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 0.01 | -48.8 | -45.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 0.07125 | -63.3 | -60.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 0.255 | -102.8 | -100.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 0.5 | -143.5 | -140.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 1 | -199.5 | -195.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 0.5 | 1.5 | -238.5 | -234.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 0.01 | -48.3 | -46.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 0.07125 | -63.3 | -60.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 0.255 | -102.3 | -100.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 0.5 | -142.8 | -140.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 1 | -198.5 | -195.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1 | 1.5 | -237.1 | -233.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 0.01 | -55.2 | -53.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 0.07125 | -69.7 | -67.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 0.255 | -108.7 | -107.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 0.5 | -149.2 | -147.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 1 | -204.8 | -202.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | 1.5 | 1.5 | -243.0 | -240.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -142.1 | -108.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 0.07125 | -161.1 | -127.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 0.255 | -211.6 | -178.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 0.5 | -274.9 | -238.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 1 | -381.7 | -337.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.01 | 1.5 | -469.4 | -416.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 0.01 | -127.9 | -97.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 0.07125 | -146.9 | -116.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 0.255 | -197.4 | -166.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 0.5 | -261.3 | -228.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 1 | -367.5 | -328.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.07125 | 1.5 | -455.3 | -410.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 0.01 | -103.0 | -78.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 0.07125 | -122.0 | -97.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 0.255 | -172.5 | -148.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 0.5 | -236.9 | -211.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 1 | -345.7 | -316.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.255 | 1.5 | -435.9 | -402.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 0.01 | -81.5 | -61.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 0.07125 | -100.5 | -80.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 0.255 | -151.5 | -131.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 0.5 | -216.0 | -195.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 1 | -326.2 | -303.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 0.5 | 1.5 | -417.3 | -391.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 0.01 | -57.1 | -41.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 0.07125 | -76.1 | -60.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 0.255 | -127.1 | -111.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 0.5 | -191.6 | -175.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 1 | -302.8 | -285.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1 | 1.5 | -395.4 | -376.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 0.01 | -44.4 | -31.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 0.07125 | -63.9 | -51.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 0.255 | -114.9 | -102.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 0.5 | -179.4 | -166.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 1 | -291.1 | -276.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | hold_rising | fall_constraint | 1.5 | 1.5 | -383.7 | -368.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 206.3 | 215.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 321.0 | 333.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 416.6 | 431.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 183.6 | 198.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 202.6 | 217.8 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 253.1 | 268.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 318.4 | 333.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 435.3 | 450.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 532.1 | 547.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 165.5 | 178.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 185.0 | 197.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 235.5 | 248.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 300.9 | 313.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 417.2 | 430.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 514.0 | 527.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 136.2 | 146.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 155.2 | 166.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 205.7 | 216.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 271.6 | 282.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 387.9 | 399.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 484.8 | 496.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 112.3 | 122.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 131.8 | 142.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 182.3 | 192.5 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 248.1 | 258.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 365.0 | 375.4 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 462.3 | 473.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 85.0 | 94.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 104.0 | 113.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 155.0 | 164.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 221.0 | 230.0 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 338.2 | 347.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 435.8 | 445.6 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 70.8 | 79.9 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 90.3 | 99.3 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 141.3 | 150.2 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 206.8 | 215.7 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 324.0 | 333.1 | push_out |
+| sky130_fd_sc_hdll__sdfxtp_1 | SCD | CLK | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 421.6 | 431.2 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.01 | 174.8 | 189.7 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.07125 | 190.8 | 206.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 0 | rise_constraint | 0.01 | 0.255 | 214.8 | 229.7 | push_out |
@@ -1842,330 +2042,6 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.5 | 202.4 | 204.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1 | 281.9 | 284.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1.5 | 345.8 | 359.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.01 | -65.4 | -60.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.07125 | -80.9 | -75.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.1325 | -97.4 | -92.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.255 | -126.9 | -121.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.3775 | -149.9 | -143.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.5 | -169.4 | -162.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 0.75 | -200.2 | -182.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 1 | -223.5 | -187.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.01 | 1.5 | -257.6 | -191.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.01 | -53.7 | -49.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.07125 | -69.2 | -64.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.1325 | -85.7 | -81.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.255 | -114.7 | -110.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.3775 | -137.7 | -132.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.5 | -156.2 | -150.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 0.75 | -186.5 | -169.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 1 | -209.7 | -174.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.07125 | 1.5 | -243.7 | -178.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.01 | -48.3 | -44.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.07125 | -63.8 | -59.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.1325 | -80.3 | -76.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.255 | -108.8 | -104.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.3775 | -131.3 | -126.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.5 | -149.3 | -143.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 0.75 | -179.1 | -159.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 1 | -202.3 | -164.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.1325 | 1.5 | -235.8 | -169.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.01 | -42.0 | -38.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.07125 | -58.0 | -54.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.1325 | -74.0 | -70.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.255 | -102.0 | -98.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.3775 | -123.5 | -119.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.5 | -141.5 | -136.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 0.75 | -170.7 | -144.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 1 | -193.5 | -150.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.255 | 1.5 | -226.4 | -154.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.01 | -38.6 | -35.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.07125 | -54.6 | -51.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.1325 | -70.6 | -67.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.255 | -98.1 | -94.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.3775 | -119.6 | -115.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.5 | -137.1 | -124.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 0.75 | -165.8 | -133.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 1 | -188.0 | -139.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.3775 | 1.5 | -220.9 | -143.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.01 | -36.6 | -33.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.07125 | -52.1 | -49.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.1325 | -68.1 | -65.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.255 | -96.1 | -92.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.3775 | -117.1 | -109.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.5 | -134.1 | -116.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 0.75 | -162.8 | -124.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 1 | -184.5 | -130.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.5 | 1.5 | -217.4 | -134.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.01 | -35.2 | -32.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.07125 | -51.2 | -48.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.1325 | -66.7 | -64.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.255 | -94.2 | -87.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.3775 | -115.2 | -96.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.5 | -132.2 | -102.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 0.75 | -159.9 | -111.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 1 | -181.5 | -116.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 0.75 | 1.5 | -213.9 | -120.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.01 | -36.6 | -34.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.07125 | -52.1 | -49.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.1325 | -67.6 | -64.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.255 | -95.1 | -78.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.3775 | -116.1 | -86.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.5 | -132.6 | -93.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 0.75 | -160.3 | -101.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 1 | -181.5 | -107.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1 | 1.5 | -213.8 | -111.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.01 | -43.0 | -25.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.07125 | -58.5 | -42.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.1325 | -74.0 | -52.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.255 | -101.5 | -66.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.3775 | -122.0 | -75.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.5 | -139.0 | -81.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 0.75 | -165.7 | -90.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 1 | -186.9 | -95.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | rise_constraint | 1.5 | 1.5 | -218.2 | -100.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.01 | -146.5 | -60.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.07125 | -163.0 | -75.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.1325 | -173.5 | -92.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.255 | -186.5 | -121.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.3775 | -195.5 | -143.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.5 | -202.0 | -162.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 0.75 | -210.7 | -182.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 1 | -216.0 | -187.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.01 | 1.5 | -220.0 | -191.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.01 | -131.8 | -49.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.07125 | -148.3 | -64.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.1325 | -158.8 | -81.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.255 | -171.8 | -110.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.3775 | -180.8 | -132.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.5 | -186.8 | -150.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 0.75 | -195.6 | -169.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 1 | -200.8 | -174.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.07125 | 1.5 | -205.3 | -178.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.01 | -120.1 | -44.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.07125 | -136.6 | -59.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.1325 | -147.1 | -76.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.255 | -160.1 | -104.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.3775 | -169.1 | -126.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.5 | -175.1 | -143.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 0.75 | -183.9 | -159.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 1 | -189.1 | -164.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.1325 | 1.5 | -193.6 | -169.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.01 | -103.0 | -38.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.07125 | -119.0 | -54.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.1325 | -129.5 | -70.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.255 | -142.5 | -98.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.3775 | -151.5 | -119.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.5 | -157.5 | -136.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 0.75 | -166.3 | -144.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 1 | -171.5 | -150.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.255 | 1.5 | -176.0 | -154.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.01 | -89.8 | -35.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.07125 | -105.8 | -51.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.1325 | -116.3 | -67.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.255 | -129.3 | -94.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.3775 | -138.3 | -115.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.5 | -144.3 | -124.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 0.75 | -153.1 | -133.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 1 | -158.3 | -139.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.3775 | 1.5 | -162.8 | -143.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.01 | -79.1 | -33.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.07125 | -95.6 | -49.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.1325 | -105.6 | -65.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.255 | -119.1 | -92.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.3775 | -128.1 | -109.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.5 | -134.1 | -116.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 0.75 | -142.8 | -124.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 1 | -148.1 | -130.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.5 | 1.5 | -152.6 | -134.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.01 | -63.5 | -32.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.07125 | -80.0 | -48.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.1325 | -90.0 | -64.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.255 | -103.5 | -87.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.3775 | -112.0 | -96.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.5 | -118.5 | -102.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 0.75 | -127.2 | -111.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 1 | -132.5 | -116.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 0.75 | 1.5 | -137.0 | -120.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.01 | -52.2 | -34.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.07125 | -68.7 | -49.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.1325 | -78.7 | -64.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.255 | -92.2 | -78.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.3775 | -101.2 | -86.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.5 | -107.2 | -93.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 0.75 | -116.0 | -101.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 1 | -121.2 | -107.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1 | 1.5 | -125.7 | -111.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.01 | -38.1 | -25.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.07125 | -54.6 | -42.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.1325 | -64.6 | -52.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.255 | -78.6 | -66.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.3775 | -87.1 | -75.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.5 | -93.6 | -81.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 0.75 | -102.4 | -90.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 1 | -107.6 | -95.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | rise_constraint | 1.5 | 1.5 | -112.1 | -100.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.01 | -94.7 | -86.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.07125 | -115.7 | -104.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.1325 | -136.7 | -121.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.255 | -171.2 | -154.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.3775 | -199.7 | -184.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.5 | -223.7 | -211.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 0.75 | -266.7 | -259.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 1 | -303.2 | -298.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.01 | 1.5 | -367.1 | -361.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.01 | -83.0 | -72.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.07125 | -104.0 | -90.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.1325 | -125.0 | -107.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.255 | -160.0 | -140.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.3775 | -188.0 | -171.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.5 | -212.0 | -198.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 0.75 | -255.0 | -248.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 1 | -291.5 | -287.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.07125 | 1.5 | -355.4 | -351.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.01 | -78.1 | -62.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.07125 | -98.6 | -80.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.1325 | -119.6 | -97.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.255 | -154.6 | -130.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.3775 | -182.6 | -161.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.5 | -206.6 | -189.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 0.75 | -249.6 | -240.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 1 | -286.1 | -282.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.1325 | 1.5 | -350.0 | -345.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.01 | -71.8 | -47.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.07125 | -92.3 | -65.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.1325 | -113.3 | -82.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.255 | -148.3 | -115.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.3775 | -176.3 | -146.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.5 | -200.8 | -175.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 0.75 | -243.3 | -226.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 1 | -279.8 | -272.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.255 | 1.5 | -343.8 | -340.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.01 | -67.9 | -36.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.07125 | -88.9 | -54.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.1325 | -109.9 | -70.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.255 | -144.9 | -103.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.3775 | -172.9 | -135.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.5 | -196.9 | -164.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 0.75 | -239.4 | -216.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 1 | -276.3 | -262.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.3775 | 1.5 | -339.8 | -336.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.01 | -65.9 | -27.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.07125 | -86.4 | -45.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.1325 | -107.9 | -61.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.255 | -142.4 | -94.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.3775 | -170.4 | -126.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.5 | -194.9 | -155.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 0.75 | -237.4 | -207.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 1 | -274.4 | -253.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.5 | 1.5 | -337.9 | -334.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.01 | -64.5 | -13.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.07125 | -85.0 | -31.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.1325 | -106.5 | -48.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.255 | -141.0 | -81.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.3775 | -169.0 | -112.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.5 | -193.5 | -141.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 0.75 | -236.0 | -193.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 1 | -273.0 | -240.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 0.75 | 1.5 | -336.5 | -322.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.01 | -65.4 | -3.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.07125 | -85.9 | -21.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.1325 | -106.9 | -38.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.255 | -141.9 | -71.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.3775 | -169.9 | -103.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.5 | -194.4 | -132.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 0.75 | -236.9 | -184.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 1 | -273.4 | -231.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1 | 1.5 | -337.4 | -313.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.01 | -71.8 | 9.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.07125 | -92.3 | -9.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.1325 | -113.3 | -26.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.255 | -148.3 | -59.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.3775 | -176.3 | -91.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.5 | -200.3 | -120.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 0.75 | -243.3 | -173.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 1 | -279.7 | -220.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 0 | fall_constraint | 1.5 | 1.5 | -343.7 | -302.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.01 | -113.3 | -86.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.07125 | -131.3 | -104.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.1325 | -147.8 | -121.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.255 | -180.8 | -154.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.3775 | -212.3 | -184.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.5 | -241.8 | -211.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 0.75 | -294.0 | -259.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 1 | -340.7 | -298.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.01 | 1.5 | -421.6 | -361.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.01 | -98.1 | -72.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.07125 | -116.1 | -90.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.1325 | -132.6 | -107.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.255 | -165.6 | -140.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.3775 | -197.6 | -171.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.5 | -226.6 | -198.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 0.75 | -279.3 | -248.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 1 | -326.0 | -287.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.07125 | 1.5 | -406.9 | -351.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.01 | -86.4 | -62.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.07125 | -103.9 | -80.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.1325 | -120.9 | -97.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.255 | -153.9 | -130.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.3775 | -185.9 | -161.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.5 | -214.9 | -189.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 0.75 | -268.1 | -240.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 1 | -315.3 | -282.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.1325 | 1.5 | -397.2 | -345.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.01 | -68.4 | -47.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.07125 | -86.4 | -65.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.1325 | -102.9 | -82.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.255 | -135.9 | -115.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.3775 | -167.9 | -146.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.5 | -197.4 | -175.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 0.75 | -251.1 | -226.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 1 | -298.3 | -272.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.255 | 1.5 | -381.2 | -340.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.01 | -55.2 | -36.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.07125 | -73.2 | -54.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.1325 | -89.7 | -70.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.255 | -122.7 | -103.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.3775 | -154.7 | -135.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.5 | -184.7 | -164.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 0.75 | -237.9 | -216.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 1 | -285.6 | -262.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.3775 | 1.5 | -368.6 | -336.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.01 | -44.9 | -27.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.07125 | -62.9 | -45.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.1325 | -79.4 | -61.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.255 | -112.4 | -94.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.3775 | -144.4 | -126.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.5 | -173.9 | -155.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 0.75 | -227.6 | -207.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 1 | -275.3 | -253.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.5 | 1.5 | -358.2 | -334.8 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.01 | -28.8 | -13.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.07125 | -46.8 | -31.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.1325 | -63.8 | -48.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.255 | -96.3 | -81.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.3775 | -128.3 | -112.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.5 | -158.3 | -141.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 0.75 | -212.0 | -193.9 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 1 | -259.3 | -240.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 0.75 | 1.5 | -343.2 | -322.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.01 | -17.1 | -3.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.07125 | -35.6 | -21.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.1325 | -52.6 | -38.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.255 | -85.6 | -71.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.3775 | -117.6 | -103.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.5 | -147.1 | -132.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 0.75 | -200.8 | -184.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 1 | -248.0 | -231.2 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1 | 1.5 | -331.9 | -313.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.01 | -2.4 | 9.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.07125 | -21.4 | -9.3 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.1325 | -38.4 | -26.4 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.255 | -71.4 | -59.7 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.3775 | -103.4 | -91.5 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.5 | -133.4 | -120.6 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 0.75 | -186.7 | -173.1 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 1 | -234.4 | -220.0 | push_out |
-| sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | hold_rising storing 1 | fall_constraint | 1.5 | 1.5 | -317.8 | -302.6 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 147.2 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 144.5 | 155.2 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 151.9 | 162.2 | push_out |
