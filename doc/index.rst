@@ -19,7 +19,7 @@ The present build completes the third of seven build steps. It covers two netlis
 Cells and corner
 ----------------
 
-The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The constraints written are those that pass uvtau's own checks and keep the library's constraint median within 25 percent of the kit, and the others are left out by cell and timing type (see `Leave-out`_).
+The release library holds the nine cells at tt (process tt, 1.80 V, 25 C) in both views. The constraints written are those that pass uvtau's own checks and keep the library's constraint median within its view's bound against the kit (25 percent plain, 10 extracted), and the others are left out by cell and timing type (see `Leave-out`_). The table gives the plain view, and in its last column the constraints that the extracted view writes; the extracted view leaves out every other.
 
 .. list-table::
    :header-rows: 1
@@ -27,53 +27,63 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C). The c
    * - cell
      - Liberty group
      - arcs written
-     - constraints written
-     - left out
+     - plain view: constraints written
+     - plain view: left out
+     - extracted view: constraints written
    * - sky130_fd_sc_hd__dfxtp_1
      - ff
      - CLK to Q (rising_edge)
      - none
      - setup, hold, pulse width
+     - none
    * - sky130_fd_sc_hd__dfrtp_4
      - ff with clear
      - CLK to Q, RESET_B to Q (clear, Q falling only)
      - removal of RESET_B
      - setup, hold, recovery, pulse width
+     - setup of D, removal of RESET_B
    * - sky130_fd_sc_hd__dfstp_2
      - ff with preset
      - CLK to Q, SET_B to Q (preset, Q rising only)
      - none
      - setup, hold, recovery, removal, pulse width
+     - recovery and removal of SET_B
    * - sky130_fd_sc_hd__sdfxtp_1
      - ff with scan mux
      - CLK to Q
      - none
      - setup and hold of D, SCD and SCE, pulse width
+     - setup of D, SCD and SCE
    * - sky130_fd_sc_hd__dlxtn_1
      - latch, enable low
      - GATE_N to Q (falling_edge), D to Q while transparent (combinational)
      - setup and hold of D, pulse width of GATE_N
      - none
+     - setup of D, pulse width of GATE_N
    * - sky130_fd_sc_hdll__dfrtp_4
      - ff with clear
      - CLK to Q, RESET_B to Q
      - setup, hold, removal, pulse width of CLK and RESET_B
      - recovery
+     - setup of D, recovery and removal of RESET_B, pulse width of CLK and RESET_B
    * - sky130_fd_sc_hdll__dfstp_2
      - ff with preset
      - CLK to Q, SET_B to Q
      - pulse width of CLK and SET_B
      - setup, hold, recovery, removal
+     - removal of SET_B
    * - sky130_fd_sc_hdll__sdfxtp_1
      - ff with scan mux
      - CLK to Q
      - setup of D, SCD and SCE
      - hold, pulse width
+     - none
    * - sky130_fd_sc_hdll__dlxtn_1
      - latch, enable low
      - GATE_N to Q, D to Q
      - setup and hold of D, pulse width of GATE_N
      - none
+     - pulse width of GATE_N
 
 Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason the sample leaves hdll dlxtn_1's hold unsearched (``[[run.leave_out]]`` in ``uvtau.toml``) since every point is searched in its starting histories (see `Starting histories`_). The release library holds it, and the sample's first comment names it. The latch's setup stays in the sample: without both, the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
