@@ -85,7 +85,7 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C) in bot
      - none
      - pulse width of GATE_N
 
-Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason the sample leaves hdll dlxtn_1's hold unsearched (``[[run.leave_out]]`` in ``uvtau.toml``) since every point is searched in its starting histories (see `Starting histories`_). The release library holds it, and the sample's first comment names it. The latch's setup stays in the sample: without both, the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason, since every point is searched in its starting histories (see `Starting histories`_), the sample searches one part of each kind and leaves the rest of its cells' constraints to the release library (``[[run.leave_out]]`` in ``uvtau.toml``): hdll dfrtp_4's hold (a flip-flop's hold, dc history) and removal (all three histories), and hdll dlxtn_1's setup and GATE_N pulse width (dc and clocked), while hdll dfrtp_4's setup and pulse widths and hdll dlxtn_1's hold are left out of it. With them, ``.ci/run`` pinned to two cores was on course for more than 60 minutes on b94db21 (731 s for ``make test``, then 1554 s for the plain sample's first searches alone, where it was stopped). The sample's first comment names the parts left to the release. The latch's setup stays because without it and its hold the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -650,7 +650,7 @@ A ``[[leave_out]]`` entry leaves out a whole cell, or with a ``timing_type`` one
 
 The medians come from a probe. ``uvtau run --probe`` searches every part, the left-out ones too, and writes every table to ``build/probe/<library>/<view>/<corner>.lib``, also those whose own checks missed, with a first comment that says so. It is never copied over the committed sample. ``signoff run signoff/hd.toml -D libdir=probe --only reference,goals`` (and the same for hdll) judges that file against the kit, and ``uvtau report --libdir probe --run NAME`` writes the kit gap report from it. To measure a left-out part again, the same three steps are run.
 
-The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's setup, hold, removal and pulse widths and hdll dlxtn_1's setup and pulse width (its hold is left to the release by ``[[run.leave_out]]``), which pool at 21.7 percent in CI (signoff 1.6c on the committed sample).
+The rule is applied to the release library, whose probe of 2026-12-20 with the decks of 20cef0e pooled hd's constraints at 34.6 percent and hdll's at 29.4 percent. It leaves out fifteen hd parts, hd dfxtp_1's three among them, which brings the rest to 22.2 percent, and six hdll parts, which bring the rest to 24.7 percent. ``reports/kit_gap.md`` lists them in order with their medians. Recovery is the worst kind in both libraries (109.9 percent on hd dfrtp_4, 102.0 on hdll dfrtp_4), and dfstp_2's constraints follow. The leave-out entries apply to every run, so the CI sample's hd library holds no constraint and ``signoff/hd.toml`` carries no constraint goal, while its hdll library holds hdll dfrtp_4's hold and removal and hdll dlxtn_1's setup and pulse width (the rest left to the release by ``[[run.leave_out]]``), which pool at 19.1 percent in CI (signoff 1.6c on the committed sample).
 
 The release rebuilt on 2026-12-21 in its starting histories (see `Starting histories`_) searched the parts that these entries let in. One more part is left out on its own check: hdll sdfxtp_1's hold in the plain view, whose unseen points miss on SCE once SCE's hold is searched with SCE moving (see `Definitions`_), and which two added index points did not mend. Judged by signoff 1.6c with ``--only reference,goals``, the rest pool at 21.7 percent for hd and 23.1 percent for hdll in the plain view, and at 9.0 and 8.2 percent in the extracted view, all within their bounds, so the rule leaves out no further part. The left-out parts were not probed again in the starting histories: their medians, here, in ``reports/kit_gap.md`` and on the pending list, are those of the dc sequence alone in the probe of 2026-12-20.
 
@@ -1094,11 +1094,10 @@ CI
 
 1. It requires ngspice, ``sta``, Yosys, signoff and make on ``PATH``, and installs the Debian packages it uses.
 2. It sets an empty ``HOME``, finds Python 3.11 and removes ``build/``.
-3. It runs ``make test``, which builds the virtual environment and runs pytest.
-4. It runs ``make netlists`` (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them.
-5. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints, pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views, and then runs ``uvtau tau``: the dc decks and small-signal tau of its pairs, the fits of the master pairs of ``[tau.cells]`` (hd dfxtp_1 in both views, hdll dfrtp_4 plain) and of hd dfxtp_1's slave pair in the plain view, and the playback across the opening edge.
-6. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
-7. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
+3. It runs ``make test``, which builds the virtual environment, writes the netlists (``uvtau netlists``), so that every cell of every configuration has the netlist that signoff simulates, the extracted ones from ``signoff extract`` among them, and runs pytest, whose tests of ordinary operation simulate extracted netlists of the release's cells.
+4. It runs ``make run``, which characterises the CI sample afresh in both views (hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 plain, and hd dfxtp_1 extracted) with its constraints in their starting histories (one part of each kind, the rest left to the release by ``[[run.leave_out]]``), pulse widths and their own checks, and the sweeps of hd dfxtp_1 in both views, and then runs ``uvtau tau``: the dc decks and small-signal tau of its pairs, the fits of the master pairs of ``[tau.cells]`` (hd dfxtp_1 in both views, hdll dfrtp_4 plain) and of hd dfxtp_1's slave pair in the plain view, and the playback across the opening edge.
+5. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
+6. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
 Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 0760875 (build step 3b), ``.ci/run`` took 1592 s (26.5 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day, while a release probe and another CI run used the other six cores. Every configuration ended SIGNOFF PASS. The commits after 0760875 changed the release library, its reports, the leave-out entries of parts outside the CI sample, the pending list and the documents.
 

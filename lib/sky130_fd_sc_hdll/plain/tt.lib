@@ -1,6 +1,8 @@
 /* written by `uvtau run` from its own ngspice runs (plain view, corner tt); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hdll__dfrtp_4 recovery_rising: median 102.0 percent against the kit, bound 25
+   sky130_fd_sc_hdll__dfrtp_4 setup_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it
+   sky130_fd_sc_hdll__dfrtp_4 min_pulse_width: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it
    sky130_fd_sc_hdll__dlxtn_1 hold_rising: not searched in the CI sample, whose cost CI's budget does not hold; the library of all nine cells holds it */
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
   define ("violation_delay_degrade_pct", "timing", "float");
@@ -59,17 +61,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
-  lu_table_template ("pulse_template_5") {
-    variable_1 : related_pin_transition;
-    index_1 ("1, 2, 3, 4, 5");
-  }
   lu_table_template ("pulse_template_7") {
     variable_1 : related_pin_transition;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
-  }
-  lu_table_template ("pulse_template_8") {
-    variable_1 : related_pin_transition;
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
   }
   cell ("sky130_fd_sc_hdll__dfrtp_4") {
     area : 31.28;
@@ -106,23 +100,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        violation_delay_degrade_pct : 10;
-        rise_constraint ("pulse_template_8") {
-          index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
-          values ( \
-            "0.1296919027, 0.1264497152, 0.122945809, 0.125, 0.15, 0.3125, 0.625, 1.875" \
-          );
-        }
-        fall_constraint ("pulse_template_8") {
-          index_1 ("0.01, 0.06, 0.09, 0.1, 0.12, 0.25, 0.5, 1.5");
-          values ( \
-            "0.1364154545, 0.1396224857, 0.1463865482, 0.1497349857, 0.1582717045, 0.3125, 0.625, 1.875" \
-          );
-        }
-      }
     }
     pin ("D") {
       direction : input;
@@ -131,39 +108,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.001168924444;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        violation_delay_degrade_pct : 10;
-        rise_constraint ("constraint_template_8x8") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-          values ( \
-            "0.04232788086, 0.05092163086, 0.05892443744, 0.07327118787, 0.09658968873, 0.1288829405, 0.1682562858, 0.1910671312", \
-            "0.02743530273, 0.03606030273, 0.04412561952, 0.05834736995, 0.08060337082, 0.1116153726, 0.149936422, 0.1722887215", \
-            "0.02020263672, 0.02885888672, 0.03683046371, 0.05058351516, 0.07168336806, 0.1008205739, 0.1371280092, 0.1583104445", \
-            "0.01181030273, 0.02040478516, 0.02825060932, 0.04150366076, 0.06163476364, 0.08905321941, 0.1229467516, 0.1424027838", \
-            "0.003234863281, 0.01170361328, 0.01933137904, 0.03211567027, 0.05143425272, 0.07738391762, 0.1091861674, 0.1272071673", \
-            "-0.0005187988281, 0.007856933594, 0.01529643631, 0.02783072753, 0.04677430996, 0.07188022483, 0.1024917858, 0.1197283468", \
-            "-0.001403808594, 0.006908691406, 0.01419265614, 0.02650820755, 0.04520181037, 0.06977651602, 0.09958522654, 0.1163001871", \
-            "0.002075195312, 0.01020019531, 0.01729659881, 0.02933083898, 0.04768056934, 0.07163003005, 0.1002877305, 0.1162579309" \
-          );
-        }
-        fall_constraint ("constraint_template_8x8") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-          index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-          values ( \
-            "0.08288574219, 0.09285449219, 0.1032952478, 0.1247671004, 0.1674920556, 0.244191966, 0.3651733398, 0.4623109637", \
-            "0.064453125, 0.074390625, 0.08489387043, 0.1063969322, 0.1494968058, 0.226009053, 0.3466796875, 0.443819072", \
-            "0.05181884766, 0.06166259766, 0.07207206247, 0.09360634364, 0.136768656, 0.2127807807, 0.3328552246, 0.4297421685", \
-            "0.03366088867, 0.04356713867, 0.05403912389, 0.07560467548, 0.1184545286, 0.193654235, 0.3133544922, 0.4103984994", \
-            "0.009857177734, 0.01998217773, 0.0305167344, 0.05208240843, 0.0942137565, 0.1683202026, 0.2872619629, 0.3842974731", \
-            "-0.006439208984, 0.003904541016, 0.01459541912, 0.036192435, 0.07785521676, 0.1510245303, 0.26931841, 0.3663935396", \
-            "-0.01824951172, -0.007718261719, 0.003097677619, 0.02475727514, 0.06617022018, 0.1387148603, 0.2564213962, 0.3533466821", \
-            "-0.03298950195, -0.02239575195, -0.0115485422, 0.01014233593, 0.0512428422, 0.1230688547, 0.2399963038, 0.3366112529" \
-          );
-        }
-      }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -215,17 +159,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
             "0.1909179688, 0.30078125, 0.5014920281", \
             "0.2763671875, 0.3837890625, 0.5785173789", \
             "0.33984375, 0.4438476563, 0.6326005262" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RESET_B";
-        timing_type : min_pulse_width;
-        violation_delay_degrade_pct : 10;
-        fall_constraint ("pulse_template_5") {
-          index_1 ("0.01, 0.25, 0.4, 0.5, 1.5");
-          values ( \
-            "0.2602966543, 0.408603417, 0.5117951437, 0.625, 1.875" \
           );
         }
       }

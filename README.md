@@ -34,7 +34,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `signoff run signoff/hd_extracted.toml` | judges the extracted view of the CI sample (hd dfxtp_1) on the netlist that `signoff extract` wrote, with the push-out and log10 faults (the extracted view's one run of each) |
 | `signoff run signoff/hd_extracted_release.toml` | judges the committed extracted hd release library, with the constraints' kit median goal at 10 percent |
 | `signoff run signoff/hdll_extracted_release.toml` | the same for the extracted hdll release library |
-| `.ci/run` | the CI entry, which installs, tests, writes the netlists, characterises the sample afresh, and runs every signoff configuration, printing each step's time |
+| `.ci/run` | the CI entry, which installs, writes the netlists and tests, characterises the sample afresh, and runs every signoff configuration, printing each step's time |
 
 On a fresh machine:
 
@@ -73,7 +73,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` with an empty `HOME`, writes the netlists, characterises the CI sample afresh in both views, fits tau of its master pairs and of hd dfxtp_1's slave pair with their small-signal estimates and the playback across the opening edge, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of 0760875 on 2026-12-20 it took 1592 s (26.5 minutes), of which the CI sample took 946 s, tau 126 s, `make test` 384 s and signoff 116 s. The reference manual's CI section gives every step and the cost of the plain CI sample beside that of e65b431, kind by kind.
+`.ci/run` installs what it uses, writes the netlists and runs pytest with an empty `HOME` (`make test`), characterises the CI sample afresh in both views, fits tau of its master pairs and of hd dfxtp_1's slave pair with their small-signal estimates and the playback across the opening edge, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of 0760875 on 2026-12-20 it took 1592 s (26.5 minutes), of which the CI sample took 946 s, tau 126 s, `make test` 384 s and signoff 116 s. The reference manual's CI section gives every step and the cost of the plain CI sample beside that of e65b431, kind by kind.
 
 ## Pending list
 

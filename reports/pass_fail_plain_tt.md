@@ -4,10 +4,6 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 
 | cell | pin | related pin | timing type | table | related slew (ns) | constrained slew (ns) | pass-fail (ps) | written (ps) | written by |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 33.2 | 42.3 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
-| sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 73.7 | 82.9 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | rise_constraint | 0.01 | 0.01 | -27.3 | -25.3 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | hold_rising | fall_constraint | 0.01 | 0.01 | -56.2 | -37.4 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
@@ -24,27 +20,6 @@ Pulse widths by both methods beside the pin's full-swing ramp and the written va
 
 | cell | pin | table | slew (ns) | stored | pass-fail (ps) | 10 percent (ps) | ramp (ps) | written (ps) | at the ramp |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.01 | 0 after a clock cycle | 127.7 | 136.4 | 12.5 | 136.4 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.06 | 0 after a clock cycle | - | 139.6 | 75.0 | 139.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.09 | 0 after a clock cycle | - | 146.4 | 112.5 | 146.4 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.1 | 0 after a clock cycle | - | 149.7 | 125.0 | 149.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.12 | 0 after a clock cycle | - | 158.3 | 150.0 | 158.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.25 | 0 after a clock cycle | - | 219.8 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 0.5 | 1 after a clock cycle | - | 316.2 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | fall_constraint | 1.5 | 1 after a clock cycle | - | 576.7 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.01 | 0 after a clock cycle | 115.3 | 129.7 | 12.5 | 129.7 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.06 | 0 after a clock cycle | - | 126.4 | 75.0 | 126.4 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.09 | 0 after a clock cycle | - | 122.9 | 112.5 | 122.9 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.1 | 0 after a clock cycle | - | 122.0 | 125.0 | 125.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.12 | 0 after a clock cycle | - | 121.1 | 150.0 | 150.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.25 | 1 | - | 143.6 | 312.5 | 312.5 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 0.5 | 1 after a clock cycle | - | 183.3 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | CLK | rise_constraint | 1.5 | 1 | - | 251.9 | 1875.0 | 1875.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.01 | 0 after a clock cycle | 260.3 | 260.2 | 12.5 | 260.3 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.25 | 0 after a clock cycle | 408.6 | 408.4 | 312.5 | 408.6 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.4 | 0 after a clock cycle | 511.8 | 511.6 | 500.0 | 511.8 | no |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 0.5 | 0 after a clock cycle | 579.7 | 582.5 | 625.0 | 625.0 | yes |
-| sky130_fd_sc_hdll__dfrtp_4 | RESET_B | fall_constraint | 1.5 | 0 after a clock cycle | 1074.9 | 1117.5 | 1875.0 | 1875.0 | yes |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.01 | 1 | 166.7 | 172.6 | 12.5 | 172.6 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.12 | 1 | - | 179.5 | 150.0 | 179.5 | no |
 | sky130_fd_sc_hdll__dlxtn_1 | GATE_N | fall_constraint | 0.14 | 1 | - | 182.2 | 175.0 | 182.2 | no |
