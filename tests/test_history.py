@@ -598,7 +598,7 @@ SAMPLE = ROOT / "lib" / "sky130_fd_sc_hdll" / "plain" / "tt.lib"
 
 
 def test_written_value():
-    case = Case("hdll", "plain", "dfrtp_4", "D", "CLK", "setup_rising", slews=(0.01, 0.01))
+    case = Case("hdll", "plain", **LATCH, slews=(0.01, 0.01))
     (table,) = [constraint for constraint in cells_of(SAMPLE)[case.cell].constraints
                 if (constraint.pin, constraint.timing_type) == ("D", "setup_rising")]
     assert written_value(case, SAMPLE) == pytest.approx(table.rise_constraint[0, 0] * NS)
