@@ -1099,7 +1099,7 @@ CI
 5. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 6. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 0760875 (build step 3b), ``.ci/run`` took 1592 s (26.5 minutes) on this machine on 2026-12-20, within the 35-minute budget of an ordinary day, while a release probe and another CI run used the other six cores. Every configuration ended SIGNOFF PASS. The commits after 0760875 changed the release library, its reports, the leave-out entries of parts outside the CI sample, the pending list and the documents.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit cdba791, with nothing else running on the machine, ``.ci/run`` took 2633 s (43.9 minutes) on 2026-12-21, over the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS. Every constraint point is searched in its starting histories since c0dfa38, which is why the CI sample searches one constraint part of each kind (see `Cells and corner`_); before that, on 0760875, the same run took 1592 s.
 
 .. list-table::
    :header-rows: 1
@@ -1110,36 +1110,33 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 0760875 (bui
    * - install
      - 0.5
      - 0 s (packages present)
-   * - ``make test``: the virtual environment and pytest
-     - 5
-     - 384 s, of which pytest 338 s (353 s at 4e6ab98)
-   * - netlists, with the extraction of nine cells
-     - 0.2
-     - 8 s
+   * - ``make test``: the virtual environment, the netlists with the extraction of nine cells, and pytest
+     - 5 + 0.2
+     - 646 s, of which pytest 560 s
    * - CI sample in both views: delay tables, constraints, pulse widths, unseen checks, and the sweeps of hd dfxtp_1
      - 11 + 1.5
-     - 875 s plain and 71 s extracted
-   * - tau: the dc decks of four pairs, the master pairs of hd dfxtp_1 in both views and of hdll dfrtp_4, hd dfxtp_1's slave pair and the playback across the opening edge, 9 decks (5 from the tests' cache) with 348 transients
+     - 1362 s plain and 158 s extracted
+   * - tau: the dc decks of four pairs, the master pairs of hd dfxtp_1 in both views and of hdll dfrtp_4, hd dfxtp_1's slave pair and the playback across the opening edge, with the netlists written again
      - 3
-     - 126 s
+     - about 230 s (1752 s for ``make run`` less the sample)
    * - solver, mismatch and sensitivity, synchronizer
      - 1 + 6 + 1
      - not built
    * - signoff on seven configurations, with the push-out and tau_log10 faults in hd.toml and hd_extracted.toml
      - 6
-     - 116 s
+     - 234 s
 
-The pytest row is over its 5 minutes, as it was at 4e6ab98, and the plain CI sample's row over its 11, which ``uvtau:ci:step2_cost`` keeps on the pending list.
+The pytest row is over its 5 minutes and the plain CI sample's row over its 11, and the whole run over 35 minutes, which ``uvtau:ci:step2_cost`` keeps on the pending list.
 
-The plain CI sample's cost was measured in the same session at commit e65b431 and at this build, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while the two-core CI run above used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
+The plain CI sample's cost was measured in the same session at commit e65b431 and at 0760875, before the starting histories, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while a two-core CI run used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
 
 .. list-table::
    :header-rows: 1
 
    * - kind
-     - decks, e65b431 / this build
-     - transients, e65b431 / this build
-     - deck-seconds, e65b431 / this build
+     - decks, e65b431 / 0760875
+     - transients, e65b431 / 0760875
+     - deck-seconds, e65b431 / 0760875
    * - constraint searches
      - 491 / 63
      - 8856 / 6419
