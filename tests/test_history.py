@@ -60,6 +60,10 @@ SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 FORCED = {"RESET_B": 0, "SET_B": 1}
 
 HISTORIES = ("ordinary", "present")
+
+# the latch transparent with D low at the operating point, where a node of its input stack
+# rests at the level that a long transparency leaves, then closed once and opened again
+TRANSPARENT = "transparent"
 RUNS = ("reference", "edge", "written")
 
 
@@ -129,6 +133,7 @@ ALL = [
     Case("hd", "extracted", **LATCH, slews=(1.5, 1.5)),
     Case("hd", "plain", **LATCH, slews=(1.5, 1.5)),
     Case("hdll", "plain", **LATCH, slews=(1.25, 1.0)),
+    Case("hdll", "plain", **LATCH, slews=(1.4, 1.0)),
     Case(**PULSE, slews=(0.01,)),
     Case(**PULSE, slews=(0.035,)),
 ]
@@ -226,10 +231,10 @@ def written_value(case: Case, path: Path) -> float | None:
 class History:
     """Sharp edges of the inputs ahead of the measured edges."""
 
-    def __init__(self, pins: tuple[str, ...], ramp: float):
+    def __init__(self, pins: tuple[str, ...], ramp: float, start: dict[str, int] | None = None):
         self.ramp = ramp
-        self.level = {pin: IDLE[pin] for pin in pins}
-        self.points = {pin: [(0.0, IDLE[pin])] for pin in pins}
+        self.level = {pin: IDLE[pin] for pin in pins} | (start or {})
+        self.points = {pin: [(0.0, level)] for pin, level in self.level.items()}
 
     def edge(self, pin: str, start: float) -> float:
         self.points[pin] += [(start, self.level[pin]), (start + self.ramp, 1 - self.level[pin])]
@@ -257,6 +262,10 @@ def history(case: Case, kind: str, sharp: float) -> tuple[History, float]:
         return made, made.edge("CLK", rise + CYCLE) + SETTLE
 
     if case.shape == "latch":
+        if kind == TRANSPARENT:
+            made = History(("GATE_N", "D"), sharp, {"GATE_N": 0})
+            closed = made.edge("GATE_N", 0.1 * NS)
+            return made, made.edge("GATE_N", closed + CYCLE) + ASSERTED
         made = History(("GATE_N", "D"), sharp)
         opened = made.edge("GATE_N", 0.1 * NS)
         if ordinary:
@@ -374,8 +383,8 @@ def deck(cfg, models: Path, case: Case, kind: str, written: float) -> str:
     pulse = case.shape == "pulse"
     reference = timing.ramp(case.slews[0]) + WIDER if pulse else REFERENCE
     offsets = dict(zip(RUNS, (reference, unsafe_edge(written), written)))
-    sequence = ("in ordinary operation" if kind == "ordinary"
-                else "in the release's dc sequence")
+    sequence = {"ordinary": "in ordinary operation", "present": "in the release's dc sequence",
+                TRANSPARENT: "after standing transparent since the operating point"}[kind]
     clock, _ = placement(case, timing, ready, reference)
     values = dict(
         title=f"{case.name} {sequence}", models=models.resolve(), netlist=netlist.resolve(),
@@ -435,12 +444,16 @@ def parse_runs(log: str) -> dict[str, Run]:
     return runs
 
 
+def kinds(case: Case) -> tuple[str, ...]:
+    return (*HISTORIES, TRANSPARENT) if case.shape == "latch" else HISTORIES
+
+
 @pytest.fixture(scope="module")
 def simulated(cfg, build, tmp_path_factory):
     """Written value and runs of every case in both histories; None where left out."""
     _, models = build
     written = {case: written_value(case, case.path) for case in ALL}
-    jobs = [(case, kind) for case in ALL if written[case] is not None for kind in HISTORIES]
+    jobs = [(case, kind) for case in ALL if written[case] is not None for kind in kinds(case)]
     folder = tmp_path_factory.mktemp("history")
     tasks = [delayed(run_deck)(deck(cfg, models.path, case, kind, written[case]),
                                folder / f"deck{number_of}")
@@ -493,6 +506,25 @@ def test_present_sequence(simulated, case):
     written, runs = simulated[case]
     if written is not None:
         print(check(case, written, runs["present"]))
+
+
+LATCHES = [case for case in ALL if case.shape == "latch"]
+
+# long transparency moves the written setup of rising D past the bound on the plain hdll latch
+OPEN_TOO_LONG = pytest.mark.xfail(raises=Optimistic, strict=True, reason=(
+    "a node of the plain hdll latch's input stack creeps down while the latch stands "
+    "transparent, longer than the release's histories hold it open"))
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=OPEN_TOO_LONG) if (case.short, case.view) == ("hdll", "plain")
+    else case for case in LATCHES], ids=lambda case: case.name)
+def test_long_transparency(simulated, case):
+    """The latch's setup holds after it has stood transparent on D low since the operating
+    point."""
+    written, runs = simulated[case]
+    if written is not None:
+        print(check(case, written, runs[TRANSPARENT]))
 
 
 # the rule's unsafe edge
