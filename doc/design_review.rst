@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the 80 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, rows 69 to 74 while building the tau fit of step 3, rows 75 to 78 while building its small-signal estimate, the slave pair and the playback across the opening edge, and rows 79 and 80 in repairs of the starting state and of the scan mux's state. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
+The table keeps the 81 faults found so far. Rows 1 to 37 are the design review's findings under its own numbers, found by working concrete cases through the plan (27 to 30 from a second reading of the plan, and 31 to 37 from the review of build step 2). Rows 38 to 54 are faults found while building step 2 in the plain view, and rows 55 to 59 while building it in the extracted view. Rows 60 to 65 are the findings of the review of step 2's cost and of build step 3, under its own numbers, rows 66 to 68 are faults found while halving step 2's cost, rows 69 to 74 while building the tau fit of step 3, rows 75 to 78 while building its small-signal estimate, the slave pair and the playback across the opening edge, and rows 79 to 81 in repairs of the starting state and of the scan mux's state. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the build step that will. Tests are named by file and function, runs by their command, and parts not built yet by their row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,8 @@ The table keeps the 80 faults found so far. Rows 1 to 37 are the design review's
      - serious
      - Both levels of the other input searched, SCE's hold with SCE moving too; hdll plain hold left out (unseen miss).
      - ``tests/test_scan_levels.py``
+   * - 81
+     - The plain hdll latch's setup failed after a long transparency on D low (1.13 times the reference at its bound's edge).
+     - serious
+     - The latch is also searched starting transparent at the operating point.
+     - ``tests/test_history.py::test_long_transparency``

@@ -85,7 +85,7 @@ The release library holds the nine cells at tt (process tt, 1.80 V, 25 C) in bot
      - none
      - pulse width of GATE_N
 
-Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason, since every point is searched in its starting histories (see `Starting histories`_), the sample searches one part of each kind and leaves the rest of its cells' constraints to the release library (``[[run.leave_out]]`` in ``uvtau.toml``): hdll dfrtp_4's hold (a flip-flop's hold, dc history) and removal (all three histories), and hdll dlxtn_1's setup and GATE_N pulse width (dc and clocked), while hdll dfrtp_4's setup and pulse widths and hdll dlxtn_1's hold are left out of it. With them, ``.ci/run`` pinned to two cores was on course for more than 60 minutes on b94db21 (731 s for ``make test``, then 1554 s for the plain sample's first searches alone, where it was stopped). The sample's first comment names the parts left to the release. The latch's setup stays because without it and its hold the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
+Setup and hold are against CLK (GATE_N on the latch), and so are recovery and removal. The CI sample is hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1, the ``[run]`` default of ``uvtau.toml``. hd dfrtp_4 left the sample because its constraints would take CI past its budget (the design review, finding 32), and for the same reason, since every point is searched in its starting histories (see `Starting histories`_), the sample searches one part of each kind and leaves the rest of its cells' constraints to the release library (``[[run.leave_out]]`` in ``uvtau.toml``): hdll dfrtp_4's hold (a flip-flop's hold, dc history) and removal (all three histories), and hdll dlxtn_1's setup (dc, transparent and clocked) and GATE_N pulse width (dc and clocked), while hdll dfrtp_4's setup and pulse widths and hdll dlxtn_1's hold are left out of it. With them, ``.ci/run`` pinned to two cores was on course for more than 60 minutes on b94db21 (731 s for ``make test``, then 1554 s for the plain sample's first searches alone, where it was stopped). The sample's first comment names the parts left to the release. The latch's setup stays because without it and its hold the sample's hdll constraints pooled at 25.8 percent against the kit in the CI run of 8c05348, over the plain view's 25. The twin check covers all five base names (dfxtp_1, dfrtp_4, dfstp_2, sdfxtp_1, dlxtn_1). The hdll library has no dfxtp_1, so hd dfxtp_1 is characterised alone.
 
 Configuration
 -------------
@@ -498,7 +498,7 @@ The clock edge and the moving edge are placed so that at zero offset their cross
 Starting histories
 ~~~~~~~~~~~~~~~~~~
 
-A Liberty constraint has no ``when``, so its value must hold in every state that the cell meets in use. Each point is therefore searched in more than one starting history, and the largest value over them is written. The dc history is the sequence above, run from ngspice's dc operating point. There a node that floats in one clock phase holds the level that the operating point solved for, which the cell never has again once it has been clocked. On dlxtn_1 such a node is the stack node of the feedback between the pfets gated by the internal clock and by the inverted gate, which floats while the latch is transparent, so a real closing leaves it at another level than the operating point. The other histories run the cell in ordinary operation first.
+A Liberty constraint has no ``when``, so its value must hold in every state that the cell meets in use. Each point is therefore searched in more than one starting history, and the largest value over them is written. The dc history is the sequence above, run from ngspice's dc operating point. There a node that floats in one clock phase holds the level that the operating point solved for, which the cell never has again once it has been clocked. On dlxtn_1 such a node is the stack node of the feedback between the pfets gated by the internal clock and by the inverted gate, which floats while the latch is transparent, so a real closing leaves it at another level than the operating point. Another node of the latch's input stack, between the pfets gated by the inverted D and by the internal clock (net53 of the hdll netlist), is pulled toward the storage node through a pfet while the latch is transparent on D low. It creeps down for microseconds, so the longer the latch has stood open, the more setup rising D needs. At the dc operating point with the latch transparent it rests at the level that a long transparency tends to. The other histories run the cell in ordinary operation first.
 
 .. list-table::
    :header-rows: 1
@@ -512,13 +512,16 @@ A Liberty constraint has no ``when``, so its value must hold in every state that
    * - clocked
      - every constraint and pulse width but a flip-flop's hold
      - The same sequence, with one full clock cycle inserted after the first data edges and before the sequence's own clock pulse, latch opening or asynchronous assertion. The clock is high and then low for a settling allowance each, and the latch open and then closed, so the cell stores the value held before the measured edge once more, or on recovery and removal the value that D presents before the pin is asserted.
+   * - transparent
+     - the latch's setup and hold
+     - The latch stands transparent on the value held before the measured edge from the dc operating point on, closes for a settling allowance and opens again, and then waits as in the dc sequence before the measured edges can come.
    * - running
      - recovery and removal
      - The dc sequence, with one full clock cycle START after the pin is asserted, high and low for a settling allowance each, and the pin then held ``ASSERTED`` (removal a settling allowance) before the measured edges can come.
 
 A flip-flop's hold is searched in the dc history alone. Its sequence already stores the held value with a full clock cycle, and in the probes of 2026-12-21 a settled cycle ahead of it moved hold by -0.09 to +0.09 ps at 160 points of hd dfxtp_1 and hdll dfrtp_4 in both views and hdll sdfxtp_1 in the plain view, less than the 0.25 ps that the maximum step may move a figure, where it moved setup by up to 1.65 ps (hdll sdfxtp_1 SCD falling, plain view).
 
-Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 at 0.01 ns was 395.8 ps in the dc sequence and 414.7 ps after a settled cycle, in the release of 2026-12-21). Decks, labels and figure names of the clocked and running histories carry ``k`` and ``r`` after the edge, and search names say "after a clock cycle" and "with the clock running". In the release rebuilt on 2026-12-21 (``uvtau run --release`` with the decks of c0dfa38), against the release of 2026-12-20 searched in the dc history alone, the written values rose most on the parts that the dc history had left optimistic: hdll dfrtp_4's RESET_B recovery in the extracted view by up to 47.2 ps (at 0.01 and 0.01 ns from -234.56 to -197.08 ps, with the clock running), hd dfstp_2's SET_B recovery in the extracted view by 3.3 to 10.1 ps, and the latch's setup of rising D by 3.9 to 4.8 ps (hd, plain view), 9.6 to 12.0 ps (hd, extracted view) and 4.2 to 5.2 ps (hdll, plain view; the hdll extracted setup is left out). A flip-flop's setup of D rose by at most 0.9 ps, and the scan flip-flop's falling setup of SCD and SCE by up to 2.0 and 1.3 ps. No written value fell, and every other table moved by less than 1 ps. ``tests/test_history.py`` runs nine points of the committed release libraries (hdll dfrtp_4's RESET_B and hd dfstp_2's SET_B recovery, dlxtn_1's setup of rising D in three library views, and hdll dfrtp_4's high CLK pulse) in ordinary operation (recovery with a clock cycle of 1 ns high while the pin is held, the latch after a real closing and opening, the pulse after a 1 ns clock pulse and D settled 1.5 ns ahead), and also in the dc sequence, with Q loaded by 0.5 fF. At the edge that the specification's bound allows (5 percent or 2 ps on the unsafe side of the written value) the cell must store with at most the 10 percent push-out against its reference.
+Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 at 0.01 ns was 395.8 ps in the dc sequence and 414.7 ps after a settled cycle, in the release of 2026-12-21). Decks, labels and figure names of the clocked, running and transparent histories carry ``k``, ``r`` and ``t`` after the edge, and search names say "after a clock cycle", "with the clock running" and "after standing transparent". In the release rebuilt on 2026-12-21 (``uvtau run --release`` with the decks of c0dfa38), against the release of 2026-12-20 searched in the dc history alone, the written values rose most on the parts that the dc history had left optimistic: hdll dfrtp_4's RESET_B recovery in the extracted view by up to 47.2 ps (at 0.01 and 0.01 ns from -234.56 to -197.08 ps, with the clock running), hd dfstp_2's SET_B recovery in the extracted view by 3.3 to 10.1 ps, and the latch's setup of rising D by 3.9 to 4.8 ps (hd, plain view), 9.6 to 12.0 ps (hd, extracted view) and 4.2 to 5.2 ps (hdll, plain view; the hdll extracted setup is left out). A flip-flop's setup of D rose by at most 0.9 ps, and the scan flip-flop's falling setup of SCD and SCE by up to 2.0 and 1.3 ps. No written value fell, and every other table moved by less than 1 ps. ``tests/test_history.py`` runs nine points of the committed release libraries (hdll dfrtp_4's RESET_B and hd dfstp_2's SET_B recovery, dlxtn_1's setup of rising D in three library views, and hdll dfrtp_4's high CLK pulse) in ordinary operation (recovery with a clock cycle of 1 ns high while the pin is held, the latch after a real closing and opening, the pulse after a 1 ns clock pulse and D settled 1.5 ns ahead), and also in the dc sequence, with Q loaded by 0.5 fF. At the edge that the specification's bound allows (5 percent or 2 ps on the unsafe side of the written value) the cell must store with at most the 10 percent push-out against its reference.
 
 Windows
 ~~~~~~~

@@ -872,6 +872,8 @@ def test_histories_of_every_kind():
             assert histories == ("dc", "clocked", "running"), (base, pin)
         elif base != "dlxtn_1" and timing_type == "hold_rising":
             assert histories == ("dc",), (base, pin)
+        elif base == "dlxtn_1":
+            assert histories == ("dc", "transparent", "clocked"), (base, pin)
         else:
             assert histories == ("dc", "clocked"), (base, pin)
     with pytest.raises(ValueError, match="history"):
@@ -913,6 +915,44 @@ def test_hand_worked_latch_closing(headers, edge):
     assert (search.lead, search.reference_lead, search.expect) == (
         dc.lead, dc.reference_lead, dc.expect)
     assert search.name == dc.name.replace(" against", " after a clock cycle against")
+
+
+# the latch stands open on the held value at the operating point, then closes and opens
+# once, each phase a settling allowance long
+@pytest.mark.parametrize("timing_type, edge, held", [
+    ("setup_rising", "rise", 0), ("setup_rising", "fall", 1),
+    ("hold_rising", "rise", 0), ("hold_rising", "fall", 1)])
+def test_hand_worked_latch_transparency(headers, timing_type, edge, held):
+    constraint = kind_of("dlxtn_1", timing_type)
+    dc = plan("dlxtn_1", constraint, edge, headers[HD], 0.01, 0.01)
+    search = constraints.plan_search("c0", KINDS["dlxtn_1"], constraint, edge, 0, 0, 0.01,
+                                     0.01, LOAD, headers[HD], SHARP, history="transparent")
+    ramp = 0.01 * NS / 0.6
+    half = 0.5 * ramp
+    settle = decks.settle_time(LOAD, 1)
+    wait = ASSERTED if timing_type == "setup_rising" else max(settle, ASSERTED)
+    closed = 0.1 * NS
+    ready = closed + 2 * ramp + settle + wait
+    same_edges(search, {
+        "GATE_N": [Edge(closed, ramp, 1), Edge(closed + ramp + settle, ramp, 0),
+                   Edge(ready - half, ramp, 1, late=True)],
+        "D": [Edge(ready - half, ramp, int(edge == "rise"), late=True, moving=True)],
+    })
+    assert search.idle == {"GATE_N": 0, "D": held}
+    assert dc.idle == {"GATE_N": 1, "D": 0}
+    assert constraints.pwl_source(search, "GATE_N", 0).startswith("vGATE_N gate_n 0 pwl(0 0 ")
+    assert f"pwl(0 {('0', '{vdd}')[held]} " in constraints.pwl_source(search, "D", held)
+    assert search.ready == pytest.approx(ready, abs=1e-18)
+    assert (search.lead, search.reference_lead, search.expect) == (
+        dc.lead, dc.reference_lead, dc.expect)
+    assert search.name == dc.name.replace(" against", " after standing transparent against")
+
+
+def test_flip_flop_never_transparent(headers):
+    with pytest.raises(ValueError, match="no latch"):
+        constraints.plan_search("c0", KINDS["dfxtp_1"], kind_of("dfxtp_1", "setup_rising"),
+                                "rise", 0, 0, 0.01, 0.01, LOAD, headers[HD], SHARP,
+                                history="transparent")
 
 
 # the reset of a clocked dfrtp_4 follows a clock cycle that stores D's 1; with the clock
@@ -961,13 +1001,14 @@ def latch_grid(headers):
     return plan_of, constraints.grid_searches(plan_of, bench)
 
 
-@pytest.mark.parametrize("larger", ["dc", "clocked"])
+@pytest.mark.parametrize("larger", ["dc", "transparent", "clocked"])
 def test_histories_table_takes_the_larger(latch_grid, larger):
     from uvtau import characterise
 
     plan_of, searches = latch_grid
-    assert len(searches) == 2 * 2 * 3 * 2
-    assert {search.label[:4] for search in searches} == {"c0r_", "c0rk", "c0f_", "c0fk"}
+    assert len(searches) == 2 * 3 * 3 * 2
+    assert {search.label[:4] for search in searches} == {
+        "c0r_", "c0rk", "c0rt", "c0f_", "c0fk", "c0ft"}
     assert len({search.label for search in searches}) == len(searches)
     printed = {f"{search.label.lower()}_push_out": figure(search) + (
         3e-12 if search.history == larger else 0.0) for search in searches}
@@ -982,6 +1023,7 @@ def test_histories_table_takes_the_larger(latch_grid, larger):
 
     # each history searches rows of its own, and names itself
     rows = constraints.rows_of(searches)
-    assert len(rows) == 2 * 2 * 2
+    assert len(rows) == 2 * 3 * 2
     assert all(len({search.history for search in row}) == 1 for row in rows)
     assert sum("after a clock cycle" in constraints.row_name(row) for row in rows) == 4
+    assert sum("after standing transparent" in constraints.row_name(row) for row in rows) == 4

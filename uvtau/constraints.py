@@ -63,8 +63,9 @@ BEFORE_CLOCK = ("setup_rising", "recovery_rising")
 # clocked first runs one full clock cycle (a closing and opening on the latch) on the value
 # held before the measured edge, each phase a settling allowance long, and running clocks
 # the cell once while an asynchronous pin is asserted. The written value is the safest over
-# the histories that a part searches.
-HISTORIES = {"dc": "", "clocked": "k", "running": "r"}
+# the histories that a part searches. transparent starts the latch open on the held value,
+# where a node of its input stack rests at the level that a long transparency leaves.
+HISTORIES = {"dc": "", "clocked": "k", "running": "r", "transparent": "t"}
 
 # States of a scan flip-flop's mux besides the plain one: the unselected data input held
 # high, and for SCE's hold SCE itself moving before the clock edge to select the captured
@@ -151,8 +152,8 @@ def history_phrase(history: str) -> str:
     if history not in HISTORIES:
         raise ValueError(f"no starting history {history!r}: the histories are "
                          f"{', '.join(HISTORIES)}")
-    return {"dc": "", "clocked": " after a clock cycle",
-            "running": " with the clock running"}[history]
+    return {"dc": "", "clocked": " after a clock cycle", "running": " with the clock running",
+            "transparent": " after standing transparent"}[history]
 
 
 def histories(kind: Kind, constraint: ConstraintKind) -> tuple[str, ...]:
@@ -163,11 +164,17 @@ def histories(kind: Kind, constraint: ConstraintKind) -> tuple[str, ...]:
     the held value with a full clock cycle, and a settled cycle ahead of it moved hold by
     -0.09 to +0.09 ps at 160 points of three flip-flops, where it moved setup by up to
     1.65 ps (probes of 2026-12-21).
+
+    The latch is also searched after standing transparent since the operating point, since
+    a node of its input stack creeps for microseconds while it is open. The clocked history
+    comes last, where the sweeps start from it.
     """
     if forced_level(kind, constraint.pin) is not None:
         return ("dc", "clocked", "running")
     if kind.group == "ff" and constraint.timing_type == "hold_rising":
         return ("dc",)
+    if kind.group == "latch":
+        return ("dc", "transparent", "clocked")
     return ("dc", "clocked")
 
 
@@ -236,19 +243,23 @@ def cycle(move, clock: str, now: float, sharp: float, settle: float) -> float:
 def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
            clock_ramp: float, data_ramp: float, sharp: float, settle: float,
            stored: int | None = None, history: str = "dc", mux: str = ""
-           ) -> tuple[dict[str, list[Edge]], float, int]:
+           ) -> tuple[dict[str, list[Edge]], float, int, dict[str, int]]:
     """Input edges of one search, with the constrained edge placed at zero offset.
 
-    Returns the edges, the time at which the starting state has settled, and the value Q
-    ends at in a passing run. A select pin's search stores the level given as stored.
+    Returns the edges, the time at which the starting state has settled, the value Q ends
+    at in a passing run, and every input's level at the operating point. A select pin's
+    search stores the level given as stored.
     """
     history_phrase(history)
+    if history == "transparent" and kind.group != "latch":
+        raise ValueError(f"{kind.base} is no latch, to stand transparent")
     if mux not in mux_states(kind, constraint):
         raise ValueError(f"{constraint.timing_type} of {constraint.pin}: no mux state "
                          f"{mux!r} on {kind.base}")
     clock, pin = constraint.related_pin, constraint.pin
     edges: dict[str, list[Edge]] = {name: [] for name in kind.idle}
     level = dict(kind.idle)
+    starting = dict(level)
 
     def move(name: str, start: float, ramp: float, late: bool = False, moving: bool = False
              ) -> None:
@@ -281,6 +292,13 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
         if history == "running":
             now = cycle(move, clock, now + START, sharp, settle)
         now += max(hold_off, ASSERTED)
+    elif kind.group == "latch" and history == "transparent":
+        # open on the held value since the operating point, then closed and opened once
+        expect = 1 if rising == before else 0
+        level[clock] = 1 - level[clock]
+        level["D"] = 1 - expect if before else expect
+        starting = dict(level)
+        now = cycle(move, clock, now, sharp, settle) + max(hold_off, ASSERTED)
     elif kind.group == "latch":
         expect = 1 if rising == before else 0
         if (1 - expect if before else expect) == 1:
@@ -341,7 +359,7 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
     if edges[pin][-1].level != int(rising):
         raise ValueError(f"{constraint.timing_type} {edge} of {pin}: the constrained edge "
                          f"goes the wrong way")
-    return edges, ready, expect
+    return edges, ready, expect, starting
 
 
 def leads(before: bool, clock_crossing: float, data_crossing: float,
@@ -369,8 +387,8 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
     sharp = header.ramp_time(sharp_slew * NS)
     settle = decks.settle_time(load, kind.drive)
     bracket = REMOVAL_BRACKET if constraint.timing_type == "removal_rising" else BRACKET
-    edges, ready, expect = layout(kind, constraint, edge, header, clock_ramp, data_ramp,
-                                  sharp, settle, stored, history, mux)
+    edges, ready, expect, starting = layout(kind, constraint, edge, header, clock_ramp,
+                                            data_ramp, sharp, settle, stored, history, mux)
     clock_crossing = crossing(header, "rise", clock_ramp)
     data_crossing = crossing(header, edge, data_ramp)
     before = constraint.timing_type in BEFORE_CLOCK
@@ -382,7 +400,7 @@ def plan_search(label: str, kind: Kind, constraint: ConstraintKind, edge: str, r
                     edges, -1 if before else 1, bracket, lead, reference_lead, ready,
                     ready + clock_ramp - clock_crossing + settle,
                     ready + data_ramp - data_crossing + settle, expect, trigger,
-                    direction(expect), dict(kind.idle), stored, history, mux)
+                    direction(expect), starting, stored, history, mux)
     for offset in bracket:
         pwl_points(search, offset, lead)
     pwl_points(search, REFERENCE, reference_lead)

@@ -1,6 +1,6 @@
 # uvtau
 
-uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. A Liberty constraint has no `when`, so each point is searched in the starting histories that the cell meets in use (after a full clock cycle on the held value, recovery and removal also with the clock cycling while the pin is held, and from the dc operating point), on sdfxtp_1 also with the unselected data input at both levels and SCE's hold with SCE moving, and the largest value is written. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. `uvtau tau` fits tau of each storage pair by its settling time (the master and slave pairs of a flip-flop, the latch's own pair), plays the fit back in ngspice at offsets that it never saw, sets beside it the small-signal estimate from each stage's g_m, g_o and the nodes' capacitances at the metastable point, plays the model back across the clock edge that opens the master again, and writes the MTBF constants in the paper's form and the usual form with the clock's high and low times each at its own tau. `reports/tau.md` gives every pair of the release in both views, each hdll cell beside its hd twin. For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
+uvtau characterises how close to the clock a flip-flop or latch of the SkyWater sky130 kit can be driven, and how fast it escapes metastability. It simulates the kit's transistor netlists of the sky130_fd_sc_hd and sky130_fd_sc_hdll libraries in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its output comes from its own ngspice runs. uvtau reads the kit's shipped Liberty only for its header, cell names, table indices and `violation_delay_degrade_pct`, and signoff compares the written tables with the kit's. The present build covers two netlist views at tt: the plain view, the kit's own netlists, and the extracted view, the kit's layout of each cell extracted by Magic (capacitance only, with junction areas), which `signoff extract` writes. The kit's tables describe the extracted layout, so the two views are held to different medians against them (25 percent plain, 10 percent extracted), and `reports/kit_gap.md` sets them side by side. For every cell it writes the delay and transition tables, the pin capacitance, and the setup, hold, recovery, removal and minimum pulse width tables that pass uvtau's own checks and keep each library's constraint median within its view's bound against the kit. A Liberty constraint has no `when`, so each point is searched in the starting histories that the cell meets in use (after a full clock cycle on the held value, recovery and removal also with the clock cycling while the pin is held, the latch's setup and hold also after standing transparent since the operating point, and from the dc operating point), on sdfxtp_1 also with the unselected data input at both levels and SCE's hold with SCE moving, and the largest value is written. The release library (`lib/release/<library>/<view>/`) holds all nine cells in both views (five hd, and four hdll, which has no dfxtp_1), and the CI sample (`lib/`) holds hd dfxtp_1, hdll dfrtp_4 and hdll dlxtn_1 in the plain view and hd dfxtp_1 in the extracted view. The parts that miss the kit median or their own checks are left out and stand in `signoff/pending` with their errors, and every written Liberty file names the parts that it leaves out in its first comment, because OpenSTA reports nothing for a missing constraint. `uvtau tau` fits tau of each storage pair by its settling time (the master and slave pairs of a flip-flop, the latch's own pair), plays the fit back in ngspice at offsets that it never saw, sets beside it the small-signal estimate from each stage's g_m, g_o and the nodes' capacitances at the metastable point, plays the model back across the clock edge that opens the master again, and writes the MTBF constants in the paper's form and the usual form with the clock's high and low times each at its own tau. `reports/tau.md` gives every pair of the release in both views, each hdll cell beside its hd twin. For D at the smallest slews, `uvtau run` also plots clock to Q against the data-to-clock offset and, on the flip-flops, the setup-hold trade-off, on hd dfxtp_1 in the CI sample and on every cell in the release. Everything else of the specification stands in `signoff/pending` until it is built.
 
 The reference manual and the project's design review table are under `doc/`.
 
