@@ -318,28 +318,28 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.1471557617, 0.1551513672, 0.1622314453, 0.1725158691, 0.1861877441, 0.2020568848, 0.2203369141", \
-            "0.1297495117, 0.1377138672, 0.1447939453, 0.1551096191, 0.1687814941, 0.1846818848, 0.2029306641", \
-            "0.1149682617, 0.1229638672, 0.1300126953, 0.1402658691, 0.1539377441, 0.1698693848, 0.1882119141", \
-            "0.09465576172, 0.1026201172, 0.1096689453, 0.1200158691, 0.1337502441, 0.1495881348, 0.1678369141", \
-            "0.06874951172, 0.07674511719, 0.08388769531, 0.09426586914, 0.1080627441, 0.1240256348, 0.1424306641", \
-            "0.05243956275, 0.06052955597, 0.06770529736, 0.07814660894, 0.09206975945, 0.1081602011, 0.1267559192", \
-            "0.04150461377, 0.04962649475, 0.05686664941, 0.06743359875, 0.08145177477, 0.09763851743, 0.1164561743", \
-            "0.02907221583, 0.03725787232, 0.0445956035, 0.05528882835, 0.06949705539, 0.0859076501, 0.1051379345" \
+            "0.148223877, 0.1561889648, 0.1632080078, 0.1735839844, 0.1873168945, 0.2034301758, 0.2221679687", \
+            "0.130817627, 0.1387514648, 0.1458017578, 0.1561777344, 0.1699418945, 0.1860239258, 0.2047929687", \
+            "0.116036377, 0.1240014648, 0.1310205078, 0.1413652344, 0.1550981445, 0.1712426758, 0.1900429687", \
+            "0.09569262695, 0.1036889648, 0.1106455078, 0.1210839844, 0.1348481445, 0.1509614258, 0.1696679687", \
+            "0.06978637695, 0.07778271484, 0.08489550781, 0.09533398438, 0.1091606445, 0.1253676758, 0.1442617187", \
+            "0.05353892798, 0.06156651587, 0.06874499762, 0.07924597418, 0.09323015984, 0.1095328544, 0.1285869739", \
+            "0.04263522901, 0.0507253169, 0.05793823742, 0.06853296398, 0.08261217516, 0.09907303294, 0.118318479", \
+            "0.03023408106, 0.03841791895, 0.04573096702, 0.05648194359, 0.07071995578, 0.08737214009, 0.1070627392" \
           );
         }
         fall_constraint ("constraint_template_8x7") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1.5");
           values ( \
-            "0.08898925781, 0.0986328125, 0.1090698242, 0.1297302246, 0.163848877, 0.2156066895, 0.3576049805", \
-            "0.07552050781, 0.0852265625, 0.09572607422, 0.1165114746, 0.150942627, 0.2026691895, 0.3448237305", \
-            "0.07248925781, 0.0821953125, 0.09269482422, 0.1133864746, 0.147536377, 0.1988879395, 0.3398549805", \
-            "0.07173925781, 0.0813203125, 0.09166357422, 0.1121989746, 0.145973877, 0.1966691895, 0.3360737305", \
-            "0.07720800781, 0.0864765625, 0.09653857422, 0.1165427246, 0.149505127, 0.1992316895, 0.3362612305", \
-            "0.08760086495, 0.09633179209, 0.105919314, 0.1251626226, 0.1571396933, 0.2058152354, 0.340921307", \
-            "0.1009937221, 0.1091870217, 0.1182688038, 0.1365950205, 0.1672742596, 0.2146800313, 0.3478313835", \
-            "0.1321544364, 0.1393974809, 0.1475615334, 0.1641785664, 0.1923246423, 0.2368158731, 0.3658077866" \
+            "0.0895690918, 0.09918212891, 0.1096496582, 0.1303100586, 0.1646118164, 0.2164611816, 0.3590698242", \
+            "0.0761940918, 0.08590087891, 0.0963996582, 0.1171850586, 0.1517055664, 0.2036174316, 0.3463198242", \
+            "0.0734440918, 0.08305712891, 0.0935559082, 0.1142475586, 0.1484868164, 0.1999611816, 0.3414135742", \
+            "0.0728190918, 0.08240087891, 0.0927746582, 0.1132788086, 0.1471118164, 0.1979924316, 0.3378198242", \
+            "0.0785378418, 0.08790087891, 0.0980246582, 0.1179975586, 0.1509555664, 0.2008361816, 0.3382885742", \
+            "0.08949830098, 0.0981068738, 0.1077880511, 0.1269688596, 0.1589090103, 0.2077067174, 0.3431418905", \
+            "0.1032087602, 0.1113128687, 0.1204889439, 0.1386901606, 0.1693312042, 0.2168585031, 0.3502764569", \
+            "0.1350359285, 0.1421311085, 0.1504219796, 0.1668827627, 0.1949255919, 0.2394745745, 0.3686393395" \
           );
         }
       }

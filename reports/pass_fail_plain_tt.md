@@ -9,10 +9,12 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 190.9 | 190.9 | glitch |
 | sky130_fd_sc_hdll__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 0.01 | 0.01 | 130.4 | 190.9 | glitch |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 147.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 140.6 | 147.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.01 | 141.6 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 140.6 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 89.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.01 | 84.5 | 89.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 84.0 | 89.6 | push_out |
 
 ## Minimum pulse width
 
