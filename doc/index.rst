@@ -521,7 +521,7 @@ A Liberty constraint has no ``when``, so its value must hold in every state that
 
 A flip-flop's hold is searched in the dc history alone. Its sequence already stores the held value with a full clock cycle, and in the probes of 2026-12-21 a settled cycle ahead of it moved hold by -0.09 to +0.09 ps at 160 points of hd dfxtp_1 and hdll dfrtp_4 in both views and hdll sdfxtp_1 in the plain view, less than the 0.25 ps that the maximum step may move a figure, where it moved setup by up to 1.65 ps (hdll sdfxtp_1 SCD falling, plain view).
 
-Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 at 0.01 ns was 395.8 ps in the dc sequence and 414.7 ps after a settled cycle, in the release of 2026-12-21). Decks, labels and figure names of the clocked, running and transparent histories carry ``k``, ``r`` and ``t`` after the edge, and search names say "after a clock cycle", "with the clock running" and "after standing transparent". In the release rebuilt on 2026-12-21 (``uvtau run --release`` with the decks of c0dfa38), against the release of 2026-12-20 searched in the dc history alone, the written values rose most on the parts that the dc history had left optimistic: hdll dfrtp_4's RESET_B recovery in the extracted view by up to 47.2 ps (at 0.01 and 0.01 ns from -234.56 to -197.08 ps, with the clock running), hd dfstp_2's SET_B recovery in the extracted view by 3.3 to 10.1 ps, and the latch's setup of rising D by 3.9 to 4.8 ps (hd, plain view), 9.6 to 12.0 ps (hd, extracted view) and 4.2 to 5.2 ps (hdll, plain view; the hdll extracted setup is left out). A flip-flop's setup of D rose by at most 0.9 ps, and the scan flip-flop's falling setup of SCD and SCE by up to 2.0 and 1.3 ps. No written value fell, and every other table moved by less than 1 ps. ``tests/test_history.py`` runs nine points of the committed release libraries (hdll dfrtp_4's RESET_B and hd dfstp_2's SET_B recovery, dlxtn_1's setup of rising D in three library views, and hdll dfrtp_4's high CLK pulse) in ordinary operation (recovery with a clock cycle of 1 ns high while the pin is held, the latch after a real closing and opening, the pulse after a 1 ns clock pulse and D settled 1.5 ns ahead), and also in the dc sequence, with Q loaded by 0.5 fF. At the edge that the specification's bound allows (5 percent or 2 ps on the unsafe side of the written value) the cell must store with at most the 10 percent push-out against its reference.
+Each history searches rows of its own, with its own push-out reference, since the history moves the reference too (clock to Q after a long CLK pulse on the extracted hdll dfrtp_4 at 0.01 ns was 395.8 ps in the dc sequence and 414.7 ps after a settled cycle, in the release of 2026-12-21). Decks, labels and figure names of the clocked, running and transparent histories carry ``k``, ``r`` and ``t`` after the edge, and search names say "after a clock cycle", "with the clock running" and "after standing transparent". In the release rebuilt on 2026-12-21 (``uvtau run --release`` with the decks of c0dfa38), against the release of 2026-12-20 searched in the dc history alone, the written values rose most on the parts that the dc history had left optimistic: hdll dfrtp_4's RESET_B recovery in the extracted view by up to 47.2 ps (at 0.01 and 0.01 ns from -234.56 to -197.08 ps, with the clock running), hd dfstp_2's SET_B recovery in the extracted view by 3.3 to 10.1 ps, and the latch's setup of rising D by 3.9 to 4.8 ps (hd, plain view), 9.6 to 12.0 ps (hd, extracted view) and 4.2 to 5.2 ps (hdll, plain view; the hdll extracted setup is left out). A flip-flop's setup of D rose by at most 0.9 ps, and the scan flip-flop's falling setup of SCD and SCE by up to 2.0 and 1.3 ps. No written value fell, and every other table moved by less than 1 ps. The transparent history came with the release rebuilt later that day with the decks of dcc3f8f, against which the latch's setup rose by 0.79 to 1.86 ps on rising D and 0.55 to 3.40 ps on falling D (hd, plain view), 1.55 to 3.03 and 0.95 to 3.04 ps (hd, extracted view), and 0.98 to 1.92 and 0.55 to 2.88 ps (hdll, plain view), while no other table moved. Read between points, the hdll plain setup of rising D went from 97.83 to 99.51 ps at 1.4 and 1.0 ns, and from 101.29 to 102.96 ps at 1.25 and 1.0 ns. ``tests/test_history.py`` runs ten points of the committed release libraries (hdll dfrtp_4's RESET_B and hd dfstp_2's SET_B recovery, dlxtn_1's setup of rising D in three library views, and hdll dfrtp_4's high CLK pulse) in ordinary operation (recovery with a clock cycle of 1 ns high while the pin is held, the latch after a real closing and opening, the pulse after a 1 ns clock pulse and D settled 1.5 ns ahead), and also in the dc sequence, with Q loaded by 0.5 fF. The latch's points are run a third time after standing transparent on D low since the operating point, closed for 1 ns and opened 1 ns before D can move. At the edge that the specification's bound allows (5 percent or 2 ps on the unsafe side of the written value) the cell must store with at most the 10 percent push-out against its reference.
 
 Windows
 ~~~~~~~

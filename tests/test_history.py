@@ -508,17 +508,8 @@ def test_present_sequence(simulated, case):
         print(check(case, written, runs["present"]))
 
 
-LATCHES = [case for case in ALL if case.shape == "latch"]
-
-# long transparency moves the written setup of rising D past the bound on the plain hdll latch
-OPEN_TOO_LONG = pytest.mark.xfail(raises=Optimistic, strict=True, reason=(
-    "a node of the plain hdll latch's input stack creeps down while the latch stands "
-    "transparent, longer than the release's histories hold it open"))
-
-
-@pytest.mark.parametrize("case", [
-    pytest.param(case, marks=OPEN_TOO_LONG) if (case.short, case.view) == ("hdll", "plain")
-    else case for case in LATCHES], ids=lambda case: case.name)
+@pytest.mark.parametrize("case", [case for case in ALL if case.shape == "latch"],
+                         ids=lambda case: case.name)
 def test_long_transparency(simulated, case):
     """The latch's setup holds after it has stood transparent on D low since the operating
     point."""

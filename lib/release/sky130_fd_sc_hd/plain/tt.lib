@@ -1,4 +1,4 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 11 s of wall time on 6 cores, 96417 transients as counted in the ngspice logs of its 1081 decks (retries included, 1081 of them taken from the cache of an earlier run); do not edit.
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (plain view, corner tt) in 2336 s of wall time on 8 cores, 111905 transients as counted in the ngspice logs of its 1253 decks (retries included, 474 of them taken from the cache of an earlier run); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hd__dfxtp_1 hold_rising: median 38.9 percent against the kit, bound 25
    sky130_fd_sc_hd__dfxtp_1 setup_rising: median 29.1 percent against the kit, bound 25
@@ -679,28 +679,28 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.1370849609, 0.1466674805, 0.1537475586, 0.1630859375, 0.1737365723, 0.1823730469, 0.1805114746, 0.1678161621", \
-            "0.1159912109, 0.1255737305, 0.1326538086, 0.1419921875, 0.1527053223, 0.1612480469, 0.1593864746, 0.1467224121", \
-            "0.1019287109, 0.1115112305, 0.1185288086, 0.1278359375, 0.1383928223, 0.1469980469, 0.1451052246, 0.1324724121", \
-            "0.08361621094, 0.09322998047, 0.1003413086, 0.1097109375, 0.1203303223, 0.1289980469, 0.1271989746, 0.1145661621", \
-            "0.06470996094, 0.07438623047, 0.08159130859, 0.0910546875, 0.1018303223, 0.1106230469, 0.1088864746, 0.09628491211", \
-            "0.05619911911, 0.06600166415, 0.07330240554, 0.08286144771, 0.09379652125, 0.1027167969, 0.1011690001, 0.08866182538", \
-            "0.05337577727, 0.06327334783, 0.07063850248, 0.08032445792, 0.09138772023, 0.1004667969, 0.09907652564, 0.08669498865", \
-            "0.05863534361, 0.06850421518, 0.07606069637, 0.08581297834, 0.0969763682, 0.1061230469, 0.1049228267, 0.09263631519" \
+            "0.1379699707, 0.1474609375, 0.1546936035, 0.1640625, 0.1748657227, 0.1837158203, 0.1820983887, 0.1695556641", \
+            "0.1168762207, 0.1264609375, 0.1335686035, 0.14296875, 0.1538032227, 0.1625908203, 0.1610046387, 0.1484619141", \
+            "0.1028137207, 0.1123046875, 0.1194436035, 0.1288125, 0.1395219727, 0.1483408203, 0.1467233887, 0.1342119141", \
+            "0.0845324707, 0.0941171875, 0.1012561035, 0.1106875, 0.1214594727, 0.1303408203, 0.1287858887, 0.1163056641", \
+            "0.0656262207, 0.0752421875, 0.08253735352, 0.0920625, 0.1029594727, 0.1119658203, 0.1105046387, 0.09802441406", \
+            "0.05717787887, 0.06698198342, 0.07424908821, 0.08390114796, 0.09498817164, 0.1041220703, 0.1028190519, 0.09043257733", \
+            "0.05438578704, 0.06428427935, 0.07167957291, 0.08139604593, 0.09261062063, 0.1019033203, 0.1007584652, 0.0884969906", \
+            "0.05964535338, 0.06963887119, 0.07707179231, 0.08694834186, 0.09819926859, 0.1076220703, 0.1066372918, 0.09450081714" \
           );
         }
         fall_constraint ("constraint_template_8x8") {
           index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
           index_2 ("0.01, 0.04062, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
           values ( \
-            "0.07888793945, 0.09194946289, 0.105682373, 0.1301879883, 0.1680908203, 0.2257995605, 0.3164978027, 0.392791748", \
-            "0.06782543945, 0.08094946289, 0.09474487305, 0.1192192383, 0.1569658203, 0.2143933105, 0.3044665527, 0.380135498", \
-            "0.06741918945, 0.08048071289, 0.09418237305, 0.1184379883, 0.1558095703, 0.2126120605, 0.3017478027, 0.376791748", \
-            "0.07182543945, 0.08460571289, 0.09805737305, 0.1218754883, 0.1585595703, 0.2144558105, 0.3023415527, 0.376541748", \
-            "0.08882543945, 0.1007619629, 0.113494873, 0.1361254883, 0.1715283203, 0.2259245605, 0.3119665527, 0.385010498", \
-            "0.1121411282, 0.1230916823, 0.1348724241, 0.1559475546, 0.1895117387, 0.2422211167, 0.3265692313, 0.3986520797", \
-            "0.138206817, 0.1482651517, 0.1591249751, 0.1787696209, 0.210432657, 0.2612051728, 0.3437969099, 0.4149186613", \
-            "0.1942756945, 0.2026433404, 0.2119113271, 0.2288200036, 0.2569619938, 0.303923285, 0.382721017, 0.4519205746" \
+            "0.07943725586, 0.0924987793, 0.1062316895, 0.1307983398, 0.1688232422, 0.2268066406, 0.3178710938, 0.3944396973", \
+            "0.06856225586, 0.0816862793, 0.09548168945, 0.1200170898, 0.1578857422, 0.2155253906, 0.3059648437, 0.3819084473", \
+            "0.06837475586, 0.0814050293, 0.09510668945, 0.1194233398, 0.1569169922, 0.2139003906, 0.3033398438, 0.3786584473", \
+            "0.07306225586, 0.0858425293, 0.09926293945, 0.1231108398, 0.1599482422, 0.2159941406, 0.3041835938, 0.3786271973", \
+            "0.09065600586, 0.1024675293, 0.1151379395, 0.1378295898, 0.1732919922, 0.2278378906, 0.3141210938, 0.3873771973", \
+            "0.114358812, 0.125338065, 0.136930669, 0.1580362225, 0.1916580636, 0.2444545998, 0.3290426499, 0.4012745187", \
+            "0.1408428681, 0.1508961007, 0.1615983986, 0.1812428551, 0.212899135, 0.263696309, 0.346495456, 0.4177343401", \
+            "0.1976234803, 0.2060434221, 0.2150276078, 0.2319373704, 0.2601312779, 0.3069297273, 0.3859010682, 0.455185233" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* written by `make release` (`uvtau run --release`) from its own ngspice runs (extracted view, corner tt) in 11 s of wall time on 6 cores, 130211 transients as counted in the ngspice logs of its 1239 decks (retries included, 1239 of them taken from the cache of an earlier run); do not edit.
+/* written by `make release` (`uvtau run --release`) from its own ngspice runs (extracted view, corner tt) in 3710 s of wall time on 8 cores, 135984 transients as counted in the ngspice logs of its 1291 decks (retries included, 98 of them taken from the cache of an earlier run); do not edit.
    Left out of this file, and so neither timed nor checked by a tool that reads it:
    sky130_fd_sc_hdll__dfrtp_4 hold_rising: median 16.5 percent against the kit, bound 10
    sky130_fd_sc_hdll__dfstp_2 min_pulse_width: its unseen-point check misses (31.12 ps, 6.64 percent, at 0.375 ns); median 14.6 percent against the kit, bound 10

@@ -25,7 +25,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, joblib, liberty-parser an
 | `make run` | `make netlists`, then runs `uvtau run` and `uvtau tau`. The first characterises the embedded default (the corner of `[run]` and the cells of each view in `[run.cells]` in `uvtau.toml`) and writes `build/lib/<library>/<view>/<corner>.lib`, the pass-fail report `build/reports/pass_fail_<view>_<corner>.md`, and the clock-to-Q curve and setup-hold trade-off of each cell named by `sweep` in `[run]` (hd dfxtp_1, in both views) as `build/reports/clock_to_q_<cell>_<view>_<corner>` and `tradeoff_<cell>_<view>_<corner>` (`.csv` and `.png`). The second fits the first pairs of `[tau.cells]` (hd dfxtp_1 in both views, hdll dfrtp_4 in the plain view), the slave pair of hd dfxtp_1 in the plain view, and the playback across the opening edge, and writes `build/reports/tau_<view>_<corner>.md` and `.csv` |
 | `make test` | the same set-up, then runs pytest |
 | `make sample` | as `make run`, and copies the written Liberty over the committed sample under `lib/` and the pass-fail report into `reports/` |
-| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`, then fits tau of every pair of those cells in both views into `reports/tau.md`; not timed from an empty run cache since every point is searched in its starting histories (the release of 2026-12-20, with the dc sequence alone, took 65 minutes on five cores for both views' Liberty and counted 62,054 and 46,111 transients in the plain and extracted views, where the committed one of 2026-12-21 counts 96,417 and 130,211), and 20 minutes on three cores for tau |
+| `make release` | characterises every cell of `[release]` in `uvtau.toml` in both views with pass-fail at every constraint point, writes `build/release/<library>/<view>/<corner>.lib` and `build/release/reports/`, and copies them to the committed release library `lib/release/<library>/<view>/<corner>.lib` and to `reports/release/`, then fits tau of every pair of those cells in both views into `reports/tau.md`; not timed from an empty run cache since every point is searched in its starting histories (the release of 2026-12-20, with the dc sequence alone, took 65 minutes on five cores for both views' Liberty and counted 62,054 and 46,111 transients in the plain and extracted views, where the committed one of 2026-12-21 counts 111,905 and 135,984), and 20 minutes on three cores for tau |
 | `build/venv/bin/uvtau check --cell CELL --timing-type TYPE` | searches one constraint point by both methods and runs its own checks there, as signoff's fault entries do |
 | `signoff run signoff/hd.toml` | judges the hd Liberty, with the 1 percent push-out fault and the tau fit's log10 fault (the plain view's one run of each); its Liberty holds no constraint, so it has no constraint goal |
 | `signoff run signoff/hdll.toml` | judges the hdll Liberty, with the constraints' kit median goal |
@@ -50,7 +50,7 @@ signoff run signoff/hd_extracted_release.toml
 signoff run signoff/hdll_extracted_release.toml
 ```
 
-The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The release library was rebuilt in both views on 2026-12-21 with the decks of c0dfa38, every point in its starting histories, by `uvtau run --release --view extracted --jobs 5` and `uvtau run --release --view plain --jobs 3` side by side, from a run cache that held the decks of the release of 2026-12-20 (the dc history's decks, which the rebuild took unchanged) and of earlier partial runs of the same code. The extracted view took 9426 s of wall time with its sweeps, and the plain view's wall time was not kept. Every own check passed in both views (2,696 and 3,004 constraint points checked at their written values, none missed). sdfxtp_1's other mux states were then searched by `uvtau run --release` on three cores a view from that cache (the extracted view in 2306 s of wall time, 130,211 transients in 1,239 decks, 1,027 of them from the cache; the plain view three times, as index points were tried on SCE's hold, after which `[[leave_out]]` took hdll sdfxtp_1's plain hold). Both views were then written again from that cache by `uvtau run --release --sample lib/release --reports reports/release` with the code of the commit that holds them, and the first comments count those decks as taken from the cache: 96,417 transients in 1,081 decks for the plain view and 130,211 in 1,239 decks for the extracted view. The parts that `[[leave_out]]` names are not searched by a release, and they were not probed again in the starting histories: their medians and errors on the pending list are those of the probe of 2026-12-20, which searched the dc sequence alone, from the same cache: 945 new decks (97,747 transients) in 1 hour 26 minutes on three cores for the plain view, and 1,192 new decks (121,905 transients) in 1 hour 21 minutes on five cores for the extracted view. The tau decks of every pair of the release (`uvtau tau --release`, 65 decks with 2,376 transients) ran on three cores in two starts, the first of which stopped after about 14 minutes on a slave deck whose 3 ns window was too short, and the second in 370 s with 51 decks from the first's cache; `reports/tau.md` was then written from the cache at the final commit.
+The CI sample and the release library are separate files. signoff holds the committed sample equal to a fresh build, while the release library is judged as committed, because no CI run rebuilds all nine cells. hdll has no dfxtp_1, so the release holds five hd cells and four hdll cells in each view. The release library was last rebuilt in both views on 2026-12-21 with the decks of dcc3f8f, every point in its starting histories, on a fresh machine with an empty run cache. `uvtau run --release` first ran both views side by side with the decks of 5a8b916 for about 45 minutes (`--view extracted --jobs 5` and `--view plain --jobs 3`), beside the CI sample and `uvtau run --cells` of the latches, and was then stopped. Both views were then run again with the decks of dcc3f8f from that cache, side by side on the eight cores with `--jobs 8` each: the plain view's Liberty in 2336 s of wall time (111,905 transients in 1,253 decks, 474 of them from the cache) and the extracted view's in 3710 s (135,984 transients in 1,291 decks, 98 from the cache), each with its sweeps after it. Every own check passed in both views (3,052 and 3,566 constraint points checked at their written values, none missed). The parts that `[[leave_out]]` names are not searched by a release, and they were not probed again in the starting histories: their medians and errors on the pending list are those of the probe of 2026-12-20, which searched the dc sequence alone, from the run cache of that day: 945 new decks (97,747 transients) in 1 hour 26 minutes on three cores for the plain view, and 1,192 new decks (121,905 transients) in 1 hour 21 minutes on five cores for the extracted view. The tau decks of every pair of the release (`uvtau tau --release`, 65 decks with 2,376 transients) ran on three cores in two starts, the first of which stopped after about 14 minutes on a slave deck whose 3 ns window was too short, and the second in 370 s with 51 decks from the first's cache; `reports/tau.md` was then written from the cache at the final commit.
 
 The extracted view is each cell's layout from the kit, extracted by Magic through `signoff extract` (capacitance only, with junction areas); `make netlists` writes all nine in about 7 s. Its delays and slews lie 5.4 percent (hd) and 5.8 percent (hdll) from the kit's tables at the median, against 19.6 and 24.6 percent for the plain view, and its written constraints 9.0 and 8.2 percent in the release of 2026-12-21 (signoff 1.6c, `--only reference,goals`), within the specification's 10 percent for the extracted view after 12 hd and 10 hdll parts are left out (`signoff/pending`; `reports/kit_gap.md` holds the probe of 2026-12-20). The plain view's written constraints pool at 21.7 and 23.1 percent, within 25.
 

@@ -2304,330 +2304,492 @@ Constraints by pass-fail bisection beside the written values, extracted view, co
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.75 | 358.0 | 376.5 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1 | 414.6 | 433.2 | push_out |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1.5 | 513.4 | 531.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 159.2 | 182.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.02531 | 164.6 | 187.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 169.9 | 192.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 180.2 | 202.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 194.8 | 216.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 213.4 | 234.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 233.9 | 253.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 249.0 | 268.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 248.5 | 267.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 136.2 | 159.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.02531 | 141.6 | 164.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 146.9 | 169.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 157.2 | 179.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 171.8 | 193.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 190.9 | 211.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 211.4 | 231.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 226.0 | 245.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 226.0 | 244.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 115.2 | 137.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.02531 | 120.6 | 142.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 125.9 | 147.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 135.7 | 157.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 150.8 | 171.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 169.4 | 189.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 189.9 | 209.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 204.5 | 223.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 204.5 | 223.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 86.2 | 107.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.02531 | 91.6 | 112.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 96.9 | 117.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 106.7 | 127.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 121.3 | 141.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 140.4 | 159.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 160.9 | 179.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 175.5 | 193.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 175.0 | 193.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 49.7 | 70.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.02531 | 55.1 | 75.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 60.4 | 80.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 70.7 | 90.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.3 | 104.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 104.4 | 122.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 124.9 | 142.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 139.5 | 156.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 139.0 | 156.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 25.9 | 45.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.02531 | 31.3 | 51.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 36.7 | 56.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 46.9 | 66.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 62.1 | 80.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 81.1 | 99.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 102.2 | 119.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 116.8 | 133.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 116.3 | 133.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 10.2 | 29.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.02531 | 15.6 | 34.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 20.9 | 40.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 31.2 | 49.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 46.9 | 64.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 65.9 | 83.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 86.9 | 103.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 102.1 | 118.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 101.6 | 117.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.01 | 0.4 | 19.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.02531 | 5.8 | 24.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.04062 | 11.2 | 29.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.07125 | 21.5 | 39.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.1325 | 36.6 | 54.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.255 | 56.2 | 73.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.5 | 77.2 | 93.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 1 | 92.3 | 108.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 1.5 | 91.8 | 107.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | -5.3 | 12.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.02531 | 0.1 | 18.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 5.4 | 23.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 15.7 | 33.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 30.9 | 48.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 50.4 | 67.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 71.4 | 87.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 86.6 | 102.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 86.1 | 101.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 168.5 | 182.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.02531 | 173.8 | 187.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 179.2 | 192.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 189.5 | 202.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 204.1 | 216.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 223.1 | 234.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 243.7 | 253.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 258.3 | 268.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 257.8 | 267.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 146.0 | 159.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.02531 | 150.8 | 164.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 156.7 | 169.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 166.5 | 179.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 181.6 | 193.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 200.1 | 211.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 220.7 | 231.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 235.3 | 245.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 235.3 | 244.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 124.5 | 137.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.02531 | 129.8 | 142.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 134.7 | 147.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 145.0 | 157.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 160.1 | 171.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 178.6 | 189.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 199.2 | 209.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 214.3 | 223.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 213.8 | 223.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 95.0 | 107.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.02531 | 100.3 | 112.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 105.7 | 117.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 116.0 | 127.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 130.6 | 141.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 149.1 | 159.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 169.7 | 179.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 184.8 | 193.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 184.3 | 193.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 59.0 | 70.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.02531 | 64.3 | 75.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 69.7 | 80.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 79.5 | 90.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 94.6 | 104.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 113.1 | 122.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 133.7 | 142.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 148.8 | 156.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 148.3 | 156.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 35.2 | 45.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.02531 | 40.6 | 51.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 46.0 | 56.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 56.2 | 66.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 71.4 | 80.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 90.4 | 99.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 110.9 | 119.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 126.1 | 133.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 125.6 | 133.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 19.5 | 29.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.02531 | 24.9 | 34.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 30.2 | 40.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 40.5 | 49.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 55.6 | 64.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 75.2 | 83.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 95.7 | 103.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 110.8 | 118.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 110.3 | 117.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.01 | 9.3 | 19.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.02531 | 14.6 | 24.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.04062 | 20.0 | 29.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.07125 | 30.2 | 39.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.1325 | 45.4 | 54.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.255 | 64.9 | 73.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.5 | 85.9 | 93.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 1 | 101.1 | 108.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 1.5 | 100.6 | 107.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 3.5 | 12.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.02531 | 8.9 | 18.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 14.3 | 23.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 24.5 | 33.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 39.7 | 48.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 59.2 | 67.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 80.2 | 87.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 95.4 | 102.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 94.9 | 101.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 109.4 | 117.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.02531 | 115.2 | 123.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 121.6 | 129.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 135.3 | 143.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 163.6 | 170.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 211.9 | 218.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 285.6 | 291.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 398.4 | 403.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 489.7 | 493.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 92.9 | 101.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.02531 | 98.7 | 106.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 105.6 | 113.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 119.3 | 126.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 147.6 | 154.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 195.9 | 202.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 269.6 | 274.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 381.9 | 386.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 472.7 | 476.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 85.4 | 95.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.02531 | 91.2 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 97.6 | 107.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 111.8 | 120.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 139.6 | 148.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 188.4 | 195.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 261.6 | 268.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 373.4 | 378.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 464.2 | 468.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 77.9 | 91.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.02531 | 83.7 | 96.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 90.1 | 103.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 103.8 | 116.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 132.1 | 143.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 180.4 | 190.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 253.6 | 262.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 364.9 | 371.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 455.2 | 461.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 72.9 | 95.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.02531 | 78.7 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 85.1 | 106.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.8 | 119.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 126.6 | 145.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 174.9 | 191.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 248.1 | 262.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 359.4 | 370.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 449.2 | 458.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 74.8 | 107.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.02531 | 80.6 | 112.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 87.0 | 117.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 100.7 | 130.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 128.5 | 155.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 176.3 | 200.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 249.0 | 268.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 360.3 | 375.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 450.6 | 462.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 80.2 | 123.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.02531 | 85.5 | 128.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 92.4 | 133.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 105.5 | 145.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 133.3 | 169.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 181.2 | 212.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 253.9 | 279.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 365.2 | 384.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 455.0 | 470.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.01 | 87.6 | 142.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.02531 | 93.4 | 147.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.04062 | 99.8 | 152.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.07125 | 113.4 | 163.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.1325 | 141.2 | 186.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.255 | 188.6 | 227.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.5 | 261.3 | 292.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 1 | 372.1 | 395.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 1.5 | 462.4 | 481.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 97.0 | 164.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.02531 | 102.8 | 168.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 109.2 | 173.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 122.8 | 183.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 150.6 | 205.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 198.0 | 244.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 270.2 | 307.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 381.0 | 409.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 471.3 | 494.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 110.8 | 117.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.02531 | 116.7 | 123.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 123.0 | 129.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 136.7 | 143.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 165.0 | 170.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 213.4 | 218.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 287.1 | 291.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 399.9 | 403.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 491.2 | 493.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 94.3 | 101.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.02531 | 100.2 | 106.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 107.0 | 113.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 120.7 | 126.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 148.5 | 154.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 197.4 | 202.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 270.6 | 274.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 383.4 | 386.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 474.2 | 476.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 86.8 | 95.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.02531 | 92.7 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 99.0 | 107.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 112.7 | 120.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 141.0 | 148.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 189.9 | 195.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 263.1 | 268.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 374.9 | 378.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 465.7 | 468.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 78.8 | 91.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.02531 | 84.7 | 96.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 91.5 | 103.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 105.2 | 116.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 133.0 | 143.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 181.9 | 190.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 255.1 | 262.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 366.4 | 371.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 456.7 | 461.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 74.3 | 95.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.02531 | 80.2 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 86.5 | 106.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 100.2 | 119.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 128.0 | 145.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 176.4 | 191.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 249.6 | 262.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 360.9 | 370.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 451.2 | 458.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 76.2 | 107.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.02531 | 82.1 | 112.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 88.4 | 117.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 102.1 | 130.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 129.9 | 155.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 177.8 | 200.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 250.5 | 268.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 361.8 | 375.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 452.1 | 462.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 81.2 | 123.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.02531 | 87.0 | 128.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 93.8 | 133.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 107.0 | 145.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 134.8 | 169.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 182.7 | 212.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 255.4 | 279.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 366.7 | 384.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 457.0 | 470.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.01 | 89.1 | 142.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.02531 | 94.9 | 147.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.04062 | 101.2 | 152.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.07125 | 114.9 | 163.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.1325 | 142.7 | 186.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.255 | 190.0 | 227.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.5 | 262.8 | 292.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 1 | 373.6 | 395.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 1.5 | 463.9 | 481.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 98.5 | 164.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.02531 | 104.3 | 168.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 110.6 | 173.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 124.3 | 183.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 152.1 | 205.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 199.4 | 244.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 271.7 | 307.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 382.5 | 409.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 472.8 | 494.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 159.2 | 184.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.02531 | 164.6 | 189.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 169.9 | 194.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 180.2 | 203.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 194.8 | 218.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 213.4 | 236.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 233.9 | 256.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 249.0 | 270.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 248.5 | 270.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 136.2 | 161.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.02531 | 141.6 | 166.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 146.9 | 171.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 157.2 | 180.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 171.8 | 195.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 190.9 | 213.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 211.4 | 233.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 226.0 | 247.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 226.0 | 247.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 115.2 | 139.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.02531 | 120.6 | 144.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 125.9 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 135.7 | 158.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 150.8 | 173.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 169.4 | 191.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 189.9 | 211.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 204.5 | 226.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 204.5 | 226.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 86.2 | 109.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.02531 | 91.6 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 96.9 | 119.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 106.7 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 121.3 | 143.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 140.4 | 161.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 160.9 | 181.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 175.5 | 196.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 175.0 | 195.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 49.7 | 71.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.02531 | 55.1 | 76.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 60.4 | 82.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 70.7 | 91.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.3 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 104.4 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 124.9 | 144.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 139.5 | 159.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 139.0 | 159.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 25.9 | 47.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.02531 | 31.3 | 52.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 36.7 | 58.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 46.9 | 67.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 62.1 | 82.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 81.1 | 101.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 102.2 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 116.8 | 136.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 116.3 | 135.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 10.2 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.02531 | 15.6 | 36.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 20.9 | 41.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 31.2 | 51.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 46.9 | 66.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 65.9 | 85.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 86.9 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 102.1 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 101.6 | 120.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.01 | 0.4 | 21.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.02531 | 5.8 | 26.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.04062 | 11.2 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.07125 | 21.5 | 41.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.1325 | 36.6 | 56.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.255 | 56.2 | 75.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 0.5 | 77.2 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 1 | 92.3 | 111.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.25 | 1.5 | 91.8 | 110.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | -5.3 | 14.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.02531 | 0.1 | 20.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 5.4 | 25.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 15.7 | 35.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 30.9 | 50.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 50.4 | 69.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 71.4 | 90.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 86.6 | 105.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 86.1 | 105.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.01 | 170.4 | 184.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.02531 | 175.8 | 189.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.04062 | 181.2 | 194.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.07125 | 191.4 | 203.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.1325 | 206.5 | 218.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.255 | 225.6 | 236.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.5 | 246.1 | 256.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 1 | 261.2 | 270.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 1.5 | 260.7 | 270.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.01 | 147.4 | 161.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.02531 | 152.8 | 166.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.04062 | 158.2 | 171.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.07125 | 168.4 | 180.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.1325 | 183.5 | 195.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.255 | 202.6 | 213.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.5 | 223.1 | 233.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 1 | 238.2 | 247.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 1.5 | 238.2 | 247.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.01 | 126.4 | 139.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.02531 | 131.3 | 144.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.04062 | 136.7 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.07125 | 146.9 | 158.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.1325 | 162.0 | 173.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.255 | 181.1 | 191.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.5 | 201.6 | 211.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 1 | 216.7 | 226.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 1.5 | 216.7 | 226.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.01 | 96.9 | 109.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.02531 | 102.3 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.04062 | 107.7 | 119.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.07125 | 117.9 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.1325 | 132.5 | 143.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.255 | 151.6 | 161.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.5 | 172.1 | 181.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 1 | 187.2 | 196.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 1.5 | 187.2 | 195.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.01 | 60.9 | 71.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.02531 | 66.3 | 76.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.04062 | 71.7 | 82.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.07125 | 81.4 | 91.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.1325 | 96.5 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.255 | 115.6 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.5 | 136.1 | 144.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 1 | 151.2 | 159.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 1.5 | 151.2 | 159.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.01 | 37.2 | 47.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.02531 | 42.5 | 52.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.04062 | 47.9 | 58.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.07125 | 58.2 | 67.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.1325 | 73.3 | 82.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.255 | 92.4 | 101.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.5 | 113.4 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 1 | 128.5 | 136.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 1.5 | 128.5 | 135.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.01 | 21.4 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.02531 | 26.8 | 36.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.04062 | 32.2 | 41.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.07125 | 42.4 | 51.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.1325 | 58.1 | 66.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.255 | 77.1 | 85.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.5 | 98.6 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 1 | 113.8 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 1.5 | 113.3 | 120.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.01 | 11.7 | 21.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.02531 | 16.6 | 26.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.04062 | 22.4 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.07125 | 32.7 | 41.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.1325 | 47.8 | 56.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.255 | 67.4 | 75.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 0.5 | 88.9 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 1 | 104.0 | 111.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.25 | 1.5 | 103.5 | 110.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.01 | 5.5 | 14.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.02531 | 10.8 | 20.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.04062 | 16.2 | 25.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.07125 | 26.4 | 35.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.1325 | 41.6 | 50.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.255 | 61.1 | 69.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.5 | 82.7 | 90.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 1 | 98.3 | 105.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 1.5 | 97.8 | 105.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 168.5 | 184.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.02531 | 173.8 | 189.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 179.2 | 194.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 189.5 | 203.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 204.1 | 218.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 223.1 | 236.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 243.7 | 256.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 258.3 | 270.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 257.8 | 270.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 146.0 | 161.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.02531 | 150.8 | 166.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 156.7 | 171.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 166.5 | 180.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 181.6 | 195.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 200.1 | 213.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 220.7 | 233.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 235.3 | 247.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 235.3 | 247.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 124.5 | 139.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.02531 | 129.8 | 144.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 134.7 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 145.0 | 158.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 160.1 | 173.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 178.6 | 191.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 199.2 | 211.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 214.3 | 226.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 213.8 | 226.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 95.0 | 109.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.02531 | 100.3 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 105.7 | 119.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 116.0 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 130.6 | 143.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 149.1 | 161.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 169.7 | 181.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 184.8 | 196.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 184.3 | 195.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 59.0 | 71.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.02531 | 64.3 | 76.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 69.7 | 82.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 79.5 | 91.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 94.6 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 113.1 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 133.7 | 144.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 148.8 | 159.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 148.3 | 159.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 35.2 | 47.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.02531 | 40.6 | 52.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 46.0 | 58.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 56.2 | 67.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 71.4 | 82.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 90.4 | 101.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 110.9 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 126.1 | 136.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 125.6 | 135.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 19.5 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.02531 | 24.9 | 36.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 30.2 | 41.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 40.5 | 51.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 55.6 | 66.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 75.2 | 85.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 95.7 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 110.8 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 110.3 | 120.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.01 | 9.3 | 21.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.02531 | 14.6 | 26.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.04062 | 20.0 | 31.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.07125 | 30.2 | 41.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.1325 | 45.4 | 56.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.255 | 64.9 | 75.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 0.5 | 85.9 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 1 | 101.1 | 111.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.25 | 1.5 | 100.6 | 110.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 3.5 | 14.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.02531 | 8.9 | 20.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 14.3 | 25.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 24.5 | 35.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 39.7 | 50.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 59.2 | 69.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 80.2 | 90.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 95.4 | 105.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 94.9 | 105.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 109.4 | 118.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.02531 | 115.2 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 121.6 | 130.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 135.3 | 144.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 163.6 | 171.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 211.9 | 219.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 285.6 | 292.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 398.4 | 404.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 489.7 | 495.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 92.9 | 102.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.02531 | 98.7 | 107.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 105.6 | 114.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 119.3 | 127.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 147.6 | 155.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 195.9 | 203.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 269.6 | 276.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 381.9 | 388.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 472.7 | 478.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 85.4 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.02531 | 91.2 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 97.6 | 108.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 111.8 | 121.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 139.6 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 188.4 | 197.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 261.6 | 269.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 373.4 | 380.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 464.2 | 470.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 77.9 | 92.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.02531 | 83.7 | 98.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 90.1 | 104.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 103.8 | 117.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 132.1 | 145.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 180.4 | 192.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 253.6 | 263.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 364.9 | 373.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 455.2 | 463.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 72.9 | 97.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.02531 | 78.7 | 102.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 85.1 | 108.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.8 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 126.6 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 174.9 | 193.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 248.1 | 264.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 359.4 | 372.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 449.2 | 460.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 74.8 | 109.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.02531 | 80.6 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 87.0 | 119.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 100.7 | 131.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 128.5 | 157.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 176.3 | 201.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 249.0 | 270.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 360.3 | 377.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 450.6 | 465.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 80.2 | 125.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.02531 | 85.5 | 130.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 92.4 | 135.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 105.5 | 147.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 133.3 | 171.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 181.2 | 214.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 253.9 | 281.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 365.2 | 386.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 455.0 | 473.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.01 | 87.6 | 145.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.02531 | 93.4 | 149.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.04062 | 99.8 | 154.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.07125 | 113.4 | 165.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.1325 | 141.2 | 188.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.255 | 188.6 | 229.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 0.5 | 261.3 | 294.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 1 | 372.1 | 398.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.25 | 1.5 | 462.4 | 484.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 97.0 | 166.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.02531 | 102.8 | 170.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 109.2 | 175.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 122.8 | 185.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 150.6 | 207.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 198.0 | 246.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 270.2 | 310.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 381.0 | 412.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 471.3 | 497.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.01 | 111.8 | 118.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.02531 | 117.7 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.04062 | 124.0 | 130.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.07125 | 137.7 | 144.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.1325 | 166.0 | 171.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.255 | 214.4 | 219.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.5 | 288.6 | 292.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 1 | 401.4 | 404.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 1.5 | 493.2 | 495.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.01 | 95.3 | 102.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.02531 | 101.7 | 107.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.04062 | 108.0 | 114.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.07125 | 121.7 | 127.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.1325 | 150.0 | 155.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.255 | 198.4 | 203.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.5 | 272.1 | 276.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 1 | 384.9 | 388.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 1.5 | 476.2 | 478.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.01 | 87.8 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.02531 | 93.7 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.04062 | 100.5 | 108.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.07125 | 114.2 | 121.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.1325 | 142.5 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.255 | 190.9 | 197.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.5 | 264.6 | 269.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 1 | 376.9 | 380.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 1.5 | 467.7 | 470.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.01 | 80.3 | 92.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.02531 | 86.2 | 98.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.04062 | 93.0 | 104.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.07125 | 106.7 | 117.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.1325 | 134.5 | 145.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.255 | 183.4 | 192.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.5 | 256.6 | 263.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 1 | 368.4 | 373.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 1.5 | 459.2 | 463.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.01 | 75.8 | 97.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.02531 | 81.7 | 102.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.04062 | 88.0 | 108.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.07125 | 101.7 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.1325 | 130.0 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.255 | 178.4 | 193.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.5 | 251.6 | 264.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 1 | 362.9 | 372.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 1.5 | 453.7 | 460.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.01 | 77.7 | 109.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.02531 | 83.6 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.04062 | 89.9 | 119.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.07125 | 103.6 | 131.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.1325 | 131.4 | 157.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.255 | 179.8 | 201.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.5 | 253.0 | 270.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 1 | 364.3 | 377.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 1.5 | 454.6 | 465.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.01 | 83.1 | 125.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.02531 | 89.0 | 130.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.04062 | 95.3 | 135.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.07125 | 109.0 | 147.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.1325 | 136.8 | 171.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.255 | 184.7 | 214.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.5 | 257.9 | 281.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 1 | 369.1 | 386.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 1.5 | 459.4 | 473.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.01 | 91.0 | 145.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.02531 | 96.9 | 149.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.04062 | 103.2 | 154.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.07125 | 116.9 | 165.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.1325 | 144.7 | 188.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.255 | 192.5 | 229.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 0.5 | 264.8 | 294.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 1 | 376.5 | 398.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.25 | 1.5 | 466.8 | 484.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.01 | 100.4 | 166.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.02531 | 106.3 | 170.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.04062 | 113.1 | 175.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.07125 | 126.3 | 185.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.1325 | 154.1 | 207.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.255 | 201.4 | 246.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.5 | 274.2 | 310.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 1 | 385.4 | 412.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 1.5 | 475.7 | 497.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 110.8 | 118.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.02531 | 116.7 | 124.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 123.0 | 130.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 136.7 | 144.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 165.0 | 171.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 213.4 | 219.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 287.1 | 292.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 399.9 | 404.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 491.2 | 495.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 94.3 | 102.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.02531 | 100.2 | 107.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 107.0 | 114.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 120.7 | 127.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 148.5 | 155.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 197.4 | 203.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 270.6 | 276.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 383.4 | 388.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 474.2 | 478.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 86.8 | 96.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.02531 | 92.7 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 99.0 | 108.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 112.7 | 121.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 141.0 | 149.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 189.9 | 197.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 263.1 | 269.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 374.9 | 380.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 465.7 | 470.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 78.8 | 92.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.02531 | 84.7 | 98.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 91.5 | 104.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 105.2 | 117.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 133.0 | 145.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 181.9 | 192.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 255.1 | 263.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 366.4 | 373.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 456.7 | 463.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 74.3 | 97.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.02531 | 80.2 | 102.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 86.5 | 108.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 100.2 | 121.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 128.0 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 176.4 | 193.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 249.6 | 264.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 360.9 | 372.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 451.2 | 460.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 76.2 | 109.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.02531 | 82.1 | 114.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 88.4 | 119.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 102.1 | 131.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 129.9 | 157.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 177.8 | 201.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 250.5 | 270.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 361.8 | 377.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 452.1 | 465.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 81.2 | 125.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.02531 | 87.0 | 130.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 93.8 | 135.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 107.0 | 147.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 134.8 | 171.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 182.7 | 214.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 255.4 | 281.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 366.7 | 386.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 457.0 | 473.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.01 | 89.1 | 145.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.02531 | 94.9 | 149.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.04062 | 101.2 | 154.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.07125 | 114.9 | 165.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.1325 | 142.7 | 188.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.255 | 190.0 | 229.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 0.5 | 262.8 | 294.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 1 | 373.6 | 398.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.25 | 1.5 | 463.9 | 484.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 98.5 | 166.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.02531 | 104.3 | 170.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 110.6 | 175.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 124.3 | 185.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 152.1 | 207.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 199.4 | 246.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 271.7 | 310.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 382.5 | 412.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 472.8 | 497.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.01 | 51.8 | 84.1 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.04062 | 60.8 | 92.7 | push_out |
 | sky130_fd_sc_hdll__dfrtp_4 | D | CLK | setup_rising | rise_constraint | 0.01 | 0.07125 | 68.8 | 100.9 | push_out |

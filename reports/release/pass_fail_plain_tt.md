@@ -31,262 +31,390 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.01 | 238.3 | 303.2 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 0.5 | 361.3 | 450.7 | glitch |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | CLK | removal_rising with the clock running | rise_constraint | 1.5 | 1.5 | 558.6 | 693.8 | glitch |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 127.9 | 137.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 137.7 | 146.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 145.0 | 153.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 154.8 | 163.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 166.0 | 173.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 174.8 | 182.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 172.9 | 180.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 159.7 | 167.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 106.4 | 116.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 116.7 | 125.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 124.0 | 132.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 133.3 | 142.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 144.5 | 152.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 153.3 | 161.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 151.4 | 159.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 138.7 | 146.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 92.4 | 101.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 102.2 | 111.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 109.5 | 118.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 119.3 | 127.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 130.5 | 138.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 138.8 | 147.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 137.4 | 145.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 124.2 | 132.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 74.4 | 83.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 84.2 | 93.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 91.5 | 100.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 101.3 | 109.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 112.5 | 120.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 121.3 | 129.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 119.4 | 127.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 106.2 | 114.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 55.9 | 64.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 65.7 | 74.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 73.0 | 81.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 82.8 | 91.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 94.0 | 101.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 102.8 | 110.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 101.4 | 108.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 88.2 | 96.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 47.6 | 56.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 57.3 | 66.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 64.6 | 73.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 74.4 | 82.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 85.6 | 93.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 94.9 | 102.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 93.5 | 101.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 80.8 | 88.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 44.7 | 53.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 54.9 | 63.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 62.3 | 70.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 72.0 | 80.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 83.3 | 91.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 92.5 | 100.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 91.1 | 99.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 78.4 | 86.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 50.4 | 58.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 60.7 | 68.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 68.0 | 76.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 77.8 | 85.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 89.0 | 97.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 98.3 | 106.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 97.4 | 104.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 84.7 | 92.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 131.8 | 137.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 141.6 | 146.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 148.9 | 153.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 158.7 | 163.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 169.4 | 173.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 178.2 | 182.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 176.3 | 180.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 163.1 | 167.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 110.3 | 116.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 120.6 | 125.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 127.9 | 132.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 137.2 | 142.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 148.4 | 152.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 157.2 | 161.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 155.3 | 159.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 142.1 | 146.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 96.3 | 101.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 106.6 | 111.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 113.9 | 118.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 123.2 | 127.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 134.4 | 138.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 142.7 | 147.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 140.8 | 145.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 128.1 | 132.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 78.3 | 83.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 88.6 | 93.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 95.9 | 100.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 105.2 | 109.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 116.4 | 120.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 125.2 | 129.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 123.3 | 127.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 110.6 | 114.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 60.3 | 64.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 70.1 | 74.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 77.4 | 81.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 87.2 | 91.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 97.9 | 101.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 107.2 | 110.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 105.3 | 108.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 92.6 | 96.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 52.0 | 56.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 61.7 | 66.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 69.5 | 73.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 79.3 | 82.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 90.1 | 93.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 99.4 | 102.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 97.9 | 101.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 84.7 | 88.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 49.6 | 53.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 59.3 | 63.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 66.7 | 70.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 77.0 | 80.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 88.2 | 91.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 97.0 | 100.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 95.5 | 99.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 82.9 | 86.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 54.9 | 58.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 65.1 | 68.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 72.4 | 76.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 82.7 | 85.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 93.9 | 97.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 103.3 | 106.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 101.8 | 104.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 89.1 | 92.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 74.7 | 78.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 87.9 | 91.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 102.1 | 105.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 165.5 | 168.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 223.6 | 225.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 314.9 | 316.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 391.6 | 392.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 64.2 | 67.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 77.9 | 80.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 91.6 | 94.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 116.5 | 119.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 154.5 | 157.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 212.6 | 214.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 302.9 | 304.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 379.1 | 380.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 62.7 | 67.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 75.9 | 80.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 90.1 | 94.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 115.0 | 118.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 153.0 | 155.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 210.1 | 212.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 299.9 | 301.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 375.6 | 376.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 63.2 | 71.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 76.9 | 84.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 90.6 | 98.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 115.5 | 121.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 153.5 | 158.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 210.6 | 214.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 299.9 | 302.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 374.6 | 376.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 70.7 | 88.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 84.4 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.6 | 113.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 123.0 | 136.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 161.0 | 171.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 217.6 | 225.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 306.9 | 312.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 381.6 | 385.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 82.4 | 112.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 96.0 | 123.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 109.7 | 134.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 134.6 | 155.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 172.2 | 189.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 229.3 | 242.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 318.1 | 326.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 392.7 | 398.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 96.5 | 138.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 109.7 | 148.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 123.9 | 159.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 148.3 | 178.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 185.8 | 210.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 242.9 | 261.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 331.7 | 343.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 406.4 | 414.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 127.8 | 194.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 141.0 | 202.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 155.2 | 211.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 179.6 | 228.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 217.1 | 257.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 273.7 | 303.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 362.5 | 382.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 437.2 | 451.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 74.7 | 78.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 88.4 | 91.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 102.1 | 105.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 165.5 | 168.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 223.6 | 225.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 314.9 | 316.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 391.6 | 392.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 64.7 | 67.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 77.9 | 80.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.1 | 94.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 116.5 | 119.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 155.0 | 157.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 212.6 | 214.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 303.4 | 304.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 379.1 | 380.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 62.7 | 67.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 76.4 | 80.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 90.1 | 94.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 115.0 | 118.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 153.0 | 155.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 210.1 | 212.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 299.9 | 301.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 375.6 | 376.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 63.2 | 71.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 76.9 | 84.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 91.1 | 98.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 115.5 | 121.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 153.5 | 158.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 210.6 | 214.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 299.9 | 302.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 374.6 | 376.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 71.2 | 88.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 84.4 | 100.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 98.6 | 113.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 123.0 | 136.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 161.0 | 171.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 218.1 | 225.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 306.9 | 312.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 381.6 | 385.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 82.9 | 112.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 96.0 | 123.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 110.2 | 134.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 134.6 | 155.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 172.7 | 189.5 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 229.3 | 242.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 318.1 | 326.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 392.7 | 398.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 96.5 | 138.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 109.7 | 148.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 123.9 | 159.1 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 148.3 | 178.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 186.3 | 210.4 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 242.9 | 261.2 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 331.7 | 343.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 406.4 | 414.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 127.9 | 194.3 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 141.5 | 202.6 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 155.2 | 211.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 179.6 | 228.8 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 217.1 | 257.0 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 274.2 | 303.9 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 363.0 | 382.7 | push_out |
-| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 437.2 | 451.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 127.9 | 138.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 137.7 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 145.0 | 154.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 154.8 | 164.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 166.0 | 174.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 174.8 | 183.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1 | 172.9 | 182.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 159.7 | 169.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 106.4 | 116.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 116.7 | 126.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 124.0 | 133.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 133.3 | 143.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 144.5 | 153.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 153.3 | 162.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1 | 151.4 | 161.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 138.7 | 148.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 92.4 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 102.2 | 112.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 109.5 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 119.3 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 130.5 | 139.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 138.8 | 148.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1 | 137.4 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 124.2 | 134.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 74.4 | 84.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 84.2 | 94.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 91.5 | 101.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 101.3 | 110.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 112.5 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 121.3 | 130.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1 | 119.4 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 106.2 | 116.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 55.9 | 65.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 65.7 | 75.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 73.0 | 82.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 82.8 | 92.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 94.0 | 103.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 102.8 | 112.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1 | 101.4 | 110.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 88.2 | 98.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 47.6 | 57.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 57.3 | 67.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 64.6 | 74.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 74.4 | 83.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 85.6 | 95.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 94.9 | 104.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1 | 93.5 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 80.8 | 90.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 44.7 | 54.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 54.9 | 64.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 62.3 | 71.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 72.0 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 83.3 | 92.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 92.5 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1 | 91.1 | 100.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 78.4 | 88.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 50.4 | 59.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 60.7 | 69.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 68.0 | 77.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 77.8 | 86.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 89.0 | 98.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 98.3 | 107.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1 | 97.4 | 106.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 84.7 | 94.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.01 | 132.3 | 138.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.04062 | 142.6 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.07125 | 149.9 | 154.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.1325 | 159.7 | 164.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.255 | 170.4 | 174.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.5 | 179.7 | 183.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 1 | 177.7 | 182.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 1.5 | 165.0 | 169.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.01 | 111.3 | 116.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.04062 | 121.6 | 126.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.07125 | 128.9 | 133.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.1325 | 138.2 | 143.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.255 | 149.4 | 153.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.5 | 158.7 | 162.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 1 | 156.7 | 161.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 1.5 | 144.0 | 148.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.01 | 97.3 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.04062 | 107.6 | 112.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.07125 | 114.9 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.1325 | 124.2 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.255 | 135.4 | 139.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.5 | 144.2 | 148.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 1 | 142.7 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 1.5 | 130.0 | 134.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.01 | 79.3 | 84.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.04062 | 89.6 | 94.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.07125 | 96.9 | 101.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.1325 | 106.2 | 110.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.255 | 117.4 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.5 | 126.7 | 130.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 1 | 124.7 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 1.5 | 112.0 | 116.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.01 | 60.8 | 65.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.04062 | 71.1 | 75.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.07125 | 78.4 | 82.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.1325 | 88.2 | 92.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.255 | 99.4 | 103.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.5 | 108.7 | 112.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 1 | 106.7 | 110.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 1.5 | 94.0 | 98.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.01 | 52.9 | 57.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.04062 | 62.7 | 67.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.07125 | 70.5 | 74.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.1325 | 80.3 | 83.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.255 | 91.5 | 95.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.5 | 100.8 | 104.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 1 | 99.4 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 1.5 | 86.7 | 90.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.01 | 50.6 | 54.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.04062 | 60.3 | 64.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.07125 | 68.1 | 71.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.1325 | 77.9 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.255 | 89.2 | 92.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.5 | 98.5 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 1 | 97.5 | 100.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 1.5 | 84.8 | 88.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.01 | 55.8 | 59.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.04062 | 66.1 | 69.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.07125 | 73.9 | 77.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.1325 | 83.7 | 86.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.255 | 94.9 | 98.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.5 | 104.7 | 107.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 1 | 103.3 | 106.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 1.5 | 91.1 | 94.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 131.8 | 138.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 141.6 | 147.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 148.9 | 154.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 158.7 | 164.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 169.4 | 174.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 178.2 | 183.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1 | 176.3 | 182.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 163.1 | 169.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 110.3 | 116.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 120.6 | 126.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 127.9 | 133.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 137.2 | 143.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 148.4 | 153.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 157.2 | 162.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1 | 155.3 | 161.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 142.1 | 148.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 96.3 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 106.6 | 112.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 113.9 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 123.2 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 134.4 | 139.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 142.7 | 148.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1 | 140.8 | 146.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 128.1 | 134.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 78.3 | 84.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 88.6 | 94.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 95.9 | 101.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 105.2 | 110.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 116.4 | 121.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 125.2 | 130.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1 | 123.3 | 128.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 110.6 | 116.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 60.3 | 65.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 70.1 | 75.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 77.4 | 82.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 87.2 | 92.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 97.9 | 103.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 107.2 | 112.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1 | 105.3 | 110.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 92.6 | 98.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 52.0 | 57.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 61.7 | 67.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 69.5 | 74.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 79.3 | 83.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 90.1 | 95.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 99.4 | 104.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1 | 97.9 | 102.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 84.7 | 90.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 49.6 | 54.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 59.3 | 64.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 66.7 | 71.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 77.0 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 88.2 | 92.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 97.0 | 101.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1 | 95.5 | 100.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 82.9 | 88.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 54.9 | 59.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 65.1 | 69.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 72.4 | 77.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 82.7 | 86.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 93.9 | 98.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 103.3 | 107.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1 | 101.8 | 106.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 89.1 | 94.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 74.7 | 79.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 87.9 | 92.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 102.1 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 165.5 | 168.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 223.6 | 226.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1 | 314.9 | 317.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 391.6 | 394.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 64.2 | 68.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 77.9 | 81.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 91.6 | 95.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 116.5 | 120.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 154.5 | 157.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 212.6 | 215.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1 | 302.9 | 306.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 379.1 | 381.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 62.7 | 68.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 75.9 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 90.1 | 95.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 115.0 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 153.0 | 156.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 210.1 | 213.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1 | 299.9 | 303.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 375.6 | 378.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 63.2 | 73.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 76.9 | 85.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 90.6 | 99.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 115.5 | 123.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 153.5 | 159.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 210.6 | 216.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1 | 299.9 | 304.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 374.6 | 378.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 70.7 | 90.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 84.4 | 102.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 98.6 | 115.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 123.0 | 137.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 161.0 | 173.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 217.6 | 227.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1 | 306.9 | 314.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 381.6 | 387.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 82.4 | 114.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 96.0 | 125.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 109.7 | 136.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 134.6 | 158.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 172.2 | 191.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 229.3 | 244.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1 | 318.1 | 329.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 392.7 | 401.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 96.5 | 140.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 109.7 | 150.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 123.9 | 161.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 148.3 | 181.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 185.8 | 212.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 242.9 | 263.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1 | 331.7 | 346.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 406.4 | 417.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 127.8 | 197.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 141.0 | 206.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 155.2 | 215.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 179.6 | 231.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 217.1 | 260.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 273.7 | 306.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1 | 362.5 | 385.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 437.2 | 455.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.01 | 75.2 | 79.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.04062 | 88.9 | 92.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.07125 | 102.5 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.1325 | 127.4 | 130.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.255 | 166.0 | 168.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.5 | 224.6 | 226.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 1 | 316.4 | 317.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 1.5 | 393.1 | 394.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.01 | 65.2 | 68.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.04062 | 78.4 | 81.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.07125 | 92.5 | 95.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.1325 | 117.4 | 120.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.255 | 155.5 | 157.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.5 | 213.6 | 215.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 1 | 304.4 | 306.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 1.5 | 381.1 | 381.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.01 | 63.7 | 68.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.04062 | 76.9 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.07125 | 91.0 | 95.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.1325 | 115.9 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.255 | 154.0 | 156.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.5 | 211.6 | 213.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 1 | 301.9 | 303.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 1.5 | 377.6 | 378.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.01 | 64.7 | 73.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.04062 | 77.9 | 85.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.07125 | 92.0 | 99.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.1325 | 116.9 | 123.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.255 | 154.5 | 159.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.5 | 212.1 | 216.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 1 | 301.4 | 304.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 1.5 | 377.1 | 378.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.01 | 72.2 | 90.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.04062 | 85.9 | 102.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.07125 | 100.0 | 115.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.1325 | 124.4 | 137.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.255 | 162.5 | 173.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.5 | 219.6 | 227.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 1 | 308.9 | 314.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 1.5 | 383.6 | 387.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.01 | 84.3 | 114.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.04062 | 97.5 | 125.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.07125 | 111.7 | 136.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.1325 | 136.6 | 158.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.255 | 174.2 | 191.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.5 | 231.3 | 244.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 1 | 320.6 | 329.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 1.5 | 395.2 | 401.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.01 | 98.5 | 140.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.04062 | 111.7 | 150.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.07125 | 125.9 | 161.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.1325 | 150.2 | 181.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.255 | 188.3 | 212.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.5 | 245.4 | 263.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 1 | 334.2 | 346.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 1.5 | 409.3 | 417.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.01 | 129.8 | 197.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.04062 | 143.5 | 206.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.07125 | 157.2 | 215.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.1325 | 182.1 | 231.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.255 | 219.7 | 260.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.5 | 276.7 | 306.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 1 | 365.5 | 385.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 1.5 | 440.6 | 455.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 74.7 | 79.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 88.4 | 92.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 102.1 | 106.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 127.0 | 130.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 165.5 | 168.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 223.6 | 226.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1 | 314.9 | 317.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 391.6 | 394.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 64.7 | 68.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 77.9 | 81.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.1 | 95.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 116.5 | 120.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 155.0 | 157.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 212.6 | 215.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1 | 303.4 | 306.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 379.1 | 381.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 62.7 | 68.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 76.4 | 81.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 90.1 | 95.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 115.0 | 119.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 153.0 | 156.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 210.1 | 213.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1 | 299.9 | 303.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 375.6 | 378.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 63.2 | 73.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 76.9 | 85.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 91.1 | 99.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 115.5 | 123.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 153.5 | 159.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 210.6 | 216.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1 | 299.9 | 304.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 374.6 | 378.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 71.2 | 90.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 84.4 | 102.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 98.6 | 115.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 123.0 | 137.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 161.0 | 173.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 218.1 | 227.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1 | 306.9 | 314.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 381.6 | 387.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 82.9 | 114.4 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 96.0 | 125.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 110.2 | 136.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 134.6 | 158.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 172.7 | 191.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 229.3 | 244.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1 | 318.1 | 329.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 392.7 | 401.3 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 96.5 | 140.8 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 109.7 | 150.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 123.9 | 161.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 148.3 | 181.2 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 186.3 | 212.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 242.9 | 263.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1 | 331.7 | 346.5 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 406.4 | 417.7 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 127.9 | 197.6 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 141.5 | 206.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 155.2 | 215.0 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 179.6 | 231.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 217.1 | 260.1 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 274.2 | 306.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1 | 363.0 | 385.9 | push_out |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 437.2 | 455.2 | push_out |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -127.4 | -127.0 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.04062 | -137.2 | -137.2 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.07125 | -144.5 | -144.5 | glitch |
@@ -351,6 +479,70 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.5 | -97.8 | -97.8 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1 | -96.9 | -96.4 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1.5 | -84.2 | -83.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.01 | -131.8 | -127.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.04062 | -142.1 | -137.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.07125 | -149.4 | -144.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.1325 | -159.2 | -153.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.255 | -169.9 | -165.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.5 | -179.2 | -173.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 1 | -177.2 | -171.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 1.5 | -164.6 | -159.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.01 | -110.8 | -106.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.04062 | -121.1 | -115.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.07125 | -128.4 | -123.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.1325 | -137.7 | -132.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.255 | -148.9 | -143.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.5 | -157.7 | -152.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 1 | -156.2 | -150.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 1.5 | -143.6 | -137.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.01 | -96.8 | -92.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.04062 | -107.1 | -101.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.07125 | -113.9 | -109.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.1325 | -123.7 | -118.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.255 | -134.9 | -129.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.5 | -143.7 | -138.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 1 | -142.2 | -136.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 1.5 | -129.6 | -123.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.01 | -78.8 | -73.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.04062 | -89.1 | -83.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.07125 | -96.4 | -91.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.1325 | -105.7 | -100.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.255 | -116.9 | -111.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.5 | -126.2 | -120.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 1 | -124.2 | -118.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 1.5 | -111.6 | -105.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.01 | -60.8 | -55.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.04062 | -70.6 | -65.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.07125 | -77.9 | -72.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.1325 | -87.7 | -82.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.255 | -98.9 | -93.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.5 | -108.2 | -101.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 1 | -106.2 | -100.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 1.5 | -93.6 | -87.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.01 | -52.5 | -46.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.04062 | -62.2 | -56.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.07125 | -70.0 | -64.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.1325 | -79.8 | -73.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.255 | -91.1 | -85.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.5 | -100.3 | -94.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 1 | -98.9 | -92.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 1.5 | -86.2 | -79.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.01 | -50.1 | -43.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.04062 | -59.8 | -54.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.07125 | -67.7 | -61.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.1325 | -77.4 | -71.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.255 | -88.7 | -82.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.5 | -98.0 | -92.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 1 | -97.0 | -90.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 1.5 | -84.3 | -77.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.01 | -55.4 | -49.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.04062 | -65.6 | -59.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.07125 | -73.4 | -67.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.1325 | -83.2 | -77.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.255 | -94.5 | -88.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.5 | -104.2 | -97.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 1 | -102.8 | -96.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 1.5 | -90.6 | -83.7 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | -131.3 | -127.0 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | -141.1 | -137.2 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | -148.4 | -144.5 | glitch |
@@ -479,6 +671,70 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.5 | -273.2 | -272.7 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1 | -362.0 | -361.5 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1.5 | -436.7 | -435.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.01 | -74.7 | -74.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.04062 | -88.4 | -87.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.07125 | -102.1 | -101.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.1325 | -127.0 | -126.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.255 | -165.5 | -164.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.5 | -224.1 | -223.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 1 | -315.9 | -314.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 1.5 | -392.6 | -390.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.01 | -64.7 | -63.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.04062 | -77.9 | -76.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.07125 | -92.1 | -91.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.1325 | -117.0 | -116.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.255 | -155.0 | -154.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.5 | -213.1 | -211.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 1 | -303.9 | -302.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 1.5 | -380.6 | -378.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.01 | -63.2 | -61.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.04062 | -76.4 | -75.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.07125 | -90.6 | -89.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.1325 | -115.5 | -114.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.255 | -153.5 | -152.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.5 | -211.1 | -209.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 1 | -301.4 | -299.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 1.5 | -377.1 | -374.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.01 | -64.2 | -62.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.04062 | -77.4 | -75.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.07125 | -91.6 | -90.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.1325 | -116.5 | -114.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.255 | -154.0 | -152.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.5 | -211.6 | -209.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 1 | -300.9 | -299.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 1.5 | -376.6 | -373.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.01 | -71.7 | -69.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.04062 | -85.4 | -83.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.07125 | -99.6 | -97.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.1325 | -124.0 | -122.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.255 | -162.0 | -159.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.5 | -219.1 | -216.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 1 | -308.4 | -305.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 1.5 | -383.1 | -380.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.01 | -83.9 | -81.4 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.04062 | -97.0 | -94.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.07125 | -111.2 | -108.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.1325 | -136.1 | -133.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.255 | -173.7 | -171.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.5 | -230.8 | -228.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 1 | -320.1 | -317.1 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 1.5 | -394.7 | -391.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.01 | -98.0 | -95.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.04062 | -111.2 | -108.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.07125 | -125.4 | -122.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.1325 | -149.8 | -146.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.255 | -187.9 | -184.8 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.5 | -244.9 | -241.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 1 | -333.7 | -330.2 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 1.5 | -408.8 | -404.9 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.01 | -129.3 | -126.3 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.04062 | -143.0 | -139.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.07125 | -156.7 | -153.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.1325 | -181.6 | -178.0 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.255 | -219.2 | -215.6 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.5 | -276.2 | -272.7 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 1 | -365.0 | -361.5 | glitch |
+| sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 1.5 | -440.1 | -435.7 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | -74.2 | -74.2 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | -87.9 | -87.4 | glitch |
 | sky130_fd_sc_hd__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | -101.6 | -101.6 | glitch |
@@ -2042,230 +2298,342 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 0.5 | 202.4 | 204.5 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1 | 281.9 | 284.1 | push_out |
 | sky130_fd_sc_hdll__sdfxtp_1 | SCE | CLK | setup_rising storing 1 after a clock cycle | fall_constraint | 1.5 | 1.5 | 345.8 | 359.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 147.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 144.5 | 155.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 151.9 | 162.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 162.6 | 172.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 176.8 | 186.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 192.9 | 202.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 211.9 | 220.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 119.2 | 129.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 127.5 | 137.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 134.9 | 144.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 145.1 | 155.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 159.3 | 168.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 175.9 | 184.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 194.4 | 202.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 104.2 | 115.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 112.5 | 123.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 119.9 | 130.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 130.1 | 140.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 144.3 | 153.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 160.9 | 169.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 179.9 | 188.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 84.2 | 94.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 92.5 | 102.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 99.9 | 109.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 110.1 | 120.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 124.3 | 133.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 140.9 | 149.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 159.4 | 167.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 58.7 | 68.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 67.0 | 76.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 74.4 | 83.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.1 | 94.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 99.3 | 108.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 115.4 | 124.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 134.4 | 142.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 42.7 | 52.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 51.0 | 60.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 58.3 | 67.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 69.1 | 78.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 83.2 | 92.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 99.9 | 108.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 118.9 | 126.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 31.7 | 41.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 40.0 | 49.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 47.8 | 56.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 58.6 | 67.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 72.7 | 81.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 89.3 | 97.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 108.4 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 19.6 | 29.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 27.9 | 37.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 35.3 | 44.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 46.6 | 55.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 60.7 | 69.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 77.3 | 85.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 96.9 | 105.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 140.6 | 147.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 148.9 | 155.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 156.2 | 162.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 166.5 | 172.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 180.7 | 186.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 197.3 | 202.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 215.8 | 220.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 123.1 | 129.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 131.4 | 137.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 138.8 | 144.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 149.5 | 155.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 163.2 | 168.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 179.8 | 184.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 198.3 | 202.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 108.6 | 115.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 116.9 | 123.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 123.8 | 130.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 134.5 | 140.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 148.7 | 153.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 164.8 | 169.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 183.8 | 188.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 88.6 | 94.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 96.9 | 102.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 103.8 | 109.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 114.5 | 120.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 128.7 | 133.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 144.8 | 149.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 163.8 | 167.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 63.1 | 68.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 71.4 | 76.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 78.7 | 83.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 89.5 | 94.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 103.7 | 108.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 119.8 | 124.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 138.8 | 142.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 47.6 | 52.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 55.9 | 60.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 63.2 | 67.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 73.5 | 78.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 87.7 | 92.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 104.3 | 108.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 123.3 | 126.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 36.6 | 41.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 44.9 | 49.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 52.2 | 56.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 63.0 | 67.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 77.6 | 81.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 93.7 | 97.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 113.3 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 24.5 | 29.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 32.8 | 37.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 40.7 | 44.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 51.5 | 55.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 65.6 | 69.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 82.2 | 85.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 101.8 | 105.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 93.8 | 98.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 125.5 | 129.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 159.7 | 163.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 212.4 | 215.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 355.5 | 357.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 71.5 | 75.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 92.0 | 95.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 113.5 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 148.2 | 150.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 200.4 | 202.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 343.0 | 344.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 68.0 | 72.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 77.8 | 82.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 88.5 | 92.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 109.5 | 113.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 144.2 | 147.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 195.9 | 198.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 338.0 | 339.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 65.0 | 71.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 74.8 | 81.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 85.5 | 91.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 106.5 | 112.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 141.2 | 146.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 192.9 | 196.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 333.5 | 336.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 64.5 | 77.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 74.3 | 86.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 85.0 | 96.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 106.0 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 140.2 | 149.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 191.9 | 199.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 332.0 | 336.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 67.0 | 87.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 76.7 | 96.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 87.5 | 105.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 108.5 | 125.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 143.1 | 157.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 194.9 | 205.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 334.4 | 340.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 72.0 | 101.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 81.7 | 109.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 92.5 | 118.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 113.5 | 136.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 147.6 | 167.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 199.4 | 214.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 338.9 | 347.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 84.9 | 132.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 94.7 | 139.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 105.5 | 147.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 126.4 | 164.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 160.6 | 192.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 211.8 | 236.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 351.8 | 365.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 84.0 | 89.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 93.8 | 98.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 125.5 | 129.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 160.2 | 163.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 212.4 | 215.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 355.5 | 357.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 71.5 | 75.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.5 | 95.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 113.5 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 148.2 | 150.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 200.4 | 202.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 343.0 | 344.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 68.0 | 72.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 77.8 | 82.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 88.5 | 92.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 109.5 | 113.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 144.2 | 147.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 196.4 | 198.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 338.0 | 339.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 65.0 | 71.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 74.8 | 81.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 85.5 | 91.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 106.5 | 112.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 141.2 | 146.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 192.9 | 196.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 334.0 | 336.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 64.5 | 77.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 74.3 | 86.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 85.0 | 96.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 106.0 | 116.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 140.7 | 149.5 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 191.9 | 199.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 332.5 | 336.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 67.0 | 87.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 77.2 | 96.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 88.0 | 105.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 109.0 | 125.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 143.1 | 157.1 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 194.9 | 205.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 334.4 | 340.9 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 72.0 | 101.0 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 81.7 | 109.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 92.5 | 118.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 113.5 | 136.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 148.1 | 167.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 199.4 | 214.7 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 339.4 | 347.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 84.9 | 132.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 94.7 | 139.4 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 105.5 | 147.6 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 126.4 | 164.2 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 160.6 | 192.3 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 212.3 | 236.8 | push_out |
-| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 351.8 | 365.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.01 | 136.2 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.04062 | 144.5 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.07125 | 151.9 | 163.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.1325 | 162.6 | 173.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.255 | 176.8 | 187.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 0.5 | 192.9 | 203.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.01 | 1.5 | 211.9 | 222.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.01 | 119.2 | 130.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.04062 | 127.5 | 138.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.07125 | 134.9 | 145.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.1325 | 145.1 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.255 | 159.3 | 169.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 0.5 | 175.9 | 186.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.07125 | 1.5 | 194.4 | 204.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.01 | 104.2 | 116.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.04062 | 112.5 | 124.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.07125 | 119.9 | 131.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.1325 | 130.1 | 141.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.255 | 144.3 | 155.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 0.5 | 160.9 | 171.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.1325 | 1.5 | 179.9 | 190.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.01 | 84.2 | 95.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.04062 | 92.5 | 103.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.07125 | 99.9 | 110.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.1325 | 110.1 | 121.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.255 | 124.3 | 134.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 0.5 | 140.9 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.255 | 1.5 | 159.4 | 169.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.01 | 58.7 | 69.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.04062 | 67.0 | 77.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.07125 | 74.4 | 84.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.1325 | 85.1 | 95.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.255 | 99.3 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 0.5 | 115.4 | 125.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.5 | 1.5 | 134.4 | 144.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.01 | 42.7 | 53.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.04062 | 51.0 | 61.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.07125 | 58.3 | 68.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.1325 | 69.1 | 79.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.255 | 83.2 | 93.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 0.5 | 99.9 | 109.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 0.75 | 1.5 | 118.9 | 128.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.01 | 31.7 | 42.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.04062 | 40.0 | 50.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.07125 | 47.8 | 57.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.1325 | 58.6 | 68.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.255 | 72.7 | 82.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 0.5 | 89.3 | 99.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1 | 1.5 | 108.4 | 118.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.01 | 19.6 | 30.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.04062 | 27.9 | 38.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.07125 | 35.3 | 45.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.1325 | 46.6 | 56.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.255 | 60.7 | 70.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 0.5 | 77.3 | 87.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | rise_constraint | 1.5 | 1.5 | 96.9 | 107.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.01 | 141.6 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.04062 | 149.9 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.07125 | 157.2 | 163.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.1325 | 168.0 | 173.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.255 | 182.1 | 187.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 0.5 | 198.2 | 203.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.01 | 1.5 | 217.8 | 222.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.01 | 124.1 | 130.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.04062 | 132.4 | 138.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.07125 | 139.7 | 145.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.1325 | 150.5 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.255 | 164.6 | 169.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 0.5 | 181.2 | 186.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.07125 | 1.5 | 200.3 | 204.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.01 | 109.6 | 116.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.04062 | 117.9 | 124.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.07125 | 125.2 | 131.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.1325 | 135.5 | 141.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.255 | 149.6 | 155.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 0.5 | 166.2 | 171.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.1325 | 1.5 | 185.8 | 190.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.01 | 89.6 | 95.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.04062 | 97.9 | 103.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.07125 | 105.2 | 110.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.1325 | 115.5 | 121.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.255 | 129.6 | 134.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 0.5 | 146.2 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.255 | 1.5 | 165.3 | 169.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.01 | 64.1 | 69.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.04062 | 72.4 | 77.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.07125 | 79.7 | 84.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.1325 | 90.5 | 95.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.255 | 104.6 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 0.5 | 121.2 | 125.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.5 | 1.5 | 140.8 | 144.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.01 | 48.6 | 53.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.04062 | 56.9 | 61.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.07125 | 64.2 | 68.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.1325 | 75.0 | 79.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.255 | 89.1 | 93.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 0.5 | 105.7 | 109.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 0.75 | 1.5 | 125.3 | 128.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.01 | 38.1 | 42.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.04062 | 46.4 | 50.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.07125 | 53.7 | 57.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.1325 | 64.4 | 68.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.255 | 78.6 | 82.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 0.5 | 95.2 | 99.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1 | 1.5 | 114.8 | 118.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.01 | 26.0 | 30.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.04062 | 34.3 | 38.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.07125 | 41.6 | 45.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.1325 | 52.4 | 56.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.255 | 67.1 | 70.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 0.5 | 83.7 | 87.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | rise_constraint | 1.5 | 1.5 | 103.8 | 107.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | 140.6 | 148.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | 148.9 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | 156.2 | 163.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.1325 | 166.5 | 173.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.255 | 180.7 | 187.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 0.5 | 197.3 | 203.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.01 | 1.5 | 215.8 | 222.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.01 | 123.1 | 130.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.04062 | 131.4 | 138.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.07125 | 138.8 | 145.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.1325 | 149.5 | 156.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.255 | 163.2 | 169.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 0.5 | 179.8 | 186.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.07125 | 1.5 | 198.3 | 204.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.01 | 108.6 | 116.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.04062 | 116.9 | 124.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.07125 | 123.8 | 131.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.1325 | 134.5 | 141.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.255 | 148.7 | 155.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 0.5 | 164.8 | 171.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.1325 | 1.5 | 183.8 | 190.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.01 | 88.6 | 95.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.04062 | 96.9 | 103.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.07125 | 103.8 | 110.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.1325 | 114.5 | 121.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.255 | 128.7 | 134.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 0.5 | 144.8 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.255 | 1.5 | 163.8 | 169.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.01 | 63.1 | 69.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.04062 | 71.4 | 77.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.07125 | 78.7 | 84.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.1325 | 89.5 | 95.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.255 | 103.7 | 109.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 0.5 | 119.8 | 125.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.5 | 1.5 | 138.8 | 144.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.01 | 47.6 | 53.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.04062 | 55.9 | 61.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.07125 | 63.2 | 68.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.1325 | 73.5 | 79.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.255 | 87.7 | 93.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 0.5 | 104.3 | 109.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 0.75 | 1.5 | 123.3 | 128.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.01 | 36.6 | 42.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.04062 | 44.9 | 50.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.07125 | 52.2 | 57.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.1325 | 63.0 | 68.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.255 | 77.6 | 82.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 0.5 | 93.7 | 99.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1 | 1.5 | 113.3 | 118.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.01 | 24.5 | 30.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.04062 | 32.8 | 38.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.07125 | 40.7 | 45.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.1325 | 51.5 | 56.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.255 | 65.6 | 70.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 0.5 | 82.2 | 87.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | rise_constraint | 1.5 | 1.5 | 101.8 | 107.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.01 | 84.0 | 89.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.04062 | 93.8 | 99.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.1325 | 125.5 | 130.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.255 | 159.7 | 164.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 0.5 | 212.4 | 216.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.01 | 1.5 | 355.5 | 359.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.01 | 71.5 | 76.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.07125 | 92.0 | 96.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.1325 | 113.5 | 117.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.255 | 148.2 | 151.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 0.5 | 200.4 | 203.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.07125 | 1.5 | 343.0 | 346.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.01 | 68.0 | 73.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.04062 | 77.8 | 83.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.07125 | 88.5 | 93.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.1325 | 109.5 | 114.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.255 | 144.2 | 148.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 0.5 | 195.9 | 200.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.1325 | 1.5 | 338.0 | 341.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.01 | 65.0 | 72.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.04062 | 74.8 | 82.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.07125 | 85.5 | 92.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.1325 | 106.5 | 113.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.255 | 141.2 | 147.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 0.5 | 192.9 | 198.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.255 | 1.5 | 333.5 | 337.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.01 | 64.5 | 78.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.04062 | 74.3 | 87.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.07125 | 85.0 | 98.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.1325 | 106.0 | 118.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.255 | 140.2 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 0.5 | 191.9 | 200.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.5 | 1.5 | 332.0 | 338.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.01 | 67.0 | 89.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.04062 | 76.7 | 98.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.07125 | 87.5 | 107.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.1325 | 108.5 | 127.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.255 | 143.1 | 158.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 0.5 | 194.9 | 207.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 0.75 | 1.5 | 334.4 | 343.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.01 | 72.0 | 103.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.04062 | 81.7 | 111.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.07125 | 92.5 | 120.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.1325 | 113.5 | 138.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.255 | 147.6 | 169.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 0.5 | 199.4 | 216.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1 | 1.5 | 338.9 | 350.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.01 | 84.9 | 135.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.04062 | 94.7 | 142.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.07125 | 105.5 | 150.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.1325 | 126.4 | 166.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.255 | 160.6 | 194.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 0.5 | 211.8 | 239.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising | fall_constraint | 1.5 | 1.5 | 351.8 | 368.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.01 | 84.5 | 89.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.04062 | 94.2 | 99.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.07125 | 105.0 | 109.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.1325 | 126.0 | 130.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.255 | 160.6 | 164.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 0.5 | 213.4 | 216.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.01 | 1.5 | 356.9 | 359.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.01 | 72.5 | 76.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.04062 | 82.2 | 85.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.07125 | 93.0 | 96.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.1325 | 114.0 | 117.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.255 | 148.6 | 151.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 0.5 | 201.4 | 203.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.07125 | 1.5 | 344.4 | 346.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.01 | 69.0 | 73.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.04062 | 78.7 | 83.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.07125 | 89.5 | 93.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.1325 | 110.5 | 114.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.255 | 145.1 | 148.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 0.5 | 197.4 | 200.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.1325 | 1.5 | 339.4 | 341.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.01 | 66.0 | 72.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.04062 | 75.7 | 82.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.07125 | 86.5 | 92.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.1325 | 107.5 | 113.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.255 | 142.1 | 147.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 0.5 | 193.9 | 198.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.255 | 1.5 | 335.4 | 337.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.01 | 65.5 | 78.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.04062 | 75.7 | 87.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.07125 | 86.5 | 98.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.1325 | 107.5 | 118.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.255 | 141.6 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 0.5 | 193.4 | 200.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.5 | 1.5 | 333.9 | 338.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.01 | 69.0 | 89.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.04062 | 78.7 | 98.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.07125 | 89.5 | 107.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.1325 | 110.5 | 127.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.255 | 144.6 | 158.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 0.5 | 196.4 | 207.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 0.75 | 1.5 | 336.9 | 343.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.01 | 73.5 | 103.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.04062 | 83.7 | 111.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.07125 | 94.5 | 120.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.1325 | 115.5 | 138.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.255 | 149.6 | 169.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 0.5 | 201.4 | 216.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1 | 1.5 | 341.4 | 350.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.01 | 86.9 | 135.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.04062 | 96.7 | 142.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.07125 | 107.5 | 150.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.1325 | 128.5 | 166.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.255 | 162.6 | 194.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 0.5 | 214.3 | 239.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after standing transparent | fall_constraint | 1.5 | 1.5 | 354.3 | 368.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | 84.0 | 89.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | 93.8 | 99.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | 104.5 | 109.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.1325 | 125.5 | 130.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.255 | 160.2 | 164.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 0.5 | 212.4 | 216.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.01 | 1.5 | 355.5 | 359.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.01 | 71.5 | 76.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.04062 | 81.8 | 85.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.07125 | 92.5 | 96.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.1325 | 113.5 | 117.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.255 | 148.2 | 151.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 0.5 | 200.4 | 203.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.07125 | 1.5 | 343.0 | 346.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.01 | 68.0 | 73.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.04062 | 77.8 | 83.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.07125 | 88.5 | 93.6 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.1325 | 109.5 | 114.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.255 | 144.2 | 148.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 0.5 | 196.4 | 200.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.1325 | 1.5 | 338.0 | 341.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.01 | 65.0 | 72.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.04062 | 74.8 | 82.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.07125 | 85.5 | 92.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.1325 | 106.5 | 113.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.255 | 141.2 | 147.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 0.5 | 192.9 | 198.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.255 | 1.5 | 334.0 | 337.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.01 | 64.5 | 78.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.04062 | 74.3 | 87.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.07125 | 85.0 | 98.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.1325 | 106.0 | 118.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.255 | 140.7 | 151.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 0.5 | 191.9 | 200.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.5 | 1.5 | 332.5 | 338.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.01 | 67.0 | 89.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.04062 | 77.2 | 98.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.07125 | 88.0 | 107.8 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.1325 | 109.0 | 127.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.255 | 143.1 | 158.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 0.5 | 194.9 | 207.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 0.75 | 1.5 | 334.4 | 343.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.01 | 72.0 | 103.2 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.04062 | 81.7 | 111.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.07125 | 92.5 | 120.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.1325 | 113.5 | 138.7 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.255 | 148.1 | 169.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 0.5 | 199.4 | 216.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1 | 1.5 | 339.4 | 350.3 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.01 | 84.9 | 135.0 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.04062 | 94.7 | 142.1 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.07125 | 105.5 | 150.4 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.1325 | 126.4 | 166.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.255 | 160.6 | 194.9 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 0.5 | 212.3 | 239.5 | push_out |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | setup_rising after a clock cycle | fall_constraint | 1.5 | 1.5 | 351.8 | 368.6 | push_out |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.01 | -135.7 | -135.7 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.04062 | -144.0 | -144.0 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 0.01 | 0.07125 | -151.4 | -151.4 | glitch |
@@ -2322,6 +2690,62 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.255 | -60.2 | -60.2 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 0.5 | -76.8 | -76.8 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | rise_constraint | 1.5 | 1.5 | -96.9 | -96.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.01 | -141.1 | -135.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.04062 | -149.4 | -144.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.07125 | -156.7 | -151.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.1325 | -167.5 | -161.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.255 | -181.6 | -175.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 0.5 | -197.8 | -192.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.01 | 1.5 | -217.3 | -210.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.01 | -123.6 | -118.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.04062 | -131.9 | -126.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.07125 | -139.2 | -133.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.1325 | -150.0 | -144.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.255 | -164.1 | -158.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 0.5 | -180.8 | -174.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.07125 | 1.5 | -199.8 | -193.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.01 | -109.1 | -103.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.04062 | -117.4 | -111.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.07125 | -124.7 | -118.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.1325 | -135.0 | -129.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.255 | -149.1 | -143.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 0.5 | -165.8 | -159.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.1325 | 1.5 | -185.3 | -178.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.01 | -89.1 | -83.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.04062 | -97.4 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.07125 | -104.7 | -98.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.1325 | -115.0 | -109.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.255 | -129.1 | -123.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 0.5 | -145.8 | -139.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.255 | 1.5 | -164.8 | -158.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.01 | -63.6 | -58.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.04062 | -71.9 | -66.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.07125 | -79.2 | -73.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.1325 | -90.0 | -84.1 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.255 | -104.1 | -98.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 0.5 | -120.8 | -114.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.5 | 1.5 | -139.8 | -133.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.01 | -48.1 | -42.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.04062 | -56.4 | -50.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.07125 | -63.7 | -57.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.1325 | -74.5 | -68.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.255 | -88.6 | -82.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 0.5 | -105.2 | -98.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 0.75 | 1.5 | -124.8 | -117.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.01 | -37.6 | -31.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.04062 | -45.9 | -39.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.07125 | -53.2 | -46.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.1325 | -64.0 | -57.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.255 | -78.1 | -72.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 0.5 | -94.7 | -88.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1 | 1.5 | -114.3 | -107.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.01 | -25.5 | -18.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.04062 | -33.8 | -27.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.07125 | -41.2 | -34.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.1325 | -51.9 | -45.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.255 | -66.6 | -60.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 0.5 | -83.2 | -76.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | rise_constraint | 1.5 | 1.5 | -103.2 | -96.4 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.01 | -140.1 | -135.7 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.04062 | -148.4 | -144.0 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | rise_constraint | 0.01 | 0.07125 | -155.8 | -151.4 | glitch |
@@ -2434,6 +2858,62 @@ Constraints by pass-fail bisection beside the written values, plain view, corner
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.255 | -160.1 | -159.6 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 0.5 | -211.3 | -210.9 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising | fall_constraint | 1.5 | 1.5 | -351.4 | -350.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.01 | -84.0 | -83.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.04062 | -93.8 | -93.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.07125 | -104.5 | -104.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.1325 | -125.5 | -125.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.255 | -160.2 | -159.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 0.5 | -212.9 | -211.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.01 | 1.5 | -356.4 | -355.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.01 | -72.0 | -71.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.04062 | -81.8 | -80.8 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.07125 | -92.5 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.1325 | -113.5 | -112.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.255 | -148.2 | -147.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 0.5 | -200.9 | -199.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.07125 | 1.5 | -343.9 | -342.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.01 | -68.5 | -67.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.04062 | -78.2 | -77.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.07125 | -89.0 | -88.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.1325 | -110.0 | -109.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.255 | -144.7 | -143.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 0.5 | -196.9 | -195.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.1325 | 1.5 | -338.9 | -337.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.01 | -65.5 | -64.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.04062 | -75.2 | -74.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.07125 | -86.0 | -85.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.1325 | -107.0 | -106.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.255 | -141.7 | -140.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 0.5 | -193.4 | -191.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.255 | 1.5 | -334.9 | -333.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.01 | -65.0 | -63.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.04062 | -75.2 | -73.3 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.07125 | -86.0 | -84.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.1325 | -107.0 | -105.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.255 | -141.2 | -139.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 0.5 | -192.9 | -191.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.5 | 1.5 | -333.4 | -331.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.01 | -68.5 | -66.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.04062 | -78.2 | -76.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.07125 | -89.0 | -87.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.1325 | -110.0 | -108.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.255 | -144.1 | -142.2 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 0.5 | -195.9 | -193.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 0.75 | 1.5 | -336.4 | -333.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.01 | -73.0 | -71.0 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.04062 | -83.2 | -80.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.07125 | -93.5 | -91.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.1325 | -115.0 | -112.5 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.255 | -149.1 | -147.1 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 0.5 | -200.9 | -198.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1 | 1.5 | -340.9 | -338.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.01 | -86.4 | -83.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.04062 | -96.2 | -93.7 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.07125 | -107.0 | -104.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.1325 | -128.0 | -125.4 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.255 | -162.1 | -159.6 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 0.5 | -213.8 | -210.9 | glitch |
+| sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after standing transparent | fall_constraint | 1.5 | 1.5 | -353.8 | -350.9 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.01 | -83.5 | -83.5 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.04062 | -93.3 | -93.3 | glitch |
 | sky130_fd_sc_hdll__dlxtn_1 | D | GATE_N | hold_rising after a clock cycle | fall_constraint | 0.01 | 0.07125 | -104.0 | -104.0 | glitch |
