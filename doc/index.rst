@@ -1102,7 +1102,7 @@ CI
 5. It prints ``signoff/pending`` and fails if an accuracy gate stands on it.
 6. It runs ``signoff run`` whole on every configuration under ``signoff/`` (the CI sample's ``hd.toml``, ``hdll.toml`` and ``hd_extracted.toml``, and the committed release libraries' ``hd_release.toml``, ``hdll_release.toml``, ``hd_extracted_release.toml`` and ``hdll_extracted_release.toml``), prints each step's time, and fails if any run fails.
 
-Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit cdba791, with nothing else running on the machine, ``.ci/run`` took 2633 s (43.9 minutes) on 2026-12-21, over the 35-minute budget of an ordinary day. Every configuration ended SIGNOFF PASS. Every constraint point is searched in its starting histories since c0dfa38, which is why the CI sample searches one constraint part of each kind (see `Cells and corner`_); before that, on 0760875, the same run took 1592 s.
+Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 14b6707, with nothing else running on the machine, ``.ci/run`` took 1250 s (20.8 minutes) on 2026-12-21, and every configuration ended SIGNOFF PASS. The same run of 5a8b916, the commit before the latch's transparent history, took 1108 s right after it on the same cores, so the transparent history costs CI 1.13 times (14,962 transients in 232 decks of the run cache against 12,245 in 192). Earlier that day, on another host of the same kind, the run of cdba791, whose code 5a8b916 keeps unchanged, took 2633 s, 2.4 times as long. On that host this commit would take about 2970 s (49.5 minutes), over the 35-minute budget of an ordinary day. Every constraint point is searched in its starting histories since c0dfa38, which is why the CI sample searches one constraint part of each kind (see `Cells and corner`_); before that, on 0760875, the same run took 1592 s.
 
 .. list-table::
    :header-rows: 1
@@ -1115,21 +1115,21 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit cdba791, wit
      - 0 s (packages present)
    * - ``make test``: the virtual environment, the netlists with the extraction of nine cells, and pytest
      - 5 + 0.2
-     - 646 s, of which pytest 560 s
+     - 318 s, of which pytest 284 s
    * - CI sample in both views: delay tables, constraints, pulse widths, unseen checks, and the sweeps of hd dfxtp_1
      - 11 + 1.5
-     - 1362 s plain and 158 s extracted
+     - 690 s plain and 68 s extracted
    * - tau: the dc decks of four pairs, the master pairs of hd dfxtp_1 in both views and of hdll dfrtp_4, hd dfxtp_1's slave pair and the playback across the opening edge, with the netlists written again
      - 3
-     - about 230 s (1752 s for ``make run`` less the sample)
+     - 88 s (846 s for ``make run`` less the sample)
    * - solver, mismatch and sensitivity, synchronizer
      - 1 + 6 + 1
      - not built
    * - signoff on seven configurations, with the push-out and tau_log10 faults in hd.toml and hd_extracted.toml
      - 6
-     - 234 s
+     - 86 s
 
-The pytest row is over its 5 minutes and the plain CI sample's row over its 11, and the whole run over 35 minutes, which ``uvtau:ci:step2_cost`` keeps on the pending list.
+The table gives the run of 14b6707. Each row is within its budget on this host. On the slower host of the run of cdba791 the pytest row (646 s) and the plain CI sample's row (1362 s) were over theirs, and the whole run over 35 minutes, which ``uvtau:ci:step2_cost`` keeps on the pending list.
 
 The plain CI sample's cost was measured in the same session at commit e65b431 and at 0760875, before the starting histories, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while a two-core CI run used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
 

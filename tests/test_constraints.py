@@ -888,14 +888,19 @@ def test_dc_history_keeps_its_layout(headers):
         assert " after a clock cycle" not in search.name and "running" not in search.name
 
 
+def latch_searches(headers, timing_type: str, edge: str, history: str) -> tuple[Search, Search]:
+    """The hd latch's search at 0.01 and 0.01 ns in the dc history and in another."""
+    constraint = kind_of("dlxtn_1", timing_type)
+    return (plan("dlxtn_1", constraint, edge, headers[HD], 0.01, 0.01),
+            constraints.plan_search("c0", KINDS["dlxtn_1"], constraint, edge, 0, 0, 0.01, 0.01,
+                                    LOAD, headers[HD], SHARP, history=history))
+
+
 # the latch closes on the held value and opens again; each phase of the cycle lasts a
 # settling allowance
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_hand_worked_latch_closing(headers, edge):
-    constraint = kind_of("dlxtn_1", "setup_rising")
-    dc = plan("dlxtn_1", constraint, edge, headers[HD], 0.01, 0.01)
-    search = constraints.plan_search("c0", KINDS["dlxtn_1"], constraint, edge, 0, 0, 0.01,
-                                     0.01, LOAD, headers[HD], SHARP, history="clocked")
+    dc, search = latch_searches(headers, "setup_rising", edge, "clocked")
     ramp = 0.01 * NS / 0.6
     half = 0.5 * ramp
     settle = decks.settle_time(LOAD, 1)
@@ -923,10 +928,7 @@ def test_hand_worked_latch_closing(headers, edge):
     ("setup_rising", "rise", 0), ("setup_rising", "fall", 1),
     ("hold_rising", "rise", 0), ("hold_rising", "fall", 1)])
 def test_hand_worked_latch_transparency(headers, timing_type, edge, held):
-    constraint = kind_of("dlxtn_1", timing_type)
-    dc = plan("dlxtn_1", constraint, edge, headers[HD], 0.01, 0.01)
-    search = constraints.plan_search("c0", KINDS["dlxtn_1"], constraint, edge, 0, 0, 0.01,
-                                     0.01, LOAD, headers[HD], SHARP, history="transparent")
+    dc, search = latch_searches(headers, timing_type, edge, "transparent")
     ramp = 0.01 * NS / 0.6
     half = 0.5 * ramp
     settle = decks.settle_time(LOAD, 1)

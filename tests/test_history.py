@@ -450,7 +450,7 @@ def kinds(case: Case) -> tuple[str, ...]:
 
 @pytest.fixture(scope="module")
 def simulated(cfg, build, tmp_path_factory):
-    """Written value and runs of every case in both histories; None where left out."""
+    """Written value and runs of every case in each of its histories; None where left out."""
     _, models = build
     written = {case: written_value(case, case.path) for case in ALL}
     jobs = [(case, kind) for case in ALL if written[case] is not None for kind in kinds(case)]

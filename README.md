@@ -73,7 +73,7 @@ The `uvtau` command is installed in `build/venv/bin`. Every subcommand reads `uv
 
 ## CI
 
-`.ci/run` installs what it uses, writes the netlists and runs pytest with an empty `HOME` (`make test`), characterises the CI sample afresh in both views, fits tau of its master pairs and of hd dfxtp_1's slave pair with their small-signal estimates and the playback across the opening edge, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of cdba791 on 2026-12-21, with nothing else running, it took 2633 s (43.9 minutes), over the 35-minute budget, which `signoff/pending` keeps as `uvtau:ci:step2_cost`: `make test` 646 s, the CI sample 1362 s plain and 158 s extracted, tau about 230 s and signoff 234 s. Since every point is searched in its starting histories, the CI sample searches one constraint part of each kind (hdll dfrtp_4's hold and removal, hdll dlxtn_1's setup and GATE_N pulse width) and leaves the rest of its cells' constraints to the release library. The reference manual's CI section gives every step, and the cost of the plain CI sample at 0760875 beside that of e65b431, kind by kind.
+`.ci/run` installs what it uses, writes the netlists and runs pytest with an empty `HOME` (`make test`), characterises the CI sample afresh in both views, fits tau of its master pairs and of hd dfxtp_1's slave pair with their small-signal estimates and the playback across the opening edge, prints `signoff/pending` and runs `signoff run` on every configuration. Pinned to two cores (`taskset -c 0,1`) on a clean clone of 14b6707 on 2026-12-21, with nothing else running, it took 1250 s (20.8 minutes): `make test` 318 s, the CI sample 690 s plain and 68 s extracted, tau 88 s and signoff 86 s. The same run of 5a8b916 took 1108 s right after it. Earlier that day the same code (cdba791) had taken 2633 s (43.9 minutes) on a host 2.4 times slower, where this commit would be over the 35-minute budget, which `signoff/pending` keeps as `uvtau:ci:step2_cost`. Since every point is searched in its starting histories, the CI sample searches one constraint part of each kind (hdll dfrtp_4's hold and removal, hdll dlxtn_1's setup and GATE_N pulse width) and leaves the rest of its cells' constraints to the release library. The reference manual's CI section gives every step, and the cost of the plain CI sample at 0760875 beside that of e65b431, kind by kind.
 
 ## Pending list
 
