@@ -1129,7 +1129,7 @@ Pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 14b6707, wit
      - 6
      - 86 s
 
-The table gives the run of 14b6707. Each row is within its budget on this host. On the slower host of the run of cdba791 the pytest row (646 s) and the plain CI sample's row (1362 s) were over theirs, and the whole run over 35 minutes, which ``uvtau:ci:step2_cost`` keeps on the pending list.
+The table gives the run of 14b6707. The whole run is within 35 minutes on this host, but ``make test`` (318 s against 5.2 minutes) and the plain CI sample (690 s against 11 minutes) are over their rows. On the slower host of the run of cdba791 those two rows took 646 s and 1362 s, and the whole run was over 35 minutes. ``uvtau:ci:step2_cost`` keeps these overruns on the pending list.
 
 The plain CI sample's cost was measured in the same session at commit e65b431 and at 0760875, before the starting histories, each from an empty run cache, one after the other on the same four cores (``taskset -c 2,3,6,7``, ``--jobs 4``) while a two-core CI run used two others. Transients are counted in the ngspice logs, deck-seconds are each deck's time from its text to its log's last line, and the CPU time is that of the whole ``uvtau run --view plain`` from ``/usr/bin/time``.
 
