@@ -292,24 +292,25 @@ def layout(kind: Kind, constraint: ConstraintKind, edge: str, header: Header,
         if history == "running":
             now = cycle(move, clock, now + START, sharp, settle)
         now += max(hold_off, ASSERTED)
-    elif kind.group == "latch" and history == "transparent":
-        # open on the held value since the operating point, then closed and opened once
-        expect = 1 if rising == before else 0
-        level[clock] = 1 - level[clock]
-        level["D"] = 1 - expect if before else expect
-        starting = dict(level)
-        now = cycle(move, clock, now, sharp, settle) + max(hold_off, ASSERTED)
     elif kind.group == "latch":
         expect = 1 if rising == before else 0
-        if (1 - expect if before else expect) == 1:
-            move("D", now, sharp)
-            now += sharp + GAP
-        if history == "clocked":
-            # a real closing on the held value, so that the nodes that float while the
-            # latch is transparent leave their operating-point levels
-            now = cycle(move, clock, now, sharp, settle) + settle
-        move(clock, now, sharp)
-        now += sharp + max(hold_off, ASSERTED)
+        held = 1 - expect if before else expect
+        if history == "transparent":
+            # open on the held value since the operating point, then closed and opened once
+            level[clock] = 1 - level[clock]
+            level["D"] = held
+            starting = dict(level)
+            now = cycle(move, clock, now, sharp, settle) + max(hold_off, ASSERTED)
+        else:
+            if held == 1:
+                move("D", now, sharp)
+                now += sharp + GAP
+            if history == "clocked":
+                # a real closing on the held value, so that the nodes that float while the
+                # latch is transparent leave their operating-point levels
+                now = cycle(move, clock, now, sharp, settle) + settle
+            move(clock, now, sharp)
+            now += sharp + max(hold_off, ASSERTED)
     else:
         # the data input that is captured, and the levels every input starts from
         start = {}
